@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported the faults that they could show. The cases were worked on schematic ngspice decks with the kit's hv models, on the kit's DRC deck and on signoff's manual. The table keeps each finding, the fix that the plan took, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and ``signoff/pending`` lists the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A generator that writes straight into a committed folder makes signoff's ``rebuilt`` either refuse the entry or compare a file with itself, so a stale view passes.
+     - high
+     - Generators write only under ``build/``. ``make views`` copies into ``cells/`` and ``lef/`` and CI never calls it. Each ``[[rebuilt]]`` entry pairs a committed folder with its ``build/`` folder.
+     - ``rebuilt`` in CI (CDL, Tcl and LEF of every cell).
+   * - R2
+     - Cutting P2 of one Schmitt trigger leaves a working latch with lobes of 0.445 to 0.50 VDD, so the cut-feedback fault would not be caught.
+     - high
+     - The fault disconnects the second gate's output from node A in circuit and layout, and must fail the hold SNM row of ``vl_stbit_1``.
+     - The cut-feedback ``[[fault]]``. Not built yet (step 4).
+   * - R3
+     - Near the lock the TI-ST pair has a stable state with A equal to B that draws about 0.65 mA. A power-up ramp reached it in 5 of 100 samples and strikes of 145 to 231 fC reached it too.
+     - high
+     - ZA and ZB are labelled storage nodes. An upset includes A equal to B and IDD above ten times leakage. Power-up runs 200 samples at every corner, and only a K with no such state ships.
+     - The power-up and critical-charge rows at all five corners. Not built yet (steps 4 and 7).
+   * - R4
+     - Searches inside each Monte Carlo sample and 7x7 constraint grids need several times the CI budget.
+     - high
+     - One simulation a sample, one shared storage bench, 3x3 constraint grids, kit reference sampled at tt only, and a budget counted in CPU-minutes. The 2-core total stays over 60 minutes and is an open risk.
+     - The wall and CPU time that each ``.ci/run`` step prints.
+   * - R5
+     - A one-site fill whose ThickGateOx and NWell stop at its outline fails TGO.f and NW.a.
+     - high
+     - A cell narrower than 0.86 um gets ThickGateOx and NWell 0.24 um past both sides in the outline step.
+     - ``drc`` and ``abutment`` on ``vl_fill_1``, and ``tests/test_outline.py``.
+   * - R6
+     - A guarded classical-ST pair with Wn = 1 um and Wp = 2 um does not fit 6.72 um.
+     - medium
+     - The row is 7.56 um. ``doc/row.md`` gives the stack rule by rule (4.55 um plus Wn plus Wp with the rings inside the cell).
+     - ``drc`` on ``vl_stbit_1``. Not built yet (step 3).
+   * - R7
+     - Above the lock the outer butterfly of the TI-ST bit reads 0.55 VDD while each keeper loop holds only 0.39 VDD, so the hold row passes a bit whose margin is short.
+     - medium
+     - Every keeper loop is swept like the outer loop, and the bit's SNM is the smallest lobe of all loops.
+     - The TI-ST hold SNM row and a unit test of the lobe selection with unequal lobes in both orders. Not built yet (step 4).
+   * - R8
+     - Write margin and the TI-ST lock were judged at ss, but they are worst at ff and sf at -40 C.
+     - medium
+     - The write row runs 200 samples at ss, ff and sf. The sf and fs corners are added for the storage rows, in ``signoff/vigillatch_skew.toml`` because a cells configuration needs Liberty at each of its corners.
+     - ``write_time_*`` in both configurations. Not built yet (step 5).
+   * - R9
+     - Critical charge taken only at A and B misses a keeper net that upsets at 40 to 60% of that charge.
+     - medium
+     - Every net of the storage pair that touches a diffusion is labelled and struck.
+     - The critical-charge rows, which print the node that set the minimum. Not built yet (step 7).
+   * - R10
+     - With RE = 0000 every read line of the register file floats and its output buffer draws crowbar current. Two-hot RE makes drivers fight.
+     - low
+     - Exactly one RE bit must be high at all times, and the testbench asserts it. A bus-holder cell follows the first release.
+     - The block testbench. Not built yet (step 6).
+   * - R11
+     - ``vl_tribuf_1`` with one input inverter lacks either E_N or the right polarity of Z.
+     - low
+     - The cell inverts both A and E inside.
+     - ``logic`` on ``vl_tribuf_1``. Not built yet (step 7).

@@ -1,0 +1,21 @@
+# Well and substrate tap
+
+from vigillatch import row
+from vigillatch.circuit import Circuit, Port
+from vigillatch.layout.placement import Placement
+
+SITES = 4
+
+
+def tap_1():
+    circuit = Circuit("vl_tap_1", [Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")])
+    cell = Placement("vl_tap_1", sites=SITES)
+    cell.draw_nwell()
+    cell.draw_rails()
+
+    # Keep both ties NW.e1 from the sides, because a tap can end a row
+    x0 = row.TIE_END_SPACE
+    x1 = cell.width - row.TIE_END_SPACE
+    cell.draw_tie("p", x0, x1)
+    cell.draw_tie("n", x0, x1)
+    return circuit, cell
