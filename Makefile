@@ -7,14 +7,19 @@ PYTHON := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
+# Print a step's wall and CPU time (children included) after it
+TIMED = bash -c 'TIMEFORMAT="=== $$0: %R s wall, %U s user, %S s system"; time "$$@"'
+
+SIGNOFF = signoff run
+
 .PHONY: all setup library views test unit signoff clean
 
 all: library
 
 # install the project's Python packages into its own venv
 $(VENV)/installed: pyproject.toml
-	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -e ".[test]"
+	$(TIMED) venv $(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	$(TIMED) pip $(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -e ".[test]"
 	touch $@
 
 setup: $(VENV)/installed
@@ -23,8 +28,8 @@ setup: $(VENV)/installed
 
 # build every cell under build/ and extract it for characterisation
 library: setup
-	$(PYTHON) -m vigillatch.build
-	signoff extract signoff/vigillatch.toml
+	$(TIMED) cells $(PYTHON) -m vigillatch.build
+	$(TIMED) extract signoff extract signoff/vigillatch.toml
 
 # copy the built views into the committed folders (never run in CI)
 views: library
@@ -37,11 +42,11 @@ views: library
 	cp build/lef/*.lef lef/
 
 unit: setup
-	$(PYTHON) -m pytest tests
+	$(TIMED) unit-tests $(PYTHON) -m pytest tests
 
 signoff: library
-	signoff run signoff/vigillatch.toml
-	signoff run signoff/vigillatch_skew.toml
+	$(TIMED) signoff $(SIGNOFF) signoff/vigillatch.toml
+	$(TIMED) signoff-skew $(SIGNOFF) signoff/vigillatch_skew.toml
 
 test: library unit signoff
 

@@ -67,3 +67,33 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - low
      - The cell inverts both A and E inside.
      - ``logic`` on ``vl_tribuf_1``. Not built yet (step 7).
+
+Second review
+-------------
+
+A second reading of the plan and the specification found three more cases. Two were probed on schematic TI-ST decks, which ``benches/review/README.md`` describes with their results. The third concerns a cell that is not built yet and was worked by reasoning only. Each fix was written into the specification's row descriptions before the specification is locked, and no limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The power-up row counts how often one ramp lands in the A = B state, not whether the state exists. A bit that reaches it in 0.1% of ramps passes 200 samples with a probability of 82%. The probes found the state at K = 1 at tt, sf and fs (424 to 839 uA), reached every time from a symmetric start, while a ramp had reached it in 5 of 100 samples.
+     - high
+     - Each power-up sample is also released from A and B both low and both high, with matching inner levels, and must settle to complementary nodes at leakage current. The probes show that this release separates K = 1 from K = 0.5 at all three corners.
+     - ``power_up_*`` in both configurations. Not built yet (storage bench, step 4).
+   * - S2
+     - Critical charge and G3 cover only the labelled storage nodes. A strike that pulls WE_N low in ``vl_welatch_1`` turns the write path on against the stored value, and an internal WL_N does the same in the array bits. The second Schmitt trigger's output ahead of the feedback transmission gate is not labelled, so its drains may sit beside B's. Not simulated, because neither cell is built.
+     - high
+     - Every internal net that touches a diffusion is struck, WE_N and WL_N included, with D or BL opposing the stored value. Each feedback output is labelled and counts in G3.
+     - ``critical_charge_*`` and ``node_spacing_*``. Not built yet (steps 4, 5 and 7).
+   * - S3
+     - The hold SNM row has no defined reading for a TI-ST keeper loop that holds no state. With the gate input held at the stored level the keeper loop crosses once at K = 0.5 and at K = 1, so one reading gives zero, another skips the loop, and a third fits a square. Two of these fail the bit.
+     - medium
+     - A keeper loop counts only where it is bistable with its gate input held at the stored level. Otherwise the outer butterfly gives the bit's SNM. The probe did not reproduce the 0.39 VDD keeper lobe of R7 with the input held, whose conditions the plan does not state, so one K must still be shown to meet every row.
+     - ``hold_snm_tistbit`` and the unit test of lobe selection, and the K study. Not built yet (steps 4 and 7).

@@ -39,7 +39,7 @@ box values 128 488 160 520
 paint pc
 box values 20 462 164 546
 paint metal1
-box values 200 124 262 1296
+box values 211 124 261 1296
 paint metal1
 
 # label ports
@@ -48,7 +48,7 @@ label A c metal1
 port make 1
 port class input
 port use signal
-box values 200 124 262 1296
+box values 211 124 261 1296
 label Y c metal1
 port make 2
 port class output

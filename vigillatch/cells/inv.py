@@ -10,6 +10,11 @@ WN = 1.0
 WP = 2.0
 LENGTH = 0.45
 
+# device rows inside the NWell limits of the row
+NMOS_Y = 0.60
+PMOS_Y = 4.50
+INPUT_TRACK = 6                  # Metal1 track of the input pin, between the devices
+
 
 def inv_1():
     circuit = Circuit("vl_inv_1", [Port("A", "input"), Port("Y", "output"),
@@ -22,11 +27,9 @@ def inv_1():
     cell = Placement("vl_inv_1", sites=3, psd_band=True)
     gate_x = cell.width / 2
 
-    # place devices
-    nmos_y = 0.60
-    pmos_y = 4.50
-    nmos = devices.fet(cell, "nmos", gate_x, nmos_y, WN, LENGTH)
-    pmos = devices.fet(cell, "pmos", gate_x, pmos_y, WP, LENGTH)
+    # place devices on one gate stripe
+    nmos = devices.fet(cell, "nmos", gate_x, NMOS_Y, WN, LENGTH)
+    pmos = devices.fet(cell, "pmos", gate_x, PMOS_Y, WP, LENGTH)
     cell.paint("poly", rect(nmos["gate"].x0, nmos["gate"].y1, nmos["gate"].x1, pmos["gate"].y0))
     cell.draw_nwell()
 
@@ -37,12 +40,16 @@ def inv_1():
     source = pmos["source"]
     cell.paint("metal1", rect(source.x0, source.y0 - row.M1_ENDCAP, source.x1, row.HEIGHT))
 
-    # input pin over the gate contact
-    cut = devices.poly_contact(cell, gate_x, 2.52)
-    cell.pin("A", rect(row.SIDE_KEEPOUT + 0.01, 2.31, cut.x1 + 0.02, 2.73), "input")
+    # input pin over the gate contact, from the side to the middle track
+    track_y = row.M1_TRACK_OFFSET + INPUT_TRACK * row.TRACK_PITCH
+    cut = devices.poly_contact(cell, gate_x, track_y)
+    half = row.TRACK_PITCH / 2
+    cell.pin("A", rect(row.SIDE_KEEPOUT + 0.01, track_y - half, cut.x1 + 0.02, track_y + half), "input")
 
-    # output strip joining the drains
+    # output strip over both drains, wide enough for a Via1 pad on the right track
     drain = nmos["drain"]
-    top = pmos["drain"].y1 + row.M1_ENDCAP
-    cell.pin("Y", rect(drain.x0 - 0.055, drain.y0 - row.M1_ENDCAP, drain.x1 + 0.095, top), "output")
+    track_x = row.m2_tracks(drain.x0, drain.x1)[0]
+    pad = row.VIA1_PAD[1] / 2
+    cell.pin("Y", rect(min(drain.x0, track_x - pad), drain.y0 - row.M1_ENDCAP,
+                       max(drain.x1, track_x + pad), pmos["drain"].y1 + row.M1_ENDCAP), "output")
     return circuit, cell
