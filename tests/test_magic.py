@@ -66,3 +66,11 @@ def test_cell_whose_pins_differ_from_its_ports_fails(tmp_path, monkeypatch):
 def test_unknown_cell_fails():
     with pytest.raises(KeyError):
         cells.describe("vl_nocell_1")
+
+
+def test_build_fails_when_magic_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(build.tcl, "write", lambda placement: "no_such_command\nquit -noprompt\n")
+    print("building vl_fill_1 with a broken script")
+    status = build.main(["vl_fill_1", "--build", str(tmp_path), "--jobs", "1"])
+    assert status == 1
+    assert not (tmp_path / "gds" / "vl_fill_1.gds").exists()
