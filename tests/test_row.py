@@ -63,6 +63,8 @@ def test_tracks_are_listed_inside_a_range():
     assert row.m1_tracks(0.0, 0.84) == [0.0, 0.42, 0.84]
     assert row.m1_tracks(0.005, 0.835) == [0.42]
     assert row.m2_tracks(0.0, 1.44) == [0.24, 0.72, 1.2]
+    assert row.m1_tracks(0.84, 1.26) == [0.84, 1.26]
+    assert row.m1_tracks(7.56, 7.56) == [7.56]
 
 
 def test_pad_exactly_on_a_track_fits_and_5nm_short_does_not():

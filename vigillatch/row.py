@@ -1,5 +1,6 @@
 # Thick-oxide row
 
+import math
 import pathlib
 import tomllib
 
@@ -94,23 +95,21 @@ def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
-def m1_tracks(y0, y1):
-    """Metal1 track heights inside [y0, y1]."""
-    first = int(-(-(y0 - M1_TRACK_OFFSET) // TRACK_PITCH))
-    heights = []
-    k = first
-    while M1_TRACK_OFFSET + k * TRACK_PITCH <= y1 + 1e-9:
-        heights.append(round(M1_TRACK_OFFSET + k * TRACK_PITCH, 3))
+def tracks(offset, pitch, low, high):
+    """Track positions offset + k * pitch inside [low, high]."""
+    k = math.ceil((low - offset) / pitch - 1e-9)
+    places = []
+    while offset + k * pitch <= high + 1e-9:
+        places.append(round(offset + k * pitch, 3))
         k += 1
-    return heights
+    return places
+
+
+def m1_tracks(y0, y1):
+    """Heights of the horizontal Metal1 tracks inside [y0, y1]."""
+    return tracks(M1_TRACK_OFFSET, TRACK_PITCH, y0, y1)
 
 
 def m2_tracks(x0, x1):
-    """Metal2 track positions inside [x0, x1]."""
-    first = int(-(-(x0 - M2_TRACK_OFFSET) // M2_TRACK_PITCH))
-    places = []
-    k = first
-    while M2_TRACK_OFFSET + k * M2_TRACK_PITCH <= x1 + 1e-9:
-        places.append(round(M2_TRACK_OFFSET + k * M2_TRACK_PITCH, 3))
-        k += 1
-    return places
+    """Places of the vertical Metal2 tracks inside [x0, x1]."""
+    return tracks(M2_TRACK_OFFSET, M2_TRACK_PITCH, x0, x1)
