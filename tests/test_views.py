@@ -3,7 +3,7 @@
 import pytest
 
 from vigillatch import cells, row
-from vigillatch.circuit import Circuit, Mos, Port
+from vigillatch.circuit import Mos
 from vigillatch.layout import lef
 
 
@@ -34,12 +34,6 @@ def test_empty_cells_keep_only_their_rails():
         circuit, _ = cells.describe(name)
         assert circuit.devices == []
         assert [port.name for port in circuit.ports] == ["VDD", "VSS"]
-
-
-def test_missing_port_is_reported():
-    circuit = Circuit("probe", [Port("A", "input")])
-    with pytest.raises(KeyError):
-        circuit.port("B")
 
 
 def test_site_lef_states_the_row():

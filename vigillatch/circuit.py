@@ -41,18 +41,6 @@ class Circuit:
     ports: list
     devices: list = field(default_factory=list)
 
-    def port(self, name):
-        for port in self.ports:
-            if port.name == name:
-                return port
-        raise KeyError(f"{self.name} has no port {name}")
-
-    def nets(self):
-        names = {port.name for port in self.ports}
-        for device in self.devices:
-            names.update((device.drain, device.gate, device.source, device.body))
-        return names
-
     def cdl(self):
         pins = " ".join(port.name for port in self.ports)
         kinds = {"input": "I", "output": "O", "inout": "B"}

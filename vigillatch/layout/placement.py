@@ -26,22 +26,6 @@ class Rect:
             if not row.on_grid(value):
                 raise ValueError(f"{self} is off the {row.GRID} um grid")
 
-    @property
-    def width(self):
-        return round(self.x1 - self.x0, 3)
-
-    @property
-    def height(self):
-        return round(self.y1 - self.y0, 3)
-
-    def contains(self, other):
-        return (self.x0 <= other.x0 + 1e-9 and self.y0 <= other.y0 + 1e-9
-                and other.x1 <= self.x1 + 1e-9 and other.y1 <= self.y1 + 1e-9)
-
-    def overlaps(self, other):
-        return (self.x0 < other.x1 and other.x0 < self.x1
-                and self.y0 < other.y1 and other.y0 < self.y1)
-
 
 def rect(x0, y0, x1, y1):
     """A rectangle snapped to the layout grid."""
@@ -63,7 +47,6 @@ class Placement:
     sites: int
     shapes: list = field(default_factory=list)
     pins: list = field(default_factory=list)
-    labels: list = field(default_factory=list)
     psd_band: bool = False
 
     @property
@@ -84,10 +67,6 @@ class Placement:
         self.shapes.append((row.PIN_LAYER, box))
         self.pins.append(Pin(name, box, direction, use))
         return box
-
-    def label(self, name, box):
-        """A text label on Metal1 with no port, such as a storage node."""
-        self.labels.append((name, box))
 
     def draw_rails(self):
         """Draw VSS and VDD rails across the cell as abutment pins."""

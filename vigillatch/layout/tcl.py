@@ -46,11 +46,6 @@ def write(placement):
         if pin.use in ("power", "ground"):
             lines.append("port shape abutment")
 
-    if placement.labels:
-        lines += ["", "# label storage nodes"]
-        for text, rect in placement.labels:
-            lines += [box(rect), f"label {text} c {row.PIN_LAYER}"]
-
     outline = placement.outline
     lines += ["",
               "# set abstract",
