@@ -6,7 +6,9 @@ VDD = 3.3
 
 
 def load(path):
-    data = np.loadtxt(path)
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] < 2:
+        raise ValueError(f"{path}: needs two columns and at least two rows")
     order = np.argsort(data[:, 0])
     return data[order, 0], data[order, 1]
 
@@ -50,26 +52,31 @@ def snm(zforced, a_of_z, aforced, z_of_a, points):
 def switching(path):
     data = np.loadtxt(path)
     b, a = data[:, 0], data[:, 1]
-    low = np.where(np.sign(a[:-1] - VDD / 2) != np.sign(a[1:] - VDD / 2))[0]
+    high = a >= VDD / 2
+    low = np.where(high[:-1] != high[1:])[0]
     return [float(b[i]) for i in low], float(a[0]), float(a[-1])
 
 
-folder = sys.argv[1]
-for za_name in ("up", "down"):
-    for a_name in ("up", "down"):
-        z, a = load(f"{folder}/curve_a_{za_name}.txt")
-        x, y = load(f"{folder}/curve_b_{a_name}.txt")
-        points = crossings(z, a, x, y)
-        text = ", ".join(f"(A={p[0]:.3f}, ZA={p[1]:.3f})" for p in points)
-        print(f"curve a {za_name}, curve b {a_name}: {len(points)} crossings {text}")
-        if len(points) == 3:
-            lobes = snm(z, a, x, y, points)
-            print("  SNM lobes V:", [round(s, 3) for s in lobes],
-                  "fraction:", [round(s / VDD, 3) for s in lobes])
-for name in ("a", "b"):
-    _, first = load(f"{folder}/curve_{name}_up.txt")
-    _, second = load(f"{folder}/curve_{name}_down.txt")
-    print(f"curve {name} up/down max difference V: {np.max(np.abs(first - second)):.2e}")
-for name in ("up", "down"):
-    points, start, end = switching(f"{folder}/gate_{name}.txt")
-    print(f"gate sweep {name}: A crosses VDD/2 at B = {points}, A from {start:.3f} to {end:.3f}")
+def main(folder):
+    for za_name in ("up", "down"):
+        for a_name in ("up", "down"):
+            z, a = load(f"{folder}/curve_a_{za_name}.txt")
+            x, y = load(f"{folder}/curve_b_{a_name}.txt")
+            points = crossings(z, a, x, y)
+            text = ", ".join(f"(A={p[0]:.3f}, ZA={p[1]:.3f})" for p in points)
+            print(f"curve a {za_name}, curve b {a_name}: {len(points)} crossings {text}")
+            if len(points) == 3:
+                lobes = snm(z, a, x, y, points)
+                print("  SNM lobes V:", [round(s, 3) for s in lobes],
+                      "fraction:", [round(s / VDD, 3) for s in lobes])
+    for name in ("a", "b"):
+        _, first = load(f"{folder}/curve_{name}_up.txt")
+        _, second = load(f"{folder}/curve_{name}_down.txt")
+        print(f"curve {name} up/down max difference V: {np.max(np.abs(first - second)):.2e}")
+    for name in ("up", "down"):
+        points, start, end = switching(f"{folder}/gate_{name}.txt")
+        print(f"gate sweep {name}: A crosses VDD/2 at B = {points}, A from {start:.3f} to {end:.3f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
