@@ -25,21 +25,26 @@ $(VENV)/installed: pyproject.toml
 setup: $(VENV)/installed
 	@command -v magic >/dev/null || { echo "magic is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
+	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 
 # build every cell under build/ and extract it for characterisation
 library: setup
 	$(TIMED) cells $(PYTHON) -m vigillatch.build
 	$(TIMED) extract signoff extract signoff/vigillatch.toml
+	$(TIMED) characterise $(PYTHON) -m vigillatch.characterise
+	$(TIMED) verilog $(PYTHON) -m vigillatch.verilog
 
 # copy the built views into the committed folders (never run in CI)
 views: library
-	rm -rf cells lef
-	mkdir -p cells lef
+	rm -rf cells lef lib verilog
+	mkdir -p cells lef lib verilog
 	for folder in build/cells/*; do \
 		mkdir -p cells/$$(basename $$folder); \
 		cp $$folder/*.cdl $$folder/*.tcl cells/$$(basename $$folder)/; \
 	done
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 unit: setup
 	$(TIMED) unit-tests $(PYTHON) -m pytest tests

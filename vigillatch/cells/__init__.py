@@ -1,6 +1,7 @@
 # Cell registry
 
 from vigillatch.cells import fill, inv, tap
+from vigillatch.logic import Logic
 
 CELLS = {
     "vl_inv_1": inv.inv_1,
@@ -15,3 +16,18 @@ def describe(name):
     if name not in CELLS:
         raise KeyError(f"no cell {name} in vigillatch")
     return CELLS[name]()
+
+
+LOGIC = {
+    "vl_inv_1": inv.LOGIC,
+    "vl_tap_1": Logic(physical="tap"),
+    "vl_fill_1": Logic(physical="fill"),
+    "vl_fill_2": Logic(physical="fill"),
+}
+
+
+def logic(name):
+    """Function and timing arcs of a library cell."""
+    if name not in LOGIC:
+        raise KeyError(f"no logic for {name} in vigillatch")
+    return LOGIC[name]

@@ -2,6 +2,7 @@
 
 from vigillatch import row
 from vigillatch.circuit import Circuit, Mos, Port
+from vigillatch.logic import Arc, Logic
 from vigillatch.layout import devices
 from vigillatch.layout.placement import Placement, rect
 
@@ -14,6 +15,8 @@ LENGTH = 0.45
 NMOS_Y = 0.60
 PMOS_Y = 4.50
 INPUT_TRACK = 6                  # Metal1 track of the input pin, between the devices
+
+LOGIC = Logic({"Y": "!A"}, (Arc("A", "Y", "negative_unate"),), drive=1)
 
 
 def inv_1():

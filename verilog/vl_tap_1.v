@@ -1,0 +1,8 @@
+// vl_tap_1: written by vigillatch.verilog from vigillatch_tt.lib
+`timescale 1ns/1ps
+`celldefine
+module vl_tap_1 ();
+  specify
+  endspecify
+endmodule
+`endcelldefine

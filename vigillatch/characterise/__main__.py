@@ -1,0 +1,7 @@
+# Characterisation entry point
+
+import sys
+
+from vigillatch.characterise.run import main
+
+sys.exit(main())

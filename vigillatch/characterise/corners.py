@@ -1,0 +1,50 @@
+# Characterisation corners
+
+import os
+import pathlib
+import tomllib
+from dataclasses import dataclass
+
+LIMITS = pathlib.Path(__file__).resolve().parents[2] / "signoff" / "vigillatch.limits.toml"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    def header(self):
+        """Model and temperature lines of a deck at this corner."""
+        return [f".lib {models_folder() / 'cornerMOShv.lib'} mos_{self.process}",
+                f".temp {self.temp:g}"]
+
+
+def models_folder():
+    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    folder = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    if not (folder / "cornerMOShv.lib").is_file():
+        raise FileNotFoundError(f"the kit's hv model corners are not in {folder}")
+    return folder
+
+
+def read(limits=LIMITS):
+    """The Liberty corners that the specification states, in its order."""
+    with open(limits, "rb") as handle:
+        table = tomllib.load(handle)
+    corners = []
+    for entry in table.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        except KeyError as missing:
+            raise ValueError(f"{limits}: corner {entry.get('name', '?')} has no {missing}") from None
+        if corner.process not in PROCESSES:
+            raise ValueError(f"{limits}: corner {corner.name} has unknown process {corner.process}")
+        if corner.vdd <= 0:
+            raise ValueError(f"{limits}: corner {corner.name} has VDD {corner.vdd}")
+        corners.append(corner)
+    if not corners:
+        raise ValueError(f"{limits}: no corner")
+    return corners

@@ -1,0 +1,173 @@
+# Liberty writer
+
+from vigillatch.characterise import tables, waveform
+
+LIBRARY_HEADER = """\
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0;
+  default_input_pin_cap : 0;
+  default_output_pin_cap : 0;
+  input_threshold_pct_fall : {delay:g};
+  input_threshold_pct_rise : {delay:g};
+  output_threshold_pct_fall : {delay:g};
+  output_threshold_pct_rise : {delay:g};
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : {low:g};
+  slew_lower_threshold_pct_rise : {low:g};
+  slew_upper_threshold_pct_fall : {high:g};
+  slew_upper_threshold_pct_rise : {high:g};
+  nom_process : 1;
+  nom_temperature : {temp:g};
+  nom_voltage : {vdd:g};
+  operating_conditions ({name}) {{
+    process : 1;
+    temperature : {temp:g};
+    voltage : {vdd:g};
+  }}
+  default_operating_conditions : {name};
+"""
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def index(values):
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def table(kind, template, rows, columns, values, indent):
+    pad = " " * indent
+    lines = [f"{pad}{kind} ({template}) {{",
+             f"{pad}  index_1 ({index(rows)});",
+             f"{pad}  index_2 ({index(columns)});",
+             f"{pad}  values ( \\"]
+    body = [f'{pad}    "' + ", ".join(number(value) for value in row) + '"' for row in values]
+    lines.append(", \\\n".join(body) + " \\")
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def templates(drives):
+    lines = []
+    for drive in sorted(drives):
+        loads = tables.loads(drive)
+        for kind, first in (("lu_table_template", "input_net_transition"),
+                            ("power_lut_template", "input_transition_time")):
+            prefix = "delay" if kind == "lu_table_template" else "energy"
+            lines += [f"  {kind} ({prefix}_7x7_d{drive}) {{",
+                      f"    variable_1 : {first};",
+                      "    variable_2 : total_output_net_capacitance;",
+                      f"    index_1 ({index(tables.SLEWS)});",
+                      f"    index_2 ({index(loads)});",
+                      "  }"]
+    return lines
+
+
+def physical_cell(name, area, kind):
+    lines = [f"  cell ({name}) {{",
+             f"    area : {number(area)};",
+             f'    cell_footprint : "{kind}";',
+             "    cell_leakage_power : 0;",
+             "    dont_touch : true;",
+             "    dont_use : true;"]
+    if kind == "fill":
+        lines.append("    is_filler_cell : true;")
+    lines.append("  }")
+    return lines
+
+
+def logic_cell(name, area, logic, circuit, result):
+    """Liberty of one combinational cell from its characterisation result."""
+    loads = tables.loads(logic.drive)
+    lines = [f"  cell ({name}) {{",
+             f"    area : {number(area)};",
+             f"    cell_leakage_power : {number(sum(result.leakage.values()) / len(result.leakage))};"]
+    for when, power in result.leakage.items():
+        lines += ["    leakage_power () {", f"      value : {number(power)};",
+                  f'      when : "{when}";', "    }"]
+
+    for port in circuit.ports:
+        if port.use != "signal":
+            continue
+        lines.append(f"    pin ({port.name}) {{")
+        lines.append(f"      direction : {port.direction};")
+        if port.direction == "input":
+            rise, fall = result.capacitance[port.name]
+            lines += [f"      capacitance : {number(0.5 * (rise + fall))};",
+                      f"      rise_capacitance : {number(rise)};",
+                      f"      fall_capacitance : {number(fall)};",
+                      f"      max_transition : {number(tables.SLEWS[-1])};"]
+        else:
+            lines += [f'      function : "{logic.functions[port.name]}";',
+                      f"      max_capacitance : {number(loads[-1])};"]
+            for position, arc in enumerate(logic.arcs):
+                if arc.output == port.name:
+                    lines += timing_group(arc, result.tables[position], loads, logic.drive)
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def when_text(side):
+    return "&".join(pin if level else f"!{pin}" for pin, level in sorted(side.items()))
+
+
+def timing_group(arc, measured, loads, drive):
+    """Timing and internal power groups of one arc; measured maps output edge to a grid of Edge."""
+    template = f"delay_7x7_d{drive}"
+    energy = f"energy_7x7_d{drive}"
+    lines = ["      timing () {", f'        related_pin : "{arc.related}";',
+             f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+    if arc.side:
+        lines.append(f'        when : "{when_text(arc.side)}";')
+        lines.append(f'        sdf_cond : "{when_text(arc.side)}";')
+    for edge, delay_name, slew_name in (("rise", "cell_rise", "rise_transition"),
+                                        ("fall", "cell_fall", "fall_transition")):
+        grid = measured[edge]
+        lines += table(delay_name, template, tables.SLEWS, loads,
+                       [[point.delay * 1e9 for point in row] for row in grid], 8)
+        lines += table(slew_name, template, tables.SLEWS, loads,
+                       [[point.slew * 1e9 for point in row] for row in grid], 8)
+    lines.append("      }")
+
+    lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
+    if arc.side:
+        lines.append(f'        when : "{when_text(arc.side)}";')
+    for edge, name in (("rise", "rise_power"), ("fall", "fall_power")):
+        grid = measured[edge]
+        lines += table(name, energy, tables.SLEWS, loads,
+                       [[internal_energy(point, load, edge, measured["vdd"]) * 1e12
+                         for point, load in zip(row, loads)] for row in grid], 8)
+    lines.append("      }")
+    return lines
+
+
+def internal_energy(point, load_pf, edge, vdd):
+    """Supply energy of an edge less what VDD puts into the load on a rising output."""
+    if edge == "rise":
+        return point.supply_energy - load_pf * 1e-12 * vdd * vdd
+    return point.supply_energy
+
+
+def library(name, corner, cells):
+    """Whole Liberty text; cells is a list of (name, lines) in library order."""
+    drives = {cell[2] for cell in cells if cell[2]}
+    lines = [f"/* {name}: written by vigillatch.characterise from build/extracted */",
+             f"library ({name}) {{"]
+    lines.append(LIBRARY_HEADER.format(
+        delay=waveform.DELAY_LEVEL * 100, low=waveform.SLEW_LOW * 100,
+        high=waveform.SLEW_HIGH * 100, temp=corner.temp, vdd=corner.vdd, name=name).rstrip("\n"))
+    lines += templates(drives)
+    for _, body, _ in cells:
+        lines += body
+    lines += ["}", ""]
+    return "\n".join(lines)

@@ -1,0 +1,93 @@
+# ngspice runs and their outputs
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy
+
+# Lines of an ngspice log that void a run
+FAULTS = re.compile(r"(?i)(^\s*error|\berror:|timestep too small|singular matrix|"
+                     r"no such vector|measure .*failed|failed!|could not find|"
+                     r"unknown (?:parameter|subckt|model)|aborted|gmin stepping failed|"
+                     r"source stepping failed|iteration limit reached)")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINTED = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def spiceinit():
+    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    path = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise FileNotFoundError(f"the kit's .spiceinit is not at {path}")
+    return path
+
+
+def run(deck, folder):
+    """Run a deck single-threaded in its own folder; return its log text."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
+    shutil.copy(spiceinit(), folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    (folder / "deck.log").write_text(log)
+    if result.returncode != 0:
+        raise SpiceError(f"{folder}: ngspice exited with {result.returncode}")
+    check_log(log, folder)
+    return log
+
+
+def check_log(text, where):
+    """Refuse a log that reports any error."""
+    for line in text.splitlines():
+        if FAULTS.search(line):
+            raise SpiceError(f"{where}: {line.strip()}")
+
+
+def printed(text, names, where):
+    """Values printed as 'name = number', one for each name asked."""
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match and match.group(1).lower() in names:
+            values[match.group(1).lower()] = float(match.group(2))
+        elif any(re.match(rf"^\s*{re.escape(name)}\s*=", line, re.I) for name in names):
+            raise SpiceError(f"{where}: unreadable line '{line.strip()}'")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SpiceError(f"{where}: nothing printed for {', '.join(missing)}")
+    return values
+
+
+def waveform(path, columns):
+    """Columns of a wrdata file written with wr_singlescale: time and each vector."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: ngspice wrote no data")
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SpiceError(f"{path}: unreadable data ({error})") from None
+    if data.shape[0] < 3 or data.shape[1] != columns + 1:
+        raise SpiceError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, "
+                         f"expected time and {columns} vectors")
+    if not numpy.all(numpy.isfinite(data)):
+        raise SpiceError(f"{path}: data holds nan or inf")
+    if numpy.any(numpy.diff(data[:, 0]) <= 0):
+        raise SpiceError(f"{path}: time does not increase")
+    return data

@@ -1,0 +1,106 @@
+# Verilog models from Liberty
+
+import argparse
+import pathlib
+import re
+import sys
+
+from liberty.parser import parse_liberty
+
+from vigillatch import cells
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORNER = "tt"
+DELAY_POINT = (3, 3)            # index_1 and index_2 positions of the specify delays
+
+
+def read_library(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: characterise first")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:    # the parser raises bare exceptions on bad syntax
+        raise ValueError(f"{path}: unreadable Liberty ({error})") from None
+
+
+def unquote(value):
+    return str(value).strip('"')
+
+
+def table_value(group, name, point=DELAY_POINT):
+    """Entry of a timing table at the given index positions, with its index values."""
+    table = group.get_group(name)
+    values = table.get_array("values")
+    first = table.get_array("index_1")[0]
+    second = table.get_array("index_2")[0]
+    i, j = point
+    return float(values[i][j]), float(first[i]), float(second[j])
+
+
+def expression(function):
+    """A Liberty function as a Verilog expression."""
+    text = unquote(function)
+    if not re.fullmatch(r"[\w\s!&|^()]+", text):
+        raise ValueError(f"function '{text}' uses an operator that the generator does not map")
+    return text.replace("!", "~")
+
+
+def module(name, library, order):
+    """Verilog of one cell; order lists its signal pins as in the schematic."""
+    cell = library.get_group("cell", name)
+    if cell is None:
+        raise ValueError(f"{name} is not in the Liberty")
+    pins = {unquote(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    if sorted(pins) != sorted(order):
+        raise ValueError(f"{name}: Liberty pins {sorted(pins)} are not the schematic's {sorted(order)}")
+
+    lines = ["`timescale 1ns/1ps", "`celldefine", f"module {name} ({', '.join(order)});"]
+    for pin in order:
+        lines.append(f"  {unquote(pins[pin]['direction'])} {pin};")
+    for pin in order:
+        if unquote(pins[pin]["direction"]) == "output":
+            lines.append(f"  assign {pin} = {expression(pins[pin]['function'])};")
+
+    paths = []
+    point = None
+    for pin in order:
+        for timing in pins[pin].get_groups("timing"):
+            related = unquote(timing["related_pin"])
+            rise, slew, load = table_value(timing, "cell_rise")
+            fall, _, _ = table_value(timing, "cell_fall")
+            paths.append(f"    ({related} => {pin}) = ({rise:.4f}, {fall:.4f});")
+            point = (slew, load)
+    lines.append("  specify")
+    lines += paths
+    lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
+    if point:
+        lines.insert(0, f"// Path delays are the {CORNER} table entries at {point[0]:g} ns "
+                        f"input slew and {point[1]:g} pF load.")
+    return lines
+
+
+def write(library_path, folder, names):
+    library = read_library(library_path)
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        circuit, _ = cells.describe(name)
+        order = [port.name for port in circuit.ports if port.use == "signal"]
+        header = [f"// {name}: written by vigillatch.verilog from {pathlib.Path(library_path).name}"]
+        path = folder / f"{name}.v"
+        path.write_text("\n".join(header + module(name, library, order)))
+        print(f"wrote {path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write Verilog models from the typical Liberty")
+    parser.add_argument("--build", default=str(ROOT / "build"))
+    args = parser.parse_args(argv)
+    build = pathlib.Path(args.build)
+    write(build / "lib" / f"vigillatch_{CORNER}.lib", build / "verilog", list(cells.CELLS))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
