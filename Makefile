@@ -12,7 +12,7 @@ TIMED = bash -c 'TIMEFORMAT="=== $$0: %R s wall, %U s user, %S s system"; time "
 
 SIGNOFF = signoff run
 
-.PHONY: all setup library views test unit signoff clean
+.PHONY: all setup library views test unit signoff benchmark clean
 
 all: library
 
@@ -33,6 +33,7 @@ library: setup
 	$(TIMED) extract signoff extract signoff/vigillatch.toml
 	$(TIMED) characterise $(PYTHON) -m vigillatch.characterise
 	$(TIMED) verilog $(PYTHON) -m vigillatch.verilog
+	$(TIMED) compare $(PYTHON) -m vigillatch.compare
 
 # copy the built views into the committed folders (never run in CI)
 views: library
@@ -45,6 +46,7 @@ views: library
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/doc/kit_comparison.md doc/
 
 unit: setup
 	$(TIMED) unit-tests $(PYTHON) -m pytest tests
@@ -54,6 +56,10 @@ signoff: library
 	$(TIMED) signoff-skew $(SIGNOFF) signoff/vigillatch_skew.toml
 
 test: library unit signoff
+
+# time one table as one ngspice run and as one run a point
+benchmark: library
+	$(PYTHON) -m vigillatch.characterise.benchmark
 
 clean:
 	rm -rf build

@@ -5,12 +5,13 @@ import pathlib
 import re
 import shutil
 import subprocess
+import warnings
 
 import numpy
 
 # Lines of an ngspice log that void a run
 FAULTS = re.compile(r"(?i)(^\s*error|\berror:|timestep too small|singular matrix|"
-                     r"no such vector|measure .*failed|failed!|could not find|"
+                     r"no such vector|is not available|measure .*failed|failed!|could not find|"
                      r"unknown (?:parameter|subckt|model)|aborted|gmin stepping failed|"
                      r"source stepping failed|iteration limit reached)")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -37,7 +38,8 @@ def run(deck, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.txt"):
         stale.unlink()
-    shutil.copy(spiceinit(), folder / ".spiceinit")
+    # Pin ngspice's OpenMP to one thread, because its idle second thread spins and doubles the CPU time
+    (folder / ".spiceinit").write_text(spiceinit().read_text() + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
 
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -80,7 +82,9 @@ def waveform(path, columns):
     if not path.is_file():
         raise SpiceError(f"{path}: ngspice wrote no data")
     try:
-        data = numpy.loadtxt(path, ndmin=2)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")     # an empty file is refused below
+            data = numpy.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise SpiceError(f"{path}: unreadable data ({error})") from None
     if data.shape[0] < 3 or data.shape[1] != columns + 1:

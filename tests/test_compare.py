@@ -1,0 +1,242 @@
+# Kit comparison tests
+
+import pathlib
+
+import pytest
+
+from vigillatch import compare
+from vigillatch.characterise import corners, ngspice, tables, waveform
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "extracted" / "vl_inv_1.spice"
+LIBRARY = ROOT / "build" / "lib" / "vigillatch_tt.lib"
+VDD = 3.3
+AGREEMENT = 0.10                # largest share by which Liberty and ngspice FO4 delays may differ
+
+# Synthetic inverter whose tables are linear, so bilinear lookup is exact
+SLEWS = (0.05, 0.25, 0.5)
+LOADS = (0.01, 0.04)
+CAPACITANCE = 0.005
+SYNTHETIC_VDD = 2.0
+SLOW = {"delay": lambda slew, load: 0.3 * slew + 4 * load,
+        "transition": lambda slew, load: 0.5 * slew + 7.5 * load,
+        "power": lambda slew, load: 0.02 + 0.1 * slew}
+FAST = {"delay": lambda slew, load: 0.1 * slew + 2 * load,
+        "transition": lambda slew, load: 0.25 * slew + 2.5 * load,
+        "power": lambda slew, load: 0.01 + 0.05 * slew}
+
+
+def table(name, template, formula):
+    rows = [", ".join(f"{formula(slew, load):.10g}" for load in LOADS) for slew in SLEWS]
+    body = ", \\\n            ".join(f'"{row}"' for row in rows)
+    return (f"        {name} ({template}) {{\n"
+            f"          values ( \\\n            {body} \\\n          );\n"
+            f"        }}\n")
+
+
+def synthetic(name, rise_slow, leakage_order):
+    """Liberty text of one inverter; leakage_order lists (when, pW) pairs."""
+    rise, fall = (SLOW, FAST) if rise_slow else (FAST, SLOW)
+    index_1 = ", ".join(f"{slew:g}" for slew in SLEWS)
+    index_2 = ", ".join(f"{load:g}" for load in LOADS)
+    leakage = "".join(f'    leakage_power () {{\n      value : {value:g};\n      when : "{when}";\n    }}\n'
+                      for when, value in leakage_order)
+    templates = "".join(f"  {kind} ({template}) {{\n    variable_1 : {first};\n"
+                        f"    variable_2 : total_output_net_capacitance;\n"
+                        f'    index_1 ("{index_1}");\n    index_2 ("{index_2}");\n  }}\n'
+                        for kind, template, first in (("lu_table_template", "delay_3x2", "input_net_transition"),
+                                                      ("power_lut_template", "energy_3x2", "input_transition_time")))
+    return ("/* synthetic inverter */\n"
+            "library (synthetic) {\n"
+            "  delay_model : table_lookup;\n"
+            "  capacitive_load_unit (1,pf);\n"
+            '  leakage_power_unit : "1pW";\n'
+            '  time_unit : "1ns";\n'
+            '  voltage_unit : "1V";\n'
+            "  nom_temperature : 25;\n"
+            f"  nom_voltage : {SYNTHETIC_VDD:g};\n"
+            + templates +
+            f"  cell ({name}) {{\n"
+            "    area : 4.5;\n"
+            "    cell_leakage_power : 30;\n"
+            + leakage +
+            f"    pin (A) {{\n      direction : input;\n      capacitance : {CAPACITANCE:g};\n    }}\n"
+            "    pin (Y) {\n      direction : output;\n      function : \"!A\";\n"
+            '      timing () {\n        related_pin : "A";\n        timing_sense : negative_unate;\n'
+            + table("cell_rise", "delay_3x2", rise["delay"])
+            + table("rise_transition", "delay_3x2", rise["transition"])
+            + table("cell_fall", "delay_3x2", fall["delay"])
+            + table("fall_transition", "delay_3x2", fall["transition"])
+            + '      }\n      internal_power () {\n        related_pin : "A";\n'
+            + table("rise_power", "energy_3x2", rise["power"])
+            + table("fall_power", "energy_3x2", fall["power"])
+            + "      }\n    }\n  }\n}\n")
+
+
+def write_synthetic(folder, name="vl_inv_1", rise_slow=True):
+    order = [("!A", 10), ("A", 50)] if rise_slow else [("A&!Y", 50), ("!A&Y", 10)]
+    path = pathlib.Path(folder) / f"{name}.lib"
+    path.write_text(synthetic(name, rise_slow, order))
+    return path
+
+
+def read(path, name="vl_inv_1"):
+    return compare.read_cell(compare.read_library(path), name, "tt", str(path))
+
+
+def test_interpolation_matches_hand_values():
+    first = (1.0, 3.0)
+    second = (10.0, 20.0, 40.0)
+    values = [[1.0, 2.0, 4.0],
+              [5.0, 7.0, 11.0]]
+
+    # Check centre, edge and corner points
+    for x, y, expected in ((2.0, 15.0, 3.75), (1.0, 30.0, 3.0), (2.5, 20.0, 5.75),
+                           (3.0, 40.0, 11.0), (1.0, 10.0, 1.0)):
+        found = compare.interpolate(first, second, values, x, y)
+        print(f"table at ({x:g}, {y:g}) is {found:.6g}, expected {expected:g}")
+        assert found == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("x, y", [(0.999, 15.0), (3.001, 15.0), (2.0, 9.99), (2.0, 40.01)])
+def test_point_outside_index_fails(x, y):
+    print(f"looking up ({x:g}, {y:g}) outside the index")
+    with pytest.raises(compare.LibertyError, match="extrapolation"):
+        compare.interpolate((1.0, 3.0), (10.0, 20.0, 40.0), [[1, 2, 4], [5, 7, 11]], x, y)
+
+
+@pytest.mark.parametrize("rise_slow", [True, False])
+def test_fanout_point_of_synthetic_inverter(tmp_path, rise_slow):
+    cell = read(write_synthetic(tmp_path, rise_slow=rise_slow))
+    result = compare.figures(cell)
+    print(f"rise slow {rise_slow}: slews {result.point.rise_slew:.6g} and {result.point.fall_slew:.6g} ns, "
+          f"delays {result.rise_delay:.6g} and {result.fall_delay:.6g} ns "
+          f"after {result.point.iterations} iterations")
+
+    # Hand solution at 0.02 pF with the slow edge's slew 0.2 ns and the fast edge's 0.1 ns
+    slow = {"slew": 0.2, "delay": 0.11, "energy": 0.03}
+    fast = {"slew": 0.1, "delay": 0.06, "energy": 0.02}
+    rise, fall = (slow, fast) if rise_slow else (fast, slow)
+    assert result.point.load == pytest.approx(0.02, rel=1e-12)
+    assert result.point.rise_slew == pytest.approx(rise["slew"], abs=1e-6)
+    assert result.point.fall_slew == pytest.approx(fall["slew"], abs=1e-6)
+    assert result.rise_delay == pytest.approx(rise["delay"], abs=1e-6)
+    assert result.fall_delay == pytest.approx(fall["delay"], abs=1e-6)
+    assert result.delay == pytest.approx(0.085, abs=1e-6)
+    assert result.rise_energy == pytest.approx(rise["energy"], abs=1e-6)
+    assert result.fall_energy == pytest.approx(fall["energy"], abs=1e-6)
+    assert result.internal_energy == pytest.approx(0.05, abs=1e-6)
+    assert result.cycle_energy == pytest.approx(0.05 + 0.02 * SYNTHETIC_VDD ** 2, abs=1e-6)
+
+    # Check leakage by state, whichever order and form the conditions take
+    assert (cell.leakage, cell.leakage_low, cell.leakage_high) == (30, 10, 50)
+    assert cell.vdd == SYNTHETIC_VDD
+
+
+def test_fanout_point_that_does_not_converge_fails(tmp_path):
+    cell = read(write_synthetic(tmp_path))
+    print("solving the FO4 slews with two iterations")
+    with pytest.raises(compare.LibertyError, match="did not converge"):
+        compare.figures(cell, iterations=2)
+
+
+def test_missing_file_fails(tmp_path):
+    print("reading an absent Liberty")
+    with pytest.raises(FileNotFoundError):
+        compare.read_library(tmp_path / "absent.lib")
+    with pytest.raises(FileNotFoundError):
+        compare.main(["--ours", str(tmp_path / "absent.lib"), "--output", str(tmp_path / "out.md")])
+    assert not (tmp_path / "out.md").exists()
+
+
+@pytest.mark.parametrize("cut", ["syntax", "truncated", "no fall_power"])
+def test_garbled_liberty_fails(tmp_path, cut):
+    text = synthetic("vl_inv_1", True, [("!A", 10), ("A", 50)])
+    if cut == "syntax":
+        text = text.replace("area : 4.5;", "area : ;")
+    elif cut == "truncated":
+        text = text[:len(text) // 2]
+    else:
+        start = text.index("        fall_power")
+        text = text[:start] + text[text.index("        }\n", start) + 10:]
+    path = tmp_path / "garbled.lib"
+    path.write_text(text)
+    print(f"reading a Liberty with {cut}")
+    with pytest.raises(compare.LibertyError):
+        compare.figures(read(path))
+
+
+def test_kit_liberty_reads():
+    cell = read(compare.KIT, "sg13g2_inv_1")
+    print(f"sg13g2_inv_1: area {cell.area:g} um2, input {cell.capacitance * 1e3:.4g} fF at {cell.vdd:g} V")
+    assert cell.area == pytest.approx(5.4432)
+    assert cell.capacitance == pytest.approx(0.00286745)
+    assert cell.vdd == pytest.approx(1.2)
+
+
+def test_document_names_its_sources(tmp_path):
+    ours = write_synthetic(tmp_path)
+    kit = write_synthetic(tmp_path, "sg13g2_inv_1", rise_slow=False)
+    output = tmp_path / "doc" / "kit_comparison.md"
+    assert compare.main(["--ours", str(ours), "--kit", str(kit), "--output", str(output)]) == 0
+
+    lines = output.read_text().splitlines()
+    print(lines[0])
+    assert "written by vigillatch.compare" in lines[0]
+    assert str(ours) in lines[0] and str(kit) in lines[0]
+    assert "| FO4 delay (ps) | 85.00 | 85.00 | 1.00 |" in lines
+    assert "| Total energy per cycle at FO4 (fJ) | 130.0 | 130.0 | 1.00 |" in lines
+
+
+def chain_deck(netlist):
+    """An inverter chain whose third stage drives four copies and whose second drives four."""
+    lines = ["* vl_inv_1 FO4 chain: written by tests/test_compare.py",
+             f".lib {corners.models_folder() / 'cornerMOShv.lib'} mos_tt",
+             ".temp 25",
+             f".include {pathlib.Path(netlist).resolve()}",
+             f"vvdd vdd 0 {VDD:g}",
+             "vvss vss 0 0",
+             f"vsource n0 0 pwl(0 0 0.2n 0 0.3n {VDD:g} 2.3n {VDD:g} 2.4n 0)"]
+
+    # Place the stages and their extra loads
+    for stage in range(3):
+        lines.append(f"xstage{stage} n{stage} n{stage + 1} vdd vss vl_inv_1")
+    for node in (1, 2):
+        lines += [f"xload{node}_{k} n{node} open{node}_{k} vdd vss vl_inv_1" for k in range(3)]
+    lines += [f"xload3_{k} n3 open3_{k} vdd vss vl_inv_1" for k in range(4)]
+
+    lines += [tables.OPTIONS, ".control", "set wr_singlescale",
+              "tran 1p 4.5n 0 1p", "wrdata chain.txt v(n2) v(n3)", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def test_fo4_delay_matches_ngspice(tmp_path):
+    for path in (NETLIST, LIBRARY):
+        assert path.is_file(), f"{path} is missing: run make library first"
+
+    # Read the Liberty figure
+    liberty = compare.figures(read(LIBRARY))
+    print(f"Liberty FO4: rise {liberty.rise_delay * 1e3:.4g} ps, fall {liberty.fall_delay * 1e3:.4g} ps, "
+          f"mean {liberty.delay * 1e3:.4g} ps")
+
+    # Simulate the chain
+    print(f"running ngspice in {tmp_path}")
+    ngspice.run(chain_deck(NETLIST), tmp_path)
+    data = ngspice.waveform(tmp_path / "chain.txt", 2)
+    time, source, output = data[:, 0], data[:, 1], data[:, 2]
+
+    # Measure both edges of the stage under test
+    middle = waveform.DELAY_LEVEL * VDD
+    source_rise = waveform.crossing(time, source, middle, True)
+    output_fall = waveform.crossing(time, output, middle, False, after=source_rise)
+    source_fall = waveform.crossing(time, source, middle, False, after=output_fall)
+    output_rise = waveform.crossing(time, output, middle, True, after=source_fall)
+    fall_delay = (output_fall - source_rise) * 1e9
+    rise_delay = (output_rise - source_fall) * 1e9
+    delay = 0.5 * (rise_delay + fall_delay)
+    print(f"ngspice FO4: rise {rise_delay * 1e3:.4g} ps, fall {fall_delay * 1e3:.4g} ps, "
+          f"mean {delay * 1e3:.4g} ps")
+    print(f"Liberty over ngspice: {liberty.delay / delay:.4f}")
+
+    assert rise_delay > 0 and fall_delay > 0
+    assert liberty.delay == pytest.approx(delay, rel=AGREEMENT)
