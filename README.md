@@ -2,7 +2,7 @@
 
 vigillatch is a library of hardened storage cells for IHP SG13G2. Every cell is built from the thick-oxide devices `sg13_hv_nmos` and `sg13_hv_pmos` and runs from 3.3 V. The bits are meant to replace the 1.2 V `sg13g2_dlhq_1` latches that hold trim, threshold and mask settings in pixel read-out chips, and the library measures how far each bit can drift before it loses its state.
 
-Each cell is described in Python as a circuit and a placement. The circuit gives the CDL. The placement gives a Magic Tcl script, which Magic runs in batch to write the layout, GDS and LEF. Nothing is drawn by hand. The thick-oxide row that every cell sits in is stated once, in `vigillatch/row.py`, and `doc/row.md` explains its height.
+Each cell is described in Python as a circuit and a placement. The circuit gives the CDL. The placement gives a Magic Tcl script, which Magic runs in batch to write the layout, GDS and LEF. Nothing is drawn by hand. The project's own ngspice runs on the extracted netlist give a Liberty model at tt, ss and ff, and the Verilog model is written from the typical Liberty. `doc/characterisation.md` explains the models, and `doc/kit_comparison.md` compares `vl_inv_1` with the kit's `sg13g2_inv_1`. The thick-oxide row that every cell sits in is stated once, in `vigillatch/row.py`, and `doc/row.md` explains its height.
 
 ## Cells
 
@@ -17,7 +17,7 @@ The storage bits, the other drives, the tie cells and the read-port driver are n
 
 ## Tools
 
-You need these on the PATH: Magic, KLayout with its Python module, ngspice, and `signoff`, the sign-off command installed on the machine (`signoff help` describes it). The kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). The Makefile sets `PDK=ihp-sg13g2` for every tool it calls.
+You need these on the PATH: Magic, KLayout with its Python module, ngspice, OpenSTA (`sta`, for a unit test that reads the Liberty back), and `signoff`, the sign-off command installed on the machine (`signoff help` describes it). The kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). The Makefile sets `PDK=ihp-sg13g2` for every tool it calls. The Python packages (numpy, liberty-parser and pytest) come from PyPI into `.venv`.
 
 ## Building and testing
 
@@ -26,17 +26,19 @@ make
 make test
 ```
 
-`make` creates a Python environment in `.venv` (with the packages of `pyproject.toml`), builds every cell under `build/` and extracts it with `signoff extract`. `make test` runs the unit tests and then `signoff run` on `signoff/vigillatch.toml` and `signoff/vigillatch_skew.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+`make` creates a Python environment in `.venv` (with the packages of `pyproject.toml`), builds every cell under `build/`, extracts it with `signoff extract`, characterises it and writes its Liberty and Verilog. `make test` runs the unit tests and then `signoff run` on `signoff/vigillatch.toml` and `signoff/vigillatch_skew.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
-Every generator writes only under `build/`. After you change a cell, run `make views` to copy its CDL, Tcl and LEF into `cells/` and `lef/`, and commit them. CI never runs `make views`, so a view that was not regenerated fails signoff's `rebuilt` check.
+Every generator writes only under `build/`. After you change a cell, run `make views` to copy its CDL, Tcl, LEF, Liberty and Verilog into `cells/`, `lef/`, `lib/` and `verilog/`, and commit them. CI never runs `make views`, so a view that was not regenerated fails signoff's `rebuilt` check.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| `vigillatch/` | row statement, cell descriptions, layout generator |
+| `vigillatch/` | row statement, cell descriptions, layout generator, characteriser, Verilog writer |
 | `cells/NAME/` | generated CDL and Magic Tcl of each cell |
 | `lef/` | generated LEF of each cell and of the site |
+| `lib/` | generated Liberty at tt, ss and ff |
+| `verilog/` | generated Verilog model of each cell |
 | `signoff/` | signoff configurations, the specification and the pending list |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
-| `doc/` | row study and design review |
+| `doc/` | row study, design review, timing models and the kit comparison |
