@@ -91,6 +91,17 @@ def test_edge_whose_output_never_settles_fails():
         waveform.measure(time, source, output, supply, current, VDD, False, True)
 
 
+@pytest.mark.parametrize("short, settles", [(0.019, True), (0.021, False)])
+def test_settling_limit(short, settles):
+    time, source, output, supply, current = synthetic_edge(output_rises=True)
+    output = numpy.minimum(output, (1 - short) * VDD)
+    if settles:
+        waveform.measure(time, source, output, supply, current, VDD, False, True)
+    else:
+        with pytest.raises(EdgeError, match="not settled"):
+            waveform.measure(time, source, output, supply, current, VDD, False, True)
+
+
 def test_input_charge_of_the_wrong_sign_fails():
     time, source, output, supply, current = synthetic_edge(output_rises=False)
     with pytest.raises(EdgeError, match="wrong sign"):
@@ -239,6 +250,22 @@ def test_leakage_deck_counts_the_input_source():
     circuit, _ = cells.describe("vl_inv_1")
     deck = tables.leakage_deck(circuit, "netlist.spice", TT, [{"A": 0}, {"A": 1}])
     assert "let leak_1 = -(3.3 * i(vVDD) + 3.3 * i(vA))" in deck
+
+
+@pytest.mark.parametrize("printed", ["leak_0 = 3.9e-13\nleak_1 = -1e-15\n", "leak_0 = 0\nleak_1 = 7e-13\n"])
+def test_leakage_that_is_not_positive_fails(tmp_path, monkeypatch, printed):
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "vl_inv_1.spice").write_text("* stand-in\n")
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder: printed)
+    with pytest.raises(ngspice.SpiceError, match="not positive"):
+        run.run_leakage(tmp_path, "vl_inv_1", TT)
+
+
+def test_leakage_states_are_keyed_by_condition(tmp_path, monkeypatch):
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "vl_inv_1.spice").write_text("* stand-in\n")
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder: "leak_0 = 3.9e-13\nleak_1 = 7.1e-13\n")
+    assert run.run_leakage(tmp_path, "vl_inv_1", TT) == {"!A": pytest.approx(0.39), "A": pytest.approx(0.71)}
 
 
 def test_missing_netlist_fails(tmp_path):
