@@ -68,3 +68,11 @@ Signoff's `arcs` check simulates the delays, slews, pin capacitances, leakage st
 | FO4 delay at tt | a chain of `vl_inv_1` stages, each driving four copies | `tests/test_compare.py` | 145.2 ps from Liberty against 152.2 ps in ngspice |
 
 The leakage states differ by a factor of 1.8 and the two energies differ in sign, so a swapped state or edge fails these tests, and so does a factor of 2. The FO4 test allows 10%. Its rising edge is the worse, at 7%, because the chain's input slews are 15% to 20% longer than the Liberty's fixed point predicts.
+
+signoff also runs the bench `inv_kit` (`benches/inv_kit.sp`) at tt, which drives `vl_inv_1` at a fan-out of four in a chain and holds two unloaded copies in each input state. Its figures are stretch rows that gate nothing, and the goals `inv_fo4_vs_kit`, `inv_leakage_vs_kit` and `inv_energy_vs_kit` divide them by the kit figures of `doc/kit_comparison.md`.
+
+| Figure at tt | Liberty, through `vigillatch.compare` | Bench `inv_kit` in `signoff run` |
+|---|---|---|
+| FO4 delay | 145.2 ps | 152.2 ps |
+| Leakage, mean of both states | 0.5535 pW | 0.5535 pW |
+| Energy per cycle at FO4, load included | 307.8 fJ | 310.3 fJ |
