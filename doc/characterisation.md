@@ -71,7 +71,7 @@ The leakage states differ by a factor of 1.8 and the two energies differ in sign
 
 signoff also runs the bench `inv_kit` (`benches/inv_kit.sp`) at tt, which drives `vl_inv_1` at a fan-out of four in a chain and holds two unloaded copies in each input state. Its figures are stretch rows that gate nothing, and the goals `inv_fo4_vs_kit`, `inv_leakage_vs_kit` and `inv_energy_vs_kit` divide them by the kit figures of `doc/kit_comparison.md`.
 
-| Figure at tt | Liberty, through `vigillatch.compare` | Bench `inv_kit` in `signoff run` |
+| Figure at tt | Liberty, through `vigillatch.compare` | Bench `inv_kit` in `signoff run` at commit 922997a |
 |---|---|---|
 | FO4 delay | 145.2 ps | 152.2 ps |
 | Leakage, mean of both states | 0.5535 pW | 0.5535 pW |
