@@ -7,7 +7,8 @@ import sys
 from dataclasses import dataclass
 
 import numpy
-from liberty.parser import parse_liberty
+
+from vigillatch.reader import LibertyError, read_library, unquote
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OURS = ROOT / "build" / "lib" / "vigillatch_tt.lib"
@@ -24,27 +25,6 @@ UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1pW"}
 LOAD_UNIT = [1.0, "pf"]
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLE = "total_output_net_capacitance"
-
-
-class LibertyError(ValueError):
-    pass
-
-
-def unquote(value):
-    return str(value).strip().strip('"')
-
-
-def read_library(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:    # the parser raises bare exceptions on bad syntax
-        raise LibertyError(f"{path}: unreadable Liberty ({error})") from None
-    if library.group_name != "library":
-        raise LibertyError(f"{path}: top group is {library.group_name}, not library")
-    return library
 
 
 def named_group(parent, kind, name, where):

@@ -5,27 +5,12 @@ import pathlib
 import re
 import sys
 
-from liberty.parser import parse_liberty
-
 from vigillatch import cells
+from vigillatch.reader import read_library, unquote
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNER = "tt"
 DELAY_POINT = (3, 3)            # index_1 and index_2 positions of the specify delays
-
-
-def read_library(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing: characterise first")
-    try:
-        return parse_liberty(path.read_text())
-    except Exception as error:    # the parser raises bare exceptions on bad syntax
-        raise ValueError(f"{path}: unreadable Liberty ({error})") from None
-
-
-def unquote(value):
-    return str(value).strip('"')
 
 
 def table_value(group, name, point=DELAY_POINT):
