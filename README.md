@@ -28,6 +28,8 @@ make test
 
 `make` creates a Python environment in `.venv` (with the packages of `pyproject.toml`), builds every cell under `build/`, extracts it with `signoff extract`, characterises it and writes its Liberty and Verilog. `make test` runs the unit tests and then `signoff run` on `signoff/vigillatch.toml` and `signoff/vigillatch_skew.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
+`make benchmark` times one characterisation table run as one ngspice process and as one process a point, and `doc/characterisation.md` records its result.
+
 Every generator writes only under `build/`. After you change a cell, run `make views` to copy its CDL, Tcl, LEF, Liberty and Verilog into `cells/`, `lef/`, `lib/` and `verilog/`, and commit them. CI never runs `make views`, so a view that was not regenerated fails signoff's `rebuilt` check.
 
 ## Layout
