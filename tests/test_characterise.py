@@ -8,6 +8,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from vigillatch import cells, verilog
+from vigillatch.circuit import Circuit, Port
+from vigillatch.logic import Arc, Logic
 from vigillatch.characterise import corners, liberty, ngspice, run, tables, waveform
 from vigillatch.characterise.corners import Corner
 from vigillatch.characterise.waveform import Edge, EdgeError
@@ -379,3 +381,23 @@ def test_garbled_liberty_fails(tmp_path):
 def test_run_folder_pins_ngspice_to_one_thread(tmp_path):
     ngspice.run("* empty\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n", tmp_path / "run")
     assert (tmp_path / "run" / ".spiceinit").read_text().rstrip().endswith("set num_threads=1")
+
+
+def test_conditional_arcs_become_conditional_paths(tmp_path):
+    circuit = Circuit("probe_nand", [Port("A", "input"), Port("B", "input"), Port("Y", "output"),
+                                     Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")])
+    logic = Logic({"Y": "!(A&B)"}, (Arc("A", "Y", "negative_unate", {"B": 1}),
+                                    Arc("B", "Y", "negative_unate", {"A": 1})))
+    result = run.Result()
+    result.leakage = {"!A&!B": 0.1, "!A&B": 0.2, "A&!B": 0.3, "A&B": 0.4}
+    result.capacitance = {"A": (0.006, 0.006), "B": (0.007, 0.007)}
+    result.tables = {0: {"vdd": VDD, "rise": fake_grid(30, 40, 50), "fall": fake_grid(20, 25, -10)},
+                     1: {"vdd": VDD, "rise": fake_grid(35, 40, 50), "fall": fake_grid(25, 25, -10)}}
+    path = tmp_path / "nand.lib"
+    body = liberty.logic_cell("probe_nand", 10.0, logic, circuit, result)
+    path.write_text(liberty.library("nand_tt", TT, [("probe_nand", body, 1)]))
+    text = "\n".join(verilog.module("probe_nand", verilog.read_library(path), ["A", "B", "Y"]))
+    print(text)
+    assert "assign Y = ~(A&B);" in text
+    assert "if (B) (A => Y) = (0.2100, 0.1400);" in text
+    assert "if (A) (B => Y) = (0.2450, 0.1750);" in text

@@ -5,7 +5,7 @@ import pathlib
 import pytest
 
 from vigillatch import compare
-from vigillatch.characterise import corners, ngspice, tables, waveform
+from vigillatch.characterise import corners, ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "vl_inv_1.spice"
@@ -188,55 +188,31 @@ def test_document_names_its_sources(tmp_path):
     assert "| Total energy per cycle at FO4 (fJ) | 130.0 | 130.0 | 1.00 |" in lines
 
 
-def chain_deck(netlist):
-    """An inverter chain whose third stage drives four copies and whose second drives four."""
-    lines = ["* vl_inv_1 FO4 chain: written by tests/test_compare.py",
-             f".lib {corners.models_folder() / 'cornerMOShv.lib'} mos_tt",
-             ".temp 25",
-             f".include {pathlib.Path(netlist).resolve()}",
-             f"vvdd vdd 0 {VDD:g}",
-             "vvss vss 0 0",
-             f"vsource n0 0 pwl(0 0 0.2n 0 0.3n {VDD:g} 2.3n {VDD:g} 2.4n 0)"]
-
-    # Place the stages and their extra loads
-    for stage in range(3):
-        lines.append(f"xstage{stage} n{stage} n{stage + 1} vdd vss vl_inv_1")
-    for node in (1, 2):
-        lines += [f"xload{node}_{k} n{node} open{node}_{k} vdd vss vl_inv_1" for k in range(3)]
-    lines += [f"xload3_{k} n3 open3_{k} vdd vss vl_inv_1" for k in range(4)]
-
-    lines += [tables.OPTIONS, ".control", "set wr_singlescale",
-              "tran 1p 4.5n 0 1p", "wrdata chain.txt v(n2) v(n3)", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+def bench_deck(netlist):
+    """The signoff bench inv_kit with the tt header that signoff would give it."""
+    bench = (ROOT / "benches" / "inv_kit.sp").read_text().splitlines()
+    header = next(corner for corner in corners.read() if corner.name == "tt").header()
+    return "\n".join(bench[:1] + header + [f".param vdd={VDD:g}", f".include {netlist}"] + bench[1:]) + "\n"
 
 
-def test_fo4_delay_matches_ngspice(tmp_path):
+def test_fo4_figures_match_the_bench(tmp_path):
     for path in (NETLIST, LIBRARY):
         assert path.is_file(), f"{path} is missing: run make library first"
 
-    # Read the Liberty figure
+    # Read the Liberty figures
     liberty = compare.figures(read(LIBRARY))
     print(f"Liberty FO4: rise {liberty.rise_delay * 1e3:.4g} ps, fall {liberty.fall_delay * 1e3:.4g} ps, "
-          f"mean {liberty.delay * 1e3:.4g} ps")
+          f"mean {liberty.delay * 1e3:.4g} ps, leakage {liberty.cell.leakage:.4g} pW, "
+          f"energy per cycle {liberty.cycle_energy * 1e3:.4g} fJ")
 
-    # Simulate the chain
-    print(f"running ngspice in {tmp_path}")
-    ngspice.run(chain_deck(NETLIST), tmp_path)
-    data = ngspice.waveform(tmp_path / "chain.txt", 2)
-    time, source, output = data[:, 0], data[:, 1], data[:, 2]
+    # Run the chain of the bench
+    print(f"running benches/inv_kit.sp in {tmp_path}")
+    log = ngspice.run(bench_deck(NETLIST), tmp_path)
+    bench = ngspice.printed(log, ["fo4_ps", "leakage_pw", "energy_fj"], tmp_path)
+    print(f"bench: FO4 {bench['fo4_ps']:.4g} ps, leakage {bench['leakage_pw']:.4g} pW, "
+          f"energy per cycle {bench['energy_fj']:.4g} fJ")
+    print(f"Liberty over bench FO4: {liberty.delay * 1e3 / bench['fo4_ps']:.4f}")
 
-    # Measure both edges of the stage under test
-    middle = waveform.DELAY_LEVEL * VDD
-    source_rise = waveform.crossing(time, source, middle, True)
-    output_fall = waveform.crossing(time, output, middle, False, after=source_rise)
-    source_fall = waveform.crossing(time, source, middle, False, after=output_fall)
-    output_rise = waveform.crossing(time, output, middle, True, after=source_fall)
-    fall_delay = (output_fall - source_rise) * 1e9
-    rise_delay = (output_rise - source_fall) * 1e9
-    delay = 0.5 * (rise_delay + fall_delay)
-    print(f"ngspice FO4: rise {rise_delay * 1e3:.4g} ps, fall {fall_delay * 1e3:.4g} ps, "
-          f"mean {delay * 1e3:.4g} ps")
-    print(f"Liberty over ngspice: {liberty.delay / delay:.4f}")
-
-    assert rise_delay > 0 and fall_delay > 0
-    assert liberty.delay == pytest.approx(delay, rel=AGREEMENT)
+    assert liberty.delay * 1e3 == pytest.approx(bench["fo4_ps"], rel=AGREEMENT)
+    assert liberty.cell.leakage == pytest.approx(bench["leakage_pw"], rel=0.05)
+    assert liberty.cycle_energy * 1e3 == pytest.approx(bench["energy_fj"], rel=0.05)

@@ -41,6 +41,9 @@ class Circuit:
     ports: list
     devices: list = field(default_factory=list)
 
+    def signal_inputs(self):
+        return [port.name for port in self.ports if port.direction == "input" and port.use == "signal"]
+
     def cdl(self):
         pins = " ".join(port.name for port in self.ports)
         kinds = {"input": "I", "output": "O", "inout": "B"}

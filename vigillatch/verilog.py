@@ -54,7 +54,8 @@ def module(name, library, order):
             related = unquote(timing["related_pin"])
             rise, slew, load = table_value(timing, "cell_rise")
             fall, _, _ = table_value(timing, "cell_fall")
-            paths.append(f"    ({related} => {pin}) = ({rise:.4f}, {fall:.4f});")
+            condition = f"if ({expression(timing['when'])}) " if timing["when"] is not None else ""
+            paths.append(f"    {condition}({related} => {pin}) = ({rise:.4f}, {fall:.4f});")
             point = (slew, load)
     lines.append("  specify")
     lines += paths

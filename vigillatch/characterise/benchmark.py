@@ -7,7 +7,7 @@ import sys
 import time
 
 from vigillatch import cells
-from vigillatch.characterise import corners, ngspice, run, tables, waveform
+from vigillatch.characterise import corners, ngspice, run, tables
 
 CELL = "vl_inv_1"
 
@@ -15,16 +15,6 @@ CELL = "vl_inv_1"
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def measure_points(folder, points, corner, arc, input_rises):
-    delays = {}
-    for i, j in points:
-        data = ngspice.waveform(folder / tables.point_file(i, j), 4)
-        edge = waveform.measure(data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4],
-                                corner.vdd, input_rises, arc.output_rises(input_rises))
-        delays[(i, j)] = edge.delay
-    return delays
 
 
 def main(argv=None):
@@ -58,11 +48,11 @@ def main(argv=None):
     print(f"one process a point: {point_wall:.2f} s wall, {point_cpu:.2f} s CPU")
 
     # compare the delays of both ways
-    together = measure_points(folder / "table", points, corner, arc, True)
+    together = run.measure_points(folder / "table", points, corner, arc, True)
     apart = {}
     for i, j in points:
-        apart.update(measure_points(folder / "point" / f"{i}_{j}", [(i, j)], corner, arc, True))
-    difference = max(abs(together[key] - apart[key]) for key in points)
+        apart.update(run.measure_points(folder / "point" / f"{i}_{j}", [(i, j)], corner, arc, True))
+    difference = max(abs(together[key].delay - apart[key].delay) for key in points)
     print(f"largest delay difference between the two ways: {difference * 1e12:.3f} ps")
     print(f"ratio, point runs over table run: {point_wall / table_wall:.1f} in wall time, "
           f"{point_cpu / table_cpu:.1f} in CPU time")

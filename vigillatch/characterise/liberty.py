@@ -159,7 +159,7 @@ def internal_energy(point, load_pf, edge, vdd):
 
 
 def library(name, corner, cells):
-    """Whole Liberty text; cells is a list of (name, lines) in library order."""
+    """Whole Liberty text; cells is a list of (name, lines, drive) in library order."""
     drives = {cell[2] for cell in cells if cell[2]}
     lines = [f"/* {name}: written by vigillatch.characterise from build/extracted */",
              f"library ({name}) {{"]

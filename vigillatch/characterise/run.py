@@ -41,19 +41,27 @@ def run_arc(build, name, corner, arc_number, input_rises):
     ngspice.run(deck, folder)
 
     grid = [[None] * len(tables.LOADS) for _ in tables.SLEWS]
-    for i, j in points:
-        path = folder / tables.point_file(i, j)
-        data = ngspice.waveform(path, 4)
-        try:
-            grid[i][j] = waveform.measure(data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4],
-                                          corner.vdd, input_rises, arc.output_rises(input_rises))
-        except waveform.EdgeError as error:
-            raise waveform.EdgeError(f"{path}: {error}") from None
+    for (i, j), edge in measure_points(folder, points, corner, arc, input_rises).items():
+        grid[i][j] = edge
     return grid
 
 
+def measure_points(folder, points, corner, arc, input_rises):
+    """Edge of each table point whose waveforms a run wrote into folder."""
+    edges = {}
+    for i, j in points:
+        path = pathlib.Path(folder) / tables.point_file(i, j)
+        data = ngspice.waveform(path, 4)
+        try:
+            edges[(i, j)] = waveform.measure(data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4],
+                                             corner.vdd, input_rises, arc.output_rises(input_rises))
+        except waveform.EdgeError as error:
+            raise waveform.EdgeError(f"{path}: {error}") from None
+    return edges
+
+
 def input_states(circuit):
-    inputs = [port.name for port in circuit.ports if port.direction == "input" and port.use == "signal"]
+    inputs = circuit.signal_inputs()
     states = []
     for code in range(2 ** len(inputs)):
         states.append({pin: (code >> k) & 1 for k, pin in enumerate(reversed(inputs))})
@@ -69,7 +77,7 @@ def run_leakage(build, name, corner):
     values = ngspice.printed(log, [f"leak_{k}" for k in range(len(states))], folder)
     leakage = {}
     for k, state in enumerate(states):
-        when = "&".join(pin if state[pin] else f"!{pin}" for pin in inputs)
+        when = liberty.when_text(state)
         power = values[f"leak_{k}"] * 1e12
         if power <= 0:
             raise ngspice.SpiceError(f"{folder}: leakage of {when} is {power:.4g} pW, not positive")
@@ -127,8 +135,7 @@ def cell_lines(name, corner, result):
     area = round(placement.width * row.HEIGHT, 4)
     if logic.physical:
         return liberty.physical_cell(name, area, logic.physical), None
-    inputs = [port.name for port in circuit.ports if port.direction == "input" and port.use == "signal"]
-    missing = [pin for pin in inputs if None in result.capacitance.get(pin, (None, None))]
+    missing = [pin for pin in circuit.signal_inputs() if None in result.capacitance.get(pin, (None, None))]
     if missing:
         raise ValueError(f"{name}: no arc gives the capacitance of {', '.join(missing)}")
     return liberty.logic_cell(name, area, logic, circuit, result), logic.drive

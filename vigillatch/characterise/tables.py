@@ -29,7 +29,7 @@ def loads(drive):
 
 
 def window(slew_ns, load_pf, drive):
-    """Start, stop and largest step of the transient at one table point, in s."""
+    """Ramp length, stop time and largest step of the transient at one table point, in s."""
     ramp = slew_ns * 1e-9 / RAMP_SHARE
     stop = START + ramp + SETTLE + RESISTANCE * load_pf * 1e-12 / drive
     step = max(0.5e-12, min(ramp / 40, 10e-12))
@@ -96,7 +96,7 @@ def point_file(i, j):
 
 def leakage_deck(circuit, netlist, corner, states):
     """One deck with an operating point for each input state; states are dicts of pin to 0 or 1."""
-    inputs = [port.name for port in circuit.ports if port.direction == "input" and port.use == "signal"]
+    inputs = circuit.signal_inputs()
     lines = [f"* {circuit.name} leakage at {corner.name}: written by vigillatch.characterise"]
     lines += corner.header()
     lines += [f".include {pathlib.Path(netlist).resolve()}",

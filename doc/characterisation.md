@@ -65,9 +65,9 @@ Signoff's `arcs` check simulates the delays, slews, pin capacitances, leakage st
 |---|---|---|---|
 | Leakage, A low and A high, at tt and ss | a lone off NMOS and a lone off PMOS with the extracted device cards, each at VDD | `tests/test_characterise_second.py` | within 0.1% in every state |
 | `rise_power` and `fall_power` at 0.1 ns and 0.02 pF, tt | one pulse in a separate deck, with ngspice's `meas integ` of the VDD current over each edge | `tests/test_characterise_second.py` | 53.27 fJ against 53.23 fJ, and -12.39 fJ against -12.38 fJ |
-| FO4 delay at tt | a chain of `vl_inv_1` stages, each driving four copies | `tests/test_compare.py` | 145.2 ps from Liberty against 152.2 ps in ngspice |
+| FO4 delay, mean leakage and energy per cycle at tt | the bench `inv_kit` below, run with the tt models | `tests/test_compare.py` | 145.2 ps against 152.2 ps, 0.5535 pW against 0.5535 pW, 307.8 fJ against 310.3 fJ |
 
-The leakage states differ by a factor of 1.8 and the two energies differ in sign, so a swapped state or edge fails these tests, and so does a factor of 2. The FO4 test allows 10%. Its rising edge is the worse, at 7%, because the chain's input slews are 15% to 20% longer than the Liberty's fixed point predicts.
+The leakage states differ by a factor of 1.8 and the two energies differ in sign, so a swapped state or edge fails these tests, and so does a factor of 2. The FO4 test allows 10% on the delay and 5% on leakage and energy. The Liberty delay is 4.6% short, mostly on the rising edge, because the chain's input slews are 15% to 20% longer than the Liberty's fixed point predicts.
 
 signoff also runs the bench `inv_kit` (`benches/inv_kit.sp`) at tt, which drives `vl_inv_1` at a fan-out of four in a chain and holds two unloaded copies in each input state. Its figures are stretch rows that gate nothing, and the goals `inv_fo4_vs_kit`, `inv_leakage_vs_kit` and `inv_energy_vs_kit` divide them by the kit figures of `doc/kit_comparison.md`.
 
