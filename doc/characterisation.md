@@ -49,19 +49,21 @@ Each run folder gets the kit's `.spiceinit` with `set num_threads=1` added. With
 
 To compare one process per table with one process per point, run `make benchmark`. It runs the 49 points of the `vl_inv_1` table for a rising input at tt both ways, one run after another, and checks that the delays agree.
 
-| Way | Wall time | CPU time |
-|---|---|---|
-| One ngspice process for the table | 3.15 s | 3.12 s |
-| One ngspice process a point | 5.87 s | 5.78 s |
-| Ratio | 1.9 | 1.9 |
+Three runs of `make benchmark` in a row on the 8-core development machine at commit 793f417 gave these times. In every run the delays of both ways agreed to 0.001 ps.
 
-These figures are from `make benchmark` on the 8-core development machine at commit cb045b6, where the delays of both ways agreed to 0.001 ps. A process loads only the hv model corner, which costs about 57 ms a run here.
+| Run | One process for the table | One process a point | Ratio in wall time | Ratio in CPU time |
+|---|---|---|---|---|
+| 1 | 3.37 s | 6.58 s | 2.0 | 1.9 |
+| 2 | 6.32 s | 8.63 s | 1.4 | 1.3 |
+| 3 | 6.36 s | 9.96 s | 1.6 | 1.5 |
+
+The machine's speed drifted between runs, and the CPU time of the same table run doubled with it. One more run of the same code, just before that commit, gave a ratio of 1.1 in wall time, so read the ratio as 1.1 to 2.0. One process per table was the faster in every run. A process loads only the hv model corner, which costs about 50 to 75 ms a run here.
 
 ## Second methods
 
 Signoff's `arcs` check simulates the delays, slews, pin capacitances, leakage states and rise plus fall energies again, at one grid point each. The project also compares leakage and each edge's energy by its own definition, and the FO4 delay that `doc/kit_comparison.md` reports, against a second method.
 
-| Figure | Second method | Test | Result in `make test` at commit cb045b6 |
+| Figure | Second method | Test | Result in `make test` at commit 793f417 |
 |---|---|---|---|
 | Leakage, A low and A high, at tt and ss | a lone off NMOS and a lone off PMOS with the extracted device cards, each at VDD | `tests/test_characterise_second.py` | within 0.1% in every state |
 | `rise_power` and `fall_power` at 0.1 ns and 0.02 pF, tt | one pulse in a separate deck, with ngspice's `meas integ` of the VDD current over each edge | `tests/test_characterise_second.py` | 53.27 fJ against 53.23 fJ, and -12.39 fJ against -12.38 fJ |
