@@ -113,3 +113,15 @@ def m1_tracks(y0, y1):
 def m2_tracks(x0, x1):
     """Places of the vertical Metal2 tracks inside [x0, x1]."""
     return tracks(M2_TRACK_OFFSET, M2_TRACK_PITCH, x0, x1)
+
+# guarded storage frame: heights shared by every bit, from bottom to top
+GATE_CONTACT_BAND = round(POLY_CONTACT_TO_ACTIV + CONTACT + CONTACT_IN_POLY + POLY_TO_ACTIV, 3)  # 0.44
+RING_P_LOW = (TIE_INSET, round(TIE_INSET + RING_ACTIV, 3))                     # p+ ring, bottom side
+STORE_NMOS_Y = round(RING_P_LOW[1] + GATE_CONTACT_BAND, 3)                     # NMOS Activ bottom
+RING_P_HIGH = (round(NMOS_TOP_MAX - RING_ACTIV - GRID, 3), round(NMOS_TOP_MAX - GRID, 3))
+STORE_WN_MAX = round(RING_P_HIGH[0] - GATE_CONTACT_BAND - STORE_NMOS_Y, 3)     # 0.99
+RING_N_LOW = (PMOS_BOTTOM_MIN, round(PMOS_BOTTOM_MIN + RING_ACTIV, 3))         # n+ ring, bottom side
+STORE_PMOS_Y = round(RING_N_LOW[1] + GATE_CONTACT_BAND, 3)                     # PMOS Activ bottom
+RING_N_HIGH = (round(HEIGHT - TIE_INSET - RING_ACTIV, 3), round(HEIGHT - TIE_INSET, 3))
+STORE_WP_MAX = round(RING_N_HIGH[0] - GATE_CONTACT_BAND - STORE_PMOS_Y, 3)     # 1.995
+RING_SIDE_INSET = 0.15           # ring Activ from a cell side, so neighbours keep pSD.d and Act.b

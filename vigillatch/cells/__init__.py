@@ -1,6 +1,6 @@
 # Cell registry
 
-from vigillatch.cells import fill, inv, tap
+from vigillatch.cells import fill, inv, stbit, tap
 from vigillatch.logic import Logic
 
 CELLS = {
@@ -8,6 +8,12 @@ CELLS = {
     "vl_tap_1": tap.tap_1,
     "vl_fill_1": lambda: fill.fill("vl_fill_1", 1),
     "vl_fill_2": lambda: fill.fill("vl_fill_2", 2),
+    "vl_stbit_1": stbit.stbit_1,
+}
+
+# storage bits: the specification's name of each and the labels of its two halves
+BITS = {
+    "vl_stbit_1": ("stbit", stbit.HALVES),
 }
 
 
@@ -23,6 +29,7 @@ LOGIC = {
     "vl_tap_1": Logic(physical="tap"),
     "vl_fill_1": Logic(physical="fill"),
     "vl_fill_2": Logic(physical="fill"),
+    "vl_stbit_1": Logic.for_latch("WL", "BL", "Q", nodes=("A", "B"), complement="BL_N"),
 }
 
 

@@ -47,6 +47,7 @@ class Placement:
     sites: int
     shapes: list = field(default_factory=list)
     pins: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
     psd_band: bool = False
 
     @property
@@ -66,6 +67,11 @@ class Placement:
     def pin(self, name, box, direction, use="signal"):
         self.shapes.append((row.PIN_LAYER, box))
         self.pins.append(Pin(name, box, direction, use))
+        return box
+
+    def label(self, name, box):
+        """Name an inner net with a Metal1 text label that is no port."""
+        self.labels.append((name, box))
         return box
 
     def draw_rails(self):

@@ -46,6 +46,11 @@ def write(placement):
         if pin.use in ("power", "ground"):
             lines.append("port shape abutment")
 
+    if placement.labels:
+        lines += ["", "# label inner nets"]
+        for net, spot in placement.labels:
+            lines += [box(spot), f"label {net} c metal1"]
+
     outline = placement.outline
     lines += ["",
               "# set abstract",

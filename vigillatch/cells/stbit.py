@@ -1,0 +1,325 @@
+# Classical Schmitt-trigger bit
+
+import math
+
+from vigillatch import row
+from vigillatch.circuit import Circuit, Mos, Port
+from vigillatch.layout import strip
+from vigillatch.layout.placement import Placement, rect
+
+LENGTH = 0.45
+
+# device widths in um
+SIZES = {
+    "n0": 0.99,         # lower series NMOS
+    "n1": 0.99,         # upper series NMOS, drain on the storage node
+    "n2": 0.5,          # NMOS feedback from VDD to the NMOS inner node
+    "p0": 1.99,         # upper series PMOS
+    "p1": 1.99,         # lower series PMOS, drain on the storage node
+    "p2": 1.0,          # PMOS feedback from VSS to the PMOS inner node
+    "access": 0.99,     # NMOS from BL or BL_N to the storage node
+    "out_n": 0.99,      # output inverter
+    "out_p": 1.99,
+}
+
+# storage nets of each half; the two halves hold opposite levels
+HALVES = (("A", "XA", "YA"), ("B", "XB", "YB"))
+
+
+def schmitt(side, node_in, node_out, sizes):
+    """One classical Schmitt trigger from node_in to node_out."""
+    inner_n = "X" + side
+    inner_p = "Y" + side
+    return [
+        Mos(f"MP0{side}", inner_p, node_in, "VDD", "VDD", "sg13_hv_pmos", sizes["p0"], LENGTH),
+        Mos(f"MP1{side}", node_out, node_in, inner_p, "VDD", "sg13_hv_pmos", sizes["p1"], LENGTH),
+        Mos(f"MN1{side}", node_out, node_in, inner_n, "VSS", "sg13_hv_nmos", sizes["n1"], LENGTH),
+        Mos(f"MN0{side}", inner_n, node_in, "VSS", "VSS", "sg13_hv_nmos", sizes["n0"], LENGTH),
+        Mos(f"MN2{side}", "VDD", node_out, inner_n, "VSS", "sg13_hv_nmos", sizes["n2"], LENGTH),
+        Mos(f"MP2{side}", "VSS", node_out, inner_p, "VDD", "sg13_hv_pmos", sizes["p2"], LENGTH),
+    ]
+
+
+def circuit(sizes=SIZES):
+    bit = Circuit("vl_stbit_1", [Port("WL", "input"), Port("BL", "input"), Port("BL_N", "input"),
+                                 Port("Q", "output"),
+                                 Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")])
+
+    # storage pair, A written from BL
+    bit.devices += schmitt("A", "B", "A", sizes)
+    bit.devices += schmitt("B", "A", "B", sizes)
+
+    # write port
+    bit.devices += [
+        Mos("MNWA", "A", "WL", "BL", "VSS", "sg13_hv_nmos", sizes["access"], LENGTH),
+        Mos("MNWB", "B", "WL", "BL_N", "VSS", "sg13_hv_nmos", sizes["access"], LENGTH),
+    ]
+
+    # output inverter, Q = A
+    bit.devices += [
+        Mos("MNQ", "Q", "B", "VSS", "VSS", "sg13_hv_nmos", sizes["out_n"], LENGTH),
+        Mos("MPQ", "Q", "B", "VDD", "VDD", "sg13_hv_pmos", sizes["out_p"], LENGTH),
+    ]
+    return bit
+
+
+
+# wire heights in the guarded frame (centre lines)
+CUT = row.CONTACT
+LOW_BAND = round(row.STORE_NMOS_Y - row.POLY_CONTACT_TO_ACTIV - CUT, 3)     # cut under NMOS
+TOP_BAND = round(row.STORE_NMOS_Y + row.STORE_WN_MAX + row.POLY_CONTACT_TO_ACTIV, 3)
+PMOS_LOW_BAND = round(row.STORE_PMOS_Y - row.POLY_CONTACT_TO_ACTIV - CUT, 3)
+PMOS_TOP_BAND = round(row.STORE_PMOS_Y + row.STORE_WP_MAX + row.POLY_CONTACT_TO_ACTIV, 3)
+# Wires beside a contacted column keep M1.b from its endcap, so they sit off the cut rows
+BB = 0.62                                          # under the NMOS
+TB = 2.155                                         # over the NMOS
+TR = round(sum(row.RING_P_HIGH) / 2, 3)            # over the p+ ring
+BR = 4.03                                          # over the n+ ring
+PB = 4.38                                          # under the PMOS
+PT = 6.875                                         # over the PMOS
+RING_TAP_P = TR                                    # feedback drain taps, centred on ring sides
+RING_TAP_N = round(sum(row.RING_N_LOW) / 2, 3)
+CROSS_A = 4.90                                     # A crossing the middle
+CROSS_B = 6.16                                     # B crossing the middle
+JUMP = 0.54                                        # half height of a poly jumper
+
+# pins on tracks
+WL_TRACK = 5 * row.TRACK_PITCH                     # 2.10, over the access gate
+BL_TRACK = 3 * row.TRACK_PITCH                     # 1.26, in the access column
+Q_TRACK = 8 * row.TRACK_PITCH                      # 3.36, between the rings
+PAD_LONG, PAD_SHORT = row.VIA1_PAD
+
+
+def _track_after(x):
+    """First vertical Metal2 track at or right of x."""
+    return row.m2_tracks(x, x + row.M2_TRACK_PITCH)[0]
+
+
+def _place(cell, sizes, left):
+    """Draw the bit with its p+ ring's outer side at x = left; returns the named positions."""
+    wn, wp = sizes["n0"], sizes["p0"]
+    y_n, y_p = row.STORE_NMOS_Y, row.STORE_PMOS_Y
+    space = row.ACTIV_SPACE
+    ring_gap = round(row.RING_ACTIV + row.ACTIV_SPACE, 3)    # ring outer side to a device Activ
+
+    # strips left of the access devices
+    x = left + ring_gap
+    f1n = strip.strip(cell, "nmos", x, y_n, sizes["n2"], [("VDD", "far"), ("N2A",), ("XA", None)], LENGTH)
+    x_q = round(f1n.columns["VDD"] - row.M1_WIDTH - row.M1_SPACE, 3)
+    f1p = strip.strip(cell, "pmos", x + strip.FAR - strip.END, y_p, sizes["p2"],
+                      [("VSS", None), ("P2A",), ("YA", None)], LENGTH)
+    x = f1n.activ.x1 + space
+    mainn = strip.strip(cell, "nmos", x, y_n, wn,
+                        [("Q", None), ("NQ",), ("VSS", None), ("N0A",), ("XA", None), ("N1A",),
+                         ("A", None), ("NA",), ("BL", None)], LENGTH)
+    mainp = strip.strip(cell, "pmos", x, y_p, wp,
+                        [("Q", None), ("PQ",), ("VDD", None), ("P0A",), ("YA", None), ("P1A",),
+                         ("A", None)], LENGTH)
+
+    # middle: two feedthroughs between the bit lines
+    bl = mainn.columns["BL"]
+    x_b = round(bl + strip.HALF + 0.05 + row.M1_SPACE + strip.HALF, 3)
+    x_a = round(x_b + row.M1_WIDTH + row.M1_SPACE, 3)
+    x = round(x_a + strip.HALF + row.M1_SPACE + 0.05 + strip.HALF - (row.CONTACT_IN_ACTIV + CUT / 2), 3)
+    rightn = strip.strip(cell, "nmos", x, y_n, wn,
+                         [("BL_N", None), ("NB",), ("B", None), ("N1B",), ("XB", None), ("N0B",),
+                          ("VSS", None)], LENGTH)
+    rightp = strip.strip(cell, "pmos", rightn.gates["N1B"] - LENGTH / 2 - strip.END, y_p, wp,
+                         [("B", None), ("P1B",), ("YB", None), ("P0B",), ("VDD", None)], LENGTH)
+    x = rightn.activ.x1 + space
+    f2n = strip.strip(cell, "nmos", x, y_n, sizes["n2"], [("XB", None), ("N2B",), ("VDD", "far")], LENGTH)
+    f2p = strip.strip(cell, "pmos", x, y_p, sizes["p2"], [("YB", None), ("P2B",), ("VSS", None)], LENGTH)
+    right_ring = round(f2n.activ.x1 + ring_gap, 3)
+    return {"x_q": x_q, "x_b": x_b, "x_a": x_a, "right_ring": right_ring,
+            "f1n": f1n, "f1p": f1p, "mainn": mainn, "mainp": mainp,
+            "rightn": rightn, "rightp": rightp, "f2n": f2n, "f2p": f2p}
+
+
+def stbit_1(sizes=SIZES):
+    bit = circuit(sizes)
+    for group, limit in ((("n0", "n1", "access", "out_n", "n2"), row.STORE_WN_MAX),
+                         (("p0", "p1", "out_p", "p2"), row.STORE_WP_MAX)):
+        for key in group:
+            if sizes[key] > limit + 1e-9:
+                raise ValueError(f"vl_stbit_1: {key} = {sizes[key]} um does not fit the guarded frame ({limit})")
+    if len({sizes[key] for key in ("n0", "n1", "access", "out_n")}) != 1:
+        raise ValueError("vl_stbit_1: the main NMOS strip needs n0, n1, access and out_n equal")
+    if len({sizes[key] for key in ("p0", "p1", "out_p")}) != 1:
+        raise ValueError("vl_stbit_1: the main PMOS strip needs p0, p1 and out_p equal")
+
+    # find the ring offset that puts the access gate on a Metal2 track
+    probe = Placement("probe", sites=1)
+    spot = _place(probe, sizes, 0.0)
+    gate = spot["mainn"].gates["NA"]
+    left = round(_track_after(gate + row.RING_SIDE_INSET) - gate, 3)
+    width = spot["right_ring"] + left + row.RING_SIDE_INSET
+    sites = math.ceil(round(width / row.SITE_WIDTH, 6))
+
+    cell = Placement("vl_stbit_1", sites=sites)
+    spot = _place(cell, sizes, left)
+    _wire(cell, sizes, spot)
+    _rings(cell, left, spot)
+    cell.draw_nwell()
+    cell.draw_rails()
+    return bit, cell
+
+
+def _wire(cell, sizes, spot):
+    """Route the bit on Metal1 and poly; pins and labels included."""
+    y_n, y_p = row.STORE_NMOS_Y, row.STORE_PMOS_Y
+    wn, wp = sizes["n0"], sizes["p0"]
+    mid_n, mid_p = y_n + wn / 2, y_p + wp / 2
+    f1n, f1p, f2n, f2p = spot["f1n"], spot["f1p"], spot["f2n"], spot["f2p"]
+    mainn, mainp, rightn, rightp = spot["mainn"], spot["mainp"], spot["rightn"], spot["rightp"]
+    x_q, x_b, x_a = spot["x_q"], spot["x_b"], spot["x_a"]
+    feedback_n, feedback_p = y_n + sizes["n2"] / 2, y_p + sizes["p2"] / 2
+    band = row.CONTACT_IN_POLY
+
+    def wire(*points):
+        return strip.wire(cell, points)
+
+    # output inverter, looped round the left feedback strip
+    q_n, q_p = mainn.columns["Q"], mainp.columns["Q"]
+    wire((q_n, mid_n), (q_n, BB), (x_q, BB), (x_q, PT), (q_p, PT), (q_p, mid_p))
+
+    # inner nodes of each gate
+    for low, high, net, level, low_mid, high_mid in (
+            (f1n, mainn, "XA", TB, feedback_n, mid_n), (rightn, f2n, "XB", TB, mid_n, feedback_n),
+            (f1p, mainp, "YA", PB, feedback_p, mid_p), (rightp, f2p, "YB", PB, mid_p, feedback_p)):
+        left_x, right_x = low.columns[net], high.columns[net]
+        wire((left_x, low_mid), (left_x, level), (right_x, level), (right_x, high_mid))
+        cell.label(net, _spot((left_x + right_x) / 2, level))
+
+    # storage nodes to their own feedback gates, over the rings
+    for node, nmos, pmos, feedback_nmos, feedback_pmos, gate_n, gate_p in (
+            ("A", mainn, mainp, f1n, f1p, "N2A", "P2A"), ("B", rightn, rightp, f2n, f2p, "N2B", "P2B")):
+        x = nmos.columns[node]
+        wire((x, mid_n), (x, mid_p))
+        cell.label(node, _spot(x, Q_TRACK))
+        gate = feedback_nmos.gates[gate_n]
+        wire((x, TR), (gate, TR), (gate, TB))
+        strip.gate_contact(cell, gate, TOP_BAND, y_n + sizes["n2"] + row.POLY_ENDCAP, LENGTH)
+        gate = feedback_pmos.gates[gate_p]
+        wire((x, BR), (gate, BR), (gate, PB))
+        strip.gate_contact(cell, gate, PMOS_LOW_BAND, y_p - row.POLY_ENDCAP, LENGTH)
+
+    # feedback drains to the rings, and the strips' own supplies to the rails
+    for nmos, pmos in ((f1n, f1p), (f2n, f2p)):
+        x = nmos.columns["VDD"]
+        wire((x, feedback_n), (x, RING_TAP_N))
+        strip.cut(cell, "hvnsc", x, RING_TAP_N)
+        x = pmos.columns["VSS"]
+        wire((x, feedback_p), (x, RING_TAP_P))
+        strip.cut(cell, "hvpsc", x, RING_TAP_P)
+    for nmos, pmos in ((mainn, mainp), (rightn, rightp)):
+        wire((nmos.columns["VSS"], mid_n), (nmos.columns["VSS"], 0.0))
+        wire((pmos.columns["VDD"], mid_p), (pmos.columns["VDD"], row.HEIGHT))
+
+    # input gates of each half on poly bars under the NMOS and over the PMOS
+    low = (LOW_BAND - band, LOW_BAND + CUT + band)
+    high = (PMOS_TOP_BAND - band, PMOS_TOP_BAND + CUT + band)
+    for nmos, pmos, gates_n, gates_p, entry_n, entry_p in (
+            (mainn, mainp, ("NQ", "N0A", "N1A"), ("PQ", "P0A", "P1A"), "N1A", "P1A"),
+            (rightn, rightp, ("N1B", "N0B"), ("P1B", "P0B"), "N1B", "P1B")):
+        strip.join_gates(cell, [nmos.gates[name] for name in gates_n], LENGTH, y_n, *low)
+        strip.gate_contact(cell, nmos.gates[entry_n], LOW_BAND, low[1], LENGTH)
+        strip.join_gates(cell, [pmos.gates[name] for name in gates_p], LENGTH, y_p + wp, *high)
+        strip.gate_contact(cell, pmos.gates[entry_p], PMOS_TOP_BAND, high[0], LENGTH)
+
+    # cross the middle: B down the left feedthrough, A down the right one
+    wire((mainn.gates["N1A"], BB), (x_b, BB))
+    wire((mainp.gates["P1A"], PT), (x_b, PT))
+    wire((x_a, BB), (rightn.gates["N1B"], BB))
+    wire((x_a, PT), (rightp.gates["P1B"], PT))
+    wire((mainp.columns["A"], CROSS_A), (x_a, CROSS_A))
+    wire((rightp.columns["B"], CROSS_B), (x_b, CROSS_B))
+    for x, crossing in ((x_b, CROSS_A), (x_a, CROSS_B)):
+        reach = JUMP - band - CUT / 2
+        cell.paint("poly", rect(x - CUT / 2 - band, crossing - JUMP, x + CUT / 2 + band, crossing + JUMP))
+        strip.cut(cell, "pc", x, crossing - reach)
+        strip.cut(cell, "pc", x, crossing + reach)
+        wire((x, BB), (x, crossing - reach))
+        wire((x, crossing + reach), (x, PT))
+
+    # write port: word line on a poly bar over the access gates
+    gate_a, gate_b = mainn.gates["NA"], rightn.gates["NB"]
+    strip.join_gates(cell, [gate_a, gate_b], LENGTH, y_n + wn, TOP_BAND - band, TOP_BAND + CUT + band)
+    strip.gate_contact(cell, gate_a, TOP_BAND, TOP_BAND - band, LENGTH)
+    cell.pin("WL", rect(gate_a - PAD_LONG / 2, WL_TRACK - PAD_SHORT / 2,
+                        gate_a + PAD_LONG / 2, TR - strip.HALF - row.M1_SPACE / 2), "input")
+    for name, nmos, toward in (("BL", mainn, -1), ("BL_N", rightn, 1)):
+        column = nmos.columns[name]
+        track = _nearest_track(column, toward)
+        x0 = min(column - strip.HALF, track - PAD_SHORT / 2)
+        x1 = max(column + strip.HALF, track + PAD_SHORT / 2)
+        cell.pin(name, rect(x0, BL_TRACK - PAD_LONG / 2, x1, BL_TRACK + PAD_LONG / 2), "input")
+
+    # output pin on the loop, left of the feedback drains
+    track = row.M2_TRACK_OFFSET
+    cell.pin("Q", rect(track - PAD_SHORT / 2, Q_TRACK - PAD_LONG / 2, x_q + strip.HALF, Q_TRACK + PAD_LONG / 2),
+             "output")
+
+
+def _spot(x, y):
+    """A small Metal1 box for a text label."""
+    return rect(x - 0.05, y - 0.05, x + 0.05, y + 0.05)
+
+
+def _nearest_track(x, toward):
+    """Track within reach of a contact column, preferring the side away from the middle."""
+    tracks = row.m2_tracks(x - 0.465, x + 0.025) if toward < 0 else row.m2_tracks(x - 0.025, x + 0.465)
+    if not tracks:
+        raise ValueError(f"vl_stbit_1: no Metal2 track near x = {x}")
+    return tracks[0]
+
+
+def _rings(cell, left, spot):
+    """Both guard rings, contacted to their rails except where wires run beside them."""
+    right = spot["right_ring"]
+    side = row.RING_ACTIV
+    for diff, contact, low, high, rail_y, busy in (
+            ("hvpsd", "hvpsc", row.RING_P_LOW, row.RING_P_HIGH, 0.0, _busy(spot, "low")),
+            ("hvnsd", "hvnsc", row.RING_N_LOW, row.RING_N_HIGH, row.HEIGHT, _busy(spot, "high"))):
+        cell.paint(diff, rect(left, low[0], right, low[1]))
+        cell.paint(diff, rect(left, high[0], right, high[1]))
+        cell.paint(diff, rect(left, low[0], left + side, high[1]))
+        cell.paint(diff, rect(right - side, low[0], right, high[1]))
+
+        # contact the rail side where no wire runs inside it
+        edge = low if rail_y == 0.0 else high
+        inner = row.CONTACT_IN_ACTIV
+        for x0, x1 in _free(left + inner, right - inner, busy):
+            if x1 - x0 < row.CONTACT - 1e-9:
+                continue
+            cuts = cell.paint(contact, rect(x0, edge[0] + inner, x1, edge[1] - inner))
+            if rail_y == 0.0:
+                cell.paint("metal1", rect(cuts.x0, rail_y, cuts.x1, cuts.y1 + row.M1_ENDCAP))
+            else:
+                cell.paint("metal1", rect(cuts.x0, cuts.y0 - row.M1_ENDCAP, cuts.x1, rail_y))
+
+
+def _busy(spot, side):
+    """x spans of the wires that run along the inside of a ring's rail side."""
+    mainn, rightn = spot["mainn"], spot["rightn"]
+    x_q, x_b, x_a = spot["x_q"], spot["x_b"], spot["x_a"]
+    entry = "N1A" if side == "low" else "P1A"
+    other = "N1B" if side == "low" else "P1B"
+    left_strip = mainn if side == "low" else spot["mainp"]
+    right_strip = rightn if side == "low" else spot["rightp"]
+    q = left_strip.columns["Q"]
+    return [(x_q, q), (left_strip.gates[entry], x_b), (x_a, right_strip.gates[other])]
+
+
+def _free(x0, x1, busy):
+    """Parts of [x0, x1] that keep M1.b plus a wire's half width from every busy span."""
+    keep = row.M1_SPACE + strip.HALF + 0.1
+    spans = sorted((a - keep, b + keep) for a, b in busy)
+    pieces = []
+    start = x0
+    for a, b in spans:
+        if a > start:
+            pieces.append((row.snap(start), row.snap(min(a, x1))))
+        start = max(start, b)
+    if start < x1:
+        pieces.append((row.snap(start), row.snap(x1)))
+    return [(a, b) for a, b in pieces if b > a]
