@@ -12,7 +12,7 @@ TIMED = bash -c 'TIMEFORMAT="=== $$0: %R s wall, %U s user, %S s system"; time "
 
 SIGNOFF = signoff run
 
-.PHONY: all setup library views test unit signoff benchmark clean
+.PHONY: all setup cells library guard views test unit signoff benchmark clean
 
 all: library
 
@@ -27,9 +27,12 @@ setup: $(VENV)/installed
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 
-# build every cell under build/ and extract it for characterisation
-library: setup
+# draw every cell under build/
+cells: setup
 	$(TIMED) cells $(PYTHON) -m vigillatch.build
+
+# extract, characterise and write the models
+library: cells
 	$(TIMED) extract signoff extract signoff/vigillatch.toml
 	$(TIMED) characterise $(PYTHON) -m vigillatch.characterise
 	$(TIMED) verilog $(PYTHON) -m vigillatch.verilog
@@ -48,6 +51,10 @@ views: library
 	cp build/verilog/*.v verilog/
 	cp build/doc/kit_comparison.md doc/
 
+# guard rings and node spacing of every bit
+guard: cells
+	$(TIMED) guard $(PYTHON) -m vigillatch.guard
+
 unit: setup
 	$(TIMED) unit-tests $(PYTHON) -m pytest tests
 
@@ -55,7 +62,7 @@ signoff: library
 	$(TIMED) signoff $(SIGNOFF) signoff/vigillatch.toml
 	$(TIMED) signoff-skew $(SIGNOFF) signoff/vigillatch_skew.toml
 
-test: library unit signoff
+test: library unit guard signoff
 
 # time one table as one ngspice run and as one run a point
 benchmark: library

@@ -101,3 +101,86 @@ def test_switching_energy_matches_measured_supply_charge(tmp_path):
           f"fall_power {table_fall * 1e3:.3f} fJ against {measured_fall * 1e3:.3f} fJ")
     assert table_rise == pytest.approx(measured_rise, rel=0.03, abs=0.5e-3)
     assert table_fall == pytest.approx(measured_fall, rel=0.03, abs=0.5e-3)
+
+
+# setup and hold of vl_stbit_1 in a deck of its own
+
+# rise and fall differ by 8% at this point, so a swapped edge fails as well as a factor of 2
+CONSTRAINT_POINT = (1.6, 0.02)  # ns, BL slew and WL slew
+CUT = 0.04                      # share of a value's size by which the cell must fail
+
+
+def constraint_entry(kind, edge, corner_name="tt"):
+    path = ROOT / "build" / "lib" / f"vigillatch_{corner_name}.lib"
+    assert path.is_file(), f"{path} is missing: run make library first"
+    cell = parse_liberty(path.read_text()).get_group("cell", "vl_stbit_1")
+    assert cell is not None, f"{path} has no vl_stbit_1"
+    for timing in cell.get_group("pin", "BL").get_groups("timing"):
+        if str(timing["timing_type"]) == f"{kind}_falling":
+            table = timing.get_group(f"{edge}_constraint")
+            first = [float(value) for value in table.get_array("index_1")[0]]
+            second = [float(value) for value in table.get_array("index_2")[0]]
+            values = table.get_array("values")
+            return float(values[first.index(CONSTRAINT_POINT[0])][second.index(CONSTRAINT_POINT[1])])
+    raise AssertionError(f"no {kind}_falling on BL")
+
+
+def write_then_switch(folder, kind, data_rises, offset_ns):
+    """Write the old bit with WL from 0.5 ns, drop WL with its middle at 4 ns, and switch BL with its
+    middle offset_ns before (setup) or after (hold) that; return Q's end, highest and lowest level."""
+    point = corner("tt")
+    vdd = point.vdd
+    netlist = ROOT / "build" / "extracted" / "vl_stbit_1.spice"
+    assert netlist.is_file(), f"{netlist} is missing: run make library first"
+    data_ramp, enable_ramp = CONSTRAINT_POINT[0] / 0.6, CONSTRAINT_POINT[1] / 0.6
+    middle = 4.0 - offset_ns if kind == "setup" else 4.0 + offset_ns
+    old, new = (0.0, vdd) if data_rises else (vdd, 0.0)
+    deck = "\n".join([f"* vl_stbit_1 {kind} probe"] + point.header() + [
+        f".include {netlist}",
+        "xbit wl bl bln q vdd 0 vl_stbit_1",
+        f"vvdd vdd 0 {vdd:g}",
+        f"vwl wl 0 pwl(0 0 0.5n 0 0.6n {vdd:g} {4 - enable_ramp / 2:.6f}n {vdd:g} "
+        f"{4 + enable_ramp / 2:.6f}n 0)",
+        f"vbl bl 0 pwl(0 {old:g} {middle - data_ramp / 2:.6f}n {old:g} {middle + data_ramp / 2:.6f}n {new:g})",
+        f"vbln bln 0 pwl(0 {new:g} {middle - data_ramp / 2:.6f}n {new:g} {middle + data_ramp / 2:.6f}n {old:g})",
+        "cq q 0 1f",
+        ".option klu method=gear reltol=1e-4",
+        ".control",
+        "tran 2p 9n",
+        "meas tran level_end find v(q) at=9n",
+        "meas tran level_top max v(q) from=2n to=9n",
+        "meas tran level_bottom min v(q) from=2n to=9n",
+        "let q_end = level_end", "let q_top = level_top", "let q_bottom = level_bottom",
+        "print q_end q_top q_bottom",
+        "quit", ".endc", ".end", ""])
+    tag = f"{kind}_{'rise' if data_rises else 'fall'}_{offset_ns:+.4f}"
+    log = ngspice.run(deck, pathlib.Path(folder) / tag)
+    levels = ngspice.printed(log, ["q_end", "q_top", "q_bottom"], folder)
+    return levels["q_end"], levels["q_top"], levels["q_bottom"], vdd
+
+
+def works(kind, data_rises, levels):
+    """Setup: Q ends within 10% of the new value. Hold: Q ends at the written value and never
+    crosses VDD/2 on the way."""
+    end, top, bottom, vdd = levels
+    written = (not data_rises) if kind == "hold" else data_rises
+    target = vdd if written else 0.0
+    if abs(end - target) > 0.1 * vdd:
+        return False
+    if kind == "hold":
+        return (bottom > 0.5 * vdd) if written else (top < 0.5 * vdd)
+    return True
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("data_rises", [True, False])
+def test_stbit_works_at_its_constraint_and_not_just_short_of_it(tmp_path, kind, data_rises):
+    value = constraint_entry(kind, "rise" if data_rises else "fall")
+    shorter = value - CUT * abs(value)
+    at_value = write_then_switch(tmp_path, kind, data_rises, value)
+    at_shorter = write_then_switch(tmp_path, kind, data_rises, shorter)
+    print(f"{kind} of BL {'rise' if data_rises else 'fall'}: {value * 1e3:.1f} ps; "
+          f"Q at the value ends {at_value[0]:.3f} V within {at_value[2]:.3f} to {at_value[1]:.3f} V, "
+          f"{CUT:.0%} short ends {at_shorter[0]:.3f} V within {at_shorter[2]:.3f} to {at_shorter[1]:.3f} V")
+    assert works(kind, data_rises, at_value)
+    assert not works(kind, data_rises, at_shorter)

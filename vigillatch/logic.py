@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field
 
 SENSES = ("positive_unate", "negative_unate")
+STATE = "IQ"                    # Liberty's name of a latch's stored value
 
 
 @dataclass(frozen=True)
@@ -23,17 +24,55 @@ class Arc:
 
 
 @dataclass(frozen=True)
+class Latch:
+    """A latch that is transparent while enable is high, with Q equal to the stored data."""
+    enable: str
+    data: str
+    output: str
+    nodes: tuple                # storage nets that follow data and its inverse
+    complement: str = ""        # input that always carries the inverse of data
+
+    def __post_init__(self):
+        pins = [self.enable, self.data, self.output] + ([self.complement] if self.complement else [])
+        if len(set(pins)) != len(pins) or not all(pins):
+            raise ValueError(f"latch pins {pins} must be named and distinct")
+        if len(self.nodes) != 2 or len(set(self.nodes)) != 2:
+            raise ValueError(f"a latch names two storage nets, not {self.nodes}")
+
+    def inputs(self):
+        return [self.enable, self.data] + ([self.complement] if self.complement else [])
+
+    def data_levels(self, value):
+        """Levels of the data pin and its complement for a data value of 0 or 1."""
+        levels = {self.data: value}
+        if self.complement:
+            levels[self.complement] = 1 - value
+        return levels
+
+
+@dataclass(frozen=True)
 class Logic:
     functions: dict = field(default_factory=dict)  # output pin to Liberty expression
     arcs: tuple = ()
     drive: int = 1                                 # scales the load index
     physical: str = ""                             # "tap" or "fill" for cells with no logic
+    latch: Latch = None                            # the cell's only storage, if it has one
 
     def __post_init__(self):
-        if self.physical and (self.functions or self.arcs):
+        if self.physical and (self.functions or self.arcs or self.latch):
             raise ValueError(f"a {self.physical} cell has no logic")
         if not self.physical and not self.functions:
             raise ValueError("a logic cell needs a function")
         for arc in self.arcs:
             if arc.output not in self.functions:
                 raise ValueError(f"arc to {arc.output}, which has no function")
+        if self.latch:
+            if self.arcs:
+                raise ValueError("a latch's arcs come from its latch description")
+            if self.functions != {self.latch.output: STATE}:
+                raise ValueError(f"a latch's only function is {self.latch.output} = {STATE}")
+
+    @classmethod
+    def for_latch(cls, enable, data, output, nodes, complement="", drive=1):
+        return cls({output: STATE}, drive=drive,
+                   latch=Latch(enable, data, output, tuple(nodes), complement))

@@ -13,10 +13,10 @@ LENGTH = 0.45
 SIZES = {
     "n0": 0.99,         # lower series NMOS
     "n1": 0.99,         # upper series NMOS, drain on the storage node
-    "n2": 0.5,          # NMOS feedback from VDD to the NMOS inner node
+    "n2": 0.99,         # NMOS feedback from VDD to the NMOS inner node
     "p0": 1.99,         # upper series PMOS
     "p1": 1.99,         # lower series PMOS, drain on the storage node
-    "p2": 1.0,          # PMOS feedback from VSS to the PMOS inner node
+    "p2": 1.99,         # PMOS feedback from VSS to the PMOS inner node
     "access": 0.99,     # NMOS from BL or BL_N to the storage node
     "out_n": 0.99,      # output inverter
     "out_p": 1.99,
@@ -147,14 +147,7 @@ def stbit_1(sizes=SIZES):
     if len({sizes[key] for key in ("p0", "p1", "out_p")}) != 1:
         raise ValueError("vl_stbit_1: the main PMOS strip needs p0, p1 and out_p equal")
 
-    # find the ring offset that puts the access gate on a Metal2 track
-    probe = Placement("probe", sites=1)
-    spot = _place(probe, sizes, 0.0)
-    gate = spot["mainn"].gates["NA"]
-    left = round(_track_after(gate + row.RING_SIDE_INSET) - gate, 3)
-    width = spot["right_ring"] + left + row.RING_SIDE_INSET
-    sites = math.ceil(round(width / row.SITE_WIDTH, 6))
-
+    left, sites = _frame(sizes)
     cell = Placement("vl_stbit_1", sites=sites)
     spot = _place(cell, sizes, left)
     _wire(cell, sizes, spot)
@@ -258,6 +251,21 @@ def _wire(cell, sizes, spot):
     track = row.M2_TRACK_OFFSET
     cell.pin("Q", rect(track - PAD_SHORT / 2, Q_TRACK - PAD_LONG / 2, x_q + strip.HALF, Q_TRACK + PAD_LONG / 2),
              "output")
+
+
+def _frame(sizes):
+    """Ring offset that puts the access gate on a Metal2 track, and the width in sites."""
+    spot = _place(Placement("probe", sites=1), sizes, 0.0)
+    gate = spot["mainn"].gates["NA"]
+    left = round(_track_after(gate + row.RING_SIDE_INSET) - gate, 3)
+    width = spot["right_ring"] + left + row.RING_SIDE_INSET
+    return left, math.ceil(round(width / row.SITE_WIDTH, 6))
+
+
+def positions(sizes=SIZES):
+    """Strips and feedthroughs of the drawn bit, for tests that compare the layout."""
+    left, sites = _frame(sizes)
+    return _place(Placement("probe", sites=sites), sizes, left)
 
 
 def _spot(x, y):

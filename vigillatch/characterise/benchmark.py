@@ -2,7 +2,6 @@
 
 import argparse
 import pathlib
-import resource
 import sys
 import time
 
@@ -10,11 +9,6 @@ from vigillatch import cells
 from vigillatch.characterise import corners, ngspice, run, tables
 
 CELL = "vl_inv_1"
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv=None):
@@ -33,18 +27,18 @@ def main(argv=None):
     print(f"{CELL} {arc.related} to {arc.output}, input rising, at {corner.name}: {len(points)} points")
 
     # run the whole table in one ngspice process
-    wall, cpu = time.time(), children_cpu()
+    wall, cpu = time.time(), run.children_cpu()
     deck = tables.arc_deck(circuit, netlist, corner, arc, True, logic.drive, points)
     ngspice.run(deck, folder / "table")
-    table_wall, table_cpu = time.time() - wall, children_cpu() - cpu
+    table_wall, table_cpu = time.time() - wall, run.children_cpu() - cpu
     print(f"one process for the table: {table_wall:.2f} s wall, {table_cpu:.2f} s CPU")
 
     # run each point in its own ngspice process, one after another
-    wall, cpu = time.time(), children_cpu()
+    wall, cpu = time.time(), run.children_cpu()
     for i, j in points:
         deck = tables.arc_deck(circuit, netlist, corner, arc, True, logic.drive, [(i, j)])
         ngspice.run(deck, folder / "point" / f"{i}_{j}")
-    point_wall, point_cpu = time.time() - wall, children_cpu() - cpu
+    point_wall, point_cpu = time.time() - wall, run.children_cpu() - cpu
     print(f"one process a point: {point_wall:.2f} s wall, {point_cpu:.2f} s CPU")
 
     # compare the delays of both ways

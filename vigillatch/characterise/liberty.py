@@ -1,6 +1,7 @@
 # Liberty writer
 
-from vigillatch.characterise import tables, waveform
+from vigillatch.characterise import latch, tables, waveform
+from vigillatch.logic import STATE
 
 LIBRARY_HEADER = """\
   delay_model : table_lookup;
@@ -56,7 +57,7 @@ def table(kind, template, rows, columns, values, indent):
     return lines
 
 
-def templates(drives):
+def templates(drives, constraints=False):
     lines = []
     for drive in sorted(drives):
         loads = tables.loads(drive)
@@ -69,6 +70,13 @@ def templates(drives):
                       f"    index_1 ({index(tables.SLEWS)});",
                       f"    index_2 ({index(loads)});",
                       "  }"]
+    if constraints:
+        lines += ["  lu_table_template (constraint_3x3) {",
+                  "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;",
+                  f"    index_1 ({index(latch.constraint_slews())});",
+                  f"    index_2 ({index(latch.constraint_slews())});",
+                  "  }"]
     return lines
 
 
@@ -85,15 +93,28 @@ def physical_cell(name, area, kind):
     return lines
 
 
-def logic_cell(name, area, logic, circuit, result):
-    """Liberty of one combinational cell from its characterisation result."""
-    loads = tables.loads(logic.drive)
+def cell_head(name, area, result):
     lines = [f"  cell ({name}) {{",
              f"    area : {number(area)};",
              f"    cell_leakage_power : {number(sum(result.leakage.values()) / len(result.leakage))};"]
     for when, power in result.leakage.items():
         lines += ["    leakage_power () {", f"      value : {number(power)};",
                   f'      when : "{when}";', "    }"]
+    return lines
+
+
+def capacitance_lines(result, pin):
+    rise, fall = result.capacitance[pin]
+    return [f"      capacitance : {number(0.5 * (rise + fall))};",
+            f"      rise_capacitance : {number(rise)};",
+            f"      fall_capacitance : {number(fall)};",
+            f"      max_transition : {number(tables.SLEWS[-1])};"]
+
+
+def logic_cell(name, area, logic, circuit, result):
+    """Liberty of one combinational cell from its characterisation result."""
+    loads = tables.loads(logic.drive)
+    lines = cell_head(name, area, result)
 
     for port in circuit.ports:
         if port.use != "signal":
@@ -101,11 +122,7 @@ def logic_cell(name, area, logic, circuit, result):
         lines.append(f"    pin ({port.name}) {{")
         lines.append(f"      direction : {port.direction};")
         if port.direction == "input":
-            rise, fall = result.capacitance[port.name]
-            lines += [f"      capacitance : {number(0.5 * (rise + fall))};",
-                      f"      rise_capacitance : {number(rise)};",
-                      f"      fall_capacitance : {number(fall)};",
-                      f"      max_transition : {number(tables.SLEWS[-1])};"]
+            lines += capacitance_lines(result, port.name)
         else:
             lines += [f'      function : "{logic.functions[port.name]}";',
                       f"      max_capacitance : {number(loads[-1])};"]
@@ -117,19 +134,73 @@ def logic_cell(name, area, logic, circuit, result):
     return lines
 
 
+def latch_cell(name, area, logic, circuit, result):
+    """Liberty of one latch cell: enable and data arcs to the output, setup and hold of the data."""
+    storage = logic.latch
+    loads = tables.loads(logic.drive)
+    lines = cell_head(name, area, result)
+
+    for port in circuit.ports:
+        if port.use != "signal":
+            continue
+        lines.append(f"    pin ({port.name}) {{")
+        lines.append(f"      direction : {port.direction};")
+        if port.name == storage.enable:
+            lines.append("      clock : true;")
+        if port.direction == "input":
+            lines += capacitance_lines(result, port.name)
+            if port.name == storage.data:
+                for kind in latch.KINDS:
+                    lines += constraint_group(storage.enable, kind, result.constraints)
+        elif port.name == storage.output:
+            lines += [f'      function : "{STATE}";',
+                      f"      max_capacitance : {number(loads[-1])};"]
+            lines += edge_groups(storage.enable, "non_unate", "rising_edge",
+                                 result.tables[storage.enable], loads, logic.drive)
+            lines += edge_groups(storage.data, "positive_unate", "combinational",
+                                 result.tables[storage.data], loads, logic.drive)
+        else:
+            raise ValueError(f"{name}: output {port.name} is not the latch's")
+        lines.append("    }")
+    lines += [f"    latch ({STATE}, {STATE}N) {{",
+              f'      enable : "{storage.enable}";',
+              f'      data_in : "{storage.data}";',
+              "    }", "  }"]
+    return lines
+
+
+def constraint_group(related, kind, constraints):
+    """Setup or hold of a data pin against the falling enable, rise and fall tables in ns."""
+    slews = latch.constraint_slews()
+    lines = ["      timing () {", f'        related_pin : "{related}";',
+             f"        timing_type : {kind}_falling;"]
+    for edge in ("rise", "fall"):
+        grid = constraints[(kind, edge)]
+        lines += table(f"{edge}_constraint", "constraint_3x3", slews, slews,
+                       [[value * 1e9 for value in row] for row in grid], 8)
+    lines.append("      }")
+    return lines
+
+
 def when_text(side):
     return "&".join(pin if level else f"!{pin}" for pin, level in sorted(side.items()))
 
 
 def timing_group(arc, measured, loads, drive):
     """Timing and internal power groups of one arc; measured maps output edge to a grid of Edge."""
+    when = when_text(arc.side) if arc.side else ""
+    return edge_groups(arc.related, arc.sense, "combinational", measured, loads, drive, when)
+
+
+def edge_groups(related, sense, kind, measured, loads, drive, when=""):
+    """Timing and internal power groups of one related pin; measured maps output edge to a grid of Edge."""
     template = f"delay_7x7_d{drive}"
     energy = f"energy_7x7_d{drive}"
-    lines = ["      timing () {", f'        related_pin : "{arc.related}";',
-             f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
-    if arc.side:
-        lines.append(f'        when : "{when_text(arc.side)}";')
-        lines.append(f'        sdf_cond : "{when_text(arc.side)}";')
+    lines = ["      timing () {", f'        related_pin : "{related}";',
+             f"        timing_sense : {sense};", f"        timing_type : {kind};"]
+    if when:
+        lines.append(f'        when : "{when}";')
+        lines.append(f'        sdf_cond : "{when}";')
     for edge, delay_name, slew_name in (("rise", "cell_rise", "rise_transition"),
                                         ("fall", "cell_fall", "fall_transition")):
         grid = measured[edge]
@@ -139,9 +210,9 @@ def timing_group(arc, measured, loads, drive):
                        [[point.slew * 1e9 for point in row] for row in grid], 8)
     lines.append("      }")
 
-    lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
-    if arc.side:
-        lines.append(f'        when : "{when_text(arc.side)}";')
+    lines += ["      internal_power () {", f'        related_pin : "{related}";']
+    if when:
+        lines.append(f'        when : "{when}";')
     for edge, name in (("rise", "rise_power"), ("fall", "fall_power")):
         grid = measured[edge]
         lines += table(name, energy, tables.SLEWS, loads,
@@ -158,15 +229,16 @@ def internal_energy(point, load_pf, edge, vdd):
     return point.supply_energy
 
 
-def library(name, corner, cells):
-    """Whole Liberty text; cells is a list of (name, lines, drive) in library order."""
+def library(name, corner, cells, constraints=False):
+    """Whole Liberty text; cells is a list of (name, lines, drive) in library order, and constraints
+    adds the template of the setup and hold tables."""
     drives = {cell[2] for cell in cells if cell[2]}
     lines = [f"/* {name}: written by vigillatch.characterise from build/extracted */",
              f"library ({name}) {{"]
     lines.append(LIBRARY_HEADER.format(
         delay=waveform.DELAY_LEVEL * 100, low=waveform.SLEW_LOW * 100,
         high=waveform.SLEW_HIGH * 100, temp=corner.temp, vdd=corner.vdd, name=name).rstrip("\n"))
-    lines += templates(drives)
+    lines += templates(drives, constraints)
     for _, body, _ in cells:
         lines += body
     lines += ["}", ""]

@@ -4,12 +4,13 @@ import argparse
 import concurrent.futures
 import os
 import pathlib
+import resource
 import sys
 import time
 from dataclasses import dataclass, field
 
 from vigillatch import cells, row
-from vigillatch.characterise import corners, liberty, ngspice, tables, waveform
+from vigillatch.characterise import corners, latch, liberty, ngspice, tables, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 LIBRARY = "vigillatch"
@@ -19,7 +20,20 @@ LIBRARY = "vigillatch"
 class Result:
     leakage: dict = field(default_factory=dict)       # when to pW
     capacitance: dict = field(default_factory=dict)   # pin to (rise, fall) in pF
-    tables: dict = field(default_factory=dict)        # arc number to {"rise": grid, "fall": grid, "vdd": V}
+    tables: dict = field(default_factory=dict)        # arc number, or a latch's related pin, to
+                                                      # {"rise": grid, "fall": grid, "vdd": V}
+    constraints: dict = field(default_factory=dict)   # (kind, data edge) to a 3x3 grid in s
+    charges: dict = field(default_factory=dict)       # (pin, input rises) to the charges measured in C
+
+    def add_charge(self, pin, charge, rises):
+        self.charges.setdefault((pin, rises), []).append(abs(charge))
+
+    def settle_capacitance(self, vdd):
+        """Each pin's rise and fall capacitance in pF, as the mean of its charges over the swing."""
+        for (pin, rises), charges in sorted(self.charges.items()):
+            capacitance = sum(sorted(charges)) / len(charges) / vdd * 1e12
+            rise, fall = self.capacitance.get(pin, (None, None))
+            self.capacitance[pin] = (capacitance, fall) if rises else (rise, capacitance)
 
 
 def netlist(build, name):
@@ -85,6 +99,104 @@ def run_leakage(build, name, corner):
     return leakage
 
 
+def run_latch_transition(build, name, corner, related, output_rises):
+    """A latch's enable or data table for one output edge, with the charges that prepare it."""
+    circuit, _ = cells.describe(name)
+    logic = cells.logic(name)
+    storage = logic.latch
+    edge = "rise" if output_rises else "fall"
+    folder = pathlib.Path(build) / "characterise" / corner.name / name / f"{related}_{storage.output}_{edge}"
+    points = [(i, j) for i in range(len(tables.SLEWS)) for j in range(len(tables.LOADS))]
+    deck = latch.transition_deck(circuit, netlist(build, name), corner, storage, related, output_rises,
+                                 logic.drive, points)
+    ngspice.run(deck, folder)
+
+    grid = [[None] * len(tables.LOADS) for _ in tables.SLEWS]
+    edges = latch.measure_transition(folder, points, corner, storage, related, output_rises)
+    for (i, j), edge in edges.items():
+        grid[i][j] = edge
+    charges = {}
+    if related == storage.enable:
+        charges = latch.preparing_charges(folder, tables.CAPACITANCE_POINT, storage, output_rises)
+    return grid, charges
+
+
+def run_latch_constraint(build, name, corner, kind, data_rises):
+    circuit, _ = cells.describe(name)
+    logic = cells.logic(name)
+    folder = (pathlib.Path(build) / "characterise" / corner.name / name /
+              f"{kind}_{logic.latch.data}_{'rise' if data_rises else 'fall'}")
+    return latch.run_constraint(folder, corner, circuit, netlist(build, name), logic.latch, kind,
+                                data_rises, logic.drive)
+
+
+def run_latch_leakage(build, name, corner):
+    """Leakage power in pW of every legal input state and stored value, keyed by its condition."""
+    circuit, _ = cells.describe(name)
+    storage = cells.logic(name).latch
+    states = latch.leakage_states(storage)
+    folder = pathlib.Path(build) / "characterise" / corner.name / name / "leakage"
+    log = ngspice.run(latch.leakage_deck(circuit, netlist(build, name), corner, storage, states), folder)
+    values = latch.leakage_values(log, states, storage, corner.vdd, folder)
+    return {liberty.when_text(state): values[k] * 1e12 for k, state in enumerate(states)}
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def timed(function, *args):
+    """A job's outcome with the CPU time of the ngspice runs that it waited for."""
+    before = children_cpu()
+    outcome = function(*args)
+    return outcome, children_cpu() - before
+
+
+def combinational_jobs(name, corner, logic):
+    """Jobs of a combinational cell as (label, function, args, store), store taking result and outcome."""
+    jobs = [(f"{name} at {corner.name}", run_leakage, (name, corner),
+             lambda result, outcome: setattr(result, "leakage", outcome))]
+    for number, arc in enumerate(logic.arcs):
+        for input_rises in (True, False):
+            def store(result, outcome, number=number, arc=arc, input_rises=input_rises):
+                entry = result.tables.setdefault(number, {"vdd": corner.vdd})
+                entry["rise" if arc.output_rises(input_rises) else "fall"] = outcome
+                i, j = tables.CAPACITANCE_POINT
+                result.add_charge(arc.related, outcome[i][j].input_charge, input_rises)
+            label = f"{name} at {corner.name}, arc {number}, input {'rise' if input_rises else 'fall'}"
+            jobs.append((label, run_arc, (name, corner, number, input_rises), store))
+    return jobs
+
+
+def latch_jobs(name, corner, logic):
+    """Jobs of a latch: leakage, enable and data tables for both output edges, setup and hold."""
+    storage = logic.latch
+    jobs = [(f"{name} at {corner.name}, leakage", run_latch_leakage, (name, corner),
+             lambda result, outcome: setattr(result, "leakage", outcome))]
+    for related in (storage.enable, storage.data):
+        for output_rises in (True, False):
+            def store(result, outcome, related=related, output_rises=output_rises):
+                grid, charges = outcome
+                entry = result.tables.setdefault(related, {"vdd": corner.vdd})
+                entry["rise" if output_rises else "fall"] = grid
+                if related == storage.enable:
+                    i, j = tables.CAPACITANCE_POINT
+                    result.add_charge(related, grid[i][j].input_charge, True)
+                    for pin, (charge, rises) in charges.items():
+                        result.add_charge(pin, charge, rises)
+            label = (f"{name} at {corner.name}, {related} to {storage.output}, "
+                     f"output {'rise' if output_rises else 'fall'}")
+            jobs.append((label, run_latch_transition, (name, corner, related, output_rises), store))
+    for kind in latch.KINDS:
+        for data_rises in (True, False):
+            def store(result, outcome, kind=kind, data_rises=data_rises):
+                result.constraints[(kind, "rise" if data_rises else "fall")] = outcome
+            label = f"{name} at {corner.name}, {kind} of {storage.data} {'rise' if data_rises else 'fall'}"
+            jobs.append((label, run_latch_constraint, (name, corner, kind, data_rises), store))
+    return jobs
+
+
 def characterise(names, corner_list, build, jobs):
     """Run every job of every cell at every corner in one pool; returns {(cell, corner): Result}."""
     results = {(name, corner.name): Result() for name in names for corner in corner_list}
@@ -95,37 +207,31 @@ def characterise(names, corner_list, build, jobs):
                 logic = cells.logic(name)
                 if logic.physical:
                     continue
-                futures[pool.submit(run_leakage, build, name, corner)] = (name, corner, None, None)
-                for number in range(len(logic.arcs)):
-                    for input_rises in (True, False):
-                        job = pool.submit(run_arc, build, name, corner, number, input_rises)
-                        futures[job] = (name, corner, number, input_rises)
+                jobs_of = latch_jobs if logic.latch else combinational_jobs
+                for label, function, args, store in jobs_of(name, corner, logic):
+                    job = pool.submit(timed, function, build, *args)
+                    futures[job] = (name, corner, label, store)
 
         failed = []
+        cpu = {}
         for job in concurrent.futures.as_completed(futures):
-            name, corner, number, input_rises = futures[job]
-            label = f"{name} at {corner.name}" + ("" if number is None else f", arc {number}, input {'rise' if input_rises else 'fall'}")
+            name, corner, label, store = futures[job]
             try:
-                outcome = job.result()
+                outcome, seconds = job.result()
             except Exception as error:      # report every failed run, then stop
                 print(f"FAILED {label}: {error}", flush=True)
                 failed.append(label)
                 continue
-            print(f"done {label}", flush=True)
-            result = results[(name, corner.name)]
-            if number is None:
-                result.leakage = outcome
-                continue
-            arc = cells.logic(name).arcs[number]
-            entry = result.tables.setdefault(number, {"vdd": corner.vdd})
-            entry["rise" if arc.output_rises(input_rises) else "fall"] = outcome
-            i, j = tables.CAPACITANCE_POINT
-            charge = outcome[i][j].input_charge
-            rise, fall = result.capacitance.get(arc.related, (None, None))
-            capacitance = abs(charge) / corner.vdd * 1e12
-            result.capacitance[arc.related] = (capacitance, fall) if input_rises else (rise, capacitance)
+            print(f"done {label} in {seconds:.1f} s CPU", flush=True)
+            cpu[(name, corner.name)] = cpu.get((name, corner.name), 0.0) + seconds
+            store(results[(name, corner.name)], outcome)
     if failed:
         raise RuntimeError(f"{len(failed)} characterisation runs failed: {'; '.join(failed)}")
+    for corner in corner_list:
+        for name in names:
+            results[(name, corner.name)].settle_capacitance(corner.vdd)
+    for (name, corner_name), seconds in sorted(cpu.items()):
+        print(f"{name} at {corner_name}: {seconds:.1f} s of ngspice CPU time")
     return results
 
 
@@ -138,20 +244,40 @@ def cell_lines(name, corner, result):
     missing = [pin for pin in circuit.signal_inputs() if None in result.capacitance.get(pin, (None, None))]
     if missing:
         raise ValueError(f"{name}: no arc gives the capacitance of {', '.join(missing)}")
+    if logic.latch:
+        return liberty.latch_cell(name, area, logic, circuit, result), logic.drive
     return liberty.logic_cell(name, area, logic, circuit, result), logic.drive
+
+
+def netlist_stamps(build, names):
+    """Contents of the netlists that the cells are characterised from, to see whether one changes."""
+    stamps = {}
+    for name in names:
+        if not cells.logic(name).physical:
+            stamps[name] = netlist(build, name).read_bytes()
+    return stamps
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise vigillatch cells into build/lib")
     parser.add_argument("--build", default=str(ROOT / "build"))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--cells", nargs="+", help="characterise only these cells")
     args = parser.parse_args(argv)
     build = pathlib.Path(args.build)
-    names = list(cells.CELLS)
+    names = args.cells or list(cells.CELLS)
+    unknown = [name for name in names if name not in cells.CELLS]
+    if unknown:
+        parser.error(f"no cell {', '.join(unknown)} in vigillatch")
     corner_list = corners.read()
+    latches = any(cells.logic(name).latch for name in names)
 
     start = time.time()
+    stamps = netlist_stamps(build, names)
     results = characterise(names, corner_list, build, args.jobs)
+    changed = [name for name, text in netlist_stamps(build, names).items() if text != stamps[name]]
+    if changed:
+        raise RuntimeError(f"the netlists of {', '.join(changed)} changed while they were characterised")
     (build / "lib").mkdir(parents=True, exist_ok=True)
     for corner in corner_list:
         library_name = f"{LIBRARY}_{corner.name}"
@@ -160,7 +286,7 @@ def main(argv=None):
             body, drive = cell_lines(name, corner, results[(name, corner.name)])
             entries.append((name, body, drive))
         path = build / "lib" / f"{library_name}.lib"
-        path.write_text(liberty.library(library_name, corner, entries))
+        path.write_text(liberty.library(library_name, corner, entries, constraints=latches))
         print(f"wrote {path}")
     print(f"characterised {len(names)} cells at {len(corner_list)} corners in {time.time() - start:.1f} s")
     return 0

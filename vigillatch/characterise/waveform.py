@@ -40,8 +40,12 @@ class Edge:
     supply_energy: float        # J, delivered by VDD less leakage
 
 
-def measure(time, source, output, supply_current, input_current, vdd, input_rises, output_rises):
-    """Delay, slew, input charge and supply energy of one switching run."""
+def measure(time, source, output, supply_current, input_current, vdd, input_rises, output_rises,
+            capacitive=True):
+    """Delay, slew, input charge and supply energy of one switching run.
+
+    A capacitive input's charge must have the sign of its edge; a latch's data input, which also
+    carries the write current, is not held to that."""
     time = numpy.asarray(time, dtype=float)
     output = numpy.asarray(output, dtype=float)
     start, end = (0.0, vdd) if output_rises else (vdd, 0.0)
@@ -60,7 +64,7 @@ def measure(time, source, output, supply_current, input_current, vdd, input_rise
 
     # Count charge and energy that the sources deliver, so a source's current is negated
     charge = -numpy.trapezoid(input_current, time)
-    if (charge > 0) != input_rises:
+    if capacitive and (charge > 0) != input_rises:
         raise EdgeError(f"input charge {charge:.4g} C has the wrong sign for the edge")
     power = -vdd * numpy.asarray(supply_current, dtype=float)
     leakage = 0.5 * (power[0] + power[-1]) * (time[-1] - time[0])

@@ -1,0 +1,21 @@
+// vl_stbit_1: written by vigillatch.verilog from vigillatch_tt.lib
+// Path delays are the tt table entries at 0.2 ns input slew and 0.02 pF load.
+// Setup and hold are the larger of the rise and fall tt constraints at 0.2 ns data slew and 0.2 ns WL slew.
+`timescale 1ns/1ps
+`celldefine
+module vl_stbit_1 (WL, BL, BL_N, Q);
+  input WL;
+  input BL;
+  input BL_N;
+  output Q;
+  reg IQ;
+  always @*
+    if (WL) IQ = BL;
+  assign Q = IQ;
+  specify
+    (posedge WL => (Q +: BL)) = (0.3244, 0.4100);
+    (BL => Q) = (0.3248, 0.3977);
+    $setuphold(negedge WL, BL, 0.2817, -0.2534);
+  endspecify
+endmodule
+`endcelldefine

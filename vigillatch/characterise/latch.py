@@ -1,0 +1,380 @@
+# Latch decks, searches and measurements
+
+import itertools
+import pathlib
+
+import numpy
+
+from vigillatch.characterise import ngspice, tables, waveform
+
+CONSTRAINT_POSITIONS = (0, 3, 6)    # slew positions of the constraint grids
+SETUP_SLEW = tables.SLEWS[tables.CAPACITANCE_POINT[0]]    # ns, edges that prepare a run
+PREPARE = 1e-9                  # s between the edges that prepare a run
+SETTLE = 3e-9                   # s after the last edge of a constraint run
+CLEAR = 0.1e-9                  # s between a bracket's failing end and the enable edge
+REACH = 2e-9                    # s between a bracket's passing end and the enable edge
+RESOLUTION = 0.5e-12            # s, bracket width at which a search stops
+CONSTRAINT_STEP = 10e-12        # s, largest step of a constraint run
+MARGIN = 2e-12                  # s, and MARGIN_SHARE of its size, added on the passing side
+MARGIN_SHARE = 0.01             # of every boundary found
+SHORT = 0.3                     # a value cut by this share of its size must fail
+CAPTURED = 0.1                  # Q ends within this share of VDD of its rail
+STAND = 0.5                     # in a hold run, Q moves at most this share of VDD from its rail
+KINDS = ("setup", "hold")
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+def constraint_slews():
+    return tuple(tables.SLEWS[k] for k in CONSTRAINT_POSITIONS)
+
+
+def ramp(slew_ns):
+    return slew_ns * 1e-9 / tables.RAMP_SHARE
+
+
+def deck_head(circuit, netlist, corner, latch, title, parameters):
+    others = set(circuit.signal_inputs()) - set(latch.inputs())
+    if others:
+        raise ValueError(f"{circuit.name}: inputs {sorted(others)} are not the latch's")
+    lines = [f"* {circuit.name} {title} at {corner.name}: written by vigillatch.characterise"]
+    lines += corner.header()
+    lines += [f".include {pathlib.Path(netlist).resolve()}",
+              ".param " + " ".join(f"{name}={value}" for name, value in parameters.items()),
+              tables.subcircuit_line(circuit)]
+    lines += tables.supplies(circuit, corner)
+    return lines
+
+
+def pwl(*corners):
+    """A pwl source text from (time, level) pairs; times may be brace expressions."""
+    return "pwl(" + " ".join(f"{time} {level:g}" for time, level in corners) + ")"
+
+
+# transition tables
+
+def enable_edge():
+    """Time at which the measured enable edge begins, after the stored value is set."""
+    return tables.START + 2 * PREPARE
+
+
+def transition_deck(circuit, netlist, corner, latch, related, output_rises, drive, points):
+    """One deck for every (slew, load) point of the enable or the data arc."""
+    vdd = corner.vdd
+    old = 0 if output_rises else 1
+    supply = tables.power_port(circuit)
+    title = f"{related} to {latch.output}, output {'rise' if output_rises else 'fall'}"
+    lines = deck_head(circuit, netlist, corner, latch, title,
+                      {"slew": "1e-10", "load": "1e-15", "start": f"{tables.START:g}"})
+    vectors = [f"v({related})", f"v({latch.output})", f"i(v{supply})", f"i(v{related})"]
+
+    if related == latch.enable:
+        vectors += [f"i(v{pin})" for pin in latch.data_levels(0)]
+
+        # Store the old value while enabled, disable, set the new data, then enable again
+        fast = ramp(SETUP_SLEW)
+        edge = enable_edge()
+        lines.append(f"v{latch.enable} {latch.enable} 0 " + pwl(
+            (0, vdd), (f"{tables.START:g}", vdd), (f"{tables.START + fast:.6g}", 0),
+            (f"{edge:.6g}", 0), (f"{{{edge:.6g}+slew/{tables.RAMP_SHARE}}}", vdd)))
+        change = tables.START + PREPARE
+        for pin, level in latch.data_levels(old).items():
+            lines.append(f"v{pin} {pin} 0 " + pwl(
+                (0, level * vdd), (f"{change:.6g}", level * vdd),
+                (f"{change + fast:.6g}", (1 - level) * vdd)))
+    elif related == latch.data:
+        # Switch the data and its complement together while enabled
+        lines.append(f"v{latch.enable} {latch.enable} 0 {vdd:g}")
+        for pin, level in latch.data_levels(old).items():
+            lines.append(f"v{pin} {pin} 0 " + pwl(
+                (0, level * vdd), ("{start}", level * vdd),
+                (f"{{start+slew/{tables.RAMP_SHARE}}}", (1 - level) * vdd)))
+    else:
+        raise ValueError(f"{related} is neither the enable nor the data pin of the latch")
+    lines += [f"cload {latch.output} 0 {{load}}", tables.OPTIONS, ".control", "set wr_singlescale"]
+
+    begin = enable_edge() - tables.START if related == latch.enable else 0.0
+    table_loads = tables.loads(drive)
+    for i, j in points:
+        _, stop, largest = tables.window(tables.SLEWS[i], table_loads[j], drive)
+        lines += [f"alterparam slew={tables.SLEWS[i] * 1e-9:.6g}",
+                  f"alterparam load={table_loads[j] * 1e-12:.6g}",
+                  "reset",
+                  f"tran {largest:.4g} {begin + stop:.6g} 0 {largest:.4g}",
+                  f"wrdata {tables.point_file(i, j)} {' '.join(vectors)}",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def columns(latch, related):
+    """Vectors that a transition run writes after time: 4, and the data currents of an enable run."""
+    return 4 + (len(latch.data_levels(0)) if related == latch.enable else 0)
+
+
+def measure_transition(folder, points, corner, latch, related, output_rises):
+    """Edge of each table point, measured from START before the related edge begins."""
+    enable = related == latch.enable
+    begin = enable_edge() - tables.START if enable else 0.0
+    input_rises = True if enable else output_rises
+    edges = {}
+    for i, j in points:
+        path = pathlib.Path(folder) / tables.point_file(i, j)
+        data = ngspice.waveform(path, columns(latch, related))
+        data = data[data[:, 0] >= begin - 1e-15]
+        if data.shape[0] < 3:
+            raise ngspice.SpiceError(f"{path}: no data after {begin:.4g} s")
+        try:
+            edges[(i, j)] = waveform.measure(data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4],
+                                             corner.vdd, input_rises, output_rises, capacitive=enable)
+        except waveform.EdgeError as error:
+            raise waveform.EdgeError(f"{path}: {error}") from None
+    return edges
+
+
+def charge(time, current, rises, where):
+    """Charge that a source delivers over an edge, which must have the sign of the edge."""
+    delivered = -numpy.trapezoid(current, time)
+    if (delivered > 0) != rises:
+        raise waveform.EdgeError(f"{where}: input charge {delivered:.4g} C has the wrong sign for the edge")
+    return delivered
+
+
+def preparing_charges(folder, point, latch, output_rises):
+    """Charges of the enable's fall and of each data pin's change while disabled, in an enable run.
+
+    Returns pin to (charge, rises)."""
+    path = pathlib.Path(folder) / tables.point_file(*point)
+    data = ngspice.waveform(path, columns(latch, latch.enable))
+    change = tables.START + PREPARE
+    fall = data[data[:, 0] <= change + 1e-15]
+    held_data = data[(data[:, 0] >= change - 1e-15) & (data[:, 0] <= enable_edge() + 1e-15)]
+    if fall.shape[0] < 3 or held_data.shape[0] < 3:
+        raise ngspice.SpiceError(f"{path}: too few samples before the enable edge")
+    charges = {latch.enable: (charge(fall[:, 0], fall[:, 4], False, path), False)}
+    old = 0 if output_rises else 1
+    for column, (pin, level) in enumerate(latch.data_levels(old).items(), start=5):
+        rises = level == 0
+        charges[pin] = (charge(held_data[:, 0], held_data[:, column], rises, path), rises)
+    return charges
+
+
+# constraint runs
+
+def constraint_timing(kind, data_slew, enable_slew, offset):
+    """Enable edge middle, data middle and stop time of one constraint trial, in s.
+
+    Setup data arrives offset before the falling enable edge, and hold data changes offset after it."""
+    if kind not in KINDS:
+        raise ValueError(f"unknown constraint {kind}")
+    sign = -1 if kind == "setup" else 1
+    data_half, enable_half = ramp(data_slew) / 2, ramp(enable_slew) / 2
+    edge = tables.START + max(enable_half, data_half - sign * offset)
+    middle = edge + sign * offset
+    stop = max(edge + enable_half, middle + data_half) + SETTLE
+    return edge, middle, stop
+
+
+def constraint_bracket(kind, data_slew, enable_slew):
+    """Failing and passing ends of the search for one grid point."""
+    reach = (ramp(data_slew) + ramp(enable_slew)) / 2
+    if kind == "setup":
+        return -(reach + CLEAR), reach + REACH
+    return -(reach + REACH), reach + CLEAR
+
+
+def expected_end(kind, data_rises):
+    """Value that Q must hold at the end: the new data after setup, the captured data after hold."""
+    first = 0 if data_rises else 1
+    return 1 - first if kind == "setup" else first
+
+
+def constraint_deck(circuit, netlist, corner, latch, kind, data_rises, drive, trials):
+    """One deck that runs every trial (data slew, enable slew, offset) and prints Q at its end."""
+    vdd = corner.vdd
+    first = 0 if data_rises else 1
+    title = f"{kind} of {latch.data} {'rise' if data_rises else 'fall'}"
+    lines = deck_head(circuit, netlist, corner, latch, title,
+                      {"dslew": "1e-10", "wslew": "1e-10", "edge": "1e-9", "middle": "1e-9"})
+    lines.append(f"v{latch.enable} {latch.enable} 0 " + pwl(
+        (0, vdd), (f"{{edge-wslew/{2 * tables.RAMP_SHARE}}}", vdd),
+        (f"{{edge+wslew/{2 * tables.RAMP_SHARE}}}", 0)))
+    for pin, level in latch.data_levels(first).items():
+        lines.append(f"v{pin} {pin} 0 " + pwl(
+            (0, level * vdd), (f"{{middle-dslew/{2 * tables.RAMP_SHARE}}}", level * vdd),
+            (f"{{middle+dslew/{2 * tables.RAMP_SHARE}}}", (1 - level) * vdd)))
+    load = tables.loads(drive)[0]
+    lines += [f"cload {latch.output} 0 {load * 1e-12:.6g}", tables.OPTIONS, ".control"]
+
+    for k, (data_slew, enable_slew, offset) in enumerate(trials):
+        edge, middle, stop = constraint_timing(kind, data_slew, enable_slew, offset)
+        lines += [f"alterparam dslew={data_slew * 1e-9:.6g}",
+                  f"alterparam wslew={enable_slew * 1e-9:.6g}",
+                  f"alterparam edge={edge:.9g}",
+                  f"alterparam middle={middle:.9g}",
+                  "reset",
+                  f"tran {CONSTRAINT_STEP:.4g} {stop:.6g} 0 {CONSTRAINT_STEP:.4g}",
+                  f"let end_{k} = v({latch.output})[length(v({latch.output})) - 1]",
+                  f"let top_{k} = vecmax(v({latch.output}))",
+                  f"let bottom_{k} = vecmin(v({latch.output}))",
+                  f"print end_{k} top_{k} bottom_{k}",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def held(level, expected, vdd):
+    return abs(level - expected * vdd) <= CAPTURED * vdd
+
+
+def passed(kind, expected, end, top, bottom, vdd):
+    """Setup passes when Q ends at the new value; hold when Q ends at the captured value and
+    never moves more than STAND of its swing away from it."""
+    if not held(end, expected, vdd):
+        return False
+    if kind == "setup":
+        return True
+    moved = vdd - bottom if expected else top
+    return moved <= STAND * vdd
+
+
+def bisect(evaluate, brackets, resolution=RESOLUTION):
+    """Boundary of each point by bisection, as the passing end of a bracket narrower than resolution.
+
+    brackets maps a point to its (failing, passing) ends, in either order of size. evaluate takes a
+    list of (point, value) and returns one pass or fail for each, so a round can run as one process."""
+    if resolution <= 0:
+        raise ValueError(f"resolution {resolution} is not positive")
+    brackets = {point: (float(fail), float(good)) for point, (fail, good) in brackets.items()}
+    if any(fail == good for fail, good in brackets.values()):
+        raise ValueError("a bracket has equal ends")
+
+    # check both ends of every bracket
+    trials = [(point, end) for point, ends in brackets.items() for end in ends]
+    outcome = list(evaluate(trials))
+    if len(outcome) != len(trials):
+        raise SearchError(f"{len(outcome)} outcomes for {len(trials)} trials")
+    for (point, value), passed, should in zip(trials, outcome, [False, True] * len(brackets)):
+        if bool(passed) != should:
+            raise SearchError(f"point {point} {'passes' if passed else 'fails'} at the bracket end {value:.4g}")
+
+    # halve every bracket until it is narrow enough
+    while True:
+        open_points = [point for point, (fail, good) in brackets.items() if abs(good - fail) > resolution]
+        if not open_points:
+            break
+        trials = [(point, 0.5 * sum(brackets[point])) for point in open_points]
+        outcome = list(evaluate(trials))
+        if len(outcome) != len(trials):
+            raise SearchError(f"{len(outcome)} outcomes for {len(trials)} trials")
+        for (point, middle), passed in zip(trials, outcome):
+            fail, good = brackets[point]
+            brackets[point] = (fail, middle) if passed else (middle, good)
+    return {point: good for point, (_, good) in brackets.items()}
+
+
+def widened(boundary, direction):
+    """A boundary moved by the margin towards the passing side (direction is +1 or -1)."""
+    return boundary + direction * (MARGIN + MARGIN_SHARE * abs(boundary))
+
+
+def shortened(value, direction):
+    """The value cut by SHORT of its size, towards the failing side (direction is +1 or -1)."""
+    return value - direction * SHORT * abs(value)
+
+
+def confirm(evaluate, values, direction):
+    """Each value must pass, and fail once cut by SHORT of its size."""
+    trials = [(point, value) for point, value in values.items()]
+    trials += [(point, shortened(value, direction)) for point, value in values.items()]
+    outcome = list(evaluate(trials))
+    if len(outcome) != len(trials):
+        raise SearchError(f"{len(outcome)} outcomes for {len(trials)} trials")
+    count = len(values)
+    for (point, value), passed in zip(trials[:count], outcome[:count]):
+        if not passed:
+            raise SearchError(f"point {point} fails at its own value {value:.4g}")
+    for (point, value), passed in zip(trials[count:], outcome[count:]):
+        if passed:
+            raise SearchError(f"point {point} still passes at {value:.4g}, {SHORT:.0%} short of its value")
+
+
+def run_constraint(folder, corner, circuit, netlist, latch, kind, data_rises, drive):
+    """Setup or hold of one data edge on the 3x3 grid, in s; index_1 data slew, index_2 enable slew."""
+    slews = constraint_slews()
+    folder = pathlib.Path(folder)
+    expected = expected_end(kind, data_rises)
+    rounds = itertools.count()
+
+    def evaluate(trials):
+        number = next(rounds)
+        where = folder / f"round_{number:02d}"
+        runs = [(slews[i], slews[j], offset) for (i, j), offset in trials]
+        log = ngspice.run(constraint_deck(circuit, netlist, corner, latch, kind, data_rises, drive, runs),
+                          where)
+        names = [f"{name}_{k}" for k in range(len(runs)) for name in ("end", "top", "bottom")]
+        levels = ngspice.printed(log, names, where)
+        return [passed(kind, expected, levels[f"end_{k}"], levels[f"top_{k}"], levels[f"bottom_{k}"],
+                       corner.vdd) for k in range(len(runs))]
+
+    points = [(i, j) for i in range(len(slews)) for j in range(len(slews))]
+    brackets = {(i, j): constraint_bracket(kind, slews[i], slews[j]) for i, j in points}
+    boundaries = bisect(evaluate, brackets)
+    values = {point: widened(boundary, +1) for point, boundary in boundaries.items()}
+    confirm(evaluate, values, +1)
+    return [[values[(i, j)] for j in range(len(slews))] for i in range(len(slews))]
+
+
+# leakage states
+
+def leakage_states(latch):
+    """Every legal input state with each value that it can hold, as levels of pins and output."""
+    states = []
+    for enable in (0, 1):
+        for data in (0, 1):
+            for stored in ((data,) if enable else (0, 1)):
+                state = {latch.enable: enable, latch.output: stored}
+                state.update(latch.data_levels(data))
+                states.append(state)
+    return states
+
+
+def leakage_deck(circuit, netlist, corner, latch, states):
+    """One deck with an operating point for each state, steered to its stored value by a nodeset."""
+    vdd = corner.vdd
+    inputs = latch.inputs()
+    parameters = {f"level_{pin}": 0 for pin in inputs}
+    parameters["stored"] = 0
+    lines = deck_head(circuit, netlist, corner, latch, "leakage", parameters)
+    lines += [f"v{pin} {pin} 0 {{level_{pin}}}" for pin in inputs]
+    true, inverse = latch.nodes
+    lines += [f".nodeset v(xdut.{true})={{stored}} v(xdut.{inverse})={{{vdd:g}-stored}}",
+              tables.OPTIONS, ".control"]
+    supplies = [port.name for port in circuit.ports if port.use == "power"]
+    for k, state in enumerate(states):
+        lines += [f"alterparam level_{pin}={state[pin] * vdd:g}" for pin in inputs]
+        lines += [f"alterparam stored={state[latch.output] * vdd:g}", "reset", "op"]
+        terms = [f"{vdd:g} * i(v{name})" for name in supplies]
+        terms += [f"{state[pin] * vdd:g} * i(v{pin})" for pin in inputs]
+        lines += [f"let leak_{k} = -({' + '.join(terms)})", f"print leak_{k}",
+                  f"let out_{k} = v({latch.output})", f"print out_{k}"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def leakage_values(log, states, latch, vdd, where):
+    """Leakage in W of each state, keyed by its position; a state whose output is wrong fails."""
+    names = [f"leak_{k}" for k in range(len(states))] + [f"out_{k}" for k in range(len(states))]
+    values = ngspice.printed(log, names, where)
+    leakage = {}
+    for k, state in enumerate(states):
+        if not held(values[f"out_{k}"], state[latch.output], vdd):
+            raise SearchError(f"{where}: state {k} holds {latch.output} at {values[f'out_{k}']:.4g} V, "
+                              f"not {state[latch.output] * vdd:g} V")
+        if values[f"leak_{k}"] <= 0:
+            raise ngspice.SpiceError(f"{where}: leakage of state {k} is {values[f'leak_{k}']:.4g} W, "
+                                     "not positive")
+        leakage[k] = values[f"leak_{k}"]
+    return leakage

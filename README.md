@@ -12,8 +12,21 @@ Each cell is described in Python as a circuit and a placement. The circuit gives
 | `vl_tap_1` | substrate and NWell tap | 4 | 1.92 x 7.56 |
 | `vl_fill_1` | fill | 1 | 0.48 x 7.56 |
 | `vl_fill_2` | fill | 2 | 0.96 x 7.56 |
+| `vl_stbit_1` | latch bit, Q follows BL while WL is high | 26 | 12.48 x 7.56 |
 
-The storage bits, the other drives, the tie cells and the read-port driver are not built yet. `signoff/pending` lists every part of the plan that is still missing.
+`vl_stbit_1` is the array bit: two cross-coupled classical Schmitt triggers inside a p+ and an n+ guard ring, written from the complementary bit lines BL and BL_N, with an output inverter to Q. `doc/stbit.md` describes it. The write-enabled bit, the TI-ST bit, the other drives, the tie cells and the read-port driver are not built yet. `signoff/pending` lists every part of the plan that is still missing.
+
+## Guard rules
+
+The project's own guard rules are checked on every bit's GDS by `vigillatch/guard.py` (`make guard`), before signoff runs:
+
+| Rule | Statement |
+|---|---|
+| G1 | A continuous, contacted p+ ring on VSS encloses every NMOS of the storage pair. |
+| G2 | A continuous, contacted n+ ring on VDD encloses every PMOS of the storage pair. |
+| G3 | Diffusions of storage nodes that hold opposite levels stand at least the specification's distance apart (2.0 um). |
+
+Storage nodes are found by their Metal1 labels in the top cell. The checker prints each rule per cell and each bit's node spacing, writes `build/guard/report.json`, and exits non-zero on a violation, an unreadable GDS, a missing label or a bit with no storage nodes. The same checker is the command of the `guard` bench, which gives signoff the `node_spacing_*` figures.
 
 ## Tools
 
@@ -26,7 +39,7 @@ make
 make test
 ```
 
-`make` creates a Python environment in `.venv` (with the packages of `pyproject.toml`), builds every cell under `build/`, extracts it with `signoff extract`, characterises it and writes its Liberty and Verilog. `make test` runs the unit tests and then `signoff run` on `signoff/vigillatch.toml` and `signoff/vigillatch_skew.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+`make` creates a Python environment in `.venv` (with the packages of `pyproject.toml`), builds every cell under `build/`, extracts it with `signoff extract`, characterises it and writes its Liberty and Verilog. `make test` runs the unit tests, the guard checker and then `signoff run` on `signoff/vigillatch.toml` and `signoff/vigillatch_skew.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 `make benchmark` times one characterisation table run as one ngspice process and as one process a point, and `doc/characterisation.md` records its result.
 

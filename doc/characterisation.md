@@ -37,9 +37,51 @@ Internal energy is the energy that VDD delivers during an edge, less leakage ove
 
 The tap and fill cells are physical only. As in the kit's Liberty, they carry their area, `dont_touch` and `dont_use`, and the fill cells carry `is_filler_cell`. Their Verilog modules are empty, and signoff's `logic` and `arcs` note that they have no output.
 
+## Latches
+
+`vl_stbit_1` is a latch. Q follows BL while WL is high and holds its value while WL is low. BL_N always carries the inverse of BL, so every run switches BL and BL_N together, and signoff is told the same (`legal = "BL ^ BL_N"`). The Liberty describes the storage with `latch (IQ, IQN) { enable : "WL"; data_in : "BL"; }` and gives Q the function `IQ`. A latch is stated in `vigillatch/cells/__init__.py` by its enable, data and output pins, its complement pin if it has one, and its two storage nets, so that a write-enabled latch with D, WE and Q needs no new code.
+
+| Group | Related pin | Type | Grid |
+|---|---|---|---|
+| `cell_rise`, `cell_fall` and transitions of Q | WL | `rising_edge`, `non_unate` | WL slew by load, 7 by 7 |
+| `cell_rise`, `cell_fall` and transitions of Q | BL | `combinational`, `positive_unate` | BL slew by load, 7 by 7 |
+| `rise_constraint`, `fall_constraint` of BL | WL | `setup_falling` and `hold_falling` | BL slew by WL slew, 3 by 3 |
+| `rise_power`, `fall_power` of Q | WL and BL | | as the delay tables |
+
+The constraint grids use 0.02, 0.2 and 1.6 ns on both axes. `rise_constraint` applies to a rising BL and `fall_constraint` to a falling one.
+
+A WL table run first stores the old value. WL starts high with BL at the old value, falls, BL and BL_N change to the new value 1 ns later, and WL rises as the measured edge 1 ns after that, so Q changes. These preparing edges have 0.1 ns slews. Delay, slew, WL charge and energy are measured from 50 ps before the measured edge, exactly as for a combinational cell. A BL table run holds WL high and ramps BL and BL_N in opposite directions from the same instant.
+
+The WL capacitance comes from the measured rising edge and from the preparing fall. BL and BL_N capacitances come from the preparing change, while WL is low. While WL is high, the BL source also carries the current that overpowers the storage node, which is no capacitance. signoff's `arcs` check reports a charge over swing of 0.8 to 29 fF for BL, and accepts the WL-low figure at the low end.
+
+Internal energy counts VDD alone, as for every cell, so the energy that the BL and BL_N sources deliver while they overpower the storage nodes is left out.
+
+Leakage is given for the six legal states, four with WL low (both BL values, both stored values) and two with WL high. Each state's operating point is steered to its stored value by a `.nodeset` on the storage nets A and B, and the characteriser stops if Q does not come out at the stored value.
+
+### Setup and hold
+
+Both constraints are measured from the 50% point of BL to the 50% point of the falling WL. A setup value is how long before WL falls BL must arrive, and a hold value is how long after WL falls BL must stay. Each constraint run starts with WL high and BL at its first value, so the operating point stores it.
+
+| Constraint | BL during the run | Q passes when |
+|---|---|---|
+| Setup | changes to the new value, setup before WL falls | Q ends within 10% of VDD of the new value, 3 ns after the last edge |
+| Hold | changes away from the stored value, hold after WL falls | Q ends within 10% of VDD of the stored value and never moves more than half its swing from it |
+
+The hold criterion is signoff's own, which lets an output that should stand move by half its swing. With a rule on the end value alone, signoff still found the cell upset 5% inside the hold of a rising BL at ss (0.02 ns BL slew, 0.2 ns WL slew), because Q can swing past VDD/2 there and recover. The half-swing rule moved that entry by 20 ps.
+
+Each grid point is found by bisection on the offset between BL and WL. The bracket runs from BL changing 0.1 ns after WL has finished falling to BL changing 2 ns before WL starts to fall, so the bracket ends lie clear of both ramps. Each round runs the middle of every open bracket in one ngspice process, and the search stops when each bracket is narrower than 0.5 ps, which takes 13 or 14 rounds. The runs use a largest step of 10 ps. On one table at tt, a 2 ps step moved the boundaries by less than 1 ps. The passing end of each bracket is then moved by 2 ps plus 1% of its size towards the passing side, and that value goes into the table.
+
+A last run checks every table entry again. The cell must pass at the entry, and must fail at the entry moved by 30% of its size towards the failing side (a setup of 200 ps is cut to 140 ps, a hold of -200 ps to -260 ps), which is how signoff's `arcs` check disturbs the cell. If either run does not come out as expected, or a bracket end does not pass or fail as it should, characterisation stops.
+
+Every hold of `vl_stbit_1` is negative, from -0.1 to -1.5 ns, and about as large as the setups (0.11 to 1.56 ns). The cell flips only after BL has been applied through the open access devices for that long, so BL may change that long before WL falls without upsetting the stored value. The values are kept negative, and are not clamped to zero, because a hold clamped to zero cannot be shown to disturb the cell 30% short of it. A setup under about 6 ps or a hold above about -11 ps would fail the 30% check, and the characteriser would stop rather than write it. No value of `vl_stbit_1` comes near either.
+
+The Liberty has no minimum WL pulse width, because signoff's `liberty` check does not ask for one. Note that a WL pulse must still be long enough to write the cell. A setup check against the falling edge does not cover that when BL arrives before WL rises.
+
 ## Verilog
 
 Each path delay of the specify block is the tt table entry at 0.2 ns input slew and 0.02 pF load (index position 3 on both axes), rising and falling output in that order. The first lines of each file name the Liberty and the point.
+
+A latch is modelled by a `reg IQ` that an `always @*` block sets to BL while WL is high, and Q is assigned from it. Its specify block holds the WL path `(posedge WL => (Q +: BL))`, the BL path `(BL => Q)` and one `$setuphold(negedge WL, BL, setup, hold)`. The setup and the hold are each the larger of the rise and fall constraints at 0.2 ns BL slew and 0.2 ns WL slew (index position 1 on both axes), so the hold of `vl_stbit_1` is negative.
 
 ## Runs
 
@@ -59,6 +101,16 @@ Three runs of `make benchmark` in a row on the 8-core development machine at com
 
 The machine's speed drifted between runs, and the CPU time of the same table run doubled with it. One more run of the same code, just before that commit, gave a ratio of 1.1 in wall time, so read the ratio as 1.1 to 2.0. One process per table was the faster in every run. A process loads only the hv model corner, which costs about 50 to 75 ms a run here.
 
+A latch at one corner runs one process for each of its four delay tables, one for leakage, and 16 processes for each of its four constraint tables (both bracket ends, 14 rounds and the last check, each with 18 short runs or fewer). The characteriser prints the ngspice CPU time of every job and of every cell at each corner. With `--jobs 4` on the shared 8-core machine, `vl_stbit_1` took these times, against 7 to 8 s for `vl_inv_1`.
+
+| Corner | ngspice CPU time of `vl_stbit_1` |
+|---|---|
+| tt | 204 s |
+| ss | 214 s |
+| ff | 221 s |
+
+About half of it goes to the four delay tables and half to the four constraint searches, at 20 to 40 s each. Other runs during development took between 200 and 300 s a corner, as the machine's load changed.
+
 ## Second methods
 
 Signoff's `arcs` check simulates the delays, slews, pin capacitances, leakage states and rise plus fall energies again, at one grid point each. The project also compares leakage and each edge's energy by its own definition, and the FO4 delay that `doc/kit_comparison.md` reports, against a second method.
@@ -68,8 +120,9 @@ Signoff's `arcs` check simulates the delays, slews, pin capacitances, leakage st
 | Leakage, A low and A high, at tt and ss | a lone off NMOS and a lone off PMOS with the extracted device cards, each at VDD | `tests/test_characterise_second.py` | within 0.1% in every state |
 | `rise_power` and `fall_power` at 0.1 ns and 0.02 pF, tt | one pulse in a separate deck, with ngspice's `meas integ` of the VDD current over each edge | `tests/test_characterise_second.py` | 53.27 fJ against 53.23 fJ, and -12.39 fJ against -12.38 fJ |
 | FO4 delay, mean leakage and energy per cycle at tt | the bench `inv_kit` below, run with the tt models | `tests/test_compare.py` | 145.2 ps against 152.2 ps, 0.5535 pW against 0.5535 pW, 307.8 fJ against 310.3 fJ |
+| Setup and hold of `vl_stbit_1`, both BL edges, at 1.6 ns BL slew and 0.02 ns WL slew, tt | a deck written in the test, which first writes the old value with a WL pulse, and the same pass rules | `tests/test_characterise_second.py` | setups of 499.0 and 463.5 ps and holds of -484.9 and -450.1 ps (BL rise, BL fall) each work, and each fails 4% short |
 
-The leakage states differ by a factor of 1.8 and the two energies differ in sign, so a swapped state or edge fails these tests, and so does a factor of 2. The FO4 test allows 10% on the delay and 5% on leakage and energy. The Liberty delay is 4.6% short, mostly on the rising edge, because the chain's input slews are 15% to 20% longer than the Liberty's fixed point predicts.
+The leakage states differ by a factor of 1.8 and the two energies differ in sign, so a swapped state or edge fails these tests, and so does a factor of 2. The rise and fall constraints of `vl_stbit_1` differ by 8% at the tested point, and the test cuts each value by 4%. Given the other edge's value, or twice or half the value, the test failed in each of the 12 cases tried. The FO4 test allows 10% on the delay and 5% on leakage and energy. The Liberty delay is 4.6% short, mostly on the rising edge, because the chain's input slews are 15% to 20% longer than the Liberty's fixed point predicts.
 
 signoff also runs the bench `inv_kit` (`benches/inv_kit.sp`) at tt, which drives `vl_inv_1` at a fan-out of four in a chain and holds two unloaded copies in each input state. Its figures are stretch rows that gate nothing, and the goals `inv_fo4_vs_kit`, `inv_leakage_vs_kit` and `inv_energy_vs_kit` divide them by the kit figures of `doc/kit_comparison.md`.
 

@@ -15,28 +15,28 @@ Every vigillatch cell sits in one row, `HvCoreSite`, which `vigillatch/row.py` s
 
 ## Height
 
-The tallest cell of the first release is the classical Schmitt-trigger bit, whose NMOS sit inside a contacted p+ ring and whose PMOS sit inside a contacted n+ ring. Its vertical stack sets the height. Gates are contacted inside each ring, between the device and the ring side nearest the NWell edge.
+The tallest cell of the first release is the classical Schmitt-trigger bit `vl_stbit_1`, whose NMOS sit inside a contacted p+ ring and whose PMOS sit inside a contacted n+ ring. Its vertical stack sets the height. Gates are contacted on both sides of their Activ inside each ring, because the bit joins gates of one net on poly bars above or below the devices (`vigillatch/cells/stbit.py`). `row.py` states the frame that every bit shares.
 
 | From | To | Distance | Rules |
 |---|---|---|---|
 | bottom edge | p+ ring | 0.185 | pSD.b / 2 + pSD.c1, so the ties of facing rows stay apart |
 | p+ ring side | | 0.30 | Cnt.a + 2 Cnt.c |
-| p+ ring | NMOS Activ | 0.43 | pSD.c1 + pSD.j1 (the gate spans the whole Activ height) |
-| NMOS Activ | | Wn | |
-| NMOS Activ | p+ ring | 0.44 | Cnt.e + Cnt.a + Cnt.d + Gat.d, for the gate contact |
+| p+ ring | NMOS Activ | 0.44 | Cnt.e + Cnt.a + Cnt.d + Gat.d, for a gate contact (pSD.c1 + pSD.j1 is 0.43) |
+| NMOS Activ | | Wn, at most 0.99 | |
+| NMOS Activ | p+ ring | 0.44 | as below the NMOS |
 | p+ ring side | | 0.30 | |
-| p+ ring | NWell edge | 0.62 | NW.f1 |
+| p+ ring | NWell edge | 0.625 | NW.f1, on the 5 nm grid |
 | NWell edge | n+ ring | 0.62 | NW.e1 |
 | n+ ring side | | 0.30 | |
-| n+ ring | PMOS Activ | 0.44 | Cnt.e + Cnt.a + Cnt.d + Gat.d (pSD.d1 + pSD.i1 is 0.43) |
-| PMOS Activ | | Wp | |
-| PMOS Activ | n+ ring | 0.43 | pSD.i1 + pSD.d1 |
+| n+ ring | PMOS Activ | 0.44 | as for the NMOS (pSD.d1 + pSD.i1 is 0.43) |
+| PMOS Activ | | Wp, at most 1.995 | |
+| PMOS Activ | n+ ring | 0.44 | |
 | n+ ring side | | 0.30 | |
 | n+ ring | top edge | 0.185 | as at the bottom |
 
-The sum is 4.55 + Wn + Wp. With Wn = 1.0 and Wp = 2.0 it is 7.55, which fits 7.56 with 0.01 to spare, and the NWell edge at 3.28 splits it so that Wn may reach 1.005 and Wp 2.005. A row of 6.72 would cap Wn + Wp at 2.17, which is below the 3.0 that the sizing sweeps start from, so the row is 7.56.
+The sum is 4.575 + Wn + Wp, and the NWell edge at 3.28 splits it so that Wn may reach 0.99 and Wp 1.995. A row of 6.72 would cap Wn + Wp at 2.145, which is below the 3.0 that the sizing sweeps start from, so the row is 7.56.
 
-The rings could instead straddle the rails, as the kit's tapped rails do, which saves 0.67 and gives 3.88 + Wn + Wp. That only holds if each ring side runs the full cell width with its contacts on inner site boundaries, because the ties of facing rows then either merge or stand a whole number of sites apart. The storage cells may take that form, and the row height does not depend on it.
+The rings could instead straddle the rails, as the kit's tapped rails do, which saves 0.67. That only holds if each ring side runs the full cell width with its contacts on inner site boundaries, because the ties of facing rows then either merge or stand a whole number of sites apart. The storage cells may take that form, and the row height does not depend on it.
 
 ## Edges that every cell keeps
 

@@ -1,0 +1,46 @@
+# vl_stbit_1, the classical Schmitt-trigger bit
+
+`vl_stbit_1` is the array bit of the library. It holds one bit in two cross-coupled classical Schmitt triggers and is written from a complementary bit-line pair. Q follows BL while WL is high and holds the last value while WL is low. Use it in register files whose columns drive BL and BL_N for every bit of a word, as the kit's latch would be used with a shared data line.
+
+| Pin | Direction | Function |
+|---|---|---|
+| WL | input | word line, write while high |
+| BL | input | data to store |
+| BL_N | input | complement of BL, which must always be driven to the opposite level |
+| Q | output | stored value, through an output inverter |
+| VDD, VSS | supply | 3.3 V and ground on the row's rails |
+
+## Circuit
+
+Each Schmitt trigger has P0 and P1 in series from VDD to its output, N1 and N0 in series from the output to VSS, and the feedback devices N2 (from VDD to the N1-N0 node) and P2 (from VSS to the P0-P1 node), both gated by the output. Gate A drives storage node A from input B, and gate B drives B from A. The inner nodes are XA and XB (between N1 and N0) and YA and YB (between P0 and P1). WL turns on one NMOS access device from BL to A and another from BL_N to B, and the output inverter drives Q from B, so Q equals A.
+
+The write is ratioed: the access device that pulls its node low must overcome the series PMOS of that gate. NMOS-only access writes at every corner of the specification, because the node that falls is always pulled by an NMOS, and the schematic benches found the slowest write at ss (0.219 ns). `doc/stbit_sizing.md` gives the sizing runs.
+
+| Device | W (um) | L (um) |
+|---|---|---|
+| N0, N1, access, output NMOS | 0.99 | 0.45 |
+| N2 | 0.99 | 0.45 |
+| P0, P1, output PMOS | 1.99 | 0.45 |
+| P2 | 1.99 | 0.45 |
+
+## Layout
+
+The cell is 26 sites (12.48 by 7.56 um). Every NMOS sits inside one contacted p+ ring on VSS and every PMOS inside one contacted n+ ring on VDD, so the bit ties its own wells and needs no tap of its own. Poly never crosses a ring. Gates are contacted inside the rings, above or below their Activ, and gates of one net are joined on poly bars in those bands.
+
+The two halves of the bit stand side by side. Gate A, its feedback devices and the output inverter are on the left, gate B on the right, and the two access devices meet in the middle with BL and BL_N between them. A and B therefore lie 2.40 um apart, which is the bit's node spacing. Every wire inside the cell is Metal1 or poly, and Metal2 is left to the router. A and B cross each other once in the empty PMOS area above the access devices, each through a poly jumper, and reach the far half's input gates through two feedthroughs between the bit lines. The feedback drains of N2 and P2 are tied to the n+ and p+ rings, which carry little current.
+
+Metal1 text labels name the storage nodes A, B, XA, XB, YA and YB in the top cell, so that the guard checker and the benches can find them.
+
+| Figure | Value | Source |
+|---|---|---|
+| Area | 94.35 um2 | signoff's `lvs` figure `vl_stbit_1.area_um2` |
+| Node spacing (G3) | 2.40 um, A to B | guard checker, `node_spacing_stbit` |
+| Guard rings (G1, G2) | pass | guard checker |
+
+## Pins and routing
+
+Every signal pin is on Metal1 and holds a Via1 pad on a track crossing. WL sits over the left access gate, BL and BL_N on their contact columns, and Q on the loop that joins the output inverter's drains round the left feedback devices. As for `vl_inv_1`, the LEF that Magic writes gives each pin its whole net on GatPoly and Metal1, and every other shape as an obstruction.
+
+## Not yet measured
+
+The hold SNM, power-up, retention and critical-charge rows need the storage and strike benches, which are not built yet. The schematic figures of `doc/stbit_sizing.md` put the critical charge at ss only 6% above its limit of 100 fC, so the extracted figure may fall short. `signoff/pending` lists these rows.
