@@ -40,8 +40,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - R6
      - A guarded classical-ST pair with Wn = 1 um and Wp = 2 um does not fit 6.72 um.
      - medium
-     - The row is 7.56 um. ``doc/row.md`` gives the stack rule by rule (4.55 um plus Wn plus Wp with the rings inside the cell).
-     - ``drc`` on ``vl_stbit_1``. Not built yet (step 3).
+     - The row is 7.56 um. ``doc/row.md`` gives the stack rule by rule (4.575 um plus Wn plus Wp with the rings inside the cell and gate contacts on both sides of the devices, so Wn is at most 0.99 um and Wp at most 1.995 um).
+     - ``drc``, ``abutment`` and ``lvs`` on ``vl_stbit_1`` in CI, drawn with Wn = 0.99 um and Wp = 1.99 um.
    * - R7
      - Above the lock the outer butterfly of the TI-ST bit reads 0.55 VDD while each keeper loop holds only 0.39 VDD, so the hold row passes a bit whose margin is short.
      - medium

@@ -48,6 +48,10 @@ library (vigillatch_ss) {
     index_1 ("0.02, 0.2, 1.6");
     index_2 ("0.02, 0.2, 1.6");
   }
+  lu_table_template (pulse_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.02, 0.2, 1.6");
+  }
   cell (vl_inv_1) {
     area : 10.8864;
     cell_leakage_power : 66.5691;
@@ -215,6 +219,14 @@ library (vigillatch_ss) {
       rise_capacitance : 0.00336275;
       fall_capacitance : 0.00337722;
       max_transition : 1.6;
+      timing () {
+        related_pin : "WL";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          index_1 ("0.02, 0.2, 1.6");
+          values ("0.209478, 0.347214, 0.952435");
+        }
+      }
     }
     pin (BL) {
       direction : input;

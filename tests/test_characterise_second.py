@@ -184,3 +184,58 @@ def test_stbit_works_at_its_constraint_and_not_just_short_of_it(tmp_path, kind, 
           f"{CUT:.0%} short ends {at_shorter[0]:.3f} V within {at_shorter[2]:.3f} to {at_shorter[1]:.3f} V")
     assert works(kind, data_rises, at_value)
     assert not works(kind, data_rises, at_shorter)
+
+
+def pulse_entry(position=0, corner_name="tt"):
+    path = ROOT / "build" / "lib" / f"vigillatch_{corner_name}.lib"
+    assert path.is_file(), f"{path} is missing: run make library first"
+    cell = parse_liberty(path.read_text()).get_group("cell", "vl_stbit_1")
+    for timing in cell.get_group("pin", "WL").get_groups("timing"):
+        if str(timing["timing_type"]) == "min_pulse_width":
+            table = timing.get_group("rise_constraint")
+            slews = [float(value) for value in table.get_array("index_1")[0]]
+            return float(table.get_array("values")[0][position]), slews[position]
+    raise AssertionError("no min_pulse_width on WL")
+
+
+def write_with_pulse(folder, data, width_ns, slew_ns):
+    """Hold the other value, set BL to data, then raise WL for width_ns between its 50% points;
+    return Q at the end."""
+    point = corner("tt")
+    vdd = point.vdd
+    netlist = ROOT / "build" / "extracted" / "vl_stbit_1.spice"
+    assert netlist.is_file(), f"{netlist} is missing: run make library first"
+    ramp = slew_ns / 0.6
+    old, new = (vdd, 0.0) if data == 0 else (0.0, vdd)
+    rise = 3.0 - ramp / 2
+    deck = "\n".join([f"* vl_stbit_1 pulse probe"] + point.header() + [
+        f".include {netlist}",
+        "xbit wl bl bln q vdd 0 vl_stbit_1",
+        f"vvdd vdd 0 {vdd:g}",
+        f"vwl wl 0 pwl(0 0 0.5n 0 0.6n {vdd:g} 1.5n {vdd:g} 1.6n 0 {rise:.6f}n 0 {rise + ramp:.6f}n {vdd:g} "
+        f"{rise + width_ns:.6f}n {vdd:g} {rise + width_ns + ramp:.6f}n 0)",
+        f"vbl bl 0 pwl(0 {old:g} 2n {old:g} 2.1n {new:g})",
+        f"vbln bln 0 pwl(0 {new:g} 2n {new:g} 2.1n {old:g})",
+        "cq q 0 1f",
+        ".option klu method=gear reltol=1e-4",
+        ".control",
+        "tran 2p 8n",
+        "meas tran level_end find v(q) at=8n",
+        "let q_end = level_end",
+        "print q_end",
+        "quit", ".endc", ".end", ""])
+    log = ngspice.run(deck, pathlib.Path(folder) / f"write_{data}_{width_ns:.4f}")
+    return ngspice.printed(log, ["q_end"], folder)["q_end"], vdd
+
+
+def test_stbit_writes_at_its_pulse_width_and_not_just_short_of_it(tmp_path):
+    width, slew = pulse_entry()
+    shorter = width * (1 - CUT)
+    outcomes = {}
+    for data in (0, 1):
+        for label, value in (("at", width), ("short", shorter)):
+            end, vdd = write_with_pulse(tmp_path, data, value, slew)
+            outcomes[(data, label)] = abs(end - data * vdd) <= 0.1 * vdd
+            print(f"write {data} with a {value * 1e3:.1f} ps pulse at {slew} ns slew: Q ends at {end:.3f} V")
+    assert outcomes[(0, "at")] and outcomes[(1, "at")]
+    assert not (outcomes[(0, "short")] and outcomes[(1, "short")])

@@ -453,11 +453,13 @@ def test_latch_leakage_is_keyed_by_condition(tmp_path, monkeypatch):
 def test_latch_jobs_fill_every_table_and_capacitance():
     logic = cells.logic("vl_stbit_1")
     jobs = run.latch_jobs("vl_stbit_1", TT, logic)
-    assert len(jobs) == 1 + 4 + 4
+    assert len(jobs) == 1 + 4 + 4 + 1
     result = run.Result()
     for label, function, args, store in jobs:
         if function is run.run_latch_leakage:
             store(result, {"!BL&BL_N&!Q&!WL": 1.0})
+        elif function is run.run_latch_pulse:
+            store(result, [0.1e-9, 0.2e-9, 0.9e-9])
         elif function is run.run_latch_transition:
             related, output_rises = args[2], args[3]
             charges = {}
@@ -475,6 +477,7 @@ def test_latch_jobs_fill_every_table_and_capacitance():
     assert sorted(result.tables) == ["BL", "WL"]
     assert all(sorted(entry) == ["fall", "rise", "vdd"] for entry in result.tables.values())
     assert sorted(result.constraints) == [("hold", "fall"), ("hold", "rise"), ("setup", "fall"), ("setup", "rise")]
+    assert result.pulse == [0.1e-9, 0.2e-9, 0.9e-9]
     # WL falls in both enable runs, and its capacitance is the mean of the two, whatever their order
     assert result.capacitance["WL"] == (pytest.approx(0.003), pytest.approx(0.0033))
     assert result.capacitance["BL"] == (pytest.approx(0.001), pytest.approx(0.001))
@@ -508,6 +511,7 @@ def fake_latch_result():
     # setup rise above fall, hold fall above rise, so each pick of the larger is seen
     result.constraints = {("setup", "rise"): constraint_grid(170), ("setup", "fall"): constraint_grid(150),
                           ("hold", "rise"): constraint_grid(-240), ("hold", "fall"): constraint_grid(-160)}
+    result.pulse = [0.09e-9, 0.12e-9, 0.8e-9]
     return result
 
 
@@ -622,3 +626,62 @@ def test_netlist_that_changes_during_characterisation_stops_it(tmp_path, monkeyp
     monkeypatch.setattr(run, "characterise", characterise)
     with pytest.raises(RuntimeError, match="vl_inv_1 changed"):
         run.main(["--build", str(tmp_path), "--cells", "vl_inv_1", "vl_fill_1"])
+
+
+# enable pulse width
+
+def test_wide_pulse_is_a_trapezoid_between_its_half_points():
+    shape = latch.pulse_shape(0.2, 0.5e-9)
+    rise = 0.2e-9 / tables.RAMP_SHARE
+    assert [level for _, level in shape] == [0.0, 1.0, 1.0, 0.0]
+    assert shape[1][0] == pytest.approx(rise)
+    # the 50% points of the rise and the fall stand the width apart
+    assert (shape[2][0] + rise / 2) - (rise / 2) == pytest.approx(0.5e-9)
+
+
+def test_narrow_pulse_peaks_where_its_ramps_meet():
+    rise = 0.2e-9 / tables.RAMP_SHARE
+    shape = latch.pulse_shape(0.2, 0.5 * rise)
+    assert shape[1][1] == pytest.approx(0.75)
+    assert shape[-1][0] == pytest.approx(1.5 * rise)
+    times = [time for time, _ in shape]
+    assert times == sorted(times) and len(set(times)) == len(times)
+
+
+def fake_pulse(boundaries):
+    """Pass where the width reaches the boundary of its (slew position, data)."""
+    return lambda trials: [width >= boundaries[point] for point, width in trials]
+
+
+def test_pulse_confirm_takes_values_that_write_both_data():
+    boundaries = {(0, 0): 0.10e-9, (0, 1): 0.14e-9}
+    latch.confirm_pulse(fake_pulse(boundaries), {0: 0.145e-9}, latch.constraint_slews())
+
+
+def test_pulse_confirm_refuses_a_value_that_fails():
+    boundaries = {(0, 0): 0.10e-9, (0, 1): 0.14e-9}
+    with pytest.raises(latch.SearchError):
+        latch.confirm_pulse(fake_pulse(boundaries), {0: 0.139e-9}, latch.constraint_slews())
+
+
+def test_pulse_confirm_refuses_a_value_far_above_the_boundary():
+    # twice the boundary still writes both values 30% short
+    boundaries = {(0, 0): 0.10e-9, (0, 1): 0.14e-9}
+    with pytest.raises(latch.SearchError):
+        latch.confirm_pulse(fake_pulse(boundaries), {0: 0.28e-9}, latch.constraint_slews())
+
+
+def test_pulse_group_needs_a_width_per_slew():
+    with pytest.raises(ValueError):
+        liberty.pulse_group("WL", [0.1e-9, 0.2e-9])
+
+
+def test_latch_liberty_and_verilog_carry_the_pulse_width(tmp_path):
+    path = latch_library(tmp_path)
+    text = path.read_text()
+    assert "timing_type : min_pulse_width;" in text
+    assert 'values ("0.09, 0.12, 0.8");' in text
+    library = verilog.read_library(path)
+    lines = verilog.module("vl_stbit_1", library, ["WL", "BL", "BL_N", "Q"])
+    print("\n".join(lines))
+    assert "    $width(posedge WL, 0.1200);" in lines

@@ -1,6 +1,7 @@
 // vl_stbit_1: written by vigillatch.verilog from vigillatch_tt.lib
 // Path delays are the tt table entries at 0.2 ns input slew and 0.02 pF load.
 // Setup and hold are the larger of the rise and fall tt constraints at 0.2 ns data slew and 0.2 ns WL slew.
+// The least pulse width is the tt table entry at 0.2 ns slew.
 `timescale 1ns/1ps
 `celldefine
 module vl_stbit_1 (WL, BL, BL_N, Q);
@@ -13,6 +14,7 @@ module vl_stbit_1 (WL, BL, BL_N, Q);
     if (WL) IQ = BL;
   assign Q = IQ;
   specify
+    $width(posedge WL, 0.2779);
     (posedge WL => (Q +: BL)) = (0.3244, 0.4100);
     (BL => Q) = (0.3248, 0.3977);
     $setuphold(negedge WL, BL, 0.2817, -0.2534);

@@ -12,13 +12,6 @@ import klayout.db as db
 
 from vigillatch import cells, row
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_LABEL = (8, 25)
-PSD = (14, 0)
-NWELL = (31, 0)
 
 # half a database unit, so a spacing drawn exactly at the limit passes
 TOLERANCE = 0.0005
@@ -79,7 +72,7 @@ def read_layout(path, cell):
 
 def top_labels(layout, top):
     """Text and place of every Metal1 label in the top cell's own shapes."""
-    index = layout.find_layer(db.LayerInfo(*METAL1_LABEL))
+    index = layout.find_layer(db.LayerInfo(*row.METAL1_TEXT))
     if index is None:
         return []
     return [(shape.text.string, shape.text.trans.disp)
@@ -98,11 +91,11 @@ class Extraction:
         def flat(layer):
             return db.Region(layout.begin_shapes(top, layout.layer(db.LayerInfo(*layer))))
 
-        self.activ = flat(ACTIV)
-        self.poly = flat(GATPOLY)
-        self.contacts = flat(CONT)
-        self.psd = flat(PSD)
-        self.nwell = flat(NWELL)
+        self.activ = flat(row.ACTIV)
+        self.poly = flat(row.GATPOLY)
+        self.contacts = flat(row.CONT)
+        self.psd = flat(row.PSD)
+        self.nwell = flat(row.NWELL)
 
         # nets through diffusion, poly, contacts and Metal1
         self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
@@ -110,11 +103,11 @@ class Extraction:
         def make(layer, name):
             return self.netlist.make_layer(layout.layer(db.LayerInfo(*layer)), name)
 
-        activ = make(ACTIV, "activ")
-        poly = make(GATPOLY, "poly")
-        contact = make(CONT, "contact")
-        self.metal1 = make(METAL1, "metal1")
-        label = self.netlist.make_text_layer(layout.layer(db.LayerInfo(*METAL1_LABEL)), "metal1_label")
+        activ = make(row.ACTIV, "activ")
+        poly = make(row.GATPOLY, "poly")
+        contact = make(row.CONT, "contact")
+        self.metal1 = make(row.METAL1, "metal1")
+        label = self.netlist.make_text_layer(layout.layer(db.LayerInfo(*row.METAL1_TEXT)), "metal1_label")
         self.sd = activ - poly
         self.netlist.register(self.sd, "sd")
         for layer in (self.sd, poly, contact, self.metal1):

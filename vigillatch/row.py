@@ -9,6 +9,16 @@ import tomllib
 # grid
 GRID = 0.005                     # Magic's internal unit on this kit
 
+# GDS layer and datatype of the kit's drawing layers
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_TEXT = (8, 25)            # where Magic writes every Metal1 label
+PSD = (14, 0)
+NWELL = (31, 0)
+THICK_GATE_OX = (44, 0)
+
 # site and height
 SITE_NAME = "HvCoreSite"
 SITE_WIDTH = 0.48                # Metal2 pitch of the kit's technology LEF

@@ -34,6 +34,18 @@ def constraint_value(group, point=CONSTRAINT_POINT):
     return max(rise, fall), data_slew, enable_slew
 
 
+def pulse_value(group, position=CONSTRAINT_POINT[0]):
+    """Least high pulse of a one-dimensional min_pulse_width table, with its slew."""
+    table = group.get_group("rise_constraint")
+    if table is None:
+        raise ValueError(f"pulse width of {unquote(group['related_pin'])} has no rise_constraint")
+    values = table.get_array("values")
+    slews = table.get_array("index_1")[0]
+    if len(values) != 1 or len(values[0]) != len(slews):
+        raise ValueError(f"pulse width of {unquote(group['related_pin'])} is not one row over its slews")
+    return float(values[0][position]), float(slews[position])
+
+
 def expression(function):
     """A Liberty function as a Verilog expression."""
     text = unquote(function)
@@ -81,6 +93,7 @@ def module(name, library, order):
     checks = {}
     point = None
     limits = None
+    widths = None
     for pin in order:
         for timing in pins[pin].get_groups("timing"):
             related = unquote(timing["related_pin"])
@@ -105,6 +118,10 @@ def module(name, library, order):
                 value, data_slew, enable_slew = constraint_value(timing)
                 checks.setdefault((EDGES[edge], related, pin), {})[check] = value
                 limits = (data_slew, enable_slew, related)
+            elif kind == "min_pulse_width" and related == pin:
+                width, slew = pulse_value(timing)
+                paths.append(f"    $width(posedge {pin}, {width:.4f});")
+                widths = slew
             else:
                 raise ValueError(f"{name}: timing_type {kind} of {related} to {pin} is not mapped")
     for (edge, related, pin), values in checks.items():
@@ -114,6 +131,8 @@ def module(name, library, order):
     lines.append("  specify")
     lines += paths
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
+    if widths is not None:
+        lines.insert(0, f"// The least pulse width is the {CORNER} table entry at {widths:g} ns slew.")
     if limits:
         lines.insert(0, f"// Setup and hold are the larger of the rise and fall {CORNER} constraints at "
                         f"{limits[0]:g} ns data slew and {limits[1]:g} ns {limits[2]} slew.")

@@ -4,14 +4,9 @@ import random
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_LABEL = (8, 25)
-PSD = (14, 0)
-NWELL = (31, 0)
-THICK_OXIDE = (44, 0)
+from vigillatch.row import ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD
+from vigillatch.row import METAL1_TEXT as METAL1_LABEL
+from vigillatch.row import THICK_GATE_OX as THICK_OXIDE
 
 CELL = "gd_bit"
 HALVES = (("A", "YA"), ("B", "YB"))

@@ -21,6 +21,8 @@ SHORT = 0.3                     # a value cut by this share of its size must fai
 CAPTURED = 0.1                  # Q ends within this share of VDD of its rail
 STAND = 0.5                     # in a hold run, Q moves at most this share of VDD from its rail
 KINDS = ("setup", "hold")
+SHORTEST_PULSE = 1e-12           # s, a pulse that writes nothing
+FLAT = 1e-13                     # s, top of a pulse narrower than its edges
 
 
 class SearchError(RuntimeError):
@@ -325,6 +327,104 @@ def run_constraint(folder, corner, circuit, netlist, latch, kind, data_rises, dr
     values = {point: widened(boundary, +1) for point, boundary in boundaries.items()}
     confirm(evaluate, values, +1)
     return [[values[(i, j)] for j in range(len(slews))] for i in range(len(slews))]
+
+
+# enable pulse width
+
+def pulse_shape(enable_slew, width):
+    """Corners of an enable pulse after enable_edge(), as (time, share of VDD), with width
+    taken between its 50% points."""
+    rise = ramp(enable_slew)
+    if width >= rise:
+        return [(0.0, 0.0), (rise, 1.0), (width, 1.0), (width + rise, 0.0)]
+
+    # a pulse narrower than its edges peaks where the two ramps meet
+    peak = (rise + width) / 2
+    return [(0.0, 0.0), (peak, peak / rise), (peak + FLAT, peak / rise), (rise + width, 0.0)]
+
+
+def pulse_deck(circuit, netlist, corner, latch, data, trials):
+    """One deck that stores the other value, sets data, and runs each trial (enable slew, width)
+    as one enable pulse, printing Q at its end."""
+    vdd = corner.vdd
+    title = f"{latch.enable} pulse writing {data}"
+    parameters = {f"t{k}": f"{k}e-9" for k in range(4)}
+    parameters["peak"] = vdd
+    lines = deck_head(circuit, netlist, corner, latch, title, parameters)
+
+    # store the old value while enabled, then set the new data before the pulse
+    fast = ramp(SETUP_SLEW)
+    edge = enable_edge()
+    lines.append(f"v{latch.enable} {latch.enable} 0 pwl(0 {vdd:g} {tables.START:g} {vdd:g} "
+                 f"{tables.START + fast:.6g} 0 {{t0}} 0 {{t1}} {{peak}} {{t2}} {{peak}} {{t3}} 0)")
+    change = tables.START + PREPARE
+    for pin, level in latch.data_levels(1 - data).items():
+        lines.append(f"v{pin} {pin} 0 " + pwl(
+            (0, level * vdd), (f"{change:.6g}", level * vdd), (f"{change + fast:.6g}", (1 - level) * vdd)))
+    lines += [f"cload {latch.output} 0 {tables.loads(1)[0] * 1e-12:.6g}", tables.OPTIONS, ".control"]
+
+    for k, (enable_slew, width) in enumerate(trials):
+        shape = pulse_shape(enable_slew, width)
+        lines += [f"alterparam t{number}={edge + time:.9g}" for number, (time, _) in enumerate(shape)]
+        lines += [f"alterparam peak={shape[1][1] * vdd:.6g}",
+                  "reset",
+                  f"tran {CONSTRAINT_STEP:.4g} {edge + shape[-1][0] + SETTLE:.6g} 0 {CONSTRAINT_STEP:.4g}",
+                  f"let end_{k} = v({latch.output})[length(v({latch.output})) - 1]",
+                  f"print end_{k}",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_pulse(folder, corner, circuit, netlist, latch):
+    """Least enable pulse, 50% to 50%, that writes either value, at each constraint slew, in s."""
+    slews = constraint_slews()
+    folder = pathlib.Path(folder)
+    rounds = itertools.count()
+
+    def evaluate(trials):
+        number = next(rounds)
+        outcome = {}
+        for data in (0, 1):
+            where = folder / f"round_{number:02d}_write_{data}"
+            runs = [(slews[i], width) for (i, written), width in trials if written == data]
+            if not runs:
+                continue
+            log = ngspice.run(pulse_deck(circuit, netlist, corner, latch, data, runs), where)
+            levels = ngspice.printed(log, [f"end_{k}" for k in range(len(runs))], where)
+            outcome[data] = [held(levels[f"end_{k}"], data, corner.vdd) for k in range(len(runs))]
+        passes = []
+        for (i, written), _ in trials:
+            passes.append(outcome[written].pop(0))
+        return passes
+
+    points = [(i, data) for i in range(len(slews)) for data in (0, 1)]
+    brackets = {point: (SHORTEST_PULSE, ramp(slews[point[0]]) + REACH) for point in points}
+    boundaries = bisect(evaluate, brackets)
+    values = {i: widened(max(boundaries[(i, 0)], boundaries[(i, 1)]), +1) for i in range(len(slews))}
+
+    # every value writes both data; a value cut by SHORT must fail where it stays longer than its edges
+    confirm_pulse(evaluate, values, slews)
+    return [values[i] for i in range(len(slews))]
+
+
+def confirm_pulse(evaluate, values, slews):
+    trials = [((i, data), value) for i, value in values.items() for data in (0, 1)]
+    short = [((i, data), shortened(value, +1)) for i, value in values.items() for data in (0, 1)
+             if shortened(value, +1) > ramp(slews[i])]
+    outcome = list(evaluate(trials + short))
+    if len(outcome) != len(trials) + len(short):
+        raise SearchError(f"{len(outcome)} outcomes for {len(trials) + len(short)} trials")
+    for (point, value), passed in zip(trials, outcome):
+        if not passed:
+            raise SearchError(f"pulse {point} fails at its own width {value:.4g}")
+    written = {}
+    for (point, value), passed in zip(short, outcome[len(trials):]):
+        written.setdefault(point[0], []).append(passed)
+    for i, results in written.items():
+        if all(results):
+            raise SearchError(f"a pulse at slew {slews[i]} ns still writes both values "
+                              f"{SHORT:.0%} short of {values[i]:.4g}")
 
 
 # leakage states

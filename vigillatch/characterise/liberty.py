@@ -76,6 +76,10 @@ def templates(drives, constraints=False):
                   "    variable_2 : related_pin_transition;",
                   f"    index_1 ({index(latch.constraint_slews())});",
                   f"    index_2 ({index(latch.constraint_slews())});",
+                  "  }",
+                  "  lu_table_template (pulse_3) {",
+                  "    variable_1 : constrained_pin_transition;",
+                  f"    index_1 ({index(latch.constraint_slews())});",
                   "  }"]
     return lines
 
@@ -149,6 +153,8 @@ def latch_cell(name, area, logic, circuit, result):
             lines.append("      clock : true;")
         if port.direction == "input":
             lines += capacitance_lines(result, port.name)
+            if port.name == storage.enable:
+                lines += pulse_group(storage.enable, result.pulse)
             if port.name == storage.data:
                 for kind in latch.KINDS:
                     lines += constraint_group(storage.enable, kind, result.constraints)
@@ -167,6 +173,18 @@ def latch_cell(name, area, logic, circuit, result):
               f'      data_in : "{storage.data}";',
               "    }", "  }"]
     return lines
+
+
+def pulse_group(pin, widths):
+    """Least high pulse of an enable pin over its own slew, in ns."""
+    slews = latch.constraint_slews()
+    if len(widths) != len(slews):
+        raise ValueError(f"{pin}: {len(widths)} pulse widths for {len(slews)} slews")
+    return ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;",
+            "        rise_constraint (pulse_3) {",
+            f"          index_1 ({index(latch.constraint_slews())});",
+            f'          values ("{", ".join(number(width * 1e9) for width in widths)}");',
+            "        }", "      }"]
 
 
 def constraint_group(related, kind, constraints):

@@ -23,6 +23,7 @@ class Result:
     tables: dict = field(default_factory=dict)        # arc number, or a latch's related pin, to
                                                       # {"rise": grid, "fall": grid, "vdd": V}
     constraints: dict = field(default_factory=dict)   # (kind, data edge) to a 3x3 grid in s
+    pulse: list = field(default_factory=list)         # least enable pulse at each constraint slew in s
     charges: dict = field(default_factory=dict)       # (pin, input rises) to the charges measured in C
 
     def add_charge(self, pin, charge, rises):
@@ -130,6 +131,13 @@ def run_latch_constraint(build, name, corner, kind, data_rises):
                                 data_rises, logic.drive)
 
 
+def run_latch_pulse(build, name, corner):
+    circuit, _ = cells.describe(name)
+    logic = cells.logic(name)
+    folder = pathlib.Path(build) / "characterise" / corner.name / name / f"pulse_{logic.latch.enable}"
+    return latch.run_pulse(folder, corner, circuit, netlist(build, name), logic.latch)
+
+
 def run_latch_leakage(build, name, corner):
     """Leakage power in pW of every legal input state and stored value, keyed by its condition."""
     circuit, _ = cells.describe(name)
@@ -170,7 +178,8 @@ def combinational_jobs(name, corner, logic):
 
 
 def latch_jobs(name, corner, logic):
-    """Jobs of a latch: leakage, enable and data tables for both output edges, setup and hold."""
+    """Jobs of a latch: leakage, enable and data tables for both output edges, setup, hold and
+    the enable's least pulse."""
     storage = logic.latch
     jobs = [(f"{name} at {corner.name}, leakage", run_latch_leakage, (name, corner),
              lambda result, outcome: setattr(result, "leakage", outcome))]
@@ -194,6 +203,8 @@ def latch_jobs(name, corner, logic):
                 result.constraints[(kind, "rise" if data_rises else "fall")] = outcome
             label = f"{name} at {corner.name}, {kind} of {storage.data} {'rise' if data_rises else 'fall'}"
             jobs.append((label, run_latch_constraint, (name, corner, kind, data_rises), store))
+    jobs.append((f"{name} at {corner.name}, {storage.enable} pulse width", run_latch_pulse, (name, corner),
+                 lambda result, outcome: setattr(result, "pulse", outcome)))
     return jobs
 
 

@@ -4,9 +4,7 @@ import klayout.db as kdb
 
 from vigillatch import row
 
-THICK_GATE_OX = (44, 0)
-NWELL = (31, 0)
-PSD = (14, 0)
+THICK_GATE_OX, NWELL, PSD = row.THICK_GATE_OX, row.NWELL, row.PSD
 
 
 def outline_boxes(width):

@@ -55,5 +55,6 @@ Every generator writes only under `build/`. After you change a cell, run `make v
 | `lib/` | generated Liberty at tt, ss and ff |
 | `verilog/` | generated Verilog model of each cell |
 | `signoff/` | signoff configurations, the specification and the pending list |
-| `tests/` | unit tests, with their inputs in `tests/cases/` |
-| `doc/` | row study, design review, timing models and the kit comparison |
+| `benches/` | signoff benches, the schematic sizing benches (`benches/sizing/`) and the review probes |
+| `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | row study, design review, timing models, the kit comparison and the bit's description and sizing |

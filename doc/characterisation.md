@@ -46,6 +46,7 @@ The tap and fill cells are physical only. As in the kit's Liberty, they carry th
 | `cell_rise`, `cell_fall` and transitions of Q | WL | `rising_edge`, `non_unate` | WL slew by load, 7 by 7 |
 | `cell_rise`, `cell_fall` and transitions of Q | BL | `combinational`, `positive_unate` | BL slew by load, 7 by 7 |
 | `rise_constraint`, `fall_constraint` of BL | WL | `setup_falling` and `hold_falling` | BL slew by WL slew, 3 by 3 |
+| `rise_constraint` of WL | WL | `min_pulse_width` | WL slew, 3 |
 | `rise_power`, `fall_power` of Q | WL and BL | | as the delay tables |
 
 The constraint grids use 0.02, 0.2 and 1.6 ns on both axes. `rise_constraint` applies to a rising BL and `fall_constraint` to a falling one.
@@ -75,13 +76,17 @@ A last run checks every table entry again. The cell must pass at the entry, and 
 
 Every hold of `vl_stbit_1` is negative, from -0.1 to -1.5 ns, and about as large as the setups (0.11 to 1.56 ns). The cell flips only after BL has been applied through the open access devices for that long, so BL may change that long before WL falls without upsetting the stored value. The values are kept negative, and are not clamped to zero, because a hold clamped to zero cannot be shown to disturb the cell 30% short of it. A setup under about 6 ps or a hold above about -11 ps would fail the 30% check, and the characteriser would stop rather than write it. No value of `vl_stbit_1` comes near either.
 
-The Liberty has no minimum WL pulse width, because signoff's `liberty` check does not ask for one. Note that a WL pulse must still be long enough to write the cell. A setup check against the falling edge does not cover that when BL arrives before WL rises.
+### Least WL pulse
+
+A WL pulse must be long enough to write the cell, which the setup check does not cover when BL arrives before WL rises. The Liberty therefore gives WL a `min_pulse_width` group, as the kit gives the GATE of its latches, with one `rise_constraint` row over the WL slews 0.02, 0.2 and 1.6 ns. The width is taken between the pulse's 50% points. A run stores the other value, sets BL and BL_N to the new one 1 ns before the pulse, and passes when Q ends within 10% of VDD of the new value 3 ns after the pulse. A pulse narrower than its own edges is drawn as a triangle that peaks where its rising and falling ramps meet.
+
+Each width is found by bisection from 1 ps to 2 ns past its rise time, for both data values, and the longer of the two is widened by 2 ps plus 1% and written. A last run requires every written width to write both values, and a width cut by 30% to fail one of them wherever the cut width is still longer than the pulse's edges. At the other points a pulse cannot be cut by 30% and keep its shape, so that half of the check is left out there (signoff's `arcs` check makes the same exception).
 
 ## Verilog
 
 Each path delay of the specify block is the tt table entry at 0.2 ns input slew and 0.02 pF load (index position 3 on both axes), rising and falling output in that order. The first lines of each file name the Liberty and the point.
 
-A latch is modelled by a `reg IQ` that an `always @*` block sets to BL while WL is high, and Q is assigned from it. Its specify block holds the WL path `(posedge WL => (Q +: BL))`, the BL path `(BL => Q)` and one `$setuphold(negedge WL, BL, setup, hold)`. The setup and the hold are each the larger of the rise and fall constraints at 0.2 ns BL slew and 0.2 ns WL slew (index position 1 on both axes), so the hold of `vl_stbit_1` is negative.
+A latch is modelled by a `reg IQ` that an `always @*` block sets to BL while WL is high, and Q is assigned from it. Its specify block holds the WL path `(posedge WL => (Q +: BL))`, the BL path `(BL => Q)`, one `$setuphold(negedge WL, BL, setup, hold)` and one `$width(posedge WL, width)` with the width at 0.2 ns WL slew. The setup and the hold are each the larger of the rise and fall constraints at 0.2 ns BL slew and 0.2 ns WL slew (index position 1 on both axes), so the hold of `vl_stbit_1` is negative.
 
 ## Runs
 
@@ -101,7 +106,7 @@ Three runs of `make benchmark` in a row on the 8-core development machine at com
 
 The machine's speed drifted between runs, and the CPU time of the same table run doubled with it. One more run of the same code, just before that commit, gave a ratio of 1.1 in wall time, so read the ratio as 1.1 to 2.0. One process per table was the faster in every run. A process loads only the hv model corner, which costs about 50 to 75 ms a run here.
 
-A latch at one corner runs one process for each of its four delay tables, one for leakage, and 16 processes for each of its four constraint tables (both bracket ends, 14 rounds and the last check, each with 18 short runs or fewer). The characteriser prints the ngspice CPU time of every job and of every cell at each corner. With `--jobs 4` on the shared 8-core machine, `vl_stbit_1` took these times, against 7 to 8 s for `vl_inv_1`.
+A latch at one corner runs one process for each of its four delay tables, one for leakage, about 30 for the WL pulse search (two data values a round), and 16 processes for each of its four constraint tables (both bracket ends, 14 rounds and the last check, each with 18 short runs or fewer). The characteriser prints the ngspice CPU time of every job and of every cell at each corner. With `--jobs 4` on the shared 8-core machine, `vl_stbit_1` took these times, against 7 to 8 s for `vl_inv_1`.
 
 | Corner | ngspice CPU time of `vl_stbit_1` |
 |---|---|

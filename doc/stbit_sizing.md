@@ -114,6 +114,16 @@ Critical charge. WL is low and BL opposes the held value. A double-exponential c
 
 Mismatch. Each SNM sample is its own run with its own seed. The two curves of a sample come from different copies (gate B of the copy with A forced and gate A of the copy with B forced). Each curve depends only on the gate that drives the read node, so the pair is drawn like the two gates of one bit. The write samples are 25 copies in each of two runs per corner, with seeds 1 and 2, and the same seed is kept through the bisection, so a copy keeps its draw.
 
+## Second methods
+
+`tests/test_sizing.py` holds the lobe and bisection code to hand values (ideal steps, unequal lobes in both orders, a monostable pair, a garbled or missing curve), and `tests/test_sizing_second.py` compares one nominal tt point of each figure with a second simulation or method. The figures below are from a run of that test at commit 20b56f1 plus the test itself.
+
+| Figure | Bench | Second method | Result |
+|---|---|---|---|
+| Hold SNM | rotated axes, 2.0148 V for each lobe | the largest square grown directly between the same curves | 2.0142 V |
+| Critical charge | bisection, 140.6 fC (A high) to 206.1 fC (B low) | one transient at 0.95 and one at 1.05 times each charge | the bit holds at 0.95 and flips at 1.05 for all four strikes |
+| Write time | bisection, 0.161 ns (write 1) and 0.142 ns (write 0) | one WL pulse 0.9 and one 1.1 times each time | the bit keeps its old value at 0.9 and takes the new one at 1.1 |
+
 ## Running the benches
 
 You run all benches from the repository root:
