@@ -4,6 +4,7 @@ import pytest
 
 from vigillatch import build, cells, guard, row
 from vigillatch.cells import stbit
+from vigillatch.layout.placement import access_points
 
 
 def test_ports_and_devices():
@@ -43,3 +44,18 @@ def test_spacing_matches_the_placed_gates(tmp_path):
     print(f"checker {result['spacing']['um']} um, placed {placed:.3f} um")
     assert result["spacing"]["um"] == pytest.approx(placed, abs=0.001)
     assert sorted(result["spacing"]["labels"]) == ["A", "B"]
+
+
+def test_unequal_widths_in_one_strip_are_refused():
+    sizes = dict(stbit.SIZES, n1=stbit.SIZES["n0"] - 0.1)
+    with pytest.raises(ValueError, match="main NMOS strip"):
+        stbit.stbit_1(sizes)
+
+
+def test_pins_hold_a_via_pad_on_a_track():
+    _, placement = cells.describe("vl_stbit_1")
+    for pin in placement.pins:
+        if pin.use == "signal":
+            points = access_points(pin.box)
+            print(pin.name, points)
+            assert points

@@ -63,7 +63,6 @@ def circuit(sizes=SIZES):
     return bit
 
 
-
 # wire heights in the guarded frame (centre lines)
 CUT = row.CONTACT
 LOW_BAND = round(row.STORE_NMOS_Y - row.POLY_CONTACT_TO_ACTIV - CUT, 3)     # cut under NMOS
@@ -88,6 +87,7 @@ WL_TRACK = 5 * row.TRACK_PITCH                     # 2.10, over the access gate
 BL_TRACK = 3 * row.TRACK_PITCH                     # 1.26, in the access column
 Q_TRACK = 8 * row.TRACK_PITCH                      # 3.36, between the rings
 PAD_LONG, PAD_SHORT = row.VIA1_PAD
+PIN_REACH = 0.05                                   # a bit-line pin may widen this far toward the middle
 
 
 def _track_after(x):
@@ -118,9 +118,10 @@ def _place(cell, sizes, left):
 
     # middle: two feedthroughs between the bit lines
     bl = mainn.columns["BL"]
-    x_b = round(bl + strip.HALF + 0.05 + row.M1_SPACE + strip.HALF, 3)
+    x_b = round(bl + strip.HALF + PIN_REACH + row.M1_SPACE + strip.HALF, 3)
     x_a = round(x_b + row.M1_WIDTH + row.M1_SPACE, 3)
-    x = round(x_a + strip.HALF + row.M1_SPACE + 0.05 + strip.HALF - (row.CONTACT_IN_ACTIV + CUT / 2), 3)
+    bl_n = x_a + strip.HALF + row.M1_SPACE + PIN_REACH + strip.HALF
+    x = round(bl_n - (row.CONTACT_IN_ACTIV + CUT / 2), 3)
     rightn = strip.strip(cell, "nmos", x, y_n, wn,
                          [("BL_N", None), ("NB",), ("B", None), ("N1B",), ("XB", None), ("N0B",),
                           ("VSS", None)], LENGTH)
@@ -274,11 +275,15 @@ def _spot(x, y):
 
 
 def _nearest_track(x, toward):
-    """Track within reach of a contact column, preferring the side away from the middle."""
-    tracks = row.m2_tracks(x - 0.465, x + 0.025) if toward < 0 else row.m2_tracks(x - 0.025, x + 0.465)
+    """Track whose Via1 pad fits a pin widened from the contact column at x, over its access gate
+    on the side away from the middle and at most PIN_REACH toward it."""
+    inward = PIN_REACH + strip.HALF - PAD_SHORT / 2
+    outward = strip.MIDDLE + LENGTH - strip.HALF - row.M1_SPACE - PAD_SHORT / 2
+    low, high = (x - outward, x + inward) if toward < 0 else (x - inward, x + outward)
+    tracks = row.m2_tracks(low, high)
     if not tracks:
         raise ValueError(f"vl_stbit_1: no Metal2 track near x = {x}")
-    return tracks[0]
+    return min(tracks, key=lambda track: abs(track - x))
 
 
 def _rings(cell, left, spot):

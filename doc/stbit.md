@@ -14,7 +14,7 @@
 
 Each Schmitt trigger has P0 and P1 in series from VDD to its output, N1 and N0 in series from the output to VSS, and the feedback devices N2 (from VDD to the N1-N0 node) and P2 (from VSS to the P0-P1 node), both gated by the output. Gate A drives storage node A from input B, and gate B drives B from A. The inner nodes are XA and XB (between N1 and N0) and YA and YB (between P0 and P1). WL turns on one NMOS access device from BL to A and another from BL_N to B, and the output inverter drives Q from B, so Q equals A.
 
-The write is ratioed: the access device that pulls its node low must overcome the series PMOS of that gate. NMOS-only access writes at every corner of the specification, because the node that falls is always pulled by an NMOS, and the schematic benches found the slowest write at ss (0.219 ns). `doc/stbit_sizing.md` gives the sizing runs.
+The write is ratioed: the access device that pulls its node low must overcome the series PMOS of that gate. NMOS-only access writes at every corner of the specification, because the node that falls is always pulled by an NMOS, and the schematic benches found the slowest write at ss (0.219 ns, run of 2026-12-22 16:16). `doc/stbit_sizing.md` gives the sizing runs.
 
 | Device | W (um) | L (um) |
 |---|---|---|
@@ -31,11 +31,14 @@ The two halves of the bit stand side by side. Gate A, its feedback devices and t
 
 Metal1 text labels name the storage nodes A, B, XA, XB, YA and YB in the top cell, so that the guard checker and the benches can find them.
 
+The figures below come from the `.ci/run` of commit 3cda104 on a clean clone.
+
 | Figure | Value | Source |
 |---|---|---|
 | Area | 94.35 um2 | signoff's `lvs` figure `vl_stbit_1.area_um2` |
 | Node spacing (G3) | 2.40 um, A to B | guard checker, `node_spacing_stbit` |
 | Guard rings (G1, G2) | pass | guard checker |
+| Least WL pulse at tt | 0.153 ns at 0.02 ns WL slew | Liberty, against 0.161 ns from the schematic sizing bench with 0.05 ns edges |
 
 ## Pins and routing
 
