@@ -55,6 +55,16 @@ def pwl(*corners):
     return "pwl(" + " ".join(f"{time} {level:g}" for time, level in corners) + ")"
 
 
+def prepared_data(latch, old, vdd):
+    """Data sources that hold the old value while it is stored and change to the new one
+    PREPARE later, while the enable is low."""
+    change = tables.START + PREPARE
+    fast = ramp(SETUP_SLEW)
+    return [f"v{pin} {pin} 0 " + pwl((0, level * vdd), (f"{change:.6g}", level * vdd),
+                                      (f"{change + fast:.6g}", (1 - level) * vdd))
+            for pin, level in latch.data_levels(old).items()]
+
+
 # transition tables
 
 def enable_edge():
@@ -81,11 +91,7 @@ def transition_deck(circuit, netlist, corner, latch, related, output_rises, driv
         lines.append(f"v{latch.enable} {latch.enable} 0 " + pwl(
             (0, vdd), (f"{tables.START:g}", vdd), (f"{tables.START + fast:.6g}", 0),
             (f"{edge:.6g}", 0), (f"{{{edge:.6g}+slew/{tables.RAMP_SHARE}}}", vdd)))
-        change = tables.START + PREPARE
-        for pin, level in latch.data_levels(old).items():
-            lines.append(f"v{pin} {pin} 0 " + pwl(
-                (0, level * vdd), (f"{change:.6g}", level * vdd),
-                (f"{change + fast:.6g}", (1 - level) * vdd)))
+        lines += prepared_data(latch, old, vdd)
     elif related == latch.data:
         # Switch the data and its complement together while enabled
         lines.append(f"v{latch.enable} {latch.enable} 0 {vdd:g}")
@@ -357,10 +363,7 @@ def pulse_deck(circuit, netlist, corner, latch, data, trials):
     edge = enable_edge()
     lines.append(f"v{latch.enable} {latch.enable} 0 pwl(0 {vdd:g} {tables.START:g} {vdd:g} "
                  f"{tables.START + fast:.6g} 0 {{t0}} 0 {{t1}} {{peak}} {{t2}} {{peak}} {{t3}} 0)")
-    change = tables.START + PREPARE
-    for pin, level in latch.data_levels(1 - data).items():
-        lines.append(f"v{pin} {pin} 0 " + pwl(
-            (0, level * vdd), (f"{change:.6g}", level * vdd), (f"{change + fast:.6g}", (1 - level) * vdd)))
+    lines += prepared_data(latch, 1 - data, vdd)
     lines += [f"cload {latch.output} 0 {tables.loads(1)[0] * 1e-12:.6g}", tables.OPTIONS, ".control"]
 
     for k, (enable_slew, width) in enumerate(trials):
