@@ -187,9 +187,9 @@ library (vigillatch_ff) {
   }
   cell (vl_stbit_1) {
     area : 94.3488;
-    cell_leakage_power : 10.4974;
+    cell_leakage_power : 10.4972;
     leakage_power () {
-      value : 12.4111;
+      value : 12.4103;
       when : "!BL&BL_N&!Q&!WL";
     }
     leakage_power () {
@@ -197,42 +197,42 @@ library (vigillatch_ff) {
       when : "!BL&BL_N&Q&!WL";
     }
     leakage_power () {
-      value : 12.477;
+      value : 12.4767;
       when : "BL&!BL_N&!Q&!WL";
     }
     leakage_power () {
-      value : 8.53956;
+      value : 8.53959;
       when : "BL&!BL_N&Q&!WL";
     }
     leakage_power () {
-      value : 12.4111;
+      value : 12.4103;
       when : "!BL&BL_N&!Q&WL";
     }
     leakage_power () {
-      value : 8.53956;
+      value : 8.53959;
       when : "BL&!BL_N&Q&WL";
     }
     pin (WL) {
       direction : input;
       clock : true;
-      capacitance : 0.00359327;
-      rise_capacitance : 0.00358773;
-      fall_capacitance : 0.00359882;
+      capacitance : 0.00402305;
+      rise_capacitance : 0.0040174;
+      fall_capacitance : 0.00402871;
       max_transition : 1.6;
       timing () {
         related_pin : "WL";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.125789, 0.235355, 0.51727");
+          values ("0.127292, 0.23593, 0.518133");
         }
       }
     }
     pin (BL) {
       direction : input;
-      capacitance : 0.000788171;
-      rise_capacitance : 0.000788435;
-      fall_capacitance : 0.000787907;
+      capacitance : 0.000732271;
+      rise_capacitance : 0.000732534;
+      fall_capacitance : 0.000732007;
       max_transition : 1.6;
       timing () {
         related_pin : "WL";
@@ -241,18 +241,18 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.125649, 0.193298, 0.474451", \
-            "0.176876, 0.246885, 0.564737", \
-            "0.36704, 0.473878, 1.33954" \
+            "0.126984, 0.193907, 0.475043", \
+            "0.178092, 0.247567, 0.565366", \
+            "0.369999, 0.475135, 1.33954" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.113628, 0.177788, 0.42622", \
-            "0.163191, 0.230512, 0.517578", \
-            "0.338634, 0.445897, 1.32213" \
+            "0.113093, 0.177484, 0.427107", \
+            "0.162582, 0.230171, 0.518522", \
+            "0.337154, 0.445897, 1.32167" \
           );
         }
       }
@@ -263,27 +263,27 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.112392, -0.174183, -0.442533", \
-            "-0.165836, -0.228005, -0.531412", \
-            "-0.355521, -0.459917, -1.30636" \
+            "-0.111869, -0.174183, -0.442823", \
+            "-0.165836, -0.228005, -0.53172", \
+            "-0.358422, -0.46115, -1.30681" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.107155, -0.170009, -0.413529", \
-            "-0.155701, -0.221652, -0.503061", \
-            "-0.327678, -0.432799, -1.29154" \
+            "-0.106632, -0.169711, -0.414399", \
+            "-0.155104, -0.221318, -0.503985", \
+            "-0.326228, -0.432799, -1.29109" \
           );
         }
       }
     }
     pin (BL_N) {
       direction : input;
-      capacitance : 0.000771081;
-      rise_capacitance : 0.000771345;
-      fall_capacitance : 0.000770817;
+      capacitance : 0.000747551;
+      rise_capacitance : 0.000747814;
+      fall_capacitance : 0.000747287;
       max_transition : 1.6;
     }
     pin (Q) {
@@ -298,52 +298,52 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.141619, 0.153443, 0.173239, 0.20268, 0.259442, 0.372179, 0.596191", \
-            "0.148981, 0.160819, 0.180628, 0.21006, 0.2668, 0.379527, 0.603541", \
-            "0.163589, 0.175477, 0.195325, 0.224725, 0.281372, 0.394044, 0.618047", \
-            "0.196941, 0.208865, 0.228694, 0.257852, 0.313995, 0.426172, 0.649857", \
-            "0.24962, 0.262721, 0.283808, 0.313634, 0.369207, 0.480393, 0.703161", \
-            "0.318619, 0.333462, 0.356881, 0.388349, 0.443862, 0.553801, 0.775035", \
-            "0.410102, 0.427449, 0.453936, 0.488061, 0.544513, 0.652579, 0.871028" \
+            "0.141378, 0.15329, 0.173153, 0.20262, 0.259377, 0.372112, 0.59613", \
+            "0.148729, 0.160654, 0.18053, 0.209989, 0.266723, 0.379448, 0.603469", \
+            "0.163314, 0.175293, 0.195208, 0.224635, 0.281277, 0.393949, 0.617961", \
+            "0.196716, 0.208709, 0.228583, 0.257751, 0.313884, 0.42607, 0.649784", \
+            "0.249378, 0.262607, 0.283787, 0.313643, 0.369217, 0.480388, 0.70316", \
+            "0.318371, 0.333337, 0.356865, 0.388395, 0.443923, 0.553849, 0.775097", \
+            "0.409801, 0.427324, 0.453957, 0.488178, 0.544675, 0.652714, 0.871179" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0366844, 0.0468804, 0.0668946, 0.102525, 0.178856, 0.335746, 0.651237", \
-            "0.0368233, 0.0469949, 0.0669823, 0.102571, 0.178871, 0.335752, 0.65124", \
-            "0.0371068, 0.0473631, 0.0673197, 0.102757, 0.178935, 0.335776, 0.651252", \
-            "0.0383439, 0.0486177, 0.0686961, 0.103707, 0.179311, 0.335866, 0.651318", \
-            "0.0450844, 0.0552627, 0.0748409, 0.107895, 0.18126, 0.336465, 0.651584", \
-            "0.0547644, 0.0654311, 0.0844207, 0.115668, 0.185649, 0.338138, 0.652406", \
-            "0.0682828, 0.0794619, 0.0989186, 0.128134, 0.193294, 0.340684, 0.653334" \
+            "0.0363115, 0.0465311, 0.0665276, 0.102112, 0.178407, 0.335304, 0.650813", \
+            "0.0364367, 0.0466465, 0.0666186, 0.102155, 0.178424, 0.335311, 0.650816", \
+            "0.0367534, 0.0469818, 0.0669509, 0.102348, 0.178481, 0.335334, 0.650827", \
+            "0.0379801, 0.0483649, 0.0683345, 0.103293, 0.178867, 0.335444, 0.650888", \
+            "0.0448919, 0.0550869, 0.0744142, 0.107506, 0.180838, 0.336008, 0.651152", \
+            "0.0543119, 0.0650528, 0.0841, 0.115323, 0.185236, 0.337711, 0.651997", \
+            "0.0678269, 0.0790976, 0.0986052, 0.127816, 0.19291, 0.340247, 0.652925" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.186238, 0.20026, 0.224012, 0.258095, 0.317376, 0.423641, 0.625661", \
-            "0.193856, 0.207886, 0.231646, 0.265732, 0.325012, 0.431276, 0.633297", \
-            "0.209189, 0.22325, 0.247032, 0.281125, 0.340402, 0.446666, 0.648693", \
-            "0.24457, 0.258722, 0.282586, 0.316666, 0.375907, 0.482137, 0.684153", \
-            "0.315846, 0.330247, 0.353885, 0.387899, 0.44693, 0.5529, 0.754639", \
-            "0.413441, 0.428483, 0.453016, 0.487226, 0.546155, 0.651675, 0.852824", \
-            "0.528574, 0.543487, 0.567772, 0.601755, 0.660388, 0.765625, 0.96641" \
+            "0.187163, 0.201287, 0.225126, 0.259276, 0.318626, 0.424943, 0.626978", \
+            "0.194718, 0.208846, 0.232692, 0.266845, 0.326194, 0.432509, 0.634546", \
+            "0.209951, 0.2241, 0.24798, 0.282135, 0.341483, 0.447797, 0.649839", \
+            "0.245253, 0.259432, 0.283382, 0.317547, 0.376864, 0.483145, 0.685174", \
+            "0.316521, 0.330944, 0.35468, 0.388762, 0.447863, 0.553881, 0.755639", \
+            "0.414573, 0.429696, 0.454376, 0.488641, 0.547638, 0.653188, 0.85434", \
+            "0.530406, 0.54532, 0.569786, 0.603806, 0.662526, 0.767799, 0.96857" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0438113, 0.0555858, 0.0765409, 0.108446, 0.16896, 0.29021, 0.542616", \
-            "0.0438969, 0.0556391, 0.0765837, 0.108469, 0.168972, 0.290214, 0.542618", \
-            "0.0441571, 0.0558307, 0.0766977, 0.108541, 0.169004, 0.290223, 0.542621", \
-            "0.0445444, 0.0564235, 0.077044, 0.108798, 0.169103, 0.290254, 0.542623", \
-            "0.0457318, 0.0576146, 0.0782604, 0.109732, 0.170015, 0.290816, 0.542824", \
-            "0.0516372, 0.0632699, 0.0829893, 0.113347, 0.172141, 0.29178, 0.543091", \
-            "0.0524329, 0.0639496, 0.0836417, 0.114018, 0.172647, 0.292218, 0.543123" \
+            "0.043489, 0.0553228, 0.076323, 0.108253, 0.168771, 0.289978, 0.542313", \
+            "0.0435704, 0.055387, 0.0763571, 0.10827, 0.168776, 0.289981, 0.542315", \
+            "0.0438344, 0.0555594, 0.0764687, 0.108361, 0.168815, 0.289993, 0.54232", \
+            "0.0442989, 0.0560817, 0.0768978, 0.108573, 0.16894, 0.290052, 0.542332", \
+            "0.0451798, 0.056949, 0.0780871, 0.109541, 0.169819, 0.29057, 0.542519", \
+            "0.0511511, 0.0629131, 0.082837, 0.113198, 0.171932, 0.29154, 0.542762", \
+            "0.0518159, 0.0635404, 0.0834431, 0.113799, 0.1725, 0.291965, 0.542767" \
           );
         }
       }
@@ -353,26 +353,26 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.37288, 0.370171, 0.367046, 0.36458, 0.362698, 0.36165, 0.361362", \
-            "0.377315, 0.374603, 0.371463, 0.368961, 0.367032, 0.365961, 0.365681", \
-            "0.391578, 0.388843, 0.38563, 0.382984, 0.380859, 0.379659, 0.379353", \
-            "0.440976, 0.43799, 0.434211, 0.430665, 0.427271, 0.424861, 0.423783", \
-            "0.579042, 0.57518, 0.569905, 0.564233, 0.558228, 0.552781, 0.54917", \
-            "0.82432, 0.818561, 0.811145, 0.803433, 0.794083, 0.784036, 0.7756", \
-            "1.19908, 1.1913, 1.18102, 1.17045, 1.15706, 1.141, 1.12484" \
+            "0.3736, 0.370845, 0.367686, 0.365202, 0.363315, 0.362264, 0.361972", \
+            "0.377985, 0.375228, 0.372054, 0.369535, 0.367601, 0.366528, 0.366245", \
+            "0.392106, 0.389329, 0.386085, 0.383425, 0.381299, 0.380101, 0.379797", \
+            "0.441321, 0.438279, 0.434413, 0.430814, 0.42741, 0.425025, 0.424044", \
+            "0.579068, 0.575159, 0.569804, 0.564097, 0.558091, 0.552647, 0.549028", \
+            "0.82428, 0.81845, 0.810978, 0.803228, 0.793851, 0.783786, 0.775342", \
+            "1.19931, 1.19145, 1.18109, 1.17047, 1.15704, 1.14095, 1.12477" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.377415, 0.374025, 0.369211, 0.364566, 0.359914, 0.356022, 0.353416", \
-            "0.382242, 0.378854, 0.374045, 0.369405, 0.364752, 0.360862, 0.358263", \
-            "0.397215, 0.393834, 0.389044, 0.384418, 0.379774, 0.375897, 0.373327", \
-            "0.444635, 0.441318, 0.436578, 0.431971, 0.427299, 0.4234, 0.420856", \
-            "0.579627, 0.576312, 0.571136, 0.565778, 0.560034, 0.555018, 0.551621", \
-            "0.81458, 0.809802, 0.803213, 0.796396, 0.78879, 0.781722, 0.776556", \
-            "1.14596, 1.14082, 1.13364, 1.12609, 1.11748, 1.10929, 1.10311" \
+            "0.374963, 0.371524, 0.366628, 0.361895, 0.357155, 0.353192, 0.350539", \
+            "0.379593, 0.376156, 0.371266, 0.366538, 0.361798, 0.357837, 0.355191", \
+            "0.394278, 0.390846, 0.385973, 0.38126, 0.376527, 0.372575, 0.369955", \
+            "0.441178, 0.437777, 0.43296, 0.428274, 0.423519, 0.419547, 0.416952", \
+            "0.575454, 0.572093, 0.56685, 0.561435, 0.555633, 0.55057, 0.547142", \
+            "0.811127, 0.806288, 0.799632, 0.792751, 0.785078, 0.777945, 0.772728", \
+            "1.14331, 1.1381, 1.13086, 1.12323, 1.11456, 1.1063, 1.10006" \
           );
         }
       }
@@ -384,52 +384,52 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.141612, 0.153424, 0.173213, 0.202664, 0.259452, 0.372203, 0.596216", \
-            "0.148281, 0.160081, 0.179857, 0.209312, 0.266127, 0.378899, 0.602916", \
-            "0.162245, 0.174048, 0.193801, 0.223222, 0.280012, 0.392787, 0.616819", \
-            "0.196322, 0.207819, 0.227254, 0.256321, 0.312642, 0.425079, 0.64895", \
-            "0.255211, 0.267919, 0.289004, 0.319819, 0.376406, 0.487852, 0.71094", \
-            "0.330415, 0.345847, 0.371465, 0.408883, 0.477897, 0.603764, 0.82935", \
-            "0.424261, 0.443639, 0.475564, 0.521409, 0.603619, 0.753292, 1.02515" \
+            "0.14131, 0.153213, 0.173069, 0.202544, 0.25932, 0.372066, 0.596084", \
+            "0.147977, 0.159868, 0.17971, 0.209188, 0.265992, 0.378759, 0.602782", \
+            "0.161942, 0.173834, 0.193653, 0.223096, 0.279875, 0.392645, 0.616683", \
+            "0.19604, 0.207614, 0.227111, 0.256202, 0.31251, 0.424943, 0.648819", \
+            "0.25489, 0.267729, 0.288877, 0.319717, 0.376302, 0.48774, 0.71083", \
+            "0.330112, 0.34565, 0.371352, 0.408798, 0.477817, 0.6037, 0.829293", \
+            "0.42392, 0.443444, 0.475481, 0.521382, 0.603627, 0.75333, 1.02518" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.036624, 0.0468012, 0.06682, 0.102475, 0.178836, 0.335739, 0.651234", \
-            "0.0366247, 0.0467524, 0.0667517, 0.102416, 0.178811, 0.335729, 0.65123", \
-            "0.0369375, 0.0469162, 0.0667971, 0.10242, 0.178797, 0.335721, 0.651226", \
-            "0.0370028, 0.0472262, 0.0670664, 0.10266, 0.178905, 0.335751, 0.651241", \
-            "0.0432324, 0.0538111, 0.0743653, 0.108847, 0.182212, 0.336137, 0.651264", \
-            "0.0537674, 0.0665528, 0.0916377, 0.133366, 0.214857, 0.363477, 0.661265", \
-            "0.0703939, 0.0869469, 0.117446, 0.166172, 0.259493, 0.435731, 0.745636" \
+            "0.0362666, 0.0464696, 0.0664693, 0.102073, 0.178392, 0.335299, 0.650811", \
+            "0.0362764, 0.0464085, 0.0663951, 0.102015, 0.178365, 0.335289, 0.650807", \
+            "0.0365897, 0.0465935, 0.0664333, 0.102013, 0.178355, 0.335279, 0.650804", \
+            "0.0366482, 0.0469006, 0.0666707, 0.102243, 0.178455, 0.335311, 0.65082", \
+            "0.042969, 0.0534669, 0.0740113, 0.108445, 0.181778, 0.335704, 0.650836", \
+            "0.0533059, 0.0661344, 0.0911897, 0.132891, 0.214371, 0.363034, 0.66083", \
+            "0.0697493, 0.0863455, 0.116943, 0.165637, 0.258982, 0.435243, 0.74516" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.185171, 0.199181, 0.2229, 0.256937, 0.316174, 0.42241, 0.624409", \
-            "0.190328, 0.204313, 0.227954, 0.261855, 0.320931, 0.427029, 0.628923", \
-            "0.201987, 0.215943, 0.239471, 0.273124, 0.331848, 0.437592, 0.63918", \
-            "0.227961, 0.2421, 0.265445, 0.298724, 0.356789, 0.461684, 0.662403", \
-            "0.266875, 0.282338, 0.307354, 0.342296, 0.401724, 0.50634, 0.705514", \
-            "0.316059, 0.332749, 0.359591, 0.396077, 0.457471, 0.564262, 0.764436", \
-            "0.377941, 0.396786, 0.426581, 0.466256, 0.531017, 0.63952, 0.836901" \
+            "0.185106, 0.199221, 0.223033, 0.257145, 0.316457, 0.422748, 0.624766", \
+            "0.190258, 0.204349, 0.228085, 0.26206, 0.321209, 0.427361, 0.629271", \
+            "0.201902, 0.21597, 0.239594, 0.273324, 0.332122, 0.437918, 0.639521", \
+            "0.227899, 0.242154, 0.265619, 0.298978, 0.357113, 0.462059, 0.662791", \
+            "0.266965, 0.282532, 0.307668, 0.342679, 0.402164, 0.50682, 0.706002", \
+            "0.316303, 0.333122, 0.36008, 0.396669, 0.458133, 0.564963, 0.765126", \
+            "0.378335, 0.397339, 0.427275, 0.467039, 0.531874, 0.640421, 0.83781" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0438787, 0.0556641, 0.0766343, 0.108543, 0.169046, 0.290261, 0.542634", \
-            "0.0440537, 0.055853, 0.0768565, 0.10879, 0.16928, 0.290412, 0.542689", \
-            "0.0444671, 0.0562917, 0.0773079, 0.109277, 0.169747, 0.290735, 0.542808", \
-            "0.0473309, 0.0588795, 0.0797713, 0.111295, 0.171368, 0.291769, 0.543184", \
-            "0.0570549, 0.0691913, 0.0902316, 0.121654, 0.179868, 0.296739, 0.544837", \
-            "0.0704131, 0.082547, 0.102956, 0.134103, 0.192525, 0.3092, 0.552834", \
-            "0.0891927, 0.102303, 0.123832, 0.154746, 0.211419, 0.323011, 0.561077" \
+            "0.0435393, 0.0553859, 0.0763986, 0.108334, 0.168843, 0.29002, 0.542328", \
+            "0.0437213, 0.0555782, 0.0766229, 0.108584, 0.169081, 0.290174, 0.542385", \
+            "0.0441194, 0.0560136, 0.0770655, 0.109083, 0.169554, 0.290497, 0.542506", \
+            "0.0469886, 0.0585914, 0.0795766, 0.111114, 0.171179, 0.291548, 0.542882", \
+            "0.0567363, 0.0688122, 0.0899742, 0.121421, 0.179623, 0.296486, 0.544537", \
+            "0.070064, 0.0822663, 0.102769, 0.133902, 0.19229, 0.30896, 0.552524", \
+            "0.0887278, 0.101943, 0.123535, 0.154504, 0.211215, 0.32279, 0.560774" \
           );
         }
       }
@@ -439,26 +439,26 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.368908, 0.366213, 0.363124, 0.360717, 0.358906, 0.357899, 0.357613", \
-            "0.363665, 0.360985, 0.357939, 0.355602, 0.353882, 0.352944, 0.352676", \
-            "0.364086, 0.361412, 0.358375, 0.356026, 0.354301, 0.353412, 0.353198", \
-            "0.389929, 0.387139, 0.383696, 0.380664, 0.378048, 0.376476, 0.375923", \
-            "0.466728, 0.463023, 0.457992, 0.452964, 0.447868, 0.443612, 0.44102", \
-            "0.607704, 0.602638, 0.595657, 0.58832, 0.579729, 0.571084, 0.564309", \
-            "0.873515, 0.867592, 0.858531, 0.847423, 0.832837, 0.816992, 0.802267" \
+            "0.370926, 0.368182, 0.365049, 0.362609, 0.360777, 0.359757, 0.359464", \
+            "0.365653, 0.362923, 0.359835, 0.357466, 0.355725, 0.354775, 0.354502", \
+            "0.366064, 0.36334, 0.360261, 0.357882, 0.356137, 0.355235, 0.355017", \
+            "0.391853, 0.389015, 0.385528, 0.382468, 0.379831, 0.378246, 0.377688", \
+            "0.468616, 0.464854, 0.459779, 0.454712, 0.449591, 0.445317, 0.442716", \
+            "0.609638, 0.604513, 0.597471, 0.590094, 0.58147, 0.572798, 0.566006", \
+            "0.875482, 0.869501, 0.860385, 0.849231, 0.834597, 0.818711, 0.803957" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.372909, 0.369489, 0.364596, 0.359827, 0.355023, 0.351006, 0.348296", \
-            "0.367598, 0.364118, 0.359047, 0.353946, 0.34866, 0.344184, 0.341154", \
-            "0.368819, 0.365239, 0.359867, 0.354166, 0.347879, 0.342295, 0.338386", \
-            "0.396969, 0.392932, 0.386667, 0.379555, 0.370962, 0.362554, 0.356148", \
-            "0.485116, 0.480369, 0.472441, 0.463064, 0.45071, 0.437024, 0.425088", \
-            "0.644944, 0.6393, 0.629989, 0.618112, 0.601566, 0.581084, 0.560367", \
-            "0.941523, 0.934888, 0.9238, 0.909075, 0.887765, 0.859215, 0.825744" \
+            "0.372111, 0.368647, 0.363687, 0.358852, 0.353984, 0.349913, 0.347163", \
+            "0.366864, 0.363342, 0.358204, 0.353035, 0.34768, 0.343142, 0.340067", \
+            "0.36813, 0.36451, 0.359074, 0.353306, 0.346948, 0.341297, 0.337338", \
+            "0.396513, 0.392439, 0.386115, 0.378941, 0.370269, 0.361789, 0.355324", \
+            "0.484811, 0.480025, 0.472053, 0.462612, 0.450187, 0.436423, 0.424417", \
+            "0.644755, 0.639066, 0.629705, 0.617768, 0.601149, 0.580584, 0.559781", \
+            "0.941293, 0.934613, 0.923474, 0.90869, 0.887306, 0.858674, 0.825111" \
           );
         }
       }

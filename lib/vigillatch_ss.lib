@@ -215,24 +215,24 @@ library (vigillatch_ss) {
     pin (WL) {
       direction : input;
       clock : true;
-      capacitance : 0.00336998;
-      rise_capacitance : 0.00336275;
-      fall_capacitance : 0.00337722;
+      capacitance : 0.00379972;
+      rise_capacitance : 0.00379238;
+      fall_capacitance : 0.00380707;
       max_transition : 1.6;
       timing () {
         related_pin : "WL";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.209478, 0.347214, 0.952435");
+          values ("0.211984, 0.34894, 0.954448");
         }
       }
     }
     pin (BL) {
       direction : input;
-      capacitance : 0.000843769;
-      rise_capacitance : 0.000844193;
-      fall_capacitance : 0.000843344;
+      capacitance : 0.000787864;
+      rise_capacitance : 0.00078829;
+      fall_capacitance : 0.000787438;
       max_transition : 1.6;
       timing () {
         related_pin : "WL";
@@ -241,18 +241,18 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.209528, 0.283621, 0.74727", \
-            "0.272977, 0.34717, 0.832285", \
-            "0.698742, 0.80116, 1.55903" \
+            "0.211932, 0.285142, 0.748749", \
+            "0.27541, 0.348875, 0.833542", \
+            "0.704364, 0.804304, 1.55949" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.190561, 0.261725, 0.69312", \
-            "0.251385, 0.322951, 0.777266", \
-            "0.654949, 0.757774, 1.52604" \
+            "0.189493, 0.261117, 0.693712", \
+            "0.250168, 0.32261, 0.778209", \
+            "0.652286, 0.756831, 1.52558" \
           );
         }
       }
@@ -263,27 +263,27 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.184922, -0.251687, -0.688196", \
-            "-0.248707, -0.314936, -0.772706", \
-            "-0.679495, -0.776404, -1.50624" \
+            "-0.184137, -0.251389, -0.688486", \
+            "-0.247812, -0.314936, -0.773015", \
+            "-0.681235, -0.777021, -1.50624" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.182566, -0.252284, -0.675145", \
-            "-0.242148, -0.312261, -0.757606", \
-            "-0.637729, -0.7385, -1.49141" \
+            "-0.181518, -0.251687, -0.675725", \
+            "-0.240956, -0.311927, -0.758531", \
+            "-0.635119, -0.737575, -1.49096" \
           );
         }
       }
     }
     pin (BL_N) {
       direction : input;
-      capacitance : 0.000826685;
-      rise_capacitance : 0.000827114;
-      fall_capacitance : 0.000826256;
+      capacitance : 0.000803152;
+      rise_capacitance : 0.000803574;
+      fall_capacitance : 0.000802729;
       max_transition : 1.6;
     }
     pin (Q) {
@@ -298,52 +298,52 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.244468, 0.271648, 0.318, 0.386481, 0.517101, 0.77438, 1.28388", \
-            "0.253807, 0.28099, 0.327339, 0.395813, 0.526425, 0.783705, 1.29321", \
-            "0.270396, 0.29759, 0.343928, 0.412379, 0.542964, 0.800249, 1.30977", \
-            "0.306694, 0.333909, 0.380205, 0.448562, 0.579015, 0.836283, 1.34584", \
-            "0.384419, 0.411421, 0.457287, 0.525165, 0.654962, 0.911809, 1.4212", \
-            "0.510197, 0.539485, 0.587716, 0.657036, 0.78625, 1.04206, 1.55071", \
-            "0.688873, 0.722103, 0.775514, 0.848798, 0.979077, 1.23381, 1.74091" \
+            "0.243987, 0.271349, 0.317857, 0.386408, 0.517014, 0.774287, 1.2838", \
+            "0.253304, 0.280668, 0.327173, 0.395718, 0.526317, 0.783591, 1.29311", \
+            "0.26986, 0.297235, 0.34373, 0.412251, 0.542823, 0.800102, 1.30964", \
+            "0.306117, 0.333512, 0.379961, 0.448387, 0.578828, 0.836092, 1.34567", \
+            "0.383902, 0.411068, 0.457062, 0.524991, 0.654767, 0.911607, 1.42102", \
+            "0.509679, 0.539174, 0.587576, 0.656985, 0.786191, 1.04197, 1.55064", \
+            "0.688293, 0.72179, 0.775422, 0.848842, 0.979156, 1.23387, 1.74099" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.076772, 0.102264, 0.150656, 0.234533, 0.411524, 0.773612, 1.50057", \
-            "0.0768424, 0.102315, 0.150697, 0.234557, 0.411532, 0.773613, 1.50057", \
-            "0.0770367, 0.102498, 0.150812, 0.234639, 0.411559, 0.773624, 1.50058", \
-            "0.0778356, 0.103188, 0.151389, 0.234947, 0.411661, 0.773666, 1.5006", \
-            "0.0802639, 0.105119, 0.15294, 0.236008, 0.41208, 0.773806, 1.50066", \
-            "0.0927331, 0.117514, 0.164209, 0.243864, 0.415666, 0.774746, 1.50111", \
-            "0.111383, 0.137848, 0.184724, 0.260556, 0.425218, 0.778425, 1.50258" \
+            "0.0758098, 0.101398, 0.149785, 0.233567, 0.410483, 0.772592, 1.49959", \
+            "0.0758724, 0.10145, 0.149831, 0.233593, 0.410492, 0.772595, 1.49959", \
+            "0.0760663, 0.10162, 0.149938, 0.233676, 0.410521, 0.772602, 1.4996", \
+            "0.0769401, 0.102347, 0.150526, 0.233993, 0.410629, 0.772646, 1.49962", \
+            "0.0792615, 0.104207, 0.152054, 0.235029, 0.411039, 0.772777, 1.49968", \
+            "0.0917477, 0.116653, 0.163344, 0.24294, 0.414634, 0.77369, 1.50012", \
+            "0.110356, 0.136908, 0.183873, 0.259691, 0.424229, 0.777412, 1.50161" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.380625, 0.411957, 0.463457, 0.534199, 0.652469, 0.856664, 1.23266", \
-            "0.390106, 0.42144, 0.472941, 0.543684, 0.661953, 0.866148, 1.24214", \
-            "0.407106, 0.438445, 0.489956, 0.560698, 0.678963, 0.883155, 1.25915", \
-            "0.444697, 0.476049, 0.52759, 0.598336, 0.716595, 0.920778, 1.29677", \
-            "0.527142, 0.558554, 0.610069, 0.680794, 0.799023, 1.0032, 1.37921", \
-            "0.695497, 0.726593, 0.777756, 0.848151, 0.966095, 1.17009, 1.546", \
-            "0.94507, 0.976384, 1.02739, 1.09744, 1.21493, 1.41835, 1.79382" \
+            "0.382424, 0.414, 0.465746, 0.53669, 0.655164, 0.859531, 1.23562", \
+            "0.391811, 0.423391, 0.475138, 0.546084, 0.664556, 0.868923, 1.24502", \
+            "0.408664, 0.440256, 0.492007, 0.562954, 0.681424, 0.885787, 1.26188", \
+            "0.446047, 0.477636, 0.529423, 0.600361, 0.718825, 0.92318, 1.29927", \
+            "0.528202, 0.559814, 0.61159, 0.682529, 0.800963, 1.00531, 1.38142", \
+            "0.696394, 0.727749, 0.779177, 0.849785, 0.967933, 1.1721, 1.54811", \
+            "0.947116, 0.978711, 1.02997, 1.1002, 1.21783, 1.42137, 1.7969" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0960207, 0.120743, 0.162878, 0.225015, 0.340753, 0.569497, 1.04287", \
-            "0.0960569, 0.120769, 0.162889, 0.225022, 0.340757, 0.569499, 1.04287", \
-            "0.0961379, 0.120864, 0.162928, 0.225061, 0.340776, 0.569507, 1.04287", \
-            "0.0965859, 0.121155, 0.163152, 0.225179, 0.340849, 0.569552, 1.04288", \
-            "0.0965083, 0.121124, 0.163083, 0.225086, 0.340746, 0.5695, 1.04286", \
-            "0.0966238, 0.121113, 0.163438, 0.225694, 0.341371, 0.569891, 1.04301", \
-            "0.102541, 0.126306, 0.167312, 0.228499, 0.343177, 0.570898, 1.0434" \
+            "0.0952726, 0.120172, 0.162452, 0.224673, 0.340436, 0.569122, 1.04236", \
+            "0.0953065, 0.120194, 0.162461, 0.224676, 0.34044, 0.569123, 1.04236", \
+            "0.0954441, 0.12025, 0.162524, 0.224712, 0.340459, 0.569133, 1.04236", \
+            "0.0958387, 0.120612, 0.162712, 0.224885, 0.340531, 0.569166, 1.04236", \
+            "0.0958537, 0.120609, 0.162655, 0.224757, 0.340473, 0.569141, 1.04235", \
+            "0.095813, 0.120475, 0.162949, 0.225277, 0.341033, 0.569486, 1.04249", \
+            "0.101688, 0.125753, 0.166855, 0.228031, 0.34273, 0.570388, 1.04286" \
           );
         }
       }
@@ -353,26 +353,26 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.235043, 0.234155, 0.233462, 0.233337, 0.233628, 0.234196, 0.234982", \
-            "0.235581, 0.23469, 0.233989, 0.233856, 0.234141, 0.234709, 0.235498", \
-            "0.237582, 0.236681, 0.235958, 0.235797, 0.236063, 0.236632, 0.23743", \
-            "0.245093, 0.244149, 0.243334, 0.243061, 0.24324, 0.243791, 0.244614", \
-            "0.2711, 0.269826, 0.268479, 0.26762, 0.267228, 0.267413, 0.268087", \
-            "0.345579, 0.343687, 0.341303, 0.339232, 0.337471, 0.336455, 0.336356", \
-            "0.478251, 0.475282, 0.471521, 0.46799, 0.464333, 0.461203, 0.459342" \
+            "0.235704, 0.234798, 0.234092, 0.233966, 0.234258, 0.234823, 0.235604", \
+            "0.236224, 0.235314, 0.2346, 0.234464, 0.234751, 0.235317, 0.2361", \
+            "0.238186, 0.237268, 0.23653, 0.236366, 0.236634, 0.237202, 0.237995", \
+            "0.245607, 0.244647, 0.243818, 0.243542, 0.243724, 0.244276, 0.245095", \
+            "0.271457, 0.270165, 0.268801, 0.267933, 0.26754, 0.267726, 0.268399", \
+            "0.345642, 0.343724, 0.341317, 0.33923, 0.337461, 0.336441, 0.33634", \
+            "0.47828, 0.475274, 0.471481, 0.467927, 0.464254, 0.461113, 0.459246" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.241694, 0.239938, 0.237676, 0.235689, 0.233889, 0.232555, 0.231855", \
-            "0.242288, 0.240531, 0.238269, 0.236283, 0.234482, 0.233148, 0.232449", \
-            "0.2445, 0.24274, 0.24048, 0.238494, 0.236692, 0.235357, 0.234659", \
-            "0.252527, 0.250767, 0.248514, 0.246531, 0.244725, 0.24339, 0.242699", \
-            "0.278145, 0.276401, 0.274179, 0.272216, 0.270422, 0.269113, 0.268468", \
-            "0.352443, 0.350549, 0.348077, 0.345808, 0.343659, 0.342054, 0.341235", \
-            "0.481315, 0.478912, 0.475767, 0.472766, 0.469757, 0.467344, 0.465939" \
+            "0.240122, 0.238332, 0.236022, 0.233992, 0.232154, 0.230796, 0.230093", \
+            "0.240607, 0.238816, 0.236507, 0.234477, 0.23264, 0.231283, 0.230581", \
+            "0.24266, 0.240866, 0.238559, 0.23653, 0.23469, 0.233332, 0.232631", \
+            "0.250427, 0.248632, 0.246332, 0.244307, 0.242463, 0.241104, 0.240408", \
+            "0.275639, 0.27386, 0.271591, 0.269587, 0.267756, 0.26642, 0.265768", \
+            "0.349441, 0.34752, 0.345013, 0.342715, 0.340542, 0.338918, 0.338098", \
+            "0.478663, 0.476225, 0.47304, 0.470004, 0.466964, 0.464527, 0.463115" \
           );
         }
       }
@@ -384,52 +384,52 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.244766, 0.271949, 0.318308, 0.386797, 0.517425, 0.7747, 1.28419", \
-            "0.25419, 0.281386, 0.327763, 0.396276, 0.526935, 0.784204, 1.29367", \
-            "0.271337, 0.298558, 0.344944, 0.413462, 0.544152, 0.80143, 1.31088", \
-            "0.309314, 0.336598, 0.382935, 0.451355, 0.582025, 0.83934, 1.34881", \
-            "0.393417, 0.420212, 0.465625, 0.533282, 0.663429, 0.920533, 1.42999", \
-            "0.54561, 0.575096, 0.623845, 0.693533, 0.822895, 1.07876, 1.5875", \
-            "0.770729, 0.804917, 0.862077, 0.945375, 1.09682, 1.36865, 1.87728" \
+            "0.243982, 0.271344, 0.317855, 0.386409, 0.517017, 0.774288, 1.2838", \
+            "0.253411, 0.280783, 0.327313, 0.395889, 0.526528, 0.783793, 1.29328", \
+            "0.270562, 0.297959, 0.344497, 0.413077, 0.543746, 0.801019, 1.31048", \
+            "0.308543, 0.336003, 0.382494, 0.450974, 0.581622, 0.838931, 1.34842", \
+            "0.392671, 0.419644, 0.465206, 0.532916, 0.66304, 0.920136, 1.42961", \
+            "0.544832, 0.574535, 0.623456, 0.69322, 0.822568, 1.07842, 1.58718", \
+            "0.769932, 0.804379, 0.861726, 0.945107, 1.09658, 1.36846, 1.8771" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0767249, 0.102214, 0.150609, 0.234497, 0.41151, 0.773607, 1.50057", \
-            "0.0766328, 0.102114, 0.150493, 0.234402, 0.411471, 0.773593, 1.50056", \
-            "0.0766774, 0.102095, 0.150443, 0.234327, 0.41143, 0.773583, 1.50056", \
-            "0.0770078, 0.10233, 0.15048, 0.234292, 0.411408, 0.773563, 1.50055", \
-            "0.0775931, 0.10245, 0.150395, 0.234069, 0.411293, 0.773523, 1.50053", \
-            "0.0921039, 0.117182, 0.163637, 0.242885, 0.414349, 0.773683, 1.50053", \
-            "0.112415, 0.141318, 0.196538, 0.288084, 0.465048, 0.804546, 1.50572" \
+            "0.0757934, 0.101381, 0.14977, 0.233555, 0.410478, 0.77259, 1.49959", \
+            "0.0756945, 0.101271, 0.149655, 0.233457, 0.410437, 0.772577, 1.49959", \
+            "0.0757427, 0.101245, 0.149582, 0.233382, 0.4104, 0.772564, 1.49958", \
+            "0.076, 0.101446, 0.149669, 0.23332, 0.410365, 0.772547, 1.49957", \
+            "0.0766296, 0.101603, 0.149558, 0.233116, 0.410264, 0.772502, 1.49955", \
+            "0.0912735, 0.116283, 0.162789, 0.241927, 0.413321, 0.772669, 1.49954", \
+            "0.111414, 0.140368, 0.195559, 0.287038, 0.464025, 0.803543, 1.50473" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.379898, 0.411219, 0.462701, 0.533427, 0.651691, 0.855888, 1.23188", \
-            "0.38755, 0.418839, 0.470258, 0.540921, 0.659154, 0.863361, 1.23938", \
-            "0.402628, 0.433862, 0.485185, 0.555732, 0.673885, 0.878078, 1.2541", \
-            "0.437481, 0.468591, 0.519723, 0.59001, 0.70791, 0.911954, 1.28791", \
-            "0.51154, 0.542455, 0.59318, 0.662961, 0.780228, 0.983718, 1.35926", \
-            "0.638386, 0.67178, 0.72562, 0.797531, 0.915803, 1.1191, 1.49367", \
-            "0.820432, 0.856765, 0.914759, 0.991779, 1.11665, 1.32707, 1.70558" \
+            "0.379692, 0.411264, 0.463, 0.533936, 0.652407, 0.856774, 1.23286", \
+            "0.387348, 0.418887, 0.470559, 0.541432, 0.659871, 0.864247, 1.24036", \
+            "0.40243, 0.433913, 0.48549, 0.556246, 0.674602, 0.878963, 1.25508", \
+            "0.437278, 0.468647, 0.520035, 0.590527, 0.708629, 0.912839, 1.28889", \
+            "0.51139, 0.542563, 0.593548, 0.663539, 0.781007, 0.984662, 1.3603", \
+            "0.638417, 0.672087, 0.726179, 0.798287, 0.916739, 1.12019, 1.49484", \
+            "0.820978, 0.857607, 0.915891, 0.993135, 1.11821, 1.32876, 1.7073" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0960554, 0.120786, 0.162932, 0.22507, 0.340797, 0.569523, 1.04288", \
-            "0.0962012, 0.120952, 0.163127, 0.225279, 0.340965, 0.569619, 1.04291", \
-            "0.0963951, 0.121219, 0.163423, 0.225599, 0.341223, 0.569779, 1.04297", \
-            "0.0969309, 0.121809, 0.164021, 0.22622, 0.341822, 0.570163, 1.04313", \
-            "0.0981502, 0.123101, 0.165463, 0.227816, 0.343242, 0.571154, 1.04356", \
-            "0.112902, 0.138772, 0.180746, 0.24076, 0.352381, 0.576371, 1.04567", \
-            "0.132488, 0.159555, 0.203271, 0.265132, 0.378006, 0.599553, 1.05918" \
+            "0.0952898, 0.120194, 0.162477, 0.2247, 0.340458, 0.569135, 1.04236", \
+            "0.0954347, 0.120361, 0.162674, 0.224911, 0.340627, 0.569232, 1.0424", \
+            "0.0956335, 0.120633, 0.162972, 0.225235, 0.340892, 0.569393, 1.04246", \
+            "0.096209, 0.121214, 0.163588, 0.225879, 0.341481, 0.569785, 1.04262", \
+            "0.0973837, 0.122522, 0.165024, 0.227464, 0.342911, 0.570785, 1.04306", \
+            "0.111985, 0.13807, 0.180185, 0.240294, 0.351985, 0.575959, 1.04516", \
+            "0.131467, 0.158894, 0.20271, 0.264682, 0.377589, 0.599102, 1.0586" \
           );
         }
       }
@@ -439,26 +439,26 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.234426, 0.233534, 0.232833, 0.232685, 0.232906, 0.233315, 0.233779", \
-            "0.231878, 0.231008, 0.230349, 0.230248, 0.230506, 0.23092, 0.23137", \
-            "0.22925, 0.2284, 0.227775, 0.227715, 0.228015, 0.228446, 0.228886", \
-            "0.22756, 0.226727, 0.226107, 0.226042, 0.226371, 0.226859, 0.22733", \
-            "0.232165, 0.231134, 0.230175, 0.229729, 0.229737, 0.230111, 0.23059", \
-            "0.257504, 0.255711, 0.253657, 0.252039, 0.250742, 0.250075, 0.249971", \
-            "0.316098, 0.313396, 0.310138, 0.307025, 0.303778, 0.301114, 0.29949" \
+            "0.235814, 0.2349, 0.234175, 0.234015, 0.234231, 0.234638, 0.235101", \
+            "0.23325, 0.232358, 0.231676, 0.231564, 0.231817, 0.232229, 0.232678", \
+            "0.230608, 0.229735, 0.229088, 0.229017, 0.229313, 0.229743, 0.230182", \
+            "0.228905, 0.228051, 0.22741, 0.227334, 0.227659, 0.228145, 0.228616", \
+            "0.233493, 0.23244, 0.231461, 0.231002, 0.231005, 0.231376, 0.231855", \
+            "0.258829, 0.257005, 0.254921, 0.253286, 0.251978, 0.251306, 0.2512", \
+            "0.317465, 0.314718, 0.311422, 0.308285, 0.305022, 0.302346, 0.300716" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.240893, 0.239121, 0.236825, 0.234786, 0.232898, 0.231407, 0.230406", \
-            "0.237751, 0.235952, 0.233599, 0.231488, 0.229533, 0.228013, 0.227014", \
-            "0.234601, 0.232765, 0.230333, 0.228106, 0.226027, 0.224437, 0.223422", \
-            "0.233089, 0.231187, 0.22861, 0.226144, 0.223747, 0.221903, 0.220761", \
-            "0.239009, 0.236922, 0.233986, 0.230973, 0.227759, 0.225075, 0.223343", \
-            "0.265115, 0.262602, 0.258863, 0.254748, 0.24985, 0.245068, 0.24144", \
-            "0.326362, 0.323316, 0.31861, 0.313168, 0.306237, 0.298569, 0.291735" \
+            "0.240251, 0.238449, 0.236112, 0.234039, 0.232122, 0.230609, 0.229593", \
+            "0.237133, 0.235303, 0.23291, 0.230763, 0.228778, 0.227235, 0.226219", \
+            "0.234013, 0.232146, 0.229673, 0.22741, 0.225298, 0.223683, 0.22265", \
+            "0.232536, 0.230604, 0.227985, 0.225482, 0.223051, 0.221179, 0.220016", \
+            "0.23848, 0.236366, 0.233392, 0.230345, 0.227097, 0.224382, 0.222627", \
+            "0.264603, 0.262065, 0.258292, 0.254145, 0.249216, 0.244403, 0.24075", \
+            "0.326012, 0.322941, 0.3182, 0.312723, 0.305755, 0.298049, 0.291181" \
           );
         }
       }

@@ -187,52 +187,52 @@ library (vigillatch_tt) {
   }
   cell (vl_stbit_1) {
     area : 94.3488;
-    cell_leakage_power : 2.93927;
+    cell_leakage_power : 2.93961;
     leakage_power () {
-      value : 2.84784;
+      value : 2.84837;
       when : "!BL&BL_N&!Q&!WL";
     }
     leakage_power () {
-      value : 3.28282;
+      value : 3.28289;
       when : "!BL&BL_N&Q&!WL";
     }
     leakage_power () {
-      value : 3.60421;
+      value : 3.60428;
       when : "BL&!BL_N&!Q&!WL";
     }
     leakage_power () {
-      value : 2.52645;
+      value : 2.52688;
       when : "BL&!BL_N&Q&!WL";
     }
     leakage_power () {
-      value : 2.84784;
+      value : 2.84837;
       when : "!BL&BL_N&!Q&WL";
     }
     leakage_power () {
-      value : 2.52645;
+      value : 2.52688;
       when : "BL&!BL_N&Q&WL";
     }
     pin (WL) {
       direction : input;
       clock : true;
-      capacitance : 0.00347097;
-      rise_capacitance : 0.00346492;
-      fall_capacitance : 0.00347702;
+      capacitance : 0.00390073;
+      rise_capacitance : 0.00389455;
+      fall_capacitance : 0.0039069;
       max_transition : 1.6;
       timing () {
         related_pin : "WL";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.153351, 0.277913, 0.674884");
+          values ("0.154854, 0.279064, 0.676322");
         }
       }
     }
     pin (BL) {
       direction : input;
-      capacitance : 0.000813615;
-      rise_capacitance : 0.000813943;
-      fall_capacitance : 0.000813287;
+      capacitance : 0.000757714;
+      rise_capacitance : 0.000758042;
+      fall_capacitance : 0.000757387;
       max_transition : 1.6;
       timing () {
         related_pin : "WL";
@@ -241,18 +241,18 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.153163, 0.22371, 0.575057", \
-            "0.210329, 0.281677, 0.663456", \
-            "0.499011, 0.605923, 1.42386" \
+            "0.155033, 0.224622, 0.575944", \
+            "0.21185, 0.282701, 0.664399", \
+            "0.502857, 0.607809, 1.42431" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.138738, 0.206375, 0.523866", \
-            "0.194211, 0.262917, 0.612839", \
-            "0.463503, 0.571025, 1.4014" \
+            "0.138204, 0.206071, 0.524754", \
+            "0.193602, 0.262576, 0.613782", \
+            "0.461728, 0.571025, 1.40094" \
           );
         }
       }
@@ -263,27 +263,27 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.136743, -0.200713, -0.532445", \
-            "-0.194751, -0.258431, -0.620164", \
-            "-0.484879, -0.589347, -1.38451" \
+            "-0.13622, -0.200713, -0.532735", \
+            "-0.194155, -0.258431, -0.620472", \
+            "-0.488649, -0.590888, -1.38496" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.131768, -0.19803, -0.509242", \
-            "-0.186106, -0.253416, -0.596435", \
-            "-0.450074, -0.555449, -1.36924" \
+            "-0.131245, -0.197732, -0.510112", \
+            "-0.18551, -0.253081, -0.59736", \
+            "-0.448334, -0.555449, -1.36879" \
           );
         }
       }
     }
     pin (BL_N) {
       direction : input;
-      capacitance : 0.000796525;
-      rise_capacitance : 0.000796853;
-      fall_capacitance : 0.000796197;
+      capacitance : 0.000772995;
+      rise_capacitance : 0.000773323;
+      fall_capacitance : 0.000772667;
       max_transition : 1.6;
     }
     pin (Q) {
@@ -298,52 +298,52 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.175968, 0.193369, 0.22272, 0.266184, 0.349649, 0.514587, 0.84148", \
-            "0.184229, 0.201632, 0.230988, 0.27444, 0.35789, 0.522825, 0.849723", \
-            "0.199634, 0.21705, 0.24642, 0.289836, 0.373233, 0.538157, 0.865068", \
-            "0.23442, 0.251807, 0.28113, 0.324366, 0.407445, 0.572174, 0.899024", \
-            "0.299772, 0.31771, 0.34752, 0.39076, 0.472988, 0.636883, 0.963191", \
-            "0.38914, 0.409062, 0.441297, 0.48641, 0.568486, 0.731464, 1.05663", \
-            "0.510528, 0.533537, 0.56972, 0.618159, 0.701266, 0.862509, 1.18566" \
+            "0.175649, 0.193167, 0.222621, 0.266125, 0.349581, 0.514517, 0.841418", \
+            "0.183891, 0.201413, 0.230871, 0.274364, 0.357804, 0.522738, 0.849645", \
+            "0.199273, 0.216807, 0.246279, 0.289735, 0.373123, 0.538046, 0.864968", \
+            "0.234046, 0.251551, 0.280971, 0.324245, 0.407314, 0.572042, 0.898904", \
+            "0.299454, 0.317524, 0.347435, 0.390707, 0.472916, 0.636798, 0.963117", \
+            "0.388819, 0.40889, 0.441249, 0.486436, 0.56852, 0.731488, 1.05666", \
+            "0.510141, 0.533363, 0.56971, 0.61826, 0.701407, 0.862621, 1.18581" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0504945, 0.0662901, 0.096546, 0.149402, 0.26195, 0.49241, 0.95518", \
-            "0.050589, 0.066368, 0.096605, 0.149438, 0.261962, 0.492415, 0.955182", \
-            "0.0508878, 0.0666617, 0.0968107, 0.149563, 0.262007, 0.492431, 0.95519", \
-            "0.0520844, 0.0676541, 0.0977246, 0.150176, 0.262208, 0.492501, 0.955231", \
-            "0.0574108, 0.0725972, 0.101993, 0.152974, 0.263289, 0.492793, 0.955379", \
-            "0.0672944, 0.0833284, 0.112675, 0.161228, 0.267913, 0.49447, 0.956099", \
-            "0.083105, 0.100058, 0.129345, 0.175583, 0.276295, 0.497453, 0.957522" \
+            "0.0499017, 0.0657572, 0.0960008, 0.148789, 0.261287, 0.491763, 0.954557", \
+            "0.0500011, 0.06583, 0.0960611, 0.148825, 0.261298, 0.491767, 0.95456", \
+            "0.0502649, 0.0661259, 0.0962702, 0.148952, 0.261344, 0.491783, 0.954566", \
+            "0.0514885, 0.0671002, 0.0971511, 0.149553, 0.261536, 0.491852, 0.954608", \
+            "0.0568313, 0.0720483, 0.101416, 0.15235, 0.26261, 0.492139, 0.954755", \
+            "0.0665724, 0.082796, 0.112163, 0.160662, 0.267291, 0.493822, 0.955466", \
+            "0.0824115, 0.0994769, 0.128833, 0.175058, 0.275695, 0.49681, 0.956921" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.248423, 0.268481, 0.302049, 0.349081, 0.428962, 0.569015, 0.830615", \
-            "0.256883, 0.276943, 0.310515, 0.357548, 0.437427, 0.57748, 0.83908", \
-            "0.272873, 0.292937, 0.32652, 0.373554, 0.453428, 0.593477, 0.855078", \
-            "0.309196, 0.329339, 0.362962, 0.410014, 0.489873, 0.629917, 0.891521", \
-            "0.387557, 0.407527, 0.440914, 0.487769, 0.567447, 0.707375, 0.968934", \
-            "0.519672, 0.540425, 0.574334, 0.621267, 0.700796, 0.840459, 1.10162", \
-            "0.681304, 0.701878, 0.735441, 0.782079, 0.861291, 1.00054, 1.2612" \
+            "0.249638, 0.269843, 0.303551, 0.350702, 0.430705, 0.570857, 0.832505", \
+            "0.258013, 0.278226, 0.311937, 0.359089, 0.43909, 0.579242, 0.84089", \
+            "0.273869, 0.294102, 0.327821, 0.374973, 0.45497, 0.595118, 0.856766", \
+            "0.309986, 0.330348, 0.364097, 0.411246, 0.491236, 0.631376, 0.893027", \
+            "0.38821, 0.408338, 0.44185, 0.488845, 0.568651, 0.708677, 0.970285", \
+            "0.520709, 0.541638, 0.575733, 0.622764, 0.702398, 0.842149, 1.10336", \
+            "0.683207, 0.70394, 0.737713, 0.784455, 0.863784, 1.0031, 1.26375" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0611386, 0.0774666, 0.105851, 0.148155, 0.227249, 0.384509, 0.71122", \
-            "0.0611865, 0.077505, 0.10587, 0.148168, 0.227256, 0.384511, 0.71122", \
-            "0.0613922, 0.0776196, 0.105939, 0.14821, 0.227285, 0.384525, 0.711222", \
-            "0.0619111, 0.0779759, 0.106204, 0.148417, 0.227351, 0.38454, 0.711232", \
-            "0.0615021, 0.0777574, 0.10601, 0.148219, 0.227381, 0.384586, 0.71123", \
-            "0.0675974, 0.0837855, 0.111088, 0.151738, 0.229769, 0.385937, 0.711742", \
-            "0.0691782, 0.0850652, 0.112168, 0.152939, 0.230598, 0.386306, 0.711651" \
+            "0.0606729, 0.0770963, 0.105563, 0.147916, 0.227023, 0.384232, 0.710848", \
+            "0.060733, 0.0771325, 0.105584, 0.147928, 0.227025, 0.384233, 0.710849", \
+            "0.060926, 0.0772724, 0.105673, 0.147977, 0.227055, 0.384241, 0.710853", \
+            "0.0615827, 0.0776639, 0.105898, 0.148133, 0.227163, 0.384259, 0.710857", \
+            "0.0610677, 0.0773941, 0.105762, 0.148003, 0.227174, 0.384296, 0.710866", \
+            "0.0670941, 0.0833014, 0.110711, 0.151513, 0.229487, 0.385602, 0.71137", \
+            "0.0685512, 0.0847358, 0.111947, 0.152688, 0.230362, 0.385937, 0.711179" \
           );
         }
       }
@@ -353,26 +353,26 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.289797, 0.288221, 0.286653, 0.285774, 0.285446, 0.285574, 0.285995", \
-            "0.291562, 0.289982, 0.288401, 0.2875, 0.287151, 0.287276, 0.287703", \
-            "0.297498, 0.295903, 0.294279, 0.293308, 0.292892, 0.292998, 0.293446", \
-            "0.318556, 0.316827, 0.314914, 0.313554, 0.312719, 0.312555, 0.312912", \
-            "0.38479, 0.382258, 0.379327, 0.376669, 0.37426, 0.372705, 0.372177", \
-            "0.531493, 0.528083, 0.523642, 0.51929, 0.514587, 0.510493, 0.507873", \
-            "0.751604, 0.746611, 0.740196, 0.733781, 0.726239, 0.718331, 0.711738" \
+            "0.290482, 0.288879, 0.287289, 0.286403, 0.286076, 0.286203, 0.286619", \
+            "0.292218, 0.29061, 0.289007, 0.288098, 0.287751, 0.287874, 0.288297", \
+            "0.29808, 0.296457, 0.294813, 0.293834, 0.29342, 0.293527, 0.293973", \
+            "0.31898, 0.317228, 0.315297, 0.313931, 0.313097, 0.312936, 0.313296", \
+            "0.384954, 0.382378, 0.379423, 0.376749, 0.374332, 0.372774, 0.372247", \
+            "0.531453, 0.528, 0.523523, 0.519145, 0.514425, 0.510321, 0.507697", \
+            "0.751702, 0.74665, 0.740182, 0.733729, 0.726161, 0.718235, 0.711633" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.295447, 0.293002, 0.28976, 0.286831, 0.284056, 0.281838, 0.280426", \
-            "0.297384, 0.294941, 0.291702, 0.288776, 0.286, 0.283783, 0.282375", \
-            "0.303808, 0.301371, 0.298141, 0.295219, 0.292441, 0.290224, 0.288824", \
-            "0.325061, 0.322641, 0.319443, 0.31654, 0.313768, 0.311569, 0.310205", \
-            "0.38951, 0.387057, 0.383781, 0.380745, 0.377792, 0.375448, 0.37403", \
-            "0.536704, 0.533503, 0.529239, 0.525046, 0.520736, 0.517051, 0.514606", \
-            "0.738286, 0.734685, 0.729809, 0.724951, 0.719779, 0.715234, 0.712113" \
+            "0.293439, 0.290952, 0.287644, 0.284654, 0.281823, 0.279566, 0.278136", \
+            "0.295217, 0.292733, 0.28943, 0.286443, 0.283612, 0.281356, 0.279928", \
+            "0.301418, 0.298938, 0.295644, 0.292662, 0.289828, 0.287572, 0.286151", \
+            "0.322273, 0.319811, 0.31655, 0.313588, 0.310761, 0.30852, 0.307132", \
+            "0.386111, 0.383623, 0.380295, 0.377212, 0.374215, 0.371835, 0.370396", \
+            "0.533367, 0.530127, 0.525812, 0.521577, 0.517226, 0.513508, 0.511043", \
+            "0.735565, 0.731914, 0.72698, 0.722071, 0.71685, 0.712261, 0.709112" \
           );
         }
       }
@@ -384,52 +384,52 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.176138, 0.193542, 0.222892, 0.266369, 0.349855, 0.514797, 0.841683", \
-            "0.184181, 0.201593, 0.230936, 0.274428, 0.357948, 0.522901, 0.849775", \
-            "0.19964, 0.217058, 0.246372, 0.289839, 0.37337, 0.538344, 0.865222", \
-            "0.235172, 0.252452, 0.281538, 0.324772, 0.408112, 0.573026, 0.89991", \
-            "0.309268, 0.326743, 0.355494, 0.398013, 0.480366, 0.64446, 0.970913", \
-            "0.417666, 0.437954, 0.472021, 0.522282, 0.614133, 0.780453, 1.10607", \
-            "0.564091, 0.588412, 0.629084, 0.688765, 0.798406, 0.998869, 1.35229" \
+            "0.175661, 0.193182, 0.222635, 0.266148, 0.349617, 0.514556, 0.841452", \
+            "0.183703, 0.201235, 0.230678, 0.274205, 0.357709, 0.522659, 0.849544", \
+            "0.199164, 0.216702, 0.246115, 0.289615, 0.37313, 0.538101, 0.864989", \
+            "0.234701, 0.252103, 0.281285, 0.324552, 0.407874, 0.572784, 0.899678", \
+            "0.308764, 0.326411, 0.355268, 0.397823, 0.480154, 0.644244, 0.970705", \
+            "0.417189, 0.437629, 0.471805, 0.522105, 0.613964, 0.780299, 1.10592", \
+            "0.563625, 0.588113, 0.628918, 0.688655, 0.798324, 0.998827, 1.35227" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0504482, 0.0662346, 0.0964852, 0.149354, 0.261932, 0.492404, 0.955177", \
-            "0.050448, 0.0661863, 0.0963975, 0.149276, 0.261902, 0.492394, 0.955172", \
-            "0.0506192, 0.0662984, 0.0963599, 0.149215, 0.26188, 0.492385, 0.955168", \
-            "0.050997, 0.0665228, 0.0964063, 0.149253, 0.261889, 0.492375, 0.955162", \
-            "0.0552084, 0.0698965, 0.0987992, 0.150261, 0.26209, 0.492384, 0.955171", \
-            "0.0669176, 0.0844234, 0.118468, 0.174761, 0.282901, 0.501287, 0.955396", \
-            "0.0831502, 0.104209, 0.144286, 0.210288, 0.338785, 0.573221, 1.00253" \
+            "0.0498707, 0.0657203, 0.0959599, 0.148756, 0.261276, 0.491759, 0.954555", \
+            "0.0498675, 0.065672, 0.095866, 0.148675, 0.261243, 0.491747, 0.954551", \
+            "0.0500001, 0.0657768, 0.0958346, 0.148616, 0.261222, 0.49174, 0.954545", \
+            "0.0503792, 0.065984, 0.0958913, 0.14865, 0.261234, 0.491726, 0.954542", \
+            "0.0548163, 0.0692923, 0.09833, 0.149679, 0.261449, 0.491737, 0.954547", \
+            "0.0663459, 0.0838619, 0.117825, 0.174114, 0.282245, 0.500649, 0.954771", \
+            "0.0824405, 0.103489, 0.14359, 0.209554, 0.33807, 0.57257, 1.00188" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.247519, 0.267562, 0.301102, 0.348106, 0.42797, 0.568021, 0.829622", \
-            "0.253982, 0.273998, 0.307462, 0.354379, 0.434179, 0.574207, 0.835801", \
-            "0.26748, 0.287443, 0.320785, 0.36753, 0.447152, 0.58706, 0.848576", \
-            "0.298309, 0.318212, 0.351316, 0.397696, 0.476853, 0.616339, 0.877515", \
-            "0.354589, 0.375502, 0.40938, 0.455946, 0.534818, 0.673576, 0.933806", \
-            "0.431015, 0.453876, 0.490915, 0.541251, 0.624717, 0.767467, 1.0278", \
-            "0.539888, 0.565099, 0.605125, 0.658424, 0.744778, 0.889304, 1.1517" \
+            "0.247385, 0.267581, 0.301269, 0.348398, 0.428387, 0.568538, 0.830185", \
+            "0.253848, 0.274016, 0.307628, 0.35467, 0.434594, 0.574719, 0.836359", \
+            "0.26734, 0.287459, 0.320949, 0.367819, 0.447563, 0.587566, 0.849127", \
+            "0.298193, 0.318238, 0.3515, 0.398015, 0.477285, 0.616866, 0.878087", \
+            "0.354539, 0.375627, 0.409655, 0.456351, 0.535338, 0.674186, 0.934457", \
+            "0.431226, 0.45428, 0.491482, 0.541948, 0.625525, 0.768334, 1.02869", \
+            "0.540398, 0.565799, 0.606025, 0.659484, 0.745962, 0.89059, 1.15301" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0612023, 0.0775406, 0.105937, 0.148242, 0.227321, 0.384549, 0.711234", \
-            "0.06139, 0.0777363, 0.106163, 0.148472, 0.227517, 0.384664, 0.711276", \
-            "0.0616459, 0.0780492, 0.10652, 0.148867, 0.227865, 0.384887, 0.711364", \
-            "0.0626789, 0.0791605, 0.10767, 0.149937, 0.228816, 0.385513, 0.711613", \
-            "0.0712522, 0.0872621, 0.114448, 0.155352, 0.232725, 0.387882, 0.712531", \
-            "0.0843416, 0.101861, 0.130894, 0.173167, 0.250785, 0.401516, 0.718418", \
-            "0.102849, 0.120569, 0.150172, 0.191758, 0.267385, 0.416249, 0.731772" \
+            "0.0607204, 0.0771519, 0.105627, 0.147981, 0.227077, 0.384262, 0.710859", \
+            "0.0609179, 0.0773537, 0.105858, 0.148216, 0.227275, 0.38438, 0.710902", \
+            "0.0611876, 0.0776631, 0.106216, 0.14861, 0.227631, 0.384606, 0.710991", \
+            "0.0622172, 0.0788122, 0.107382, 0.149721, 0.228567, 0.38522, 0.711239", \
+            "0.070723, 0.0868255, 0.114106, 0.15507, 0.232459, 0.387596, 0.712162", \
+            "0.0837903, 0.101381, 0.13048, 0.172852, 0.250499, 0.401163, 0.718012", \
+            "0.102257, 0.120051, 0.14982, 0.191415, 0.267103, 0.415969, 0.731375" \
           );
         }
       }
@@ -439,26 +439,26 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.287904, 0.286341, 0.284799, 0.283953, 0.283649, 0.283763, 0.284123", \
-            "0.283893, 0.282356, 0.280866, 0.280087, 0.279851, 0.279996, 0.280347", \
-            "0.280842, 0.279332, 0.277882, 0.277139, 0.276955, 0.277151, 0.277521", \
-            "0.282314, 0.280791, 0.279258, 0.278348, 0.278003, 0.278173, 0.278587", \
-            "0.310107, 0.30781, 0.305275, 0.303114, 0.301336, 0.30039, 0.300195", \
-            "0.37877, 0.375502, 0.37151, 0.367623, 0.363493, 0.360153, 0.358156", \
-            "0.499592, 0.495362, 0.489576, 0.483451, 0.476348, 0.469357, 0.46385" \
+            "0.289558, 0.287962, 0.286388, 0.285522, 0.285207, 0.285316, 0.285674", \
+            "0.285523, 0.283953, 0.282432, 0.281634, 0.281388, 0.281528, 0.281877", \
+            "0.282451, 0.28091, 0.279429, 0.278668, 0.278475, 0.278666, 0.279034", \
+            "0.283902, 0.282355, 0.280793, 0.279865, 0.279508, 0.279673, 0.280084", \
+            "0.311672, 0.309329, 0.306766, 0.304587, 0.302797, 0.301843, 0.301646", \
+            "0.380366, 0.377047, 0.37301, 0.369097, 0.364945, 0.361591, 0.359586", \
+            "0.501249, 0.496963, 0.491126, 0.484965, 0.477833, 0.47082, 0.465297" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.293145, 0.290679, 0.28739, 0.284399, 0.281557, 0.279276, 0.277774", \
-            "0.288486, 0.285975, 0.282576, 0.279427, 0.276413, 0.274024, 0.272483", \
-            "0.285721, 0.283142, 0.279572, 0.276139, 0.272749, 0.270044, 0.268317", \
-            "0.289829, 0.287083, 0.283131, 0.279061, 0.274708, 0.27102, 0.26858", \
-            "0.316774, 0.313554, 0.308671, 0.303241, 0.296778, 0.29055, 0.2859", \
-            "0.391329, 0.38752, 0.381412, 0.37419, 0.364917, 0.354739, 0.345872", \
-            "0.524854, 0.520346, 0.512944, 0.503771, 0.491288, 0.476034, 0.460448" \
+            "0.292391, 0.289889, 0.286546, 0.283508, 0.280625, 0.278311, 0.276787", \
+            "0.287776, 0.285228, 0.281774, 0.278577, 0.275519, 0.273094, 0.271526", \
+            "0.285056, 0.28244, 0.278817, 0.275333, 0.271895, 0.269149, 0.267392", \
+            "0.289205, 0.286426, 0.282424, 0.2783, 0.273898, 0.270165, 0.267692", \
+            "0.316281, 0.313031, 0.308103, 0.302629, 0.296118, 0.289844, 0.285158", \
+            "0.390964, 0.387127, 0.380977, 0.373709, 0.364384, 0.354152, 0.345236", \
+            "0.524605, 0.520065, 0.512622, 0.5034, 0.490864, 0.47555, 0.459902" \
           );
         }
       }

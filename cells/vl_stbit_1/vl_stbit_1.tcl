@@ -83,79 +83,79 @@ box values 1005 932 1037 1322
 paint metal1
 box values 493 928 1051 1326
 paint hvpdiff
-box values 1395 199 1427 369
+box values 1411 199 1443 369
 paint hvndc
-box values 1395 189 1427 379
+box values 1411 189 1443 379
 paint metal1
-box values 1449 149 1539 419
+box values 1465 149 1555 419
 paint poly
-box values 1561 199 1593 369
+box values 1577 199 1609 369
 paint hvndc
-box values 1561 189 1593 379
+box values 1577 189 1609 379
 paint metal1
-box values 1615 149 1705 419
+box values 1631 149 1721 419
 paint poly
-box values 1727 199 1759 369
+box values 1743 199 1775 369
 paint hvndc
-box values 1727 189 1759 379
+box values 1743 189 1775 379
 paint metal1
-box values 1781 149 1871 419
+box values 1797 149 1887 419
 paint poly
-box values 1893 199 1925 369
+box values 1909 199 1941 369
 paint hvndc
-box values 1893 189 1925 379
+box values 1909 189 1941 379
 paint metal1
-box values 1381 185 1939 383
+box values 1397 185 1955 383
 paint hvndiff
-box values 1561 942 1593 1312
+box values 1577 942 1609 1312
 paint hvpdc
-box values 1561 932 1593 1322
+box values 1577 932 1609 1322
 paint metal1
-box values 1615 892 1705 1362
+box values 1631 892 1721 1362
 paint poly
-box values 1727 942 1759 1312
+box values 1743 942 1775 1312
 paint hvpdc
-box values 1727 932 1759 1322
+box values 1743 932 1775 1322
 paint metal1
-box values 1781 892 1871 1362
+box values 1797 892 1887 1362
 paint poly
-box values 1893 942 1925 1312
+box values 1909 942 1941 1312
 paint hvpdc
-box values 1893 932 1925 1322
+box values 1909 932 1941 1322
 paint metal1
-box values 1547 928 1939 1326
+box values 1563 928 1955 1326
 paint hvpdiff
-box values 1995 199 2027 369
+box values 2011 199 2043 369
 paint hvndc
-box values 1995 189 2027 379
+box values 2011 189 2043 379
 paint metal1
-box values 2049 149 2139 419
+box values 2065 149 2155 419
 paint poly
-box values 2229 199 2261 369
+box values 2245 199 2277 369
 paint hvndc
-box values 2229 189 2261 379
+box values 2245 189 2277 379
 paint metal1
-box values 1981 185 2275 383
+box values 1997 185 2291 383
 paint hvndiff
-box values 1995 942 2027 1312
+box values 2011 942 2043 1312
 paint hvpdc
-box values 1995 932 2027 1322
+box values 2011 932 2043 1322
 paint metal1
-box values 2049 892 2139 1362
+box values 2065 892 2155 1362
 paint poly
-box values 2161 942 2193 1312
+box values 2177 942 2209 1312
 paint hvpdc
-box values 2161 932 2193 1322
+box values 2177 932 2209 1322
 paint metal1
-box values 1981 928 2207 1326
+box values 1997 928 2223 1326
 paint hvpdiff
 box values 507 108 539 300
 paint metal1
-box values 103 108 539 140
+box values 98 108 539 140
 paint metal1
-box values 103 108 135 1391
+box values 98 108 130 1391
 paint metal1
-box values 103 1359 539 1391
+box values 98 1359 539 1391
 paint metal1
 box values 507 1111 539 1391
 paint metal1
@@ -165,11 +165,11 @@ box values 405 415 871 447
 paint metal1
 box values 839 268 871 447
 paint metal1
-box values 1727 268 1759 447
+box values 1743 268 1775 447
 paint metal1
-box values 1727 415 2027 447
+box values 1743 415 2043 447
 paint metal1
-box values 1995 268 2027 447
+box values 2011 268 2043 447
 paint metal1
 box values 405 860 437 1143
 paint metal1
@@ -177,11 +177,11 @@ box values 405 860 871 892
 paint metal1
 box values 839 860 871 1143
 paint metal1
-box values 1727 860 1759 1143
+box values 1743 860 1775 1143
 paint metal1
-box values 1727 860 2027 892
+box values 1743 860 2043 892
 paint metal1
-box values 1995 860 2027 1143
+box values 2011 860 2043 1143
 paint metal1
 box values 1005 268 1037 1143
 paint metal1
@@ -205,27 +205,27 @@ box values 322 868 354 900
 paint pc
 box values 322 858 354 910
 paint metal1
-box values 1561 268 1593 1143
+box values 1577 268 1609 1143
 paint metal1
-box values 1561 485 2110 517
+box values 1577 485 2126 517
 paint metal1
-box values 2078 415 2110 517
+box values 2094 415 2126 517
 paint metal1
-box values 2049 397 2139 457
+box values 2065 397 2155 457
 paint poly
-box values 2078 411 2110 443
+box values 2094 411 2126 443
 paint pc
-box values 2078 401 2110 453
+box values 2094 401 2126 453
 paint metal1
-box values 1561 790 2110 822
+box values 1577 790 2126 822
 paint metal1
-box values 2078 790 2110 892
+box values 2094 790 2126 892
 paint metal1
-box values 2049 854 2139 914
+box values 2065 854 2155 914
 paint poly
-box values 2078 868 2110 900
+box values 2094 868 2126 900
 paint pc
-box values 2078 858 2110 910
+box values 2094 858 2126 910
 paint metal1
 box values 171 268 203 826
 paint metal1
@@ -239,25 +239,25 @@ box values 239 485 271 517
 paint hvpsc
 box values 239 475 271 527
 paint metal1
-box values 2229 268 2261 826
+box values 2245 268 2277 826
 paint metal1
-box values 2229 794 2261 826
+box values 2245 794 2277 826
 paint hvnsc
-box values 2229 784 2261 836
+box values 2245 784 2277 836
 paint metal1
-box values 2161 485 2193 1143
+box values 2177 485 2209 1143
 paint metal1
-box values 2161 485 2193 517
+box values 2177 485 2209 517
 paint hvpsc
-box values 2161 475 2193 527
+box values 2177 475 2209 527
 paint metal1
 box values 673 -16 705 300
 paint metal1
 box values 673 1111 705 1528
 paint metal1
-box values 1893 -16 1925 300
+box values 1909 -16 1941 300
 paint metal1
-box values 1893 1111 1925 1528
+box values 1909 1111 1941 1528
 paint metal1
 box values 561 111 651 185
 paint poly
@@ -287,75 +287,75 @@ box values 922 1355 954 1387
 paint pc
 box values 922 1345 954 1397
 paint metal1
-box values 1615 111 1705 185
+box values 1631 111 1721 185
 paint poly
-box values 1781 111 1871 185
+box values 1797 111 1887 185
 paint poly
-box values 1615 111 1871 171
+box values 1631 111 1887 171
 paint poly
-box values 1615 111 1705 171
+box values 1631 111 1721 171
 paint poly
-box values 1644 125 1676 157
+box values 1660 125 1692 157
 paint pc
-box values 1644 115 1676 167
+box values 1660 115 1692 167
 paint metal1
-box values 1615 1326 1705 1401
+box values 1631 1326 1721 1401
 paint poly
-box values 1781 1326 1871 1401
+box values 1797 1326 1887 1401
 paint poly
-box values 1615 1341 1871 1401
+box values 1631 1341 1887 1401
 paint poly
-box values 1615 1341 1705 1401
+box values 1631 1341 1721 1401
 paint poly
-box values 1644 1355 1676 1387
+box values 1660 1355 1692 1387
 paint pc
-box values 1644 1345 1676 1397
+box values 1660 1345 1692 1397
 paint metal1
-box values 922 108 1281 140
+box values 922 108 1289 140
 paint metal1
-box values 922 1359 1281 1391
+box values 922 1359 1289 1391
 paint metal1
-box values 1317 108 1676 140
+box values 1325 108 1692 140
 paint metal1
-box values 1317 1359 1676 1391
+box values 1325 1359 1692 1391
 paint metal1
-box values 1005 964 1349 996
+box values 1005 964 1357 996
 paint metal1
-box values 1249 1216 1593 1248
+box values 1257 1216 1609 1248
 paint metal1
-box values 1235 872 1295 1088
+box values 1243 872 1303 1088
 paint poly
-box values 1249 886 1281 918
+box values 1257 886 1289 918
 paint pc
-box values 1249 876 1281 928
+box values 1257 876 1289 928
 paint metal1
-box values 1249 1042 1281 1074
+box values 1257 1042 1289 1074
 paint pc
-box values 1249 1032 1281 1084
+box values 1257 1032 1289 1084
 paint metal1
-box values 1249 108 1281 918
+box values 1257 108 1289 918
 paint metal1
-box values 1249 1042 1281 1391
+box values 1257 1042 1289 1391
 paint metal1
-box values 1303 1124 1363 1340
+box values 1311 1124 1371 1340
 paint poly
-box values 1317 1138 1349 1170
+box values 1325 1138 1357 1170
 paint pc
-box values 1317 1128 1349 1180
+box values 1325 1128 1357 1180
 paint metal1
-box values 1317 1294 1349 1326
+box values 1325 1294 1357 1326
 paint pc
-box values 1317 1284 1349 1336
+box values 1325 1284 1357 1336
 paint metal1
-box values 1317 108 1349 1170
+box values 1325 108 1357 1170
 paint metal1
-box values 1317 1294 1349 1391
+box values 1325 1294 1357 1391
 paint metal1
 box values 1059 383 1149 457
 paint poly
-box values 1449 383 1539 457
+box values 1465 383 1555 457
 paint poly
-box values 1059 397 1539 457
+box values 1059 397 1555 457
 paint poly
 box values 1059 397 1149 457
 paint poly
@@ -363,45 +363,45 @@ box values 1088 411 1120 443
 paint pc
 box values 1088 401 1120 453
 paint metal1
-box values 1075 399 1133 467
+box values 1075 399 1133 777
 paint metal1
-box values 1083 223 1203 281
+box values 1171 223 1221 365
 paint metal1
-box values 1395 223 1509 281
+box values 1411 223 1509 365
 paint metal1
-box values 27 643 135 701
+box values 27 559 130 701
 paint metal1
-box values 55 37 2377 97
+box values 55 37 2393 97
 paint hvpsd
-box values 55 471 2377 531
+box values 55 471 2393 531
 paint hvpsd
 box values 55 37 115 531
 paint hvpsd
-box values 2317 37 2377 531
+box values 2333 37 2393 531
 paint hvpsd
 box values 595 51 866 83
 paint hvpsc
 box values 595 0 866 93
 paint metal1
-box values 1732 51 2363 83
+box values 1748 51 2379 83
 paint hvpsc
-box values 1732 0 2363 93
+box values 1748 0 2379 93
 paint metal1
-box values 55 780 2377 840
+box values 55 780 2393 840
 paint hvnsd
-box values 55 1415 2377 1475
+box values 55 1415 2393 1475
 paint hvnsd
 box values 55 780 115 1475
 paint hvnsd
-box values 2317 780 2377 1475
+box values 2333 780 2393 1475
 paint hvnsd
 box values 595 1429 866 1461
 paint hvnsc
 box values 595 1419 866 1512
 paint metal1
-box values 1732 1429 2363 1461
+box values 1748 1429 2379 1461
 paint hvnsc
-box values 1732 1419 2363 1512
+box values 1748 1419 2379 1512
 paint metal1
 box values 0 656 2496 1599
 paint nwell
@@ -411,22 +411,22 @@ box values 0 -44 2496 44
 paint metal1
 
 # label ports
-box values 1075 399 1133 467
+box values 1075 399 1133 777
 label WL c metal1
 port make 1
 port class input
 port use signal
-box values 1083 223 1203 281
+box values 1171 223 1221 365
 label BL c metal1
 port make 2
 port class input
 port use signal
-box values 1395 223 1509 281
+box values 1411 223 1509 365
 label BL_N c metal1
 port make 3
 port class input
 port use signal
-box values 27 643 135 701
+box values 27 559 130 701
 label Q c metal1
 port make 4
 port class output
@@ -447,15 +447,15 @@ port shape abutment
 # label inner nets
 box values 628 421 648 441
 label XA c metal1
-box values 1867 421 1887 441
+box values 1883 421 1903 441
 label XB c metal1
 box values 628 866 648 886
 label YA c metal1
-box values 1867 866 1887 886
+box values 1883 866 1903 886
 label YB c metal1
 box values 1011 662 1031 682
 label A c metal1
-box values 1567 662 1587 682
+box values 1583 662 1603 682
 label B c metal1
 
 # set abstract

@@ -83,11 +83,12 @@ CROSS_B = 6.16                                     # B crossing the middle
 JUMP = 0.54                                        # half height of a poly jumper
 
 # pins on tracks
-WL_TRACK = 5 * row.TRACK_PITCH                     # 2.10, over the access gate
-BL_TRACK = 3 * row.TRACK_PITCH                     # 1.26, in the access column
-Q_TRACK = 8 * row.TRACK_PITCH                      # 3.36, between the rings
+WL_TRACK = 5 * row.TRACK_PITCH                     # 2.10, lowest of five over the access gate
+BL_TRACK = 3 * row.TRACK_PITCH                     # 1.26, lower of two in the bit-line column
+Q_TRACK = 8 * row.TRACK_PITCH                      # 3.36, upper of two between the rings
 PAD_LONG, PAD_SHORT = row.VIA1_PAD
-PIN_REACH = 0.05                                   # a bit-line pin may widen this far toward the middle
+PIN_REACH = 0.09                                   # a bit-line pin may widen this far toward the middle
+Q_CLEAR = round(PAD_SHORT / 2 + row.M1_SPACE + row.M1_WIDTH / 2, 3)   # Q pin to the next wire
 
 
 def _track_after(x):
@@ -105,7 +106,7 @@ def _place(cell, sizes, left):
     # strips left of the access devices
     x = left + ring_gap
     f1n = strip.strip(cell, "nmos", x, y_n, sizes["n2"], [("VDD", "far"), ("N2A",), ("XA", None)], LENGTH)
-    x_q = round(f1n.columns["VDD"] - row.M1_WIDTH - row.M1_SPACE, 3)
+    x_q = round(f1n.columns["VDD"] - Q_CLEAR, 3)
     f1p = strip.strip(cell, "pmos", x + strip.FAR - strip.END, y_p, sizes["p2"],
                       [("VSS", None), ("P2A",), ("YA", None)], LENGTH)
     x = f1n.activ.x1 + space
@@ -239,19 +240,20 @@ def _wire(cell, sizes, spot):
     gate_a, gate_b = mainn.gates["NA"], rightn.gates["NB"]
     strip.join_gates(cell, [gate_a, gate_b], LENGTH, y_n + wn, TOP_BAND - band, TOP_BAND + CUT + band)
     strip.gate_contact(cell, gate_a, TOP_BAND, TOP_BAND - band, LENGTH)
+    pitch = row.TRACK_PITCH
     cell.pin("WL", rect(gate_a - PAD_LONG / 2, WL_TRACK - PAD_SHORT / 2,
-                        gate_a + PAD_LONG / 2, TR - strip.HALF - row.M1_SPACE / 2), "input")
+                        gate_a + PAD_LONG / 2, Q_TRACK + pitch + PAD_SHORT / 2), "input")
     for name, nmos, toward in (("BL", mainn, -1), ("BL_N", rightn, 1)):
         column = nmos.columns[name]
         track = _nearest_track(column, toward)
         x0 = min(column - strip.HALF, track - PAD_SHORT / 2)
         x1 = max(column + strip.HALF, track + PAD_SHORT / 2)
-        cell.pin(name, rect(x0, BL_TRACK - PAD_LONG / 2, x1, BL_TRACK + PAD_LONG / 2), "input")
+        cell.pin(name, rect(x0, BL_TRACK - PAD_LONG / 2, x1, BL_TRACK + pitch + PAD_LONG / 2), "input")
 
-    # output pin on the loop, left of the feedback drains
-    track = row.M2_TRACK_OFFSET
-    cell.pin("Q", rect(track - PAD_SHORT / 2, Q_TRACK - PAD_LONG / 2, x_q + strip.HALF, Q_TRACK + PAD_LONG / 2),
-             "output")
+    # output pin off the loop, two rows between the rings and left of the feedback drains
+    track = _track_after(row.SIDE_KEEPOUT + PAD_SHORT / 2)
+    cell.pin("Q", rect(track - PAD_SHORT / 2, Q_TRACK - pitch - PAD_LONG / 2,
+                       x_q + strip.HALF, Q_TRACK + PAD_LONG / 2), "output")
 
 
 def _frame(sizes):

@@ -27,7 +27,7 @@ The write is ratioed: the access device that pulls its node low must overcome th
 
 The cell is 26 sites (12.48 by 7.56 um). Every NMOS sits inside one contacted p+ ring on VSS and every PMOS inside one contacted n+ ring on VDD, so the bit ties its own wells and needs no tap of its own. Poly never crosses a ring. Gates are contacted inside the rings, above or below their Activ, and gates of one net are joined on poly bars in those bands.
 
-The two halves of the bit stand side by side. Gate A, its feedback devices and the output inverter are on the left, gate B on the right, and the two access devices meet in the middle with BL and BL_N between them. A and B therefore lie 2.40 um apart, which is the bit's node spacing. Every wire inside the cell is Metal1 or poly, and Metal2 is left to the router. A and B cross each other once in the empty PMOS area above the access devices, each through a poly jumper, and reach the far half's input gates through two feedthroughs between the bit lines. The feedback drains of N2 and P2 are tied to the n+ and p+ rings, which carry little current.
+The two halves of the bit stand side by side. Gate A, its feedback devices and the output inverter are on the left, gate B on the right, and the two access devices meet in the middle with BL and BL_N between them. A and B therefore lie 2.48 um apart, which is the bit's node spacing. Every wire inside the cell is Metal1 or poly, and Metal2 is left to the router. A and B cross each other twice in the empty PMOS area above the access devices, each crossing through a poly jumper, and they reach the far half's input gates through two feedthroughs between the bit lines. The feedback drains of N2 and P2 are tied to the n+ and p+ rings, which carry little current.
 
 Metal1 text labels name the storage nodes A, B, XA, XB, YA and YB in the top cell, so that the guard checker and the benches can find them.
 
@@ -36,13 +36,20 @@ The figures below come from the `.ci/run` of commit 3cda104 on a clean clone.
 | Figure | Value | Source |
 |---|---|---|
 | Area | 94.35 um2 | signoff's `lvs` figure `vl_stbit_1.area_um2` |
-| Node spacing (G3) | 2.40 um, A to B | guard checker, `node_spacing_stbit` |
+| Node spacing (G3) | 2.48 um, A to B | guard checker, `node_spacing_stbit` |
 | Guard rings (G1, G2) | pass | guard checker |
 | Least WL pulse at tt | 0.153 ns at 0.02 ns WL slew | Liberty, against 0.161 ns from the schematic sizing bench with 0.05 ns edges |
 
 ## Pins and routing
 
-Every signal pin is on Metal1 and holds a Via1 pad on a track crossing. WL sits over the left access gate, BL and BL_N on their contact columns, and Q on the loop that joins the output inverter's drains round the left feedback devices. As for `vl_inv_1`, the LEF that Magic writes gives each pin its whole net on GatPoly and Metal1, and every other shape as an obstruction.
+Every signal pin is on Metal1 and holds Via1 pads on track crossings, and no two pins share a Metal2 track.
+
+| Pin | Place | Via1 pads |
+|---|---|---|
+| WL | over the left access gate, up into the space between the rings | 5, on one track |
+| BL, BL_N | on their contact columns | 2 each, on one track each |
+| Q | on the loop that joins the output inverter's drains round the left feedback devices, between the rings | 2, on one track |
+ As for `vl_inv_1`, the LEF that Magic writes gives each pin its whole net on GatPoly and Metal1, and every other shape as an obstruction.
 
 ## Not yet measured
 
