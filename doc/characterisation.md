@@ -106,13 +106,13 @@ Three runs of `make benchmark` in a row on the 8-core development machine at com
 
 The machine's speed drifted between runs, and the CPU time of the same table run doubled with it. One more run of the same code, just before that commit, gave a ratio of 1.1 in wall time, so read the ratio as 1.1 to 2.0. One process per table was the faster in every run. A process loads only the hv model corner, which costs about 50 to 75 ms a run here.
 
-A latch at one corner runs one process for each of its four delay tables, one for leakage, about 30 for the WL pulse search (two data values a round), and 16 processes for each of its four constraint tables (both bracket ends, 14 rounds and the last check, each with 18 short runs or fewer). The characteriser prints the ngspice CPU time of every job and of every cell at each corner. In the `.ci/run` of commit 3cda104 on a clean clone, with one worker a core on the 8-core development machine, the whole characterisation took 112 s of wall time and 745 s of CPU time.
+A latch at one corner runs one process for each of its four delay tables, one for leakage, about 30 for the WL pulse search (two data values a round), and 16 processes for each of its four constraint tables (both bracket ends, 14 rounds and the last check, each with 18 short runs or fewer). The characteriser prints the ngspice CPU time of every job and of every cell at each corner. In the `.ci/run` of commit cc05e3b on a clean clone, with one worker a core on the 8-core development machine, the whole characterisation took 115 s of wall time and 796 s of CPU time.
 
 | Corner | ngspice CPU time of `vl_stbit_1` | of `vl_inv_1` |
 |---|---|---|
-| tt | 286 s | 10 s |
-| ss | 230 s | 9 s |
-| ff | 213 s | 7 s |
+| tt | 288 s | 11 s |
+| ss | 250 s | 9 s |
+| ff | 240 s | 7 s |
 
 About half of a latch's time goes to the four delay tables and the rest to the constraint and pulse searches. Other runs during development took 200 to 340 s a corner, as the machine's load changed.
 
@@ -125,8 +125,8 @@ Signoff's `arcs` check simulates the delays, slews, pin capacitances, leakage st
 | Leakage, A low and A high, at tt and ss | a lone off NMOS and a lone off PMOS with the extracted device cards, each at VDD | `tests/test_characterise_second.py` | within 0.1% in every state (commit 793f417) |
 | `rise_power` and `fall_power` at 0.1 ns and 0.02 pF, tt | one pulse in a separate deck, with ngspice's `meas integ` of the VDD current over each edge | `tests/test_characterise_second.py` | 53.27 fJ against 53.23 fJ, and -12.39 fJ against -12.38 fJ (commit 793f417) |
 | FO4 delay, mean leakage and energy per cycle at tt | the bench `inv_kit` below, run with the tt models | `tests/test_compare.py` | 145.2 ps against 152.2 ps, 0.5535 pW against 0.5535 pW, 307.8 fJ against 310.3 fJ (commit 793f417) |
-| Setup and hold of `vl_stbit_1`, both BL edges, at 1.6 ns BL slew and 0.02 ns WL slew, tt | a deck written in the test, which first writes the old value with a WL pulse, and the same pass rules | `tests/test_characterise_second.py` | setups of 499.0 and 463.5 ps and holds of -484.9 and -450.1 ps (BL rise, BL fall) each work, and each fails 4% short (commit 3cda104) |
-| Least WL pulse of `vl_stbit_1` at 0.02 ns WL slew, tt | a deck written in the test that stores the other value and writes each value with one trapezoid pulse | `tests/test_characterise_second.py` | a 153.4 ps pulse writes both values, and a 147.2 ps pulse (4% short) leaves the old value when writing 1 (commit 3cda104) |
+| Setup and hold of `vl_stbit_1`, both BL edges, at 1.6 ns BL slew and 0.02 ns WL slew, tt | a deck written in the test, which first writes the old value with a WL pulse, and the same pass rules | `tests/test_characterise_second.py` | setups of 502.9 and 461.7 ps and holds of -488.6 and -448.3 ps (BL rise, BL fall) each work, and each fails 4% short (commit cc05e3b) |
+| Least WL pulse of `vl_stbit_1` at 0.02 ns WL slew, tt | a deck written in the test that stores the other value and writes each value with one trapezoid pulse | `tests/test_characterise_second.py` | a 154.9 ps pulse writes both values, and a 148.7 ps pulse (4% short) leaves the old value when writing 1 (commit cc05e3b) |
 
 The leakage states differ by a factor of 1.8 and the two energies differ in sign, so a swapped state or edge fails these tests, and so does a factor of 2. The rise and fall constraints of `vl_stbit_1` differ by 8% at the tested point, and the test cuts each value by 4%. Given the other edge's value, or twice or half the value, the test failed in each of the 12 cases tried. The FO4 test allows 10% on the delay and 5% on leakage and energy. The Liberty delay is 4.6% short, mostly on the rising edge, because the chain's input slews are 15% to 20% longer than the Liberty's fixed point predicts.
 

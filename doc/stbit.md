@@ -31,14 +31,14 @@ The two halves of the bit stand side by side. Gate A, its feedback devices and t
 
 Metal1 text labels name the storage nodes A, B, XA, XB, YA and YB in the top cell, so that the guard checker and the benches can find them.
 
-The figures below come from the `.ci/run` of commit 3cda104 on a clean clone.
+The figures below come from the `.ci/run` of commit cc05e3b on a clean clone.
 
 | Figure | Value | Source |
 |---|---|---|
 | Area | 94.35 um2 | signoff's `lvs` figure `vl_stbit_1.area_um2` |
 | Node spacing (G3) | 2.48 um, A to B | guard checker, `node_spacing_stbit` |
 | Guard rings (G1, G2) | pass | guard checker |
-| Least WL pulse at tt | 0.153 ns at 0.02 ns WL slew | Liberty, against 0.161 ns from the schematic sizing bench with 0.05 ns edges |
+| Least WL pulse at tt | 0.155 ns at 0.02 ns WL slew | Liberty, against 0.161 ns from the schematic sizing bench with 0.05 ns edges |
 
 ## Pins and routing
 

@@ -116,7 +116,7 @@ Mismatch. Each SNM sample is its own run with its own seed. The two curves of a 
 
 ## Second methods
 
-`tests/test_sizing.py` holds the lobe and bisection code to hand values (ideal steps, unequal lobes in both orders, a monostable pair, a garbled or missing curve), and `tests/test_sizing_second.py` compares one nominal tt point of each figure with a second simulation or method. The figures below are from a run of that test at commit 20b56f1 plus the test itself.
+`tests/test_sizing.py` holds the lobe and bisection code to hand values (ideal steps, unequal lobes in both orders, a monostable pair, a garbled or missing curve), and `tests/test_sizing_second.py` compares one nominal tt point of each figure with a second simulation or method. The figures below are from a run of that test at commit cc05e3b.
 
 | Figure | Bench | Second method | Result |
 |---|---|---|---|
