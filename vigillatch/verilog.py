@@ -93,7 +93,7 @@ def module(name, library, order):
     checks = {}
     point = None
     limits = None
-    widths = None
+    pulse_slew = None
     for pin in order:
         for timing in pins[pin].get_groups("timing"):
             related = unquote(timing["related_pin"])
@@ -121,7 +121,7 @@ def module(name, library, order):
             elif kind == "min_pulse_width" and related == pin:
                 width, slew = pulse_value(timing)
                 paths.append(f"    $width(posedge {pin}, {width:.4f});")
-                widths = slew
+                pulse_slew = slew
             else:
                 raise ValueError(f"{name}: timing_type {kind} of {related} to {pin} is not mapped")
     for (edge, related, pin), values in checks.items():
@@ -131,8 +131,8 @@ def module(name, library, order):
     lines.append("  specify")
     lines += paths
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
-    if widths is not None:
-        lines.insert(0, f"// The least pulse width is the {CORNER} table entry at {widths:g} ns slew.")
+    if pulse_slew is not None:
+        lines.insert(0, f"// The least pulse width is the {CORNER} table entry at {pulse_slew:g} ns slew.")
     if limits:
         lines.insert(0, f"// Setup and hold are the larger of the rise and fall {CORNER} constraints at "
                         f"{limits[0]:g} ns data slew and {limits[1]:g} ns {limits[2]} slew.")

@@ -182,7 +182,7 @@ def pulse_group(pin, widths):
         raise ValueError(f"{pin}: {len(widths)} pulse widths for {len(slews)} slews")
     return ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;",
             "        rise_constraint (pulse_3) {",
-            f"          index_1 ({index(latch.constraint_slews())});",
+            f"          index_1 ({index(slews)});",
             f'          values ("{", ".join(number(width * 1e9) for width in widths)}");',
             "        }", "      }"]
 
