@@ -685,3 +685,15 @@ def test_latch_liberty_and_verilog_carry_the_pulse_width(tmp_path):
     lines = verilog.module("vl_stbit_1", library, ["WL", "BL", "BL_N", "Q"])
     print("\n".join(lines))
     assert "    $width(posedge WL, 0.1200);" in lines
+
+
+def test_pulse_deck_runs_each_trial_and_loads_by_drive(tmp_path):
+    netlist = tmp_path / "bit.spice"
+    netlist.write_text("* probe\n")
+    trials = [(0.02, 0.2e-9), (1.6, 0.5e-9)]
+    text = latch.pulse_deck(bit_circuit(), netlist, TT, BIT, 1, 4, trials)
+    print(text)
+    assert text.count("\nreset\n") == len(trials)
+    assert "print end_0" in text and "print end_1" in text
+    assert f"cload Q 0 {tables.loads(4)[0] * 1e-12:.6g}" in text
+    assert "alterparam peak=" in text

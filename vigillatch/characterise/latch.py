@@ -222,15 +222,20 @@ def constraint_deck(circuit, netlist, corner, latch, kind, data_rises, drive, tr
                   f"alterparam wslew={enable_slew * 1e-9:.6g}",
                   f"alterparam edge={edge:.9g}",
                   f"alterparam middle={middle:.9g}",
-                  "reset",
-                  f"tran {CONSTRAINT_STEP:.4g} {stop:.6g} 0 {CONSTRAINT_STEP:.4g}",
-                  f"let end_{k} = v({latch.output})[length(v({latch.output})) - 1]",
-                  f"let top_{k} = vecmax(v({latch.output}))",
-                  f"let bottom_{k} = vecmin(v({latch.output}))",
-                  f"print end_{k} top_{k} bottom_{k}",
-                  "destroy all"]
+                  *trial_run(k, latch.output, stop, extremes=True)]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def trial_run(k, output, stop, extremes=False):
+    """Control lines that run trial k after its alterparams and print the output at its end,
+    with its highest and lowest level if extremes."""
+    names = [f"end_{k}"] + ([f"top_{k}", f"bottom_{k}"] if extremes else [])
+    lines = ["reset", f"tran {CONSTRAINT_STEP:.4g} {stop:.6g} 0 {CONSTRAINT_STEP:.4g}",
+             f"let end_{k} = v({output})[length(v({output})) - 1]"]
+    if extremes:
+        lines += [f"let top_{k} = vecmax(v({output}))", f"let bottom_{k} = vecmin(v({output}))"]
+    return lines + [f"print {' '.join(names)}", "destroy all"]
 
 
 def held(level, expected, vdd):
@@ -349,7 +354,7 @@ def pulse_shape(enable_slew, width):
     return [(0.0, 0.0), (peak, peak / rise), (peak + FLAT, peak / rise), (rise + width, 0.0)]
 
 
-def pulse_deck(circuit, netlist, corner, latch, data, trials):
+def pulse_deck(circuit, netlist, corner, latch, data, drive, trials):
     """One deck that stores the other value, sets data, and runs each trial (enable slew, width)
     as one enable pulse, printing Q at its end."""
     vdd = corner.vdd
@@ -364,22 +369,18 @@ def pulse_deck(circuit, netlist, corner, latch, data, trials):
     lines.append(f"v{latch.enable} {latch.enable} 0 pwl(0 {vdd:g} {tables.START:g} {vdd:g} "
                  f"{tables.START + fast:.6g} 0 {{t0}} 0 {{t1}} {{peak}} {{t2}} {{peak}} {{t3}} 0)")
     lines += prepared_data(latch, 1 - data, vdd)
-    lines += [f"cload {latch.output} 0 {tables.loads(1)[0] * 1e-12:.6g}", tables.OPTIONS, ".control"]
+    lines += [f"cload {latch.output} 0 {tables.loads(drive)[0] * 1e-12:.6g}", tables.OPTIONS, ".control"]
 
     for k, (enable_slew, width) in enumerate(trials):
         shape = pulse_shape(enable_slew, width)
         lines += [f"alterparam t{number}={edge + time:.9g}" for number, (time, _) in enumerate(shape)]
         lines += [f"alterparam peak={shape[1][1] * vdd:.6g}",
-                  "reset",
-                  f"tran {CONSTRAINT_STEP:.4g} {edge + shape[-1][0] + SETTLE:.6g} 0 {CONSTRAINT_STEP:.4g}",
-                  f"let end_{k} = v({latch.output})[length(v({latch.output})) - 1]",
-                  f"print end_{k}",
-                  "destroy all"]
+                  *trial_run(k, latch.output, edge + shape[-1][0] + SETTLE)]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_pulse(folder, corner, circuit, netlist, latch):
+def run_pulse(folder, corner, circuit, netlist, latch, drive):
     """Least enable pulse, 50% to 50%, that writes either value, at each constraint slew, in s."""
     slews = constraint_slews()
     folder = pathlib.Path(folder)
@@ -393,7 +394,7 @@ def run_pulse(folder, corner, circuit, netlist, latch):
             runs = [(slews[i], width) for (i, written), width in trials if written == data]
             if not runs:
                 continue
-            log = ngspice.run(pulse_deck(circuit, netlist, corner, latch, data, runs), where)
+            log = ngspice.run(pulse_deck(circuit, netlist, corner, latch, data, drive, runs), where)
             levels = ngspice.printed(log, [f"end_{k}" for k in range(len(runs))], where)
             outcome[data] = [held(levels[f"end_{k}"], data, corner.vdd) for k in range(len(runs))]
         passes = []

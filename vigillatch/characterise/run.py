@@ -135,7 +135,7 @@ def run_latch_pulse(build, name, corner):
     circuit, _ = cells.describe(name)
     logic = cells.logic(name)
     folder = pathlib.Path(build) / "characterise" / corner.name / name / f"pulse_{logic.latch.enable}"
-    return latch.run_pulse(folder, corner, circuit, netlist(build, name), logic.latch)
+    return latch.run_pulse(folder, corner, circuit, netlist(build, name), logic.latch, logic.drive)
 
 
 def run_latch_leakage(build, name, corner):
