@@ -61,6 +61,7 @@ unit: setup
 signoff: library
 	$(TIMED) signoff $(SIGNOFF) signoff/vigillatch.toml
 	$(TIMED) signoff-skew $(SIGNOFF) signoff/vigillatch_skew.toml
+	$(TIMED) failures $(PYTHON) -m vigillatch.failures --output build/storage/failures.md
 
 test: library unit guard signoff
 

@@ -4,6 +4,7 @@ import numpy
 import pytest
 
 from test_sizing import sizing
+from vigillatch import butterfly
 
 SIZES = sizing.CANDIDATES[sizing.CHOSEN]
 
@@ -41,7 +42,7 @@ def test_direct_square_of_ideal_steps():
     rising = sweep[::-1]
     read_a = numpy.where(rising < 0.7, 1.0, 0.0)
     side = largest_square(sweep, read_b, read_a, rising)
-    rotated = sizing.lobe(sweep, read_b, read_a, rising)
+    rotated = butterfly.lobe(sweep, read_b, read_a, rising)
     print(f"direct {side:.4f} V, rotated axes {rotated:.4f} V")
     assert side == pytest.approx(0.6, abs=0.005)
     assert rotated == pytest.approx(0.6, abs=0.005)
@@ -50,7 +51,7 @@ def test_direct_square_of_ideal_steps():
 def test_snm_against_a_direct_square(tmp_path, typical):
     print(f"hold SNM of {sizing.CHOSEN} at {typical.name}")
     sizing.run(sizing.snm_deck(typical, SIZES), tmp_path)
-    high, low = sizing.snm_result(tmp_path)
+    high, low = sizing.snm_result(tmp_path, typical.vdd)
     curves = {name: sizing.read_table(tmp_path / f"{name}.txt")
               for name in ("high_fa", "high_fb", "low_fa", "low_fb")}
     direct_high = largest_square(curves["high_fa"][:, 0], curves["high_fa"][:, 1],

@@ -10,7 +10,7 @@ import time
 
 import numpy
 
-from vigillatch import row
+from vigillatch import butterfly, row
 from vigillatch.cells import stbit
 from vigillatch.characterise import corners, ngspice
 
@@ -121,16 +121,7 @@ def header(title, corner, cells, seed=None):
 
 
 def run(deck, folder):
-    """One ngspice run. A failed gmin or source step is let through, because the
-    operating point falls back to the next method and the data are checked after."""
-    try:
-        return ngspice.run(deck, folder)
-    except ngspice.SpiceError as error:
-        if "stepping failed" not in str(error).lower():
-            raise
-    log = (pathlib.Path(folder) / "deck.log").read_text()
-    ngspice.check_log("\n".join(line for line in log.splitlines() if "stepping failed" not in line.lower()), folder)
-    return log
+    return ngspice.run(deck, folder, stepping=True)
 
 
 def run_all(jobs):
@@ -168,54 +159,9 @@ def snm_deck(corner, sizes, seed=None):
     return "\n".join(lines)
 
 
-def lobe(forced_x, read_y, read_x, forced_y):
-    """Square side of the lobe at (VDD, 0), from a curve swept in x from the held
-    state and one swept in y, both in the held state's frame."""
-    # rotate both curves by 45 degrees
-    root2 = math.sqrt(2.0)
-    u_low, v_low = (forced_x - read_y) / root2, (forced_x + read_y) / root2
-    u_high, v_high = (read_x - forced_y) / root2, (read_x + forced_y) / root2
-    top = min(u_low.max(), u_high.max())
-    bottom = max(u_low.min(), u_high.min())
-    grid = numpy.linspace(top, bottom, 4000)
-
-    # interpolate along the rotated axis
-    order_low, order_high = numpy.argsort(u_low), numpy.argsort(u_high)
-    gap = (numpy.interp(grid, u_high[order_high], v_high[order_high])
-           - numpy.interp(grid, u_low[order_low], v_low[order_low]))
-
-    # keep the lobe that touches the held state
-    inside = numpy.flatnonzero(gap > 1e-3)
-    if inside.size == 0:
-        return 0.0
-    start = inside[0]
-    closed = numpy.flatnonzero(gap[start:] <= 0)
-    end = start + closed[0] if closed.size else gap.size
-    return float(gap[start:end].max() / root2)
-
-
-def branch(read, rising, where):
-    """Refuse a read curve that leaves its branch, such as after an operating point restart."""
-    steps = numpy.diff(read) * (1 if rising else -1)
-    if steps.min() < -0.05:
-        raise ngspice.SpiceError(f"{where}: read node turns back by {-steps.min():.3f} V")
-
-
-def snm_result(folder):
+def snm_result(folder, vdd):
     """Hold SNM of one run: (lobe with A high, lobe with A low) in V."""
-    folder = pathlib.Path(folder)
-    curves = {}
-    for name, rising in (("high_fa", True), ("high_fb", False), ("low_fa", False), ("low_fb", True)):
-        curves[name] = read_table(folder / f"{name}.txt")
-        branch(curves[name][:, 1], rising, folder / f"{name}.txt")
-    high_fa, high_fb, low_fa, low_fb = curves.values()
-
-    # A high, x is A and y is B
-    high = lobe(high_fa[:, 0], high_fa[:, 1], high_fb[:, 1], high_fb[:, 0])
-
-    # A low, mirrored so x is B and y is A
-    low = lobe(low_fb[:, 0], low_fb[:, 1], low_fa[:, 1], low_fa[:, 0])
-    return high, low
+    return butterfly.lobes(folder, vdd)
 
 
 # bisection on one value per copy
@@ -369,7 +315,7 @@ def nominal_snm(corner_list, candidates):
              for name, corner in keys])
     print(f"  hold SNM, {len(candidates)} candidates at {len(corner_list)} corners ({time.time() - started:.0f} s)",
           flush=True)
-    return {(name, corner.name): min(snm_result(BUILD / "snm" / f"{name}_{corner.name}")) / corner.vdd
+    return {(name, corner.name): min(snm_result(BUILD / "snm" / f"{name}_{corner.name}", corner.vdd)) / corner.vdd
             for name, corner in keys}
 
 
@@ -399,7 +345,7 @@ def mismatch_snm(corner, sizes, samples, seed):
     started = time.time()
     run_all([(snm_deck(corner, sizes, seed + k), folder) for k, folder in enumerate(folders)])
     print(f"  hold SNM, {samples} samples at {corner.name} ({time.time() - started:.0f} s)", flush=True)
-    return numpy.array([snm_result(folder) for folder in folders]) / corner.vdd
+    return numpy.array([snm_result(folder, corner.vdd) for folder in folders]) / corner.vdd
 
 
 def mismatch_write(corner_list, sizes, samples, seed):

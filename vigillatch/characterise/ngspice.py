@@ -30,8 +30,11 @@ def spiceinit():
     return path
 
 
-def run(deck, folder):
-    """Run a deck single-threaded in its own folder; return its log text."""
+def run(deck, folder, stepping=False):
+    """Run a deck single-threaded in its own folder; return its log text. With stepping,
+    a failed gmin or source step and a singular-matrix warning are let through, because
+    the operating point then falls back to the next method, and the caller checks the
+    data after."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = pathlib.Path(folder)
@@ -50,7 +53,11 @@ def run(deck, folder):
     (folder / "deck.log").write_text(log)
     if result.returncode != 0:
         raise SpiceError(f"{folder}: ngspice exited with {result.returncode}")
-    check_log(log, folder)
+    checked = log
+    if stepping:
+        checked = "\n".join(line for line in log.splitlines()
+                            if "stepping failed" not in line.lower() and "warning: singular matrix" not in line.lower())
+    check_log(checked, folder)
     return log
 
 

@@ -1,0 +1,469 @@
+# Storage bench of the bits
+
+import argparse
+import dataclasses
+import os
+import pathlib
+import re
+import sys
+
+from vigillatch import butterfly
+from vigillatch.characterise import ngspice
+
+STEPS = 250                 # DC points a unit of the path variable s
+FINE = 4                    # times the points of a run made again
+SWEEP, RETURN, HANDOVER = 1.0, 0.5, 0.1     # lengths in s of the path's segments
+TRANSIENT_S = -1.0          # s during the transient
+HOLD_LOBE = 0.01            # of VDD, least lobe of a state that holds
+RETENTION_VDD = 0.20        # V, retention at the limit
+RAMP = 10e-6                # s, power-up ramp of VDD
+SETTLE = 1e-6               # s, from a ramp or release to its check
+FORCE = 20e-9               # s, nodes held before a release
+AVERAGE = 100e-9            # s, IDD is averaged over the end of each settle
+# IDD of a settled bit, far above the leakage of vl_stbit_1 (below 1 nA at every
+# corner) and far below the tens of uA of a pair held with A and B at one level
+LEAKAGE_LIMIT = 100e-9      # A
+HIGH, LOW = 0.9, 0.1        # of VDD, settled levels
+RETENTION_RANGE = (0.0, 0.4)
+RETENTION_STEP = 0.005      # V
+VTH_CURRENT = 100e-9        # A per square, for the threshold of a reference device
+VTH_SEEDS = (1, 2)
+VTH_DIFFERENCE = 1e-4       # V, least difference between the two seeds
+DEVICE = re.compile(r"sg13_(hv|lv)_(nmos|pmos)", re.I)
+REFERENCE_LENGTH = {"hv": 0.45, "lv": 0.13}
+
+
+@dataclasses.dataclass(frozen=True)
+class Loop:
+    """Nets of a bit's storage loop in its extracted netlist, and how it is held.
+    Each held pin is at 0, vdd, or the held level of node a or b."""
+
+    nodes: tuple            # the two cross-coupled nets, a and b
+    inner: tuple            # forced with a and b for a release
+    hold: dict
+    output: str             # pin that follows node a
+
+
+LOOPS = {
+    # WL low, and each bit line opposing the node that it writes
+    "vl_stbit_1": Loop(("a", "b"), ("xa", "ya", "xb", "yb"),
+                       {"WL": "0", "BL": "b", "BL_N": "a"}, "Q"),
+    # GATE low closes the clocked feedback inverter, and D opposes qint
+    "sg13g2_dlhq_1": Loop(("qint", "qint_b"), ("net8", "net9"),
+                          {"GATE": "0", "D": "b"}, "Q"),
+}
+
+SUPPLIES = ("VDD", "VSS")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# netlists
+
+def subcircuit(text, cell):
+    """Ports and body lines of one .subckt in a netlist."""
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not match:
+        raise BenchError(f"the netlist has no .subckt {cell}")
+    return match.group(1).split(), match.group(2)
+
+
+def probe_netlist(text, cell, loop):
+    """A copy of the cell whose storage nets are ports, so that the deck can force them."""
+    ports, body = subcircuit(text, cell)
+    nets = {net.lower() for line in body.splitlines() if line[:1] in "XxMmCcRr" for net in line.split()[1:5]}
+    missing = [net for net in (*loop.nodes, *loop.inner) if net.lower() not in nets]
+    if missing:
+        raise BenchError(f"{cell}: the extracted netlist has no net {', '.join(missing)}")
+    named = ports + [*loop.nodes, *loop.inner]
+    return f".subckt {cell}_probe {' '.join(named)}\n{body}.ends {cell}_probe\n", ports
+
+
+def device_models(text, cell):
+    _, body = subcircuit(text, cell)
+    found = sorted({match.group(0).lower() for match in map(DEVICE.search, body.splitlines()) if match})
+    if not found:
+        raise BenchError(f"{cell}: no kit MOS device in the netlist")
+    return found
+
+
+# mismatch terms
+
+def threshold_deck(header, models, seed):
+    """Reference devices of each model, with the threshold by constant current."""
+    models_only = [line for line in header.splitlines() if not re.match(r"(?i)\s*\.(option|param|temp)", line)]
+    lines = ["* threshold voltages of the reference devices", *models_only,
+             f".option seed={seed}", ".temp 25"]
+    names = []
+    for k, model in enumerate(models):
+        kind, polarity = DEVICE.match(model).groups()
+        length = REFERENCE_LENGTH[kind]
+        sign = 1 if polarity == "nmos" else -1
+        lines += [f"vd{k} d{k} 0 {0.1 * sign:g}", f"vg{k} g{k} 0 0",
+                  f"x{k} d{k} g{k} 0 0 {model} w=1u l={length}u"]
+        names.append((k, sign, VTH_CURRENT / length))
+    lines.append(".control")
+    for k, sign, current in names:
+        lines += [f"dc vg{k} 0 {1.5 * sign:g} {0.001 * sign:g}",
+                  f"meas dc vth{k} find v-sweep when i(vd{k})={-current * sign:.4g}",
+                  f"print vth{k}"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def threshold_voltages(header, models, folder):
+    """Threshold voltage of each model at the two fixed seeds. Fails unless every
+    model's threshold moves between the seeds, which shows that the model cards
+    that the header loads carry mismatch terms."""
+    found = {}
+    for seed in VTH_SEEDS:
+        log = ngspice.run(threshold_deck(header, models, seed), pathlib.Path(folder) / f"vth_seed{seed}")
+        values = ngspice.printed(log, [f"vth{k}" for k in range(len(models))], f"threshold deck, seed {seed}")
+        found[seed] = {model: abs(values[f"vth{k}"]) for k, model in enumerate(models)}
+    for model in models:
+        first, second = (found[seed][model] for seed in VTH_SEEDS)
+        if abs(first - second) < VTH_DIFFERENCE:
+            raise BenchError(f"{model}: threshold {first:.6f} V at seed {VTH_SEEDS[0]} and {second:.6f} V at seed "
+                             f"{VTH_SEEDS[1]}, so the model cards carry no mismatch terms")
+    return found
+
+
+# decks
+
+class Path:
+    """Breakpoints of every source of the DC path against the sweep variable s.
+    A value that a segment does not name holds its last level."""
+
+    def __init__(self, start):
+        self.s = 0.0
+        self.levels = dict(start)
+        self.points = {name: [(TRANSIENT_S, 0.0), (0.0, value)] for name, value in start.items()}
+        self.curves = {}
+
+    def segment(self, length, name=None, **targets):
+        start = self.s
+        self.s = round(self.s + length, 6)
+        for key, value in targets.items():
+            self.points[key].append((start, self.levels[key]))
+            self.points[key].append((self.s, value))
+            self.levels[key] = value
+        if name:
+            self.curves[name] = (start, self.s)
+
+    def table(self, name):
+        kept = []
+        for point in [*self.points[name], (self.s + 1, self.levels[name])]:
+            if not kept or point[0] > kept[-1][0]:
+                kept.append(point)
+        return ", ".join(f"{s:g}, {value:.6g}" for s, value in kept)
+
+
+def held_levels(loop, vdd, a_level):
+    levels = {"0": 0.0, "vdd": vdd, "a": a_level * vdd, "b": (1 - a_level) * vdd}
+    return {f"hold_{port}": levels[level] for port, level in loop.hold.items()}
+
+
+def dc_path(loop, supplies):
+    """From A forced high at the first supply, take the four butterfly curves at
+    each supply in turn, each swept outward from the state that it holds. Forcing
+    moves between A and B through a conductance that is ramped while the forced
+    node stays where it is, so every point starts from its neighbour."""
+    first = supplies[0]
+    path = Path({"vdd": first, "fa": first, "fb": 0.0, "ka": 1.0, "kb": 0.0, **held_levels(loop, first, 1)})
+    for level in supplies:
+        # move to this supply with A forced high
+        if level != first:
+            path.segment(HANDOVER, **held_levels(loop, path.levels["vdd"], 1))
+            path.segment(SWEEP, vdd=level, fa=level, **held_levels(loop, level, 1))
+        prefix = f"{level * 1e3:.1f}mV_"
+
+        # A high: A down reading B, back up, hand over to B, B up reading A
+        path.segment(SWEEP, prefix + "high_fa", fa=0.0)
+        path.segment(RETURN, fa=level)
+        path.segment(HANDOVER, fb=0.0)
+        path.segment(HANDOVER, kb=1.0)
+        path.segment(HANDOVER, ka=0.0)
+        path.segment(SWEEP, prefix + "high_fb", fb=level)
+
+        # A low: B down reading A, back up, hand over to A, A up reading B
+        path.segment(HANDOVER, **held_levels(loop, level, 0))
+        path.segment(SWEEP, prefix + "low_fb", fb=0.0)
+        path.segment(RETURN, fb=level)
+        path.segment(HANDOVER, fa=0.0)
+        path.segment(HANDOVER, ka=1.0)
+        path.segment(HANDOVER, kb=0.0)
+        path.segment(SWEEP, prefix + "low_fa", fa=level)
+        previous = level
+    return path
+
+
+def path_lines(probe, ports, loop, cell, path, ramp_to=None):
+    """The bit with every source a function of the sweep variable s. With ramp_to,
+    the supply and the pins held at VDD also ramp in time for the transient, which
+    runs at s = TRANSIENT_S, where every source of the path is 0. Every waveform in
+    time is gated by s, because the transient operating point that ngspice can fall
+    back to in a DC sweep runs the waveforms for 10 us."""
+    a, b = loop.nodes
+    lines = [probe, f"vs s 0 dc {TRANSIENT_S:g}"]
+    ramp = f" + (v(s) < {TRANSIENT_S / 2:g} ? v(ramp) : 0)" if ramp_to else ""
+    if ramp_to:
+        lines.append(f"vramp ramp 0 dc 0 pwl(0 0 {RAMP:g} {ramp_to:g})")
+    lines += [f"bvdd supply 0 v = pwl(v(s), {path.table('vdd')}){ramp}",
+              "vidd supply vdd 0", "vvss vss 0 0"]
+
+    # held pins
+    for port in ports:
+        if port.upper() in SUPPLIES or port == loop.output:
+            continue
+        if port not in loop.hold:
+            raise BenchError(f"pin {port} has no held level")
+        follows = ramp if loop.hold[port] == "vdd" else ""
+        lines.append(f"bhold_{port} hold_{port} 0 v = pwl(v(s), {path.table('hold_' + port)}){follows}")
+    lines.append(instance(ports, loop, cell))
+
+    # A and B forced through conductances of up to 1 S
+    for node, force, gain in ((a, "fa", "ka"), (b, "fb", "kb")):
+        lines += [f"b{force} {force} 0 v = pwl(v(s), {path.table(force)})",
+                  f"b{gain} {node} 0 i = pwl(v(s), {path.table(gain)}) * (v({node}) - v({force}))"]
+    return lines
+
+
+def instance(ports, loop, cell):
+    nets = []
+    for port in ports:
+        if port.upper() in SUPPLIES:
+            nets.append(port.lower())
+        elif port == loop.output:
+            nets.append("out")
+        else:
+            nets.append(f"hold_{port}")
+    nets += [*loop.nodes, *loop.inner]
+    return f"xbit {' '.join(nets)} {cell}_probe"
+
+
+# At 0.2 V and -40 C the devices carry about 1e-16 A, so the default gmin of 1e-12 S
+# pulls a high node down, and the default abstol of 1e-12 A accepts any level.
+# Both are set to 1e-18 for the DC path, with a shunt as small on every node. The
+# transient keeps the defaults, because a cold power-up stalls at the tight ones.
+#
+# A point at a jump of a Schmitt trigger can still need gmin or source stepping, or
+# the transient operating point. Inside a curve such a point can only switch the
+# gate early, which shrinks the lobe, or turn back, which voids the curve. Every
+# other segment of the path ends with the forced node at a rail, where the loop
+# has one solution, so a restart there cannot leave the wrong state behind.
+ITERATIONS = ".option itl1=500 itl2=500 rshunt=1e18 method=gear"
+DC_TOLERANCES = "option gmin=1e-18 abstol=1e-18"
+FALLBACKS = ("starting source stepping", "transient op started", "warning: singular matrix")
+
+
+def simulate(make_deck, read, folder, again=True):
+    """Run a deck made by make_deck(steps) and read its figures. A run whose curve
+    was voided is run again once with FINE times the points, where the jumps
+    converge from their neighbours."""
+    for steps in (STEPS, FINE * STEPS)[:1 + again]:
+        where = pathlib.Path(folder) / f"steps_{steps}"
+        deck, path = make_deck(steps)
+        log = ngspice.run(deck, where, stepping=True)
+        restarts = sum(any(fallback in line.lower() for fallback in FALLBACKS) for line in log.splitlines())
+        try:
+            figures = read(log, where, path, steps)
+        except butterfly.CurveError as error:
+            if steps != STEPS or not again:
+                raise
+            print(f"note: {error}; running again with {FINE * STEPS} points a unit", flush=True)
+            continue
+        if restarts:
+            print(f"note: {restarts} points of {where} met a singular matrix or restarted by source stepping "
+                  "or a transient", flush=True)
+        return figures
+
+
+# check times of the transient: after the ramp, after a release low, after a release high
+CHECKS = {"up": RAMP + SETTLE, "low": RAMP + 2 * SETTLE, "high": RAMP + 3 * SETTLE}
+
+
+def release_lines(loop, vdd):
+    """Every loop node is forced low, then high, and released each time."""
+    low_at, high_at = CHECKS["up"], CHECKS["low"]
+    edge = 1e-9
+    lines = [f"vlevel level 0 dc 0 pwl(0 0 {high_at:g} 0 {high_at + edge:g} {vdd:g})",
+             "vrelease release 0 dc 0 pwl(0 0 "
+             + " ".join(f"{start + edge:g} 0 {start + 2 * edge:g} 1 {start + 2 * edge + FORCE:g} 1 "
+                        f"{start + 3 * edge + FORCE:g} 0" for start in (low_at, high_at)) + ")"]
+    lines += [f"breleasing releasing 0 v = v(s) < {TRANSIENT_S / 2:g} ? v(release) : 0",
+              ".model release sw vt=0.5 vh=0 ron=1 roff=1e18"]
+    lines += [f"srelease_{net} {net} level releasing 0 release" for net in (*loop.nodes, *loop.inner)]
+    return lines
+
+
+def path_commands(loop, path, steps):
+    a, b = loop.nodes
+    return [DC_TOLERANCES, f"dc vs 0 {path.s + 1 / steps:g} {1 / steps:g}", f"wrdata path.txt v(s) v({a}) v({b}) v(vdd)"]
+
+
+def sample_deck(header_path, probe, ports, loop, cell, vdd, steps=STEPS):
+    """Power-up and both releases in one transient, then the DC path at VDD and at the retention limit."""
+    a, b = loop.nodes
+    path = dc_path(loop, [vdd, RETENTION_VDD])
+    lines = [f"* {cell} storage sample", f".include {header_path}"]
+    lines += path_lines(probe, ports, loop, cell, path, vdd)
+    lines += release_lines(loop, vdd)
+    lines += [ITERATIONS, ".control", "set wr_singlescale",
+              f"tran 1n {CHECKS['high'] + AVERAGE:g} 0 20n"]
+    for name, at in CHECKS.items():
+        lines += [f"meas tran {name}_a find v({a}) at={at:g}",
+                  f"meas tran {name}_b find v({b}) at={at:g}",
+                  f"meas tran {name}_q find v(out) at={at:g}",
+                  f"meas tran average_{name} avg i(vidd) from={at - AVERAGE:g} to={at:g}",
+                  f"let {name}_idd = average_{name}", f"print {name}_idd"]
+    lines += path_commands(loop, path, steps)
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), path
+
+
+def retention_deck(header_path, probe, ports, loop, cell, vdd, steps=STEPS):
+    path = dc_path(loop, [vdd])
+    lines = [f"* {cell} butterfly at {vdd:g} V", f".include {header_path}"]
+    lines += path_lines(probe, ports, loop, cell, path)
+    lines += [ITERATIONS, ".control", "set wr_singlescale", *path_commands(loop, path, steps), "quit", ".endc", ".end", ""]
+    return "\n".join(lines), path
+
+
+# judging
+
+def settled(a, b, q, idd, vdd):
+    """Whether the nodes are complementary, Q follows A and IDD is at leakage level."""
+    a_high = a > HIGH * vdd and b < LOW * vdd
+    a_low = a < LOW * vdd and b > HIGH * vdd
+    q_right = q > HIGH * vdd if a_high else q < LOW * vdd
+    return (a_high or a_low) and q_right and abs(idd) < LEAKAGE_LIMIT
+
+
+def holds(lobes, vdd):
+    return min(lobes) >= HOLD_LOBE * vdd
+
+
+def path_lobes(folder, path, level, steps=STEPS):
+    """Both lobes at one supply of the DC path, from the columns s, A and B."""
+    data = butterfly.read_table(pathlib.Path(folder) / "path.txt", 5)
+    s, a, b = data[:, 0], data[:, 2], data[:, 3]
+    if s[-1] < path.s - 0.5 / steps:
+        raise butterfly.CurveError(f"{folder}: the path ends at s = {s[-1]:g}, not {path.s:g}")
+    prefix = f"{level * 1e3:.1f}mV_"
+    curves = {}
+    for name, _ in butterfly.CURVES:
+        start, end = path.curves[prefix + name]
+        inside = (s >= start - 0.1 / steps) & (s <= end + 0.1 / steps)
+        forced, read = (a, b) if name.endswith("fa") else (b, a)
+        curves[name] = (forced[inside], read[inside])
+    return butterfly.lobes_of(curves, level, f"{folder} at {level:g} V")
+
+
+def sample_figures(log, folder, path, vdd, steps=STEPS):
+    names = [f"{check}_{part}" for check in CHECKS for part in ("a", "b", "q", "idd")]
+    values = ngspice.printed(log, names, folder)
+    powered = {check: settled(*(values[f"{check}_{part}"] for part in ("a", "b", "q", "idd")), vdd)
+               for check in CHECKS}
+    nominal = path_lobes(folder, path, vdd, steps)
+    limit = path_lobes(folder, path, RETENTION_VDD, steps)
+    return {
+        "snm_min_vdd": min(nominal) / vdd,
+        "snm_a_high_vdd": nominal[0] / vdd,
+        "snm_a_low_vdd": nominal[1] / vdd,
+        "power_up_ok": int(all(powered.values())),
+        "power_up_ramp_ok": int(powered["up"]),
+        "release_low_ok": int(powered["low"]),
+        "release_high_ok": int(powered["high"]),
+        "idd_settled_na": max(abs(values[f"{check}_idd"]) for check in CHECKS) * 1e9,
+        "retains_0v20": int(holds(limit, RETENTION_VDD)),
+        "snm_0v20_mv": min(limit) * 1e3,
+    }
+
+
+def retention_supply(run_at, low=RETENTION_RANGE[0], high=RETENTION_RANGE[1], top=None):
+    """Lowest VDD at which both states hold, by bisection to RETENTION_STEP. run_at(vdd)
+    gives both lobes. The bracket is widened upward to top when high does not hold."""
+    while not holds(run_at(high), high):
+        if top is None or high >= top:
+            raise BenchError(f"no state holds up to {high:g} V")
+        low, high = high, min(2 * high, top)
+    while high - low > RETENTION_STEP:
+        middle = 0.5 * (low + high)
+        if middle > 0 and holds(run_at(middle), middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+# command bench
+
+def context():
+    """Header, netlist, folder, supply and seed that signoff gives a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    return header, netlist, pathlib.Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), \
+        os.environ.get("SIGNOFF_SEED", "")
+
+
+def storage_sample(cell, header, netlist, folder, vdd, seed):
+    loop = LOOPS[cell]
+    text = netlist.read_text()
+    probe, ports = probe_netlist(text, cell, loop)
+
+    # show that the loaded model cards vary with the seed before judging a sample
+    if seed:
+        found = threshold_voltages(header.read_text(), device_models(text, cell), folder)
+        for model in found[VTH_SEEDS[0]]:
+            shift = (found[VTH_SEEDS[1]][model] - found[VTH_SEEDS[0]][model]) * 1e3
+            print(f"{model}: threshold moves {shift:+.3f} mV from seed {VTH_SEEDS[0]} to {VTH_SEEDS[1]}", flush=True)
+
+    return simulate(lambda steps: sample_deck(header.resolve(), probe, ports, loop, cell, vdd, steps),
+                    lambda log, where, path, steps: sample_figures(log, where, path, vdd, steps), folder / "sample")
+
+
+def retention_run(cell, header, netlist, folder, vdd):
+    loop = LOOPS[cell]
+    probe, ports = probe_netlist(netlist.read_text(), cell, loop)
+
+    def run_at(level):
+        where = folder / f"vdd_{level * 1e3:.1f}mV"
+        try:
+            lobes = simulate(lambda steps: retention_deck(header.resolve(), probe, ports, loop, cell, level, steps),
+                             lambda log, folder, path, steps: path_lobes(folder, path, level, steps), where, False)
+        except butterfly.CurveError as error:
+            print(f"note: {error}; counted as not holding", flush=True)
+            return 0.0, 0.0
+        print(f"VDD {level:.4f} V: lobes {lobes[0] * 1e3:.2f} and {lobes[1] * 1e3:.2f} mV", flush=True)
+        return lobes
+
+    return retention_supply(run_at, top=vdd)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Storage bench of one bit, run by signoff as a command bench.")
+    parser.add_argument("cell", choices=sorted(LOOPS))
+    parser.add_argument("--retention", action="store_true", help="lowest VDD at which both states hold")
+    options = parser.parse_args(argv)
+    try:
+        header, netlist, folder, vdd, seed = context()
+        if options.retention:
+            print(f"vdd_min = {retention_run(options.cell, header, netlist, folder, vdd):.4f}")
+            return 0
+        figures = storage_sample(options.cell, header, netlist, folder, vdd, seed)
+    except (BenchError, butterfly.CurveError, ngspice.SpiceError, OSError) as error:
+        print(f"storage bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
