@@ -26,7 +26,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Near the lock the TI-ST pair has a stable state with A equal to B that draws about 0.65 mA. A power-up ramp reached it in 5 of 100 samples and strikes of 145 to 231 fC reached it too.
      - high
      - ZA and ZB are labelled storage nodes. An upset includes A equal to B and IDD above ten times leakage. Power-up runs 200 samples at every corner, and only a K with no such state ships.
-     - The power-up and critical-charge rows at all five corners. Not built yet (steps 4 and 7).
+     - ``power_up_stbit`` at tt, ``power_up_stbit_ss_ff`` and ``power_up_stbit`` in the skewed configuration, 200 samples at each corner, through the storage bench (``doc/storage.md``). The TI-ST bit and the critical-charge rows are not built yet (step 7).
    * - R4
      - Searches inside each Monte Carlo sample and 7x7 constraint grids need several times the CI budget.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Above the lock the outer butterfly of the TI-ST bit reads 0.55 VDD while each keeper loop holds only 0.39 VDD, so the hold row passes a bit whose margin is short.
      - medium
      - Every keeper loop is swept like the outer loop, and the bit's SNM is the smallest lobe of all loops.
-     - The TI-ST hold SNM row and a unit test of the lobe selection with unequal lobes in both orders. Not built yet (step 4).
+     - ``tests/test_butterfly.py`` tests the lobe selection with unequal lobes in both orders. The TI-ST bit and its keeper-loop sweeps are not built yet (step 7).
    * - R8
      - Write margin and the TI-ST lock were judged at ss, but they are worst at ff and sf at -40 C.
      - medium
@@ -86,7 +86,7 @@ A second reading of the plan and the specification found three more cases. Two w
      - The power-up row counts how often one ramp lands in the A = B state, not whether the state exists. A bit that reaches it in 0.1% of ramps passes 200 samples with a probability of 82%. The probes found the state at K = 1 at tt, sf and fs (424 to 839 uA), reached every time from a symmetric start, while a ramp had reached it in 5 of 100 samples.
      - high
      - Each power-up sample is also released from A and B both low and both high, with matching inner levels, and must settle to complementary nodes at leakage current. The probes show that this release separates K = 1 from K = 0.5 at all three corners.
-     - ``power_up_*`` in both configurations. Not built yet (storage bench, step 4).
+     - ``power_up_stbit`` and ``power_up_stbit_ss_ff``, whose every sample is ramped and released from both levels (``doc/storage.md``). The TI-ST bit, where the A = B state was found, is not built yet (step 7).
    * - S2
      - Critical charge and G3 cover only the labelled storage nodes. A strike that pulls WE_N low in ``vl_welatch_1`` turns the write path on against the stored value, and an internal WL_N does the same in the array bits. The second Schmitt trigger's output ahead of the feedback transmission gate is not labelled, so its drains may sit beside B's. Not simulated, because neither cell is built.
      - high

@@ -145,3 +145,31 @@ def test_run_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert storage.main(["vl_stbit_1"]) == 1
     assert "not run by signoff" in capsys.readouterr().err
+
+
+def test_stalled_transient_runs_again_with_trap(tmp_path, monkeypatch):
+    methods = []
+
+    def fake_run(deck, folder, stepping=False):
+        folder.mkdir(parents=True, exist_ok=True)
+        methods.append(deck)
+        if deck == "gear":
+            (folder / "deck.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2.6e-06\n")
+            raise ngspice.SpiceError("measure failed")
+        return "log"
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    found = storage.simulate(lambda steps, method: (method, None), lambda log, where, path, steps: where, tmp_path)
+    print(methods, found)
+    assert methods == ["gear", "trap"] and found.name.endswith("trap")
+
+
+def test_other_spice_error_is_not_run_again(tmp_path, monkeypatch):
+    def fake_run(deck, folder, stepping=False):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.log").write_text("Error: unknown subckt\n")
+        raise ngspice.SpiceError("unknown subckt")
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    with pytest.raises(ngspice.SpiceError):
+        storage.simulate(lambda steps, method: (method, None), lambda log, where, path, steps: where, tmp_path)

@@ -63,8 +63,8 @@ def flip_noise(folder, header, a_high):
     return noise[numpy.argmin(held)]
 
 
-@pytest.mark.skipif(not NETLIST.is_file(), reason="needs the extracted vl_stbit_1 from make library")
 def test_lobes_against_noise_flip(tmp_path, header):
+    assert NETLIST.is_file(), f"{NETLIST} is missing: run make library first"
     print(f"vl_stbit_1 extracted, tt, seed {SEED}")
     figures = storage.storage_sample("vl_stbit_1", header, NETLIST, tmp_path / "bench", VDD, str(SEED))
     high, low = figures["snm_a_high_vdd"] * VDD, figures["snm_a_low_vdd"] * VDD
@@ -101,8 +101,8 @@ def held_after(folder, header, vdd, a_high, stop=10.0):
     return split > 0.5 * vdd
 
 
-@pytest.mark.skipif(not NETLIST.is_file(), reason="needs the extracted vl_stbit_1 from make library")
-def test_retention_supply_against_transient_hold(tmp_path, monkeypatch):
+def test_retention_supply_against_transient_hold(tmp_path):
+    assert NETLIST.is_file(), f"{NETLIST} is missing: run make library first"
     nominal = tmp_path / "nominal.spice"
     nominal.write_text(f".lib {MODELS}/cornerMOShv.lib mos_tt\n.temp 25\n.param vdd={VDD}\n")
     found = storage.retention_run("vl_stbit_1", nominal, NETLIST, tmp_path / "bisection", VDD)

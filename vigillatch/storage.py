@@ -179,23 +179,15 @@ def dc_path(loop, supplies):
             path.segment(SWEEP, vdd=level, fa=level, **held_levels(loop, level, 1))
         prefix = f"{level * 1e3:.1f}mV_"
 
-        # A high: A down reading B, back up, hand over to B, B up reading A
-        path.segment(SWEEP, prefix + "high_fa", fa=0.0)
-        path.segment(RETURN, fa=level)
-        path.segment(HANDOVER, fb=0.0)
-        path.segment(HANDOVER, kb=1.0)
-        path.segment(HANDOVER, ka=0.0)
-        path.segment(SWEEP, prefix + "high_fb", fb=level)
-
-        # A low: B down reading A, back up, hand over to A, A up reading B
-        path.segment(HANDOVER, **held_levels(loop, level, 0))
-        path.segment(SWEEP, prefix + "low_fb", fb=0.0)
-        path.segment(RETURN, fb=level)
-        path.segment(HANDOVER, fa=0.0)
-        path.segment(HANDOVER, ka=1.0)
-        path.segment(HANDOVER, kb=0.0)
-        path.segment(SWEEP, prefix + "low_fa", fa=level)
-        previous = level
+        # A high: A down reading B, back up, hand over to B, B up reading A; then the same from A low
+        for state, forced, other in (("high", "a", "b"), ("low", "b", "a")):
+            path.segment(HANDOVER, **held_levels(loop, level, state == "high"))
+            path.segment(SWEEP, f"{prefix}{state}_f{forced}", **{f"f{forced}": 0.0})
+            path.segment(RETURN, **{f"f{forced}": level})
+            path.segment(HANDOVER, **{f"f{other}": 0.0})
+            path.segment(HANDOVER, **{f"k{other}": 1.0})
+            path.segment(HANDOVER, **{f"k{forced}": 0.0})
+            path.segment(SWEEP, f"{prefix}{state}_f{other}", **{f"f{other}": level})
     return path
 
 
@@ -253,19 +245,38 @@ def instance(ports, loop, cell):
 # gate early, which shrinks the lobe, or turn back, which voids the curve. Every
 # other segment of the path ends with the forced node at a rail, where the loop
 # has one solution, so a restart there cannot leave the wrong state behind.
-ITERATIONS = ".option itl1=500 itl2=500 rshunt=1e18 method=gear"
+ITERATIONS = ".option itl1=500 itl2=500 rshunt=1e18 method={method}"
+# A cold power-up can stall in either integration method, so a stalled transient
+# is run again once with the other
+METHODS = ("gear", "trap")
 DC_TOLERANCES = "option gmin=1e-18 abstol=1e-18"
 FALLBACKS = ("starting source stepping", "transient op started", "warning: singular matrix")
 
 
+def stalled(folder):
+    log = pathlib.Path(folder) / "deck.log"
+    return log.is_file() and "timestep too small" in log.read_text().lower()
+
+
 def simulate(make_deck, read, folder, again=True):
-    """Run a deck made by make_deck(steps) and read its figures. A run whose curve
-    was voided is run again once with FINE times the points, where the jumps
-    converge from their neighbours."""
+    """Run a deck made by make_deck(steps, method) and read its figures. A run whose
+    transient stalled is run again with the other integration method, and a run
+    whose curve was voided once with FINE times the points, where the jumps converge
+    from their neighbours."""
+    method = METHODS[0]
     for steps in (STEPS, FINE * STEPS)[:1 + again]:
         where = pathlib.Path(folder) / f"steps_{steps}"
-        deck, path = make_deck(steps)
-        log = ngspice.run(deck, where, stepping=True)
+        deck, path = make_deck(steps, method)
+        try:
+            log = ngspice.run(deck, where, stepping=True)
+        except ngspice.SpiceError:
+            if method != METHODS[0] or not stalled(where):
+                raise
+            method = METHODS[1]
+            print(f"note: the transient of {where} stalled; running again with method={method}", flush=True)
+            where = pathlib.Path(folder) / f"steps_{steps}_{method}"
+            deck, path = make_deck(steps, method)
+            log = ngspice.run(deck, where, stepping=True)
         restarts = sum(any(fallback in line.lower() for fallback in FALLBACKS) for line in log.splitlines())
         try:
             figures = read(log, where, path, steps)
@@ -300,17 +311,18 @@ def release_lines(loop, vdd):
 
 def path_commands(loop, path, steps):
     a, b = loop.nodes
-    return [DC_TOLERANCES, f"dc vs 0 {path.s + 1 / steps:g} {1 / steps:g}", f"wrdata path.txt v(s) v({a}) v({b}) v(vdd)"]
+    return [DC_TOLERANCES, f"dc vs 0 {path.s + 1 / steps:g} {1 / steps:g}",
+            f"wrdata path.txt v(s) v({a}) v({b}) v(vdd)"]
 
 
-def sample_deck(header_path, probe, ports, loop, cell, vdd, steps=STEPS):
+def sample_deck(header_path, probe, ports, loop, cell, vdd, steps=STEPS, method=METHODS[0]):
     """Power-up and both releases in one transient, then the DC path at VDD and at the retention limit."""
     a, b = loop.nodes
     path = dc_path(loop, [vdd, RETENTION_VDD])
     lines = [f"* {cell} storage sample", f".include {header_path}"]
     lines += path_lines(probe, ports, loop, cell, path, vdd)
     lines += release_lines(loop, vdd)
-    lines += [ITERATIONS, ".control", "set wr_singlescale",
+    lines += [ITERATIONS.format(method=method), ".control", "set wr_singlescale",
               f"tran 1n {CHECKS['high'] + AVERAGE:g} 0 20n"]
     for name, at in CHECKS.items():
         lines += [f"meas tran {name}_a find v({a}) at={at:g}",
@@ -323,11 +335,12 @@ def sample_deck(header_path, probe, ports, loop, cell, vdd, steps=STEPS):
     return "\n".join(lines), path
 
 
-def retention_deck(header_path, probe, ports, loop, cell, vdd, steps=STEPS):
+def retention_deck(header_path, probe, ports, loop, cell, vdd, steps=STEPS, method=METHODS[0]):
     path = dc_path(loop, [vdd])
     lines = [f"* {cell} butterfly at {vdd:g} V", f".include {header_path}"]
     lines += path_lines(probe, ports, loop, cell, path)
-    lines += [ITERATIONS, ".control", "set wr_singlescale", *path_commands(loop, path, steps), "quit", ".endc", ".end", ""]
+    lines += [ITERATIONS.format(method=method), ".control", "set wr_singlescale", *path_commands(loop, path, steps),
+              "quit", ".endc", ".end", ""]
     return "\n".join(lines), path
 
 
@@ -424,7 +437,7 @@ def storage_sample(cell, header, netlist, folder, vdd, seed):
             shift = (found[VTH_SEEDS[1]][model] - found[VTH_SEEDS[0]][model]) * 1e3
             print(f"{model}: threshold moves {shift:+.3f} mV from seed {VTH_SEEDS[0]} to {VTH_SEEDS[1]}", flush=True)
 
-    return simulate(lambda steps: sample_deck(header.resolve(), probe, ports, loop, cell, vdd, steps),
+    return simulate(lambda steps, method: sample_deck(header.resolve(), probe, ports, loop, cell, vdd, steps, method),
                     lambda log, where, path, steps: sample_figures(log, where, path, vdd, steps), folder / "sample")
 
 
@@ -435,7 +448,8 @@ def retention_run(cell, header, netlist, folder, vdd):
     def run_at(level):
         where = folder / f"vdd_{level * 1e3:.1f}mV"
         try:
-            lobes = simulate(lambda steps: retention_deck(header.resolve(), probe, ports, loop, cell, level, steps),
+            lobes = simulate(lambda steps, method: retention_deck(header.resolve(), probe, ports, loop, cell, level,
+                                                                  steps, method),
                              lambda log, folder, path, steps: path_lobes(folder, path, level, steps), where, False)
         except butterfly.CurveError as error:
             print(f"note: {error}; counted as not holding", flush=True)

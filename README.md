@@ -28,6 +28,10 @@ The project's own guard rules are checked on every bit's GDS by `vigillatch/guar
 
 Storage nodes are found by their Metal1 labels in the top cell. The checker prints each rule per cell and each bit's node spacing, writes `build/guard/report.json`, and exits non-zero on a violation, an unreadable GDS, a missing label or a bit with no storage nodes. The same checker is the command of the `guard` bench, which gives signoff the `node_spacing_*` figures.
 
+## Storage bench
+
+`vigillatch/storage.py` measures each bit on its extracted netlist, one ngspice run for each Monte Carlo sample: the butterfly of its loop at VDD and at 0.20 V, a power-up ramp, and a release from both loop nets low and from both high. signoff calls it as the `stbit_storage` and `stbit_retention` benches and judges the hold SNM, power-up and retention rows with its figures. The same bench measures the kit's `sg13g2_dlhq_1` at 1.2 V as a reference that gates nothing. `doc/storage.md` describes the method, the results and the CI budget, and `make test` prints every sample that misses a row, with its seed.
+
 ## Tools
 
 You need these on the PATH: Magic, KLayout with its Python module, ngspice, OpenSTA (`sta`, for a unit test that reads the Liberty back), and `signoff`, the sign-off command installed on the machine (`signoff help` describes it). The kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). The Makefile sets `PDK=ihp-sg13g2` for every tool it calls. The Python packages (numpy, liberty-parser and pytest) come from PyPI into `.venv`.
@@ -39,7 +43,7 @@ make
 make test
 ```
 
-`make` creates a Python environment in `.venv` (with the packages of `pyproject.toml`), builds every cell under `build/`, extracts it with `signoff extract`, characterises it and writes its Liberty and Verilog. `make test` runs the unit tests, the guard checker and then `signoff run` on `signoff/vigillatch.toml` and `signoff/vigillatch_skew.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+`make` creates a Python environment in `.venv` (with the packages of `pyproject.toml`), builds every cell under `build/`, extracts it with `signoff extract`, characterises it and writes its Liberty and Verilog. `make test` runs the unit tests, the guard checker and then `signoff run` on `signoff/vigillatch.toml` and `signoff/vigillatch_skew.toml`, and lists the failing samples of the storage rows. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 `make benchmark` times one characterisation table run as one ngspice process and as one process a point, and `doc/characterisation.md` records its result.
 

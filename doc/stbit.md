@@ -51,6 +51,6 @@ Every signal pin is on Metal1 and holds Via1 pads on track crossings, and no two
 | Q | on the loop that joins the output inverter's drains round the left feedback devices, between the rings | 2, on one track |
  As for `vl_inv_1`, the LEF that Magic writes gives each pin its whole net on GatPoly and Metal1, and every other shape as an obstruction.
 
-## Not yet measured
+## Storage
 
-The hold SNM, power-up, retention and critical-charge rows need the storage and strike benches, which are not built yet. The schematic figures of `doc/stbit_sizing.md` put the critical charge at ss only 6% above its limit of 100 fC, so the extracted figure may fall short. `signoff/pending` lists these rows.
+The storage bench (`doc/storage.md`) measures the extracted bit with 200 mismatch samples at each of the five corners. The critical charge still needs the strike bench, which is not built yet. The schematic figures of `doc/stbit_sizing.md` put it at ss only 6% above its limit of 100 fC, so the extracted figure may fall short. `signoff/pending` lists that row.
