@@ -159,3 +159,31 @@ def test_missing_file_fails(tmp_path):
     (tmp_path / "high_fb.txt").unlink()
     with pytest.raises(butterfly.CurveError, match="no data"):
         butterfly.lobes(tmp_path, VDD)
+
+
+def floating(pair, name):
+    """The curve read on a node that floats, wandering back and forth."""
+    forced, read = pair[name]
+    wander = 0.3 * VDD * (numpy.arange(forced.size) % 40 >= 20)
+    pair[name] = (forced, wander)
+    return pair
+
+
+def test_refused_lobe_beside_a_lobe_of_zero_is_left_out():
+    # gate A cannot pull A high, so the lobe with A high is 0, and A floats in the A-low sweep
+    pair = floating(curves(step(0.5), lambda x: numpy.zeros_like(x)), "low_fb")
+    high, low = butterfly.lobes_of(pair, VDD)
+    print(f"lobes {high} and {low}")
+    assert high == 0.0 and low is None and butterfly.smallest((high, low)) == 0.0
+
+
+def test_refused_lobe_beside_an_open_lobe_fails():
+    pair = floating(curves(step(0.5), step(0.5)), "low_fb")
+    with pytest.raises(butterfly.CurveError, match="turns back"):
+        butterfly.lobes_of(pair, VDD)
+
+
+def test_both_lobes_refused_fails():
+    pair = floating(floating(curves(step(0.5), step(0.5)), "low_fb"), "high_fb")
+    with pytest.raises(butterfly.CurveError, match="turns back"):
+        butterfly.lobes_of(pair, VDD)

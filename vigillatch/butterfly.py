@@ -95,24 +95,34 @@ def despiked(read):
 
 
 def lobes_of(curves, vdd, where=""):
-    """Both lobes in V, (A high, A low), from the four curves {name: (forced, read)}."""
-    for name, falling in CURVES:
-        if name not in curves:
-            raise CurveError(f"{where}: no curve {name}")
-        check_curve(*curves[name], falling, vdd, f"{where} {name}".strip())
-    curves = {name: (forced, despiked(read)) for name, (forced, read) in curves.items()}
+    """Both lobes in V, (A high, A low), from the four curves {name: (forced, read)}.
+    A lobe whose curves are refused is None when the other lobe is 0, because the
+    smaller lobe is 0 whatever it holds, as when one node of a broken bit floats."""
     tolerance = 1e-3 * vdd
+    found, refused = [], []
+    for state, (x_name, y_name) in (("high", ("high_fa", "high_fb")), ("low", ("low_fb", "low_fa"))):
+        try:
+            for name in (x_name, y_name):
+                if name not in curves:
+                    raise CurveError(f"{where}: no curve {name}")
+                check_curve(*curves[name], dict(CURVES)[name], vdd, f"{where} {name}".strip())
+        except CurveError as error:
+            found.append(None)
+            refused.append(error)
+            continue
 
-    # A high: x is A and y is B
-    forced_a, read_b = curves["high_fa"]
-    forced_b, read_a = curves["high_fb"]
-    high = lobe(forced_a, read_b, read_a, forced_b, tolerance)
+        # x is the node forced in the first curve, y the other; A high puts x on A, A low on B
+        forced_x, read_y = curves[x_name]
+        forced_y, read_x = curves[y_name]
+        found.append(lobe(forced_x, despiked(read_y), despiked(read_x), forced_y, tolerance))
+    if refused and (len(refused) == 2 or min(value for value in found if value is not None) > 0):
+        raise refused[0]
+    return tuple(found)
 
-    # A low, mirrored so that x is B and y is A
-    forced_b, read_a = curves["low_fb"]
-    forced_a, read_b = curves["low_fa"]
-    low = lobe(forced_b, read_a, read_b, forced_a, tolerance)
-    return high, low
+
+def smallest(lobes):
+    """The smaller lobe, of those that were measured."""
+    return min(value for value in lobes if value is not None)
 
 
 def lobes(folder, vdd):

@@ -355,7 +355,7 @@ def settled(a, b, q, idd, vdd):
 
 
 def holds(lobes, vdd):
-    return min(lobes) >= HOLD_LOBE * vdd
+    return butterfly.smallest(lobes) >= HOLD_LOBE * vdd
 
 
 def path_lobes(folder, path, level, steps=STEPS):
@@ -381,18 +381,27 @@ def sample_figures(log, folder, path, vdd, steps=STEPS):
                for check in CHECKS}
     nominal = path_lobes(folder, path, vdd, steps)
     limit = path_lobes(folder, path, RETENTION_VDD, steps)
-    return {
-        "snm_min_vdd": min(nominal) / vdd,
-        "snm_a_high_vdd": nominal[0] / vdd,
-        "snm_a_low_vdd": nominal[1] / vdd,
+    figures = {
+        "snm_min_vdd": butterfly.smallest(nominal) / vdd,
+        "snm_a_high_vdd": nominal[0],
+        "snm_a_low_vdd": nominal[1],
         "power_up_ok": int(all(powered.values())),
         "power_up_ramp_ok": int(powered["up"]),
         "release_low_ok": int(powered["low"]),
         "release_high_ok": int(powered["high"]),
         "idd_settled_na": max(abs(values[f"{check}_idd"]) for check in CHECKS) * 1e9,
         "retains_0v20": int(holds(limit, RETENTION_VDD)),
-        "snm_0v20_mv": min(limit) * 1e3,
+        "snm_0v20_mv": butterfly.smallest(limit) * 1e3,
     }
+
+    # a lobe whose curves were refused beside a lobe of 0 is left out
+    for name in ("snm_a_high_vdd", "snm_a_low_vdd"):
+        if figures[name] is None:
+            print(f"note: {name} is left out, because its curves were refused and the other lobe is 0", flush=True)
+            del figures[name]
+        else:
+            figures[name] /= vdd
+    return figures
 
 
 def retention_supply(run_at, low=RETENTION_RANGE[0], high=RETENTION_RANGE[1], top=None):
@@ -454,7 +463,8 @@ def retention_run(cell, header, netlist, folder, vdd):
         except butterfly.CurveError as error:
             print(f"note: {error}; counted as not holding", flush=True)
             return 0.0, 0.0
-        print(f"VDD {level:.4f} V: lobes {lobes[0] * 1e3:.2f} and {lobes[1] * 1e3:.2f} mV", flush=True)
+        shown = " and ".join("refused" if value is None else f"{value * 1e3:.2f}" for value in lobes)
+        print(f"VDD {level:.4f} V: lobes {shown} mV", flush=True)
         return lobes
 
     return retention_supply(run_at, top=vdd)

@@ -25,7 +25,7 @@ Every curve comes from one DC sweep of a path variable s, in which each point st
 
 The curves are read on the actual voltages of A and B. The side of the largest square in each lobe is found on axes rotated by 45 degrees, as the largest gap between the curves along the diagonal divided by the square root of 2. The lobe is the first region from the held state in which the curves open, and it must close again at the metastable point. A loop whose curves cross only once therefore has a lobe of 0. `snm_min_vdd` is the smaller lobe over VDD.
 
-A curve is refused, and the sample is run again once with four times the points, when the forced node does not span the supply or the read node turns back against its branch by more than 10% of VDD. A lone point that lies outside both of its neighbours is replaced by their median first. ngspice leaves such points where the device currents fall below about 1e-16 A.
+A curve is refused, and the sample is run again once with four times the points, when the forced node does not span the supply or the read node turns back against its branch by more than 10% of VDD. A lobe whose curves are still refused is left out only when the other lobe is 0, because the smaller lobe is then 0 whatever it holds. This happens when a node of a broken bit floats, as in the cut-feedback fault. A lone point that lies outside both of its neighbours is replaced by their median first. ngspice leaves such points where the device currents fall below about 1e-16 A.
 
 At 0.20 V and -40 C the devices carry about 1e-16 A. The DC path therefore runs with gmin and abstol at 1e-18 (S and A), because the default gmin of 1e-12 S pulls a high node to the ground at that current. A point at a jump of a Schmitt trigger can still need gmin or source stepping or ngspice's transient operating point. Such a point can switch a gate early, which only shrinks the lobe, or turn the curve back, which voids it. The bench prints a note with the number of such points.
 
@@ -37,7 +37,7 @@ One transient, before the DC path, does three checks:
 2. All loop nets, inner ones included, are forced low for 20 ns and released.
 3. All loop nets are forced high for 20 ns and released.
 
-Each check is made 1 us after its ramp or release. The bit passes when A and B are complementary (one above 0.9 VDD, the other below 0.1 VDD), Q is at the level of A, and IDD averaged over the last 100 ns is below 100 nA. That threshold lies far above the leakage of a settled `vl_stbit_1`, below 1 nA at every corner, and far below the current of a pair that holds A and B at one level. `power_up_ok` is 1 only when all three checks pass.
+The transient uses Gear integration and ngspice's default tolerances. A transient that stalls with a timestep too small, as a cold power-up can, is run again once with trapezoidal integration. Each check is made 1 us after its ramp or release. The bit passes when A and B are complementary (one above 0.9 VDD, the other below 0.1 VDD), Q is at the level of A, and IDD averaged over the last 100 ns is below 100 nA. That threshold lies far above the leakage of a settled `vl_stbit_1`, below 1 nA at every corner, and far below the current of a pair that holds A and B at one level. `power_up_ok` is 1 only when all three checks pass.
 
 ## Retention
 
@@ -58,7 +58,33 @@ Each sample loads the kit's `mos_<corner>_mismatch` sections with its own seed. 
 
 ## Results
 
-FIGURES
+All figures in this section come from the `.ci/run` of commit 48c44d1 on a clean clone, with 200 samples at each corner and the seeds that signoff gives (1 to 200).
+
+| Corner | Hold SNM / VDD, worst | Mean | Sigma | Power-up and releases | Retains at 0.20 V | Smaller lobe at 0.20 V (mV) | Largest settled IDD (nA) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.602 | 0.609 | 0.002 | 200 of 200 | 200 of 200 | 75.5 to 87.5 | 0.071 |
+| ss | 0.609 | 0.615 | 0.002 | 200 of 200 | 200 of 200 | 43.0 to 57.2 | 0.262 |
+| ff | 0.591 | 0.597 | 0.002 | 200 of 200 | 200 of 200 | 88.0 to 99.5 | 0.100 |
+SKEWROWS
+
+Every sample meets the hold SNM limit of 0.45 VDD, with the worst (0.591 VDD at ff) 0.14 VDD above it. The rows at tt come from the specification, and those at ss and ff from the project's own rows `hold_snm_stbit_ss_ff` and `power_up_stbit_ss_ff`, because signoff samples a row that names no corner at the typical corner only. The retention lobe is printed at every corner, but the specification judges retention at the limit at tt only.
+
+The retention supply of `vl_stbit_1`, with nominal devices, is 0.081 V at tt, 0.122 V at ss and 0.072 V at ff, against a limit of 0.20 V.
+
+### Against sg13g2_dlhq_1
+
+The kit's latch was measured by the same bench at 1.2 V and tt with 200 samples, and with nominal devices at ss and ff. These rows are stretch rows, so they gate nothing.
+
+| Figure | `vl_stbit_1` at 3.3 V, tt | `sg13g2_dlhq_1` at 1.2 V, tt |
+|---|---|---|
+| Hold SNM / VDD, worst of 200 | 0.602 | 0.374 (mean 0.395) |
+| Hold SNM / VDD, nominal at ss and ff | see above | 0.389 and 0.389 |
+| Hold SNM in volts, worst of 200 | 1.99 | 0.45 |
+| Power-up and releases | 200 of 200 | 200 of 200 |
+| Retains at 0.20 V | 200 of 200, smaller lobe at least 75.5 mV | 200 of 200, smaller lobe at least 32.3 mV |
+| Retention supply, nominal at tt, ss and ff (V) | 0.081, 0.122, 0.072 | 0.119, 0.147, 0.119 |
+
+At its own supply the kit's latch would fail the hold SNM limit of 0.45 VDD in every sample. Its loop is an inverter and a clocked inverter, which have no hysteresis, so its lobes stay below half the supply.
 
 ## Failing samples
 
