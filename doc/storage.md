@@ -58,14 +58,15 @@ Each sample loads the kit's `mos_<corner>_mismatch` sections with its own seed. 
 
 ## Results
 
-All figures in this section come from the `.ci/run` of commit 48c44d1 on a clean clone, with 200 samples at each corner and the seeds that signoff gives (1 to 200).
+All figures in this section come from the `.ci/run` of commit 3f11f47 on a clean clone, with 200 samples at each corner and the seeds that signoff gives (1 to 200).
 
 | Corner | Hold SNM / VDD, worst | Mean | Sigma | Power-up and releases | Retains at 0.20 V | Smaller lobe at 0.20 V (mV) | Largest settled IDD (nA) |
 |---|---|---|---|---|---|---|---|
 | tt | 0.602 | 0.609 | 0.002 | 200 of 200 | 200 of 200 | 75.5 to 87.5 | 0.071 |
 | ss | 0.609 | 0.615 | 0.002 | 200 of 200 | 200 of 200 | 43.0 to 57.2 | 0.262 |
 | ff | 0.591 | 0.597 | 0.002 | 200 of 200 | 200 of 200 | 88.0 to 99.5 | 0.100 |
-SKEWROWS
+| sf | 0.601 | 0.607 | 0.002 | 200 of 200 | 200 of 200 | 47.3 to 65.7 | 0.053 |
+| fs | 0.598 | 0.605 | 0.002 | 200 of 200 | 200 of 200 | 50.9 to 65.4 | 0.625 |
 
 Every sample meets the hold SNM limit of 0.45 VDD, with the worst (0.591 VDD at ff) 0.14 VDD above it. The rows at tt come from the specification, and those at ss and ff from the project's own rows `hold_snm_stbit_ss_ff` and `power_up_stbit_ss_ff`, because signoff samples a row that names no corner at the typical corner only. The retention lobe is printed at every corner, but the specification judges retention at the limit at tt only.
 
@@ -92,4 +93,14 @@ At its own supply the kit's latch would fail the hold SNM limit of 0.45 VDD in e
 
 ## Budget
 
-BUDGET
+Each storage sample costs about 2.2 CPU-s: three ngspice runs (two threshold decks and the sample) and the Python around them. The skewed configuration ran its 400 samples in 114 s on 8 cores, and the main configuration its 600 samples of `vl_stbit_1`, 202 runs of the kit reference and three retention bisections in 190 s (run of commit 3f11f47). A retention bisection takes about 8 runs of one DC path, 5 s at tt and ss and 35 s at ff, where the cold curves converge slowly.
+
+| Runs | Count | CPU-min | Wall min on 8 cores |
+|---|---|---|---|
+| Storage samples of one bit, 200 at each of five corners | 1,000 | 37 | 4.6 |
+| Storage samples of the three bits of the plan | 3,000 | 110 | 14 |
+| Kit reference, 200 samples at tt and nominal runs at ss and ff | 202 | 7 | 0.9 |
+| Retention bisections, tt, ss and ff for each bit | 9 | 2 | under 1 |
+| Cut-feedback fault, 200 samples of the broken bit at about 10 CPU-s each | 200 | 33 | 8.2, because signoff runs a fault with 4 jobs |
+
+The whole test step of that run took 950 s wall and 80 CPU-minutes. With the other two bits and their faults added, the estimate is about 30 minutes wall on 8 cores, inside the 60-minute limit. On 2 cores it would be about 90 minutes, which remains the open risk of the design review (R4).
