@@ -150,7 +150,7 @@ def test_run_outside_signoff_fails(monkeypatch, capsys):
 def test_stalled_transient_runs_again_with_trap(tmp_path, monkeypatch):
     methods = []
 
-    def fake_run(deck, folder, stepping=False):
+    def fake_run(deck, folder, **options):
         folder.mkdir(parents=True, exist_ok=True)
         methods.append(deck)
         if deck == "gear":
@@ -165,7 +165,7 @@ def test_stalled_transient_runs_again_with_trap(tmp_path, monkeypatch):
 
 
 def test_other_spice_error_is_not_run_again(tmp_path, monkeypatch):
-    def fake_run(deck, folder, stepping=False):
+    def fake_run(deck, folder, **options):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "deck.log").write_text("Error: unknown subckt\n")
         raise ngspice.SpiceError("unknown subckt")

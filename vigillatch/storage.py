@@ -268,7 +268,7 @@ def simulate(make_deck, read, folder, again=True):
         where = pathlib.Path(folder) / f"steps_{steps}"
         deck, path = make_deck(steps, method)
         try:
-            log = ngspice.run(deck, where, stepping=True)
+            log = ngspice.run(deck, where, stepping=True, singular=True)
         except ngspice.SpiceError:
             if method != METHODS[0] or not stalled(where):
                 raise
@@ -276,7 +276,7 @@ def simulate(make_deck, read, folder, again=True):
             print(f"note: the transient of {where} stalled; running again with method={method}", flush=True)
             where = pathlib.Path(folder) / f"steps_{steps}_{method}"
             deck, path = make_deck(steps, method)
-            log = ngspice.run(deck, where, stepping=True)
+            log = ngspice.run(deck, where, stepping=True, singular=True)
         restarts = sum(any(fallback in line.lower() for fallback in FALLBACKS) for line in log.splitlines())
         try:
             figures = read(log, where, path, steps)

@@ -30,11 +30,11 @@ def spiceinit():
     return path
 
 
-def run(deck, folder, stepping=False):
+def run(deck, folder, stepping=False, singular=False):
     """Run a deck single-threaded in its own folder; return its log text. With stepping,
-    a failed gmin or source step and a singular-matrix warning are let through, because
-    the operating point then falls back to the next method, and the caller checks the
-    data after."""
+    a failed gmin or source step is let through, and with singular a singular-matrix
+    warning, because the operating point then falls back to the next method, and the
+    caller checks the data after."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = pathlib.Path(folder)
@@ -53,11 +53,8 @@ def run(deck, folder, stepping=False):
     (folder / "deck.log").write_text(log)
     if result.returncode != 0:
         raise SpiceError(f"{folder}: ngspice exited with {result.returncode}")
-    checked = log
-    if stepping:
-        checked = "\n".join(line for line in log.splitlines()
-                            if "stepping failed" not in line.lower() and "warning: singular matrix" not in line.lower())
-    check_log(checked, folder)
+    passed = ["stepping failed"] * stepping + ["warning: singular matrix"] * singular
+    check_log("\n".join(line for line in log.splitlines() if not any(text in line.lower() for text in passed)), folder)
     return log
 
 
