@@ -2,9 +2,10 @@
 
 import pathlib
 
+import numpy
 import pytest
 
-from vigillatch import butterfly, storage
+from vigillatch import butterfly, mismatch, storage
 from vigillatch.characterise import ngspice
 
 LOOP = storage.LOOPS["vl_stbit_1"]
@@ -18,7 +19,6 @@ X4 b a yb VDD sg13_hv_pmos w=1.99u l=0.45u
 C0 a b 1f
 .ends vl_stbit_1
 """
-MODELS = pathlib.Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models")
 
 
 def test_probe_copy_brings_out_the_loop():
@@ -26,7 +26,7 @@ def test_probe_copy_brings_out_the_loop():
     print(probe.splitlines()[0])
     assert ports == ["WL", "BL", "BL_N", "Q", "VDD", "VSS"]
     assert probe.splitlines()[0] == ".subckt vl_stbit_1_probe WL BL BL_N Q VDD VSS a b xa ya xb yb"
-    assert storage.device_models(NETLIST, "vl_stbit_1") == ["sg13_hv_nmos", "sg13_hv_pmos"]
+    assert mismatch.used_models(NETLIST, "vl_stbit_1") == ["sg13_hv_nmos", "sg13_hv_pmos"]
 
 
 @pytest.mark.parametrize("text, words", [
@@ -39,14 +39,17 @@ def test_probe_copy_refuses_a_missing_net_or_cell(text, words):
 
 
 def test_pin_without_a_held_level_fails():
-    path = storage.dc_path(LOOP, [3.3])
+    path = storage.dc_path(LOOP, [(3.3, storage.UNIFORM)])
     ports = ["WL", "BL", "BL_N", "EXTRA", "Q", "VDD", "VSS"]
     with pytest.raises(storage.BenchError, match="EXTRA"):
         storage.path_lines("", ports, LOOP, "vl_stbit_1", path)
 
 
+SAMPLE_PATH = [(3.3, storage.WINDOWED), (storage.RETENTION_VDD, storage.COARSE_ONLY)]
+
+
 def test_path_tables_rise_in_s_and_start_unpowered():
-    path = storage.dc_path(LOOP, [3.3, storage.RETENTION_VDD])
+    path = storage.dc_path(LOOP, SAMPLE_PATH)
     for name in path.points:
         numbers = [float(word) for word in path.table(name).split(", ")]
         s = numbers[0::2]
@@ -55,7 +58,71 @@ def test_path_tables_rise_in_s_and_start_unpowered():
         assert all(later > earlier for earlier, later in zip(s, s[1:]))
     assert len(path.curves) == 8
     start, end = path.curves["200.0mV_low_fa"]
-    assert end == pytest.approx(path.s) and end - start == storage.SWEEP
+    assert end == pytest.approx(path.s)
+
+
+def test_curves_end_on_a_dc_point():
+    path = storage.dc_path(LOOP, SAMPLE_PATH)
+    for name, (start, end) in path.curves.items():
+        points = (end - start) * storage.STEPS
+        print(f"{name}: {points:.6f} points")
+        assert points == pytest.approx(round(points), abs=1e-6)
+
+
+def test_full_step_windows_only_at_vdd():
+    path = storage.dc_path(LOOP, SAMPLE_PATH)
+    assert sorted(path.windows) == sorted(name for name in path.curves if name.startswith("3300.0mV"))
+    start, end = path.curves["3300.0mV_high_fa"]
+    (begin, stop), = path.windows["3300.0mV_high_fa"]
+    share = storage.WINDOW[1] - storage.WINDOW[0]
+    print(f"curve {start:g} to {end:g}, window {begin:g} to {stop:g}")
+    assert stop - begin == pytest.approx(storage.SWEEP * share, abs=1 / storage.STEPS)
+    assert end - start < storage.SWEEP * (share + (1 - share) / storage.COARSE) + 2 / storage.STEPS
+
+    # the retention run keeps the full step and needs no window
+    assert storage.dc_path(LOOP, [(3.3, storage.UNIFORM)]).windows == {}
+
+
+def steep_curve(jump_at):
+    """A curve on the grid of one window from s = 0.4 to 0.8, whose read node jumps at jump_at."""
+    s = numpy.round(numpy.arange(0, 1.0001, 0.004), 6)
+    forced = 3.3 * (1 - s)
+    read = numpy.where(s >= jump_at, 3.3, 0.0)
+    return s, forced, read
+
+
+@pytest.mark.parametrize("jump_at, inside", [(0.404, True), (0.8, True), (0.396, False), (0.808, False)])
+def test_jump_just_inside_and_just_outside_the_window(jump_at, inside):
+    s, forced, read = steep_curve(jump_at)
+    if inside:
+        storage.check_window(s, forced, read, [(0.4, 0.8)], storage.STEPS, "case")
+    else:
+        with pytest.raises(storage.Steep, match="outside"):
+            storage.check_window(s, forced, read, [(0.4, 0.8)], storage.STEPS, "case")
+
+
+def test_steep_windowed_run_is_run_again_at_the_full_step(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, **options: runs.append(deck) or "log")
+
+    def read(log, where, path, steps):
+        if path:
+            raise storage.Steep("steepens outside")
+        return where.name
+
+    found = storage.simulate(lambda steps, method, windowed: (windowed, windowed), read, tmp_path, windowed=True)
+    print(runs, found)
+    assert runs == [True, False] and found == "steps_250"
+
+
+def test_steep_run_at_the_full_step_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, **options: "log")
+
+    def read(log, where, path, steps):
+        raise storage.Steep("steepens outside")
+
+    with pytest.raises(storage.Steep):
+        storage.simulate(lambda steps, method, windowed: (None, None), read, tmp_path)
 
 
 VDD = 3.3
@@ -105,13 +172,13 @@ def test_retention_with_no_state_held_fails():
 
 
 def test_garbled_log_fails(tmp_path):
-    path = storage.dc_path(LOOP, [VDD, storage.RETENTION_VDD])
+    path = storage.dc_path(LOOP, [(VDD, storage.WINDOWED), (storage.RETENTION_VDD, storage.COARSE_ONLY)])
     with pytest.raises(ngspice.SpiceError):
         storage.sample_figures("up_a = 3.3\nup_b = garbled\n", tmp_path, path, VDD)
 
 
 def test_truncated_path_fails(tmp_path):
-    path = storage.dc_path(LOOP, [VDD])
+    path = storage.dc_path(LOOP, [(VDD, storage.UNIFORM)])
     rows = "\n".join(f"{k / 250:g} {k / 250:g} 3.3 0 3.3" for k in range(400))
     (tmp_path / "path.txt").write_text(rows + "\n")
     with pytest.raises(butterfly.CurveError, match="ends at"):
@@ -120,24 +187,7 @@ def test_truncated_path_fails(tmp_path):
 
 def test_missing_path_fails(tmp_path):
     with pytest.raises(butterfly.CurveError, match="no data"):
-        storage.path_lobes(tmp_path, storage.dc_path(LOOP, [VDD]), VDD)
-
-
-def header(section):
-    return f".lib {MODELS}/cornerMOShv.lib {section}\n.option seed=5\n.temp 25\n.param vdd=3.3\n"
-
-
-def test_models_without_mismatch_fail(tmp_path):
-    with pytest.raises(storage.BenchError, match="no mismatch terms"):
-        storage.threshold_voltages(header("mos_tt"), ["sg13_hv_nmos", "sg13_hv_pmos"], tmp_path)
-
-
-def test_models_with_mismatch_move_the_threshold(tmp_path):
-    found = storage.threshold_voltages(header("mos_tt_mismatch"), ["sg13_hv_nmos", "sg13_hv_pmos"], tmp_path)
-    print(found)
-    for model in ("sg13_hv_nmos", "sg13_hv_pmos"):
-        first, second = found[1][model], found[2][model]
-        assert 0.3 < first < 1.2 and abs(first - second) > storage.VTH_DIFFERENCE
+        storage.path_lobes(tmp_path, storage.dc_path(LOOP, [(VDD, storage.UNIFORM)]), VDD)
 
 
 def test_run_outside_signoff_fails(monkeypatch, capsys):
@@ -159,7 +209,7 @@ def test_stalled_transient_runs_again_with_trap(tmp_path, monkeypatch):
         return "log"
 
     monkeypatch.setattr(ngspice, "run", fake_run)
-    found = storage.simulate(lambda steps, method: (method, None), lambda log, where, path, steps: where, tmp_path)
+    found = storage.simulate(lambda steps, method, windowed: (method, None), lambda log, where, path, steps: where, tmp_path)
     print(methods, found)
     assert methods == ["gear", "trap"] and found.name.endswith("trap")
 
@@ -172,4 +222,4 @@ def test_other_spice_error_is_not_run_again(tmp_path, monkeypatch):
 
     monkeypatch.setattr(ngspice, "run", fake_run)
     with pytest.raises(ngspice.SpiceError):
-        storage.simulate(lambda steps, method: (method, None), lambda log, where, path, steps: where, tmp_path)
+        storage.simulate(lambda steps, method, windowed: (method, None), lambda log, where, path, steps: where, tmp_path)

@@ -7,13 +7,22 @@ import pathlib
 import re
 import sys
 
-from vigillatch import butterfly
+import numpy
+
+from vigillatch import butterfly, mismatch
 from vigillatch.characterise import ngspice
 
 STEPS = 250                 # DC points a unit of the path variable s
 FINE = 4                    # times the points of a run made again
-SWEEP, RETURN, HANDOVER = 1.0, 0.5, 0.1     # lengths in s of the path's segments
+SWEEP = 1.0                 # s, a butterfly curve taken at the full step
+RETURN, HANDOVER, RESUPPLY = 0.1, 0.02, 0.2     # s, segments between the curves
 TRANSIENT_S = -1.0          # s during the transient
+# A curve at VDD takes the full step only inside this share of its sweep, where every
+# loop of the library jumps, and COARSE times the step elsewhere. The 0.20 V curves
+# take the coarse step throughout. A run whose curve steepens outside the window is
+# run again at the full step.
+WINDOW = (0.4, 0.8)
+COARSE = 3
 HOLD_LOBE = 0.01            # of VDD, least lobe of a state that holds
 RETENTION_VDD = 0.20        # V, retention at the limit
 RAMP = 10e-6                # s, power-up ramp of VDD
@@ -26,11 +35,7 @@ LEAKAGE_LIMIT = 100e-9      # A
 HIGH, LOW = 0.9, 0.1        # of VDD, settled levels
 RETENTION_RANGE = (0.0, 0.4)
 RETENTION_STEP = 0.005      # V
-VTH_CURRENT = 100e-9        # A per square, for the threshold of a reference device
-VTH_SEEDS = (1, 2)
-VTH_DIFFERENCE = 1e-4       # V, least difference between the two seeds
-DEVICE = re.compile(r"sg13_(hv|lv)_(nmos|pmos)", re.I)
-REFERENCE_LENGTH = {"hv": 0.45, "lv": 0.13}
+CACHE = pathlib.Path("build") / "storage" / "mismatch"      # under the project root, where signoff starts a bench
 
 
 @dataclasses.dataclass(frozen=True)
@@ -81,55 +86,6 @@ def probe_netlist(text, cell, loop):
     return f".subckt {cell}_probe {' '.join(named)}\n{body}.ends {cell}_probe\n", ports
 
 
-def device_models(text, cell):
-    _, body = subcircuit(text, cell)
-    found = sorted({match.group(0).lower() for match in map(DEVICE.search, body.splitlines()) if match})
-    if not found:
-        raise BenchError(f"{cell}: no kit MOS device in the netlist")
-    return found
-
-
-# mismatch terms
-
-def threshold_deck(header, models, seed):
-    """Reference devices of each model, with the threshold by constant current."""
-    models_only = [line for line in header.splitlines() if not re.match(r"(?i)\s*\.(option|param|temp)", line)]
-    lines = ["* threshold voltages of the reference devices", *models_only,
-             f".option seed={seed}", ".temp 25"]
-    names = []
-    for k, model in enumerate(models):
-        kind, polarity = DEVICE.match(model).groups()
-        length = REFERENCE_LENGTH[kind]
-        sign = 1 if polarity == "nmos" else -1
-        lines += [f"vd{k} d{k} 0 {0.1 * sign:g}", f"vg{k} g{k} 0 0",
-                  f"x{k} d{k} g{k} 0 0 {model} w=1u l={length}u"]
-        names.append((k, sign, VTH_CURRENT / length))
-    lines.append(".control")
-    for k, sign, current in names:
-        lines += [f"dc vg{k} 0 {1.5 * sign:g} {0.001 * sign:g}",
-                  f"meas dc vth{k} find v-sweep when i(vd{k})={-current * sign:.4g}",
-                  f"print vth{k}"]
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def threshold_voltages(header, models, folder):
-    """Threshold voltage of each model at the two fixed seeds. Fails unless every
-    model's threshold moves between the seeds, which shows that the model cards
-    that the header loads carry mismatch terms."""
-    found = {}
-    for seed in VTH_SEEDS:
-        log = ngspice.run(threshold_deck(header, models, seed), pathlib.Path(folder) / f"vth_seed{seed}")
-        values = ngspice.printed(log, [f"vth{k}" for k in range(len(models))], f"threshold deck, seed {seed}")
-        found[seed] = {model: abs(values[f"vth{k}"]) for k, model in enumerate(models)}
-    for model in models:
-        first, second = (found[seed][model] for seed in VTH_SEEDS)
-        if abs(first - second) < VTH_DIFFERENCE:
-            raise BenchError(f"{model}: threshold {first:.6f} V at seed {VTH_SEEDS[0]} and {second:.6f} V at seed "
-                             f"{VTH_SEEDS[1]}, so the model cards carry no mismatch terms")
-    return found
-
-
 # decks
 
 class Path:
@@ -141,6 +97,7 @@ class Path:
         self.levels = dict(start)
         self.points = {name: [(TRANSIENT_S, 0.0), (0.0, value)] for name, value in start.items()}
         self.curves = {}
+        self.windows = {}
 
     def segment(self, length, name=None, **targets):
         start = self.s
@@ -152,12 +109,36 @@ class Path:
         if name:
             self.curves[name] = (start, self.s)
 
+    def sweep(self, name, source, target, plan):
+        """One curve: source moves to target in the pieces of plan, each (share of the
+        sweep, step relative to the full step). The full-step pieces are kept as the
+        curve's windows in s."""
+        start, origin, done = self.s, self.levels[source], 0.0
+        windows = []
+        for share, step in plan:
+            begin = self.s
+            # whole DC steps, so that the sweep ends on a point
+            length = round(SWEEP * (share - done) / step * STEPS) / STEPS
+            self.segment(length, **{source: origin + (target - origin) * share})
+            if step == 1:
+                windows.append((begin, self.s))
+            done = share
+        self.curves[name] = (start, self.s)
+        if windows and len(windows) < len(plan):
+            self.windows[name] = windows
+
     def table(self, name):
         kept = []
         for point in [*self.points[name], (self.s + 1, self.levels[name])]:
             if not kept or point[0] > kept[-1][0]:
                 kept.append(point)
         return ", ".join(f"{s:g}, {value:.6g}" for s, value in kept)
+
+
+# sweep plans: (share of the sweep, step relative to the full step)
+UNIFORM = ((1.0, 1),)
+WINDOWED = ((WINDOW[0], COARSE), (WINDOW[1], 1), (1.0, COARSE))
+COARSE_ONLY = ((1.0, COARSE),)
 
 
 def held_levels(loop, vdd, a_level):
@@ -167,27 +148,28 @@ def held_levels(loop, vdd, a_level):
 
 def dc_path(loop, supplies):
     """From A forced high at the first supply, take the four butterfly curves at
-    each supply in turn, each swept outward from the state that it holds. Forcing
-    moves between A and B through a conductance that is ramped while the forced
-    node stays where it is, so every point starts from its neighbour."""
-    first = supplies[0]
+    each supply in turn, each swept outward from the state that it holds. supplies
+    holds (VDD, plan) pairs. Forcing moves between A and B through a conductance
+    that is ramped while the forced node stays where it is, so every point starts
+    from its neighbour."""
+    first = supplies[0][0]
     path = Path({"vdd": first, "fa": first, "fb": 0.0, "ka": 1.0, "kb": 0.0, **held_levels(loop, first, 1)})
-    for level in supplies:
+    for level, plan in supplies:
         # move to this supply with A forced high
         if level != first:
             path.segment(HANDOVER, **held_levels(loop, path.levels["vdd"], 1))
-            path.segment(SWEEP, vdd=level, fa=level, **held_levels(loop, level, 1))
+            path.segment(RESUPPLY, vdd=level, fa=level, **held_levels(loop, level, 1))
         prefix = f"{level * 1e3:.1f}mV_"
 
         # A high: A down reading B, back up, hand over to B, B up reading A; then the same from A low
         for state, forced, other in (("high", "a", "b"), ("low", "b", "a")):
             path.segment(HANDOVER, **held_levels(loop, level, state == "high"))
-            path.segment(SWEEP, f"{prefix}{state}_f{forced}", **{f"f{forced}": 0.0})
+            path.sweep(f"{prefix}{state}_f{forced}", f"f{forced}", 0.0, plan)
             path.segment(RETURN, **{f"f{forced}": level})
             path.segment(HANDOVER, **{f"f{other}": 0.0})
             path.segment(HANDOVER, **{f"k{other}": 1.0})
             path.segment(HANDOVER, **{f"k{forced}": 0.0})
-            path.segment(SWEEP, f"{prefix}{state}_f{other}", **{f"f{other}": level})
+            path.sweep(f"{prefix}{state}_f{other}", f"f{other}", level, plan)
     return path
 
 
@@ -258,15 +240,21 @@ def stalled(folder):
     return log.is_file() and "timestep too small" in log.read_text().lower()
 
 
-def simulate(make_deck, read, folder, again=True):
-    """Run a deck made by make_deck(steps, method) and read its figures. A run whose
-    transient stalled is run again with the other integration method, and a run
-    whose curve was voided once with FINE times the points, where the jumps converge
-    from their neighbours."""
-    method = METHODS[0]
-    for steps in (STEPS, FINE * STEPS)[:1 + again]:
-        where = pathlib.Path(folder) / f"steps_{steps}"
-        deck, path = make_deck(steps, method)
+class Steep(RuntimeError):
+    pass
+
+
+def simulate(make_deck, read, folder, windowed=False, again=True):
+    """Run a deck made by make_deck(steps, method, windowed) and read its figures. A
+    run whose transient stalled is run again with the other integration method. A
+    windowed run whose curve steepens outside its window is run again at the full
+    step, and a run whose curve was voided once with FINE times the points, where
+    the jumps converge from their neighbours."""
+    method, steps = METHODS[0], STEPS
+    while True:
+        name = f"steps_{steps}{'_windowed' if windowed else ''}"
+        where = pathlib.Path(folder) / name
+        deck, path = make_deck(steps, method, windowed)
         try:
             log = ngspice.run(deck, where, stepping=True, singular=True)
         except ngspice.SpiceError:
@@ -274,16 +262,23 @@ def simulate(make_deck, read, folder, again=True):
                 raise
             method = METHODS[1]
             print(f"note: the transient of {where} stalled; running again with method={method}", flush=True)
-            where = pathlib.Path(folder) / f"steps_{steps}_{method}"
-            deck, path = make_deck(steps, method)
+            where = pathlib.Path(folder) / f"{name}_{method}"
+            deck, path = make_deck(steps, method, windowed)
             log = ngspice.run(deck, where, stepping=True, singular=True)
         restarts = sum(any(fallback in line.lower() for fallback in FALLBACKS) for line in log.splitlines())
         try:
             figures = read(log, where, path, steps)
+        except Steep as error:
+            if not windowed:
+                raise
+            print(f"note: {error}; running again at the full step", flush=True)
+            windowed = False
+            continue
         except butterfly.CurveError as error:
             if steps != STEPS or not again:
                 raise
             print(f"note: {error}; running again with {FINE * STEPS} points a unit", flush=True)
+            steps, windowed = FINE * STEPS, False
             continue
         if restarts:
             print(f"note: {restarts} points of {where} met a singular matrix or restarted by source stepping "
@@ -315,10 +310,11 @@ def path_commands(loop, path, steps):
             f"wrdata path.txt v(s) v({a}) v({b}) v(vdd)"]
 
 
-def sample_deck(header_path, probe, ports, loop, cell, vdd, steps=STEPS, method=METHODS[0]):
+def sample_deck(header_path, probe, ports, loop, cell, vdd, steps=STEPS, method=METHODS[0], windowed=True):
     """Power-up and both releases in one transient, then the DC path at VDD and at the retention limit."""
     a, b = loop.nodes
-    path = dc_path(loop, [vdd, RETENTION_VDD])
+    plans = (WINDOWED, COARSE_ONLY) if windowed else (UNIFORM, UNIFORM)
+    path = dc_path(loop, [(vdd, plans[0]), (RETENTION_VDD, plans[1])])
     lines = [f"* {cell} storage sample", f".include {header_path}"]
     lines += path_lines(probe, ports, loop, cell, path, vdd)
     lines += release_lines(loop, vdd)
@@ -336,7 +332,7 @@ def sample_deck(header_path, probe, ports, loop, cell, vdd, steps=STEPS, method=
 
 
 def retention_deck(header_path, probe, ports, loop, cell, vdd, steps=STEPS, method=METHODS[0]):
-    path = dc_path(loop, [vdd])
+    path = dc_path(loop, [(vdd, UNIFORM)])
     lines = [f"* {cell} butterfly at {vdd:g} V", f".include {header_path}"]
     lines += path_lines(probe, ports, loop, cell, path)
     lines += [ITERATIONS.format(method=method), ".control", "set wr_singlescale", *path_commands(loop, path, steps),
@@ -358,6 +354,20 @@ def holds(lobes, vdd):
     return butterfly.smallest(lobes) >= HOLD_LOBE * vdd
 
 
+def check_window(s, forced, read, windows, steps, where):
+    """Refuse a curve whose read node moves faster than its forced node, which marks
+    the jump and the knees around it, outside the full-step windows."""
+    middle = (s[1:] + s[:-1]) / 2
+    steep = numpy.abs(numpy.diff(read)) > numpy.abs(numpy.diff(forced))
+    inside = numpy.zeros(middle.shape, dtype=bool)
+    for begin, end in windows:
+        inside |= (middle >= begin - 0.5 / steps) & (middle <= end + 0.5 / steps)
+    outside = numpy.flatnonzero(steep & ~inside)
+    if outside.size:
+        raise Steep(f"{where}: the read node steepens at a forced {forced[outside[0] + 1]:.4g} V, "
+                    "outside the full-step window")
+
+
 def path_lobes(folder, path, level, steps=STEPS):
     """Both lobes at one supply of the DC path, from the columns s, A and B."""
     data = butterfly.read_table(pathlib.Path(folder) / "path.txt", 5)
@@ -370,6 +380,9 @@ def path_lobes(folder, path, level, steps=STEPS):
         start, end = path.curves[prefix + name]
         inside = (s >= start - 0.1 / steps) & (s <= end + 0.1 / steps)
         forced, read = (a, b) if name.endswith("fa") else (b, a)
+        if prefix + name in path.windows:
+            check_window(s[inside], forced[inside], read[inside], path.windows[prefix + name], steps,
+                         f"{folder} {prefix}{name}")
         curves[name] = (forced[inside], read[inside])
     return butterfly.lobes_of(curves, level, f"{folder} at {level:g} V")
 
@@ -434,32 +447,49 @@ def context():
         os.environ.get("SIGNOFF_SEED", "")
 
 
-def storage_sample(cell, header, netlist, folder, vdd, seed):
+def cards(header, text, cell, folder):
+    """The header trimmed to the cell's models, written into the run folder."""
+    models = mismatch.used_models(text, cell)
+    path = pathlib.Path(folder) / "cards.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(mismatch.trimmed(header.read_text(), models))
+    return path, models
+
+
+def storage_sample(cell, header, netlist, folder, vdd, seed, cache=CACHE):
     loop = LOOPS[cell]
     text = netlist.read_text()
     probe, ports = probe_netlist(text, cell, loop)
+    trimmed, models = cards(header, text, cell, folder)
 
     # show that the loaded model cards vary with the seed before judging a sample
     if seed:
-        found = threshold_voltages(header.read_text(), device_models(text, cell), folder)
-        for model in found[VTH_SEEDS[0]]:
-            shift = (found[VTH_SEEDS[1]][model] - found[VTH_SEEDS[0]][model]) * 1e3
-            print(f"{model}: threshold moves {shift:+.3f} mV from seed {VTH_SEEDS[0]} to {VTH_SEEDS[1]}", flush=True)
+        found, cached = mismatch.checked(trimmed.read_text(), models, folder, cache)
+        first, second = mismatch.VTH_SEEDS
+        for model in models:
+            shift = (found[second][model] - found[first][model]) * 1e3
+            print(f"{model}: threshold moves {shift:+.3f} mV from seed {first} to {second}"
+                  f"{' (cached check)' if cached else ''}", flush=True)
 
-    return simulate(lambda steps, method: sample_deck(header.resolve(), probe, ports, loop, cell, vdd, steps, method),
-                    lambda log, where, path, steps: sample_figures(log, where, path, vdd, steps), folder / "sample")
+    return simulate(lambda steps, method, windowed: sample_deck(trimmed.resolve(), probe, ports, loop, cell, vdd,
+                                                                steps, method, windowed),
+                    lambda log, where, path, steps: sample_figures(log, where, path, vdd, steps), folder / "sample",
+                    windowed=True)
 
 
 def retention_run(cell, header, netlist, folder, vdd):
     loop = LOOPS[cell]
-    probe, ports = probe_netlist(netlist.read_text(), cell, loop)
+    text = netlist.read_text()
+    probe, ports = probe_netlist(text, cell, loop)
+    trimmed, _ = cards(header, text, cell, folder)
 
     def run_at(level):
         where = folder / f"vdd_{level * 1e3:.1f}mV"
         try:
-            lobes = simulate(lambda steps, method: retention_deck(header.resolve(), probe, ports, loop, cell, level,
-                                                                  steps, method),
-                             lambda log, folder, path, steps: path_lobes(folder, path, level, steps), where, False)
+            lobes = simulate(lambda steps, method, windowed: retention_deck(trimmed.resolve(), probe, ports, loop,
+                                                                            cell, level, steps, method),
+                             lambda log, folder, path, steps: path_lobes(folder, path, level, steps), where,
+                             again=False)
         except butterfly.CurveError as error:
             print(f"note: {error}; counted as not holding", flush=True)
             return 0.0, 0.0
@@ -481,7 +511,7 @@ def main(argv=None):
             print(f"vdd_min = {retention_run(options.cell, header, netlist, folder, vdd):.4f}")
             return 0
         figures = storage_sample(options.cell, header, netlist, folder, vdd, seed)
-    except (BenchError, butterfly.CurveError, ngspice.SpiceError, OSError) as error:
+    except (BenchError, mismatch.CardError, butterfly.CurveError, Steep, ngspice.SpiceError, OSError) as error:
         print(f"storage bench: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
