@@ -10,7 +10,9 @@ export PDK := ihp-sg13g2
 # Print a step's wall and CPU time (children included) after it
 TIMED = bash -c 'TIMEFORMAT="=== $$0: %R s wall, %U s user, %S s system"; time "$$@"'
 
-SIGNOFF = signoff run
+# Take the cores that this process may use, so a run pinned with taskset shares them
+CORES := $(shell nproc)
+SIGNOFF = signoff run -j $(CORES)
 
 .PHONY: all setup cells library guard views test unit signoff benchmark clean
 

@@ -97,3 +97,50 @@ A second reading of the plan and the specification found three more cases. Two w
      - medium
      - A keeper loop counts only where it is bistable with its gate input held at the stored level. Otherwise the outer butterfly gives the bit's SNM. The probe did not reproduce the 0.39 VDD keeper lobe of R7 with the input held, whose conditions the plan does not state, so one K must still be shown to meet every row.
      - ``hold_snm_tistbit`` and the unit test of lobe selection, and the K study. Not built yet (steps 4 and 7).
+
+Review of the revised plan
+--------------------------
+
+The CI budget, the tap policy, the view conventions and the order of work were revised after the first bit landed, and the revised plan was read once more by a reviewer who had no part in the revision. Its cases are arithmetic on the plan's and the CI's own figures, checked against signoff's manual and the locked specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The locked hold SNM and power-up rows carry 200 samples and no corners, and signoff samples such a row at tt only. A bit whose worst ff sample has a 0.44 VDD lobe, or a TI-ST bit that powers up into A = B at ss, would pass them.
+     - high
+     - Every bit carries its own hold SNM and power-up rows at ss and ff with 200 samples in ``signoff/vigillatch.toml``, and the skewed configuration holds them at sf and fs. The budget counts five corners for every bit.
+     - ``vl_stbit_1``: ``hold_snm_stbit`` and ``power_up_stbit`` at tt, ``hold_snm_stbit_ss_ff`` and ``power_up_stbit_ss_ff`` at ss and ff, and the skewed ``hold_snm_stbit`` and ``power_up_stbit`` at sf and fs, 200 samples each (1,000 samples in the runs that ``doc/storage.md`` compares). Both configurations were read for this, and no other bit exists yet. ``vl_welatch_1`` will carry ``hold_snm_welatch_ss_ff`` and ``power_up_welatch_ss_ff`` in the main configuration beside the locked rows, and the TI-ST bit the same pair, each added with its bit.
+   * - T2
+     - The 2-core budget left out the serial work (10 minutes in the 8-core run of 1b6b61f beyond CPU over 8), costed a write sample below one ngspice start, costed the TI-ST sample like a one-loop bit, and had no line for the kit latch's strike, the retention bisections or the skewed configuration's checks. Corrected, the first release came to about 80 minutes on 2 cores.
+     - high
+     - The budget has a serial term of 6 minutes, a TI-ST line of 1.2 s a sample, and lines for the kit strike, the bisections and both configurations' checks, and sums to 106 CPU-minutes of parallel work. The uncertain lines are measured as their benches land.
+     - ``doc/budget.md``, with the measured unit costs and the clean-clone ``.ci/run`` pinned to two cores.
+   * - T3
+     - A mismatch check cached by corner gives a nominal run and its seeded samples one entry, so whichever runs first decides the other, and a kit latch of lv devices would be judged by an hv entry.
+     - medium
+     - The key is the header without its seed line and comments, the files that it reaches and the cell's device models. A nominal run never uses the cache, and a stored entry is judged again on every read.
+     - ``tests/test_mismatch.py``: a nominal header, cards that lose their mismatch terms under the same header, an lv cell against an hv entry, and a garbled or failing entry are each checked afresh.
+   * - T4
+     - A transient hold at 0.95 and 1.05 times the retention supply cannot catch a result that is half the truth, because a thick-oxide node keeps its charge far longer than a short transient.
+     - medium
+     - The second method is bistability at 0.95 and 1.05 times the result, shown by a transient long enough that a state with no restoring loop is lost.
+     - ``tests/test_storage_second.py``, a 10 s hold in which both states hold at 1.05 times the supply and one is lost at 0.9 times.
+   * - T5
+     - The skewed configuration is of kind analog, where ``row`` defaults to false, so a tapless logic cell there fails drc on the LU rules and lef as a CORE macro without a row.
+     - medium
+     - The skewed configuration lists only the bits, with ``row = true``. A bit's DRC beside taps is judged in the main configuration.
+     - ``signoff/vigillatch_skew.toml`` and the pending row ``vigillatch_skew:drc:vl_stbit_1/NW.e1`` (``tool:``), for which the main configuration's drc stands in.
+   * - T6
+     - The order of work put new cells ahead of the routed block, while the requirements put the central cells and the routed block first.
+     - medium
+     - The block is built with the cells that exist once the four central cells pass every row, and every later cell joins it in its own step.
+     - signoff's ``routed`` check from the block step on. Until then the pending row ``vigillatch:routed`` stands.
+
+The routed DRC checks only the kit's 20 um latch-up distance, so it cannot confirm the 15 um tap policy. The block flow will place taps by the row's rule and report the largest tap distance itself.

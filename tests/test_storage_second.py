@@ -66,7 +66,8 @@ def flip_noise(folder, header, a_high):
 def test_lobes_against_noise_flip(tmp_path, header):
     assert NETLIST.is_file(), f"{NETLIST} is missing: run make library first"
     print(f"vl_stbit_1 extracted, tt, seed {SEED}")
-    figures = storage.storage_sample("vl_stbit_1", header, NETLIST, tmp_path / "bench", VDD, str(SEED))
+    figures = storage.storage_sample("vl_stbit_1", header, NETLIST, tmp_path / "bench", VDD, str(SEED),
+                                     cache=tmp_path / "cache")
     high, low = figures["snm_a_high_vdd"] * VDD, figures["snm_a_low_vdd"] * VDD
     flip_high = flip_noise(tmp_path / "flip_high", header, True)
     flip_low = flip_noise(tmp_path / "flip_low", header, False)

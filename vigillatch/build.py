@@ -46,7 +46,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Build vigillatch cells under build/")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--build", default=str(ROOT / "build"))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     build = pathlib.Path(args.build)
     names = args.cells or list(cells.CELLS)

@@ -272,7 +272,7 @@ def netlist_stamps(build, names):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise vigillatch cells into build/lib")
     parser.add_argument("--build", default=str(ROOT / "build"))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--cells", nargs="+", help="characterise only these cells")
     args = parser.parse_args(argv)
     build = pathlib.Path(args.build)

@@ -30,7 +30,7 @@ Storage nodes are found by their Metal1 labels in the top cell. The checker prin
 
 ## Storage bench
 
-`vigillatch/storage.py` measures each bit on its extracted netlist, one ngspice run for each Monte Carlo sample: the butterfly of its loop at VDD and at 0.20 V, a power-up ramp, and a release from both loop nets low and from both high. signoff calls it as the `stbit_storage` and `stbit_retention` benches and judges the hold SNM, power-up and retention rows with its figures. The same bench measures the kit's `sg13g2_dlhq_1` at 1.2 V as a reference that gates nothing. `doc/storage.md` describes the method, the results and the CI budget, and `make test` prints every sample that misses a row, with its seed.
+`vigillatch/storage.py` measures each bit on its extracted netlist, one ngspice run for each Monte Carlo sample: the butterfly of its loop at VDD and at 0.20 V, a power-up ramp, and a release from both loop nets low and from both high. signoff calls it as the `stbit_storage` and `stbit_retention` benches and judges the hold SNM, power-up and retention rows with its figures. The same bench measures the kit's `sg13g2_dlhq_1` at 1.2 V as a reference that gates nothing. Each sampled run first shows that its model cards carry mismatch terms, and `vigillatch/mismatch.py` keeps that check under `build/storage/mismatch/`, keyed by the cards. `doc/storage.md` describes the method and the results, and `make test` prints every sample that misses a row, with its seed. `python -m vigillatch.samples BEFORE AFTER` compares the storage figures of two projects' signoff runs sample by sample.
 
 ## Tools
 
@@ -45,7 +45,7 @@ make test
 
 `make` creates a Python environment in `.venv` (with the packages of `pyproject.toml`), builds every cell under `build/`, extracts it with `signoff extract`, characterises it and writes its Liberty and Verilog. `make test` runs the unit tests, the guard checker and then `signoff run` on `signoff/vigillatch.toml` and `signoff/vigillatch_skew.toml`, and lists the failing samples of the storage rows. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
-`make benchmark` times one characterisation table run as one ngspice process and as one process a point, and `doc/characterisation.md` records its result.
+`make benchmark` times one characterisation table run as one ngspice process and as one process a point, and `doc/characterisation.md` records its result. `doc/budget.md` gives the CPU time of each kind of run and the projection of CI for the whole first release on 2 and on 8 cores. Every step takes its workers from the cores that the process may use, so `taskset -c 0,1 make test` runs as a 2-core machine would.
 
 Every generator writes only under `build/`. After you change a cell, run `make views` to copy its CDL, Tcl, LEF, Liberty and Verilog into `cells/`, `lef/`, `lib/` and `verilog/`, and commit them. CI never runs `make views`, so a view that was not regenerated fails signoff's `rebuilt` check.
 

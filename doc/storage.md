@@ -23,6 +23,8 @@ The kit cell's nets come from its own layout, which signoff extracts with Magic.
 
 Every curve comes from one DC sweep of a path variable s, in which each point starts from the solution of the point before. Both loop nets have a forcing source behind a conductance of up to 1 S, and the path ramps these conductances, the forcing levels, the held pins and VDD. At each supply the path forces A high, sweeps A down to 0 while B is read, and sweeps A back. It then forces B at its present level, releases A, and sweeps B up while A is read. The same is done from the state with A low. Each curve is therefore swept outward from the state that it holds, as the Schmitt trigger's hysteresis requires. The path then ramps VDD down to 0.20 V with A forced high and repeats the four curves there.
 
+At VDD a curve is taken at the full step (VDD/250) between 40% and 80% of its sweep from the held state, and at three times that step elsewhere. Every loop of the library jumps inside that window (`vl_stbit_1` at 62% to 66%, `sg13g2_dlhq_1` near 50%). The 0.20 V curves take the coarse step throughout. A curve whose read node moves faster than its forced node outside the window, which marks a jump or a knee, makes the bench run the sample again at the full step everywhere. The segments between the curves are short, because every one of them ends with the forced node at a rail.
+
 The curves are read on the actual voltages of A and B. The side of the largest square in each lobe is found on axes rotated by 45 degrees, as the largest gap between the curves along the diagonal divided by the square root of 2. The lobe is the first region from the held state in which the curves open, and it must close again at the metastable point. A loop whose curves cross only once therefore has a lobe of 0. `snm_min_vdd` is the smaller lobe over VDD.
 
 A curve is refused, and the sample is run again once with four times the points, when the forced node does not span the supply or the read node turns back against its branch by more than 10% of VDD. A lobe whose curves are still refused is left out only when the other lobe is 0, because the smaller lobe is then 0 whatever it holds. This happens when a node of a broken bit floats, as in the cut-feedback fault. A lone point that lies outside both of its neighbours is replaced by their median first. ngspice leaves such points where the device currents fall below about 1e-16 A.
@@ -45,7 +47,9 @@ The transient uses Gear integration and ngspice's default tolerances. A transien
 
 ## Mismatch
 
-Each sample loads the kit's `mos_<corner>_mismatch` sections with its own seed. Before a sample is judged, the bench runs a reference device of each model in the cell (W = 1 um, L = 0.45 um for hv and 0.13 um for lv) at the fixed seeds 1 and 2 and finds its threshold at 100 nA per square. The bench fails when any model's threshold does not move between the seeds, because the loaded model cards then carry no mismatch terms.
+Each sample loads the kit's `mos_<corner>_mismatch` sections with its own seed. The bench first trims signoff's header to the lines whose cards define the cell's devices (`cornerMOShv.lib` for `vl_stbit_1`, `cornerMOSlv.lib` for `sg13g2_dlhq_1`), which leaves every figure unchanged and saves about 0.14 s of card loading in each run. Before a sample is judged, a reference device of each model in the cell (W = 1 um, L = 0.45 um for hv and 0.13 um for lv) is run at the fixed seeds 1 and 2 and its threshold is found at 100 nA per square. The bench fails when any model's threshold does not move between the seeds, because the loaded cards then carry no mismatch terms.
+
+The thresholds depend only on the cards, so `vigillatch/mismatch.py` keeps them in `build/storage/mismatch/`, one file for each key. The key hashes the trimmed header without its seed line and comments, the bytes of every file that the header reaches, and the cell's device models. Included files are looked up as ngspice does, on the kit's sourcepath first and then beside the including file. The stored thresholds are judged again on every read, a garbled entry is checked afresh, and an entry is written under a temporary name and renamed, so samples can run in parallel. A nominal run (no seed) never reads or writes the cache. `tests/test_mismatch.py` shows that a nominal header, cards that lost their mismatch terms under the same header, and an lv cell against an hv entry are each checked afresh.
 
 ## Second methods
 
@@ -93,14 +97,25 @@ At its own supply the kit's latch would fail the hold SNM limit of 0.45 VDD in e
 
 ## Budget
 
-Each storage sample costs about 2.2 CPU-s: three ngspice runs (two threshold decks and the sample) and the Python around them. The skewed configuration ran its 400 samples in 114 s on 8 cores, and the main configuration its 600 samples of `vl_stbit_1`, 202 runs of the kit reference and three retention bisections in 190 s (run of commit 3f11f47). A retention bisection takes about 8 runs of one DC path, 5 s at tt and ss and 35 s at ff, where the cold curves converge slowly.
+A storage sample of `vl_stbit_1` at tt costs 0.74 CPU-s (median of 7 runs, against 1.57 s for the bench of commit 1b6b61f on the same sample), and one of `sg13g2_dlhq_1` 0.80 CPU-s. `doc/budget.md` gives the split and the whole CI budget.
 
-| Runs | Count | CPU-min | Wall min on 8 cores |
-|---|---|---|---|
-| Storage samples of one bit, 200 at each of five corners | 1,000 | 37 | 4.6 |
-| Storage samples of the three bits of the plan | 3,000 | 110 | 14 |
-| Kit reference, 200 samples at tt and nominal runs at ss and ff | 202 | 7 | 0.9 |
-| Retention bisections, tt, ss and ff for each bit | 9 | 2 | under 1 |
-| Cut-feedback fault, 200 samples of the broken bit at about 10 CPU-s each | 200 | 33 | 8.2, because signoff runs a fault with 4 jobs |
+The change left every VDD lobe of the 1,200 samples of the main and skewed configurations unchanged to the printed digit, and moved the 0.20 V lobe by at most 0.54 mV. The table compares `signoff run --only spec` of commit 1b6b61f (before) and of commit 38f51bb (after), both with signoff's seeds 1 to 200, as `python -m vigillatch.samples` printed them. Every 0/1 figure and `idd_settled_na` is unchanged in every sample.
 
-The whole test step of that run took 950 s wall and 80 CPU-minutes. With the other two bits and their faults added, the estimate is about 30 minutes wall on 8 cores, inside the 60-minute limit. On 2 cores it would be about 90 minutes, which remains the open risk of the design review (R4).
+| Bench | Corner | Figure | Before: least, mean, sigma | After: least, mean, sigma | Largest change of a sample |
+|---|---|---|---|---|---|
+| `stbit_storage` | tt | `snm_min_vdd` | 0.6024, 0.6088, 0.00185 | 0.6024, 0.6088, 0.00185 | 0 |
+| `stbit_storage` | ss | `snm_min_vdd` | 0.6087, 0.6147, 0.00168 | 0.6087, 0.6147, 0.00168 | 0 |
+| `stbit_storage` | ff | `snm_min_vdd` | 0.5910, 0.5970, 0.00183 | 0.5910, 0.5970, 0.00183 | 0 |
+| `stbit_storage` | sf | `snm_min_vdd` | 0.6014, 0.6070, 0.00169 | 0.6014, 0.6070, 0.00169 | 0 |
+| `stbit_storage` | fs | `snm_min_vdd` | 0.5981, 0.6050, 0.00193 | 0.5981, 0.6050, 0.00193 | 0 |
+| `stbit_storage` | tt | `snm_0v20_mv` | 75.49, 82.50, 2.245 | 75.36, 82.39, 2.255 | 0.54 |
+| `stbit_storage` | ss | `snm_0v20_mv` | 43.03, 51.55, 2.607 | 43.04, 51.44, 2.621 | 0.36 |
+| `stbit_storage` | ff | `snm_0v20_mv` | 88.03, 94.22, 2.228 | 87.98, 94.16, 2.228 | 0.18 |
+| `stbit_storage` | sf | `snm_0v20_mv` | 47.35, 57.70, 3.600 | 47.22, 57.58, 3.597 | 0.41 |
+| `stbit_storage` | fs | `snm_0v20_mv` | 50.95, 59.55, 2.864 | 50.92, 59.51, 2.864 | 0.08 |
+| `stbit_storage` | tt to fs | `snm_a_high_vdd`, `snm_a_low_vdd`, `idd_settled_na`, every 0/1 figure | | unchanged | 0 |
+| `dlhq_storage` | tt, 1.2 V | `snm_min_vdd` | 0.3745, 0.3945, 0.00556 | 0.3745, 0.3945, 0.00556 | 0 |
+| `dlhq_storage` | tt, 1.2 V | `snm_0v20_mv` | 32.26, 50.59, 4.983 | 32.22, 50.56, 4.981 | 0.07 |
+| `dlhq_storage` | tt, 1.2 V | the other lobes, `idd_settled_na`, every 0/1 figure | | unchanged | 0 |
+
+The cut-feedback fault is judged on `hold_snm_stbit_nominal`, a nominal row at tt, ss and ff with the specification's limit of 0.45 VDD, which the clean bit meets at 0.610, 0.616 and 0.599 VDD (tt, ss, ff). In the `signoff run --only spec,faults` of commit 38f51bb the broken bit gave 0 at all three corners, and both faults together took 28 s of the run's wall time.
