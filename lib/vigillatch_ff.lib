@@ -82,10 +82,10 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0202442, 0.0293009, 0.0469677, 0.0756148, 0.131949, 0.243758, 0.466785", \
-            "0.0289903, 0.0398937, 0.0567854, 0.0849092, 0.141057, 0.252885, 0.475985", \
-            "0.0399583, 0.0536318, 0.074611, 0.10264, 0.157853, 0.269053, 0.491822", \
-            "0.0579156, 0.0760909, 0.10281, 0.137761, 0.194282, 0.303687, 0.525014", \
+            "0.0202245, 0.0292854, 0.046931, 0.0755601, 0.13188, 0.24359, 0.466619", \
+            "0.0289825, 0.0398967, 0.0567887, 0.0849006, 0.141049, 0.252772, 0.475662", \
+            "0.0399583, 0.0536318, 0.074611, 0.10264, 0.157853, 0.269038, 0.491596", \
+            "0.0579156, 0.0760909, 0.10281, 0.137761, 0.194282, 0.303687, 0.52498", \
             "0.0883702, 0.113014, 0.148593, 0.193393, 0.264032, 0.377528, 0.595409", \
             "0.141097, 0.174461, 0.222854, 0.283037, 0.374431, 0.516562, 0.743991", \
             "0.235078, 0.28032, 0.34622, 0.428206, 0.551573, 0.736407, 1.02161" \
@@ -95,10 +95,10 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0132516, 0.0245845, 0.0482613, 0.0876747, 0.166505, 0.324168, 0.639497", \
-            "0.0202988, 0.02883, 0.0493087, 0.0876869, 0.166512, 0.324172, 0.639498", \
-            "0.027867, 0.0391563, 0.057628, 0.0912854, 0.166531, 0.324187, 0.639508", \
-            "0.0415668, 0.0551053, 0.0773064, 0.108689, 0.175152, 0.324341, 0.639527", \
+            "0.0133932, 0.0246316, 0.0483109, 0.0876975, 0.166514, 0.32419, 0.639561", \
+            "0.020317, 0.0288898, 0.0493345, 0.0876845, 0.166513, 0.324196, 0.63954", \
+            "0.027867, 0.0391563, 0.057628, 0.0912854, 0.166531, 0.324199, 0.639556", \
+            "0.0415668, 0.0551053, 0.0773064, 0.108689, 0.175152, 0.324341, 0.639561", \
             "0.0627018, 0.0813832, 0.108809, 0.145799, 0.209822, 0.342583, 0.640105", \
             "0.0966739, 0.122998, 0.160828, 0.207717, 0.282795, 0.411966, 0.677329", \
             "0.154486, 0.191316, 0.244768, 0.309722, 0.406124, 0.557402, 0.816531" \
@@ -108,10 +108,10 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.018342, 0.0264553, 0.0421222, 0.0675075, 0.117575, 0.217156, 0.415965", \
-            "0.0210357, 0.0320149, 0.0483975, 0.0734259, 0.123324, 0.222846, 0.421638", \
-            "0.0216637, 0.0357614, 0.0571782, 0.0849697, 0.134123, 0.233094, 0.431527", \
-            "0.019266, 0.0377145, 0.0652082, 0.101022, 0.157727, 0.255477, 0.452595", \
+            "0.0183341, 0.0264494, 0.0421003, 0.0674684, 0.117523, 0.217073, 0.415874", \
+            "0.0210219, 0.0320105, 0.0483976, 0.0734237, 0.123319, 0.222764, 0.421424", \
+            "0.0216637, 0.0357614, 0.0571782, 0.0849697, 0.134123, 0.233083, 0.431363", \
+            "0.019266, 0.0377145, 0.0652082, 0.101022, 0.157727, 0.255477, 0.45257", \
             "0.00962891, 0.0338406, 0.0699483, 0.116232, 0.188818, 0.303132, 0.498208", \
             "-0.0168989, 0.0151174, 0.0628426, 0.123768, 0.218224, 0.364417, 0.593882", \
             "-0.0796589, -0.0374784, 0.025744, 0.106504, 0.231116, 0.421974, 0.715589" \
@@ -121,10 +121,10 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0103319, 0.0192476, 0.0387321, 0.0711327, 0.135941, 0.265568, 0.524827", \
-            "0.0174258, 0.0256413, 0.0411009, 0.0712296, 0.135953, 0.265574, 0.52483", \
-            "0.026103, 0.0367205, 0.053433, 0.0785768, 0.137164, 0.265598, 0.524842", \
-            "0.0410966, 0.0551368, 0.0757425, 0.10351, 0.153603, 0.269118, 0.524889", \
+            "0.0104937, 0.0193662, 0.0387768, 0.0711588, 0.135955, 0.265605, 0.524913", \
+            "0.0174376, 0.0256861, 0.0411317, 0.0712477, 0.13596, 0.265612, 0.524908", \
+            "0.026103, 0.0367205, 0.053433, 0.0785768, 0.137164, 0.265601, 0.524917", \
+            "0.0410966, 0.0551368, 0.0757425, 0.10351, 0.153603, 0.269118, 0.524903", \
             "0.0657305, 0.0850784, 0.112554, 0.146889, 0.202973, 0.303179, 0.532947", \
             "0.106521, 0.134543, 0.173194, 0.219567, 0.289313, 0.401842, 0.602403", \
             "0.177239, 0.217586, 0.273082, 0.338779, 0.433895, 0.574737, 0.800108" \
@@ -137,11 +137,11 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0596209, 0.061127, 0.063336, 0.0652241, 0.0667422, 0.0677296, 0.0682948", \
-            "0.0655769, 0.0647177, 0.0645317, 0.065113, 0.0661706, 0.0672095, 0.0679523", \
-            "0.0782391, 0.0757119, 0.0728118, 0.0707325, 0.0693515, 0.0687882, 0.0686851", \
-            "0.105516, 0.101158, 0.0955565, 0.0894599, 0.0832411, 0.0778456, 0.0739986", \
-            "0.162006, 0.155747, 0.146615, 0.136317, 0.123018, 0.108438, 0.0949875", \
+            "0.0596104, 0.0611736, 0.0633566, 0.06521, 0.0667019, 0.0674746, 0.0680005", \
+            "0.0655855, 0.0647103, 0.0645062, 0.065094, 0.0661552, 0.067047, 0.0673955", \
+            "0.0782391, 0.0757119, 0.0728118, 0.0707325, 0.0693515, 0.0687617, 0.0682886", \
+            "0.105516, 0.101158, 0.0955565, 0.0894599, 0.0832411, 0.0778456, 0.0739346", \
+            "0.162006, 0.155747, 0.146615, 0.136317, 0.123018, 0.108438, 0.0949876", \
             "0.276899, 0.268828, 0.256116, 0.240143, 0.218017, 0.190086, 0.158836", \
             "0.508613, 0.498711, 0.482488, 0.460701, 0.427409, 0.381641, 0.324212" \
           );
@@ -150,12 +150,12 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "-0.0224471, -0.0208156, -0.0189342, -0.0175633, -0.0165674, -0.015959, -0.0156222", \
-            "-0.0174578, -0.01783, -0.017617, -0.0170729, -0.0164374, -0.0159323, -0.01561", \
-            "-0.00547394, -0.00780884, -0.0101734, -0.0118329, -0.0130792, -0.0139259, -0.0144748", \
-            "0.0214023, 0.0170192, 0.0112644, 0.00565833, -6.69198e-05, -0.00507596, -0.00894204", \
-            "0.0776332, 0.0712957, 0.0618341, 0.0508993, 0.037468, 0.0234446, 0.0108336", \
-            "0.192402, 0.184174, 0.171057, 0.154269, 0.130486, 0.101282, 0.0705706", \
+            "-0.0223994, -0.0206921, -0.0188018, -0.0174318, -0.0164391, -0.0158201, -0.015401", \
+            "-0.0174415, -0.0178035, -0.0175972, -0.0170547, -0.0164211, -0.0158221, -0.0155019", \
+            "-0.00547394, -0.00780884, -0.0101734, -0.0118329, -0.0130792, -0.0139042, -0.01434", \
+            "0.0214023, 0.0170192, 0.0112644, 0.00565833, -6.69252e-05, -0.00507597, -0.00891143", \
+            "0.0776332, 0.0712957, 0.0618341, 0.0508992, 0.037468, 0.0234446, 0.0108336", \
+            "0.192402, 0.184174, 0.171057, 0.154269, 0.130486, 0.101282, 0.0705705", \
             "0.424102, 0.414017, 0.397297, 0.374635, 0.339443, 0.28988, 0.229071" \
           );
         }
@@ -224,7 +224,7 @@ library (vigillatch_ff) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.127292, 0.23593, 0.518133");
+          values ("0.127233, 0.235609, 0.518226");
         }
       }
     }
@@ -241,18 +241,18 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.126984, 0.193907, 0.475043", \
-            "0.178092, 0.247567, 0.565366", \
-            "0.369999, 0.475135, 1.33954" \
+            "0.12682, 0.193939, 0.474303", \
+            "0.178027, 0.247398, 0.564676", \
+            "0.369358, 0.474698, 1.3393" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.113093, 0.177484, 0.427107", \
-            "0.162582, 0.230171, 0.518522", \
-            "0.337154, 0.445897, 1.32167" \
+            "0.113011, 0.177303, 0.426516", \
+            "0.162114, 0.229973, 0.517665", \
+            "0.336562, 0.445379, 1.32185" \
           );
         }
       }
@@ -263,18 +263,18 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.111869, -0.174183, -0.442823", \
-            "-0.165836, -0.228005, -0.53172", \
-            "-0.358422, -0.46115, -1.30681" \
+            "-0.111325, -0.174086, -0.440745", \
+            "-0.164869, -0.228291, -0.531201", \
+            "-0.357165, -0.460346, -1.30649" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.106632, -0.169711, -0.414399", \
-            "-0.155104, -0.221318, -0.503985", \
-            "-0.326228, -0.432799, -1.29109" \
+            "-0.106249, -0.169123, -0.413191", \
+            "-0.154234, -0.220605, -0.502958", \
+            "-0.325019, -0.432104, -1.29094" \
           );
         }
       }
@@ -298,12 +298,12 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.141378, 0.15329, 0.173153, 0.20262, 0.259377, 0.372112, 0.59613", \
-            "0.148729, 0.160654, 0.18053, 0.209989, 0.266723, 0.379448, 0.603469", \
-            "0.163314, 0.175293, 0.195208, 0.224635, 0.281277, 0.393949, 0.617961", \
-            "0.196716, 0.208709, 0.228583, 0.257751, 0.313884, 0.42607, 0.649784", \
-            "0.249378, 0.262607, 0.283787, 0.313643, 0.369217, 0.480388, 0.70316", \
-            "0.318371, 0.333337, 0.356865, 0.388395, 0.443923, 0.553849, 0.775097", \
+            "0.14129, 0.15322, 0.173104, 0.202576, 0.259324, 0.371993, 0.595877", \
+            "0.148707, 0.160646, 0.180528, 0.209986, 0.266721, 0.379405, 0.603356", \
+            "0.163314, 0.175293, 0.195208, 0.224635, 0.281277, 0.393955, 0.617949", \
+            "0.196716, 0.208709, 0.228583, 0.257751, 0.313884, 0.42607, 0.649719", \
+            "0.249378, 0.262607, 0.283787, 0.313642, 0.369217, 0.480388, 0.70316", \
+            "0.31837, 0.333337, 0.356865, 0.388395, 0.443923, 0.553849, 0.775097", \
             "0.409801, 0.427324, 0.453957, 0.488178, 0.544675, 0.652714, 0.871179" \
           );
         }
@@ -311,38 +311,38 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0363115, 0.0465311, 0.0665276, 0.102112, 0.178407, 0.335304, 0.650813", \
-            "0.0364367, 0.0466465, 0.0666186, 0.102155, 0.178424, 0.335311, 0.650816", \
-            "0.0367534, 0.0469818, 0.0669509, 0.102348, 0.178481, 0.335334, 0.650827", \
-            "0.0379801, 0.0483649, 0.0683345, 0.103293, 0.178867, 0.335444, 0.650888", \
-            "0.0448919, 0.0550869, 0.0744142, 0.107506, 0.180838, 0.336008, 0.651152", \
-            "0.0543119, 0.0650528, 0.0841, 0.115323, 0.185236, 0.337711, 0.651997", \
-            "0.0678269, 0.0790976, 0.0986052, 0.127816, 0.19291, 0.340247, 0.652925" \
+            "0.0364729, 0.0466597, 0.0666343, 0.102167, 0.178421, 0.335331, 0.650861", \
+            "0.0365036, 0.046702, 0.0666441, 0.102181, 0.178431, 0.335333, 0.65086", \
+            "0.0367534, 0.0469819, 0.0669509, 0.102348, 0.178481, 0.335342, 0.650856", \
+            "0.0379801, 0.048365, 0.0683345, 0.103293, 0.178867, 0.335444, 0.650913", \
+            "0.0448919, 0.0550867, 0.0744144, 0.107506, 0.180838, 0.336008, 0.651152", \
+            "0.0543119, 0.0650526, 0.0840998, 0.115322, 0.185236, 0.337711, 0.651997", \
+            "0.0678269, 0.0790975, 0.0986053, 0.127816, 0.19291, 0.340247, 0.652925" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.187163, 0.201287, 0.225126, 0.259276, 0.318626, 0.424943, 0.626978", \
-            "0.194718, 0.208846, 0.232692, 0.266845, 0.326194, 0.432509, 0.634546", \
-            "0.209951, 0.2241, 0.24798, 0.282135, 0.341483, 0.447797, 0.649839", \
-            "0.245253, 0.259432, 0.283382, 0.317547, 0.376864, 0.483145, 0.685174", \
+            "0.187092, 0.201228, 0.225071, 0.259224, 0.318572, 0.42482, 0.626719", \
+            "0.194707, 0.208837, 0.23269, 0.266841, 0.32619, 0.43247, 0.634361", \
+            "0.209951, 0.2241, 0.24798, 0.282135, 0.341483, 0.447803, 0.649819", \
+            "0.245253, 0.259432, 0.283382, 0.317548, 0.376864, 0.483145, 0.685115", \
             "0.316521, 0.330944, 0.35468, 0.388762, 0.447863, 0.553881, 0.755639", \
             "0.414573, 0.429696, 0.454376, 0.488641, 0.547638, 0.653188, 0.85434", \
-            "0.530406, 0.54532, 0.569786, 0.603806, 0.662526, 0.767799, 0.96857" \
+            "0.530407, 0.54532, 0.569786, 0.603806, 0.662526, 0.767799, 0.96857" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.043489, 0.0553228, 0.076323, 0.108253, 0.168771, 0.289978, 0.542313", \
-            "0.0435704, 0.055387, 0.0763571, 0.10827, 0.168776, 0.289981, 0.542315", \
-            "0.0438344, 0.0555594, 0.0764687, 0.108361, 0.168815, 0.289993, 0.54232", \
-            "0.0442989, 0.0560817, 0.0768978, 0.108573, 0.16894, 0.290052, 0.542332", \
-            "0.0451798, 0.056949, 0.0780871, 0.109541, 0.169819, 0.29057, 0.542519", \
-            "0.0511511, 0.0629131, 0.082837, 0.113198, 0.171932, 0.29154, 0.542762", \
+            "0.0436069, 0.0554301, 0.0763965, 0.108296, 0.168792, 0.290029, 0.542379", \
+            "0.0436044, 0.0554004, 0.0763834, 0.108284, 0.168789, 0.290026, 0.542378", \
+            "0.0438346, 0.0555595, 0.0764688, 0.108361, 0.168815, 0.290014, 0.542373", \
+            "0.0442989, 0.0560816, 0.0768978, 0.108573, 0.16894, 0.290052, 0.542342", \
+            "0.0451803, 0.0569485, 0.0780873, 0.109541, 0.169819, 0.29057, 0.542519", \
+            "0.0511519, 0.0629136, 0.0828369, 0.113198, 0.171932, 0.29154, 0.542763", \
             "0.0518159, 0.0635404, 0.0834431, 0.113799, 0.1725, 0.291965, 0.542767" \
           );
         }
@@ -353,26 +353,26 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.3736, 0.370845, 0.367686, 0.365202, 0.363315, 0.362264, 0.361972", \
-            "0.377985, 0.375228, 0.372054, 0.369535, 0.367601, 0.366528, 0.366245", \
-            "0.392106, 0.389329, 0.386085, 0.383425, 0.381299, 0.380101, 0.379797", \
-            "0.441321, 0.438279, 0.434413, 0.430814, 0.42741, 0.425025, 0.424044", \
-            "0.579068, 0.575159, 0.569804, 0.564097, 0.558091, 0.552647, 0.549028", \
-            "0.82428, 0.81845, 0.810978, 0.803228, 0.793851, 0.783786, 0.775342", \
-            "1.19931, 1.19145, 1.18109, 1.17047, 1.15704, 1.14095, 1.12477" \
+            "0.373567, 0.370776, 0.367568, 0.365038, 0.363111, 0.361993, 0.361435", \
+            "0.377971, 0.375177, 0.371952, 0.369386, 0.367413, 0.36638, 0.366251", \
+            "0.392091, 0.389276, 0.385982, 0.383274, 0.381108, 0.379943, 0.379821", \
+            "0.441306, 0.438226, 0.434311, 0.430665, 0.42722, 0.424849, 0.42373", \
+            "0.579053, 0.575107, 0.569703, 0.563948, 0.5579, 0.552463, 0.548871", \
+            "0.824267, 0.818402, 0.810882, 0.803085, 0.793664, 0.783593, 0.775186", \
+            "1.1993, 1.19141, 1.18101, 1.17034, 1.15687, 1.14076, 1.12462" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.374963, 0.371524, 0.366628, 0.361895, 0.357155, 0.353192, 0.350539", \
-            "0.379593, 0.376156, 0.371266, 0.366538, 0.361798, 0.357837, 0.355191", \
-            "0.394278, 0.390846, 0.385973, 0.38126, 0.376527, 0.372575, 0.369955", \
-            "0.441178, 0.437777, 0.43296, 0.428274, 0.423519, 0.419547, 0.416952", \
-            "0.575454, 0.572093, 0.56685, 0.561435, 0.555633, 0.55057, 0.547142", \
-            "0.811127, 0.806288, 0.799632, 0.792751, 0.785078, 0.777945, 0.772728", \
-            "1.14331, 1.1381, 1.13086, 1.12323, 1.11456, 1.1063, 1.10006" \
+            "0.374942, 0.371463, 0.366516, 0.361738, 0.356966, 0.352977, 0.349996", \
+            "0.379584, 0.376108, 0.371168, 0.366396, 0.361627, 0.357736, 0.354895", \
+            "0.394263, 0.390793, 0.385871, 0.381115, 0.376354, 0.372485, 0.36984", \
+            "0.441163, 0.437725, 0.432859, 0.428129, 0.423346, 0.419427, 0.41677", \
+            "0.57544, 0.572042, 0.56675, 0.561291, 0.55546, 0.550449, 0.547019", \
+            "0.811114, 0.806241, 0.799538, 0.792612, 0.784907, 0.777819, 0.772606", \
+            "1.1433, 1.13806, 1.13078, 1.12311, 1.1144, 1.10617, 1.09994" \
           );
         }
       }
@@ -384,11 +384,11 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.14131, 0.153213, 0.173069, 0.202544, 0.25932, 0.372066, 0.596084", \
-            "0.147977, 0.159868, 0.17971, 0.209188, 0.265992, 0.378759, 0.602782", \
-            "0.161942, 0.173834, 0.193653, 0.223096, 0.279875, 0.392645, 0.616683", \
-            "0.19604, 0.207614, 0.227111, 0.256202, 0.31251, 0.424943, 0.648819", \
-            "0.25489, 0.267729, 0.288877, 0.319717, 0.376302, 0.48774, 0.71083", \
+            "0.141239, 0.153165, 0.173039, 0.202518, 0.259287, 0.371988, 0.595875", \
+            "0.147966, 0.159861, 0.179709, 0.209191, 0.26599, 0.378731, 0.602708", \
+            "0.161942, 0.173834, 0.193653, 0.223095, 0.279875, 0.39265, 0.616701", \
+            "0.19604, 0.207614, 0.227111, 0.256202, 0.312509, 0.424943, 0.648824", \
+            "0.25489, 0.267728, 0.288876, 0.319717, 0.376302, 0.487739, 0.71083", \
             "0.330112, 0.34565, 0.371352, 0.408798, 0.477817, 0.6037, 0.829293", \
             "0.42392, 0.443444, 0.475481, 0.521382, 0.603627, 0.75333, 1.02518" \
           );
@@ -397,12 +397,12 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0362666, 0.0464696, 0.0664693, 0.102073, 0.178392, 0.335299, 0.650811", \
-            "0.0362764, 0.0464085, 0.0663951, 0.102015, 0.178365, 0.335289, 0.650807", \
-            "0.0365897, 0.0465935, 0.0664333, 0.102013, 0.178355, 0.335279, 0.650804", \
-            "0.0366482, 0.0469006, 0.0666707, 0.102243, 0.178455, 0.335311, 0.65082", \
+            "0.0364329, 0.0466102, 0.0665671, 0.102119, 0.178409, 0.335326, 0.650857", \
+            "0.0363205, 0.0464629, 0.0664263, 0.102022, 0.178369, 0.335311, 0.650852", \
+            "0.0365897, 0.0465935, 0.0664333, 0.102013, 0.178355, 0.335293, 0.65085", \
+            "0.0366482, 0.0469006, 0.0666707, 0.102243, 0.178455, 0.335311, 0.650844", \
             "0.042969, 0.0534669, 0.0740113, 0.108445, 0.181778, 0.335704, 0.650836", \
-            "0.0533059, 0.0661344, 0.0911897, 0.132891, 0.214371, 0.363034, 0.66083", \
+            "0.0533059, 0.0661344, 0.0911897, 0.132891, 0.214371, 0.363035, 0.66083", \
             "0.0697493, 0.0863455, 0.116943, 0.165637, 0.258982, 0.435243, 0.74516" \
           );
         }
@@ -410,12 +410,12 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.185106, 0.199221, 0.223033, 0.257145, 0.316457, 0.422748, 0.624766", \
-            "0.190258, 0.204349, 0.228085, 0.26206, 0.321209, 0.427361, 0.629271", \
-            "0.201902, 0.21597, 0.239594, 0.273324, 0.332122, 0.437918, 0.639521", \
-            "0.227899, 0.242154, 0.265619, 0.298978, 0.357113, 0.462059, 0.662791", \
-            "0.266965, 0.282532, 0.307668, 0.342679, 0.402164, 0.50682, 0.706002", \
-            "0.316303, 0.333122, 0.36008, 0.396669, 0.458133, 0.564963, 0.765126", \
+            "0.185076, 0.199198, 0.223022, 0.257133, 0.316445, 0.422709, 0.624571", \
+            "0.190258, 0.204348, 0.228085, 0.262061, 0.32121, 0.427365, 0.629279", \
+            "0.201902, 0.21597, 0.239594, 0.273324, 0.332122, 0.437927, 0.639497", \
+            "0.227899, 0.242154, 0.265619, 0.298977, 0.357113, 0.462059, 0.662726", \
+            "0.266965, 0.282531, 0.307667, 0.342679, 0.402164, 0.50682, 0.706001", \
+            "0.316303, 0.333122, 0.36008, 0.396669, 0.458132, 0.564963, 0.765125", \
             "0.378335, 0.397339, 0.427275, 0.467039, 0.531874, 0.640421, 0.83781" \
           );
         }
@@ -423,12 +423,12 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0435393, 0.0553859, 0.0763986, 0.108334, 0.168843, 0.29002, 0.542328", \
-            "0.0437213, 0.0555782, 0.0766229, 0.108584, 0.169081, 0.290174, 0.542385", \
-            "0.0441194, 0.0560136, 0.0770655, 0.109083, 0.169554, 0.290497, 0.542506", \
-            "0.0469886, 0.0585914, 0.0795766, 0.111114, 0.171179, 0.291548, 0.542882", \
-            "0.0567363, 0.0688122, 0.0899742, 0.121421, 0.179623, 0.296486, 0.544537", \
-            "0.070064, 0.0822663, 0.102769, 0.133902, 0.19229, 0.30896, 0.552524", \
+            "0.0436619, 0.055473, 0.0764652, 0.108371, 0.168862, 0.290063, 0.542392", \
+            "0.043756, 0.0555978, 0.0766413, 0.108597, 0.169085, 0.2902, 0.542448", \
+            "0.0441195, 0.0560136, 0.0770655, 0.109083, 0.169554, 0.290514, 0.542562", \
+            "0.0469886, 0.0585914, 0.0795766, 0.111114, 0.171179, 0.291548, 0.542916", \
+            "0.0567363, 0.0688123, 0.0899743, 0.121421, 0.179623, 0.296487, 0.544537", \
+            "0.070064, 0.0822664, 0.102769, 0.133902, 0.19229, 0.30896, 0.552524", \
             "0.0887278, 0.101943, 0.123535, 0.154504, 0.211215, 0.32279, 0.560774" \
           );
         }
@@ -439,26 +439,26 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.370926, 0.368182, 0.365049, 0.362609, 0.360777, 0.359757, 0.359464", \
-            "0.365653, 0.362923, 0.359835, 0.357466, 0.355725, 0.354775, 0.354502", \
-            "0.366064, 0.36334, 0.360261, 0.357882, 0.356137, 0.355235, 0.355017", \
-            "0.391853, 0.389015, 0.385528, 0.382468, 0.379831, 0.378246, 0.377688", \
-            "0.468616, 0.464854, 0.459779, 0.454712, 0.449591, 0.445317, 0.442716", \
-            "0.609638, 0.604513, 0.597471, 0.590094, 0.58147, 0.572798, 0.566006", \
-            "0.875482, 0.869501, 0.860385, 0.849231, 0.834597, 0.818711, 0.803957" \
+            "0.370779, 0.367999, 0.364818, 0.362333, 0.36046, 0.359392, 0.359044", \
+            "0.365617, 0.362851, 0.359712, 0.357297, 0.355517, 0.354451, 0.354128", \
+            "0.366048, 0.363287, 0.360158, 0.357731, 0.355947, 0.355063, 0.354902", \
+            "0.391837, 0.388962, 0.385425, 0.382318, 0.379642, 0.378074, 0.377634", \
+            "0.4686, 0.464802, 0.459678, 0.454564, 0.449404, 0.445145, 0.442565", \
+            "0.609623, 0.604462, 0.597371, 0.589946, 0.58128, 0.572612, 0.565854", \
+            "0.875465, 0.869445, 0.860275, 0.849069, 0.834391, 0.818483, 0.803777" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.372111, 0.368647, 0.363687, 0.358852, 0.353984, 0.349913, 0.347163", \
-            "0.366864, 0.363342, 0.358204, 0.353035, 0.34768, 0.343142, 0.340067", \
-            "0.36813, 0.36451, 0.359074, 0.353306, 0.346948, 0.341297, 0.337338", \
-            "0.396513, 0.392439, 0.386115, 0.378941, 0.370269, 0.361789, 0.355324", \
-            "0.484811, 0.480025, 0.472053, 0.462612, 0.450187, 0.436423, 0.424417", \
-            "0.644755, 0.639066, 0.629705, 0.617768, 0.601149, 0.580584, 0.559781", \
-            "0.941293, 0.934613, 0.923474, 0.90869, 0.887306, 0.858674, 0.825111" \
+            "0.37196, 0.368465, 0.363463, 0.35859, 0.353698, 0.349628, 0.346573", \
+            "0.366829, 0.36327, 0.358083, 0.352871, 0.347488, 0.342864, 0.339624", \
+            "0.368115, 0.364458, 0.358973, 0.353161, 0.346776, 0.341167, 0.336975", \
+            "0.396496, 0.392386, 0.386014, 0.378796, 0.370095, 0.361667, 0.355128", \
+            "0.484795, 0.479973, 0.471953, 0.462468, 0.45001, 0.436286, 0.424322", \
+            "0.64474, 0.639016, 0.629607, 0.617624, 0.600964, 0.580388, 0.559678", \
+            "0.941277, 0.934559, 0.923368, 0.908535, 0.887108, 0.85845, 0.824886" \
           );
         }
       }

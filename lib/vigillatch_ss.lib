@@ -82,10 +82,10 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0382707, 0.0595831, 0.0993848, 0.163668, 0.290784, 0.544057, 1.05005", \
-            "0.0474231, 0.0677521, 0.107462, 0.172105, 0.299652, 0.553247, 1.05944", \
-            "0.0601273, 0.0846113, 0.123248, 0.187511, 0.315069, 0.568837, 1.07519", \
-            "0.0781604, 0.109326, 0.157141, 0.220968, 0.347622, 0.600956, 1.10716", \
+            "0.0382477, 0.0595477, 0.0993249, 0.163595, 0.2907, 0.543814, 1.04979", \
+            "0.0474147, 0.0677478, 0.107455, 0.172097, 0.299641, 0.553116, 1.05891", \
+            "0.0601273, 0.0846113, 0.123248, 0.187511, 0.315069, 0.568817, 1.07492", \
+            "0.0781604, 0.109326, 0.157141, 0.220968, 0.347622, 0.600956, 1.10712", \
             "0.106907, 0.146928, 0.207783, 0.28778, 0.41645, 0.667891, 1.1728", \
             "0.152685, 0.205573, 0.284422, 0.386545, 0.549014, 0.807341, 1.30841", \
             "0.226889, 0.297726, 0.402585, 0.535886, 0.743875, 1.07143, 1.58908" \
@@ -95,10 +95,10 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.030342, 0.0574891, 0.111923, 0.202693, 0.384254, 0.747386, 1.47365", \
-            "0.0325808, 0.0574479, 0.111933, 0.202698, 0.384256, 0.747388, 1.47366", \
-            "0.0453537, 0.0650181, 0.113121, 0.202727, 0.384265, 0.747395, 1.47366", \
-            "0.0602275, 0.087069, 0.1293, 0.20813, 0.384324, 0.747413, 1.47367", \
+            "0.0304112, 0.0575252, 0.111933, 0.202703, 0.38426, 0.747399, 1.47368", \
+            "0.0326191, 0.0574616, 0.111937, 0.202704, 0.384258, 0.747399, 1.47368", \
+            "0.0453537, 0.0650181, 0.113121, 0.202727, 0.384265, 0.747394, 1.47367", \
+            "0.0602275, 0.087069, 0.1293, 0.20813, 0.384324, 0.747413, 1.47368", \
             "0.0846671, 0.116783, 0.169707, 0.242146, 0.398186, 0.747438, 1.47368", \
             "0.125535, 0.167006, 0.230786, 0.319345, 0.467601, 0.778177, 1.47368", \
             "0.192971, 0.249665, 0.332821, 0.440328, 0.619222, 0.918333, 1.53826" \
@@ -108,10 +108,10 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0315769, 0.0466737, 0.0750963, 0.121154, 0.212339, 0.394094, 0.757254", \
-            "0.0397061, 0.0545943, 0.0830446, 0.129328, 0.220758, 0.402691, 0.765959", \
-            "0.0473551, 0.0677779, 0.0977875, 0.143858, 0.235262, 0.417245, 0.780561", \
-            "0.0550797, 0.0827398, 0.123622, 0.174742, 0.265514, 0.447089, 0.810175", \
+            "0.0315629, 0.0466358, 0.075036, 0.121082, 0.212257, 0.39381, 0.756981", \
+            "0.039707, 0.0545923, 0.0830369, 0.12932, 0.220747, 0.402569, 0.765407", \
+            "0.0473551, 0.0677779, 0.0977875, 0.143858, 0.235262, 0.417224, 0.780314", \
+            "0.0550797, 0.0827398, 0.123622, 0.174742, 0.265514, 0.447089, 0.810132", \
             "0.0619074, 0.0988767, 0.153753, 0.223139, 0.328581, 0.508871, 0.870816", \
             "0.063018, 0.112881, 0.186568, 0.279571, 0.421693, 0.635774, 0.995578", \
             "0.0482013, 0.115414, 0.214796, 0.34003, 0.530774, 0.818579, 1.25001" \
@@ -121,10 +121,10 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0193777, 0.0377469, 0.0746295, 0.136164, 0.259264, 0.505481, 0.997926", \
-            "0.0225653, 0.0383999, 0.0746468, 0.136176, 0.259268, 0.505484, 0.997928", \
-            "0.0340267, 0.048743, 0.0785221, 0.13621, 0.259291, 0.505497, 0.997934", \
-            "0.0509667, 0.07112, 0.101262, 0.148952, 0.26086, 0.505545, 0.997958", \
+            "0.0194814, 0.0378077, 0.0746631, 0.136183, 0.259272, 0.505499, 0.99797", \
+            "0.0226281, 0.0384113, 0.0746631, 0.136183, 0.259273, 0.505504, 0.997972", \
+            "0.0340267, 0.048743, 0.0785221, 0.13621, 0.259291, 0.505499, 0.997962", \
+            "0.0509667, 0.07112, 0.101262, 0.148952, 0.26086, 0.505545, 0.99797", \
             "0.0779183, 0.104917, 0.144625, 0.196376, 0.290028, 0.510353, 0.997962", \
             "0.121483, 0.159526, 0.213259, 0.280217, 0.385943, 0.572672, 1.00964", \
             "0.193755, 0.248657, 0.32435, 0.415106, 0.551815, 0.765454, 1.13819" \
@@ -137,26 +137,26 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0397415, 0.0413914, 0.0427241, 0.04348, 0.043955, 0.0442217, 0.0443624", \
-            "0.0392934, 0.040244, 0.0415312, 0.0425771, 0.0433896, 0.0439066, 0.0441991", \
-            "0.040979, 0.0409437, 0.0414065, 0.0421412, 0.0429577, 0.0436036, 0.0440166", \
-            "0.0460453, 0.0449325, 0.0439118, 0.0434765, 0.0434789, 0.043742, 0.0440227", \
-            "0.057688, 0.0553449, 0.0525744, 0.0500401, 0.0477978, 0.0462551, 0.045382", \
-            "0.0826114, 0.0788966, 0.0738608, 0.0685601, 0.0624263, 0.056519, 0.0518403", \
-            "0.134066, 0.128928, 0.121285, 0.112317, 0.100693, 0.087265, 0.0739922" \
+            "0.0398104, 0.041458, 0.042771, 0.0435147, 0.0439817, 0.0441546, 0.0429771", \
+            "0.0392972, 0.0402478, 0.0415341, 0.0425789, 0.0433901, 0.0438223, 0.04276", \
+            "0.040979, 0.0409437, 0.0414065, 0.0421412, 0.0429576, 0.0435512, 0.0426956", \
+            "0.0460453, 0.0449326, 0.0439118, 0.0434766, 0.0434789, 0.0437016, 0.0428662", \
+            "0.057688, 0.0553449, 0.0525744, 0.0500402, 0.0477979, 0.0462232, 0.0443699", \
+            "0.0826114, 0.0788966, 0.0738609, 0.0685601, 0.0624264, 0.056499, 0.0510317", \
+            "0.134066, 0.128928, 0.121285, 0.112317, 0.100693, 0.0872573, 0.0734761" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "-0.0123193, -0.0109741, -0.00986085, -0.0092284, -0.00883231, -0.00861066, -0.00849341", \
-            "-0.0130214, -0.0119947, -0.0108007, -0.00990761, -0.00924289, -0.00882963, -0.00859829", \
-            "-0.0116771, -0.0114435, -0.0108068, -0.0101026, -0.00944033, -0.0089632, -0.00867259", \
-            "-0.00684228, -0.00770054, -0.00835322, -0.00858266, -0.00857758, -0.00848927, -0.00841705", \
-            "0.00481562, 0.00273135, 0.000203041, -0.00199549, -0.00396806, -0.0055025, -0.0066085", \
-            "0.0298895, 0.0266007, 0.0219012, 0.0167996, 0.0109882, 0.00539718, 0.00070309", \
-            "0.0815978, 0.0771366, 0.0702069, 0.0616821, 0.0502522, 0.0371237, 0.0242182" \
+            "-0.0123514, -0.0109622, -0.00981642, -0.00916342, -0.0087566, -0.00851367, -0.0083324", \
+            "-0.0130148, -0.0119848, -0.0107841, -0.00989258, -0.00922949, -0.00876313, -0.0085439", \
+            "-0.0116771, -0.0114435, -0.0108068, -0.0101026, -0.00944044, -0.00895355, -0.00861312", \
+            "-0.00684228, -0.00770055, -0.00835325, -0.00858271, -0.00857769, -0.00848949, -0.00840841", \
+            "0.00481562, 0.00273134, 0.000203013, -0.00199554, -0.00396818, -0.00550272, -0.00660896", \
+            "0.0298895, 0.0266007, 0.0219012, 0.0167995, 0.0109881, 0.00539696, 0.000702636", \
+            "0.0815978, 0.0771366, 0.0702069, 0.0616821, 0.050252, 0.0371235, 0.0242177" \
           );
         }
       }
@@ -224,7 +224,7 @@ library (vigillatch_ss) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.211984, 0.34894, 0.954448");
+          values ("0.211745, 0.348623, 0.954804");
         }
       }
     }
@@ -241,18 +241,18 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.211932, 0.285142, 0.748749", \
-            "0.27541, 0.348875, 0.833542", \
-            "0.704364, 0.804304, 1.55949" \
+            "0.211973, 0.285076, 0.747911", \
+            "0.275673, 0.348464, 0.832587", \
+            "0.703871, 0.803774, 1.5598" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.189493, 0.261117, 0.693712", \
-            "0.250168, 0.32261, 0.778209", \
-            "0.652286, 0.756831, 1.52558" \
+            "0.189534, 0.260484, 0.693564", \
+            "0.250357, 0.322326, 0.777488", \
+            "0.652335, 0.756257, 1.5257" \
           );
         }
       }
@@ -263,18 +263,18 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.184137, -0.251389, -0.688486", \
-            "-0.247812, -0.314936, -0.773015", \
-            "-0.681235, -0.777021, -1.50624" \
+            "-0.183512, -0.250656, -0.68781", \
+            "-0.247111, -0.314545, -0.772501", \
+            "-0.680462, -0.776465, -1.5063" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.181518, -0.251687, -0.675725", \
-            "-0.240956, -0.311927, -0.758531", \
-            "-0.635119, -0.737575, -1.49096" \
+            "-0.180692, -0.250656, -0.674951", \
+            "-0.24073, -0.311129, -0.757636", \
+            "-0.634539, -0.736826, -1.49075" \
           );
         }
       }
@@ -298,9 +298,9 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.243987, 0.271349, 0.317857, 0.386408, 0.517014, 0.774287, 1.2838", \
-            "0.253304, 0.280668, 0.327173, 0.395718, 0.526317, 0.783591, 1.29311", \
-            "0.26986, 0.297235, 0.34373, 0.412251, 0.542823, 0.800102, 1.30964", \
+            "0.243899, 0.271268, 0.31778, 0.386331, 0.516932, 0.774006, 1.28335", \
+            "0.253293, 0.280659, 0.327166, 0.39571, 0.526309, 0.783486, 1.29263", \
+            "0.26986, 0.297235, 0.34373, 0.412251, 0.542823, 0.800088, 1.30949", \
             "0.306117, 0.333512, 0.379961, 0.448387, 0.578828, 0.836092, 1.34567", \
             "0.383902, 0.411068, 0.457062, 0.524991, 0.654767, 0.911607, 1.42102", \
             "0.509679, 0.539174, 0.587576, 0.656985, 0.786191, 1.04197, 1.55064", \
@@ -311,9 +311,9 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0758098, 0.101398, 0.149785, 0.233567, 0.410483, 0.772592, 1.49959", \
-            "0.0758724, 0.10145, 0.149831, 0.233593, 0.410492, 0.772595, 1.49959", \
-            "0.0760663, 0.10162, 0.149938, 0.233676, 0.410521, 0.772602, 1.4996", \
+            "0.0758924, 0.101455, 0.149818, 0.233584, 0.410487, 0.772603, 1.49961", \
+            "0.0758988, 0.101471, 0.149843, 0.2336, 0.410495, 0.772601, 1.49962", \
+            "0.0760663, 0.10162, 0.149938, 0.233676, 0.410521, 0.772608, 1.49961", \
             "0.0769401, 0.102347, 0.150526, 0.233993, 0.410629, 0.772646, 1.49962", \
             "0.0792615, 0.104207, 0.152054, 0.235029, 0.411039, 0.772777, 1.49968", \
             "0.0917477, 0.116653, 0.163344, 0.24294, 0.414634, 0.77369, 1.50012", \
@@ -324,10 +324,10 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.382424, 0.414, 0.465746, 0.53669, 0.655164, 0.859531, 1.23562", \
-            "0.391811, 0.423391, 0.475138, 0.546084, 0.664556, 0.868923, 1.24502", \
-            "0.408664, 0.440256, 0.492007, 0.562954, 0.681424, 0.885787, 1.26188", \
-            "0.446047, 0.477636, 0.529423, 0.600361, 0.718825, 0.92318, 1.29927", \
+            "0.382338, 0.413914, 0.46566, 0.536606, 0.655079, 0.859241, 1.23513", \
+            "0.391799, 0.423381, 0.475129, 0.546074, 0.664546, 0.868813, 1.24452", \
+            "0.408664, 0.440256, 0.492007, 0.562954, 0.681424, 0.885773, 1.26172", \
+            "0.446047, 0.477636, 0.529423, 0.600361, 0.718825, 0.92318, 1.29926", \
             "0.528202, 0.559814, 0.61159, 0.682529, 0.800963, 1.00531, 1.38142", \
             "0.696394, 0.727749, 0.779177, 0.849785, 0.967933, 1.1721, 1.54811", \
             "0.947116, 0.978711, 1.02997, 1.1002, 1.21783, 1.42137, 1.7969" \
@@ -337,10 +337,10 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0952726, 0.120172, 0.162452, 0.224673, 0.340436, 0.569122, 1.04236", \
-            "0.0953065, 0.120194, 0.162461, 0.224676, 0.34044, 0.569123, 1.04236", \
-            "0.0954441, 0.12025, 0.162524, 0.224712, 0.340459, 0.569133, 1.04236", \
-            "0.0958387, 0.120612, 0.162712, 0.224885, 0.340531, 0.569166, 1.04236", \
+            "0.0953369, 0.120212, 0.162477, 0.224697, 0.340449, 0.569143, 1.04238", \
+            "0.0953185, 0.120212, 0.162476, 0.224681, 0.340444, 0.569146, 1.0424", \
+            "0.0954441, 0.12025, 0.162524, 0.224712, 0.340459, 0.569143, 1.04238", \
+            "0.0958387, 0.120612, 0.162712, 0.224885, 0.340531, 0.569166, 1.04238", \
             "0.0958537, 0.120609, 0.162655, 0.224757, 0.340473, 0.569141, 1.04235", \
             "0.095813, 0.120475, 0.162949, 0.225277, 0.341033, 0.569486, 1.04249", \
             "0.101688, 0.125753, 0.166855, 0.228031, 0.34273, 0.570388, 1.04286" \
@@ -353,26 +353,26 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.235704, 0.234798, 0.234092, 0.233966, 0.234258, 0.234823, 0.235604", \
-            "0.236224, 0.235314, 0.2346, 0.234464, 0.234751, 0.235317, 0.2361", \
-            "0.238186, 0.237268, 0.23653, 0.236366, 0.236634, 0.237202, 0.237995", \
-            "0.245607, 0.244647, 0.243818, 0.243542, 0.243724, 0.244276, 0.245095", \
-            "0.271457, 0.270165, 0.268801, 0.267933, 0.26754, 0.267726, 0.268399", \
-            "0.345642, 0.343724, 0.341317, 0.33923, 0.337461, 0.336441, 0.33634", \
-            "0.47828, 0.475274, 0.471481, 0.467927, 0.464254, 0.461113, 0.459246" \
+            "0.23565, 0.234658, 0.233845, 0.233615, 0.233799, 0.234074, 0.232783", \
+            "0.236183, 0.235186, 0.234364, 0.234125, 0.234304, 0.234635, 0.233367", \
+            "0.238146, 0.237141, 0.236296, 0.236027, 0.236188, 0.236541, 0.235352", \
+            "0.245569, 0.244522, 0.243586, 0.243205, 0.243279, 0.243631, 0.242565", \
+            "0.27142, 0.270044, 0.26857, 0.267597, 0.267095, 0.267096, 0.266022", \
+            "0.345608, 0.343608, 0.341091, 0.338896, 0.337014, 0.335837, 0.334299", \
+            "0.478252, 0.475174, 0.471278, 0.467615, 0.46382, 0.460543, 0.45778" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.240122, 0.238332, 0.236022, 0.233992, 0.232154, 0.230796, 0.230093", \
-            "0.240607, 0.238816, 0.236507, 0.234477, 0.23264, 0.231283, 0.230581", \
-            "0.24266, 0.240866, 0.238559, 0.23653, 0.23469, 0.233332, 0.232631", \
-            "0.250427, 0.248632, 0.246332, 0.244307, 0.242463, 0.241104, 0.240408", \
-            "0.275639, 0.27386, 0.271591, 0.269587, 0.267756, 0.26642, 0.265768", \
-            "0.349441, 0.34752, 0.345013, 0.342715, 0.340542, 0.338918, 0.338098", \
-            "0.478663, 0.476225, 0.47304, 0.470004, 0.466964, 0.464527, 0.463115" \
+            "0.240044, 0.238149, 0.235749, 0.233647, 0.231749, 0.230269, 0.229356", \
+            "0.240545, 0.238649, 0.236249, 0.234147, 0.232249, 0.230826, 0.229926", \
+            "0.242601, 0.240704, 0.238305, 0.236202, 0.234302, 0.232895, 0.232011", \
+            "0.250372, 0.248478, 0.246084, 0.243982, 0.242076, 0.240672, 0.239817", \
+            "0.27559, 0.273716, 0.271349, 0.269264, 0.267367, 0.265985, 0.265174", \
+            "0.3494, 0.347391, 0.344782, 0.342397, 0.340152, 0.338481, 0.337503", \
+            "0.478632, 0.476122, 0.472839, 0.469708, 0.466584, 0.46409, 0.46252" \
           );
         }
       }
@@ -384,10 +384,10 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.243982, 0.271344, 0.317855, 0.386409, 0.517017, 0.774288, 1.2838", \
-            "0.253411, 0.280783, 0.327313, 0.395889, 0.526528, 0.783793, 1.29328", \
-            "0.270562, 0.297959, 0.344497, 0.413077, 0.543746, 0.801019, 1.31048", \
-            "0.308543, 0.336003, 0.382494, 0.450974, 0.581622, 0.838931, 1.34842", \
+            "0.243903, 0.271272, 0.317787, 0.38634, 0.516943, 0.774046, 1.28348", \
+            "0.2534, 0.280775, 0.327306, 0.395881, 0.526519, 0.783689, 1.29278", \
+            "0.270562, 0.297959, 0.344497, 0.413077, 0.543746, 0.801004, 1.31032", \
+            "0.308543, 0.336003, 0.382494, 0.450974, 0.581622, 0.838931, 1.34841", \
             "0.392671, 0.419644, 0.465206, 0.532916, 0.66304, 0.920136, 1.42961", \
             "0.544832, 0.574535, 0.623456, 0.69322, 0.822568, 1.07842, 1.58718", \
             "0.769932, 0.804379, 0.861726, 0.945107, 1.09658, 1.36846, 1.8771" \
@@ -397,10 +397,10 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0757934, 0.101381, 0.14977, 0.233555, 0.410478, 0.77259, 1.49959", \
-            "0.0756945, 0.101271, 0.149655, 0.233457, 0.410437, 0.772577, 1.49959", \
-            "0.0757427, 0.101245, 0.149582, 0.233382, 0.4104, 0.772564, 1.49958", \
-            "0.076, 0.101446, 0.149669, 0.23332, 0.410365, 0.772547, 1.49957", \
+            "0.0758779, 0.10144, 0.149806, 0.233573, 0.410484, 0.772599, 1.49962", \
+            "0.0757187, 0.101293, 0.149668, 0.233464, 0.410441, 0.772583, 1.49961", \
+            "0.0757427, 0.101245, 0.149582, 0.233382, 0.4104, 0.772565, 1.4996", \
+            "0.076, 0.101446, 0.149669, 0.23332, 0.410365, 0.772547, 1.49958", \
             "0.0766296, 0.101603, 0.149558, 0.233116, 0.410264, 0.772502, 1.49955", \
             "0.0912735, 0.116283, 0.162789, 0.241927, 0.413321, 0.772669, 1.49954", \
             "0.111414, 0.140368, 0.195559, 0.287038, 0.464025, 0.803543, 1.50473" \
@@ -410,9 +410,9 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.379692, 0.411264, 0.463, 0.533936, 0.652407, 0.856774, 1.23286", \
-            "0.387348, 0.418887, 0.470559, 0.541432, 0.659871, 0.864247, 1.24036", \
-            "0.40243, 0.433913, 0.48549, 0.556246, 0.674602, 0.878963, 1.25508", \
+            "0.379637, 0.411207, 0.462947, 0.533884, 0.652355, 0.856591, 1.23256", \
+            "0.387341, 0.41888, 0.470554, 0.541426, 0.659865, 0.864174, 1.23999", \
+            "0.40243, 0.433913, 0.48549, 0.556246, 0.674602, 0.878955, 1.25498", \
             "0.437278, 0.468647, 0.520035, 0.590527, 0.708629, 0.912839, 1.28889", \
             "0.51139, 0.542563, 0.593548, 0.663539, 0.781007, 0.984662, 1.3603", \
             "0.638417, 0.672087, 0.726179, 0.798287, 0.916739, 1.12019, 1.49484", \
@@ -423,9 +423,9 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0952898, 0.120194, 0.162477, 0.2247, 0.340458, 0.569135, 1.04236", \
-            "0.0954347, 0.120361, 0.162674, 0.224911, 0.340627, 0.569232, 1.0424", \
-            "0.0956335, 0.120633, 0.162972, 0.225235, 0.340892, 0.569393, 1.04246", \
+            "0.0953496, 0.12024, 0.162505, 0.224716, 0.34047, 0.569153, 1.04239", \
+            "0.0954469, 0.120384, 0.16269, 0.224913, 0.340632, 0.569254, 1.04242", \
+            "0.0956335, 0.120633, 0.162972, 0.225235, 0.340892, 0.569395, 1.04249", \
             "0.096209, 0.121214, 0.163588, 0.225879, 0.341481, 0.569785, 1.04262", \
             "0.0973837, 0.122522, 0.165024, 0.227464, 0.342911, 0.570785, 1.04306", \
             "0.111985, 0.13807, 0.180185, 0.240294, 0.351985, 0.575959, 1.04516", \
@@ -439,26 +439,26 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.235814, 0.2349, 0.234175, 0.234015, 0.234231, 0.234638, 0.235101", \
-            "0.23325, 0.232358, 0.231676, 0.231564, 0.231817, 0.232229, 0.232678", \
-            "0.230608, 0.229735, 0.229088, 0.229017, 0.229313, 0.229743, 0.230182", \
-            "0.228905, 0.228051, 0.22741, 0.227334, 0.227659, 0.228145, 0.228616", \
-            "0.233493, 0.23244, 0.231461, 0.231002, 0.231005, 0.231376, 0.231855", \
-            "0.258829, 0.257005, 0.254921, 0.253286, 0.251978, 0.251306, 0.2512", \
-            "0.317465, 0.314718, 0.311422, 0.308285, 0.305022, 0.302346, 0.300716" \
+            "0.235708, 0.234716, 0.233901, 0.233665, 0.233829, 0.234015, 0.232582", \
+            "0.233203, 0.232231, 0.231458, 0.23127, 0.23147, 0.231677, 0.230034", \
+            "0.23057, 0.22962, 0.22888, 0.228733, 0.228976, 0.229286, 0.227813", \
+            "0.228869, 0.227938, 0.227205, 0.227051, 0.227323, 0.227717, 0.22648", \
+            "0.233459, 0.232331, 0.231259, 0.230722, 0.23067, 0.230966, 0.229895", \
+            "0.258798, 0.256901, 0.254726, 0.253011, 0.251646, 0.250924, 0.249527", \
+            "0.317438, 0.314624, 0.311238, 0.308019, 0.304692, 0.301995, 0.299525" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.240251, 0.238449, 0.236112, 0.234039, 0.232122, 0.230609, 0.229593", \
-            "0.237133, 0.235303, 0.23291, 0.230763, 0.228778, 0.227235, 0.226219", \
-            "0.234013, 0.232146, 0.229673, 0.22741, 0.225298, 0.223683, 0.22265", \
-            "0.232536, 0.230604, 0.227985, 0.225482, 0.223051, 0.221179, 0.220016", \
-            "0.23848, 0.236366, 0.233392, 0.230345, 0.227097, 0.224382, 0.222627", \
-            "0.264603, 0.262065, 0.258292, 0.254145, 0.249216, 0.244403, 0.24075", \
-            "0.326012, 0.322941, 0.3182, 0.312723, 0.305755, 0.298049, 0.291181" \
+            "0.24013, 0.238231, 0.23582, 0.2337, 0.231773, 0.230211, 0.229153", \
+            "0.237064, 0.235136, 0.232665, 0.230469, 0.228471, 0.226895, 0.225673", \
+            "0.233957, 0.231994, 0.229442, 0.227126, 0.225001, 0.223425, 0.222295", \
+            "0.232484, 0.23046, 0.22776, 0.225202, 0.222754, 0.220938, 0.219801", \
+            "0.238435, 0.236234, 0.233175, 0.230067, 0.226799, 0.224139, 0.222442", \
+            "0.264566, 0.26195, 0.258088, 0.253873, 0.248914, 0.244152, 0.240562", \
+            "0.325983, 0.322844, 0.318013, 0.312457, 0.305435, 0.29775, 0.290972" \
           );
         }
       }

@@ -82,10 +82,10 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0264419, 0.0400432, 0.0658392, 0.107405, 0.189261, 0.35201, 0.676912", \
-            "0.0361102, 0.049701, 0.0748058, 0.116276, 0.198313, 0.361293, 0.686365", \
-            "0.0472346, 0.0652073, 0.0923207, 0.132957, 0.214491, 0.377309, 0.702371", \
-            "0.0655999, 0.0884918, 0.123372, 0.169149, 0.249248, 0.410896, 0.735264", \
+            "0.0264057, 0.0400177, 0.0657891, 0.107338, 0.18918, 0.351796, 0.676707", \
+            "0.0361152, 0.0496939, 0.0747983, 0.116269, 0.198304, 0.361169, 0.685937", \
+            "0.0472346, 0.0652073, 0.0923207, 0.132957, 0.214491, 0.37729, 0.702118", \
+            "0.0655999, 0.0884918, 0.123372, 0.169149, 0.249248, 0.410896, 0.735224", \
             "0.0961382, 0.126326, 0.17107, 0.229287, 0.322332, 0.481838, 0.803763", \
             "0.147612, 0.188198, 0.247648, 0.322913, 0.441057, 0.628472, 0.946989", \
             "0.236673, 0.291507, 0.37179, 0.472484, 0.626369, 0.86455, 1.24075" \
@@ -95,10 +95,10 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0189521, 0.036299, 0.0709657, 0.128761, 0.244367, 0.475584, 0.938021", \
-            "0.0244459, 0.0383061, 0.0709586, 0.128771, 0.244373, 0.475586, 0.938022", \
-            "0.0338659, 0.0487895, 0.0764761, 0.129373, 0.244395, 0.475593, 0.938026", \
-            "0.0475155, 0.0660962, 0.0968102, 0.142695, 0.246987, 0.475639, 0.93805", \
+            "0.0190548, 0.0363391, 0.0709874, 0.128775, 0.244375, 0.475601, 0.938059", \
+            "0.0245378, 0.0383408, 0.0709716, 0.128771, 0.244373, 0.475602, 0.938048", \
+            "0.0338659, 0.0487895, 0.0764761, 0.129373, 0.244395, 0.475605, 0.938057", \
+            "0.0475155, 0.0660962, 0.0968102, 0.142695, 0.246987, 0.475639, 0.938064", \
             "0.0701839, 0.0933836, 0.129945, 0.182058, 0.274505, 0.48196, 0.938058", \
             "0.106209, 0.137955, 0.184854, 0.246574, 0.351734, 0.537999, 0.951911", \
             "0.166472, 0.211085, 0.275218, 0.35487, 0.48024, 0.691711, 1.06517" \
@@ -108,10 +108,10 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0228714, 0.033523, 0.0536316, 0.0861167, 0.150261, 0.277965, 0.533023", \
-            "0.0281815, 0.0408403, 0.0606207, 0.0930575, 0.157275, 0.28507, 0.540194", \
-            "0.0311034, 0.0479703, 0.0730331, 0.105866, 0.169735, 0.297336, 0.55236", \
-            "0.0321442, 0.0543434, 0.0874253, 0.129826, 0.19635, 0.323049, 0.577419", \
+            "0.0228678, 0.0335034, 0.0535901, 0.0860605, 0.150195, 0.277803, 0.532833", \
+            "0.0281676, 0.0408377, 0.0606186, 0.0930528, 0.157268, 0.284971, 0.539803", \
+            "0.0311034, 0.0479703, 0.0730331, 0.105866, 0.169735, 0.297321, 0.552158", \
+            "0.0321442, 0.0543434, 0.0874253, 0.129826, 0.19635, 0.323049, 0.577388", \
             "0.0280747, 0.0573917, 0.10103, 0.15665, 0.243212, 0.37735, 0.62972", \
             "0.0107976, 0.0498767, 0.107874, 0.181505, 0.295093, 0.46986, 0.739326", \
             "-0.0365171, 0.0155202, 0.0930367, 0.191345, 0.342171, 0.571854, 0.923064" \
@@ -121,10 +121,10 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.012773, 0.0254929, 0.050815, 0.0930465, 0.177528, 0.346503, 0.684461", \
-            "0.0195714, 0.0290041, 0.0514033, 0.0930651, 0.177537, 0.346509, 0.684464", \
-            "0.0286853, 0.0412633, 0.0607099, 0.096417, 0.177567, 0.346522, 0.68447", \
-            "0.0442977, 0.0602495, 0.0849446, 0.117748, 0.187056, 0.346659, 0.684506", \
+            "0.0129208, 0.0255852, 0.0508613, 0.0930667, 0.17754, 0.346535, 0.684517", \
+            "0.0196581, 0.0290452, 0.0514284, 0.093074, 0.177543, 0.346529, 0.684528", \
+            "0.0286853, 0.0412633, 0.0607099, 0.096417, 0.177567, 0.346532, 0.684531", \
+            "0.0442977, 0.0602495, 0.0849446, 0.117748, 0.187056, 0.346659, 0.68453", \
             "0.0690924, 0.0911532, 0.122864, 0.164042, 0.231105, 0.36821, 0.685093", \
             "0.109759, 0.141523, 0.185425, 0.238972, 0.322383, 0.457953, 0.730562", \
             "0.17872, 0.224445, 0.287309, 0.361874, 0.471511, 0.639465, 0.911805" \
@@ -137,24 +137,24 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0483941, 0.0502398, 0.0521903, 0.053529, 0.0544681, 0.0550297, 0.0553367", \
-            "0.0498803, 0.0501759, 0.0511574, 0.052371, 0.0535786, 0.0544741, 0.0550264", \
-            "0.055219, 0.0540913, 0.0533407, 0.0532731, 0.0537261, 0.054367, 0.0548954", \
-            "0.0676328, 0.0651633, 0.0621489, 0.0596384, 0.0576421, 0.0564667, 0.0559319", \
-            "0.0942764, 0.0901389, 0.0846711, 0.0789531, 0.0724648, 0.0665301, 0.0620666", \
-            "0.149374, 0.143592, 0.135057, 0.125217, 0.112594, 0.0981746, 0.0843391", \
-            "0.261355, 0.253917, 0.242213, 0.227386, 0.206505, 0.179972, 0.14961" \
+            "0.0484491, 0.0502934, 0.0522243, 0.0535444, 0.0544674, 0.0548848, 0.0551852", \
+            "0.0498779, 0.0501765, 0.0511582, 0.0523701, 0.0535754, 0.0543811, 0.0546275", \
+            "0.055219, 0.0540913, 0.0533407, 0.0532731, 0.0537261, 0.0543506, 0.0546459", \
+            "0.0676328, 0.0651633, 0.0621489, 0.0596384, 0.0576421, 0.0564667, 0.0558863", \
+            "0.0942764, 0.0901389, 0.0846711, 0.0789531, 0.0724648, 0.0665301, 0.0620639", \
+            "0.149374, 0.143592, 0.135057, 0.125217, 0.112594, 0.0981746, 0.0843373", \
+            "0.261355, 0.253917, 0.242213, 0.227386, 0.206505, 0.179972, 0.149609" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "-0.0172319, -0.0155547, -0.0139705, -0.0129681, -0.0122996, -0.0119118, -0.0117032", \
-            "-0.0161967, -0.0155896, -0.0145412, -0.0135628, -0.0127284, -0.0121624, -0.0118294", \
-            "-0.0113722, -0.0121077, -0.0124646, -0.012388, -0.0121189, -0.0118498, -0.0116657", \
-            "0.000804675, -0.0015125, -0.00411016, -0.00619623, -0.00793112, -0.0092212, -0.0101189", \
-            "0.0273707, 0.0234648, 0.018079, 0.0125201, 0.00651411, 0.000993557, -0.0034747", \
+            "-0.01716, -0.0154881, -0.0138858, -0.0128797, -0.0122006, -0.0117593, -0.0116515", \
+            "-0.0161845, -0.0155677, -0.014526, -0.0135512, -0.0127177, -0.012076, -0.0117188", \
+            "-0.0113722, -0.0121077, -0.0124646, -0.012388, -0.0121189, -0.0118351, -0.011581", \
+            "0.000804675, -0.0015125, -0.00411016, -0.00619623, -0.00793112, -0.0092212, -0.0101024", \
+            "0.0273707, 0.0234648, 0.018079, 0.0125201, 0.00651411, 0.000993556, -0.0034747", \
             "0.0825184, 0.0770778, 0.0687794, 0.0588551, 0.0460869, 0.0321001, 0.0189208", \
             "0.194655, 0.187715, 0.176524, 0.161949, 0.140684, 0.113416, 0.0833961" \
           );
@@ -224,7 +224,7 @@ library (vigillatch_tt) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.154854, 0.279064, 0.676322");
+          values ("0.154725, 0.278975, 0.676406");
         }
       }
     }
@@ -241,18 +241,18 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.155033, 0.224622, 0.575944", \
-            "0.21185, 0.282701, 0.664399", \
-            "0.502857, 0.607809, 1.42431" \
+            "0.155012, 0.224318, 0.5755", \
+            "0.211299, 0.282249, 0.663752", \
+            "0.502414, 0.607642, 1.42417" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.138204, 0.206071, 0.524754", \
-            "0.193602, 0.262576, 0.613782", \
-            "0.461728, 0.571025, 1.40094" \
+            "0.138327, 0.205512, 0.523965", \
+            "0.193216, 0.26221, 0.612697", \
+            "0.462122, 0.570236, 1.40117" \
           );
         }
       }
@@ -263,18 +263,18 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.13622, -0.200713, -0.532735", \
-            "-0.194155, -0.258431, -0.620472", \
-            "-0.488649, -0.590888, -1.38496" \
+            "-0.135575, -0.200318, -0.531672", \
+            "-0.193938, -0.258181, -0.619892", \
+            "-0.487586, -0.590163, -1.38501" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.131245, -0.197732, -0.510112", \
-            "-0.18551, -0.253081, -0.59736", \
-            "-0.448334, -0.555449, -1.36879" \
+            "-0.131063, -0.196773, -0.50871", \
+            "-0.184721, -0.252203, -0.596109", \
+            "-0.448092, -0.554488, -1.36868" \
           );
         }
       }
@@ -298,10 +298,10 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.175649, 0.193167, 0.222621, 0.266125, 0.349581, 0.514517, 0.841418", \
-            "0.183891, 0.201413, 0.230871, 0.274364, 0.357804, 0.522738, 0.849645", \
-            "0.199273, 0.216807, 0.246279, 0.289735, 0.373123, 0.538046, 0.864968", \
-            "0.234046, 0.251551, 0.280971, 0.324245, 0.407314, 0.572042, 0.898904", \
+            "0.175569, 0.193096, 0.222562, 0.266066, 0.349516, 0.514326, 0.841067", \
+            "0.18388, 0.201406, 0.230868, 0.274361, 0.357798, 0.522665, 0.849336", \
+            "0.199273, 0.216807, 0.246279, 0.289735, 0.373123, 0.538044, 0.864929", \
+            "0.234046, 0.251551, 0.280971, 0.324245, 0.407314, 0.572042, 0.898909", \
             "0.299454, 0.317524, 0.347435, 0.390707, 0.472916, 0.636798, 0.963117", \
             "0.388819, 0.40889, 0.441249, 0.486436, 0.56852, 0.731488, 1.05666", \
             "0.510141, 0.533363, 0.56971, 0.61826, 0.701407, 0.862621, 1.18581" \
@@ -311,10 +311,10 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0499017, 0.0657572, 0.0960008, 0.148789, 0.261287, 0.491763, 0.954557", \
-            "0.0500011, 0.06583, 0.0960611, 0.148825, 0.261298, 0.491767, 0.95456", \
-            "0.0502649, 0.0661259, 0.0962702, 0.148952, 0.261344, 0.491783, 0.954566", \
-            "0.0514885, 0.0671002, 0.0971511, 0.149553, 0.261536, 0.491852, 0.954608", \
+            "0.0500145, 0.0658572, 0.0960584, 0.148822, 0.261294, 0.491779, 0.954597", \
+            "0.0500241, 0.0658726, 0.0960784, 0.148839, 0.261301, 0.49178, 0.954602", \
+            "0.0502649, 0.0661259, 0.0962702, 0.148952, 0.261344, 0.491783, 0.954602", \
+            "0.0514885, 0.0671002, 0.0971511, 0.149553, 0.261536, 0.491852, 0.954621", \
             "0.0568313, 0.0720483, 0.101416, 0.15235, 0.26261, 0.492139, 0.954755", \
             "0.0665724, 0.082796, 0.112163, 0.160662, 0.267291, 0.493822, 0.955466", \
             "0.0824115, 0.0994769, 0.128833, 0.175058, 0.275695, 0.49681, 0.956921" \
@@ -324,10 +324,10 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.249638, 0.269843, 0.303551, 0.350702, 0.430705, 0.570857, 0.832505", \
-            "0.258013, 0.278226, 0.311937, 0.359089, 0.43909, 0.579242, 0.84089", \
-            "0.273869, 0.294102, 0.327821, 0.374973, 0.45497, 0.595118, 0.856766", \
-            "0.309986, 0.330348, 0.364097, 0.411246, 0.491236, 0.631376, 0.893027", \
+            "0.249565, 0.269774, 0.303483, 0.350634, 0.430637, 0.570661, 0.832112", \
+            "0.258008, 0.278218, 0.31193, 0.359082, 0.439083, 0.579169, 0.840566", \
+            "0.273869, 0.294102, 0.327821, 0.374973, 0.45497, 0.595114, 0.856702", \
+            "0.309986, 0.330348, 0.364097, 0.411246, 0.491236, 0.631376, 0.893016", \
             "0.38821, 0.408338, 0.44185, 0.488845, 0.568651, 0.708677, 0.970285", \
             "0.520709, 0.541638, 0.575733, 0.622764, 0.702398, 0.842149, 1.10336", \
             "0.683207, 0.70394, 0.737713, 0.784455, 0.863784, 1.0031, 1.26375" \
@@ -337,10 +337,10 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0606729, 0.0770963, 0.105563, 0.147916, 0.227023, 0.384232, 0.710848", \
-            "0.060733, 0.0771325, 0.105584, 0.147928, 0.227025, 0.384233, 0.710849", \
-            "0.060926, 0.0772724, 0.105673, 0.147977, 0.227055, 0.384241, 0.710853", \
-            "0.0615827, 0.0776639, 0.105898, 0.148133, 0.227163, 0.384259, 0.710857", \
+            "0.0607566, 0.0771687, 0.10561, 0.147948, 0.227042, 0.384259, 0.710892", \
+            "0.0607498, 0.0771556, 0.105597, 0.147939, 0.227036, 0.384262, 0.710904", \
+            "0.060926, 0.0772724, 0.105673, 0.147977, 0.227055, 0.384261, 0.710878", \
+            "0.0615827, 0.0776639, 0.105898, 0.148133, 0.227163, 0.384259, 0.710885", \
             "0.0610677, 0.0773941, 0.105762, 0.148003, 0.227174, 0.384296, 0.710866", \
             "0.0670941, 0.0833014, 0.110711, 0.151513, 0.229487, 0.385602, 0.71137", \
             "0.0685512, 0.0847358, 0.111947, 0.152688, 0.230362, 0.385937, 0.711179" \
@@ -353,26 +353,26 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.290482, 0.288879, 0.287289, 0.286403, 0.286076, 0.286203, 0.286619", \
-            "0.292218, 0.29061, 0.289007, 0.288098, 0.287751, 0.287874, 0.288297", \
-            "0.29808, 0.296457, 0.294813, 0.293834, 0.29342, 0.293527, 0.293973", \
-            "0.31898, 0.317228, 0.315297, 0.313931, 0.313097, 0.312936, 0.313296", \
-            "0.384954, 0.382378, 0.379423, 0.376749, 0.374332, 0.372774, 0.372247", \
-            "0.531453, 0.528, 0.523523, 0.519145, 0.514425, 0.510321, 0.507697", \
-            "0.751702, 0.74665, 0.740182, 0.733729, 0.726161, 0.718235, 0.711633" \
+            "0.290447, 0.288794, 0.287137, 0.286188, 0.285806, 0.285911, 0.28614", \
+            "0.292199, 0.290539, 0.288868, 0.287896, 0.287494, 0.287611, 0.288067", \
+            "0.298058, 0.296385, 0.294673, 0.293631, 0.293161, 0.293266, 0.293774", \
+            "0.318959, 0.317157, 0.315158, 0.313729, 0.312839, 0.31267, 0.313104", \
+            "0.384933, 0.382308, 0.379285, 0.376547, 0.374073, 0.372504, 0.371976", \
+            "0.531434, 0.527932, 0.523389, 0.518948, 0.514168, 0.510042, 0.507425", \
+            "0.751686, 0.746593, 0.740066, 0.733552, 0.725919, 0.717957, 0.711363" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.293439, 0.290952, 0.287644, 0.284654, 0.281823, 0.279566, 0.278136", \
-            "0.295217, 0.292733, 0.28943, 0.286443, 0.283612, 0.281356, 0.279928", \
-            "0.301418, 0.298938, 0.295644, 0.292662, 0.289828, 0.287572, 0.286151", \
-            "0.322273, 0.319811, 0.31655, 0.313588, 0.310761, 0.30852, 0.307132", \
-            "0.386111, 0.383623, 0.380295, 0.377212, 0.374215, 0.371835, 0.370396", \
-            "0.533367, 0.530127, 0.525812, 0.521577, 0.517226, 0.513508, 0.511043", \
-            "0.735565, 0.731914, 0.72698, 0.722071, 0.71685, 0.712261, 0.709112" \
+            "0.293402, 0.290863, 0.287488, 0.284442, 0.281575, 0.279317, 0.277685", \
+            "0.295197, 0.29266, 0.289291, 0.286248, 0.283383, 0.281157, 0.279706", \
+            "0.301396, 0.298864, 0.295505, 0.292467, 0.289599, 0.287375, 0.285962", \
+            "0.322251, 0.319738, 0.316411, 0.313394, 0.310533, 0.308323, 0.306962", \
+            "0.38609, 0.383551, 0.380158, 0.377019, 0.373986, 0.371638, 0.370182", \
+            "0.533347, 0.530059, 0.525679, 0.521387, 0.516997, 0.513307, 0.510829", \
+            "0.735549, 0.731858, 0.726867, 0.721901, 0.716634, 0.712062, 0.708899" \
           );
         }
       }
@@ -384,10 +384,10 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.175661, 0.193182, 0.222635, 0.266148, 0.349617, 0.514556, 0.841452", \
-            "0.183703, 0.201235, 0.230678, 0.274205, 0.357709, 0.522659, 0.849544", \
-            "0.199164, 0.216702, 0.246115, 0.289615, 0.37313, 0.538101, 0.864989", \
-            "0.234701, 0.252103, 0.281285, 0.324552, 0.407874, 0.572784, 0.899678", \
+            "0.175597, 0.193126, 0.222589, 0.266103, 0.349566, 0.514415, 0.841182", \
+            "0.183694, 0.201228, 0.230675, 0.274203, 0.357704, 0.522592, 0.849284", \
+            "0.199164, 0.216702, 0.246115, 0.289615, 0.37313, 0.538097, 0.864934", \
+            "0.234701, 0.252103, 0.281285, 0.324552, 0.407874, 0.572784, 0.89968", \
             "0.308764, 0.326411, 0.355268, 0.397823, 0.480154, 0.644244, 0.970705", \
             "0.417189, 0.437629, 0.471805, 0.522105, 0.613964, 0.780299, 1.10592", \
             "0.563625, 0.588113, 0.628918, 0.688655, 0.798324, 0.998827, 1.35227" \
@@ -397,12 +397,12 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0498707, 0.0657203, 0.0959599, 0.148756, 0.261276, 0.491759, 0.954555", \
-            "0.0498675, 0.065672, 0.095866, 0.148675, 0.261243, 0.491747, 0.954551", \
-            "0.0500001, 0.0657768, 0.0958346, 0.148616, 0.261222, 0.49174, 0.954545", \
-            "0.0503792, 0.065984, 0.0958913, 0.14865, 0.261234, 0.491726, 0.954542", \
-            "0.0548163, 0.0692923, 0.09833, 0.149679, 0.261449, 0.491737, 0.954547", \
-            "0.0663459, 0.0838619, 0.117825, 0.174114, 0.282245, 0.500649, 0.954771", \
+            "0.0499752, 0.065809, 0.0960158, 0.148786, 0.261286, 0.491776, 0.9546", \
+            "0.0498765, 0.0657071, 0.0958839, 0.148687, 0.261247, 0.491763, 0.954594", \
+            "0.0500001, 0.0657768, 0.0958346, 0.148616, 0.261222, 0.49174, 0.95458", \
+            "0.0503792, 0.0659841, 0.0958913, 0.14865, 0.261234, 0.491726, 0.954563", \
+            "0.0548164, 0.0692924, 0.09833, 0.149679, 0.261449, 0.491737, 0.954547", \
+            "0.066346, 0.0838619, 0.117825, 0.174114, 0.282245, 0.500649, 0.954771", \
             "0.0824405, 0.103489, 0.14359, 0.209554, 0.33807, 0.57257, 1.00188" \
           );
         }
@@ -410,10 +410,10 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.247385, 0.267581, 0.301269, 0.348398, 0.428387, 0.568538, 0.830185", \
-            "0.253848, 0.274016, 0.307628, 0.35467, 0.434594, 0.574719, 0.836359", \
-            "0.26734, 0.287459, 0.320949, 0.367819, 0.447563, 0.587566, 0.849127", \
-            "0.298193, 0.318238, 0.3515, 0.398015, 0.477285, 0.616866, 0.878087", \
+            "0.247346, 0.267548, 0.301236, 0.348367, 0.428357, 0.568446, 0.829933", \
+            "0.253842, 0.274009, 0.307627, 0.354668, 0.434592, 0.574689, 0.836203", \
+            "0.26734, 0.287459, 0.320949, 0.367819, 0.447563, 0.587569, 0.849111", \
+            "0.298193, 0.318238, 0.3515, 0.398015, 0.477285, 0.616866, 0.878046", \
             "0.354539, 0.375627, 0.409655, 0.456351, 0.535338, 0.674186, 0.934457", \
             "0.431226, 0.45428, 0.491482, 0.541948, 0.625525, 0.768334, 1.02869", \
             "0.540398, 0.565799, 0.606025, 0.659484, 0.745962, 0.89059, 1.15301" \
@@ -423,10 +423,10 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0607204, 0.0771519, 0.105627, 0.147981, 0.227077, 0.384262, 0.710859", \
-            "0.0609179, 0.0773537, 0.105858, 0.148216, 0.227275, 0.38438, 0.710902", \
-            "0.0611876, 0.0776631, 0.106216, 0.14861, 0.227631, 0.384606, 0.710991", \
-            "0.0622172, 0.0788122, 0.107382, 0.149721, 0.228567, 0.38522, 0.711239", \
+            "0.0608076, 0.0772295, 0.105676, 0.148005, 0.227088, 0.384295, 0.710913", \
+            "0.0609483, 0.0773628, 0.105869, 0.148231, 0.227284, 0.384403, 0.710934", \
+            "0.0611876, 0.0776631, 0.106216, 0.14861, 0.227631, 0.384613, 0.711036", \
+            "0.0622173, 0.0788122, 0.107382, 0.149721, 0.228567, 0.38522, 0.711243", \
             "0.070723, 0.0868255, 0.114106, 0.15507, 0.232459, 0.387596, 0.712162", \
             "0.0837903, 0.101381, 0.13048, 0.172852, 0.250499, 0.401163, 0.718012", \
             "0.102257, 0.120051, 0.14982, 0.191415, 0.267103, 0.415969, 0.731375" \
@@ -439,26 +439,26 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.289558, 0.287962, 0.286388, 0.285522, 0.285207, 0.285316, 0.285674", \
-            "0.285523, 0.283953, 0.282432, 0.281634, 0.281388, 0.281528, 0.281877", \
-            "0.282451, 0.28091, 0.279429, 0.278668, 0.278475, 0.278666, 0.279034", \
-            "0.283902, 0.282355, 0.280793, 0.279865, 0.279508, 0.279673, 0.280084", \
-            "0.311672, 0.309329, 0.306766, 0.304587, 0.302797, 0.301843, 0.301646", \
-            "0.380366, 0.377047, 0.37301, 0.369097, 0.364945, 0.361591, 0.359586", \
-            "0.501249, 0.496963, 0.491126, 0.484965, 0.477833, 0.47082, 0.465297" \
+            "0.289437, 0.287793, 0.286156, 0.285231, 0.284868, 0.284852, 0.285145", \
+            "0.285489, 0.283869, 0.282283, 0.281426, 0.281134, 0.281155, 0.281312", \
+            "0.282431, 0.280839, 0.279294, 0.278474, 0.278235, 0.278415, 0.278644", \
+            "0.283882, 0.282286, 0.280658, 0.279672, 0.279269, 0.279444, 0.279882", \
+            "0.311652, 0.30926, 0.306634, 0.304395, 0.302558, 0.301615, 0.301448", \
+            "0.380347, 0.376981, 0.372881, 0.368909, 0.364708, 0.36136, 0.359389", \
+            "0.50123, 0.496896, 0.490993, 0.48477, 0.477585, 0.47056, 0.465088" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.292391, 0.289889, 0.286546, 0.283508, 0.280625, 0.278311, 0.276787", \
-            "0.287776, 0.285228, 0.281774, 0.278577, 0.275519, 0.273094, 0.271526", \
-            "0.285056, 0.28244, 0.278817, 0.275333, 0.271895, 0.269149, 0.267392", \
-            "0.289205, 0.286426, 0.282424, 0.2783, 0.273898, 0.270165, 0.267692", \
-            "0.316281, 0.313031, 0.308103, 0.302629, 0.296118, 0.289844, 0.285158", \
-            "0.390964, 0.387127, 0.380977, 0.373709, 0.364384, 0.354152, 0.345236", \
-            "0.524605, 0.520065, 0.512622, 0.5034, 0.490864, 0.47555, 0.459902" \
+            "0.292263, 0.289715, 0.286313, 0.283226, 0.280318, 0.277928, 0.276288", \
+            "0.28774, 0.285141, 0.281624, 0.278374, 0.275289, 0.272801, 0.271039", \
+            "0.285035, 0.282369, 0.278681, 0.275144, 0.271679, 0.268958, 0.267045", \
+            "0.289184, 0.286355, 0.282289, 0.278112, 0.273682, 0.27, 0.267548", \
+            "0.316261, 0.312962, 0.307971, 0.302443, 0.2959, 0.289673, 0.285034", \
+            "0.390945, 0.387061, 0.380849, 0.373524, 0.364157, 0.353948, 0.345107", \
+            "0.524587, 0.52, 0.512493, 0.503211, 0.490621, 0.475281, 0.459684" \
           );
         }
       }

@@ -248,6 +248,30 @@ def test_falling_input_starts_high():
     assert "vA A 0 pwl(0 3.3 {start} 3.3 {start+slew/0.6} 0)" in deck
 
 
+# transient windows
+
+@pytest.mark.parametrize("slew, load, drive, expected", [
+    (0.02, 0.001, 1, 2.5e-12),      # fast ramp, light load: the floor
+    (0.066, 0.001, 1, 2.75e-12),    # a ramp just past the floor
+    (0.02, 0.044, 1, 2.75e-12),     # a load just past the floor
+    (0.02, 0.088, 2, 2.75e-12),     # a stronger drive makes the same edge with twice the load
+    (0.02, 0.16, 1, 10e-12),        # heaviest load at the cap
+    (1.6, 0.001, 1, 10e-12),        # slow ramp at the cap
+])
+def test_largest_step_follows_the_slower_of_ramp_and_output(slew, load, drive, expected):
+    _, _, step = tables.window(slew, load, drive)
+    print(f"slew {slew} ns, load {load} pF, drive {drive}: largest step {step * 1e12:.3g} ps")
+    assert step == pytest.approx(expected)
+
+
+def test_window_lets_the_slowest_output_settle():
+    # an edge of ss's 6.8 kohm reaches 2% of its rail ln(50) time constants after it starts
+    ramp, stop, _ = tables.window(tables.SLEWS[0], tables.LOADS[-1], 1)
+    needed = numpy.log(50) * 6.8e3 * tables.LOADS[-1] * 1e-12
+    print(f"{(stop - tables.START - ramp) * 1e9:.2f} ns after the ramp, {needed * 1e9:.2f} ns needed")
+    assert stop - tables.START - ramp > needed
+
+
 def test_leakage_deck_counts_the_input_source():
     circuit, _ = cells.describe("vl_inv_1")
     deck = tables.leakage_deck(circuit, "netlist.spice", TT, [{"A": 0}, {"A": 1}])

@@ -276,6 +276,20 @@ def test_bisection_stops_at_its_resolution():
     assert len(calls) == 1 + 3
 
 
+def test_bisection_leaves_idle_points_at_their_passing_end():
+    calls = []
+    evaluate = fake_evaluate({"a": (0.3, True), "b": (0.1, True)}, calls)
+
+    # b rests once its whole bracket lies under a's failing end
+    def idle(brackets):
+        return {"b"} if brackets["b"][1] <= brackets["a"][0] else set()
+    found = latch.bisect(evaluate, {"a": (0.0, 1.0), "b": (0.0, 1.0)}, resolution=1e-3, idle=idle)
+    print(found, calls)
+    assert abs(found["a"] - 0.3) <= 1e-3
+    assert found["b"] == pytest.approx(0.25)
+    assert calls[:3] == [4, 2, 2] and set(calls[3:]) == {1}
+
+
 @pytest.mark.parametrize("brackets, says", [
     ({"a": (0.5, 1.0)}, "passes at the bracket end"),       # boundary 0.3 lies outside
     ({"a": (-1.0, 0.2)}, "fails at the bracket end"),
@@ -651,6 +665,16 @@ def test_narrow_pulse_peaks_where_its_ramps_meet():
 def fake_pulse(boundaries):
     """Pass where the width reaches the boundary of its (slew position, data)."""
     return lambda trials: [width >= boundaries[point] for point, width in trials]
+
+
+@pytest.mark.parametrize("good, idle", [(100e-12, True), (100.5e-12, False)])
+def test_pulse_search_drops_a_data_value_under_the_other(good, idle):
+    # the other data fails at 100 ps, so a passing end at or under it cannot set the width
+    brackets = {(0, 0): (1e-12, good), (0, 1): (100e-12, 200e-12),
+                (1, 0): (1e-12, 300e-12), (1, 1): (1e-12, 250e-12)}
+    found = latch.outclassed(brackets)
+    print(f"passing end {good * 1e12:.1f} ps: resting {sorted(found)}")
+    assert found == ({(0, 0)} if idle else set())
 
 
 def test_pulse_confirm_takes_values_that_write_both_data():

@@ -14,10 +14,10 @@ module vl_stbit_1 (WL, BL, BL_N, Q);
     if (WL) IQ = BL;
   assign Q = IQ;
   specify
-    $width(posedge WL, 0.2791);
+    $width(posedge WL, 0.2790);
     (posedge WL => (Q +: BL)) = (0.3242, 0.4112);
     (BL => Q) = (0.3246, 0.3980);
-    $setuphold(negedge WL, BL, 0.2827, -0.2531);
+    $setuphold(negedge WL, BL, 0.2822, -0.2522);
   endspecify
 endmodule
 `endcelldefine

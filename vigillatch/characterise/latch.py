@@ -10,11 +10,11 @@ from vigillatch.characterise import ngspice, tables, waveform
 CONSTRAINT_POSITIONS = (0, 3, 6)    # slew positions of the constraint grids
 SETUP_SLEW = tables.SLEWS[tables.CAPACITANCE_POINT[0]]    # ns, edges that prepare a run
 PREPARE = 1e-9                  # s between the edges that prepare a run
-SETTLE = 3e-9                   # s after the last edge of a constraint run
+SETTLE = 1e-9                   # s after the last edge of a constraint or pulse run, ample at ss
 CLEAR = 0.1e-9                  # s between a bracket's failing end and the enable edge
-REACH = 2e-9                    # s between a bracket's passing end and the enable edge
-RESOLUTION = 0.5e-12            # s, bracket width at which a search stops
-CONSTRAINT_STEP = 10e-12        # s, largest step of a constraint run
+REACH = 1e-9                    # s between a bracket's passing end and the enable edge, 5 times ss's need
+RESOLUTION = 1e-12              # s, bracket width at which a search stops, half the least margin
+CONSTRAINT_STEP = 20e-12        # s, largest step of a constraint or pulse run; 50 ps moves results 5 ps
 MARGIN = 2e-12                  # s, and MARGIN_SHARE of its size, added on the passing side
 MARGIN_SHARE = 0.01             # of every boundary found
 SHORT = 0.3                     # a value cut by this share of its size must fail
@@ -65,6 +65,14 @@ def prepared_data(latch, old, vdd):
             for pin, level in latch.data_levels(old).items()]
 
 
+def steer(latch, old, vdd):
+    """Nodeset of the storage nets at the old value, which the enabled bit holds when a run starts.
+
+    The operating point is the same without it, but from a cold guess it takes some 170 Newton iterations."""
+    true, inverse = latch.nodes
+    return f".nodeset v(xdut.{true})={old * vdd:g} v(xdut.{inverse})={(1 - old) * vdd:g}"
+
+
 # transition tables
 
 def enable_edge():
@@ -101,7 +109,8 @@ def transition_deck(circuit, netlist, corner, latch, related, output_rises, driv
                 (f"{{start+slew/{tables.RAMP_SHARE}}}", (1 - level) * vdd)))
     else:
         raise ValueError(f"{related} is neither the enable nor the data pin of the latch")
-    lines += [f"cload {latch.output} 0 {{load}}", tables.OPTIONS, ".control", "set wr_singlescale"]
+    lines += [f"cload {latch.output} 0 {{load}}", steer(latch, old, vdd), tables.OPTIONS, ".control",
+              "set wr_singlescale"]
 
     begin = enable_edge() - tables.START if related == latch.enable else 0.0
     table_loads = tables.loads(drive)
@@ -214,7 +223,8 @@ def constraint_deck(circuit, netlist, corner, latch, kind, data_rises, drive, tr
             (0, level * vdd), (f"{{middle-dslew/{2 * tables.RAMP_SHARE}}}", level * vdd),
             (f"{{middle+dslew/{2 * tables.RAMP_SHARE}}}", (1 - level) * vdd)))
     load = tables.loads(drive)[0]
-    lines += [f"cload {latch.output} 0 {load * 1e-12:.6g}", tables.OPTIONS, ".control"]
+    lines += [f"cload {latch.output} 0 {load * 1e-12:.6g}", steer(latch, first, vdd), tables.OPTIONS,
+              ".control"]
 
     for k, (data_slew, enable_slew, offset) in enumerate(trials):
         edge, middle, stop = constraint_timing(kind, data_slew, enable_slew, offset)
@@ -253,11 +263,13 @@ def passed(kind, expected, end, top, bottom, vdd):
     return moved <= STAND * vdd
 
 
-def bisect(evaluate, brackets, resolution=RESOLUTION):
+def bisect(evaluate, brackets, resolution=RESOLUTION, idle=None):
     """Boundary of each point by bisection, as the passing end of a bracket narrower than resolution.
 
     brackets maps a point to its (failing, passing) ends, in either order of size. evaluate takes a
-    list of (point, value) and returns one pass or fail for each, so a round can run as one process."""
+    list of (point, value) and returns one pass or fail for each, so a round can run as one process.
+    idle, if given, takes the brackets and returns the points that need no more halving; those keep
+    the passing end that they have."""
     if resolution <= 0:
         raise ValueError(f"resolution {resolution} is not positive")
     brackets = {point: (float(fail), float(good)) for point, (fail, good) in brackets.items()}
@@ -275,7 +287,9 @@ def bisect(evaluate, brackets, resolution=RESOLUTION):
 
     # halve every bracket until it is narrow enough
     while True:
-        open_points = [point for point, (fail, good) in brackets.items() if abs(good - fail) > resolution]
+        resting = idle(brackets) if idle else set()
+        open_points = [point for point, (fail, good) in brackets.items()
+                       if abs(good - fail) > resolution and point not in resting]
         if not open_points:
             break
         trials = [(point, 0.5 * sum(brackets[point])) for point in open_points]
@@ -369,7 +383,8 @@ def pulse_deck(circuit, netlist, corner, latch, data, drive, trials):
     lines.append(f"v{latch.enable} {latch.enable} 0 pwl(0 {vdd:g} {tables.START:g} {vdd:g} "
                  f"{tables.START + fast:.6g} 0 {{t0}} 0 {{t1}} {{peak}} {{t2}} {{peak}} {{t3}} 0)")
     lines += prepared_data(latch, 1 - data, vdd)
-    lines += [f"cload {latch.output} 0 {tables.loads(drive)[0] * 1e-12:.6g}", tables.OPTIONS, ".control"]
+    lines += [f"cload {latch.output} 0 {tables.loads(drive)[0] * 1e-12:.6g}", steer(latch, 1 - data, vdd),
+              tables.OPTIONS, ".control"]
 
     for k, (enable_slew, width) in enumerate(trials):
         shape = pulse_shape(enable_slew, width)
@@ -404,12 +419,18 @@ def run_pulse(folder, corner, circuit, netlist, latch, drive):
 
     points = [(i, data) for i in range(len(slews)) for data in (0, 1)]
     brackets = {point: (SHORTEST_PULSE, ramp(slews[point[0]]) + REACH) for point in points}
-    boundaries = bisect(evaluate, brackets)
+    boundaries = bisect(evaluate, brackets, idle=outclassed)
     values = {i: widened(max(boundaries[(i, 0)], boundaries[(i, 1)]), +1) for i in range(len(slews))}
 
     # every value writes both data; a value cut by SHORT must fail where it stays longer than its edges
     confirm_pulse(evaluate, values, slews)
     return [values[i] for i in range(len(slews))]
+
+
+def outclassed(brackets):
+    """Pulse points (slew position, data) whose passing end lies at or under the failing end of the
+    other data, which then sets the width alone and is the only one worth halving."""
+    return {(i, data) for (i, data), (_, good) in brackets.items() if good <= brackets[(i, 1 - data)][0]}
 
 
 def confirm_pulse(evaluate, values, slews):

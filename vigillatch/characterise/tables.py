@@ -8,7 +8,11 @@ CAPACITANCE_POINT = (2, 0)      # slew and load indices where input charge is re
 RAMP_SHARE = 0.6                # a straight ramp covers 20% to 80% in 0.6 of its length
 START = 50e-12                  # s before the input edge begins
 SETTLE = 2e-9                   # s after the ramp, plus RESISTANCE times the load
-RESISTANCE = 100e3              # ohm for drive 1, well above the slowest corner's
+RESISTANCE = 30e3               # ohm for drive 1, four times the slowest corner's 6.8 kohm
+EDGE_RESISTANCE = 2.5e3         # ohm for drive 1, output 20% to 80% over load, under ff's 3.3 kohm
+FINEST_STEP = 2.5e-12           # s, floor of the largest step, a quarter of the fastest output edge
+COARSEST_STEP = 10e-12          # s, cap of the largest step, for light loads after slow ramps
+EDGE_STEPS = 40                 # largest steps across the slower of the input ramp and the output edge
 OPTIONS = ".option klu method=gear reltol=1e-4"
 
 
@@ -32,7 +36,11 @@ def window(slew_ns, load_pf, drive):
     """Ramp length, stop time and largest step of the transient at one table point, in s."""
     ramp = slew_ns * 1e-9 / RAMP_SHARE
     stop = START + ramp + SETTLE + RESISTANCE * load_pf * 1e-12 / drive
-    step = max(0.5e-12, min(ramp / 40, 10e-12))
+
+    # Pace the step by the slower of the input ramp and the output edge. The ramp's corners are
+    # breakpoints, so a fast ramp alone needs no fine step, and a heavy load slows the output
+    edge = EDGE_RESISTANCE * load_pf * 1e-12 / drive
+    step = max(FINEST_STEP, min(max(ramp, edge) / EDGE_STEPS, COARSEST_STEP))
     return ramp, stop, step
 
 
