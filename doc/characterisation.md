@@ -27,7 +27,7 @@ The Liberty keeps the conventions of the kit's `sg13g2_stdcell`, so a design tha
 
 ## What each figure means
 
-Delay and transition tables come from one transient for each table point and input edge. The output must start within 2% of VDD of one rail and end within 2% of the other, or characterisation stops.
+Delay and transition tables come from one transient for each table point and input edge. The output must start within 2% of VDD of one rail and end within 2% of the other, or characterisation stops. The run lasts 2 ns past the input ramp plus 30 kOhm times the load, about four time constants of the slowest output (6.8 kOhm at ss). Its largest step is a fortieth of the slower of the input ramp and the fastest output edge that the load allows (2.5 kOhm times the load), kept between 2.5 and 10 ps. The ramp's corners are breakpoints, so a fast ramp needs no finer step.
 
 The input capacitance is the charge that the input source delivers over a whole edge, divided by VDD, read at 0.1 ns slew and the smallest load. Because the whole edge is integrated, the Miller charge of the switching output is included. `rise_capacitance` comes from the rising input and `fall_capacitance` from the falling one.
 
@@ -65,12 +65,12 @@ Both constraints are measured from the 50% point of BL to the 50% point of the f
 
 | Constraint | BL during the run | Q passes when |
 |---|---|---|
-| Setup | changes to the new value, setup before WL falls | Q ends within 10% of VDD of the new value, 3 ns after the last edge |
+| Setup | changes to the new value, setup before WL falls | Q ends within 10% of VDD of the new value, 1 ns after the last edge |
 | Hold | changes away from the stored value, hold after WL falls | Q ends within 10% of VDD of the stored value and never moves more than half its swing from it |
 
 The hold criterion is signoff's own, which lets an output that should stand move by half its swing. With a rule on the end value alone, signoff still found the cell upset 5% inside the hold of a rising BL at ss (0.02 ns BL slew, 0.2 ns WL slew), because Q can swing past VDD/2 there and recover. The half-swing rule moved that entry by 20 ps.
 
-Each grid point is found by bisection on the offset between BL and WL. The bracket runs from BL changing 0.1 ns after WL has finished falling to BL changing 2 ns before WL starts to fall, so the bracket ends lie clear of both ramps. Each round runs the middle of every open bracket in one ngspice process, and the search stops when each bracket is narrower than 0.5 ps, which takes 13 or 14 rounds. The runs use a largest step of 10 ps. On one table at tt, a 2 ps step moved the boundaries by less than 1 ps. The passing end of each bracket is then moved by 2 ps plus 1% of its size towards the passing side, and that value goes into the table.
+Each grid point is found by bisection on the offset between BL and WL. The bracket runs from BL changing 0.1 ns after WL has finished falling to BL changing 1 ns before WL starts to fall, so the bracket ends lie clear of both ramps (ss needs under 0.2 ns at the fastest slews). Each round runs the middle of every open bracket in one ngspice process, and the search stops when each bracket is narrower than 1 ps, which takes 11 to 13 rounds. The runs use a largest step of 20 ps, which moved the boundaries by at most 1 ps against a 10 ps step, and a `.nodeset` that starts the storage nets at the stored value. The passing end of each bracket is then moved by 2 ps plus 1% of its size towards the passing side, and that value goes into the table.
 
 A last run checks every table entry again. The cell must pass at the entry, and must fail at the entry moved by 30% of its size towards the failing side (a setup of 200 ps is cut to 140 ps, a hold of -200 ps to -260 ps), which is how signoff's `arcs` check disturbs the cell. If either run does not come out as expected, or a bracket end does not pass or fail as it should, characterisation stops.
 
@@ -78,9 +78,9 @@ Every hold of `vl_stbit_1` is negative, from -0.1 to -1.5 ns, and about as large
 
 ### Least WL pulse
 
-A WL pulse must be long enough to write the cell, which the setup check does not cover when BL arrives before WL rises. The Liberty therefore gives WL a `min_pulse_width` group, as the kit gives the GATE of its latches, with one `rise_constraint` row over the WL slews 0.02, 0.2 and 1.6 ns. The width is taken between the pulse's 50% points. A run stores the other value, sets BL and BL_N to the new one 1 ns before the pulse, and passes when Q ends within 10% of VDD of the new value 3 ns after the pulse. A pulse narrower than its own edges is drawn as a triangle that peaks where its rising and falling ramps meet.
+A WL pulse must be long enough to write the cell, which the setup check does not cover when BL arrives before WL rises. The Liberty therefore gives WL a `min_pulse_width` group, as the kit gives the GATE of its latches, with one `rise_constraint` row over the WL slews 0.02, 0.2 and 1.6 ns. The width is taken between the pulse's 50% points. A run stores the other value, sets BL and BL_N to the new one 1 ns before the pulse, and passes when Q ends within 10% of VDD of the new value 1 ns after the pulse. A pulse narrower than its own edges is drawn as a triangle that peaks where its rising and falling ramps meet.
 
-Each width is found by bisection from 1 ps to 2 ns past its rise time, for both data values, and the longer of the two is widened by 2 ps plus 1% and written. A last run requires every written width to write both values, and a width cut by 30% to fail one of them wherever the cut width is still longer than the pulse's edges. At the other points a pulse cannot be cut by 30% and keep its shape, so that half of the check is left out there (signoff's `arcs` check makes the same exception).
+Each width is found by bisection from 1 ps to 1 ns past its rise time, for both data values, and the longer of the two is widened by 2 ps plus 1% and written. A data value whose passing end lies under the other value's failing end cannot set the width, so its bracket is no longer halved. A last run requires every written width to write both values, and a width cut by 30% to fail one of them wherever the cut width is still longer than the pulse's edges. At the other points a pulse cannot be cut by 30% and keep its shape, so that half of the check is left out there (signoff's `arcs` check makes the same exception).
 
 ## Verilog
 
@@ -106,15 +106,15 @@ Three runs of `make benchmark` in a row on the 8-core development machine at com
 
 The machine's speed drifted between runs, and the CPU time of the same table run doubled with it. One more run of the same code, just before that commit, gave a ratio of 1.1 in wall time, so read the ratio as 1.1 to 2.0. One process per table was the faster in every run. A process loads only the hv model corner, which costs about 50 to 75 ms a run here.
 
-A latch at one corner runs one process for each of its four delay tables, one for leakage, about 30 for the WL pulse search (two data values a round), and 16 processes for each of its four constraint tables (both bracket ends, 14 rounds and the last check, each with 18 short runs or fewer). The characteriser prints the ngspice CPU time of every job and of every cell at each corner. In the `.ci/run` of commit cc05e3b on a clean clone, with one worker a core on the 8-core development machine, the whole characterisation took 115 s of wall time and 796 s of CPU time.
+A latch at one corner runs one process for each of its four delay tables, one for leakage, about 20 for the WL pulse search (two data values a round), and up to 15 processes for each of its four constraint tables (both bracket ends, the rounds and the last check, each with 18 short runs or fewer). The characteriser prints the ngspice CPU time of every job and of every cell at each corner. `make views` of commit 9a643a2 gave these times with 8 workers on the 8-core development machine.
 
 | Corner | ngspice CPU time of `vl_stbit_1` | of `vl_inv_1` |
 |---|---|---|
-| tt | 288 s | 11 s |
-| ss | 250 s | 9 s |
-| ff | 240 s | 7 s |
+| tt | 85 s | 2.3 s |
+| ss | 82 s | 2.7 s |
+| ff | 83 s | 2.2 s |
 
-About half of a latch's time goes to the four delay tables and the rest to the constraint and pulse searches. Other runs during development took 200 to 340 s a corner, as the machine's load changed.
+A corner of `vl_stbit_1` took about 200 s before the shorter windows, coarser steps and narrower brackets (commit 1b6b61f). Four delay tables now take about 34 s, the four constraint tables about 40 s and the pulse search about 7 s. Five runs of the same code took 81 to 91 s a corner, as the machine's load changed. The Liberty moved by at most 0.6% in delays, transitions and constraints (about 1 ps) and 3.3% in energies.
 
 ## Second methods
 
