@@ -1,0 +1,65 @@
+# CI budget
+
+CI must end within 60 minutes on a machine that may have only 2 cores, so every kind of run is counted in CPU time. Wall time is the CPU time of the parallel work over the cores, plus the steps that do not spread over cores (installs, unit tests, the block flow and signoff's own serial work). The plan allows 106 CPU-minutes of parallel work and 6 minutes of serial work for the whole first release.
+
+## Runs of commit eedb424
+
+Both runs were clean clones of commit eedb424 with an empty HOME and a copy of `shared/` beside them, started at the same time on the 8-core development machine. One was pinned to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`), the other to cores 2 to 7. Every step takes its workers from the cores that the process may use (`nproc` in the Makefile, `os.sched_getaffinity` in the characteriser). Both ended green, with `SIGNOFF OPEN` for both configurations.
+
+| Step | Wall, 2 cores | Wall, 6 cores | CPU (user and system) |
+|---|---|---|---|
+| venv and pip | 9 s | 9 s | 9 s |
+| cells and extract | 2 s | 1 s | 3 s |
+| characterise | 134 s | 47 s | 259 s |
+| verilog and compare | 2 s | 2 s | 2 s |
+| unit tests (373) | 42 s | 42 s | 42 s |
+| guard | 0.2 s | 0.2 s | 0.2 s |
+| `signoff run`, main configuration | 413 s | 152 s | 753 s |
+| `signoff run`, skewed configuration | 172 s | 60 s | 326 s |
+| failing-sample list | 0.3 s | 0.4 s | 0.3 s |
+| whole test step | 776 s (12.9 min) | 314 s (5.2 min) | 1,396 s (23.3 min) |
+
+In the main configuration, spec took 375 s and faults 38 s of the 2-core run (127 s and 24 s on 6 cores). The same run of commit 1b6b61f pinned to two cores took 63 minutes 21 seconds, with characterisation at 386 s and the main configuration at 2,981 s (faults 2,177 s).
+
+## Unit costs
+
+| Unit | Before (1b6b61f) | Now | Measured by |
+|---|---|---|---|
+| Storage sample of `vl_stbit_1`, tt | 2.1 CPU-s in CI, 1.57 s alone | 0.74 s alone, 0.80 s in CI | 7 runs of one sample alone (median), and the skewed configuration's 400 samples in the runs above |
+| Storage sample of `sg13g2_dlhq_1`, tt, 1.2 V | 2.2 s | 0.80 s alone | 5 runs of one sample (median) |
+| Cut-feedback fault | 200 broken samples, 36 CPU-min | 3 nominal runs, 32 CPU-s (tt 8.1, ss 1.4, ff 22.6) | each broken run alone, from the fault run's own header and netlist |
+| Both faults in `signoff run` | 548 s of wall time on 8 cores for the cut-feedback fault alone | 38 s of wall time on 2 cores, so at most 76 CPU-s | the runs above |
+| Characterisation of `vl_stbit_1`, one corner | 207 s | 85, 82 and 83 s (tt, ss, ff) | `make views` of commit 9a643a2, 8 workers |
+| Characterisation of `vl_inv_1`, one corner | 6.5 s | 2.3 s | the same |
+| Retention bisection of `vl_stbit_1` | 5 to 35 s | 6.8, 3.2 and 28.1 s (tt, ss, ff) | each run alone |
+| Retention bisection of `sg13g2_dlhq_1`, tt | | 3.5 s | one run alone |
+
+A storage sample of `vl_stbit_1` spends its 0.74 s in three parts. ngspice takes 0.58 s: 0.07 s to load the trimmed hv cards, about 0.2 s for the power-up and release transient, and about 0.3 s for the DC path of 1,169 points. Python takes about 0.16 s, most of it importing numpy. The mismatch check now costs one cache read. The plan's line of 0.7 s is missed by about 0.1 s in CI, held back by the transient, whose 20 ns largest step keeps the IDD average in place, and by the Python start.
+
+## Projection for the first release
+
+Estimates are marked. The other lines scale a measured unit by the plan's counts.
+
+| Unit | Cost | Count | CPU-min | Plan |
+|---|---|---|---|---|
+| Storage sample of `vl_stbit_1` or `vl_welatch_1` | 0.80 s | 2,000 | 26.7 | 23 |
+| Storage sample of the TI-ST bit (estimate: two more loops of DC path at 0.3 s each) | 1.4 s | 1,000 | 23.3 | 20 |
+| Storage sample of the kit latch | 0.80 s | 200 | 2.7 | 2 |
+| Write-time sample (estimate, not built) | 0.4 s | 1,800 | 12.0 | 12 |
+| Critical-charge search (estimate, not built) | 40 s | 18 | 12.0 | 12 |
+| Retention bisections | 13 s on average | 12, and 3 of the kit latch | 2.8 | 3 |
+| Faults (the cut-feedback fault measured, the other three estimated alike) | 0.4 to 0.6 CPU-min | 4 | 1.6 | 4 |
+| Characterisation, one latch bit at one corner (the TI-ST bit estimated alike) | 85 s | 9 | 12.8 | 15 |
+| Characterisation, other cells (estimate) | 5 s | 27 | 2.3 | 5 |
+| signoff's drawn checks, logic and arcs, both configurations (estimate: 2.5 times today's) | | | 6.0 | 8 |
+| Build, extraction and unit tests | | | 1.0 | 2 |
+| Total parallel work | | | 103.2 | 106 |
+
+The serial work measured 78 s in the 2-core run (776 s of wall time against 1,396 CPU-s over two cores), most of it the unit tests. With the block flow (3 minutes, estimated) and more unit tests, it comes to about 5 minutes.
+
+| Machine | Parallel work | Serial work | Projected wall time |
+|---|---|---|---|
+| 2 cores | 51.6 min | 5 min | 56.6 min |
+| 8 cores | 12.9 min | 5 min | 17.9 min |
+
+The projection fits the plan's 106 CPU-minutes of parallel work and its 6 minutes of serial work, but on 2 cores it leaves only about 3 minutes under the limit. The storage samples hold it back. `vl_stbit_1` and `vl_welatch_1` are 3.7 CPU-minutes over their line at 0.80 s a sample, and the TI-ST sample is estimated 3.3 CPU-minutes over its line. The write and strike lines are plan figures with no bench behind them yet, and each is measured when its bench lands.
