@@ -21,7 +21,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Cutting P2 of one Schmitt trigger leaves a working latch with lobes of 0.445 to 0.50 VDD, so the cut-feedback fault would not be caught.
      - high
      - The fault disconnects the second gate's output from node A in circuit and layout, and must fail the hold SNM row of ``vl_stbit_1``.
-     - The ``stbit_feedback_cut`` ``[[fault]]`` (``tests/faults/stbit_feedback_cut.patch``). It cuts the drain of MP1A, the pull-up half of the gate that drives A, from A in circuit and layout. The NMOS half shares its diffusion with the access device and stays. In the ``.ci/run`` of commit 3f11f47 all 200 samples of the patched bit gave a hold SNM of 0, against a worst of 0.602 VDD for the clean bit at tt, and signoff's ``faults`` check caught it.
+     - The ``stbit_feedback_cut`` ``[[fault]]`` (``tests/faults/stbit_feedback_cut.patch``). It cuts the drain of MP1A, the pull-up half of the gate that drives A, from A in circuit and layout. The NMOS half shares its diffusion with the access device and stays. It is judged on ``hold_snm_stbit_nominal``, a nominal row at tt, ss and ff with the specification's limit of 0.45 VDD. In the ``.ci/run`` of commit eedb424 the patched bit gave 0 at all three corners, against 0.610, 0.616 and 0.599 VDD for the clean bit, and signoff's ``faults`` check caught it. Before that row existed, all 200 samples of the patched bit gave 0 in the ``.ci/run`` of commit 3f11f47.
    * - R3
      - Near the lock the TI-ST pair has a stable state with A equal to B that draws about 0.65 mA. A power-up ramp reached it in 5 of 100 samples and strikes of 145 to 231 fC reached it too.
      - high
