@@ -1,5 +1,6 @@
 # Model cards and their mismatch check
 
+import functools
 import hashlib
 import json
 import os
@@ -53,26 +54,26 @@ def locate(name, folder):
     return pathlib.Path(folder) / path
 
 
-def reach(path, section=None, files=None):
+@functools.lru_cache(maxsize=None)
+def reach(path, section=None):
     """Text that a .lib or .include of path loads, and every file it reaches, in order."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise CardError(f"model file {path} is missing")
-    files = [] if files is None else files
-    if path not in files:
-        files.append(path)
     text = path.read_text(errors="replace")
     if section:
         match = re.search(SECTION.format(name=re.escape(section)), text)
         if not match:
             raise CardError(f"{path} has no section {section}")
         text = match.group(1)
-    loaded = [text]
+    loaded, files = [text], [path]
     for line in text.splitlines():
         found = reference(line)
         if found:
-            loaded.append(reach(locate(found[0], path.parent), found[1], files)[0])
-    return "\n".join(loaded), files
+            inner, reached = reach(locate(found[0], path.parent), found[1])
+            loaded.append(inner)
+            files += [file for file in reached if file not in files]
+    return "\n".join(loaded), tuple(files)
 
 
 def defined(text):
