@@ -54,8 +54,10 @@ def compare(before, after):
     return rows
 
 
-def table(rows):
-    lines = ["| Bench | Corner | Figure | Samples | Before: least, mean, sigma, largest | "
+def table(rows, before="before", after="after"):
+    lines = [f"Written by `python -m vigillatch.samples`: the storage figures of {before} (before) against {after} (after).",
+             "",
+             "| Bench | Corner | Figure | Samples | Before: least, mean, sigma, largest | "
              "After: least, mean, sigma, largest | Largest change of a sample |",
              "|---|---|---|---|---|---|---|"]
     for bench, corner, name, count, old, new, largest in rows:
@@ -69,14 +71,19 @@ def main(argv=None):
                                                  "sample by sample.")
     parser.add_argument("before", help="root of the project whose build/signoff holds the first run")
     parser.add_argument("after", help="root of the project whose build/signoff holds the second run")
+    parser.add_argument("--output", help="also write the table here")
+    parser.add_argument("--names", nargs=2, metavar=("BEFORE", "AFTER"), help="the runs' names in the table's first line")
     options = parser.parse_args(argv)
     try:
         print("reading both runs", flush=True)
-        text = table(compare(collect(options.before), collect(options.after)))
+        names = options.names or (options.before, options.after)
+        text = table(compare(collect(options.before), collect(options.after)), *names)
     except (failures.ReportError, OSError) as error:
         print(f"samples: {error}", file=sys.stderr)
         return 1
     print(text, end="")
+    if options.output:
+        pathlib.Path(options.output).write_text(text)
     return 0
 
 

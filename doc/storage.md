@@ -99,7 +99,7 @@ At its own supply the kit's latch would fail the hold SNM limit of 0.45 VDD in e
 
 A storage sample of `vl_stbit_1` at tt costs 0.74 CPU-s (median of 7 runs, against 1.57 s for the bench of commit 1b6b61f on the same sample), and one of `sg13g2_dlhq_1` 0.80 CPU-s. `doc/budget.md` gives the split and the whole CI budget.
 
-The change left every VDD lobe of the 1,200 samples of the main and skewed configurations unchanged to the printed digit, and moved the 0.20 V lobe by at most 0.54 mV. The table compares `signoff run --only spec` of commit 1b6b61f (before) and of commit 38f51bb (after), both with signoff's seeds 1 to 200, as `python -m vigillatch.samples` printed them. Every 0/1 figure and `idd_settled_na` is unchanged in every sample.
+The change left every VDD lobe of the 1,200 samples of the main and skewed configurations unchanged to the printed digit, and moved the 0.20 V lobe by at most 0.54 mV. The table compares `signoff run --only spec` of commit 1b6b61f (before) and of commit 38f51bb (after), both with signoff's seeds 1 to 200, as `python -m vigillatch.samples` printed them (`doc/storage_samples.md` holds every figure). Every 0/1 figure and `idd_settled_na` is unchanged in every sample.
 
 | Bench | Corner | Figure | Before: least, mean, sigma | After: least, mean, sigma | Largest change of a sample |
 |---|---|---|---|---|---|
