@@ -64,10 +64,9 @@ def test_missing_card_file_or_section_fails(text, words):
 
 
 def test_used_models_of_a_cell():
-    netlist = ".subckt cell A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends cell\n"
-    assert mismatch.used_models(netlist, "cell") == ["sg13_lv_nmos"]
+    assert mismatch.used_models("X0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n", "cell") == ["sg13_lv_nmos"]
     with pytest.raises(mismatch.CardError, match="no kit MOS"):
-        mismatch.used_models(".subckt cell A\nR0 A 0 1k\n.ends cell\n", "cell")
+        mismatch.used_models("R0 A 0 1k\n", "cell")
 
 
 # cache key

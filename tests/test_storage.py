@@ -26,7 +26,8 @@ def test_probe_copy_brings_out_the_loop():
     print(probe.splitlines()[0])
     assert ports == ["WL", "BL", "BL_N", "Q", "VDD", "VSS"]
     assert probe.splitlines()[0] == ".subckt vl_stbit_1_probe WL BL BL_N Q VDD VSS a b xa ya xb yb"
-    assert mismatch.used_models(NETLIST, "vl_stbit_1") == ["sg13_hv_nmos", "sg13_hv_pmos"]
+    assert mismatch.used_models(storage.subcircuit(NETLIST, "vl_stbit_1")[1], "vl_stbit_1") == \
+        ["sg13_hv_nmos", "sg13_hv_pmos"]
 
 
 @pytest.mark.parametrize("text, words", [

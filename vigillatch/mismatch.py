@@ -80,12 +80,9 @@ def defined(text):
     return {name.lower() for name in DEFINED.findall(text)}
 
 
-def used_models(netlist, cell):
-    """Kit devices that the cell's subcircuit instantiates."""
-    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b[^\n]*\n(.*?)^\.ends", netlist)
-    if not match:
-        raise CardError(f"the netlist has no .subckt {cell}")
-    found = sorted({device.group(0).lower() for device in map(DEVICE.search, match.group(1).splitlines()) if device})
+def used_models(body, cell):
+    """Kit devices that the body of the cell's subcircuit instantiates."""
+    found = sorted({device.group(0).lower() for device in map(DEVICE.search, body.splitlines()) if device})
     if not found:
         raise CardError(f"{cell}: no kit MOS device in the netlist")
     return found

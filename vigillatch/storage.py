@@ -448,30 +448,32 @@ def context():
 
 
 def cards(header, text, cell, folder):
-    """The header trimmed to the cell's models, written into the run folder."""
-    models = mismatch.used_models(text, cell)
+    """The header trimmed to the cell's models, written into the run folder, its
+    text and the models."""
+    models = mismatch.used_models(subcircuit(text, cell)[1], cell)
+    trimmed = mismatch.trimmed(header.read_text(), models)
     path = pathlib.Path(folder) / "cards.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(mismatch.trimmed(header.read_text(), models))
-    return path, models
+    path.write_text(trimmed)
+    return path, trimmed, models
 
 
 def storage_sample(cell, header, netlist, folder, vdd, seed, cache=CACHE):
     loop = LOOPS[cell]
     text = netlist.read_text()
     probe, ports = probe_netlist(text, cell, loop)
-    trimmed, models = cards(header, text, cell, folder)
+    cards_path, cards_text, models = cards(header, text, cell, folder)
 
     # show that the loaded model cards vary with the seed before judging a sample
     if seed:
-        found, cached = mismatch.checked(trimmed.read_text(), models, folder, cache)
+        found, cached = mismatch.checked(cards_text, models, folder, cache)
         first, second = mismatch.VTH_SEEDS
         for model in models:
             shift = (found[second][model] - found[first][model]) * 1e3
             print(f"{model}: threshold moves {shift:+.3f} mV from seed {first} to {second}"
                   f"{' (cached check)' if cached else ''}", flush=True)
 
-    return simulate(lambda steps, method, windowed: sample_deck(trimmed.resolve(), probe, ports, loop, cell, vdd,
+    return simulate(lambda steps, method, windowed: sample_deck(cards_path.resolve(), probe, ports, loop, cell, vdd,
                                                                 steps, method, windowed),
                     lambda log, where, path, steps: sample_figures(log, where, path, vdd, steps), folder / "sample",
                     windowed=True)
@@ -481,12 +483,12 @@ def retention_run(cell, header, netlist, folder, vdd):
     loop = LOOPS[cell]
     text = netlist.read_text()
     probe, ports = probe_netlist(text, cell, loop)
-    trimmed, _ = cards(header, text, cell, folder)
+    cards_path, _, _ = cards(header, text, cell, folder)
 
     def run_at(level):
         where = folder / f"vdd_{level * 1e3:.1f}mV"
         try:
-            lobes = simulate(lambda steps, method, windowed: retention_deck(trimmed.resolve(), probe, ports, loop,
+            lobes = simulate(lambda steps, method, windowed: retention_deck(cards_path.resolve(), probe, ports, loop,
                                                                             cell, level, steps, method),
                              lambda log, folder, path, steps: path_lobes(folder, path, level, steps), where,
                              again=False)
