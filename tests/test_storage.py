@@ -39,6 +39,20 @@ def test_probe_copy_refuses_a_missing_net_or_cell(text, words):
         storage.probe_netlist(text, "vl_stbit_1", LOOP)
 
 
+@pytest.mark.parametrize("net", ["level", "fa_level", "hold_wl"])
+def test_probe_copy_refuses_a_storage_net_named_as_a_bench_net(net):
+    loop = storage.Loop(("a", "b"), ("xa", net), {"WL": "0", "BL": "b", "BL_N": "a"}, "Q")
+    text = NETLIST.replace(" ya ", f" {net} ")
+    with pytest.raises(storage.BenchError, match=f"{net} share a name"):
+        storage.probe_netlist(text, "vl_stbit_1", loop)
+
+
+def test_welatch_feedback_output_is_not_a_bench_net():
+    loop = storage.LOOPS["vl_welatch_1"]
+    assert "fb" in loop.inner
+    assert not {*loop.nodes, *loop.inner} & storage.BENCH_NETS
+
+
 def test_pin_without_a_held_level_fails():
     path = storage.dc_path(LOOP, [(3.3, storage.UNIFORM)])
     ports = ["WL", "BL", "BL_N", "EXTRA", "Q", "VDD", "VSS"]

@@ -53,12 +53,18 @@ LOOPS = {
     # WL low, and each bit line opposing the node that it writes
     "vl_stbit_1": Loop(("a", "b"), ("xa", "ya", "xb", "yb"),
                        {"WL": "0", "BL": "b", "BL_N": "a"}, "Q"),
+    # WE low closes the feedback gate from FB to B and opens the write gate, and D opposes A
+    "vl_welatch_1": Loop(("a", "b"), ("xa", "ya", "xb", "yb", "fb"),
+                         {"WE": "0", "D": "b"}, "Q"),
     # GATE low closes the clocked feedback inverter, and D opposes qint
     "sg13g2_dlhq_1": Loop(("qint", "qint_b"), ("net8", "net9"),
                           {"GATE": "0", "D": "b"}, "Q"),
 }
 
 SUPPLIES = ("VDD", "VSS")
+
+# nets that the decks draw beside the bit's own, which no storage net may be named
+BENCH_NETS = {"s", "ramp", "supply", "vdd", "vss", "out", "fa_level", "fb_level", "level", "release", "releasing"}
 
 
 class BenchError(RuntimeError):
@@ -82,6 +88,9 @@ def probe_netlist(text, cell, loop):
     missing = [net for net in (*loop.nodes, *loop.inner) if net.lower() not in nets]
     if missing:
         raise BenchError(f"{cell}: the extracted netlist has no net {', '.join(missing)}")
+    taken = sorted(net for net in (*loop.nodes, *loop.inner) if net.lower() in BENCH_NETS or net.lower().startswith("hold_"))
+    if taken:
+        raise BenchError(f"{cell}: storage nets {', '.join(taken)} share a name with a net of the bench")
     named = ports + [*loop.nodes, *loop.inner]
     return f".subckt {cell}_probe {' '.join(named)}\n{body}.ends {cell}_probe\n", ports
 
@@ -199,8 +208,9 @@ def path_lines(probe, ports, loop, cell, path, ramp_to=None):
 
     # A and B forced through conductances of up to 1 S
     for node, force, gain in ((a, "fa", "ka"), (b, "fb", "kb")):
-        lines += [f"b{force} {force} 0 v = pwl(v(s), {path.table(force)})",
-                  f"b{gain} {node} 0 i = pwl(v(s), {path.table(gain)}) * (v({node}) - v({force}))"]
+        source = f"{force}_level"
+        lines += [f"b{force} {source} 0 v = pwl(v(s), {path.table(force)})",
+                  f"b{gain} {node} 0 i = pwl(v(s), {path.table(gain)}) * (v({node}) - v({source}))"]
     return lines
 
 
