@@ -55,6 +55,14 @@ class Circuit:
         lines += [".ENDS", ""]
         return "\n".join(lines)
 
+    def netlist(self):
+        """The schematic with the kit's devices called as the subcircuits that its
+        ngspice models are, for a bench run before the layout is drawn."""
+        lines = [f"* {self.name}: schematic written by vigillatch.circuit for simulation"]
+        for line in self.cdl().splitlines()[1:]:
+            lines.append("X" + line if line.startswith("M") else line)
+        return "\n".join(lines) + "\n"
+
 
 def _um(value):
     text = f"{value:.4f}".rstrip("0").rstrip(".")

@@ -2,14 +2,13 @@
 
 import argparse
 import dataclasses
-import os
 import pathlib
-import re
 import sys
 
 import numpy
 
 from vigillatch import butterfly, mismatch
+from vigillatch.bench import CACHE, SUPPLIES, BenchError, cards, context, subcircuit
 from vigillatch.characterise import ngspice
 
 STEPS = 250                 # DC points a unit of the path variable s
@@ -35,7 +34,6 @@ LEAKAGE_LIMIT = 100e-9      # A
 HIGH, LOW = 0.9, 0.1        # of VDD, settled levels
 RETENTION_RANGE = (0.0, 0.4)
 RETENTION_STEP = 0.005      # V
-CACHE = pathlib.Path("build") / "storage" / "mismatch"      # under the project root, where signoff starts a bench
 
 
 @dataclasses.dataclass(frozen=True)
@@ -58,22 +56,7 @@ LOOPS = {
                           {"GATE": "0", "D": "b"}, "Q"),
 }
 
-SUPPLIES = ("VDD", "VSS")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
 # netlists
-
-def subcircuit(text, cell):
-    """Ports and body lines of one .subckt in a netlist."""
-    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)\n(.*?)^\.ends", text)
-    if not match:
-        raise BenchError(f"the netlist has no .subckt {cell}")
-    return match.group(1).split(), match.group(2)
-
 
 def probe_netlist(text, cell, loop):
     """A copy of the cell whose storage nets are ports, so that the deck can force them."""
@@ -434,29 +417,6 @@ def retention_supply(run_at, low=RETENTION_RANGE[0], high=RETENTION_RANGE[1], to
 
 
 # command bench
-
-def context():
-    """Header, netlist, folder, supply and seed that signoff gives a command bench."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    return header, netlist, pathlib.Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), \
-        os.environ.get("SIGNOFF_SEED", "")
-
-
-def cards(header, text, cell, folder):
-    """The header trimmed to the cell's models, written into the run folder, its
-    text and the models."""
-    models = mismatch.used_models(subcircuit(text, cell)[1], cell)
-    trimmed = mismatch.trimmed(header.read_text(), models)
-    path = pathlib.Path(folder) / "cards.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(trimmed)
-    return path, trimmed, models
-
 
 def storage_sample(cell, header, netlist, folder, vdd, seed, cache=CACHE):
     loop = LOOPS[cell]

@@ -7,8 +7,6 @@ import shutil
 import subprocess
 import warnings
 
-import numpy
-
 # Lines of an ngspice log that void a run
 FAULTS = re.compile(r"(?i)(^\s*error|\berror:|timestep too small|singular matrix|"
                      r"no such vector|is not available|measure .*failed|failed!|could not find|"
@@ -82,6 +80,9 @@ def printed(text, names, where):
 
 def waveform(path, columns):
     """Columns of a wrdata file written with wr_singlescale: time and each vector."""
+    # numpy is imported here, because it costs about 0.1 s, and the write bench runs without it
+    import numpy
+
     path = pathlib.Path(path)
     if not path.is_file():
         raise SpiceError(f"{path}: ngspice wrote no data")
