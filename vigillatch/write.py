@@ -41,7 +41,7 @@ class Bit:
 
 BITS = {
     "vl_stbit_1": Bit("WL", {"BL": 1, "BL_N": 0}),
-    # A pulse-width search put a at 0.16 to 0.27 of the supply at the shortest
+    # A pulse-width search put a at 0.17 to 0.27 of the supply at the shortest
     # pulse that writes, at all five corners (doc/write.md)
     "vl_welatch_1": Bit("WE", {"D": 1}, share=0.25),
 }

@@ -32,6 +32,8 @@ Storage nodes are found by their Metal1 labels in the top cell. The checker prin
 
 `vigillatch/storage.py` measures each bit on its extracted netlist, one ngspice run for each Monte Carlo sample: the butterfly of its loop at VDD and at 0.20 V, a power-up ramp, and a release from both loop nets low and from both high. signoff calls it as the `stbit_storage` and `stbit_retention` benches and judges the hold SNM, power-up and retention rows with its figures. The same bench measures the kit's `sg13g2_dlhq_1` at 1.2 V as a reference that gates nothing. Each sampled run first shows that its model cards carry mismatch terms, and `vigillatch/mismatch.py` keeps that check under `build/storage/mismatch/`, keyed by the cards. `doc/storage.md` describes the method and the results, and `make test` prints every sample that misses a row, with its seed. `python -m vigillatch.samples BEFORE AFTER` compares the storage figures of two projects' signoff runs sample by sample.
 
+`vigillatch/write.py` times both writes of a bit in one transient for each sample, from the enable edge to the moment the bit holds the new value itself, and signoff judges the write-time rows with it as the `stbit_write` bench. `doc/write.md` gives the definition, the pulse-width search that confirms it and the results.
+
 ## Tools
 
 You need these on the PATH: Magic, KLayout with its Python module, ngspice, OpenSTA (`sta`, for a unit test that reads the Liberty back), and `signoff`, the sign-off command installed on the machine (`signoff help` describes it). The kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). The Makefile sets `PDK=ihp-sg13g2` for every tool it calls. The Python packages (numpy, liberty-parser and pytest) come from PyPI into `.venv`.

@@ -33,6 +33,7 @@ In the main configuration, spec took 375 s and faults 38 s of the 2-core run (12
 | Characterisation of `vl_inv_1`, one corner | 6.5 s | 2.3 s | the same |
 | Retention bisection of `vl_stbit_1` | 5 to 35 s | 6.8, 3.2 and 28.1 s (tt, ss, ff) | each run alone |
 | Retention bisection of `sg13g2_dlhq_1`, tt | | 3.5 s | one run alone |
+| Write sample of `vl_stbit_1` or `vl_welatch_1` | not built | 0.29 s in `signoff sim`, 0.27 to 0.34 s alone | the 400 samples of `signoff sim signoff/vigillatch.toml stbit_write` at commit 3690cd6 with two jobs, and 15 runs of one sample alone at ss, ff and sf (median), `doc/write.md` |
 
 A storage sample of `vl_stbit_1` spends its 0.74 s in three parts. ngspice takes 0.58 s: 0.07 s to load the trimmed hv cards, about 0.2 s for the power-up and release transient, and about 0.3 s for the DC path of 1,169 points. Python takes about 0.16 s, most of it importing numpy. The mismatch check now costs one cache read. The plan's line of 0.7 s is missed by about 0.1 s in CI, held back by the transient, whose 20 ns largest step keeps the IDD average in place, and by the Python start.
 
@@ -45,7 +46,7 @@ Estimates are marked. The other lines scale a measured unit by the plan's counts
 | Storage sample of `vl_stbit_1` or `vl_welatch_1` | 0.80 s | 2,000 | 26.7 | 23 |
 | Storage sample of the TI-ST bit (estimate: two more loops of DC path at 0.3 s each) | 1.4 s | 1,000 | 23.3 | 20 |
 | Storage sample of the kit latch | 0.80 s | 200 | 2.7 | 2 |
-| Write-time sample (estimate, not built) | 0.4 s | 1,800 | 12.0 | 12 |
+| Write-time sample | 0.29 s | 1,800 | 8.7 | 12 |
 | Critical-charge search (estimate, not built) | 40 s | 18 | 12.0 | 12 |
 | Retention bisections | 13 s on average | 12, and 3 of the kit latch | 2.8 | 3 |
 | Faults (the cut-feedback fault measured, the other three estimated alike) | 0.4 to 0.6 CPU-min | 4 | 1.6 | 4 |
@@ -53,13 +54,13 @@ Estimates are marked. The other lines scale a measured unit by the plan's counts
 | Characterisation, other cells (estimate) | 5 s | 27 | 2.3 | 5 |
 | signoff's drawn checks, logic and arcs, both configurations (estimate: 2.5 times today's) | | | 6.0 | 8 |
 | Build, extraction and unit tests | | | 1.0 | 2 |
-| Total parallel work | | | 103.2 | 106 |
+| Total parallel work | | | 99.9 | 106 |
 
 The serial work measured 78 s in the 2-core run (776 s of wall time against 1,396 CPU-s over two cores), most of it the unit tests. With the block flow (3 minutes, estimated) and more unit tests, it comes to about 5 minutes.
 
 | Machine | Parallel work | Serial work | Projected wall time |
 |---|---|---|---|
-| 2 cores | 51.6 min | 5 min | 56.6 min |
-| 8 cores | 12.9 min | 5 min | 17.9 min |
+| 2 cores | 50.0 min | 5 min | 55.0 min |
+| 8 cores | 12.5 min | 5 min | 17.5 min |
 
-The projection fits the plan's 106 CPU-minutes of parallel work and its 6 minutes of serial work, but on 2 cores it leaves only about 3 minutes under the limit. The storage samples hold it back. `vl_stbit_1` and `vl_welatch_1` are 3.7 CPU-minutes over their line at 0.80 s a sample, and the TI-ST sample is estimated 3.3 CPU-minutes over its line. The write and strike lines are plan figures with no bench behind them yet, and each is measured when its bench lands.
+The projection fits the plan's 106 CPU-minutes of parallel work and its 6 minutes of serial work, but on 2 cores it leaves only about 5 minutes under the limit. The storage samples hold it back. `vl_stbit_1` and `vl_welatch_1` are 3.7 CPU-minutes over their line at 0.80 s a sample, and the TI-ST sample is estimated 3.3 CPU-minutes over its line. The write line is measured at 0.29 s a sample, 3.3 CPU-minutes under its line. The strike line is a plan figure with no bench behind it yet, and it is measured when its bench lands.
