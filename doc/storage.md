@@ -6,6 +6,7 @@ The storage bench tells you how far a bit can be disturbed before it loses its s
 |---|---|---|
 | `stbit_storage` | `python -m vigillatch.storage vl_stbit_1` | `snm_min_vdd`, `snm_a_high_vdd`, `snm_a_low_vdd`, `power_up_ok`, `power_up_ramp_ok`, `release_low_ok`, `release_high_ok`, `idd_settled_na`, `retains_0v20`, `snm_0v20_mv` |
 | `stbit_retention` | `python -m vigillatch.storage --retention vl_stbit_1` | `vdd_min` |
+| `welatch_storage`, `welatch_retention` | the same for `vl_welatch_1` | the same |
 | `dlhq_storage`, `dlhq_retention` | the same for `sg13g2_dlhq_1` | the same |
 
 ## Loop under test
@@ -15,7 +16,10 @@ The bench copies the cell's extracted subcircuit and makes its storage nets port
 | Cell | Loop nets (A, B) | Inner nets forced in a release | Held pins |
 |---|---|---|---|
 | `vl_stbit_1` | `a`, `b` | `xa`, `ya`, `xb`, `yb` | WL low, BL at the level of B and BL_N at the level of A, so that each bit line opposes the node it writes |
+| `vl_welatch_1` | `a`, `b` | `xa`, `ya`, `xb`, `yb`, `fb` (the output of gate B ahead of the feedback gate) | WE low, which closes the feedback gate from `fb` to B and opens the write gate, and D at the level of B, so that D_N opposes B through the open write gate |
 | `sg13g2_dlhq_1` | `qint`, `qint_b` | `net8`, `net9` (the clocked feedback inverter) | GATE low, which turns on the clocked feedback inverter from `qint_b` to `qint` and turns off the input stage, and D at the level of `qint_b`, opposing `qint` |
+
+The deck joins the probe's storage nets to its own top-level nets by name, so a storage net must not share a name with a net that the deck draws for itself (the forcing levels, the held pins, the path variable and the release switches). The bench fails on such a cell. `vl_welatch_1` showed why: its `fb` was first tied to the forcing level of B, and the lobe read 0.
 
 The kit cell's nets come from its own layout, which signoff extracts with Magic. Its loop is `qint` through the inverter XP7/XN7 to `qint_b`, and back through the clocked inverter XP5, XP6, XN5 and XN6. Q follows `qint` in both cells.
 
