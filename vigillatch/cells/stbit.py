@@ -4,7 +4,7 @@ import math
 
 from vigillatch import row
 from vigillatch.circuit import Circuit, Mos, Port
-from vigillatch.layout import strip
+from vigillatch.layout import frame, strip
 from vigillatch.layout.placement import Placement, rect
 
 LENGTH = 0.45
@@ -63,24 +63,9 @@ def circuit(sizes=SIZES):
     return bit
 
 
-# wire heights in the guarded frame (centre lines)
-CUT = row.CONTACT
-LOW_BAND = round(row.STORE_NMOS_Y - row.POLY_CONTACT_TO_ACTIV - CUT, 3)     # cut under NMOS
-TOP_BAND = round(row.STORE_NMOS_Y + row.STORE_WN_MAX + row.POLY_CONTACT_TO_ACTIV, 3)
-PMOS_LOW_BAND = round(row.STORE_PMOS_Y - row.POLY_CONTACT_TO_ACTIV - CUT, 3)
-PMOS_TOP_BAND = round(row.STORE_PMOS_Y + row.STORE_WP_MAX + row.POLY_CONTACT_TO_ACTIV, 3)
-# Wires beside a contacted column keep M1.b from its endcap, so they sit off the cut rows
-BB = 0.62                                          # under the NMOS
-TB = 2.155                                         # over the NMOS
-TR = round(sum(row.RING_P_HIGH) / 2, 3)            # over the p+ ring
-BR = 4.03                                          # over the n+ ring
-PB = 4.38                                          # under the PMOS
-PT = 6.875                                         # over the PMOS
-RING_TAP_P = TR                                    # feedback drain taps, centred on ring sides
-RING_TAP_N = round(sum(row.RING_N_LOW) / 2, 3)
+# crossings of A and B in the empty PMOS area over the access devices
 CROSS_A = 4.90                                     # A crossing the middle
 CROSS_B = 6.16                                     # B crossing the middle
-JUMP = 0.54                                        # half height of a poly jumper
 
 # pins on tracks
 WL_TRACK = 5 * row.TRACK_PITCH                     # 2.10, lowest of five over the access gate
@@ -91,20 +76,14 @@ PIN_REACH = 0.09                                   # a bit-line pin may widen th
 Q_CLEAR = round(PAD_SHORT / 2 + row.M1_SPACE + row.M1_WIDTH / 2, 3)   # Q pin to the next wire
 
 
-def _track_after(x):
-    """First vertical Metal2 track at or right of x."""
-    return row.m2_tracks(x, x + row.M2_TRACK_PITCH)[0]
-
-
 def _place(cell, sizes, left):
     """Draw the bit with its p+ ring's outer side at x = left; returns the named positions."""
     wn, wp = sizes["n0"], sizes["p0"]
     y_n, y_p = row.STORE_NMOS_Y, row.STORE_PMOS_Y
     space = row.ACTIV_SPACE
-    ring_gap = round(row.RING_ACTIV + row.ACTIV_SPACE, 3)    # ring outer side to a device Activ
 
     # strips left of the access devices
-    x = left + ring_gap
+    x = left + frame.RING_GAP
     f1n = strip.strip(cell, "nmos", x, y_n, sizes["n2"], [("VDD", "far"), ("N2A",), ("XA", None)], LENGTH)
     x_q = round(f1n.columns["VDD"] - Q_CLEAR, 3)
     f1p = strip.strip(cell, "pmos", x + strip.FAR - strip.END, y_p, sizes["p2"],
@@ -122,7 +101,7 @@ def _place(cell, sizes, left):
     x_b = round(bl + strip.HALF + PIN_REACH + row.M1_SPACE + strip.HALF, 3)
     x_a = round(x_b + row.M1_WIDTH + row.M1_SPACE, 3)
     bl_n = x_a + strip.HALF + row.M1_SPACE + PIN_REACH + strip.HALF
-    x = round(bl_n - (row.CONTACT_IN_ACTIV + CUT / 2), 3)
+    x = round(bl_n - (row.CONTACT_IN_ACTIV + frame.CUT / 2), 3)
     rightn = strip.strip(cell, "nmos", x, y_n, wn,
                          [("BL_N", None), ("NB",), ("B", None), ("N1B",), ("XB", None), ("N0B",),
                           ("VSS", None)], LENGTH)
@@ -131,7 +110,7 @@ def _place(cell, sizes, left):
     x = rightn.activ.x1 + space
     f2n = strip.strip(cell, "nmos", x, y_n, sizes["n2"], [("XB", None), ("N2B",), ("VDD", "far")], LENGTH)
     f2p = strip.strip(cell, "pmos", x, y_p, sizes["p2"], [("YB", None), ("P2B",), ("VSS", None)], LENGTH)
-    right_ring = round(f2n.activ.x1 + ring_gap, 3)
+    right_ring = round(f2n.activ.x1 + frame.RING_GAP, 3)
     return {"x_q": x_q, "x_b": x_b, "x_a": x_a, "right_ring": right_ring,
             "f1n": f1n, "f1p": f1p, "mainn": mainn, "mainp": mainp,
             "rightn": rightn, "rightp": rightp, "f2n": f2n, "f2p": f2p}
@@ -153,7 +132,7 @@ def stbit_1(sizes=SIZES):
     cell = Placement("vl_stbit_1", sites=sites)
     spot = _place(cell, sizes, left)
     _wire(cell, sizes, spot)
-    _rings(cell, left, spot)
+    frame.rings(cell, left, spot["right_ring"], _busy(spot, "low"), _busy(spot, "high"))
     cell.draw_nwell()
     cell.draw_rails()
     return bit, cell
@@ -175,71 +154,71 @@ def _wire(cell, sizes, spot):
 
     # output inverter, looped round the left feedback strip
     q_n, q_p = mainn.columns["Q"], mainp.columns["Q"]
-    wire((q_n, mid_n), (q_n, BB), (x_q, BB), (x_q, PT), (q_p, PT), (q_p, mid_p))
+    wire((q_n, mid_n), (q_n, frame.BB), (x_q, frame.BB), (x_q, frame.PT), (q_p, frame.PT), (q_p, mid_p))
 
     # inner nodes of each gate
     for low, high, net, level, low_mid, high_mid in (
-            (f1n, mainn, "XA", TB, feedback_n, mid_n), (rightn, f2n, "XB", TB, mid_n, feedback_n),
-            (f1p, mainp, "YA", PB, feedback_p, mid_p), (rightp, f2p, "YB", PB, mid_p, feedback_p)):
+            (f1n, mainn, "XA", frame.TB, feedback_n, mid_n),
+            (rightn, f2n, "XB", frame.TB, mid_n, feedback_n),
+            (f1p, mainp, "YA", frame.PB, feedback_p, mid_p),
+            (rightp, f2p, "YB", frame.PB, mid_p, feedback_p)):
         left_x, right_x = low.columns[net], high.columns[net]
         wire((left_x, low_mid), (left_x, level), (right_x, level), (right_x, high_mid))
-        cell.label(net, _spot((left_x + right_x) / 2, level))
+        cell.label(net, frame.spot((left_x + right_x) / 2, level))
 
     # storage nodes to their own feedback gates, over the rings
     for node, nmos, pmos, feedback_nmos, feedback_pmos, gate_n, gate_p in (
             ("A", mainn, mainp, f1n, f1p, "N2A", "P2A"), ("B", rightn, rightp, f2n, f2p, "N2B", "P2B")):
         x = nmos.columns[node]
         wire((x, mid_n), (x, mid_p))
-        cell.label(node, _spot(x, Q_TRACK))
+        cell.label(node, frame.spot(x, Q_TRACK))
         gate = feedback_nmos.gates[gate_n]
-        wire((x, TR), (gate, TR), (gate, TB))
-        strip.gate_contact(cell, gate, TOP_BAND, y_n + sizes["n2"] + row.POLY_ENDCAP, LENGTH)
+        wire((x, frame.TR), (gate, frame.TR), (gate, frame.TB))
+        strip.gate_contact(cell, gate, frame.TOP_BAND, y_n + sizes["n2"] + row.POLY_ENDCAP, LENGTH)
         gate = feedback_pmos.gates[gate_p]
-        wire((x, BR), (gate, BR), (gate, PB))
-        strip.gate_contact(cell, gate, PMOS_LOW_BAND, y_p - row.POLY_ENDCAP, LENGTH)
+        wire((x, frame.BR), (gate, frame.BR), (gate, frame.PB))
+        strip.gate_contact(cell, gate, frame.PMOS_LOW_BAND, y_p - row.POLY_ENDCAP, LENGTH)
 
     # feedback drains to the rings, and the strips' own supplies to the rails
     for nmos, pmos in ((f1n, f1p), (f2n, f2p)):
         x = nmos.columns["VDD"]
-        wire((x, feedback_n), (x, RING_TAP_N))
-        strip.cut(cell, "hvnsc", x, RING_TAP_N)
+        wire((x, feedback_n), (x, frame.RING_TAP_N))
+        strip.cut(cell, "hvnsc", x, frame.RING_TAP_N)
         x = pmos.columns["VSS"]
-        wire((x, feedback_p), (x, RING_TAP_P))
-        strip.cut(cell, "hvpsc", x, RING_TAP_P)
+        wire((x, feedback_p), (x, frame.RING_TAP_P))
+        strip.cut(cell, "hvpsc", x, frame.RING_TAP_P)
     for nmos, pmos in ((mainn, mainp), (rightn, rightp)):
         wire((nmos.columns["VSS"], mid_n), (nmos.columns["VSS"], 0.0))
         wire((pmos.columns["VDD"], mid_p), (pmos.columns["VDD"], row.HEIGHT))
 
     # input gates of each half on poly bars under the NMOS and over the PMOS
-    low = (LOW_BAND - band, LOW_BAND + CUT + band)
-    high = (PMOS_TOP_BAND - band, PMOS_TOP_BAND + CUT + band)
+    low = (frame.LOW_BAND - band, frame.LOW_BAND + frame.CUT + band)
+    high = (frame.PMOS_TOP_BAND - band, frame.PMOS_TOP_BAND + frame.CUT + band)
     for nmos, pmos, gates_n, gates_p, entry_n, entry_p in (
             (mainn, mainp, ("NQ", "N0A", "N1A"), ("PQ", "P0A", "P1A"), "N1A", "P1A"),
             (rightn, rightp, ("N1B", "N0B"), ("P1B", "P0B"), "N1B", "P1B")):
         strip.join_gates(cell, [nmos.gates[name] for name in gates_n], LENGTH, y_n, *low)
-        strip.gate_contact(cell, nmos.gates[entry_n], LOW_BAND, low[1], LENGTH)
+        strip.gate_contact(cell, nmos.gates[entry_n], frame.LOW_BAND, low[1], LENGTH)
         strip.join_gates(cell, [pmos.gates[name] for name in gates_p], LENGTH, y_p + wp, *high)
-        strip.gate_contact(cell, pmos.gates[entry_p], PMOS_TOP_BAND, high[0], LENGTH)
+        strip.gate_contact(cell, pmos.gates[entry_p], frame.PMOS_TOP_BAND, high[0], LENGTH)
 
     # cross the middle: B down the left feedthrough, A down the right one
-    wire((mainn.gates["N1A"], BB), (x_b, BB))
-    wire((mainp.gates["P1A"], PT), (x_b, PT))
-    wire((x_a, BB), (rightn.gates["N1B"], BB))
-    wire((x_a, PT), (rightp.gates["P1B"], PT))
+    wire((mainn.gates["N1A"], frame.BB), (x_b, frame.BB))
+    wire((mainp.gates["P1A"], frame.PT), (x_b, frame.PT))
+    wire((x_a, frame.BB), (rightn.gates["N1B"], frame.BB))
+    wire((x_a, frame.PT), (rightp.gates["P1B"], frame.PT))
     wire((mainp.columns["A"], CROSS_A), (x_a, CROSS_A))
     wire((rightp.columns["B"], CROSS_B), (x_b, CROSS_B))
     for x, crossing in ((x_b, CROSS_A), (x_a, CROSS_B)):
-        reach = JUMP - band - CUT / 2
-        cell.paint("poly", rect(x - CUT / 2 - band, crossing - JUMP, x + CUT / 2 + band, crossing + JUMP))
-        strip.cut(cell, "pc", x, crossing - reach)
-        strip.cut(cell, "pc", x, crossing + reach)
-        wire((x, BB), (x, crossing - reach))
-        wire((x, crossing + reach), (x, PT))
+        bottom, top = frame.jumper(cell, x, crossing)
+        wire((x, frame.BB), (x, bottom))
+        wire((x, top), (x, frame.PT))
 
     # write port: word line on a poly bar over the access gates
     gate_a, gate_b = mainn.gates["NA"], rightn.gates["NB"]
-    strip.join_gates(cell, [gate_a, gate_b], LENGTH, y_n + wn, TOP_BAND - band, TOP_BAND + CUT + band)
-    strip.gate_contact(cell, gate_a, TOP_BAND, TOP_BAND - band, LENGTH)
+    strip.join_gates(cell, [gate_a, gate_b], LENGTH, y_n + wn,
+                     frame.TOP_BAND - band, frame.TOP_BAND + frame.CUT + band)
+    strip.gate_contact(cell, gate_a, frame.TOP_BAND, frame.TOP_BAND - band, LENGTH)
     pitch = row.TRACK_PITCH
     cell.pin("WL", rect(gate_a - PAD_LONG / 2, WL_TRACK - PAD_SHORT / 2,
                         gate_a + PAD_LONG / 2, Q_TRACK + pitch + PAD_SHORT / 2), "input")
@@ -251,7 +230,7 @@ def _wire(cell, sizes, spot):
         cell.pin(name, rect(x0, BL_TRACK - PAD_LONG / 2, x1, BL_TRACK + pitch + PAD_LONG / 2), "input")
 
     # output pin off the loop, two rows between the rings and left of the feedback drains
-    track = _track_after(row.SIDE_KEEPOUT + PAD_SHORT / 2)
+    track = frame.track_after(row.SIDE_KEEPOUT + PAD_SHORT / 2)
     cell.pin("Q", rect(track - PAD_SHORT / 2, Q_TRACK - pitch - PAD_LONG / 2,
                        x_q + strip.HALF, Q_TRACK + PAD_LONG / 2), "output")
 
@@ -260,7 +239,7 @@ def _frame(sizes):
     """Ring offset that puts the access gate on a Metal2 track, and the width in sites."""
     spot = _place(Placement("probe", sites=1), sizes, 0.0)
     gate = spot["mainn"].gates["NA"]
-    left = round(_track_after(gate + row.RING_SIDE_INSET) - gate, 3)
+    left = round(frame.track_after(gate + row.RING_SIDE_INSET) - gate, 3)
     width = spot["right_ring"] + left + row.RING_SIDE_INSET
     return left, math.ceil(round(width / row.SITE_WIDTH, 6))
 
@@ -269,11 +248,6 @@ def positions(sizes=SIZES):
     """Strips and feedthroughs of the drawn bit, for tests that compare the layout."""
     left, sites = _frame(sizes)
     return _place(Placement("probe", sites=sites), sizes, left)
-
-
-def _spot(x, y):
-    """A small Metal1 box for a text label."""
-    return rect(x - 0.05, y - 0.05, x + 0.05, y + 0.05)
 
 
 def _nearest_track(x, toward):
@@ -288,31 +262,6 @@ def _nearest_track(x, toward):
     return min(tracks, key=lambda track: abs(track - x))
 
 
-def _rings(cell, left, spot):
-    """Both guard rings, contacted to their rails except where wires run beside them."""
-    right = spot["right_ring"]
-    side = row.RING_ACTIV
-    for diff, contact, low, high, rail_y, busy in (
-            ("hvpsd", "hvpsc", row.RING_P_LOW, row.RING_P_HIGH, 0.0, _busy(spot, "low")),
-            ("hvnsd", "hvnsc", row.RING_N_LOW, row.RING_N_HIGH, row.HEIGHT, _busy(spot, "high"))):
-        cell.paint(diff, rect(left, low[0], right, low[1]))
-        cell.paint(diff, rect(left, high[0], right, high[1]))
-        cell.paint(diff, rect(left, low[0], left + side, high[1]))
-        cell.paint(diff, rect(right - side, low[0], right, high[1]))
-
-        # contact the rail side where no wire runs inside it
-        edge = low if rail_y == 0.0 else high
-        inner = row.CONTACT_IN_ACTIV
-        for x0, x1 in _free(left + inner, right - inner, busy):
-            if x1 - x0 < row.CONTACT - 1e-9:
-                continue
-            cuts = cell.paint(contact, rect(x0, edge[0] + inner, x1, edge[1] - inner))
-            if rail_y == 0.0:
-                cell.paint("metal1", rect(cuts.x0, rail_y, cuts.x1, cuts.y1 + row.M1_ENDCAP))
-            else:
-                cell.paint("metal1", rect(cuts.x0, cuts.y0 - row.M1_ENDCAP, cuts.x1, rail_y))
-
-
 def _busy(spot, side):
     """x spans of the wires that run along the inside of a ring's rail side."""
     mainn, rightn = spot["mainn"], spot["rightn"]
@@ -323,18 +272,3 @@ def _busy(spot, side):
     right_strip = rightn if side == "low" else spot["rightp"]
     q = left_strip.columns["Q"]
     return [(x_q, q), (left_strip.gates[entry], x_b), (x_a, right_strip.gates[other])]
-
-
-def _free(x0, x1, busy):
-    """Parts of [x0, x1] that keep M1.b plus a wire's half width from every busy span."""
-    keep = row.M1_SPACE + strip.HALF + 0.1
-    spans = sorted((a - keep, b + keep) for a, b in busy)
-    pieces = []
-    start = x0
-    for a, b in spans:
-        if a > start:
-            pieces.append((row.snap(start), row.snap(min(a, x1))))
-        start = max(start, b)
-    if start < x1:
-        pieces.append((row.snap(start), row.snap(x1)))
-    return [(a, b) for a, b in pieces if b > a]

@@ -16,18 +16,24 @@ COLUMN = round(row.CONTACT_TO_GATE + row.CONTACT / 2, 3)                        
 
 @dataclass
 class Strip:
-    """Positions of one drawn strip: contact columns and gates by name."""
+    """Positions of one drawn strip: contact columns and gates by name.
+
+    places lists every column in order as (net, x, middle of its contacts), for
+    strips that hold one net in two columns."""
     activ: object
     columns: dict = field(default_factory=dict)
     gates: dict = field(default_factory=dict)
+    places: list = field(default_factory=list)
 
 
 def strip(cell, kind, x0, y0, width, items, length):
     """Draw a strip of gates in series on one Activ from x0, y0 to y0 + width.
 
     items alternates diffusions and gates, starting and ending with a diffusion.
-    A diffusion is (net, mode), where mode "far" widens an end diffusion so that its
-    contact column stands a whole wire pitch away from the gate. Every gate is (name,).
+    A diffusion is (net, mode) or (net, mode, span), where mode "far" widens an end
+    diffusion so that its contact column stands a whole wire pitch away from the gate,
+    and span (low, high) contacts only that part of the Activ's height, so that a wire
+    can cross the rest. Every gate is (name,).
     """
     diff, contact = KINDS[kind]
     if len(items) % 2 == 0:
@@ -43,7 +49,11 @@ def strip(cell, kind, x0, y0, width, items, length):
             cell.paint("poly", rect(x, y0 - row.POLY_ENDCAP, x + length, y0 + width + row.POLY_ENDCAP))
             x += length
             continue
-        net, mode = item
+        net, mode = item[:2]
+        low, high = item[2] if len(item) > 2 else (y0, y0 + width)
+        if low < y0 - 1e-9 or high > y0 + width + 1e-9 or high - low < row.CONTACT + 2 * row.CONTACT_IN_ACTIV - 1e-9:
+            raise ValueError(f"{cell.name}: contacts of {net} from {low} to {high} do not fit "
+                             f"one cut inside the Activ from {y0} to {y0 + width}")
         first = position == 0
         last = position == count - 1
         if first or last:
@@ -58,10 +68,11 @@ def strip(cell, kind, x0, y0, width, items, length):
         else:
             centre = x + COLUMN
         drawn.columns[net] = centre
-        cell.paint(contact, rect(centre - row.CONTACT / 2, y0 + row.CONTACT_IN_ACTIV,
-                                 centre + row.CONTACT / 2, y0 + width - row.CONTACT_IN_ACTIV))
+        drawn.places.append((net, centre, (low + high) / 2))
+        cell.paint(contact, rect(centre - row.CONTACT / 2, low + row.CONTACT_IN_ACTIV,
+                                 centre + row.CONTACT / 2, high - row.CONTACT_IN_ACTIV))
         reach = row.CONTACT_IN_ACTIV - row.M1_ENDCAP
-        cell.paint("metal1", rect(centre - row.CONTACT / 2, y0 + reach, centre + row.CONTACT / 2, y0 + width - reach))
+        cell.paint("metal1", rect(centre - row.CONTACT / 2, low + reach, centre + row.CONTACT / 2, high - reach))
         x += size
     drawn.activ = cell.paint(diff, rect(x0, y0, x, y0 + width))
     return drawn
