@@ -1,6 +1,6 @@
 # Cell registry
 
-from vigillatch.cells import fill, inv, stbit, tap
+from vigillatch.cells import fill, inv, stbit, tap, welatch
 from vigillatch.logic import Logic
 
 CELLS = {
@@ -9,11 +9,13 @@ CELLS = {
     "vl_fill_1": lambda: fill.fill("vl_fill_1", 1),
     "vl_fill_2": lambda: fill.fill("vl_fill_2", 2),
     "vl_stbit_1": stbit.stbit_1,
+    "vl_welatch_1": welatch.welatch_1,
 }
 
 # storage bits: the specification's name of each and the labels of its two halves
 BITS = {
     "vl_stbit_1": ("stbit", stbit.HALVES),
+    "vl_welatch_1": ("welatch", welatch.HALVES),
 }
 
 
@@ -30,6 +32,7 @@ LOGIC = {
     "vl_fill_1": Logic(physical="fill"),
     "vl_fill_2": Logic(physical="fill"),
     "vl_stbit_1": Logic.for_latch("WL", "BL", "Q", nodes=("A", "B"), complement="BL_N"),
+    "vl_welatch_1": Logic.for_latch("WE", "D", "Q", nodes=("A", "B")),
 }
 
 
