@@ -238,3 +238,25 @@ def test_other_spice_error_is_not_run_again(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "run", fake_run)
     with pytest.raises(ngspice.SpiceError):
         storage.simulate(lambda steps, method, windowed: (method, None), lambda log, where, path, steps: where, tmp_path)
+
+
+def test_each_supply_takes_its_own_tolerance_in_one_file():
+    path = storage.dc_path(LOOP, [(3.3, storage.WINDOWED), (0.2, storage.COARSE_ONLY)])
+    commands = storage.path_commands(LOOP, path, 250)
+    print("\n".join(commands))
+    sweeps = [line for line in commands if line.startswith("dc ")]
+    tolerances = [line for line in commands if line.startswith("option ")]
+    assert len(sweeps) == 2
+    assert tolerances == ["option gmin=1e-18 abstol=1e-16", "option gmin=1e-18 abstol=1e-18"]
+    low_start = path.supplies[1][0]
+    assert sweeps[0] == f"dc vs 0 {low_start - 0.004:g} 0.004"
+    assert sweeps[1] == f"dc vs {low_start:g} {path.s + 0.004:g} 0.004"
+    assert commands.index("set appendwrite") > commands.index(sweeps[1])
+    assert sum(line.startswith("wrdata path.txt") for line in commands) == 2
+
+
+def test_a_low_supply_alone_keeps_the_tight_tolerance():
+    path = storage.dc_path(LOOP, [(0.15, storage.UNIFORM)])
+    commands = storage.path_commands(LOOP, path, 250)
+    assert commands[0] == "option gmin=1e-18 abstol=1e-18"
+    assert "set appendwrite" not in commands

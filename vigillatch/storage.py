@@ -91,6 +91,7 @@ class Path:
         self.points = {name: [(TRANSIENT_S, 0.0), (0.0, value)] for name, value in start.items()}
         self.curves = {}
         self.windows = {}
+        self.supplies = []          # (s at which the curves of a supply begin, its VDD)
 
     def segment(self, length, name=None, **targets):
         start = self.s
@@ -152,6 +153,7 @@ def dc_path(loop, supplies):
         if level != first:
             path.segment(HANDOVER, **held_levels(loop, path.levels["vdd"], 1))
             path.segment(RESUPPLY, vdd=level, fa=level, **held_levels(loop, level, 1))
+        path.supplies.append((path.s, level))
         prefix = f"{level * 1e3:.1f}mV_"
 
         # A high: A down reading B, back up, hand over to B, B up reading A; then the same from A low
@@ -225,7 +227,12 @@ ITERATIONS = ".option itl1=500 itl2=500 rshunt=1e18 method={method}"
 # A cold power-up can stall in either integration method, so a stalled transient
 # is run again once with the other
 METHODS = ("gear", "trap")
-DC_TOLERANCES = "option gmin=1e-18 abstol=1e-18"
+# Above LOW_SUPPLY the abstol is 1e-16 A, because at 1e-18 A Newton failed at ordinary
+# points of vl_welatch_1 at tt and ss and fell back to a transient operating point
+# that stalled. Every current that sets a level there is far above 1e-16 A.
+DC_TOLERANCES = "option gmin=1e-18 abstol={abstol:g}"
+LOW_SUPPLY = 1.0            # V
+ABSTOL = {"low": 1e-18, "high": 1e-16}      # A
 FALLBACKS = ("starting source stepping", "transient op started", "warning: singular matrix")
 
 
@@ -299,9 +306,20 @@ def release_lines(loop, vdd):
 
 
 def path_commands(loop, path, steps):
+    """One DC sweep for the curves of each supply, with that supply's abstol, appended
+    to one file. Each sweep starts with the forced node at a rail."""
     a, b = loop.nodes
-    return [DC_TOLERANCES, f"dc vs 0 {path.s + 1 / steps:g} {1 / steps:g}",
-            f"wrdata path.txt v(s) v({a}) v({b}) v(vdd)"]
+    step = 1 / steps
+    starts = [0.0] + [start for start, _ in path.supplies[1:]]
+    ends = [start - step for start in starts[1:]] + [path.s + step]
+    lines = []
+    for number, ((start, end), (_, level)) in enumerate(zip(zip(starts, ends), path.supplies)):
+        lines += [DC_TOLERANCES.format(abstol=ABSTOL["low" if level < LOW_SUPPLY else "high"]),
+                  f"dc vs {start:g} {end:g} {step:g}"]
+        if number:
+            lines.append("set appendwrite")
+        lines.append(f"wrdata path.txt v(s) v({a}) v({b}) v(vdd)")
+    return lines
 
 
 def sample_deck(header_path, probe, ports, loop, cell, vdd, steps=STEPS, method=METHODS[0], windowed=True):
