@@ -281,3 +281,37 @@ def test_bench_fails_a_netlist_of_another_cell(tmp_path, monkeypatch, capsys, li
     status, out = bench(tmp_path, monkeypatch, capsys, NETLIST.replace("gd_bit", "vl_inv_1"))
     assert status == 1
     assert out == ""
+
+
+@pytest.fixture
+def two_bits(monkeypatch):
+    """Two bits of the test library whose figures have names of their own."""
+    bits = {CELL: ("stbit", HALVES), "gd_two": ("welatch", HALVES)}
+    monkeypatch.setattr(cells, "BITS", bits, raising=False)
+    return bits
+
+
+def test_bench_prints_a_figure_for_each_bit(tmp_path, monkeypatch, capsys, two_bits):
+    cases.draw_bit(tmp_path / f"{CELL}.gds", nmos_spacing=2.94, pmos_spacing=3.0)
+    cases.draw_bit(tmp_path / "gd_two.gds", cell="gd_two", nmos_spacing=2.2, pmos_spacing=2.6)
+    netlist = NETLIST + NETLIST.replace("gd_bit", "gd_two")
+    status, out = bench(tmp_path, monkeypatch, capsys, netlist)
+    assert status == 0
+    assert out == "spacing_stbit_um = 2.940\nspacing_welatch_um = 2.200\n"
+
+
+@pytest.mark.parametrize("broken", [CELL, "gd_two"])
+def test_bench_fails_when_either_of_two_bits_fails(tmp_path, monkeypatch, capsys, two_bits, broken):
+    for name in (CELL, "gd_two"):
+        cases.draw_bit(tmp_path / f"{name}.gds", cell=name, p_gap=name == broken)
+    status, out = bench(tmp_path, monkeypatch, capsys, NETLIST + NETLIST.replace("gd_bit", "gd_two"))
+    assert status == 1
+    assert out == "spacing_stbit_um = 2.500\nspacing_welatch_um = 2.500\n"
+
+
+def test_bench_fails_two_bits_that_share_a_figure(tmp_path, monkeypatch, capsys, library):
+    for name in (CELL, "gd_gap"):
+        cases.draw_bit(tmp_path / f"{name}.gds", cell=name)
+    status, out = bench(tmp_path, monkeypatch, capsys, NETLIST + NETLIST.replace("gd_bit", "gd_gap"))
+    assert status == 1
+    assert out == ""

@@ -381,7 +381,7 @@ def spice_nets(path):
 
 
 def bench(gds_dir):
-    """Check the bit of SIGNOFF_NETLIST and print its spacing figure alone on stdout."""
+    """Check each bit of SIGNOFF_NETLIST and print the spacing figures alone on stdout."""
     def fail(text):
         say(f"guard: {text}", sys.stderr)
         return 1
@@ -398,26 +398,35 @@ def bench(gds_dir):
     except GuardError as error:
         return fail(str(error))
 
-    # find the bit by its subcircuit name
+    # find the bits by their subcircuit names
     found = [name for name in bits if name.lower() in circuits]
-    if len(found) != 1:
-        return fail(f"{netlist} holds {len(found)} bits of the library, not one: {sorted(circuits)}")
-    cell = found[0]
-    bit, halves = bits[cell]
-    say(f"guard: {cell} ({bit}) from {netlist}", sys.stderr)
+    if not found:
+        return fail(f"{netlist} holds no bit of the library: {sorted(circuits)}")
+    named = [bits[cell][0] for cell in found]
+    if len(set(named)) != len(named):
+        return fail(f"{netlist} holds {found}, whose spacing figures would share a name ({named})")
 
-    # storage labels in the extracted netlist
-    nets = circuits[cell.lower()]
-    absent = [name for half in halves for name in half if name.lower() not in nets]
-    if absent:
-        return fail(f"{cell}: storage nets {absent} are not in {netlist}")
+    status = 0
+    for cell in found:
+        bit, halves = bits[cell]
+        say(f"guard: {cell} ({bit}) from {netlist}", sys.stderr)
 
-    entry = check_named(cell, bits, gds_dir)
-    for line in entry.get("messages", [entry.get("error")]):
-        say(line, sys.stderr)
-    if "spacing" in entry:
-        say(f"spacing_{bit}_um = {entry['spacing']['um']:.3f}")
-    return 0 if entry["verdict"] == "pass" else 1
+        # storage labels in the extracted netlist
+        nets = circuits[cell.lower()]
+        absent = [name for half in halves for name in half if name.lower() not in nets]
+        if absent:
+            say(f"guard: {cell}: storage nets {absent} are not in {netlist}", sys.stderr)
+            status = 1
+            continue
+
+        entry = check_named(cell, bits, gds_dir)
+        for line in entry.get("messages", [entry.get("error")]):
+            say(line, sys.stderr)
+        if "spacing" in entry:
+            say(f"spacing_{bit}_um = {entry['spacing']['um']:.3f}")
+        if entry["verdict"] != "pass":
+            status = 1
+    return status
 
 
 def main(argv=None):
@@ -427,11 +436,11 @@ def main(argv=None):
     parser.add_argument("--gds-dir", default="build/gds", help="folder of CELL.gds")
     parser.add_argument("--report", default="build/guard/report.json", help="JSON report to write")
     parser.add_argument("--bench", action="store_true",
-                        help="signoff bench: check the bit of $SIGNOFF_NETLIST and print its figure")
+                        help="signoff bench: check the bits of $SIGNOFF_NETLIST and print their figures")
     args = parser.parse_args(argv)
     if args.bench:
         if args.cells:
-            parser.error("--bench takes its cell from SIGNOFF_NETLIST")
+            parser.error("--bench takes its cells from SIGNOFF_NETLIST")
         return bench(args.gds_dir)
     return check_library(args.cells, args.gds_dir, args.report)
 

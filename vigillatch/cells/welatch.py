@@ -74,9 +74,10 @@ ABOVE = round(CROSS_B + CLEAR, 3)
 SPACING = 2.20                  # A's drains to the nearest diffusion of B's half (G3)
 JUMPER_PITCH = 0.48             # feedthroughs whose jumpers overlap in height keep Gat.b
 WIRE_PITCH = round(row.M1_WIDTH + row.M1_SPACE, 3)
-# Gate B's input contact sits in the Activ gap left of its VSS drop, clear of the
-# column beside it by M1.b across the corner
-PAD_GAP = 0.345
+# Gate B's inputs are contacted in the Activ gap left of its VSS drop, so the XB column
+# beside that contact is cut back to keep M1.b above it
+PAD_TOP = round(frame.LOW_BAND + frame.CUT + row.M1_ENDCAP, 3)
+XB_LOW = round(PAD_TOP + row.M1_SPACE - (row.CONTACT_IN_ACTIV - row.M1_ENDCAP), 3)
 PAD_LONG, PAD_SHORT = row.VIA1_PAD
 Q_CLEAR = round(PAD_SHORT / 2 + row.M1_SPACE + row.M1_WIDTH / 2, 3)
 PIN_CLEAR = round(row.M1_WIDTH / 2 + row.M1_SPACE, 3)     # pin edge to the centre of another wire
@@ -122,12 +123,13 @@ def _place(cell, sizes, left):
     x_b = round(edge + row.POLY_TO_ACTIV + frame.CUT / 2 + row.CONTACT_IN_POLY, 3)
     x_a = round(x_b + JUMPER_PITCH, 3)
     x = round(edge + SPACING - strip.FAR - LENGTH, 3)
-    f2n = strip.strip(cell, "nmos", x, y_n, sizes["n2"], [("VDD", "far"), ("N2B",), ("XB", None)], LENGTH)
+    f2n = strip.strip(cell, "nmos", x, y_n, sizes["n2"],
+                      [("VDD", "far"), ("N2B",), ("XB", None, (XB_LOW, y_n + sizes["n2"]))], LENGTH)
     f2p = strip.strip(cell, "pmos", x + strip.FAR - strip.END, y_p, sizes["p2"],
                       [("VSS", None, below), ("P2B",), ("YB", None, below)], LENGTH)
 
     # gate B, both transmission gates and the D inverter, on one strip each
-    x = round(f2n.activ.x1 + PAD_GAP, 3)
+    x = round(f2n.activ.x1 + space, 3)
     rightn = strip.strip(cell, "nmos", x, y_n, wn,
                          [("VSS", None), ("N0B",), ("XB", None), ("N1B",), ("FB", None), ("NFB",),
                           ("B", None), ("NWR",), ("D_N", None), ("ND",), ("VSS", None)], LENGTH)
@@ -224,7 +226,7 @@ def _wire(cell, sizes, spot):
     # inner nodes of each gate
     for start, end, net, level, start_y, end_y in (
             (f1n.columns["XA"], mainn.columns["XA"], "XA", frame.TB, feedback_n, mid_n),
-            (f2n.columns["XB"], rightn.columns["XB"], "XB", frame.TB, feedback_n, mid_n),
+            (f2n.columns["XB"], rightn.columns["XB"], "XB", frame.TB, f2n.places[-1][2], mid_n),
             (f1p.columns["YA"], mainp.columns["YA"], "YA", frame.PB, feedback_p, mid_p),
             (f2p.columns["YB"], rightp.columns["YB"], "YB", frame.PB, low_p, low_p)):
         wire((start, start_y), (start, level), (end, level), (end, end_y))
