@@ -105,3 +105,13 @@ def test_partly_contacted_column_must_hold_a_cut():
     for span in ((y0, y0 + shortest - 0.005), (y0 - 0.005, y0 + 0.5), (y0 + width - 0.5, y0 + width + 0.005)):
         with pytest.raises(ValueError, match="one cut"):
             strip.strip(cell, "pmos", 0.5, y0, width, [("S", None, span), ("G",), ("D", None)], welatch.LENGTH)
+
+
+def test_rings_keep_the_side_inset_on_both_sides():
+    _, placement = cells.describe("vl_welatch_1")
+    rings = [box for layer, box in placement.shapes if layer in ("hvpsd", "hvnsd")]
+    left = min(box.x0 for box in rings)
+    right = placement.width - max(box.x1 for box in rings)
+    print(f"ring Activ {left:.3f} um from the left side and {right:.3f} um from the right")
+    assert min(left, right) >= row.RING_SIDE_INSET - 1e-9
+    assert row.RING_SIDE_INSET == row.TIE_INSET

@@ -134,4 +134,4 @@ RING_N_LOW = (PMOS_BOTTOM_MIN, round(PMOS_BOTTOM_MIN + RING_ACTIV, 3))         #
 STORE_PMOS_Y = round(RING_N_LOW[1] + GATE_CONTACT_BAND, 3)                     # PMOS Activ bottom
 RING_N_HIGH = (round(HEIGHT - TIE_INSET - RING_ACTIV, 3), round(HEIGHT - TIE_INSET, 3))
 STORE_WP_MAX = round(RING_N_HIGH[0] - GATE_CONTACT_BAND - STORE_PMOS_Y, 3)     # 1.995
-RING_SIDE_INSET = 0.15           # ring Activ from a cell side, so neighbours keep pSD.d and Act.b
+RING_SIDE_INSET = TIE_INSET       # ring Activ from a cell side, so a mirrored neighbour keeps pSD.b
