@@ -14,7 +14,7 @@ Each cell is described in Python as a circuit and a placement. The circuit gives
 | `vl_fill_2` | fill | 2 | 0.96 x 7.56 |
 | `vl_stbit_1` | latch bit, Q follows BL while WL is high | 26 | 12.48 x 7.56 |
 
-`vl_stbit_1` is the array bit: two cross-coupled classical Schmitt triggers inside a p+ and an n+ guard ring, written from the complementary bit lines BL and BL_N, with an output inverter to Q. `doc/stbit.md` describes it. The write-enabled bit, the TI-ST bit, the other drives, the tie cells and the read-port driver are not built yet. `signoff/pending` lists every part of the plan that is still missing.
+`vl_stbit_1` is the array bit: two cross-coupled classical Schmitt triggers inside a p+ and an n+ guard ring, written from the complementary bit lines BL and BL_N, with an output inverter to Q. `doc/stbit.md` describes it. `vl_welatch_1` is the write-enabled bit: the same storage pair, written from D through a transmission gate while WE is high, with its own D and WE inverters. `doc/welatch.md` describes its layout, and its storage and timing are not measured yet. The TI-ST bit, the other drives, the tie cells and the read-port driver are not built yet. `signoff/pending` lists every part of the plan that is still missing.
 
 ## Guard rules
 
@@ -26,7 +26,7 @@ The project's own guard rules are checked on every bit's GDS by `vigillatch/guar
 | G2 | A continuous, contacted n+ ring on VDD encloses every PMOS of the storage pair. |
 | G3 | Diffusions of storage nodes that hold opposite levels stand at least the specification's distance apart (2.0 um). |
 
-Storage nodes are found by their Metal1 labels in the top cell. The checker prints each rule per cell and each bit's node spacing, writes `build/guard/report.json`, and exits non-zero on a violation, an unreadable GDS, a missing label or a bit with no storage nodes. The same checker is the command of the `guard` bench, which gives signoff the `node_spacing_*` figures.
+Storage nodes are found by their Metal1 labels in the top cell. The checker prints each rule per cell and each bit's node spacing, writes `build/guard/report.json`, and exits non-zero on a violation, an unreadable GDS, a missing label or a bit with no storage nodes. The same checker is the command of the `guard` bench, which holds every bit and gives signoff one `node_spacing_*` figure for each.
 
 ## Storage bench
 
@@ -61,4 +61,4 @@ Every generator writes only under `build/`. After you change a cell, run `make v
 | `signoff/` | signoff configurations, the specification and the pending list |
 | `benches/` | signoff benches, the schematic sizing benches (`benches/sizing/`) and the review probes |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | row study, design review, timing models, the kit comparison and the bit's description and sizing |
+| `doc/` | row study, design review, timing models, the kit comparison and the bits' descriptions and sizing |
