@@ -67,7 +67,7 @@ PIN_TRACK = 8 * row.TRACK_PITCH                           # 3.36, D and WE betwe
 Q_TRACKS = (12 * row.TRACK_PITCH, 13 * row.TRACK_PITCH)   # 5.04 and 5.46, Q in the PMOS row
 
 # PMOS columns that B passes are contacted only below or above its wire
-CLEAR = round(row.M1_WIDTH / 2 + row.M1_SPACE + row.CONTACT_IN_ACTIV - row.M1_ENDCAP, 3)
+CLEAR = round(row.M1_WIDTH / 2 + row.M1_SPACE - (row.CONTACT_IN_ACTIV - row.M1_ENDCAP), 3)
 BELOW = round(CROSS_B - CLEAR, 3)
 ABOVE = round(CROSS_B + CLEAR, 3)
 
