@@ -50,7 +50,7 @@ The output inverter loops round gate A's feedback strip as in `vl_stbit_1`. The 
 
 Metal1 text labels name A, B, XA, XB, YA, YB, FB, WE_N and D_N in the top cell, so that the guard checker and the benches can find them.
 
-The figures below come from `signoff run signoff/vigillatch.toml --only drc,abutment,lvs,pex,lef,original -j 2`, `python -m vigillatch.guard` and `signoff sim signoff/vigillatch.toml guard`, all run on commit 57a9b75.
+The figures below come from `signoff run signoff/vigillatch.toml --only drc,abutment,lvs,pex,lef,original -j 2`, `python -m vigillatch.guard` and `signoff sim signoff/vigillatch.toml guard`, all run on commit 623e52b.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -60,7 +60,7 @@ The figures below come from `signoff run signoff/vigillatch.toml --only drc,abut
 | Node spacing (G3) | 2.200 um, A to XB (A's drains to the far edge of N2B's gate, as placed) | guard checker, `node_spacing_welatch` (limit 2.0 um) |
 | Guard rings (G1, G2) | pass | guard checker |
 | DRC, abutment, LVS, PEX, LEF, original | pass, 22 devices and 5 ports matched | signoff |
-| Wiring capacitance | 22.17 fF | signoff's `pex` figure `vl_welatch_1.wiring_fF` |
+| Wiring capacitance | 22.23 fF | signoff's `pex` figure `vl_welatch_1.wiring_fF` |
 
 In the skewed configuration the bit fails NW.e1 alone, as `vl_stbit_1` does, because kind analog checks it without the taps that give it its neighbours' NWell. `signoff/pending` lists that row, and the main configuration's `drc`, which places taps beside it, passes.
 
