@@ -468,4 +468,280 @@ library (vigillatch_ff) {
       data_in : "BL";
     }
   }
+  cell (vl_welatch_1) {
+    area : 108.864;
+    cell_leakage_power : 17.6736;
+    leakage_power () {
+      value : 12.4786;
+      when : "!D&!Q&!WE";
+    }
+    leakage_power () {
+      value : 12.5452;
+      when : "!D&Q&!WE";
+    }
+    leakage_power () {
+      value : 20.2883;
+      when : "D&!Q&!WE";
+    }
+    leakage_power () {
+      value : 20.2547;
+      when : "D&Q&!WE";
+    }
+    leakage_power () {
+      value : 16.3496;
+      when : "!D&!Q&WE";
+    }
+    leakage_power () {
+      value : 24.1253;
+      when : "D&Q&WE";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00688314;
+      rise_capacitance : 0.00688137;
+      fall_capacitance : 0.00688491;
+      max_transition : 1.6;
+      timing () {
+        related_pin : "WE";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "0.267207, 0.252527, 0.283153", \
+            "0.304605, 0.29009, 0.316984", \
+            "0.422768, 0.400896, 0.449361" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "0.28044, 0.239508, 0.0845063", \
+            "0.341494, 0.300545, 0.138545", \
+            "0.716989, 0.673862, 0.496159" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "WE";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "-0.115272, -0.145018, -0.119285", \
+            "-0.153525, -0.177905, -0.152651", \
+            "-0.212967, -0.231433, -0.292672" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "-0.106813, -0.0918437, 0.0356831", \
+            "-0.167705, -0.149723, -0.0163933", \
+            "-0.482075, -0.46431, -0.313663" \
+          );
+        }
+      }
+    }
+    pin (WE) {
+      direction : input;
+      clock : true;
+      capacitance : 0.011852;
+      rise_capacitance : 0.011846;
+      fall_capacitance : 0.011858;
+      max_transition : 1.6;
+      timing () {
+        related_pin : "WE";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          index_1 ("0.02, 0.2, 1.6");
+          values ("0.272329, 0.268462, 0.184691");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.16;
+      timing () {
+        related_pin : "WE";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.130029, 0.143208, 0.165717, 0.198876, 0.259688, 0.377712, 0.607839", \
+            "0.135864, 0.149043, 0.171546, 0.20469, 0.265497, 0.383455, 0.613449", \
+            "0.145524, 0.158702, 0.181169, 0.214234, 0.274971, 0.392955, 0.622954", \
+            "0.163104, 0.176437, 0.199002, 0.231913, 0.292302, 0.409856, 0.63958", \
+            "0.181135, 0.195308, 0.218765, 0.252407, 0.313427, 0.431071, 0.66034", \
+            "0.187464, 0.203372, 0.228938, 0.264326, 0.326881, 0.445812, 0.676505", \
+            "0.149648, 0.168292, 0.197694, 0.237005, 0.30366, 0.426545, 0.659274" \
+          );
+        }
+        rise_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0397268, 0.0515898, 0.0742934, 0.111589, 0.188546, 0.347091, 0.661377", \
+            "0.0396731, 0.0515728, 0.0742765, 0.111598, 0.188553, 0.347083, 0.66135", \
+            "0.0398943, 0.0517846, 0.0744036, 0.111688, 0.188617, 0.34707, 0.661303", \
+            "0.0427799, 0.0543369, 0.0762957, 0.113018, 0.189237, 0.347219, 0.66133", \
+            "0.0485618, 0.0599776, 0.0815968, 0.117857, 0.193016, 0.349247, 0.661811", \
+            "0.0571008, 0.0692054, 0.0910679, 0.126585, 0.200858, 0.355857, 0.666266", \
+            "0.0699903, 0.0840672, 0.107636, 0.143527, 0.21724, 0.369995, 0.675131" \
+          );
+        }
+        cell_fall (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.133162, 0.147739, 0.172388, 0.20741, 0.268437, 0.37994, 0.589479", \
+            "0.139978, 0.154564, 0.179236, 0.214268, 0.275305, 0.386742, 0.596089", \
+            "0.150398, 0.165078, 0.189819, 0.224884, 0.285949, 0.397416, 0.606855", \
+            "0.170434, 0.184715, 0.209199, 0.244082, 0.304973, 0.416308, 0.625736", \
+            "0.192236, 0.206696, 0.23107, 0.265449, 0.325657, 0.436299, 0.645354", \
+            "0.197158, 0.211703, 0.236065, 0.270567, 0.330972, 0.441604, 0.650008", \
+            "0.174884, 0.189604, 0.214068, 0.248668, 0.30934, 0.420865, 0.631399" \
+          );
+        }
+        fall_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.042572, 0.0547597, 0.0761125, 0.108803, 0.172137, 0.30075, 0.553111", \
+            "0.0425398, 0.0547355, 0.0760754, 0.108775, 0.172114, 0.300735, 0.553122", \
+            "0.0425635, 0.0546995, 0.0760386, 0.108714, 0.172069, 0.300662, 0.553068", \
+            "0.0423, 0.0544807, 0.075807, 0.108656, 0.172176, 0.300643, 0.553014", \
+            "0.0458294, 0.0572834, 0.0778481, 0.109623, 0.172099, 0.300349, 0.552918", \
+            "0.0463044, 0.0578561, 0.0787098, 0.110608, 0.173061, 0.300548, 0.55219", \
+            "0.0476965, 0.0592931, 0.0797193, 0.11169, 0.17471, 0.30351, 0.554967" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "WE";
+        rise_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.664331, 0.661141, 0.657813, 0.655355, 0.652389, 0.650201, 0.648514", \
+            "0.667254, 0.664055, 0.660709, 0.658217, 0.65523, 0.653212, 0.650994", \
+            "0.678239, 0.675002, 0.671565, 0.6689, 0.665723, 0.663905, 0.662575", \
+            "0.717932, 0.714277, 0.71011, 0.70646, 0.702091, 0.699356, 0.69799", \
+            "0.819087, 0.814372, 0.808636, 0.803286, 0.796698, 0.791788, 0.789055", \
+            "1.04354, 1.03725, 1.02931, 1.02168, 1.01183, 1.00306, 0.996943", \
+            "1.46043, 1.45239, 1.44077, 1.429, 1.41442, 1.39978, 1.38753" \
+          );
+        }
+        fall_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.785103, 0.781899, 0.77754, 0.773374, 0.768979, 0.765645, 0.762803", \
+            "0.788927, 0.785743, 0.781414, 0.777272, 0.772903, 0.769666, 0.766058", \
+            "0.801167, 0.798073, 0.793861, 0.789823, 0.785557, 0.782628, 0.780378", \
+            "0.83396, 0.830802, 0.826399, 0.822131, 0.8176, 0.814512, 0.812469", \
+            "0.914611, 0.910614, 0.905356, 0.900089, 0.894515, 0.890525, 0.888078", \
+            "1.06912, 1.06498, 1.05936, 1.05366, 1.04762, 1.04315, 1.04037", \
+            "1.37728, 1.3729, 1.36674, 1.36085, 1.3547, 1.34945, 1.34608" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.144789, 0.157927, 0.18035, 0.213393, 0.274114, 0.39206, 0.622093", \
+            "0.151433, 0.164572, 0.186991, 0.220021, 0.280735, 0.398669, 0.628533", \
+            "0.162805, 0.175955, 0.198365, 0.231345, 0.292001, 0.409927, 0.639865", \
+            "0.183119, 0.196384, 0.218738, 0.251538, 0.311863, 0.429441, 0.659208", \
+            "0.209791, 0.223552, 0.246422, 0.279551, 0.339962, 0.457137, 0.686499", \
+            "0.237825, 0.252696, 0.276954, 0.311231, 0.372438, 0.489557, 0.718878", \
+            "0.251948, 0.269067, 0.296282, 0.333378, 0.39753, 0.517038, 0.748345" \
+          );
+        }
+        rise_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0396462, 0.0515593, 0.0742965, 0.111637, 0.188602, 0.347062, 0.66129", \
+            "0.0396464, 0.051556, 0.0742876, 0.111636, 0.188608, 0.347064, 0.661271", \
+            "0.0399263, 0.0517847, 0.0744502, 0.11174, 0.188666, 0.347068, 0.661265", \
+            "0.0413885, 0.0529867, 0.0755594, 0.112446, 0.189039, 0.347172, 0.661276", \
+            "0.0451488, 0.0567048, 0.0791229, 0.115334, 0.191009, 0.34804, 0.661517", \
+            "0.0516754, 0.0634639, 0.0855407, 0.121676, 0.195853, 0.351255, 0.663294", \
+            "0.0632056, 0.0760792, 0.0984514, 0.134601, 0.208053, 0.36183, 0.670537" \
+          );
+        }
+        cell_fall (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.140497, 0.155118, 0.17986, 0.214959, 0.27603, 0.387298, 0.59672", \
+            "0.150456, 0.165073, 0.189797, 0.224882, 0.285949, 0.397273, 0.606531", \
+            "0.167659, 0.18224, 0.206909, 0.241942, 0.302976, 0.414353, 0.623773", \
+            "0.201517, 0.216032, 0.240541, 0.275405, 0.33627, 0.44747, 0.656823", \
+            "0.258843, 0.274081, 0.299347, 0.334892, 0.396143, 0.507194, 0.716397", \
+            "0.353355, 0.369911, 0.396784, 0.433903, 0.496995, 0.609295, 0.819148", \
+            "0.506342, 0.525054, 0.555144, 0.595967, 0.663861, 0.781188, 0.994848" \
+          );
+        }
+        fall_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0426214, 0.0547974, 0.0760921, 0.108767, 0.172111, 0.300807, 0.55324", \
+            "0.0426406, 0.0547912, 0.0761065, 0.108784, 0.17212, 0.300804, 0.553215", \
+            "0.0427856, 0.0549519, 0.0763217, 0.108936, 0.172235, 0.300815, 0.553192", \
+            "0.0444128, 0.0566918, 0.0777127, 0.110069, 0.172966, 0.301127, 0.553272", \
+            "0.0496806, 0.0618886, 0.0826491, 0.114516, 0.176241, 0.302791, 0.553913", \
+            "0.0582737, 0.0711551, 0.092791, 0.12428, 0.184722, 0.309082, 0.557015", \
+            "0.0732328, 0.0875804, 0.110844, 0.143735, 0.204387, 0.326536, 0.567945" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.67351, 0.670243, 0.666767, 0.664062, 0.660836, 0.658841, 0.657502", \
+            "0.676152, 0.672877, 0.66939, 0.66666, 0.663403, 0.661436, 0.659737", \
+            "0.682777, 0.679485, 0.675948, 0.673106, 0.6697, 0.667727, 0.666389", \
+            "0.705649, 0.702167, 0.698252, 0.694809, 0.69055, 0.687913, 0.686621", \
+            "0.76838, 0.764238, 0.759392, 0.754538, 0.748542, 0.744199, 0.741993", \
+            "0.910007, 0.904727, 0.898064, 0.891446, 0.882909, 0.875245, 0.870242", \
+            "1.20125, 1.19448, 1.18522, 1.17589, 1.16344, 1.15076, 1.14043" \
+          );
+        }
+        fall_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.873672, 0.870554, 0.866358, 0.862341, 0.858033, 0.854449, 0.851226", \
+            "0.875765, 0.872622, 0.868386, 0.864336, 0.860017, 0.856646, 0.853207", \
+            "0.882434, 0.879214, 0.874829, 0.870623, 0.866172, 0.862915, 0.859798", \
+            "0.905749, 0.902156, 0.897167, 0.892288, 0.887111, 0.883406, 0.880776", \
+            "0.972951, 0.968889, 0.962555, 0.956249, 0.949284, 0.943939, 0.940371", \
+            "1.12258, 1.11759, 1.10987, 1.10114, 1.09117, 1.0826, 1.07635", \
+            "1.43177, 1.42607, 1.4165, 1.40468, 1.39003, 1.37589, 1.36442" \
+          );
+        }
+      }
+    }
+    latch (IQ, IQN) {
+      enable : "WE";
+      data_in : "D";
+    }
+  }
 }

@@ -468,4 +468,280 @@ library (vigillatch_ss) {
       data_in : "BL";
     }
   }
+  cell (vl_welatch_1) {
+    area : 108.864;
+    cell_leakage_power : 654.543;
+    leakage_power () {
+      value : 527.865;
+      when : "!D&!Q&!WE";
+    }
+    leakage_power () {
+      value : 645.864;
+      when : "!D&Q&!WE";
+    }
+    leakage_power () {
+      value : 738.831;
+      when : "D&!Q&!WE";
+    }
+    leakage_power () {
+      value : 662.957;
+      when : "D&Q&!WE";
+    }
+    leakage_power () {
+      value : 608.323;
+      when : "!D&!Q&WE";
+    }
+    leakage_power () {
+      value : 743.416;
+      when : "D&Q&WE";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00634719;
+      rise_capacitance : 0.00634662;
+      fall_capacitance : 0.00634776;
+      max_transition : 1.6;
+      timing () {
+        related_pin : "WE";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "0.561791, 0.53751, 0.680446", \
+            "0.610564, 0.587188, 0.726433", \
+            "0.8641, 0.839664, 0.94668" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "0.635436, 0.580909, 0.435886", \
+            "0.691575, 0.637721, 0.488852", \
+            "1.05431, 0.999905, 0.823739" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "WE";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "-0.219042, -0.257746, -0.398496", \
+            "-0.269799, -0.307713, -0.443005", \
+            "-0.480238, -0.504444, -0.645641" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "-0.244984, -0.232223, -0.151431", \
+            "-0.302412, -0.288925, -0.203191", \
+            "-0.634539, -0.610478, -0.490148" \
+          );
+        }
+      }
+    }
+    pin (WE) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0110741;
+      rise_capacitance : 0.0110655;
+      fall_capacitance : 0.0110827;
+      max_transition : 1.6;
+      timing () {
+        related_pin : "WE";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          index_1 ("0.02, 0.2, 1.6");
+          values ("0.607323, 0.604876, 0.776738");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.16;
+      timing () {
+        related_pin : "WE";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.255328, 0.285361, 0.337038, 0.412324, 0.550035, 0.817118, 1.3388", \
+            "0.263202, 0.29323, 0.344901, 0.420188, 0.55791, 0.825098, 1.34651", \
+            "0.276788, 0.306822, 0.358479, 0.433745, 0.571473, 0.838734, 1.36018", \
+            "0.303452, 0.333474, 0.385042, 0.460188, 0.597862, 0.865176, 1.3867", \
+            "0.353603, 0.383588, 0.434812, 0.50952, 0.646757, 0.91377, 1.43495", \
+            "0.417056, 0.448782, 0.502129, 0.578814, 0.71786, 0.984819, 1.50566", \
+            "0.480346, 0.515315, 0.572881, 0.653519, 0.795603, 1.06581, 1.58926" \
+          );
+        }
+        rise_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0840537, 0.112436, 0.165219, 0.251167, 0.428744, 0.794799, 1.52024", \
+            "0.0840674, 0.11245, 0.165227, 0.251176, 0.42875, 0.794791, 1.52023", \
+            "0.0842231, 0.112567, 0.165299, 0.25122, 0.428775, 0.794784, 1.52018", \
+            "0.0847713, 0.113054, 0.165569, 0.251435, 0.428912, 0.79476, 1.52004", \
+            "0.0881617, 0.115782, 0.167619, 0.252823, 0.429654, 0.794905, 1.51988", \
+            "0.0984748, 0.126159, 0.177999, 0.262349, 0.436173, 0.797586, 1.52032", \
+            "0.115009, 0.143902, 0.196209, 0.279171, 0.450187, 0.808615, 1.52679" \
+          );
+        }
+        cell_fall (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.29302, 0.324316, 0.375661, 0.446357, 0.566374, 0.781405, 1.18029", \
+            "0.301635, 0.332941, 0.384291, 0.454989, 0.575006, 0.790139, 1.18877", \
+            "0.316917, 0.348249, 0.399615, 0.470317, 0.590335, 0.805481, 1.20394", \
+            "0.345294, 0.376686, 0.428143, 0.498874, 0.61891, 0.834085, 1.23271", \
+            "0.396634, 0.427802, 0.478971, 0.549513, 0.66943, 0.884621, 1.28308", \
+            "0.46282, 0.493126, 0.54309, 0.612466, 0.731023, 0.945505, 1.34343", \
+            "0.510564, 0.541022, 0.591223, 0.660948, 0.780003, 0.99404, 1.3902" \
+          );
+        }
+        fall_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0925794, 0.117096, 0.159138, 0.222844, 0.346666, 0.598059, 1.07549", \
+            "0.0925717, 0.117082, 0.159125, 0.222835, 0.346661, 0.598055, 1.07548", \
+            "0.0926371, 0.11716, 0.159149, 0.222858, 0.346677, 0.598034, 1.07546", \
+            "0.0930596, 0.117286, 0.159345, 0.222978, 0.346724, 0.598015, 1.07538", \
+            "0.091379, 0.1163, 0.15868, 0.222528, 0.34649, 0.597777, 1.07513", \
+            "0.0925113, 0.116141, 0.157596, 0.220954, 0.345046, 0.596713, 1.07457", \
+            "0.0934209, 0.117467, 0.159218, 0.222791, 0.346156, 0.595668, 1.07219" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "WE";
+        rise_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.436735, 0.435782, 0.434933, 0.434566, 0.433937, 0.433267, 0.430865", \
+            "0.435597, 0.434618, 0.433742, 0.433362, 0.432734, 0.432332, 0.429906", \
+            "0.43569, 0.434676, 0.433756, 0.433343, 0.432705, 0.43232, 0.430133", \
+            "0.438428, 0.437329, 0.436288, 0.43576, 0.435046, 0.434703, 0.432874", \
+            "0.452507, 0.451008, 0.44941, 0.448318, 0.447076, 0.446461, 0.444771", \
+            "0.495891, 0.493651, 0.491059, 0.488925, 0.4866, 0.485151, 0.483379", \
+            "0.596193, 0.593036, 0.589121, 0.585556, 0.58149, 0.578356, 0.575965" \
+          );
+        }
+        fall_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.512379, 0.511134, 0.509242, 0.507151, 0.505018, 0.503381, 0.502771", \
+            "0.511244, 0.509992, 0.508092, 0.505995, 0.503859, 0.502441, 0.501572", \
+            "0.512496, 0.511238, 0.509326, 0.507219, 0.505076, 0.503598, 0.502573", \
+            "0.51782, 0.516564, 0.514654, 0.512546, 0.51041, 0.508963, 0.508226", \
+            "0.530622, 0.529315, 0.527335, 0.525183, 0.523032, 0.521627, 0.520996", \
+            "0.562373, 0.560759, 0.558385, 0.555874, 0.553396, 0.551775, 0.551057", \
+            "0.630188, 0.628475, 0.625936, 0.623244, 0.620551, 0.618747, 0.617936" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.277461, 0.307412, 0.358926, 0.434053, 0.571726, 0.838962, 1.36037", \
+            "0.285674, 0.315625, 0.367135, 0.44226, 0.579933, 0.847177, 1.36831", \
+            "0.300185, 0.330142, 0.381643, 0.456747, 0.594409, 0.861728, 1.38302", \
+            "0.328889, 0.358849, 0.410305, 0.485322, 0.622917, 0.890241, 1.41163", \
+            "0.380766, 0.410565, 0.461677, 0.536316, 0.67356, 0.940658, 1.46187", \
+            "0.454346, 0.485205, 0.537606, 0.613378, 0.751241, 1.01798, 1.53895", \
+            "0.545949, 0.578921, 0.634107, 0.712715, 0.852931, 1.12088, 1.64259" \
+          );
+        }
+        rise_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0841096, 0.112524, 0.165324, 0.251301, 0.428898, 0.794745, 1.51997", \
+            "0.0841092, 0.112524, 0.165326, 0.251303, 0.4289, 0.794744, 1.51996", \
+            "0.0842528, 0.112619, 0.165393, 0.251349, 0.428926, 0.794738, 1.51994", \
+            "0.0847778, 0.113118, 0.165645, 0.25153, 0.429023, 0.794731, 1.51987", \
+            "0.0861332, 0.114159, 0.166508, 0.252191, 0.429431, 0.794793, 1.51978", \
+            "0.0924569, 0.120902, 0.173225, 0.258006, 0.432959, 0.796047, 1.52007", \
+            "0.104007, 0.132827, 0.186001, 0.270283, 0.442806, 0.802338, 1.52308" \
+          );
+        }
+        cell_fall (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.318766, 0.350136, 0.401597, 0.472379, 0.592436, 0.807425, 1.20619", \
+            "0.327686, 0.359052, 0.410512, 0.481294, 0.601354, 0.816379, 1.21478", \
+            "0.343708, 0.375063, 0.426514, 0.49729, 0.617354, 0.832465, 1.23103", \
+            "0.376243, 0.407586, 0.458987, 0.529742, 0.6498, 0.864952, 1.26362", \
+            "0.439216, 0.470296, 0.521392, 0.591918, 0.711847, 0.926953, 1.32545", \
+            "0.54178, 0.573925, 0.626344, 0.698062, 0.818849, 1.03412, 1.4327", \
+            "0.701456, 0.735574, 0.790662, 0.865092, 0.989241, 1.20768, 1.609" \
+          );
+        }
+        fall_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0926463, 0.117141, 0.159126, 0.222817, 0.346634, 0.598152, 1.07569", \
+            "0.0926358, 0.117145, 0.159131, 0.222818, 0.346636, 0.598148, 1.07568", \
+            "0.0927576, 0.117201, 0.159217, 0.222877, 0.346675, 0.598139, 1.07566", \
+            "0.0932532, 0.117655, 0.1596, 0.223131, 0.346858, 0.598141, 1.07554", \
+            "0.0940627, 0.118662, 0.160581, 0.224035, 0.347464, 0.598385, 1.07549", \
+            "0.101511, 0.126256, 0.168094, 0.230734, 0.352126, 0.600713, 1.07647", \
+            "0.114363, 0.140098, 0.182364, 0.244867, 0.365078, 0.611521, 1.08279" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.440034, 0.439052, 0.438158, 0.437744, 0.437126, 0.43678, 0.434755", \
+            "0.439748, 0.438746, 0.437829, 0.437401, 0.436778, 0.436513, 0.434585", \
+            "0.44036, 0.439324, 0.438367, 0.437907, 0.437267, 0.437061, 0.435326", \
+            "0.442374, 0.441269, 0.440215, 0.43966, 0.438948, 0.43877, 0.437245", \
+            "0.450622, 0.449264, 0.447843, 0.446903, 0.445825, 0.445469, 0.444187", \
+            "0.477493, 0.47562, 0.473468, 0.471741, 0.46986, 0.468899, 0.467679", \
+            "0.540038, 0.537479, 0.534296, 0.531412, 0.528124, 0.525827, 0.524267" \
+          );
+        }
+        fall_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.57095, 0.569786, 0.568012, 0.566018, 0.563967, 0.562564, 0.561643", \
+            "0.570505, 0.569329, 0.567541, 0.565539, 0.563487, 0.562044, 0.561176", \
+            "0.570813, 0.56961, 0.567789, 0.565765, 0.563706, 0.562293, 0.561445", \
+            "0.572352, 0.571082, 0.569162, 0.567065, 0.564969, 0.563577, 0.56287", \
+            "0.579687, 0.578196, 0.575945, 0.573535, 0.571172, 0.569629, 0.568934", \
+            "0.606024, 0.604172, 0.601299, 0.598198, 0.595082, 0.592917, 0.591816", \
+            "0.668398, 0.666089, 0.662378, 0.658148, 0.653653, 0.650193, 0.64815" \
+          );
+        }
+      }
+    }
+    latch (IQ, IQN) {
+      enable : "WE";
+      data_in : "D";
+    }
+  }
 }

@@ -468,4 +468,280 @@ library (vigillatch_tt) {
       data_in : "BL";
     }
   }
+  cell (vl_welatch_1) {
+    area : 108.864;
+    cell_leakage_power : 4.31806;
+    leakage_power () {
+      value : 3.62036;
+      when : "!D&!Q&!WE";
+    }
+    leakage_power () {
+      value : 4.38756;
+      when : "!D&Q&!WE";
+    }
+    leakage_power () {
+      value : 5.03178;
+      when : "D&!Q&!WE";
+    }
+    leakage_power () {
+      value : 4.30253;
+      when : "D&Q&!WE";
+    }
+    leakage_power () {
+      value : 3.94216;
+      when : "!D&!Q&WE";
+    }
+    leakage_power () {
+      value : 4.62396;
+      when : "D&Q&WE";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00659335;
+      rise_capacitance : 0.00659115;
+      fall_capacitance : 0.00659554;
+      max_transition : 1.6;
+      timing () {
+        related_pin : "WE";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "0.367319, 0.347281, 0.431201", \
+            "0.409485, 0.389413, 0.470148", \
+            "0.577375, 0.554566, 0.6191" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "0.402416, 0.352344, 0.203507", \
+            "0.461563, 0.411195, 0.257336", \
+            "0.835053, 0.784565, 0.605616" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "WE";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "-0.150802, -0.186848, -0.2295", \
+            "-0.194646, -0.228291, -0.267108", \
+            "-0.309405, -0.329539, -0.415511" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "-0.153058, -0.1436, -0.0246836", \
+            "-0.21308, -0.202671, -0.0773378", \
+            "-0.53902, -0.518813, -0.372751" \
+          );
+        }
+      }
+    }
+    pin (WE) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0114259;
+      rise_capacitance : 0.011419;
+      fall_capacitance : 0.0114329;
+      max_transition : 1.6;
+      timing () {
+        related_pin : "WE";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          index_1 ("0.02, 0.2, 1.6");
+          values ("0.38637, 0.378191, 0.410663");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.16;
+      timing () {
+        related_pin : "WE";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.172974, 0.192045, 0.22498, 0.273246, 0.361735, 0.533556, 0.868754", \
+            "0.179822, 0.19889, 0.231816, 0.280071, 0.368564, 0.540417, 0.87528", \
+            "0.191354, 0.210439, 0.243345, 0.29156, 0.380034, 0.551943, 0.886944", \
+            "0.214174, 0.233069, 0.265688, 0.313575, 0.40176, 0.573489, 0.908361", \
+            "0.245928, 0.265607, 0.29901, 0.347628, 0.436, 0.607258, 0.941756", \
+            "0.275533, 0.296787, 0.331953, 0.381934, 0.471563, 0.644091, 0.978895", \
+            "0.279726, 0.303894, 0.342855, 0.396782, 0.490457, 0.666625, 1.00443" \
+          );
+        }
+        rise_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0546374, 0.0726367, 0.106315, 0.161136, 0.27432, 0.507351, 0.968773", \
+            "0.0546437, 0.0726263, 0.106314, 0.161141, 0.274329, 0.507344, 0.968746", \
+            "0.0548493, 0.0728011, 0.106409, 0.161207, 0.274375, 0.507322, 0.968681", \
+            "0.0558817, 0.0734768, 0.106966, 0.161682, 0.274603, 0.507354, 0.968563", \
+            "0.0613821, 0.0788915, 0.112121, 0.165979, 0.277143, 0.508067, 0.968707", \
+            "0.0705883, 0.0881539, 0.120811, 0.173893, 0.283975, 0.513105, 0.971092", \
+            "0.0844174, 0.10352, 0.137471, 0.190776, 0.299754, 0.526126, 0.980261" \
+          );
+        }
+        cell_fall (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.18611, 0.206597, 0.240727, 0.288278, 0.369797, 0.516942, 0.791194", \
+            "0.193688, 0.214187, 0.248331, 0.295885, 0.377405, 0.524605, 0.798473", \
+            "0.206513, 0.227059, 0.261233, 0.308803, 0.390333, 0.537483, 0.811378", \
+            "0.229284, 0.249812, 0.284017, 0.331597, 0.413124, 0.56029, 0.834245", \
+            "0.268088, 0.28832, 0.321721, 0.368424, 0.449335, 0.596144, 0.86976", \
+            "0.291978, 0.31208, 0.345363, 0.392101, 0.47271, 0.618728, 0.891502", \
+            "0.292798, 0.312999, 0.346491, 0.393447, 0.47444, 0.621057, 0.89405" \
+          );
+        }
+        fall_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.059577, 0.0761172, 0.1046, 0.147806, 0.231438, 0.401181, 0.728996", \
+            "0.0595617, 0.0760941, 0.104592, 0.147796, 0.231429, 0.401163, 0.728977", \
+            "0.0596474, 0.076129, 0.104611, 0.147791, 0.23142, 0.401123, 0.728937", \
+            "0.0593187, 0.0761042, 0.104539, 0.147699, 0.231349, 0.401036, 0.728816", \
+            "0.0612319, 0.0770804, 0.104498, 0.147402, 0.231177, 0.400969, 0.728704", \
+            "0.0620259, 0.0778901, 0.105548, 0.148104, 0.23111, 0.399735, 0.727599", \
+            "0.0631868, 0.0791213, 0.106768, 0.149371, 0.232689, 0.401296, 0.727567" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "WE";
+        rise_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.538807, 0.536893, 0.535026, 0.533957, 0.532611, 0.531511, 0.531076", \
+            "0.538568, 0.536643, 0.534762, 0.533677, 0.532326, 0.531677, 0.530643", \
+            "0.5413, 0.539362, 0.537451, 0.536311, 0.534916, 0.534352, 0.533964", \
+            "0.553899, 0.55177, 0.549513, 0.547931, 0.546077, 0.545284, 0.545128", \
+            "0.597338, 0.59454, 0.591198, 0.588584, 0.58554, 0.583758, 0.583185", \
+            "0.700625, 0.696774, 0.692154, 0.687943, 0.682938, 0.679196, 0.677228", \
+            "0.913526, 0.908259, 0.901496, 0.894988, 0.886992, 0.879923, 0.875075" \
+          );
+        }
+        fall_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.637747, 0.635619, 0.632599, 0.629565, 0.626513, 0.624131, 0.622537", \
+            "0.637896, 0.635778, 0.632767, 0.629736, 0.626686, 0.624648, 0.622472", \
+            "0.642835, 0.640745, 0.637764, 0.634753, 0.63172, 0.629657, 0.628022", \
+            "0.655186, 0.653166, 0.650272, 0.647328, 0.644366, 0.642412, 0.641237", \
+            "0.690644, 0.688014, 0.68456, 0.681066, 0.677536, 0.675176, 0.673926", \
+            "0.762823, 0.760165, 0.756418, 0.752629, 0.748784, 0.746161, 0.744769", \
+            "0.91156, 0.908782, 0.904819, 0.900776, 0.89662, 0.893667, 0.892043" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.190089, 0.209109, 0.241931, 0.290064, 0.378487, 0.550345, 0.88531", \
+            "0.197488, 0.216507, 0.249324, 0.297448, 0.385868, 0.557717, 0.892419", \
+            "0.210272, 0.229299, 0.262108, 0.310198, 0.39859, 0.570481, 0.905331", \
+            "0.234488, 0.253492, 0.286168, 0.334084, 0.42227, 0.594032, 0.928889", \
+            "0.271343, 0.290658, 0.323634, 0.371638, 0.459606, 0.630943, 0.965525", \
+            "0.315658, 0.335955, 0.370049, 0.41912, 0.507842, 0.679321, 1.01369", \
+            "0.357474, 0.379931, 0.41672, 0.46861, 0.560037, 0.732894, 1.06833" \
+          );
+        }
+        rise_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0546369, 0.0726463, 0.106351, 0.161203, 0.274409, 0.507308, 0.968602", \
+            "0.0546347, 0.0726378, 0.106349, 0.161207, 0.274414, 0.507304, 0.968587", \
+            "0.0548401, 0.0728107, 0.106446, 0.161273, 0.274453, 0.507297, 0.968558", \
+            "0.0556088, 0.0736183, 0.10706, 0.161616, 0.274663, 0.507308, 0.9685", \
+            "0.0588126, 0.0764989, 0.109584, 0.16368, 0.275761, 0.507647, 0.968588", \
+            "0.0647464, 0.0826315, 0.11577, 0.169449, 0.280254, 0.510171, 0.969626", \
+            "0.0755967, 0.09419, 0.128149, 0.181923, 0.291046, 0.517874, 0.974212" \
+          );
+        }
+        cell_fall (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.200285, 0.220835, 0.255059, 0.302681, 0.384232, 0.5312, 0.805296", \
+            "0.20994, 0.230479, 0.264697, 0.312314, 0.393866, 0.540879, 0.814613", \
+            "0.226798, 0.247321, 0.281512, 0.329108, 0.41066, 0.557761, 0.831661", \
+            "0.260656, 0.281108, 0.315161, 0.362679, 0.44416, 0.591237, 0.865169", \
+            "0.321721, 0.342444, 0.376815, 0.424442, 0.505934, 0.652857, 0.926657", \
+            "0.419304, 0.441173, 0.47704, 0.526323, 0.609682, 0.757828, 1.03211", \
+            "0.577162, 0.601547, 0.640577, 0.693347, 0.780598, 0.931956, 1.2095" \
+          );
+        }
+        fall_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0596216, 0.0761466, 0.104593, 0.147783, 0.231418, 0.401254, 0.729142", \
+            "0.0596434, 0.0761519, 0.104596, 0.147782, 0.231422, 0.401247, 0.729129", \
+            "0.0597666, 0.0762601, 0.104738, 0.147885, 0.231481, 0.401231, 0.72908", \
+            "0.0604433, 0.0769642, 0.105398, 0.148488, 0.231859, 0.401363, 0.729047", \
+            "0.0643688, 0.0809998, 0.109013, 0.151246, 0.233603, 0.40222, 0.72936", \
+            "0.0721351, 0.0890863, 0.117534, 0.159784, 0.241062, 0.407144, 0.731507", \
+            "0.0865527, 0.104911, 0.134435, 0.176694, 0.25638, 0.419693, 0.739755" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.544458, 0.542478, 0.540505, 0.539289, 0.537819, 0.5371, 0.536921", \
+            "0.544947, 0.542963, 0.540984, 0.539756, 0.538275, 0.53767, 0.537301", \
+            "0.547049, 0.545058, 0.543058, 0.541786, 0.540258, 0.539674, 0.539359", \
+            "0.554243, 0.552165, 0.549984, 0.548449, 0.546627, 0.54593, 0.545983", \
+            "0.580138, 0.577549, 0.574671, 0.572413, 0.569718, 0.568296, 0.568098", \
+            "0.644529, 0.641328, 0.637456, 0.633916, 0.629639, 0.626655, 0.625368", \
+            "0.783927, 0.779678, 0.774252, 0.768937, 0.762282, 0.756514, 0.752842" \
+          );
+        }
+        fall_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.710454, 0.708398, 0.705494, 0.702549, 0.699538, 0.697227, 0.695531", \
+            "0.710558, 0.708493, 0.705576, 0.702622, 0.699611, 0.697388, 0.695642", \
+            "0.712222, 0.710123, 0.707151, 0.704154, 0.701125, 0.698999, 0.697243", \
+            "0.719026, 0.716789, 0.713583, 0.710349, 0.707118, 0.704939, 0.703597", \
+            "0.745107, 0.742575, 0.738724, 0.734737, 0.730677, 0.727837, 0.726206", \
+            "0.812772, 0.809656, 0.804801, 0.79952, 0.793909, 0.789627, 0.786938", \
+            "0.957731, 0.954093, 0.947985, 0.940769, 0.932553, 0.9255, 0.920509" \
+          );
+        }
+      }
+    }
+    latch (IQ, IQN) {
+      enable : "WE";
+      data_in : "D";
+    }
+  }
 }
