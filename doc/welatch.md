@@ -78,4 +78,4 @@ The ring offset is chosen so that the D pin, the only pin whose span is bounded 
 
 ## Storage and timing
 
-The storage, retention, critical-charge and write rows and the latch's timing have not been measured yet.
+The storage, retention, critical-charge and write rows have not been measured yet. The latch's timing is in the committed Liberty (`make views` of commit 623e52b, which signoff's `logic` and `arcs` pass), but it has not been reviewed or described here yet.
