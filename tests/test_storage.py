@@ -212,21 +212,44 @@ def test_run_outside_signoff_fails(monkeypatch, capsys):
     assert "not run by signoff" in capsys.readouterr().err
 
 
-def test_stalled_transient_runs_again_with_trap(tmp_path, monkeypatch):
-    methods = []
-
+def stalling_run(stalls, decks):
+    """An ngspice stand-in whose deck (method and largest step) stalls when listed."""
     def fake_run(deck, folder, **options):
         folder.mkdir(parents=True, exist_ok=True)
-        methods.append(deck)
-        if deck == "gear":
+        decks.append(deck)
+        if deck in stalls:
             (folder / "deck.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2.6e-06\n")
             raise ngspice.SpiceError("measure failed")
         return "log"
+    return fake_run
 
-    monkeypatch.setattr(ngspice, "run", fake_run)
-    found = storage.simulate(lambda steps, method, windowed: (method, None), lambda log, where, path, steps: where, tmp_path)
-    print(methods, found)
-    assert methods == ["gear", "trap"] and found.name.endswith("trap")
+
+def attempt_deck(steps, method, windowed):
+    return f"{method[0]} {method[1]:g}", None
+
+
+def test_stalled_transient_runs_again_with_trap(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(ngspice, "run", stalling_run({"gear 2e-08"}, decks))
+    found = storage.simulate(attempt_deck, lambda log, where, path, steps: where, tmp_path)
+    print(decks, found)
+    assert decks == ["gear 2e-08", "trap 2e-08"] and found.name.endswith("trap_20ns")
+
+
+def test_transient_stalled_in_both_methods_takes_the_short_step(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(ngspice, "run", stalling_run({"gear 2e-08", "trap 2e-08"}, decks))
+    found = storage.simulate(attempt_deck, lambda log, where, path, steps: where, tmp_path)
+    print(decks, found)
+    assert decks == ["gear 2e-08", "trap 2e-08", "gear 5e-09"] and found.name.endswith("gear_5ns")
+
+
+def test_transient_that_stalls_in_every_attempt_fails(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(ngspice, "run", stalling_run({"gear 2e-08", "trap 2e-08", "gear 5e-09"}, decks))
+    with pytest.raises(ngspice.SpiceError):
+        storage.simulate(attempt_deck, lambda log, where, path, steps: where, tmp_path)
+    assert len(decks) == 3
 
 
 def test_other_spice_error_is_not_run_again(tmp_path, monkeypatch):
@@ -237,7 +260,7 @@ def test_other_spice_error_is_not_run_again(tmp_path, monkeypatch):
 
     monkeypatch.setattr(ngspice, "run", fake_run)
     with pytest.raises(ngspice.SpiceError):
-        storage.simulate(lambda steps, method, windowed: (method, None), lambda log, where, path, steps: where, tmp_path)
+        storage.simulate(attempt_deck, lambda log, where, path, steps: where, tmp_path)
 
 
 def test_each_supply_takes_its_own_tolerance_in_one_file():

@@ -224,9 +224,11 @@ def instance(ports, loop, cell):
 # other segment of the path ends with the forced node at a rail, where the loop
 # has one solution, so a restart there cannot leave the wrong state behind.
 ITERATIONS = ".option itl1=500 itl2=500 rshunt=1e18 method={method}"
-# A cold power-up can stall in either integration method, so a stalled transient
-# is run again once with the other
-METHODS = ("gear", "trap")
+# A cold power-up can stall in either integration method, so a stalled transient is
+# run again with the other, and then with a largest step of 5 ns. vl_welatch_1 stalled
+# on D_N near 1 V of the ramp in 25 of 1,000 samples with gear, one of them with trap
+# too, and none of the 25 with gear at 5 ns. Each attempt is (method, largest step in s).
+METHODS = (("gear", 20e-9), ("trap", 20e-9), ("gear", 5e-9))
 # Above LOW_SUPPLY the abstol is 1e-16 A, because at 1e-18 A Newton failed at ordinary
 # points of vl_welatch_1 at tt and ss and fell back to a transient operating point
 # that stalled. Every current that sets a level there is far above 1e-16 A.
@@ -247,7 +249,7 @@ class Steep(RuntimeError):
 
 def simulate(make_deck, read, folder, windowed=False, again=True):
     """Run a deck made by make_deck(steps, method, windowed) and read its figures. A
-    run whose transient stalled is run again with the other integration method. A
+    run whose transient stalled is run again with the next attempt of METHODS. A
     windowed run whose curve steepens outside its window is run again at the full
     step, and a run whose curve was voided once with FINE times the points, where
     the jumps converge from their neighbours."""
@@ -256,16 +258,18 @@ def simulate(make_deck, read, folder, windowed=False, again=True):
         name = f"steps_{steps}{'_windowed' if windowed else ''}"
         where = pathlib.Path(folder) / name
         deck, path = make_deck(steps, method, windowed)
-        try:
-            log = ngspice.run(deck, where, stepping=True, singular=True)
-        except ngspice.SpiceError:
-            if method != METHODS[0] or not stalled(where):
-                raise
-            method = METHODS[1]
-            print(f"note: the transient of {where} stalled; running again with method={method}", flush=True)
-            where = pathlib.Path(folder) / f"{name}_{method}"
-            deck, path = make_deck(steps, method, windowed)
-            log = ngspice.run(deck, where, stepping=True, singular=True)
+        for attempt, method in enumerate(METHODS):
+            if attempt:
+                print(f"note: the transient of {where} stalled; running again with method={method[0]} "
+                      f"and a largest step of {method[1] * 1e9:g} ns", flush=True)
+                where = pathlib.Path(folder) / f"{name}_{method[0]}_{method[1] * 1e9:g}ns"
+                deck, path = make_deck(steps, method, windowed)
+            try:
+                log = ngspice.run(deck, where, stepping=True, singular=True)
+                break
+            except ngspice.SpiceError:
+                if attempt == len(METHODS) - 1 or not stalled(where):
+                    raise
         restarts = sum(any(fallback in line.lower() for fallback in FALLBACKS) for line in log.splitlines())
         try:
             figures = read(log, where, path, steps)
@@ -330,8 +334,8 @@ def sample_deck(header_path, probe, ports, loop, cell, vdd, steps=STEPS, method=
     lines = [f"* {cell} storage sample", f".include {header_path}"]
     lines += path_lines(probe, ports, loop, cell, path, vdd)
     lines += release_lines(loop, vdd)
-    lines += [ITERATIONS.format(method=method), ".control", "set wr_singlescale",
-              f"tran 1n {CHECKS['high'] + AVERAGE:g} 0 20n"]
+    lines += [ITERATIONS.format(method=method[0]), ".control", "set wr_singlescale",
+              f"tran 1n {CHECKS['high'] + AVERAGE:g} 0 {method[1]:g}"]
     for name, at in CHECKS.items():
         lines += [f"meas tran {name}_a find v({a}) at={at:g}",
                   f"meas tran {name}_b find v({b}) at={at:g}",
@@ -347,7 +351,7 @@ def retention_deck(header_path, probe, ports, loop, cell, vdd, steps=STEPS, meth
     path = dc_path(loop, [(vdd, UNIFORM)])
     lines = [f"* {cell} butterfly at {vdd:g} V", f".include {header_path}"]
     lines += path_lines(probe, ports, loop, cell, path)
-    lines += [ITERATIONS.format(method=method), ".control", "set wr_singlescale", *path_commands(loop, path, steps),
+    lines += [ITERATIONS.format(method=method[0]), ".control", "set wr_singlescale", *path_commands(loop, path, steps),
               "quit", ".endc", ".end", ""]
     return "\n".join(lines), path
 

@@ -43,7 +43,7 @@ One transient, before the DC path, does three checks:
 2. All loop nets, inner ones included, are forced low for 20 ns and released.
 3. All loop nets are forced high for 20 ns and released.
 
-The transient uses Gear integration and ngspice's default tolerances. A transient that stalls with a timestep too small, as a cold power-up can, is run again once with trapezoidal integration. Each check is made 1 us after its ramp or release. The bit passes when A and B are complementary (one above 0.9 VDD, the other below 0.1 VDD), Q is at the level of A, and IDD averaged over the last 100 ns is below 100 nA. That threshold lies far above the leakage of a settled `vl_stbit_1`, below 1 nA at every corner, and far below the current of a pair that holds A and B at one level. `power_up_ok` is 1 only when all three checks pass.
+The transient uses Gear integration and ngspice's default tolerances. A transient that stalls with a timestep too small, as a cold power-up can, is run again with trapezoidal integration, and if that stalls too, with Gear integration and a largest step of 5 ns instead of 20 ns. In the spec runs of vl_welatch_1 that first gave it 1,000 samples, 25 samples stalled on D_N near 1 V of the ramp with Gear and one of them with trapezoidal integration too. All 25 ran through with Gear at 5 ns. Each check is made 1 us after its ramp or release. The bit passes when A and B are complementary (one above 0.9 VDD, the other below 0.1 VDD), Q is at the level of A, and IDD averaged over the last 100 ns is below 100 nA. That threshold lies far above the leakage of a settled `vl_stbit_1`, below 1 nA at every corner, and far below the current of a pair that holds A and B at one level. `power_up_ok` is 1 only when all three checks pass.
 
 ## Retention
 
