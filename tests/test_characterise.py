@@ -140,6 +140,7 @@ def test_clean_log_passes():
     "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1e-21: trouble with node \"y\"",
     "Error: no such vector v(z)",
     "Warning from checkvalid: vector nowhere is not available or has zero length.",
+    "Warning : Nodeset on non-existent node - xdut.fb, ignored",
 ])
 def test_log_with_a_fault_fails(line):
     with pytest.raises(ngspice.SpiceError):

@@ -73,31 +73,57 @@ def test_latch_logic_takes_no_other_arcs_or_function():
 
 # transition decks
 
+def point_block(deck, i, j):
+    """Control lines of one table point, from its first alter to its wrdata."""
+    lines = deck.split(".control\n")[1].split("destroy all\n")
+    return next(block for block in lines if f"point_{i}_{j}.txt" in block)
+
+
 def test_enable_deck_stores_the_old_value_then_raises_the_enable():
     points = [(i, j) for i in range(7) for j in range(7)]
     deck = latch.transition_deck(bit_circuit(), "bit.spice", TT, BIT, "WL", True, 1, points)
     print(deck[:1500])
-    assert deck.count("reset") == 49 and deck.count("wrdata") == 49
-    # WL starts high, falls to prepare and rises as the measured edge
-    assert "vWL WL 0 pwl(0 3.3 5e-11 3.3 2.16667e-10 0 2.05e-09 0 {2.05e-09+slew/0.6} 3.3)" in deck
-    # the old value 0 is on BL, and the new one is set while WL is low
-    assert "vBL BL 0 pwl(0 0 1.05e-09 0 1.21667e-09 3.3)" in deck
-    assert "vBL_N BL_N 0 pwl(0 3.3 1.05e-09 3.3 1.21667e-09 0)" in deck
-    assert "wrdata point_0_0.txt v(WL) v(Q) i(vVDD) i(vWL) i(vBL) i(vBL_N)" in deck
+    assert deck.count("\ntran ") == 49 and deck.count("wrdata") == 49 and "reset" not in deck
+    assert ".nodeset v(xdut.A)=0 v(xdut.B)=3.3\n" in deck
+
+    # At the capacitance point WL starts high, falls to store 0, BL changes, and WL rises as the edge
+    block = point_block(deck, 2, 0)
+    print(block)
+    assert "alter @vWL[pwl] = [ 0 3.3 5e-11 3.3 2.16666667e-10 0 2.05e-09 0 2.21666667e-09 3.3 ]" in block
+    assert "alter @vBL[pwl] = [ 0 0 1.05e-09 0 1.21666667e-09 3.3 ]" in block
+    assert "alter @vBL_N[pwl] = [ 0 3.3 1.05e-09 3.3 1.21666667e-09 0 ]" in block
+    assert "tran 4.167e-12 4.24667e-09 0 4.167e-12" in block
+
+    # Every other point holds 0 with the new data set, and WL rises at START
+    block = point_block(deck, 0, 1)
+    print(block)
+    assert "alter @vWL[pwl] = [ 0 0 5e-11 0 8.33333333e-11 3.3 ]" in block
+    assert "alter @vBL[pwl] = [ 0 3.3 5e-11 3.3 ]" in block
+    assert "alter @vBL_N[pwl] = [ 0 0 5e-11 0 ]" in block
+    assert "alter cload = 4e-15" in block
+    assert "wrdata point_0_1.txt v(WL) v(Q) i(vVDD) i(vWL) i(vBL) i(vBL_N)" in block
 
 
 def test_enable_deck_for_a_falling_output_stores_one():
-    deck = latch.transition_deck(bit_circuit(), "bit.spice", TT, BIT, "WL", False, 1, [(0, 0)])
-    assert "vBL BL 0 pwl(0 3.3 1.05e-09 3.3 1.21667e-09 0)" in deck
-    assert "vBL_N BL_N 0 pwl(0 0 1.05e-09 0 1.21667e-09 3.3)" in deck
+    deck = latch.transition_deck(bit_circuit(), "bit.spice", TT, BIT, "WL", False, 1, [(2, 0), (0, 0)])
+    assert ".nodeset v(xdut.A)=3.3 v(xdut.B)=0\n" in deck
+    assert "alter @vBL[pwl] = [ 0 3.3 1.05e-09 3.3 1.21666667e-09 0 ]" in point_block(deck, 2, 0)
+    assert "alter @vBL_N[pwl] = [ 0 0 1.05e-09 0 1.21666667e-09 3.3 ]" in point_block(deck, 2, 0)
+    assert "alter @vBL[pwl] = [ 0 0 5e-11 0 ]" in point_block(deck, 0, 0)
 
 
 def test_data_deck_switches_the_pair_together_while_enabled():
     deck = latch.transition_deck(bit_circuit(), "bit.spice", TT, BIT, "BL", True, 1, [(3, 3)])
     assert "vWL WL 0 3.3" in deck
-    assert "vBL BL 0 pwl(0 0 {start} 0 {start+slew/0.6} 3.3)" in deck
-    assert "vBL_N BL_N 0 pwl(0 3.3 {start} 3.3 {start+slew/0.6} 0)" in deck
+    assert "alter @vBL[pwl] = [ 0 0 5e-11 0 3.83333333e-10 3.3 ]" in deck
+    assert "alter @vBL_N[pwl] = [ 0 3.3 5e-11 3.3 3.83333333e-10 0 ]" in deck
+    assert "alter cload = 2e-14" in deck
     assert "wrdata point_3_3.txt v(BL) v(Q) i(vVDD) i(vBL)\n" in deck
+
+
+def test_deck_without_points_fails():
+    with pytest.raises(ValueError, match="at least one"):
+        latch.transition_deck(bit_circuit(), "bit.spice", TT, BIT, "WL", True, 1, [])
 
 
 def test_latch_without_complement_has_no_complement_source():
@@ -105,6 +131,22 @@ def test_latch_without_complement_has_no_complement_source():
     deck = latch.transition_deck(circuit, "we.spice", TT, logic.latch, "WE", True, 1, [(0, 0)])
     assert "vD D 0 pwl(" in deck and "BL_N" not in deck
     assert "wrdata point_0_0.txt v(WE) v(Q) i(vVDD) i(vWE) i(vD)\n" in deck
+
+
+def test_welatch_steers_its_feedback_net_with_the_inverse_node():
+    circuit, _ = plain_latch()
+    storage = cells.logic("vl_welatch_1").latch
+    assert (storage.enable, storage.data, storage.output, storage.complement) == ("WE", "D", "Q", "")
+    deck = latch.transition_deck(circuit, "we.spice", TT, storage, "D", False, 1, [(0, 0)])
+    assert ".nodeset v(xdut.A)=3.3 v(xdut.B)=0 v(xdut.FB)=0\n" in deck
+    leakage = latch.leakage_deck(circuit, "we.spice", TT, storage, latch.leakage_states(storage))
+    assert ".nodeset v(xdut.A)={stored} v(xdut.B)={3.3-stored} v(xdut.FB)={3.3-stored}\n" in leakage
+
+
+@pytest.mark.parametrize("followers", [("A",), ("FB", "FB"), ("",)])
+def test_followers_must_be_new_nets(followers):
+    with pytest.raises(ValueError, match="storage nets"):
+        Latch("WE", "D", "Q", ("A", "B"), followers=followers)
 
 
 def test_deck_for_a_pin_outside_the_latch_fails():
@@ -132,6 +174,33 @@ def enable_run_file(path, output_rises, delay=150e-12):
     sign = 1 if output_rises else -1
     data = numpy.where((time > change) & (time < change + fast), -sign * 2e-16 / fast, 0.0)
     numpy.savetxt(path, numpy.column_stack([time, enable, output, supply, gate, data, -data]))
+
+
+def held_enable_run_file(path, output_rises, delay=150e-12):
+    """Waveforms of an enable run that starts with the old value held: WL rises at START."""
+    time = numpy.linspace(0, 2.5e-9, 5001)
+    enable = numpy.interp(time, [0, 50e-12, 150e-12, 1], [0, 0, VDD, VDD])
+    start, end = (0, VDD) if output_rises else (VDD, 0)
+    middle = 100e-12 + delay
+    output = numpy.interp(time, [0, middle - 50e-12, middle + 50e-12, 1], [start, start, end, end])
+    supply = numpy.where((time > middle - 50e-12) & (time < middle), -1e-4, -1e-12)
+    gate = -numpy.where((time > 50e-12) & (time < 150e-12), 1e-15 / 100e-12, 0.0)
+    data = numpy.zeros_like(time)
+    numpy.savetxt(path, numpy.column_stack([time, enable, output, supply, gate, data, data]))
+
+
+@pytest.mark.parametrize("output_rises", [True, False])
+def test_enable_run_that_starts_held_is_measured_from_start(tmp_path, output_rises):
+    held_enable_run_file(tmp_path / tables.point_file(0, 3), output_rises)
+    edge = latch.measure_transition(tmp_path, [(0, 3)], TT, BIT, "WL", output_rises)[(0, 3)]
+    print(edge)
+    assert edge.delay == pytest.approx(150e-12, rel=1e-3)
+    assert edge.input_charge == pytest.approx(1e-15, rel=1e-2)
+
+    # read as if it had written first, the run has no edge after 2.05 ns
+    with pytest.raises(EdgeError):
+        held_enable_run_file(tmp_path / tables.point_file(*tables.CAPACITANCE_POINT), output_rises)
+        latch.measure_transition(tmp_path, [tables.CAPACITANCE_POINT], TT, BIT, "WL", output_rises)
 
 
 @pytest.mark.parametrize("output_rises", [True, False])
@@ -210,13 +279,17 @@ def test_constraint_deck_runs_each_trial():
     trials = [(0.02, 0.2, 150e-12), (1.6, 0.02, -300e-12)]
     deck = latch.constraint_deck(bit_circuit(), "bit.spice", TT, BIT, "hold", True, 1, trials)
     print(deck)
-    assert deck.count("reset") == 2
+    assert deck.count("\ntran ") == 2 and "reset" not in deck
     assert "print end_1 top_1 bottom_1" in deck
-    assert "vWL WL 0 pwl(0 3.3 {edge-wslew/1.2} 3.3 {edge+wslew/1.2} 0)" in deck
-    assert "vBL BL 0 pwl(0 0 {middle-dslew/1.2} 0 {middle+dslew/1.2} 3.3)" in deck
-    assert "vBL_N BL_N 0 pwl(0 3.3 {middle-dslew/1.2} 3.3 {middle+dslew/1.2} 0)" in deck
-    edge, middle, _ = latch.constraint_timing("hold", 1.6, 0.02, -300e-12)
-    assert f"alterparam edge={edge:.9g}" in deck and f"alterparam middle={middle:.9g}" in deck
+    edge, middle, stop = latch.constraint_timing("hold", 1.6, 0.02, -300e-12)
+    data_half, enable_half = latch.ramp(1.6) / 2, latch.ramp(0.02) / 2
+    assert f"alter @vWL[pwl] = [ 0 3.3 {edge - enable_half:.9g} 3.3 {edge + enable_half:.9g} 0 ]" in deck
+    assert f"alter @vBL[pwl] = [ 0 0 {middle - data_half:.9g} 0 {middle + data_half:.9g} 3.3 ]" in deck
+    assert f"alter @vBL_N[pwl] = [ 0 3.3 {middle - data_half:.9g} 3.3 {middle + data_half:.9g} 0 ]" in deck
+    assert f"tran 2e-11 {stop:.6g} 0 2e-11" in deck
+    # BL changes 300 ps before WL's middle, and the ramps of the first trial open the deck
+    assert edge - middle == pytest.approx(300e-12)
+    assert "vWL WL 0 pwl(0 3.3 " in deck and "vBL BL 0 pwl(0 0 " in deck
 
 
 @pytest.mark.parametrize("share, holds", [(0.099, True), (0.101, False), (0.5, False), (0.95, False)])
@@ -327,6 +400,42 @@ def test_confirmation_limits(boundary, value, says):
             latch.confirm(evaluate, {"a": value}, +1)
 
 
+@pytest.mark.parametrize("boundary, value, says", [
+    (-3.39e-12, 6.6e-12, None),             # cut by 10 ps to -3.4 ps, just past the boundary
+    (-3.41e-12, 6.6e-12, "still passes"),
+    (-20.9e-12, -11e-12, None),             # a negative value: cut to -21 ps
+    (-21.1e-12, -11e-12, "still passes"),
+    (-51.9e-12, -40e-12, None),             # 30% of 40 ps is 12 ps, more than the least cut
+    (-52.1e-12, -40e-12, "still passes"),
+])
+def test_value_near_zero_is_cut_by_the_least_cut(boundary, value, says):
+    evaluate = fake_evaluate({"a": (boundary, True)}, [])
+    print(f"boundary {boundary * 1e12:.2f} ps, value {value * 1e12:.2f} ps, "
+          f"cut to {latch.shortened(value, +1) * 1e12:.2f} ps")
+    if says is None:
+        latch.confirm(evaluate, {"a": value}, +1)
+    else:
+        with pytest.raises(latch.SearchError, match=says):
+            latch.confirm(evaluate, {"a": value}, +1)
+
+
+@pytest.mark.parametrize("order", [(800e-12, 90e-12), (90e-12, 800e-12)])
+def test_bisection_stops_at_a_share_of_large_values(order):
+    boundaries = {"a": (order[0], True), "b": (order[1], True)}
+    calls = []
+    found = latch.bisect(fake_evaluate(boundaries, calls), {"a": (0.0, 2e-9), "b": (0.0, 2e-9)},
+                         share=latch.RESOLUTION_SHARE)
+    print({point: f"{value * 1e12:.3f} ps" for point, value in found.items()}, calls)
+    for point, (boundary, _) in boundaries.items():
+        width = max(latch.RESOLUTION, latch.RESOLUTION_SHARE * boundary)
+        assert boundary < found[point] <= boundary + 1.02 * width
+    # the share saves rounds on the large value only
+    plain = []
+    latch.bisect(fake_evaluate(boundaries, plain), {"a": (0.0, 2e-9), "b": (0.0, 2e-9)})
+    print(f"{sum(calls)} trials with the share, {sum(plain)} without")
+    assert sum(plain) - 4 <= sum(calls) < sum(plain)
+
+
 # whole constraint searches with a stand-in for ngspice
 
 def stand_in(boundary_of, seen):
@@ -339,13 +448,16 @@ def stand_in(boundary_of, seen):
         values = {}
         lines = []
         for line in deck.splitlines():
-            match = re.match(r"alterparam (\w+)=(\S+)", line)
+            # the middle and the 20% to 80% time of each ramp
+            match = re.match(r"alter @v(WL|BL)\[pwl\] = \[ \S+ \S+ (\S+) \S+ (\S+) \S+ \]", line)
             if match:
-                values[match.group(1)] = float(match.group(2))
+                begin, end = float(match.group(2)), float(match.group(3))
+                values[match.group(1)] = (0.5 * (begin + end), (end - begin) * tables.RAMP_SHARE)
             match = re.match(r"print end_(\d+) ", line)
             if match:
-                offset = values["edge"] - values["middle"] if kind == "setup" else values["middle"] - values["edge"]
-                passed = offset > boundary_of(kind, values["dslew"], values["wslew"])
+                (edge, wslew), (middle, dslew) = values["WL"], values["BL"]
+                offset = edge - middle if kind == "setup" else middle - edge
+                passed = offset > boundary_of(kind, dslew, wslew)
                 level = expected if passed else 1 - expected
                 top, bottom = (level, level) if passed else (1, 0)
                 for name, value in (("end", level), ("top", top), ("bottom", bottom)):
@@ -368,7 +480,8 @@ def test_constraint_table_follows_data_and_enable_slews(tmp_path, monkeypatch, k
         for j, enable_slew in enumerate(slews):
             boundary = boundary_of(kind, data_slew * 1e-9, enable_slew * 1e-9)
             expected = latch.widened(boundary, +1)
-            assert grid[i][j] == pytest.approx(expected, abs=2 * latch.RESOLUTION)
+            resolution = max(latch.RESOLUTION, latch.RESOLUTION_SHARE * abs(boundary))
+            assert expected <= grid[i][j] <= expected + 1.02 * resolution
     print(f"{len(seen)} runs of {kind}")
     assert len(seen) < 20
 
@@ -619,6 +732,57 @@ def test_unmapped_timing_type_fails(tmp_path):
         verilog.module("vl_stbit_1", verilog.read_library(path), ["WL", "BL", "BL_N", "Q"])
 
 
+def welatch_result():
+    """Results of vl_welatch_1 as the jobs store them, with charges only on D and WE."""
+    logic = cells.logic("vl_welatch_1")
+    result = run.Result()
+    for label, function, args, store in run.latch_jobs("vl_welatch_1", TT, logic):
+        if function is run.run_latch_leakage:
+            store(result, {liberty.when_text(state): 5.0 + k
+                           for k, state in enumerate(latch.leakage_states(logic.latch))})
+        elif function is run.run_latch_pulse:
+            store(result, [0.39e-9, 0.38e-9, 0.43e-9])
+        elif function is run.run_latch_transition:
+            related, output_rises = args[2], args[3]
+            charges = {}
+            if related == "WE":
+                charges = {"WE": (-11e-15 * VDD, False), "D": ((1 if output_rises else -1) * 7e-15 * VDD, output_rises)}
+            store(result, (fake_grid(300, 40, 500), charges))
+        else:
+            kind = args[2]
+            store(result, constraint_grid(400 if kind == "setup" else -200))
+    result.settle_capacitance(VDD)
+    return result
+
+
+def test_welatch_liberty_and_verilog_name_its_own_pins(tmp_path):
+    from vigillatch.cells import welatch
+    result = welatch_result()
+    print(result.capacitance)
+    assert sorted(result.capacitance) == ["D", "WE"]
+    assert result.capacitance["D"] == (pytest.approx(0.007), pytest.approx(0.007))
+
+    body = liberty.latch_cell("vl_welatch_1", 100.0, cells.logic("vl_welatch_1"), welatch.circuit(), result)
+    path = tmp_path / "welatch_tt.lib"
+    path.write_text(liberty.library("welatch_tt", TT, [("vl_welatch_1", body, 1)], constraints=True))
+    cell = parse_liberty(path.read_text()).get_group("cell", "vl_welatch_1")
+    group = cell.get_groups("latch")[0]
+    assert group["enable"].value == "WE" and group["data_in"].value == "D"
+    assert cell.get_group("pin", "WE")["clock"] == "true"
+    checks = {str(timing["timing_type"]) for timing in cell.get_group("pin", "D").get_groups("timing")}
+    assert checks == {"setup_falling", "hold_falling"}
+    whens = {str(group["when"]).strip('"') for group in cell.get_groups("leakage_power")}
+    assert whens == {"!D&!Q&!WE", "!D&Q&!WE", "D&!Q&!WE", "D&Q&!WE", "!D&!Q&WE", "D&Q&WE"}
+
+    lines = verilog.module("vl_welatch_1", verilog.read_library(path), ["D", "WE", "Q"])
+    text = "\n".join(lines)
+    print(text)
+    assert "  reg IQ;\n  always @*\n    if (WE) IQ = D;\n  assign Q = IQ;" in text
+    assert "(posedge WE => (Q +: D))" in text and "(D => Q)" in text
+    assert "$setuphold(negedge WE, D, 0.4300, -0.1700);" in text
+    assert "$width(posedge WE, 0.3800);" in text
+
+
 @pytest.mark.parametrize("order", [(3.2e-15, 3.4e-15), (3.4e-15, 3.2e-15)])
 def test_capacitance_is_the_mean_of_every_charge(order):
     result = run.Result()
@@ -717,7 +881,23 @@ def test_pulse_deck_runs_each_trial_and_loads_by_drive(tmp_path):
     trials = [(0.02, 0.2e-9), (1.6, 0.5e-9)]
     text = latch.pulse_deck(bit_circuit(), netlist, TT, BIT, 1, 4, trials)
     print(text)
-    assert text.count("\nreset\n") == len(trials)
-    assert "print end_0" in text and "print end_1" in text
+    assert text.count("\ntran ") == len(trials) and "reset" not in text
+    assert "print end_0 start_0" in text and "print end_1 start_1" in text
     assert f"cload Q 0 {tables.loads(4)[0] * 1e-12:.6g}" in text
-    assert "alterparam peak=" in text
+
+    # the bit holds 0 with BL already at 1, and each pulse starts at START from a low WL
+    assert ".nodeset v(xdut.A)=0 v(xdut.B)=3.3\n" in text
+    assert "vBL BL 0 pwl(0 3.3 5e-11 3.3)" in text and "vBL_N BL_N 0 pwl(0 0 5e-11 0)" in text
+    rise = latch.ramp(0.02)
+    assert (f"alter @vWL[pwl] = [ 0 0 5e-11 0 {5e-11 + rise:.9g} 3.3 {5e-11 + 0.2e-9:.9g} 3.3 "
+            f"{5e-11 + 0.2e-9 + rise:.9g} 0 ]") in text
+
+
+def test_pulse_run_that_does_not_start_at_the_other_value_fails(tmp_path, monkeypatch):
+    # Q starts at the written value, so the nodeset did not hold the other one
+    def fake_run(deck, folder):
+        count = deck.count("\ntran ")
+        return "".join(f"end_{k} = 3.3\nstart_{k} = 3.3\n" for k in range(count))
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    with pytest.raises(latch.SearchError, match="starts with Q at 3.3 V, not holding 0"):
+        latch.run_pulse(tmp_path, TT, bit_circuit(), "bit.spice", BIT, 1)

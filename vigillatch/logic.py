@@ -31,6 +31,7 @@ class Latch:
     output: str
     nodes: tuple                # storage nets that follow data and its inverse
     complement: str = ""        # input that always carries the inverse of data
+    followers: tuple = ()       # further nets at the inverse storage net's level
 
     def __post_init__(self):
         pins = [self.enable, self.data, self.output] + ([self.complement] if self.complement else [])
@@ -38,6 +39,9 @@ class Latch:
             raise ValueError(f"latch pins {pins} must be named and distinct")
         if len(self.nodes) != 2 or len(set(self.nodes)) != 2:
             raise ValueError(f"a latch names two storage nets, not {self.nodes}")
+        nets = list(self.nodes) + list(self.followers)
+        if len(set(nets)) != len(nets) or not all(nets):
+            raise ValueError(f"storage nets {nets} must be named and distinct")
 
     def inputs(self):
         return [self.enable, self.data] + ([self.complement] if self.complement else [])
@@ -73,6 +77,6 @@ class Logic:
                 raise ValueError(f"a latch's only function is {self.latch.output} = {STATE}")
 
     @classmethod
-    def for_latch(cls, enable, data, output, nodes, complement="", drive=1):
+    def for_latch(cls, enable, data, output, nodes, complement="", drive=1, followers=()):
         return cls({output: STATE}, drive=drive,
-                   latch=Latch(enable, data, output, tuple(nodes), complement))
+                   latch=Latch(enable, data, output, tuple(nodes), complement, tuple(followers)))

@@ -30,6 +30,7 @@ LOGIC = {
     "vl_fill_1": Logic(physical="fill"),
     "vl_fill_2": Logic(physical="fill"),
     "vl_stbit_1": Logic.for_latch("WL", "BL", "Q", nodes=("A", "B"), complement="BL_N"),
+    "vl_welatch_1": Logic.for_latch("WE", "D", "Q", nodes=("A", "B"), followers=("FB",)),
 }
 
 

@@ -14,10 +14,12 @@ SETTLE = 1e-9                   # s after the last edge of a constraint or pulse
 CLEAR = 0.1e-9                  # s between a bracket's failing end and the enable edge
 REACH = 1e-9                    # s between a bracket's passing end and the enable edge, 5 times ss's need
 RESOLUTION = 1e-12              # s, bracket width at which a search stops, half the least margin
+RESOLUTION_SHARE = 0.005        # of the passing end, a wider stop for large values, half the margin's share
 CONSTRAINT_STEP = 20e-12        # s, largest step of a constraint or pulse run; 50 ps moves results 5 ps
 MARGIN = 2e-12                  # s, and MARGIN_SHARE of its size, added on the passing side
 MARGIN_SHARE = 0.01             # of every boundary found
 SHORT = 0.3                     # a value cut by this share of its size must fail
+LEAST_CUT = 10e-12              # s, least cut, so that a boundary near zero is still held tight
 CAPTURED = 0.1                  # Q ends within this share of VDD of its rail
 STAND = 0.5                     # in a hold run, Q moves at most this share of VDD from its rail
 KINDS = ("setup", "hold")
@@ -37,15 +39,16 @@ def ramp(slew_ns):
     return slew_ns * 1e-9 / tables.RAMP_SHARE
 
 
-def deck_head(circuit, netlist, corner, latch, title, parameters):
+def deck_head(circuit, netlist, corner, latch, title, parameters=None):
     others = set(circuit.signal_inputs()) - set(latch.inputs())
     if others:
         raise ValueError(f"{circuit.name}: inputs {sorted(others)} are not the latch's")
     lines = [f"* {circuit.name} {title} at {corner.name}: written by vigillatch.characterise"]
     lines += corner.header()
-    lines += [f".include {pathlib.Path(netlist).resolve()}",
-              ".param " + " ".join(f"{name}={value}" for name, value in parameters.items()),
-              tables.subcircuit_line(circuit)]
+    lines.append(f".include {pathlib.Path(netlist).resolve()}")
+    if parameters:
+        lines.append(".param " + " ".join(f"{name}={value}" for name, value in parameters.items()))
+    lines.append(tables.subcircuit_line(circuit))
     lines += tables.supplies(circuit, corner)
     return lines
 
@@ -55,29 +58,68 @@ def pwl(*corners):
     return "pwl(" + " ".join(f"{time} {level:g}" for time, level in corners) + ")"
 
 
+def source(pin, corners):
+    """A pwl source on pin from (time in s, level in V) pairs."""
+    return f"v{pin} {pin} 0 " + pwl(*((f"{time:.9g}", level) for time, level in corners))
+
+
+def alter(pin, corners):
+    """Control line that gives the source on pin a new pwl.
+
+    Runs change their sources with alter rather than alterparam, because the reset that alterparam
+    needs sets up every device again, which took about 35 ms a run for a 22-device latch."""
+    return f"alter @v{pin}[pwl] = [ " + " ".join(f"{time:.9g} {level:g}" for time, level in corners) + " ]"
+
+
 def prepared_data(latch, old, vdd):
-    """Data sources that hold the old value while it is stored and change to the new one
-    PREPARE later, while the enable is low."""
+    """Corners of the data sources that hold the old value while it is stored and change to the new
+    one PREPARE later, while the enable is low."""
     change = tables.START + PREPARE
     fast = ramp(SETUP_SLEW)
-    return [f"v{pin} {pin} 0 " + pwl((0, level * vdd), (f"{change:.6g}", level * vdd),
-                                      (f"{change + fast:.6g}", (1 - level) * vdd))
-            for pin, level in latch.data_levels(old).items()]
+    return {pin: [(0, level * vdd), (change, level * vdd), (change + fast, (1 - level) * vdd)]
+            for pin, level in latch.data_levels(old).items()}
+
+
+def held_data(latch, new, vdd):
+    """Corners of the data sources that carry the new value from the start."""
+    return {pin: [(0, level * vdd), (tables.START, level * vdd)] for pin, level in latch.data_levels(new).items()}
 
 
 def steer(latch, old, vdd):
-    """Nodeset of the storage nets at the old value, which the enabled bit holds when a run starts.
+    """Nodeset of the storage nets at the old value.
 
-    The operating point is the same without it, but from a cold guess it takes some 170 Newton iterations."""
+    A run whose enable starts high has one operating point, which a cold guess reaches only after some
+    170 to 214 Newton iterations. A run whose enable starts low holds either value, and the nodeset
+    chooses it."""
+    return nodeset(latch, f"{old * vdd:g}", f"{(1 - old) * vdd:g}")
+
+
+def nodeset(latch, true_level, inverse_level):
+    """Nodeset line of the storage nets and their followers, with levels as text."""
     true, inverse = latch.nodes
-    return f".nodeset v(xdut.{true})={old * vdd:g} v(xdut.{inverse})={(1 - old) * vdd:g}"
+    levels = [(true, true_level), (inverse, inverse_level)] + [(net, inverse_level) for net in latch.followers]
+    return ".nodeset " + " ".join(f"v(xdut.{net})={level}" for net, level in levels)
 
 
 # transition tables
 
 def enable_edge():
-    """Time at which the measured enable edge begins, after the stored value is set."""
+    """Time at which the measured enable edge begins, after the stored value is written."""
     return tables.START + 2 * PREPARE
+
+
+def written_first(point):
+    """Whether an enable run writes the old value before its measured edge.
+
+    Only the point at which input charge is read does, because the falling enable and the data change
+    give the enable's fall capacitance and the data capacitance. Every other point starts with the old
+    value held and the new data set, and saves the 2 ns that the writing takes in each run."""
+    return tuple(point) == tables.CAPACITANCE_POINT
+
+
+def measured_edge(latch, related, point):
+    """Time at which the measured edge of a transition run begins."""
+    return enable_edge() if related == latch.enable and written_first(point) else tables.START
 
 
 def transition_deck(circuit, netlist, corner, latch, related, output_rises, drive, points):
@@ -86,39 +128,47 @@ def transition_deck(circuit, netlist, corner, latch, related, output_rises, driv
     old = 0 if output_rises else 1
     supply = tables.power_port(circuit)
     title = f"{related} to {latch.output}, output {'rise' if output_rises else 'fall'}"
-    lines = deck_head(circuit, netlist, corner, latch, title,
-                      {"slew": "1e-10", "load": "1e-15", "start": f"{tables.START:g}"})
+    lines = deck_head(circuit, netlist, corner, latch, title)
     vectors = [f"v({related})", f"v({latch.output})", f"i(v{supply})", f"i(v{related})"]
 
     if related == latch.enable:
         vectors += [f"i(v{pin})" for pin in latch.data_levels(0)]
-
-        # Store the old value while enabled, disable, set the new data, then enable again
         fast = ramp(SETUP_SLEW)
-        edge = enable_edge()
-        lines.append(f"v{latch.enable} {latch.enable} 0 " + pwl(
-            (0, vdd), (f"{tables.START:g}", vdd), (f"{tables.START + fast:.6g}", 0),
-            (f"{edge:.6g}", 0), (f"{{{edge:.6g}+slew/{tables.RAMP_SHARE}}}", vdd)))
-        lines += prepared_data(latch, old, vdd)
+
+        # Write the old value, disable, set the new data and enable again, or start from the old value held
+        def shapes(point):
+            edge = measured_edge(latch, related, point)
+            rise = [(edge, 0), (edge + ramp(tables.SLEWS[point[0]]), vdd)]
+            if written_first(point):
+                sources = {latch.enable: [(0, vdd), (tables.START, vdd), (tables.START + fast, 0)] + rise}
+                sources.update(prepared_data(latch, old, vdd))
+            else:
+                sources = {latch.enable: [(0, 0)] + rise}
+                sources.update(held_data(latch, 1 - old, vdd))
+            return sources
     elif related == latch.data:
         # Switch the data and its complement together while enabled
         lines.append(f"v{latch.enable} {latch.enable} 0 {vdd:g}")
-        for pin, level in latch.data_levels(old).items():
-            lines.append(f"v{pin} {pin} 0 " + pwl(
-                (0, level * vdd), ("{start}", level * vdd),
-                (f"{{start+slew/{tables.RAMP_SHARE}}}", (1 - level) * vdd)))
+
+        def shapes(point):
+            return {pin: [(0, level * vdd), (tables.START, level * vdd),
+                          (tables.START + ramp(tables.SLEWS[point[0]]), (1 - level) * vdd)]
+                    for pin, level in latch.data_levels(old).items()}
     else:
         raise ValueError(f"{related} is neither the enable nor the data pin of the latch")
-    lines += [f"cload {latch.output} 0 {{load}}", steer(latch, old, vdd), tables.OPTIONS, ".control",
-              "set wr_singlescale"]
 
-    begin = enable_edge() - tables.START if related == latch.enable else 0.0
+    if not points:
+        raise ValueError("a transition deck needs at least one table point")
     table_loads = tables.loads(drive)
+    lines += [source(pin, corners) for pin, corners in shapes(points[0]).items()]
+    lines += [f"cload {latch.output} 0 {table_loads[points[0][1]] * 1e-12:.6g}", steer(latch, old, vdd),
+              tables.OPTIONS, ".control", "set wr_singlescale"]
+
     for i, j in points:
         _, stop, largest = tables.window(tables.SLEWS[i], table_loads[j], drive)
-        lines += [f"alterparam slew={tables.SLEWS[i] * 1e-9:.6g}",
-                  f"alterparam load={table_loads[j] * 1e-12:.6g}",
-                  "reset",
+        begin = measured_edge(latch, related, (i, j)) - tables.START
+        lines += [alter(pin, corners) for pin, corners in shapes((i, j)).items()]
+        lines += [f"alter cload = {table_loads[j] * 1e-12:.6g}",
                   f"tran {largest:.4g} {begin + stop:.6g} 0 {largest:.4g}",
                   f"wrdata {tables.point_file(i, j)} {' '.join(vectors)}",
                   "destroy all"]
@@ -134,10 +184,10 @@ def columns(latch, related):
 def measure_transition(folder, points, corner, latch, related, output_rises):
     """Edge of each table point, measured from START before the related edge begins."""
     enable = related == latch.enable
-    begin = enable_edge() - tables.START if enable else 0.0
     input_rises = True if enable else output_rises
     edges = {}
     for i, j in points:
+        begin = measured_edge(latch, related, (i, j)) - tables.START
         path = pathlib.Path(folder) / tables.point_file(i, j)
         data = ngspice.waveform(path, columns(latch, related))
         data = data[data[:, 0] >= begin - 1e-15]
@@ -208,43 +258,47 @@ def expected_end(kind, data_rises):
     return 1 - first if kind == "setup" else first
 
 
+def constraint_shapes(latch, kind, first, vdd, data_slew, enable_slew, offset):
+    """Source corners of one constraint trial, and its stop time."""
+    edge, middle, stop = constraint_timing(kind, data_slew, enable_slew, offset)
+    data_half, enable_half = ramp(data_slew) / 2, ramp(enable_slew) / 2
+    shapes = {latch.enable: [(0, vdd), (edge - enable_half, vdd), (edge + enable_half, 0)]}
+    for pin, level in latch.data_levels(first).items():
+        shapes[pin] = [(0, level * vdd), (middle - data_half, level * vdd), (middle + data_half, (1 - level) * vdd)]
+    return shapes, stop
+
+
 def constraint_deck(circuit, netlist, corner, latch, kind, data_rises, drive, trials):
     """One deck that runs every trial (data slew, enable slew, offset) and prints Q at its end."""
     vdd = corner.vdd
     first = 0 if data_rises else 1
     title = f"{kind} of {latch.data} {'rise' if data_rises else 'fall'}"
-    lines = deck_head(circuit, netlist, corner, latch, title,
-                      {"dslew": "1e-10", "wslew": "1e-10", "edge": "1e-9", "middle": "1e-9"})
-    lines.append(f"v{latch.enable} {latch.enable} 0 " + pwl(
-        (0, vdd), (f"{{edge-wslew/{2 * tables.RAMP_SHARE}}}", vdd),
-        (f"{{edge+wslew/{2 * tables.RAMP_SHARE}}}", 0)))
-    for pin, level in latch.data_levels(first).items():
-        lines.append(f"v{pin} {pin} 0 " + pwl(
-            (0, level * vdd), (f"{{middle-dslew/{2 * tables.RAMP_SHARE}}}", level * vdd),
-            (f"{{middle+dslew/{2 * tables.RAMP_SHARE}}}", (1 - level) * vdd)))
+    lines = deck_head(circuit, netlist, corner, latch, title)
+    if not trials:
+        raise ValueError("a constraint deck needs at least one trial")
+    shapes = [constraint_shapes(latch, kind, first, vdd, *trial) for trial in trials]
+    lines += [source(pin, corners) for pin, corners in shapes[0][0].items()]
     load = tables.loads(drive)[0]
     lines += [f"cload {latch.output} 0 {load * 1e-12:.6g}", steer(latch, first, vdd), tables.OPTIONS,
               ".control"]
 
-    for k, (data_slew, enable_slew, offset) in enumerate(trials):
-        edge, middle, stop = constraint_timing(kind, data_slew, enable_slew, offset)
-        lines += [f"alterparam dslew={data_slew * 1e-9:.6g}",
-                  f"alterparam wslew={enable_slew * 1e-9:.6g}",
-                  f"alterparam edge={edge:.9g}",
-                  f"alterparam middle={middle:.9g}",
-                  *trial_run(k, latch.output, stop, extremes=True)]
+    for k, (sources, stop) in enumerate(shapes):
+        lines += [alter(pin, corners) for pin, corners in sources.items()]
+        lines += trial_run(k, latch.output, stop, extremes=True)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def trial_run(k, output, stop, extremes=False):
-    """Control lines that run trial k after its alterparams and print the output at its end,
-    with its highest and lowest level if extremes."""
-    names = [f"end_{k}"] + ([f"top_{k}", f"bottom_{k}"] if extremes else [])
-    lines = ["reset", f"tran {CONSTRAINT_STEP:.4g} {stop:.6g} 0 {CONSTRAINT_STEP:.4g}",
+def trial_run(k, output, stop, extremes=False, opening=False):
+    """Control lines that run trial k after its sources are set and print the output at its end,
+    with its highest and lowest level if extremes and its first level if opening."""
+    names = [f"end_{k}"] + ([f"top_{k}", f"bottom_{k}"] if extremes else []) + ([f"start_{k}"] if opening else [])
+    lines = [f"tran {CONSTRAINT_STEP:.4g} {stop:.6g} 0 {CONSTRAINT_STEP:.4g}",
              f"let end_{k} = v({output})[length(v({output})) - 1]"]
     if extremes:
         lines += [f"let top_{k} = vecmax(v({output}))", f"let bottom_{k} = vecmin(v({output}))"]
+    if opening:
+        lines.append(f"let start_{k} = v({output})[0]")
     return lines + [f"print {' '.join(names)}", "destroy all"]
 
 
@@ -263,8 +317,9 @@ def passed(kind, expected, end, top, bottom, vdd):
     return moved <= STAND * vdd
 
 
-def bisect(evaluate, brackets, resolution=RESOLUTION, idle=None):
-    """Boundary of each point by bisection, as the passing end of a bracket narrower than resolution.
+def bisect(evaluate, brackets, resolution=RESOLUTION, idle=None, share=0.0):
+    """Boundary of each point by bisection, as the passing end of a bracket narrower than resolution,
+    or than share of the passing end's size if that is more.
 
     brackets maps a point to its (failing, passing) ends, in either order of size. evaluate takes a
     list of (point, value) and returns one pass or fail for each, so a round can run as one process.
@@ -289,7 +344,7 @@ def bisect(evaluate, brackets, resolution=RESOLUTION, idle=None):
     while True:
         resting = idle(brackets) if idle else set()
         open_points = [point for point, (fail, good) in brackets.items()
-                       if abs(good - fail) > resolution and point not in resting]
+                       if abs(good - fail) > max(resolution, share * abs(good)) and point not in resting]
         if not open_points:
             break
         trials = [(point, 0.5 * sum(brackets[point])) for point in open_points]
@@ -308,12 +363,16 @@ def widened(boundary, direction):
 
 
 def shortened(value, direction):
-    """The value cut by SHORT of its size, towards the failing side (direction is +1 or -1)."""
-    return value - direction * SHORT * abs(value)
+    """The value cut by SHORT of its size, or by LEAST_CUT if that is more, towards the failing side
+    (direction is +1 or -1).
+
+    A setup or hold near zero moves by less than the margin when it is cut by a share alone, so it
+    could never fail."""
+    return value - direction * max(SHORT * abs(value), LEAST_CUT)
 
 
 def confirm(evaluate, values, direction):
-    """Each value must pass, and fail once cut by SHORT of its size."""
+    """Each value must pass, and fail once shortened."""
     trials = [(point, value) for point, value in values.items()]
     trials += [(point, shortened(value, direction)) for point, value in values.items()]
     outcome = list(evaluate(trials))
@@ -325,7 +384,7 @@ def confirm(evaluate, values, direction):
             raise SearchError(f"point {point} fails at its own value {value:.4g}")
     for (point, value), passed in zip(trials[count:], outcome[count:]):
         if passed:
-            raise SearchError(f"point {point} still passes at {value:.4g}, {SHORT:.0%} short of its value")
+            raise SearchError(f"point {point} still passes at {value:.4g}, shortened from {values[point]:.4g}")
 
 
 def run_constraint(folder, corner, circuit, netlist, latch, kind, data_rises, drive):
@@ -348,7 +407,7 @@ def run_constraint(folder, corner, circuit, netlist, latch, kind, data_rises, dr
 
     points = [(i, j) for i in range(len(slews)) for j in range(len(slews))]
     brackets = {(i, j): constraint_bracket(kind, slews[i], slews[j]) for i, j in points}
-    boundaries = bisect(evaluate, brackets)
+    boundaries = bisect(evaluate, brackets, share=RESOLUTION_SHARE)
     values = {point: widened(boundary, +1) for point, boundary in boundaries.items()}
     confirm(evaluate, values, +1)
     return [[values[(i, j)] for j in range(len(slews))] for i in range(len(slews))]
@@ -357,7 +416,7 @@ def run_constraint(folder, corner, circuit, netlist, latch, kind, data_rises, dr
 # enable pulse width
 
 def pulse_shape(enable_slew, width):
-    """Corners of an enable pulse after enable_edge(), as (time, share of VDD), with width
+    """Corners of an enable pulse from its start, as (time, share of VDD), with width
     taken between its 50% points."""
     rise = ramp(enable_slew)
     if width >= rise:
@@ -369,28 +428,25 @@ def pulse_shape(enable_slew, width):
 
 
 def pulse_deck(circuit, netlist, corner, latch, data, drive, trials):
-    """One deck that stores the other value, sets data, and runs each trial (enable slew, width)
-    as one enable pulse, printing Q at its end."""
+    """One deck that holds the other value with the new data set, and runs each trial
+    (enable slew, width) as one enable pulse, printing Q at its start and at its end."""
     vdd = corner.vdd
     title = f"{latch.enable} pulse writing {data}"
-    parameters = {f"t{k}": f"{k}e-9" for k in range(4)}
-    parameters["peak"] = vdd
-    lines = deck_head(circuit, netlist, corner, latch, title, parameters)
+    lines = deck_head(circuit, netlist, corner, latch, title)
 
-    # store the old value while enabled, then set the new data before the pulse
-    fast = ramp(SETUP_SLEW)
-    edge = enable_edge()
-    lines.append(f"v{latch.enable} {latch.enable} 0 pwl(0 {vdd:g} {tables.START:g} {vdd:g} "
-                 f"{tables.START + fast:.6g} 0 {{t0}} 0 {{t1}} {{peak}} {{t2}} {{peak}} {{t3}} 0)")
-    lines += prepared_data(latch, 1 - data, vdd)
+    def shape(enable_slew, width):
+        return [(0, 0)] + [(tables.START + time, level * vdd) for time, level in pulse_shape(enable_slew, width)]
+
+    if not trials:
+        raise ValueError("a pulse deck needs at least one trial")
+    lines.append(source(latch.enable, shape(*trials[0])))
+    lines += [source(pin, corners) for pin, corners in held_data(latch, data, vdd).items()]
     lines += [f"cload {latch.output} 0 {tables.loads(drive)[0] * 1e-12:.6g}", steer(latch, 1 - data, vdd),
               tables.OPTIONS, ".control"]
 
     for k, (enable_slew, width) in enumerate(trials):
-        shape = pulse_shape(enable_slew, width)
-        lines += [f"alterparam t{number}={edge + time:.9g}" for number, (time, _) in enumerate(shape)]
-        lines += [f"alterparam peak={shape[1][1] * vdd:.6g}",
-                  *trial_run(k, latch.output, edge + shape[-1][0] + SETTLE)]
+        corners = shape(enable_slew, width)
+        lines += [alter(latch.enable, corners), *trial_run(k, latch.output, corners[-1][0] + SETTLE, opening=True)]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -410,7 +466,12 @@ def run_pulse(folder, corner, circuit, netlist, latch, drive):
             if not runs:
                 continue
             log = ngspice.run(pulse_deck(circuit, netlist, corner, latch, data, drive, runs), where)
-            levels = ngspice.printed(log, [f"end_{k}" for k in range(len(runs))], where)
+            names = [f"{name}_{k}" for k in range(len(runs)) for name in ("start", "end")]
+            levels = ngspice.printed(log, names, where)
+            opened = [k for k in range(len(runs)) if not held(levels[f"start_{k}"], 1 - data, corner.vdd)]
+            if opened:
+                raise SearchError(f"{where}: trial {opened[0]} starts with {latch.output} at "
+                                  f"{levels[f'start_{opened[0]}']:.4g} V, not holding {1 - data}")
             outcome[data] = [held(levels[f"end_{k}"], data, corner.vdd) for k in range(len(runs))]
         passes = []
         for (i, written), _ in trials:
@@ -419,7 +480,7 @@ def run_pulse(folder, corner, circuit, netlist, latch, drive):
 
     points = [(i, data) for i in range(len(slews)) for data in (0, 1)]
     brackets = {point: (SHORTEST_PULSE, ramp(slews[point[0]]) + REACH) for point in points}
-    boundaries = bisect(evaluate, brackets, idle=outclassed)
+    boundaries = bisect(evaluate, brackets, idle=outclassed, share=RESOLUTION_SHARE)
     values = {i: widened(max(boundaries[(i, 0)], boundaries[(i, 1)]), +1) for i in range(len(slews))}
 
     # every value writes both data; a value cut by SHORT must fail where it stays longer than its edges
@@ -474,9 +535,7 @@ def leakage_deck(circuit, netlist, corner, latch, states):
     parameters["stored"] = 0
     lines = deck_head(circuit, netlist, corner, latch, "leakage", parameters)
     lines += [f"v{pin} {pin} 0 {{level_{pin}}}" for pin in inputs]
-    true, inverse = latch.nodes
-    lines += [f".nodeset v(xdut.{true})={{stored}} v(xdut.{inverse})={{{vdd:g}-stored}}",
-              tables.OPTIONS, ".control"]
+    lines += [nodeset(latch, "{stored}", f"{{{vdd:g}-stored}}"), tables.OPTIONS, ".control"]
     supplies = [port.name for port in circuit.ports if port.use == "power"]
     for k, state in enumerate(states):
         lines += [f"alterparam level_{pin}={state[pin] * vdd:g}" for pin in inputs]

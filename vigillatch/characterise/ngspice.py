@@ -13,7 +13,7 @@ import numpy
 FAULTS = re.compile(r"(?i)(^\s*error|\berror:|timestep too small|singular matrix|"
                      r"no such vector|is not available|measure .*failed|failed!|could not find|"
                      r"unknown (?:parameter|subckt|model)|aborted|gmin stepping failed|"
-                     r"source stepping failed|iteration limit reached)")
+                     r"source stepping failed|iteration limit reached|non-existent node)")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
 
