@@ -1,10 +1,12 @@
 # Kit comparison tests
 
 import pathlib
+import re
 
 import pytest
 
-from vigillatch import compare
+from cases import latch_liberty
+from vigillatch import cells, compare
 from vigillatch.characterise import corners, ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -216,3 +218,242 @@ def test_fo4_figures_match_the_bench(tmp_path):
     assert liberty.delay * 1e3 == pytest.approx(bench["fo4_ps"], rel=AGREEMENT)
     assert liberty.cell.leakage == pytest.approx(bench["leakage_pw"], rel=0.05)
     assert liberty.cycle_energy * 1e3 == pytest.approx(bench["energy_fj"], rel=0.05)
+
+
+# latches
+
+def write_latch(folder, cells, name="latch.lib", extra_templates=""):
+    path = pathlib.Path(folder) / name
+    path.write_text(latch_liberty.library(cells, extra_templates))
+    return path
+
+
+def read_latch(path, name="vl_welatch_1"):
+    return compare.read_latch(compare.read_library(path), name, "tt", str(path))
+
+
+@pytest.mark.parametrize("rise_larger", [True, False])
+def test_latch_figures_match_hand_values(tmp_path, rise_larger):
+    path = write_latch(tmp_path, [latch_liberty.cell("vl_welatch_1", "WE", rise_larger)])
+    result = compare.latch_figures(read_latch(path))
+    print(f"rise larger {rise_larger}: setup {result.setup_rise:.4g} and {result.setup_fall:.4g} ns, "
+          f"hold {result.hold_rise:.4g} and {result.hold_fall:.4g} ns")
+
+    # Check the hand values at 0.2 ns and 0.02 pF
+    assert (result.cell.enable, result.cell.data, result.cell.output) == ("WE", "D", "Q")
+    assert result.enable_rise == pytest.approx(0.26, abs=1e-9)
+    assert result.enable_fall == pytest.approx(0.30, abs=1e-9)
+    assert result.enable_delay == pytest.approx(0.28, abs=1e-9)
+    assert result.data_rise == pytest.approx(0.29, abs=1e-9)
+    assert result.data_fall == pytest.approx(0.31, abs=1e-9)
+    assert result.pulse == pytest.approx(0.40, abs=1e-9)
+    assert result.internal_energy == pytest.approx(0.015, abs=1e-9)
+    assert result.write_energy == pytest.approx(0.015 + 0.5 * 0.02 * latch_liberty.VDD ** 2, abs=1e-9)
+    assert result.cell.capacitance == {"D": pytest.approx(0.004), "WE": pytest.approx(0.006)}
+    assert result.cell.leakage == pytest.approx(20.0) and result.cell.area == pytest.approx(30.0)
+
+    # The larger constraint is taken whichever edge has it
+    assert result.setup == pytest.approx(0.20, abs=1e-9)
+    assert result.hold == pytest.approx(-0.08, abs=1e-9)
+    assert (result.setup_rise > result.setup_fall) == rise_larger
+    assert (result.hold_fall > result.hold_rise) == rise_larger
+
+
+def test_latch_point_outside_an_index_fails(tmp_path):
+    text = latch_liberty.library([latch_liberty.cell("vl_welatch_1")])
+    text = text.replace('index_1 ("0.05, 0.5");\n    index_2 ("0.05, 0.5");', 'index_1 ("0.3, 0.5");\n    index_2 ("0.05, 0.5");')
+    path = tmp_path / "narrow.lib"
+    path.write_text(text)
+    print("reading setup and hold at 0.2 ns from an index that starts at 0.3 ns")
+    with pytest.raises(compare.LibertyError, match="extrapolation"):
+        compare.latch_figures(read_latch(path))
+
+
+def test_missing_latch_cell_fails(tmp_path):
+    path = write_latch(tmp_path, [latch_liberty.cell("vl_other_1")])
+    print("reading vl_welatch_1 from a Liberty that holds only vl_other_1")
+    with pytest.raises(compare.LibertyError, match="expected one cell vl_welatch_1, found 0"):
+        read_latch(path)
+
+
+def cut_group(text, marker, inside=False):
+    """The text without the first group whose opening line holds marker, or with inside, without the
+    group around the first line that holds marker."""
+    middle = text.index(marker)
+    opening = text.rindex("{\n", 0, middle) if inside else text.index("{\n", middle)
+    start = text.rindex("\n", 0, opening) + 1
+    depth = 0
+    for position in range(opening, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        if depth == 0:
+            return text[:start] + text[position + 2:]
+    raise AssertionError(f"no end of the group of {marker}")
+
+
+@pytest.mark.parametrize("marker, inside, says", [
+    ("timing_type : hold_falling;", True, "hold_falling group"),
+    ("timing_type : min_pulse_width;", True, "min_pulse_width group"),
+    ("latch (IQ, IQN)", False, "latch group"),
+])
+def test_missing_latch_group_fails(tmp_path, marker, inside, says):
+    text = cut_group(latch_liberty.library([latch_liberty.cell("vl_welatch_1")]), marker, inside)
+    path = tmp_path / "cut.lib"
+    path.write_text(text)
+    print(f"reading a latch without its {says}")
+    with pytest.raises(compare.LibertyError, match=says):
+        compare.latch_figures(read_latch(path))
+
+
+@pytest.mark.parametrize("table", ["fall_power", "fall_constraint", "cell_rise"])
+def test_missing_latch_table_fails(tmp_path, table):
+    text = latch_liberty.library([latch_liberty.cell("vl_welatch_1")])
+    text = cut_group(text, f"        {table} (")
+    path = tmp_path / "cut.lib"
+    path.write_text(text)
+    print(f"reading a latch whose first {table} table is missing")
+    with pytest.raises(compare.LibertyError, match=f"{table}: expected one table, found 0"):
+        compare.latch_figures(read_latch(path))
+
+
+@pytest.mark.parametrize("cut", ["syntax", "truncated", "letters in a constraint", "short pulse row"])
+def test_garbled_latch_liberty_fails(tmp_path, cut):
+    text = latch_liberty.library([latch_liberty.cell("vl_welatch_1")])
+    if cut == "syntax":
+        text = text.replace("area : 30;", "area : ;")
+    elif cut == "truncated":
+        text = text[:len(text) // 2]
+    elif cut == "letters in a constraint":
+        first = text.index('"', text.index("rise_constraint (constraint_2x2)")) + 1
+        text = text[:first] + "x" + text[first:]
+    else:
+        text = text.replace('values ("0.325, 0.55");', 'values ("0.325");')
+    path = tmp_path / "garbled.lib"
+    path.write_text(text)
+    print(f"reading a latch Liberty with {cut}")
+    with pytest.raises(compare.LibertyError):
+        compare.latch_figures(read_latch(path))
+
+
+def test_constraint_template_in_the_other_order_fails(tmp_path):
+    text = latch_liberty.library([latch_liberty.cell("vl_welatch_1")])
+    text = text.replace("variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;",
+                        "variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;")
+    path = tmp_path / "swapped.lib"
+    path.write_text(text)
+    with pytest.raises(compare.LibertyError, match="indexes related_pin_transition by constrained_pin_transition"):
+        compare.latch_figures(read_latch(path))
+
+
+def test_output_that_is_not_the_state_fails(tmp_path):
+    text = latch_liberty.library([latch_liberty.cell("vl_welatch_1")]).replace('function : "IQ";', 'function : "D";')
+    path = tmp_path / "function.lib"
+    path.write_text(text)
+    with pytest.raises(compare.LibertyError, match="not the latch state IQ"):
+        read_latch(path)
+
+
+def test_kit_latch_reads():
+    cell = read_latch(compare.KIT, "sg13g2_dlhq_1")
+    result = compare.latch_figures(cell)
+    print(f"sg13g2_dlhq_1: area {cell.area:g} um2, {cell.enable} to Q {result.enable_delay * 1e3:.4g} ps, "
+          f"setup {result.setup * 1e3:.4g} ps, hold {result.hold * 1e3:.4g} ps, "
+          f"energy per write {result.write_energy * 1e3:.4g} fJ")
+    assert (cell.enable, cell.data, cell.output) == ("GATE", "D", "Q")
+    assert cell.area == pytest.approx(30.8448) and cell.vdd == pytest.approx(1.2)
+    assert cell.capacitance == {"D": pytest.approx(0.00228262), "GATE": pytest.approx(0.00228336)}
+    assert cell.leakage == pytest.approx(368.537)
+    # the setup of a rising D and the hold of a falling D are the larger at this point
+    assert result.setup == result.setup_rise and result.hold == result.hold_fall
+
+
+def combined_liberty(folder, latch_cells, inverter_name="vl_inv_1", name="ours.lib"):
+    """The synthetic inverter and latch cells in one library."""
+    # both take the slews and loads of the same two templates
+    assert (SLEWS, LOADS) == (latch_liberty.SLEWS, latch_liberty.LOADS)
+    text = synthetic(inverter_name, True, [("!A", 10), ("A", 50)])
+    inverter = text[text.index("  cell ("):text.rindex("}")]
+    path = pathlib.Path(folder) / name
+    path.write_text(latch_liberty.library([inverter] + latch_cells))
+    return path
+
+
+def test_document_has_a_latch_section_once_the_latch_is_a_library_cell(tmp_path, monkeypatch):
+    ours = combined_liberty(tmp_path, [latch_liberty.cell("vl_welatch_1", "WE", True)])
+    kit = combined_liberty(tmp_path, [latch_liberty.cell("sg13g2_dlhq_1", "GATE", False)], "sg13g2_inv_1", "kit.lib")
+
+    # Without the cell in the library the page compares the inverter only
+    output = tmp_path / "plain.md"
+    assert compare.main(["--ours", str(ours), "--kit", str(kit), "--output", str(output)]) == 0
+    assert "## vl_welatch_1" not in output.read_text()
+
+    monkeypatch.setitem(cells.CELLS, "vl_welatch_1", lambda: None)
+    output = tmp_path / "latch.md"
+    assert compare.main(["--ours", str(ours), "--kit", str(kit), "--output", str(output)]) == 0
+    lines = output.read_text().splitlines()
+    print("\n".join(lines[-26:]))
+    assert "## vl_welatch_1 and sg13g2_dlhq_1" in lines
+    assert "| WE (GATE) to Q delay (ps) | 280.0 | 280.0 | 1.00 |" in lines
+    assert "| Setup (ps) | 200.0 | 200.0 | 1.00 |" in lines
+    assert "| Hold (ps) | -80.00 | -80.00 | 1.00 |" in lines
+    assert "| Setup, D rising (ps) | 200.0 | 160.0 | 1.25 |" in lines
+    assert "| Energy per write, load included (fJ) | 55.00 | 55.00 | 1.00 |" in lines
+
+
+def test_latch_missing_from_our_liberty_fails(tmp_path, monkeypatch):
+    ours = combined_liberty(tmp_path, [])
+    monkeypatch.setitem(cells.CELLS, "vl_welatch_1", lambda: None)
+    output = tmp_path / "doc.md"
+    print("comparing a registered vl_welatch_1 that the Liberty lacks")
+    with pytest.raises(compare.LibertyError, match="vl_welatch_1"):
+        compare.main(["--ours", str(ours), "--output", str(output)])
+    assert not output.exists()
+
+
+# vl_welatch_1 against its benches
+
+LATCH_NETLIST = ROOT / "build" / "extracted" / "vl_welatch_1.spice"
+UNBUILT = pytest.mark.xfail("vl_welatch_1" not in cells.CELLS, strict=True,
+                            reason="vl_welatch_1 is not a library cell until its layout lands, so "
+                                   "build/lib has no vl_welatch_1")
+
+
+def measured(log, name):
+    """A delay measure's value from its line in the log."""
+    match = re.search(rf"^{name}\s*=\s*(\S+)\s+targ=", log, re.M)
+    assert match, f"no measure {name} in the log"
+    return float(match.group(1))
+
+
+def run_bench(name, folder, netlist):
+    """A signoff bench with the tt header and netlist that signoff would give it; returns its log."""
+    bench = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    header = next(corner for corner in corners.read() if corner.name == "tt").header()
+    deck = "\n".join(bench[:1] + header + [f".param vdd={VDD:g}", f".include {netlist}"] + bench[1:]) + "\n"
+    print(f"running benches/{name}.sp in {folder}")
+    return ngspice.run(deck, folder)
+
+
+@UNBUILT
+def test_latch_figures_match_the_benches(tmp_path):
+    for path in (LATCH_NETLIST, LIBRARY):
+        assert path.is_file(), f"{path} is missing: run make library first"
+    liberty = compare.latch_figures(read_latch(LIBRARY))
+
+    # Each edge of the bench, as ngspice's measures print it
+    log = run_bench("welatch_kit", tmp_path / "kit", LATCH_NETLIST)
+    edges = {name: measured(log, name) for name in ("we_rise", "we_fall", "d_rise", "d_fall")}
+    edges.update(ngspice.printed(log, ["write_energy_fj"], tmp_path))
+    leakage = ngspice.printed(run_bench("welatch_leakage", tmp_path / "leakage", LATCH_NETLIST),
+                              ["leakage_pw"], tmp_path)["leakage_pw"]
+    pairs = {"we_rise": liberty.enable_rise, "we_fall": liberty.enable_fall,
+             "d_rise": liberty.data_rise, "d_fall": liberty.data_fall}
+    for name, table in pairs.items():
+        print(f"{name}: Liberty {table * 1e3:.4g} ps, bench {edges[name] * 1e12:.4g} ps")
+    print(f"energy per write: Liberty {liberty.write_energy * 1e3:.4g} fJ, bench {edges['write_energy_fj']:.4g} fJ")
+    print(f"leakage: Liberty {liberty.cell.leakage:.4g} pW, bench {leakage:.4g} pW")
+
+    # Rise and fall differ by about 10% in each arc, so a swapped edge fails at 3%
+    for name, table in pairs.items():
+        assert table * 1e3 == pytest.approx(edges[name] * 1e12, rel=0.03)
+    assert liberty.write_energy * 1e3 == pytest.approx(edges["write_energy_fj"], rel=0.05)
+    assert liberty.cell.leakage == pytest.approx(leakage, rel=0.02)
