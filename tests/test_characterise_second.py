@@ -2,10 +2,12 @@
 
 import pathlib
 import re
+from dataclasses import dataclass
 
 import pytest
 from liberty.parser import parse_liberty
 
+from vigillatch import cells
 from vigillatch.characterise import corners, ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -103,46 +105,84 @@ def test_switching_energy_matches_measured_supply_charge(tmp_path):
     assert table_fall == pytest.approx(measured_fall, rel=0.03, abs=0.5e-3)
 
 
-# setup and hold of vl_stbit_1 in a deck of its own
+# setup, hold and least enable pulse of each bit in decks of their own
 
-# rise and fall differ by 8% at this point, so a swapped edge fails as well as a factor of 2
-CONSTRAINT_POINT = (1.6, 0.02)  # ns, BL slew and WL slew
+@dataclass(frozen=True)
+class Bit:
+    name: str
+    enable: str
+    data: str
+    complement: str             # pin that carries the inverse of data, or ""
+    point: tuple                # ns, data slew and enable slew of the constraint check
+
+    def instance(self):
+        pins = [self.data.lower(), self.enable.lower(), "q"] if not self.complement else \
+               [self.enable.lower(), self.data.lower(), self.complement.lower(), "q"]
+        return f"xbit {' '.join(pins)} vdd 0 {self.name}"
+
+    def data_sources(self, corners):
+        """Sources of data and its complement from (time in ns, level as 0 or 1) pairs."""
+        vdd = corner("tt").vdd
+        lines = [f"v{self.data.lower()} {self.data.lower()} 0 pwl(" +
+                 " ".join(f"{time:.6f}n {level * vdd:g}" for time, level in corners) + ")"]
+        if self.complement:
+            lines.append(f"v{self.complement.lower()} {self.complement.lower()} 0 pwl(" +
+                         " ".join(f"{time:.6f}n {(1 - level) * vdd:g}" for time, level in corners) + ")")
+        return lines
+
+
+# Rise and fall differ by 8% at the point of vl_stbit_1, and by 40% (setup) and 74% (hold) at that of
+# vl_welatch_1, so a swapped edge fails as well as a factor of 2
+BITS = {"vl_stbit_1": Bit("vl_stbit_1", "WL", "BL", "BL_N", (1.6, 0.02)),
+        "vl_welatch_1": Bit("vl_welatch_1", "WE", "D", "", (1.6, 0.02))}
 CUT = 0.04                      # share of a value's size by which the cell must fail
+UNBUILT = pytest.mark.xfail("vl_welatch_1" not in cells.CELLS, strict=True,
+                            reason="vl_welatch_1 is not a library cell until its layout lands, so "
+                                   "build/lib has no vl_welatch_1")
+CASES = [pytest.param("vl_stbit_1"), pytest.param("vl_welatch_1", marks=UNBUILT)]
 
 
-def constraint_entry(kind, edge, corner_name="tt"):
+def bit_cell(bit, corner_name="tt"):
     path = ROOT / "build" / "lib" / f"vigillatch_{corner_name}.lib"
     assert path.is_file(), f"{path} is missing: run make library first"
-    cell = parse_liberty(path.read_text()).get_group("cell", "vl_stbit_1")
-    assert cell is not None, f"{path} has no vl_stbit_1"
-    for timing in cell.get_group("pin", "BL").get_groups("timing"):
+    cell = parse_liberty(path.read_text()).get_group("cell", bit.name)
+    assert cell is not None, f"{path} has no {bit.name}"
+    return cell
+
+
+def bit_netlist(bit):
+    netlist = ROOT / "build" / "extracted" / f"{bit.name}.spice"
+    assert netlist.is_file(), f"{netlist} is missing: run make library first"
+    return netlist
+
+
+def constraint_entry(bit, kind, edge, corner_name="tt"):
+    for timing in bit_cell(bit, corner_name).get_group("pin", bit.data).get_groups("timing"):
         if str(timing["timing_type"]) == f"{kind}_falling":
             table = timing.get_group(f"{edge}_constraint")
             first = [float(value) for value in table.get_array("index_1")[0]]
             second = [float(value) for value in table.get_array("index_2")[0]]
             values = table.get_array("values")
-            return float(values[first.index(CONSTRAINT_POINT[0])][second.index(CONSTRAINT_POINT[1])])
-    raise AssertionError(f"no {kind}_falling on BL")
+            return float(values[first.index(bit.point[0])][second.index(bit.point[1])])
+    raise AssertionError(f"no {kind}_falling on {bit.data}")
 
 
-def write_then_switch(folder, kind, data_rises, offset_ns):
-    """Write the old bit with WL from 0.5 ns, drop WL with its middle at 4 ns, and switch BL with its
-    middle offset_ns before (setup) or after (hold) that; return Q's end, highest and lowest level."""
+def write_then_switch(folder, bit, kind, data_rises, offset_ns):
+    """Write the old bit with the enable from 0.5 ns, drop the enable with its middle at 4 ns, and switch
+    the data with its middle offset_ns before (setup) or after (hold) that; return Q's end, highest and
+    lowest level."""
     point = corner("tt")
     vdd = point.vdd
-    netlist = ROOT / "build" / "extracted" / "vl_stbit_1.spice"
-    assert netlist.is_file(), f"{netlist} is missing: run make library first"
-    data_ramp, enable_ramp = CONSTRAINT_POINT[0] / 0.6, CONSTRAINT_POINT[1] / 0.6
+    data_ramp, enable_ramp = bit.point[0] / 0.6, bit.point[1] / 0.6
     middle = 4.0 - offset_ns if kind == "setup" else 4.0 + offset_ns
-    old, new = (0.0, vdd) if data_rises else (vdd, 0.0)
-    deck = "\n".join([f"* vl_stbit_1 {kind} probe"] + point.header() + [
-        f".include {netlist}",
-        "xbit wl bl bln q vdd 0 vl_stbit_1",
+    old, new = (0, 1) if data_rises else (1, 0)
+    deck = "\n".join([f"* {bit.name} {kind} probe"] + point.header() + [
+        f".include {bit_netlist(bit)}",
+        bit.instance(),
         f"vvdd vdd 0 {vdd:g}",
-        f"vwl wl 0 pwl(0 0 0.5n 0 0.6n {vdd:g} {4 - enable_ramp / 2:.6f}n {vdd:g} "
+        f"v{bit.enable.lower()} {bit.enable.lower()} 0 pwl(0 0 0.5n 0 0.6n {vdd:g} {4 - enable_ramp / 2:.6f}n {vdd:g} "
         f"{4 + enable_ramp / 2:.6f}n 0)",
-        f"vbl bl 0 pwl(0 {old:g} {middle - data_ramp / 2:.6f}n {old:g} {middle + data_ramp / 2:.6f}n {new:g})",
-        f"vbln bln 0 pwl(0 {new:g} {middle - data_ramp / 2:.6f}n {new:g} {middle + data_ramp / 2:.6f}n {old:g})",
+        *bit.data_sources([(0, old), (middle - data_ramp / 2, old), (middle + data_ramp / 2, new)]),
         "cq q 0 1f",
         ".option klu method=gear reltol=1e-4",
         ".control",
@@ -172,50 +212,46 @@ def works(kind, data_rises, levels):
     return True
 
 
+@pytest.mark.parametrize("name", CASES)
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("data_rises", [True, False])
-def test_stbit_works_at_its_constraint_and_not_just_short_of_it(tmp_path, kind, data_rises):
-    value = constraint_entry(kind, "rise" if data_rises else "fall")
+def test_bit_works_at_its_constraint_and_not_just_short_of_it(tmp_path, name, kind, data_rises):
+    bit = BITS[name]
+    value = constraint_entry(bit, kind, "rise" if data_rises else "fall")
     shorter = value - CUT * abs(value)
-    at_value = write_then_switch(tmp_path, kind, data_rises, value)
-    at_shorter = write_then_switch(tmp_path, kind, data_rises, shorter)
-    print(f"{kind} of BL {'rise' if data_rises else 'fall'}: {value * 1e3:.1f} ps; "
+    at_value = write_then_switch(tmp_path, bit, kind, data_rises, value)
+    at_shorter = write_then_switch(tmp_path, bit, kind, data_rises, shorter)
+    print(f"{name} {kind} of {bit.data} {'rise' if data_rises else 'fall'}: {value * 1e3:.1f} ps; "
           f"Q at the value ends {at_value[0]:.3f} V within {at_value[2]:.3f} to {at_value[1]:.3f} V, "
           f"{CUT:.0%} short ends {at_shorter[0]:.3f} V within {at_shorter[2]:.3f} to {at_shorter[1]:.3f} V")
     assert works(kind, data_rises, at_value)
     assert not works(kind, data_rises, at_shorter)
 
 
-def pulse_entry(position=0, corner_name="tt"):
-    path = ROOT / "build" / "lib" / f"vigillatch_{corner_name}.lib"
-    assert path.is_file(), f"{path} is missing: run make library first"
-    cell = parse_liberty(path.read_text()).get_group("cell", "vl_stbit_1")
-    for timing in cell.get_group("pin", "WL").get_groups("timing"):
+def pulse_entry(bit, position=0, corner_name="tt"):
+    for timing in bit_cell(bit, corner_name).get_group("pin", bit.enable).get_groups("timing"):
         if str(timing["timing_type"]) == "min_pulse_width":
             table = timing.get_group("rise_constraint")
             slews = [float(value) for value in table.get_array("index_1")[0]]
             return float(table.get_array("values")[0][position]), slews[position]
-    raise AssertionError("no min_pulse_width on WL")
+    raise AssertionError(f"no min_pulse_width on {bit.enable}")
 
 
-def write_with_pulse(folder, data, width_ns, slew_ns):
-    """Hold the other value, set BL to data, then raise WL for width_ns between its 50% points;
+def write_with_pulse(folder, bit, data, width_ns, slew_ns):
+    """Hold the other value, set the data, then raise the enable for width_ns between its 50% points;
     return Q at the end."""
     point = corner("tt")
     vdd = point.vdd
-    netlist = ROOT / "build" / "extracted" / "vl_stbit_1.spice"
-    assert netlist.is_file(), f"{netlist} is missing: run make library first"
     ramp = slew_ns / 0.6
-    old, new = (vdd, 0.0) if data == 0 else (0.0, vdd)
     rise = 3.0 - ramp / 2
-    deck = "\n".join([f"* vl_stbit_1 pulse probe"] + point.header() + [
-        f".include {netlist}",
-        "xbit wl bl bln q vdd 0 vl_stbit_1",
+    enable = bit.enable.lower()
+    deck = "\n".join([f"* {bit.name} pulse probe"] + point.header() + [
+        f".include {bit_netlist(bit)}",
+        bit.instance(),
         f"vvdd vdd 0 {vdd:g}",
-        f"vwl wl 0 pwl(0 0 0.5n 0 0.6n {vdd:g} 1.5n {vdd:g} 1.6n 0 {rise:.6f}n 0 {rise + ramp:.6f}n {vdd:g} "
+        f"v{enable} {enable} 0 pwl(0 0 0.5n 0 0.6n {vdd:g} 1.5n {vdd:g} 1.6n 0 {rise:.6f}n 0 {rise + ramp:.6f}n {vdd:g} "
         f"{rise + width_ns:.6f}n {vdd:g} {rise + width_ns + ramp:.6f}n 0)",
-        f"vbl bl 0 pwl(0 {old:g} 2n {old:g} 2.1n {new:g})",
-        f"vbln bln 0 pwl(0 {new:g} 2n {new:g} 2.1n {old:g})",
+        *bit.data_sources([(0, 1 - data), (2, 1 - data), (2.1, data)]),
         "cq q 0 1f",
         ".option klu method=gear reltol=1e-4",
         ".control",
@@ -228,14 +264,16 @@ def write_with_pulse(folder, data, width_ns, slew_ns):
     return ngspice.printed(log, ["q_end"], folder)["q_end"], vdd
 
 
-def test_stbit_writes_at_its_pulse_width_and_not_just_short_of_it(tmp_path):
-    width, slew = pulse_entry()
+@pytest.mark.parametrize("name", CASES)
+def test_bit_writes_at_its_pulse_width_and_not_just_short_of_it(tmp_path, name):
+    bit = BITS[name]
+    width, slew = pulse_entry(bit)
     shorter = width * (1 - CUT)
     outcomes = {}
     for data in (0, 1):
         for label, value in (("at", width), ("short", shorter)):
-            end, vdd = write_with_pulse(tmp_path, data, value, slew)
+            end, vdd = write_with_pulse(tmp_path, bit, data, value, slew)
             outcomes[(data, label)] = abs(end - data * vdd) <= 0.1 * vdd
-            print(f"write {data} with a {value * 1e3:.1f} ps pulse at {slew} ns slew: Q ends at {end:.3f} V")
+            print(f"{name} writes {data} with a {value * 1e3:.1f} ps pulse at {slew} ns slew: Q ends at {end:.3f} V")
     assert outcomes[(0, "at")] and outcomes[(1, "at")]
     assert not (outcomes[(0, "short")] and outcomes[(1, "short")])
