@@ -224,7 +224,7 @@ library (vigillatch_ff) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.127233, 0.235609, 0.518226");
+          values ("0.126724, 0.235609, 0.518226");
         }
       }
     }
@@ -241,9 +241,9 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.12682, 0.193939, 0.474303", \
-            "0.178027, 0.247398, 0.564676", \
-            "0.369358, 0.474698, 1.3393" \
+            "0.12682, 0.193939, 0.47524", \
+            "0.178027, 0.247398, 0.565687", \
+            "0.369358, 0.474698, 1.34485" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -251,8 +251,8 @@ library (vigillatch_ff) {
           index_2 ("0.02, 0.2, 1.6");
           values ( \
             "0.113011, 0.177303, 0.426516", \
-            "0.162114, 0.229973, 0.517665", \
-            "0.336562, 0.445379, 1.32185" \
+            "0.162114, 0.229973, 0.519181", \
+            "0.336562, 0.44639, 1.32582" \
           );
         }
       }
@@ -263,18 +263,18 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.111325, -0.174086, -0.440745", \
-            "-0.164869, -0.228291, -0.531201", \
-            "-0.357165, -0.460346, -1.30649" \
+            "-0.111325, -0.174086, -0.439826", \
+            "-0.164869, -0.228291, -0.530705", \
+            "-0.357165, -0.459355, -1.30182" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.106249, -0.169123, -0.413191", \
+            "-0.106249, -0.169123, -0.412272", \
             "-0.154234, -0.220605, -0.502958", \
-            "-0.325019, -0.432104, -1.29094" \
+            "-0.325019, -0.431608, -1.28938" \
           );
         }
       }
@@ -282,7 +282,7 @@ library (vigillatch_ff) {
     pin (BL_N) {
       direction : input;
       capacitance : 0.000747551;
-      rise_capacitance : 0.000747814;
+      rise_capacitance : 0.000747815;
       fall_capacitance : 0.000747287;
       max_transition : 1.6;
     }
@@ -298,7 +298,7 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.14129, 0.15322, 0.173104, 0.202576, 0.259324, 0.371993, 0.595877", \
+            "0.14129, 0.15322, 0.173104, 0.202576, 0.259324, 0.372003, 0.595877", \
             "0.148707, 0.160646, 0.180528, 0.209986, 0.266721, 0.379405, 0.603356", \
             "0.163314, 0.175293, 0.195208, 0.224635, 0.281277, 0.393955, 0.617949", \
             "0.196716, 0.208709, 0.228583, 0.257751, 0.313884, 0.42607, 0.649719", \
@@ -311,7 +311,7 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0364729, 0.0466597, 0.0666343, 0.102167, 0.178421, 0.335331, 0.650861", \
+            "0.0364729, 0.0466597, 0.0666343, 0.102167, 0.178421, 0.33533, 0.650861", \
             "0.0365036, 0.046702, 0.0666441, 0.102181, 0.178431, 0.335333, 0.65086", \
             "0.0367534, 0.0469819, 0.0669509, 0.102348, 0.178481, 0.335342, 0.650856", \
             "0.0379801, 0.048365, 0.0683345, 0.103293, 0.178867, 0.335444, 0.650913", \
@@ -324,7 +324,7 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.187092, 0.201228, 0.225071, 0.259224, 0.318572, 0.42482, 0.626719", \
+            "0.187092, 0.201228, 0.225071, 0.259224, 0.318572, 0.424827, 0.626719", \
             "0.194707, 0.208837, 0.23269, 0.266841, 0.32619, 0.43247, 0.634361", \
             "0.209951, 0.2241, 0.24798, 0.282135, 0.341483, 0.447803, 0.649819", \
             "0.245253, 0.259432, 0.283382, 0.317548, 0.376864, 0.483145, 0.685115", \
@@ -353,26 +353,26 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.373567, 0.370776, 0.367568, 0.365038, 0.363111, 0.361993, 0.361435", \
-            "0.377971, 0.375177, 0.371952, 0.369386, 0.367413, 0.36638, 0.366251", \
-            "0.392091, 0.389276, 0.385982, 0.383274, 0.381108, 0.379943, 0.379821", \
-            "0.441306, 0.438226, 0.434311, 0.430665, 0.42722, 0.424849, 0.42373", \
-            "0.579053, 0.575107, 0.569703, 0.563948, 0.5579, 0.552463, 0.548871", \
-            "0.824267, 0.818402, 0.810882, 0.803085, 0.793664, 0.783593, 0.775186", \
-            "1.1993, 1.19141, 1.18101, 1.17034, 1.15687, 1.14076, 1.12462" \
+            "0.373566, 0.370775, 0.367567, 0.365037, 0.363109, 0.361993, 0.361431", \
+            "0.37797, 0.375175, 0.371951, 0.369385, 0.367411, 0.366377, 0.366247", \
+            "0.392091, 0.389275, 0.38598, 0.383273, 0.381106, 0.37994, 0.379817", \
+            "0.441304, 0.438225, 0.434309, 0.430663, 0.427218, 0.424846, 0.423726", \
+            "0.579051, 0.575105, 0.569701, 0.563946, 0.557898, 0.55246, 0.548867", \
+            "0.824265, 0.8184, 0.81088, 0.803083, 0.793662, 0.783589, 0.775181", \
+            "1.19929, 1.19141, 1.18101, 1.17034, 1.15686, 1.14076, 1.12461" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.374942, 0.371463, 0.366516, 0.361738, 0.356966, 0.352977, 0.349996", \
-            "0.379584, 0.376108, 0.371168, 0.366396, 0.361627, 0.357736, 0.354895", \
-            "0.394263, 0.390793, 0.385871, 0.381115, 0.376354, 0.372485, 0.36984", \
-            "0.441163, 0.437725, 0.432859, 0.428129, 0.423346, 0.419427, 0.41677", \
-            "0.57544, 0.572042, 0.56675, 0.561291, 0.55546, 0.550449, 0.547019", \
-            "0.811114, 0.806241, 0.799538, 0.792612, 0.784907, 0.777819, 0.772606", \
-            "1.1433, 1.13806, 1.13078, 1.12311, 1.1144, 1.10617, 1.09994" \
+            "0.374941, 0.371463, 0.366516, 0.361737, 0.356965, 0.352971, 0.349979", \
+            "0.379583, 0.376107, 0.371167, 0.366395, 0.361626, 0.357732, 0.354878", \
+            "0.394263, 0.390792, 0.38587, 0.381114, 0.376353, 0.372481, 0.369823", \
+            "0.441162, 0.437724, 0.432858, 0.428128, 0.423345, 0.419423, 0.416752", \
+            "0.575439, 0.572041, 0.566749, 0.56129, 0.555459, 0.550444, 0.547001", \
+            "0.811113, 0.80624, 0.799537, 0.792611, 0.784906, 0.777814, 0.772586", \
+            "1.1433, 1.13806, 1.13078, 1.12311, 1.1144, 1.10617, 1.09991" \
           );
         }
       }

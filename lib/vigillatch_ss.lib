@@ -224,7 +224,7 @@ library (vigillatch_ss) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.211745, 0.348623, 0.954804");
+          values ("0.211745, 0.348623, 0.957515");
         }
       }
     }
@@ -241,18 +241,18 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.211973, 0.285076, 0.747911", \
+            "0.211973, 0.285076, 0.748848", \
             "0.275673, 0.348464, 0.832587", \
-            "0.703871, 0.803774, 1.5598" \
+            "0.703871, 0.804279, 1.5606" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.189534, 0.260484, 0.693564", \
-            "0.250357, 0.322326, 0.777488", \
-            "0.652335, 0.756257, 1.5257" \
+            "0.189534, 0.260484, 0.694501", \
+            "0.250357, 0.322326, 0.777994", \
+            "0.653272, 0.757774, 1.52887" \
           );
         }
       }
@@ -265,7 +265,7 @@ library (vigillatch_ss) {
           values ( \
             "-0.183512, -0.250656, -0.68781", \
             "-0.247111, -0.314545, -0.772501", \
-            "-0.680462, -0.776465, -1.5063" \
+            "-0.680462, -0.776465, -1.50085" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -273,8 +273,8 @@ library (vigillatch_ss) {
           index_2 ("0.02, 0.2, 1.6");
           values ( \
             "-0.180692, -0.250656, -0.674951", \
-            "-0.24073, -0.311129, -0.757636", \
-            "-0.634539, -0.736826, -1.49075" \
+            "-0.24073, -0.311129, -0.756646", \
+            "-0.634539, -0.736826, -1.48841" \
           );
         }
       }
@@ -298,12 +298,12 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.243899, 0.271268, 0.31778, 0.386331, 0.516932, 0.774006, 1.28335", \
-            "0.253293, 0.280659, 0.327166, 0.39571, 0.526309, 0.783486, 1.29263", \
-            "0.26986, 0.297235, 0.34373, 0.412251, 0.542823, 0.800088, 1.30949", \
-            "0.306117, 0.333512, 0.379961, 0.448387, 0.578828, 0.836092, 1.34567", \
-            "0.383902, 0.411068, 0.457062, 0.524991, 0.654767, 0.911607, 1.42102", \
-            "0.509679, 0.539174, 0.587576, 0.656985, 0.786191, 1.04197, 1.55064", \
+            "0.243885, 0.271254, 0.317766, 0.386317, 0.516918, 0.773974, 1.28334", \
+            "0.253281, 0.280647, 0.327154, 0.395698, 0.526296, 0.783473, 1.29261", \
+            "0.26986, 0.297226, 0.343721, 0.412242, 0.542814, 0.800078, 1.30948", \
+            "0.306111, 0.333506, 0.379955, 0.448381, 0.578823, 0.836086, 1.34566", \
+            "0.3839, 0.411065, 0.457059, 0.524989, 0.654764, 0.911604, 1.42101", \
+            "0.509679, 0.539173, 0.587575, 0.656985, 0.786191, 1.04197, 1.55063", \
             "0.688293, 0.72179, 0.775422, 0.848842, 0.979156, 1.23387, 1.74099" \
           );
         }
@@ -311,10 +311,10 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0758924, 0.101455, 0.149818, 0.233584, 0.410487, 0.772603, 1.49961", \
-            "0.0758988, 0.101471, 0.149843, 0.2336, 0.410495, 0.772601, 1.49962", \
-            "0.0760663, 0.10162, 0.149938, 0.233676, 0.410521, 0.772608, 1.49961", \
-            "0.0769401, 0.102347, 0.150526, 0.233993, 0.410629, 0.772646, 1.49962", \
+            "0.0758924, 0.101455, 0.149818, 0.233584, 0.410488, 0.772603, 1.49961", \
+            "0.0758987, 0.101471, 0.149843, 0.2336, 0.410495, 0.772601, 1.49962", \
+            "0.0760663, 0.10162, 0.149939, 0.233676, 0.410521, 0.772608, 1.49961", \
+            "0.0769404, 0.102348, 0.150526, 0.233993, 0.410629, 0.772646, 1.49962", \
             "0.0792615, 0.104207, 0.152054, 0.235029, 0.411039, 0.772777, 1.49968", \
             "0.0917477, 0.116653, 0.163344, 0.24294, 0.414634, 0.77369, 1.50012", \
             "0.110356, 0.136908, 0.183873, 0.259691, 0.424229, 0.777412, 1.50161" \
@@ -324,12 +324,12 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.382338, 0.413914, 0.46566, 0.536606, 0.655079, 0.859241, 1.23513", \
-            "0.391799, 0.423381, 0.475129, 0.546074, 0.664546, 0.868813, 1.24452", \
-            "0.408664, 0.440256, 0.492007, 0.562954, 0.681424, 0.885773, 1.26172", \
-            "0.446047, 0.477636, 0.529423, 0.600361, 0.718825, 0.92318, 1.29926", \
-            "0.528202, 0.559814, 0.61159, 0.682529, 0.800963, 1.00531, 1.38142", \
-            "0.696394, 0.727749, 0.779177, 0.849785, 0.967933, 1.1721, 1.54811", \
+            "0.38233, 0.413906, 0.465652, 0.536597, 0.655071, 0.859215, 1.23511", \
+            "0.391793, 0.423374, 0.475123, 0.546067, 0.664539, 0.868805, 1.24451", \
+            "0.408664, 0.440251, 0.492002, 0.562949, 0.681419, 0.885767, 1.26171", \
+            "0.446044, 0.477633, 0.52942, 0.600358, 0.718822, 0.923176, 1.29925", \
+            "0.528201, 0.559813, 0.611589, 0.682528, 0.800962, 1.00531, 1.38142", \
+            "0.696393, 0.727749, 0.779177, 0.849785, 0.967933, 1.1721, 1.54811", \
             "0.947116, 0.978711, 1.02997, 1.1002, 1.21783, 1.42137, 1.7969" \
           );
         }
@@ -337,11 +337,11 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0953369, 0.120212, 0.162477, 0.224697, 0.340449, 0.569143, 1.04238", \
-            "0.0953185, 0.120212, 0.162476, 0.224681, 0.340444, 0.569146, 1.0424", \
-            "0.0954441, 0.12025, 0.162524, 0.224712, 0.340459, 0.569143, 1.04238", \
-            "0.0958387, 0.120612, 0.162712, 0.224885, 0.340531, 0.569166, 1.04238", \
-            "0.0958537, 0.120609, 0.162655, 0.224757, 0.340473, 0.569141, 1.04235", \
+            "0.0953368, 0.120212, 0.162477, 0.224697, 0.340449, 0.569143, 1.04238", \
+            "0.0953187, 0.120211, 0.162476, 0.224681, 0.340444, 0.569147, 1.0424", \
+            "0.0954441, 0.12025, 0.162524, 0.224712, 0.340459, 0.569144, 1.04238", \
+            "0.0958388, 0.120612, 0.162712, 0.224885, 0.340531, 0.569166, 1.04238", \
+            "0.0958536, 0.120609, 0.162655, 0.224757, 0.340473, 0.569141, 1.04235", \
             "0.095813, 0.120475, 0.162949, 0.225277, 0.341033, 0.569486, 1.04249", \
             "0.101688, 0.125753, 0.166855, 0.228031, 0.34273, 0.570388, 1.04286" \
           );
@@ -353,26 +353,26 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.23565, 0.234658, 0.233845, 0.233615, 0.233799, 0.234074, 0.232783", \
-            "0.236183, 0.235186, 0.234364, 0.234125, 0.234304, 0.234635, 0.233367", \
-            "0.238146, 0.237141, 0.236296, 0.236027, 0.236188, 0.236541, 0.235352", \
-            "0.245569, 0.244522, 0.243586, 0.243205, 0.243279, 0.243631, 0.242565", \
-            "0.27142, 0.270044, 0.26857, 0.267597, 0.267095, 0.267096, 0.266022", \
-            "0.345608, 0.343608, 0.341091, 0.338896, 0.337014, 0.335837, 0.334299", \
-            "0.478252, 0.475174, 0.471278, 0.467615, 0.46382, 0.460543, 0.45778" \
+            "0.235568, 0.234573, 0.233753, 0.233511, 0.233671, 0.233894, 0.232514", \
+            "0.236102, 0.235101, 0.234272, 0.234021, 0.234176, 0.234462, 0.233097", \
+            "0.238146, 0.237056, 0.236204, 0.235924, 0.236061, 0.236368, 0.235082", \
+            "0.245486, 0.244436, 0.243493, 0.2431, 0.243151, 0.243456, 0.242294", \
+            "0.271327, 0.269947, 0.268467, 0.267481, 0.266956, 0.26691, 0.265741", \
+            "0.34549, 0.343486, 0.340963, 0.338756, 0.33685, 0.335626, 0.333995", \
+            "0.478082, 0.475001, 0.471098, 0.467423, 0.463605, 0.460281, 0.457424" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.240044, 0.238149, 0.235749, 0.233647, 0.231749, 0.230269, 0.229356", \
-            "0.240545, 0.238649, 0.236249, 0.234147, 0.232249, 0.230826, 0.229926", \
-            "0.242601, 0.240704, 0.238305, 0.236202, 0.234302, 0.232895, 0.232011", \
-            "0.250372, 0.248478, 0.246084, 0.243982, 0.242076, 0.240672, 0.239817", \
-            "0.27559, 0.273716, 0.271349, 0.269264, 0.267367, 0.265985, 0.265174", \
-            "0.3494, 0.347391, 0.344782, 0.342397, 0.340152, 0.338481, 0.337503", \
-            "0.478632, 0.476122, 0.472839, 0.469708, 0.466584, 0.46409, 0.46252" \
+            "0.239983, 0.238084, 0.235679, 0.233566, 0.231646, 0.230114, 0.229111", \
+            "0.240484, 0.238585, 0.236179, 0.234067, 0.232146, 0.230678, 0.229681", \
+            "0.242601, 0.240639, 0.238234, 0.236121, 0.234198, 0.232746, 0.231766", \
+            "0.250308, 0.24841, 0.246011, 0.243899, 0.241971, 0.24052, 0.239568", \
+            "0.275517, 0.27364, 0.271268, 0.269172, 0.267252, 0.265822, 0.264916", \
+            "0.349308, 0.347296, 0.344681, 0.342285, 0.340016, 0.338296, 0.337223", \
+            "0.4785, 0.475987, 0.472697, 0.469555, 0.466405, 0.463859, 0.462193" \
           );
         }
       }

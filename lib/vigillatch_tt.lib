@@ -224,7 +224,7 @@ library (vigillatch_tt) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.154725, 0.278975, 0.676406");
+          values ("0.154725, 0.278975, 0.67731");
         }
       }
     }
@@ -241,9 +241,9 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.155012, 0.224318, 0.5755", \
-            "0.211299, 0.282249, 0.663752", \
-            "0.502414, 0.607642, 1.42417" \
+            "0.155012, 0.224318, 0.576437", \
+            "0.211299, 0.282249, 0.664763", \
+            "0.503351, 0.608148, 1.42734" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -251,8 +251,8 @@ library (vigillatch_tt) {
           index_2 ("0.02, 0.2, 1.6");
           values ( \
             "0.138327, 0.205512, 0.523965", \
-            "0.193216, 0.26221, 0.612697", \
-            "0.462122, 0.570236, 1.40117" \
+            "0.193216, 0.26221, 0.614214", \
+            "0.462122, 0.571752, 1.40196" \
           );
         }
       }
@@ -265,16 +265,16 @@ library (vigillatch_tt) {
           values ( \
             "-0.135575, -0.200318, -0.531672", \
             "-0.193938, -0.258181, -0.619892", \
-            "-0.487586, -0.590163, -1.38501" \
+            "-0.487586, -0.590163, -1.38268" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.131063, -0.196773, -0.50871", \
+            "-0.131063, -0.196773, -0.507792", \
             "-0.184721, -0.252203, -0.596109", \
-            "-0.448092, -0.554488, -1.36868" \
+            "-0.447174, -0.554488, -1.36402" \
           );
         }
       }
@@ -298,9 +298,9 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.175569, 0.193096, 0.222562, 0.266066, 0.349516, 0.514326, 0.841067", \
-            "0.18388, 0.201406, 0.230868, 0.274361, 0.357798, 0.522665, 0.849336", \
-            "0.199273, 0.216807, 0.246279, 0.289735, 0.373123, 0.538044, 0.864929", \
+            "0.175568, 0.193095, 0.222561, 0.266066, 0.349515, 0.514312, 0.841066", \
+            "0.18388, 0.201405, 0.230867, 0.274361, 0.357798, 0.522665, 0.849335", \
+            "0.199273, 0.216807, 0.246279, 0.289735, 0.373122, 0.538043, 0.864928", \
             "0.234046, 0.251551, 0.280971, 0.324245, 0.407314, 0.572042, 0.898909", \
             "0.299454, 0.317524, 0.347435, 0.390707, 0.472916, 0.636798, 0.963117", \
             "0.388819, 0.40889, 0.441249, 0.486436, 0.56852, 0.731488, 1.05666", \
@@ -311,8 +311,8 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0500145, 0.0658572, 0.0960584, 0.148822, 0.261294, 0.491779, 0.954597", \
-            "0.0500241, 0.0658726, 0.0960784, 0.148839, 0.261301, 0.49178, 0.954602", \
+            "0.0500145, 0.0658572, 0.0960584, 0.148822, 0.261294, 0.49178, 0.954597", \
+            "0.050024, 0.0658726, 0.0960784, 0.148839, 0.261301, 0.49178, 0.954602", \
             "0.0502649, 0.0661259, 0.0962702, 0.148952, 0.261344, 0.491783, 0.954602", \
             "0.0514885, 0.0671002, 0.0971511, 0.149553, 0.261536, 0.491852, 0.954621", \
             "0.0568313, 0.0720483, 0.101416, 0.15235, 0.26261, 0.492139, 0.954755", \
@@ -324,11 +324,11 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.249565, 0.269774, 0.303483, 0.350634, 0.430637, 0.570661, 0.832112", \
-            "0.258008, 0.278218, 0.31193, 0.359082, 0.439083, 0.579169, 0.840566", \
-            "0.273869, 0.294102, 0.327821, 0.374973, 0.45497, 0.595114, 0.856702", \
-            "0.309986, 0.330348, 0.364097, 0.411246, 0.491236, 0.631376, 0.893016", \
-            "0.38821, 0.408338, 0.44185, 0.488845, 0.568651, 0.708677, 0.970285", \
+            "0.249565, 0.269773, 0.303482, 0.350634, 0.430636, 0.570647, 0.83211", \
+            "0.258007, 0.278218, 0.31193, 0.359082, 0.439083, 0.579168, 0.840564", \
+            "0.273869, 0.294102, 0.327821, 0.374973, 0.45497, 0.595114, 0.856701", \
+            "0.309986, 0.330348, 0.364097, 0.411246, 0.491236, 0.631376, 0.893015", \
+            "0.38821, 0.408338, 0.44185, 0.488845, 0.568651, 0.708676, 0.970285", \
             "0.520709, 0.541638, 0.575733, 0.622764, 0.702398, 0.842149, 1.10336", \
             "0.683207, 0.70394, 0.737713, 0.784455, 0.863784, 1.0031, 1.26375" \
           );
@@ -337,7 +337,7 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0607566, 0.0771687, 0.10561, 0.147948, 0.227042, 0.384259, 0.710892", \
+            "0.0607566, 0.0771687, 0.10561, 0.147948, 0.227042, 0.384269, 0.710892", \
             "0.0607498, 0.0771556, 0.105597, 0.147939, 0.227036, 0.384262, 0.710904", \
             "0.060926, 0.0772724, 0.105673, 0.147977, 0.227055, 0.384261, 0.710878", \
             "0.0615827, 0.0776639, 0.105898, 0.148133, 0.227163, 0.384259, 0.710885", \
@@ -353,26 +353,26 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.290447, 0.288794, 0.287137, 0.286188, 0.285806, 0.285911, 0.28614", \
-            "0.292199, 0.290539, 0.288868, 0.287896, 0.287494, 0.287611, 0.288067", \
-            "0.298058, 0.296385, 0.294673, 0.293631, 0.293161, 0.293266, 0.293774", \
-            "0.318959, 0.317157, 0.315158, 0.313729, 0.312839, 0.31267, 0.313104", \
-            "0.384933, 0.382308, 0.379285, 0.376547, 0.374073, 0.372504, 0.371976", \
-            "0.531434, 0.527932, 0.523389, 0.518948, 0.514168, 0.510042, 0.507425", \
-            "0.751686, 0.746593, 0.740066, 0.733552, 0.725919, 0.717957, 0.711363" \
+            "0.290434, 0.28878, 0.287122, 0.286171, 0.285785, 0.285812, 0.286095", \
+            "0.292185, 0.290525, 0.288853, 0.287879, 0.287472, 0.287583, 0.288023", \
+            "0.298058, 0.296371, 0.294657, 0.293614, 0.29314, 0.293237, 0.293729", \
+            "0.318945, 0.317142, 0.315142, 0.313711, 0.312818, 0.312641, 0.313059", \
+            "0.384917, 0.382291, 0.379267, 0.376528, 0.374049, 0.372473, 0.371928", \
+            "0.531413, 0.527911, 0.523367, 0.518924, 0.51414, 0.510006, 0.507373", \
+            "0.751657, 0.746564, 0.740036, 0.733519, 0.725883, 0.717913, 0.711303" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.293402, 0.290863, 0.287488, 0.284442, 0.281575, 0.279317, 0.277685", \
-            "0.295197, 0.29266, 0.289291, 0.286248, 0.283383, 0.281157, 0.279706", \
-            "0.301396, 0.298864, 0.295505, 0.292467, 0.289599, 0.287375, 0.285962", \
-            "0.322251, 0.319738, 0.316411, 0.313394, 0.310533, 0.308323, 0.306962", \
-            "0.38609, 0.383551, 0.380158, 0.377019, 0.373986, 0.371638, 0.370182", \
-            "0.533347, 0.530059, 0.525679, 0.521387, 0.516997, 0.513307, 0.510829", \
-            "0.735549, 0.731858, 0.726867, 0.721901, 0.716634, 0.712062, 0.708899" \
+            "0.293394, 0.290855, 0.287479, 0.284431, 0.281561, 0.279226, 0.277631", \
+            "0.295189, 0.292652, 0.289282, 0.286237, 0.283368, 0.281132, 0.279652", \
+            "0.301396, 0.298856, 0.295495, 0.292456, 0.289585, 0.287349, 0.285908", \
+            "0.322242, 0.319729, 0.316401, 0.313382, 0.310518, 0.308297, 0.306907", \
+            "0.38608, 0.383541, 0.380147, 0.377006, 0.37397, 0.371609, 0.370125", \
+            "0.533334, 0.530045, 0.525665, 0.521372, 0.516978, 0.513274, 0.510767", \
+            "0.735531, 0.73184, 0.726847, 0.721881, 0.716609, 0.712021, 0.708827" \
           );
         }
       }

@@ -39,7 +39,18 @@ The tap and fill cells are physical only. As in the kit's Liberty, they carry th
 
 ## Latches
 
-`vl_stbit_1` is a latch. Q follows BL while WL is high and holds its value while WL is low. BL_N always carries the inverse of BL, so every run switches BL and BL_N together, and signoff is told the same (`legal = "BL ^ BL_N"`). The Liberty describes the storage with `latch (IQ, IQN) { enable : "WL"; data_in : "BL"; }` and gives Q the function `IQ`. A latch is stated in `vigillatch/cells/__init__.py` by its enable, data and output pins, its complement pin if it has one, and its two storage nets, so that a write-enabled latch with D, WE and Q needs no new code.
+`vl_stbit_1` and `vl_welatch_1` are latches. Q of `vl_stbit_1` follows BL while WL is high, and Q of `vl_welatch_1` follows D while WE is high. Each holds its value while its enable is low. BL_N always carries the inverse of BL, so every run switches BL and BL_N together, and signoff is told the same (`legal = "BL ^ BL_N"`). `vl_welatch_1` has no complement pin, because it makes D_N and WE_N inside the cell. The Liberty describes the storage with `latch (IQ, IQN) { enable : "WL"; data_in : "BL"; }` (`"WE"` and `"D"` for `vl_welatch_1`) and gives Q the function `IQ`.
+
+A latch is stated in `vigillatch/cells/__init__.py` by its enable, data and output pins, its complement pin if it has one, its two storage nets and the nets that follow the inverse storage net:
+
+| Cell | Enable | Data | Complement | Storage nets | Followers |
+|---|---|---|---|---|---|
+| `vl_stbit_1` | WL | BL | BL_N | A, B | none |
+| `vl_welatch_1` | WE | D | none | A, B | FB |
+
+FB is the output of the gate that drives B through the feedback transmission gate, so it sits at B's level whenever the cell holds a value. It must be steered with A and B. Without it, every operating point of `vl_welatch_1` took 214 Newton iterations, with it 26, and an operating point of several held copies fell back to gmin stepping and left some of them between their states. The characteriser stops with an error when a steered net is missing from the netlist.
+
+The groups are the same for both cells. The table names the pins of `vl_stbit_1`, and `vl_welatch_1` has WE in place of WL and D in place of BL.
 
 | Group | Related pin | Type | Grid |
 |---|---|---|---|
@@ -51,13 +62,13 @@ The tap and fill cells are physical only. As in the kit's Liberty, they carry th
 
 The constraint grids use 0.02, 0.2 and 1.6 ns on both axes. `rise_constraint` applies to a rising BL and `fall_constraint` to a falling one.
 
-A WL table run first stores the old value. WL starts high with BL at the old value, falls, BL and BL_N change to the new value 1 ns later, and WL rises as the measured edge 1 ns after that, so Q changes. These preparing edges have 0.1 ns slews. Delay, slew, WL charge and energy are measured from 50 ps before the measured edge, exactly as for a combinational cell. A BL table run holds WL high and ramps BL and BL_N in opposite directions from the same instant.
+A WL table run measures the rising WL that writes a new value. At the point where input charge is read (0.1 ns slew, 0.001 pF), the run first stores the old value: WL starts high with BL at the old value, falls, BL and BL_N change to the new value 1 ns later, and WL rises as the measured edge 1 ns after that. These preparing edges have 0.1 ns slews. Every other point starts with WL low, BL and BL_N already at the new value and the old value held, and WL rises 50 ps after the start. A `.nodeset` of the storage nets and their followers chooses the held value, and a run whose Q does not start at the old value stops characterisation. Delay, slew, WL charge and energy are measured from 50 ps before the measured edge, exactly as for a combinational cell. A BL table run holds WL high and ramps BL and BL_N in opposite directions from the same instant.
 
-The WL capacitance comes from the measured rising edge and from the preparing fall. BL and BL_N capacitances come from the preparing change, while WL is low. While WL is high, the BL source also carries the current that overpowers the storage node, which is no capacitance. signoff's `arcs` check reports a charge over swing of 0.8 to 29 fF for BL, and accepts the WL-low figure at the low end.
+The WL capacitance comes from the measured rising edge and from the preparing fall. BL and BL_N capacitances come from the preparing change, while WL is low. While WL is high, the BL source also carries the current that overpowers the storage node, which is no capacitance. signoff's `arcs` check reports a charge over swing of 0.8 to 29 fF for BL, and accepts the WL-low figure at the low end. The D input of `vl_welatch_1` drives only its own inverter, and no write current flows in it.
 
-Internal energy counts VDD alone, as for every cell, so the energy that the BL and BL_N sources deliver while they overpower the storage nodes is left out.
+Internal energy counts VDD alone, as for every cell, so the energy that the BL and BL_N sources deliver while they overpower the storage nodes is left out. `vl_welatch_1` writes through its own inverter from VDD, so its internal energy holds the whole write.
 
-Leakage is given for the six legal states, four with WL low (both BL values, both stored values) and two with WL high. Each state's operating point is steered to its stored value by a `.nodeset` on the storage nets A and B, and the characteriser stops if Q does not come out at the stored value.
+Leakage is given for the six legal states, four with WL low (both BL values, both stored values) and two with WL high. Each state's operating point is steered to its stored value by a `.nodeset` on the storage nets and their followers, and the characteriser stops if Q does not come out at the stored value.
 
 ### Setup and hold
 
@@ -70,15 +81,19 @@ Both constraints are measured from the 50% point of BL to the 50% point of the f
 
 The hold criterion is signoff's own, which lets an output that should stand move by half its swing. With a rule on the end value alone, signoff still found the cell upset 5% inside the hold of a rising BL at ss (0.02 ns BL slew, 0.2 ns WL slew), because Q can swing past VDD/2 there and recover. The half-swing rule moved that entry by 20 ps.
 
-Each grid point is found by bisection on the offset between BL and WL. The bracket runs from BL changing 0.1 ns after WL has finished falling to BL changing 1 ns before WL starts to fall, so the bracket ends lie clear of both ramps (ss needs under 0.2 ns at the fastest slews). Each round runs the middle of every open bracket in one ngspice process, and the search stops when each bracket is narrower than 1 ps, which takes 11 to 13 rounds. The runs use a largest step of 20 ps, which moved the boundaries by at most 1 ps against a 10 ps step, and a `.nodeset` that starts the storage nets at the stored value. The passing end of each bracket is then moved by 2 ps plus 1% of its size towards the passing side, and that value goes into the table.
+Each grid point is found by bisection on the offset between BL and WL. The bracket runs from BL changing 0.1 ns after WL has finished falling to BL changing 1 ns before WL starts to fall, so the bracket ends lie clear of both ramps (ss needs under 0.2 ns at the fastest slews). Each round runs the middle of every open bracket in one ngspice process, and the search stops when each bracket is narrower than 1 ps or 0.5% of its passing end, whichever is more, which takes 10 to 13 rounds. The runs use a largest step of 20 ps, which moved the boundaries by at most 1 ps against a 10 ps step, and a `.nodeset` that starts the storage nets at the stored value. The passing end of each bracket is then moved by 2 ps plus 1% of its size towards the passing side, and that value goes into the table.
 
-A last run checks every table entry again. The cell must pass at the entry, and must fail at the entry moved by 30% of its size towards the failing side (a setup of 200 ps is cut to 140 ps, a hold of -200 ps to -260 ps), which is how signoff's `arcs` check disturbs the cell. If either run does not come out as expected, or a bracket end does not pass or fail as it should, characterisation stops.
+A last run checks every table entry again. The cell must pass at the entry, and must fail at the entry moved towards the failing side by 30% of its size or by 10 ps, whichever is more. A setup of 200 ps is cut to 140 ps and a hold of -200 ps to -260 ps, which is how signoff's `arcs` check disturbs the cell. If either run does not come out as expected, or a bracket end does not pass or fail as it should, characterisation stops.
 
-Every hold of `vl_stbit_1` is negative, from -0.1 to -1.5 ns, and about as large as the setups (0.11 to 1.56 ns). The cell flips only after BL has been applied through the open access devices for that long, so BL may change that long before WL falls without upsetting the stored value. The values are kept negative, and are not clamped to zero, because a hold clamped to zero cannot be shown to disturb the cell 30% short of it. A setup under about 6 ps or a hold above about -11 ps would fail the 30% check, and the characteriser would stop rather than write it. No value of `vl_stbit_1` comes near either.
+The cut of at least 10 ps is there for entries near zero. An entry of a few ps lies only the margin of 2 ps above its boundary, and 30% of it is less than that margin, so no cut by a share alone can fail. The 10 ps cut still shows that the entry lies within 10 ps of the boundary. signoff's `arcs` check cuts by 30% alone, at one grid point of each table. Should that point be an entry of a few ps, the cell is not disturbed 30% short of it and the item fails.
+
+Every hold of `vl_stbit_1` is negative, from -0.1 to -1.5 ns, and about as large as the setups (0.11 to 1.56 ns). The cell flips only after BL has been applied through the open access devices for that long, so BL may change that long before WL falls without upsetting the stored value. The values are kept negative, and are not clamped to zero, because a hold clamped to zero cannot be shown to disturb the cell 30% short of it.
+
+The setups of `vl_welatch_1` run from 0.11 to 1.08 ns and its holds from -0.68 ns to +7 ps over the three corners (schematic netlist, see Runs). The falling WE turns on the feedback gate from FB to B, so a write holds only once the new value has passed through both Schmitt-trigger gates to FB. The one hold above zero is that of a falling D at ff with 0.02 ns D slew and 1.6 ns WE slew, at 6.6 ps, and it is checked with the cut of 10 ps.
 
 ### Least WL pulse
 
-A WL pulse must be long enough to write the cell, which the setup check does not cover when BL arrives before WL rises. The Liberty therefore gives WL a `min_pulse_width` group, as the kit gives the GATE of its latches, with one `rise_constraint` row over the WL slews 0.02, 0.2 and 1.6 ns. The width is taken between the pulse's 50% points. A run stores the other value, sets BL and BL_N to the new one 1 ns before the pulse, and passes when Q ends within 10% of VDD of the new value 1 ns after the pulse. A pulse narrower than its own edges is drawn as a triangle that peaks where its rising and falling ramps meet.
+A WL pulse must be long enough to write the cell, which the setup check does not cover when BL arrives before WL rises. The Liberty therefore gives WL a `min_pulse_width` group, as the kit gives the GATE of its latches, with one `rise_constraint` row over the WL slews 0.02, 0.2 and 1.6 ns. The width is taken between the pulse's 50% points. A run starts with WL low, the other value held by the `.nodeset` and BL and BL_N at the new value, and passes when Q ends within 10% of VDD of the new value 1 ns after the pulse. A run whose Q does not start at the other value stops characterisation. A pulse narrower than its own edges is drawn as a triangle that peaks where its rising and falling ramps meet.
 
 Each width is found by bisection from 1 ps to 1 ns past its rise time, for both data values, and the longer of the two is widened by 2 ps plus 1% and written. A data value whose passing end lies under the other value's failing end cannot set the width, so its bracket is no longer halved. A last run requires every written width to write both values, and a width cut by 30% to fail one of them wherever the cut width is still longer than the pulse's edges. At the other points a pulse cannot be cut by 30% and keep its shape, so that half of the check is left out there (signoff's `arcs` check makes the same exception).
 
@@ -86,11 +101,11 @@ Each width is found by bisection from 1 ps to 1 ns past its rise time, for both 
 
 Each path delay of the specify block is the tt table entry at 0.2 ns input slew and 0.02 pF load (index position 3 on both axes), rising and falling output in that order. The first lines of each file name the Liberty and the point.
 
-A latch is modelled by a `reg IQ` that an `always @*` block sets to BL while WL is high, and Q is assigned from it. Its specify block holds the WL path `(posedge WL => (Q +: BL))`, the BL path `(BL => Q)`, one `$setuphold(negedge WL, BL, setup, hold)` and one `$width(posedge WL, width)` with the width at 0.2 ns WL slew. The setup and the hold are each the larger of the rise and fall constraints at 0.2 ns BL slew and 0.2 ns WL slew (index position 1 on both axes), so the hold of `vl_stbit_1` is negative.
+A latch is modelled by a `reg IQ` that an `always @*` block sets to BL while WL is high, and Q is assigned from it. Its specify block holds the WL path `(posedge WL => (Q +: BL))`, the BL path `(BL => Q)`, one `$setuphold(negedge WL, BL, setup, hold)` and one `$width(posedge WL, width)` with the width at 0.2 ns WL slew. The setup and the hold are each the larger of the rise and fall constraints at 0.2 ns BL slew and 0.2 ns WL slew (index position 1 on both axes), so the holds of both latches are negative. The module of `vl_welatch_1` is written the same way from its pins, `if (WE) IQ = D;` with `$setuphold(negedge WE, D, ...)` and `$width(posedge WE, ...)`.
 
 ## Runs
 
-One ngspice process runs every point of a table, stepping `alterparam` and `reset` between points, and writes each point's waveforms with `wrdata`. The delays, slews, charges and energies are then measured in Python. Each process runs single-threaded in its own folder under `build/characterise/CORNER/CELL/`, and a pool runs one process per core. A run is stopped with an error that names its folder when ngspice exits with an error, prints an error or a warning about a missing vector, writes no data or unreadable data, or when an edge has no crossing in the expected sense.
+One ngspice process runs every point of a table and writes each point's waveforms with `wrdata`. A combinational table steps `alterparam` and `reset` between points. A latch's decks give their sources new corners with `alter @vPIN[pwl]` and the load a new value with `alter`, because `reset` sets up every device again, which took about 35 ms a run for `vl_welatch_1`. The delays, slews, charges and energies are then measured in Python. Each process runs single-threaded in its own folder under `build/characterise/CORNER/CELL/`, and a pool runs one process per core. A run is stopped with an error that names its folder when ngspice exits with an error, prints an error, a warning about a missing vector or a nodeset on a missing net, writes no data or unreadable data, or when an edge has no crossing in the expected sense.
 
 Each run folder gets the kit's `.spiceinit` with `set num_threads=1` added. Without it ngspice starts a second OpenMP thread that spins while idle and doubles the CPU time of every run.
 
@@ -106,15 +121,28 @@ Three runs of `make benchmark` in a row on the 8-core development machine at com
 
 The machine's speed drifted between runs, and the CPU time of the same table run doubled with it. One more run of the same code, just before that commit, gave a ratio of 1.1 in wall time, so read the ratio as 1.1 to 2.0. One process per table was the faster in every run. A process loads only the hv model corner, which costs about 50 to 75 ms a run here.
 
-A latch at one corner runs one process for each of its four delay tables, one for leakage, about 20 for the WL pulse search (two data values a round), and up to 15 processes for each of its four constraint tables (both bracket ends, the rounds and the last check, each with 18 short runs or fewer). The characteriser prints the ngspice CPU time of every job and of every cell at each corner. `make views` of commit 9a643a2 gave these times with 8 workers on the 8-core development machine.
+A latch at one corner runs one process for each of its four delay tables, one for leakage, about 25 for the WL pulse search (two data values a round), and up to 15 processes for each of its four constraint tables (both bracket ends, the rounds and the last check, each with 18 short runs or fewer). The characteriser prints the ngspice CPU time of every job and of every cell at each corner. Two runs of the characteriser for every cell, one after the other on 2 workers (`taskset -c 2,3`) of the 8-core development machine while other work shared it, gave these times. The code was that of commit 26b2be3, and `vl_welatch_1` was characterised from its schematic netlist (below). Both runs wrote the same Liberty to the last digit.
 
-| Corner | ngspice CPU time of `vl_stbit_1` | of `vl_inv_1` |
-|---|---|---|
-| tt | 85 s | 2.3 s |
-| ss | 82 s | 2.7 s |
-| ff | 83 s | 2.2 s |
+| Corner | `vl_welatch_1`, first and second run | `vl_stbit_1` | `vl_inv_1` |
+|---|---|---|---|
+| tt | 74.9 s, 88.6 s | 57.1 s, 69.1 s | 2.3 s, 2.8 s |
+| ss | 76.9 s, 81.0 s | 54.3 s, 62.6 s | 2.3 s, 2.6 s |
+| ff | 81.6 s, 87.7 s | 55.2 s, 66.4 s | 2.3 s, 2.8 s |
 
-A corner of `vl_stbit_1` took about 200 s before the shorter windows, coarser steps and narrower brackets (commit 1b6b61f). Four delay tables now take about 34 s, the four constraint tables about 40 s and the pulse search about 7 s. Five runs of the same code took 81 to 91 s a corner, as the machine's load changed. The Liberty moved by at most 0.6% in delays, transitions and constraints (about 1 ps) and 3.3% in energies.
+A corner of `vl_welatch_1` at tt in the first run took 17.9 s for the WE tables, 16.7 s for the D tables, 34.5 s for the four constraint tables, 5.5 s for the pulse search and 0.3 s for leakage. The same code as commit 459f1ba took about 124 s a corner of `vl_welatch_1` and 80 to 85 s a corner of `vl_stbit_1`. Four changes brought the times down, each measured on `vl_stbit_1` in the same way:
+
+| Change | `vl_stbit_1`, tt, ss and ff |
+|---|---|
+| none (commit 459f1ba) | 84.5, 80.0 and 82.4 s |
+| sources changed by `alter` in place of `alterparam` and `reset` | 67.6, 71.9 and 71.6 s, with the same Liberty to the last digit |
+| WL table points other than the capacitance point, and every pulse run, starting from the held value | 58.8, 62.3 and 69.3 s |
+| FB steered with B, and a bisection stop of 0.5% of large values | 54.3 to 69.1 s in the two runs above |
+
+The WL tables moved by at most 0.08% and the pulse widths by at most 0.4% against commit 459f1ba. The bisection stop moved setups and holds of `vl_stbit_1` by at most 0.41% (5.6 ps of a 1.34 ns setup). The steered follower saves only on `vl_welatch_1`, whose operating points it cut from 214 to 26 Newton iterations.
+
+### The schematic netlist of vl_welatch_1
+
+The layout of `vl_welatch_1` is drawn apart from its characterisation, so the runs above read a netlist written from its CDL, with each M card made an X card, at `build/extracted/vl_welatch_1.spice`, the path of the extracted netlist. That netlist has no wiring capacitance and lets the kit's device models compute the diffusion areas. Every figure of `vl_welatch_1` on this page comes from it, and the cell is characterised again from its extracted netlist once its layout is built.
 
 ## Second methods
 
@@ -127,8 +155,11 @@ Signoff's `arcs` check simulates the delays, slews, pin capacitances, leakage st
 | FO4 delay, mean leakage and energy per cycle at tt | the bench `inv_kit` below, run with the tt models | `tests/test_compare.py` | 145.2 ps against 152.2 ps, 0.5535 pW against 0.5535 pW, 307.8 fJ against 310.3 fJ (commit 793f417) |
 | Setup and hold of `vl_stbit_1`, both BL edges, at 1.6 ns BL slew and 0.02 ns WL slew, tt | a deck written in the test, which first writes the old value with a WL pulse, and the same pass rules | `tests/test_characterise_second.py` | setups of 502.9 and 461.7 ps and holds of -488.6 and -448.3 ps (BL rise, BL fall) each work, and each fails 4% short (commit cc05e3b) |
 | Least WL pulse of `vl_stbit_1` at 0.02 ns WL slew, tt | a deck written in the test that stores the other value and writes each value with one trapezoid pulse | `tests/test_characterise_second.py` | a 154.9 ps pulse writes both values, and a 148.7 ps pulse (4% short) leaves the old value when writing 1 (commit cc05e3b) |
+| Setup and hold of `vl_welatch_1`, both D edges, at 1.6 ns D slew and 0.02 ns WE slew, tt | the same deck with D and WE | `tests/test_characterise_second.py` | setups of 608.3 and 853.8 ps and holds of -316.8 and -550.0 ps (D rise, D fall) each work, and each fails 4% short (commit 26b2be3, schematic netlist) |
+| Least WE pulse of `vl_welatch_1` at 0.02 ns WE slew, tt | the same deck with D and WE | `tests/test_characterise_second.py` | a 393.0 ps pulse writes both values, and a 377.3 ps pulse (4% short) leaves the old value when writing 0 (commit 26b2be3, schematic netlist) |
+| WE to Q and D to Q delays, each edge, energy per write and mean leakage of `vl_welatch_1` at 0.2 ns and 0.02 pF, tt | the benches `welatch_kit` and `welatch_leakage` below | `tests/test_compare.py` | 307.3, 336.7, 340.7 and 375.3 ps against 307.1, 335.9, 340.0 and 374.5 ps (WE rise, WE fall, D rise, D fall), 693.6 fJ against 695.7 fJ, 7.673 pW against 7.673 pW (commit 26b2be3, schematic netlist) |
 
-The leakage states differ by a factor of 1.8 and the two energies differ in sign, so a swapped state or edge fails these tests, and so does a factor of 2. The rise and fall constraints of `vl_stbit_1` differ by 8% at the tested point, and the test cuts each value by 4%. Given the other edge's value, or twice or half the value, the test failed in each of the 12 cases tried. The FO4 test allows 10% on the delay and 5% on leakage and energy. The Liberty delay is 4.6% short, mostly on the rising edge, because the chain's input slews are 15% to 20% longer than the Liberty's fixed point predicts.
+The leakage states differ by a factor of 1.8 and the two energies differ in sign, so a swapped state or edge fails these tests, and so does a factor of 2. The rise and fall constraints of `vl_stbit_1` differ by 8% at the tested point, and the test cuts each value by 4%. Given the other edge's value, or twice or half the value, the test failed in each of the 12 cases tried. The constraints of `vl_welatch_1` differ by 40% (setup) and 74% (hold) between the edges at its point, and the test failed in each of the 12 such cases and for twice and half the pulse width. The latch bench test holds each edge's delay to 3%, because rise and fall differ by about 10% in each arc, and energy and leakage to 5% and 2%. The tests of `vl_welatch_1` are listed as expected failures while it is not a library cell, because `build/lib` then has no `vl_welatch_1`. The FO4 test allows 10% on the delay and 5% on leakage and energy. The Liberty delay is 4.6% short, mostly on the rising edge, because the chain's input slews are 15% to 20% longer than the Liberty's fixed point predicts.
 
 signoff also runs the bench `inv_kit` (`benches/inv_kit.sp`) at tt, which drives `vl_inv_1` at a fan-out of four in a chain and holds two unloaded copies in each input state. Its figures are stretch rows that gate nothing, and the goals `inv_fo4_vs_kit`, `inv_leakage_vs_kit` and `inv_energy_vs_kit` divide them by the kit figures of `doc/kit_comparison.md`.
 
@@ -137,3 +168,5 @@ signoff also runs the bench `inv_kit` (`benches/inv_kit.sp`) at tt, which drives
 | FO4 delay | 145.2 ps | 152.2 ps |
 | Leakage, mean of both states | 0.5535 pW | 0.5535 pW |
 | Energy per cycle at FO4, load included | 307.8 fJ | 310.3 fJ |
+
+The benches `welatch_kit` (`benches/welatch_kit.sp`) and `welatch_leakage` (`benches/welatch_leakage.sp`) do the same for `vl_welatch_1` at the point of the kit comparison. `welatch_kit` writes 1 and then 0 with WE pulses into 20 fF at 0.2 ns slew and then follows D with WE high. It prints the mean WE to Q delay, the mean D to Q delay and the supply energy per write, from 50 ps before WE rises to 50 ps before it falls, less leakage. `welatch_leakage` holds six unloaded copies in the six leakage states of the Liberty and prints their mean leakage, or nothing if a copy is not at its state. The goals `welatch_delay_vs_kit`, `welatch_d_delay_vs_kit`, `welatch_leakage_vs_kit` and `welatch_energy_vs_kit` divide these by the figures of `sg13g2_dlhq_1` from `python -m vigillatch.compare` (269.0 ps, 278.3 ps, 368.5 pW and 27.63 fJ), which `doc/kit_comparison.md` gives once `vl_welatch_1` is a library cell.

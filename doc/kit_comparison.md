@@ -1,7 +1,11 @@
 <!-- kit_comparison: written by vigillatch.compare from build/lib/vigillatch_tt.lib and /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib -->
-# vl_inv_1 beside the kit's sg13g2_inv_1
+# vigillatch beside the kit's standard cells
 
-You can use this page to weigh the thick-oxide vl_inv_1 against the kit's thin-oxide sg13g2_inv_1, each at its own supply. Every figure is read from the two Liberty files. The FO4 point loads a cell with 4 times the capacitance of its own input pin and drives it with the slew that its own output has at that load. Because an inverter's rising output follows a falling input, each output edge is driven with the other edge's slew, and both slews are found by iteration. Delay, slew and internal energy are interpolated bilinearly in the tables, and no table is extrapolated. The FO4 delay is the mean of cell_rise and cell_fall, measured from 50% to 50%. The internal energy per cycle is rise_power plus fall_power. The total adds C V² for the FO4 load at the library's nominal voltage. Leakage is cell_leakage_power and the value of each input state. The ratio is vl_inv_1 divided by sg13g2_inv_1.
+You can use this page to weigh each thick-oxide vigillatch cell against the kit's thin-oxide cell that it replaces, each at its own supply. Every figure is read from the two Liberty files. Delay, slew, constraints and internal energy are interpolated bilinearly in the tables (linearly in a pulse-width table), and no table is extrapolated. The ratio is the vigillatch figure divided by the kit's.
+
+## vl_inv_1 and sg13g2_inv_1
+
+The FO4 point loads a cell with 4 times the capacitance of its own input pin and drives it with the slew that its own output has at that load. Because an inverter's rising output follows a falling input, each output edge is driven with the other edge's slew, and both slews are found by iteration. The FO4 delay is the mean of cell_rise and cell_fall, measured from 50% to 50%. The internal energy per cycle is rise_power plus fall_power. The total adds C V² for the FO4 load at the library's nominal voltage. Leakage is cell_leakage_power and the value of each input state.
 
 | Figure | vl_inv_1 (3.3 V tt, 25 C) | sg13g2_inv_1 (1.2 V typical, 25 C) | Ratio |
 |---|---|---|---|
