@@ -2,14 +2,13 @@
 
 import argparse
 import dataclasses
-import os
 import pathlib
-import re
 import sys
 
 import numpy
 
 from vigillatch import butterfly, mismatch
+from vigillatch.bench import CACHE, SUPPLIES, BenchError, cards, context, subcircuit
 from vigillatch.characterise import ngspice
 
 STEPS = 250                 # DC points a unit of the path variable s
@@ -35,7 +34,6 @@ LEAKAGE_LIMIT = 100e-9      # A
 HIGH, LOW = 0.9, 0.1        # of VDD, settled levels
 RETENTION_RANGE = (0.0, 0.4)
 RETENTION_STEP = 0.005      # V
-CACHE = pathlib.Path("build") / "storage" / "mismatch"      # under the project root, where signoff starts a bench
 
 
 @dataclasses.dataclass(frozen=True)
@@ -53,27 +51,19 @@ LOOPS = {
     # WL low, and each bit line opposing the node that it writes
     "vl_stbit_1": Loop(("a", "b"), ("xa", "ya", "xb", "yb"),
                        {"WL": "0", "BL": "b", "BL_N": "a"}, "Q"),
+    # WE low closes the feedback gate from FB to B and opens the write gate, and D opposes A
+    "vl_welatch_1": Loop(("a", "b"), ("xa", "ya", "xb", "yb", "fb"),
+                         {"WE": "0", "D": "b"}, "Q"),
     # GATE low closes the clocked feedback inverter, and D opposes qint
     "sg13g2_dlhq_1": Loop(("qint", "qint_b"), ("net8", "net9"),
                           {"GATE": "0", "D": "b"}, "Q"),
 }
 
-SUPPLIES = ("VDD", "VSS")
-
-
-class BenchError(RuntimeError):
-    pass
+# nets that the decks draw beside the bit's own, which no storage net may be named
+BENCH_NETS = {"s", "ramp", "supply", "vdd", "vss", "out", "fa_level", "fb_level", "level", "release", "releasing"}
 
 
 # netlists
-
-def subcircuit(text, cell):
-    """Ports and body lines of one .subckt in a netlist."""
-    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)\n(.*?)^\.ends", text)
-    if not match:
-        raise BenchError(f"the netlist has no .subckt {cell}")
-    return match.group(1).split(), match.group(2)
-
 
 def probe_netlist(text, cell, loop):
     """A copy of the cell whose storage nets are ports, so that the deck can force them."""
@@ -82,6 +72,9 @@ def probe_netlist(text, cell, loop):
     missing = [net for net in (*loop.nodes, *loop.inner) if net.lower() not in nets]
     if missing:
         raise BenchError(f"{cell}: the extracted netlist has no net {', '.join(missing)}")
+    taken = sorted(net for net in (*loop.nodes, *loop.inner) if net.lower() in BENCH_NETS or net.lower().startswith("hold_"))
+    if taken:
+        raise BenchError(f"{cell}: storage nets {', '.join(taken)} share a name with a net of the bench")
     named = ports + [*loop.nodes, *loop.inner]
     return f".subckt {cell}_probe {' '.join(named)}\n{body}.ends {cell}_probe\n", ports
 
@@ -98,6 +91,7 @@ class Path:
         self.points = {name: [(TRANSIENT_S, 0.0), (0.0, value)] for name, value in start.items()}
         self.curves = {}
         self.windows = {}
+        self.supplies = []          # (s at which the curves of a supply begin, its VDD)
 
     def segment(self, length, name=None, **targets):
         start = self.s
@@ -159,6 +153,7 @@ def dc_path(loop, supplies):
         if level != first:
             path.segment(HANDOVER, **held_levels(loop, path.levels["vdd"], 1))
             path.segment(RESUPPLY, vdd=level, fa=level, **held_levels(loop, level, 1))
+        path.supplies.append((path.s, level))
         prefix = f"{level * 1e3:.1f}mV_"
 
         # A high: A down reading B, back up, hand over to B, B up reading A; then the same from A low
@@ -199,8 +194,9 @@ def path_lines(probe, ports, loop, cell, path, ramp_to=None):
 
     # A and B forced through conductances of up to 1 S
     for node, force, gain in ((a, "fa", "ka"), (b, "fb", "kb")):
-        lines += [f"b{force} {force} 0 v = pwl(v(s), {path.table(force)})",
-                  f"b{gain} {node} 0 i = pwl(v(s), {path.table(gain)}) * (v({node}) - v({force}))"]
+        source = f"{force}_level"
+        lines += [f"b{force} {source} 0 v = pwl(v(s), {path.table(force)})",
+                  f"b{gain} {node} 0 i = pwl(v(s), {path.table(gain)}) * (v({node}) - v({source}))"]
     return lines
 
 
@@ -231,7 +227,12 @@ ITERATIONS = ".option itl1=500 itl2=500 rshunt=1e18 method={method}"
 # A cold power-up can stall in either integration method, so a stalled transient
 # is run again once with the other
 METHODS = ("gear", "trap")
-DC_TOLERANCES = "option gmin=1e-18 abstol=1e-18"
+# Above LOW_SUPPLY the abstol is 1e-16 A, because at 1e-18 A Newton failed at ordinary
+# points of vl_welatch_1 at tt and ss and fell back to a transient operating point
+# that stalled. Every current that sets a level there is far above 1e-16 A.
+DC_TOLERANCES = "option gmin=1e-18 abstol={abstol:g}"
+LOW_SUPPLY = 1.0            # V
+ABSTOL = {"low": 1e-18, "high": 1e-16}      # A
 FALLBACKS = ("starting source stepping", "transient op started", "warning: singular matrix")
 
 
@@ -305,9 +306,20 @@ def release_lines(loop, vdd):
 
 
 def path_commands(loop, path, steps):
+    """One DC sweep for the curves of each supply, with that supply's abstol, appended
+    to one file. Each sweep starts with the forced node at a rail."""
     a, b = loop.nodes
-    return [DC_TOLERANCES, f"dc vs 0 {path.s + 1 / steps:g} {1 / steps:g}",
-            f"wrdata path.txt v(s) v({a}) v({b}) v(vdd)"]
+    step = 1 / steps
+    starts = [0.0] + [start for start, _ in path.supplies[1:]]
+    ends = [start - step for start in starts[1:]] + [path.s + step]
+    lines = []
+    for number, ((start, end), (_, level)) in enumerate(zip(zip(starts, ends), path.supplies)):
+        lines += [DC_TOLERANCES.format(abstol=ABSTOL["low" if level < LOW_SUPPLY else "high"]),
+                  f"dc vs {start:g} {end:g} {step:g}"]
+        if number:
+            lines.append("set appendwrite")
+        lines.append(f"wrdata path.txt v(s) v({a}) v({b}) v(vdd)")
+    return lines
 
 
 def sample_deck(header_path, probe, ports, loop, cell, vdd, steps=STEPS, method=METHODS[0], windowed=True):
@@ -434,29 +446,6 @@ def retention_supply(run_at, low=RETENTION_RANGE[0], high=RETENTION_RANGE[1], to
 
 
 # command bench
-
-def context():
-    """Header, netlist, folder, supply and seed that signoff gives a command bench."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    return header, netlist, pathlib.Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), \
-        os.environ.get("SIGNOFF_SEED", "")
-
-
-def cards(header, text, cell, folder):
-    """The header trimmed to the cell's models, written into the run folder, its
-    text and the models."""
-    models = mismatch.used_models(subcircuit(text, cell)[1], cell)
-    trimmed = mismatch.trimmed(header.read_text(), models)
-    path = pathlib.Path(folder) / "cards.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(trimmed)
-    return path, trimmed, models
-
 
 def storage_sample(cell, header, netlist, folder, vdd, seed, cache=CACHE):
     loop = LOOPS[cell]

@@ -6,6 +6,7 @@ The storage bench tells you how far a bit can be disturbed before it loses its s
 |---|---|---|
 | `stbit_storage` | `python -m vigillatch.storage vl_stbit_1` | `snm_min_vdd`, `snm_a_high_vdd`, `snm_a_low_vdd`, `power_up_ok`, `power_up_ramp_ok`, `release_low_ok`, `release_high_ok`, `idd_settled_na`, `retains_0v20`, `snm_0v20_mv` |
 | `stbit_retention` | `python -m vigillatch.storage --retention vl_stbit_1` | `vdd_min` |
+| `welatch_storage`, `welatch_retention` | the same for `vl_welatch_1` | the same |
 | `dlhq_storage`, `dlhq_retention` | the same for `sg13g2_dlhq_1` | the same |
 
 ## Loop under test
@@ -15,7 +16,10 @@ The bench copies the cell's extracted subcircuit and makes its storage nets port
 | Cell | Loop nets (A, B) | Inner nets forced in a release | Held pins |
 |---|---|---|---|
 | `vl_stbit_1` | `a`, `b` | `xa`, `ya`, `xb`, `yb` | WL low, BL at the level of B and BL_N at the level of A, so that each bit line opposes the node it writes |
+| `vl_welatch_1` | `a`, `b` | `xa`, `ya`, `xb`, `yb`, `fb` (the output of gate B ahead of the feedback gate) | WE low, which closes the feedback gate from `fb` to B and opens the write gate, and D at the level of B, so that D_N opposes B through the open write gate |
 | `sg13g2_dlhq_1` | `qint`, `qint_b` | `net8`, `net9` (the clocked feedback inverter) | GATE low, which turns on the clocked feedback inverter from `qint_b` to `qint` and turns off the input stage, and D at the level of `qint_b`, opposing `qint` |
+
+The deck joins the probe's storage nets to its own top-level nets by name, so a storage net must not share a name with a net that the deck draws for itself (the forcing levels, the held pins, the path variable and the release switches). The bench fails on such a cell. `vl_welatch_1` showed why: its `fb` was first tied to the forcing level of B, and the lobe read 0.
 
 The kit cell's nets come from its own layout, which signoff extracts with Magic. Its loop is `qint` through the inverter XP7/XN7 to `qint_b`, and back through the clocked inverter XP5, XP6, XN5 and XN6. Q follows `qint` in both cells.
 
@@ -29,7 +33,7 @@ The curves are read on the actual voltages of A and B. The side of the largest s
 
 A curve is refused, and the sample is run again once with four times the points, when the forced node does not span the supply or the read node turns back against its branch by more than 10% of VDD. A lobe whose curves are still refused is left out only when the other lobe is 0, because the smaller lobe is then 0 whatever it holds. This happens when a node of a broken bit floats, as in the cut-feedback fault. A lone point that lies outside both of its neighbours is replaced by their median first. ngspice leaves such points where the device currents fall below about 1e-16 A.
 
-At 0.20 V and -40 C the devices carry about 1e-16 A. The DC path therefore runs with gmin and abstol at 1e-18 (S and A), because the default gmin of 1e-12 S pulls a high node to the ground at that current. A point at a jump of a Schmitt trigger can still need gmin or source stepping or ngspice's transient operating point. Such a point can switch a gate early, which only shrinks the lobe, or turn the curve back, which voids it. The bench prints a note with the number of such points.
+At 0.20 V and -40 C the devices carry about 1e-16 A. The DC path therefore runs with gmin and abstol at 1e-18 (S and A) below 1 V, because the default gmin of 1e-12 S pulls a high node to the ground at that current. The curves at VDD run as a sweep of their own with abstol at 1e-16 A. At 1e-18 A Newton failed at ordinary points of `vl_welatch_1` at tt and ss, fell back to the transient operating point and stalled there for minutes. Samples 1 to 4 of `vl_stbit_1` at each of the five corners were rerun by hand with this split, from the headers and netlists of an earlier `signoff run` of the same layout. Every VDD lobe and power-up figure was unchanged, and the 0.20 V lobe moved by at most 0.3 uV. A point at a jump of a Schmitt trigger can still need gmin or source stepping or ngspice's transient operating point. Such a point can switch a gate early, which only shrinks the lobe, or turn the curve back, which voids it. The bench prints a note with the number of such points.
 
 ## Power-up and release
 
