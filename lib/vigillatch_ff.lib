@@ -468,4 +468,280 @@ library (vigillatch_ff) {
       data_in : "BL";
     }
   }
+  cell (vl_welatch_1) {
+    area : 112.493;
+    cell_leakage_power : 17.6734;
+    leakage_power () {
+      value : 12.4786;
+      when : "!D&!Q&!WE";
+    }
+    leakage_power () {
+      value : 12.5451;
+      when : "!D&Q&!WE";
+    }
+    leakage_power () {
+      value : 20.2878;
+      when : "D&!Q&!WE";
+    }
+    leakage_power () {
+      value : 20.2546;
+      when : "D&Q&!WE";
+    }
+    leakage_power () {
+      value : 16.3491;
+      when : "!D&!Q&WE";
+    }
+    leakage_power () {
+      value : 24.1253;
+      when : "D&Q&WE";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00688364;
+      rise_capacitance : 0.00688189;
+      fall_capacitance : 0.00688539;
+      max_transition : 1.6;
+      timing () {
+        related_pin : "WE";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "0.267783, 0.252527, 0.282216", \
+            "0.304605, 0.289219, 0.316984", \
+            "0.422768, 0.400896, 0.448568" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "0.28044, 0.239508, 0.0845063", \
+            "0.342217, 0.299674, 0.138039", \
+            "0.716989, 0.674873, 0.496159" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "WE";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "-0.115272, -0.144309, -0.118366", \
+            "-0.152816, -0.177905, -0.152156", \
+            "-0.212049, -0.230442, -0.291894" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "-0.106813, -0.0911348, 0.0366201", \
+            "-0.167705, -0.149723, -0.0154023", \
+            "-0.482075, -0.463319, -0.312886" \
+          );
+        }
+      }
+    }
+    pin (WE) {
+      direction : input;
+      clock : true;
+      capacitance : 0.011863;
+      rise_capacitance : 0.0118571;
+      fall_capacitance : 0.011869;
+      max_transition : 1.6;
+      timing () {
+        related_pin : "WE";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          index_1 ("0.02, 0.2, 1.6");
+          values ("0.272838, 0.268462, 0.184691");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.16;
+      timing () {
+        related_pin : "WE";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.129783, 0.142982, 0.165502, 0.198665, 0.259471, 0.377475, 0.607698", \
+            "0.135622, 0.148819, 0.171334, 0.204481, 0.265283, 0.383229, 0.6133", \
+            "0.145299, 0.158496, 0.180973, 0.214041, 0.274773, 0.392745, 0.622812", \
+            "0.162891, 0.176244, 0.198823, 0.231737, 0.292121, 0.409663, 0.639472", \
+            "0.180883, 0.195126, 0.218576, 0.252223, 0.313238, 0.430878, 0.660228", \
+            "0.187187, 0.203139, 0.228728, 0.264122, 0.326675, 0.445589, 0.676349", \
+            "0.149231, 0.16792, 0.197355, 0.236682, 0.303336, 0.426202, 0.658991" \
+          );
+        }
+        rise_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0395646, 0.0514293, 0.0741386, 0.111438, 0.188384, 0.346996, 0.661337", \
+            "0.0395342, 0.0514237, 0.0741314, 0.111444, 0.188393, 0.34699, 0.661309", \
+            "0.0397573, 0.0516338, 0.0742413, 0.111526, 0.188455, 0.346974, 0.66126", \
+            "0.0426158, 0.0542035, 0.0761748, 0.112869, 0.189068, 0.347127, 0.661279", \
+            "0.0481473, 0.059575, 0.0815943, 0.11762, 0.192859, 0.349145, 0.661762", \
+            "0.0569449, 0.0690709, 0.0909038, 0.126441, 0.200696, 0.355744, 0.666201", \
+            "0.0698604, 0.0839065, 0.107482, 0.143351, 0.217071, 0.369868, 0.675052" \
+          );
+        }
+        cell_fall (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.132972, 0.147563, 0.172227, 0.207252, 0.268273, 0.379789, 0.589349", \
+            "0.139789, 0.154395, 0.179081, 0.214117, 0.275147, 0.386577, 0.595997", \
+            "0.150235, 0.164937, 0.18969, 0.224759, 0.285816, 0.397273, 0.606783", \
+            "0.170304, 0.184599, 0.209098, 0.243985, 0.30487, 0.416196, 0.625695", \
+            "0.192156, 0.206633, 0.23102, 0.265404, 0.325606, 0.436239, 0.645365", \
+            "0.197157, 0.211723, 0.2361, 0.270606, 0.331003, 0.441626, 0.6501", \
+            "0.174988, 0.189737, 0.214209, 0.248815, 0.309479, 0.420995, 0.63159" \
+          );
+        }
+        fall_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0423967, 0.0546068, 0.0759671, 0.108658, 0.171986, 0.300666, 0.553105", \
+            "0.0423583, 0.0545792, 0.0759281, 0.108628, 0.171962, 0.300645, 0.553093", \
+            "0.04241, 0.0545552, 0.0758905, 0.108572, 0.17192, 0.300572, 0.553039", \
+            "0.0420952, 0.0543306, 0.0756689, 0.108517, 0.172025, 0.300552, 0.552986", \
+            "0.0456821, 0.0571454, 0.0777032, 0.10948, 0.171946, 0.300256, 0.552892", \
+            "0.0461551, 0.0577193, 0.0785652, 0.110465, 0.172912, 0.300451, 0.55216", \
+            "0.0475274, 0.0591455, 0.0795552, 0.111534, 0.174555, 0.303414, 0.554926" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "WE";
+        rise_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.663806, 0.660608, 0.657279, 0.654831, 0.651875, 0.650061, 0.648444", \
+            "0.666713, 0.663505, 0.660159, 0.657678, 0.6547, 0.652671, 0.650714", \
+            "0.677654, 0.674434, 0.670995, 0.66834, 0.66517, 0.663358, 0.66201", \
+            "0.717359, 0.713692, 0.709521, 0.705877, 0.701509, 0.698785, 0.697397", \
+            "0.818492, 0.813697, 0.808046, 0.802683, 0.796094, 0.791193, 0.788491", \
+            "1.043, 1.03669, 1.02872, 1.0211, 1.01128, 1.00251, 0.996427", \
+            "1.45997, 1.45191, 1.44028, 1.42852, 1.41392, 1.39929, 1.38706" \
+          );
+        }
+        fall_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.78519, 0.78198, 0.777619, 0.773455, 0.769056, 0.765811, 0.762086", \
+            "0.788993, 0.785803, 0.781471, 0.77733, 0.772959, 0.769714, 0.766163", \
+            "0.801216, 0.798119, 0.793905, 0.789868, 0.785598, 0.782671, 0.780478", \
+            "0.83399, 0.830828, 0.826422, 0.822158, 0.817626, 0.814547, 0.812549", \
+            "0.914631, 0.910629, 0.905373, 0.90011, 0.894531, 0.890551, 0.888151", \
+            "1.06917, 1.06502, 1.0594, 1.0537, 1.04763, 1.04318, 1.04045", \
+            "1.37738, 1.37301, 1.36682, 1.36092, 1.35477, 1.34955, 1.34623" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.144369, 0.157523, 0.179958, 0.213003, 0.27372, 0.391652, 0.621767", \
+            "0.151018, 0.164175, 0.186605, 0.219638, 0.280345, 0.398267, 0.628217", \
+            "0.162393, 0.175561, 0.197981, 0.230965, 0.291615, 0.40953, 0.639548", \
+            "0.182695, 0.195976, 0.218343, 0.251147, 0.311468, 0.429031, 0.658878", \
+            "0.209321, 0.22312, 0.246001, 0.279133, 0.339536, 0.456698, 0.686137", \
+            "0.237282, 0.252211, 0.276479, 0.310765, 0.371967, 0.48907, 0.718468", \
+            "0.251317, 0.268475, 0.295725, 0.332829, 0.396979, 0.516477, 0.747867" \
+          );
+        }
+        rise_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0395143, 0.0514164, 0.0741511, 0.111479, 0.188441, 0.34697, 0.661245", \
+            "0.0394813, 0.0514063, 0.0741388, 0.111485, 0.188448, 0.346973, 0.661236", \
+            "0.0397288, 0.0516417, 0.0742797, 0.111574, 0.188503, 0.346973, 0.661216", \
+            "0.0413301, 0.0527905, 0.0753862, 0.112303, 0.188876, 0.347075, 0.661225", \
+            "0.0450392, 0.0565704, 0.0789717, 0.115181, 0.190844, 0.34794, 0.661472", \
+            "0.0514157, 0.063245, 0.0854291, 0.121511, 0.195705, 0.351158, 0.66324", \
+            "0.0630775, 0.0758447, 0.0983113, 0.134446, 0.207891, 0.361725, 0.670492" \
+          );
+        }
+        cell_fall (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.140085, 0.154729, 0.179487, 0.214591, 0.275656, 0.386914, 0.596406", \
+            "0.150062, 0.164693, 0.189431, 0.224521, 0.285583, 0.396898, 0.606228", \
+            "0.167257, 0.181867, 0.206549, 0.241584, 0.302613, 0.41398, 0.623473", \
+            "0.201107, 0.215653, 0.240175, 0.275041, 0.3359, 0.44709, 0.656515", \
+            "0.258399, 0.273684, 0.298949, 0.334507, 0.395751, 0.506792, 0.716065", \
+            "0.352872, 0.36947, 0.396339, 0.433478, 0.496567, 0.608854, 0.818773", \
+            "0.505769, 0.524521, 0.554634, 0.595468, 0.663366, 0.780683, 0.994416" \
+          );
+        }
+        fall_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0424201, 0.0546359, 0.0759387, 0.108619, 0.171956, 0.300719, 0.553207", \
+            "0.0424616, 0.0546429, 0.0759611, 0.108633, 0.171969, 0.300712, 0.553188", \
+            "0.0426088, 0.0547882, 0.0761709, 0.108792, 0.172086, 0.300726, 0.553166", \
+            "0.0442943, 0.0565413, 0.0775648, 0.109936, 0.172802, 0.30103, 0.553246", \
+            "0.0495966, 0.0617851, 0.0824957, 0.114378, 0.176085, 0.302698, 0.553886", \
+            "0.0581631, 0.0709749, 0.0926695, 0.124126, 0.184571, 0.308987, 0.556982", \
+            "0.0730422, 0.0874238, 0.110732, 0.143582, 0.204233, 0.326428, 0.567915" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.673055, 0.669777, 0.666296, 0.663599, 0.660374, 0.658372, 0.657039", \
+            "0.675711, 0.672426, 0.668935, 0.666211, 0.662955, 0.660983, 0.659307", \
+            "0.682347, 0.679044, 0.675502, 0.672666, 0.66926, 0.667285, 0.66593", \
+            "0.705226, 0.701732, 0.697811, 0.694374, 0.690115, 0.687475, 0.686189", \
+            "0.767971, 0.763815, 0.75896, 0.754114, 0.748115, 0.743768, 0.741564", \
+            "0.909629, 0.904332, 0.897654, 0.891034, 0.882492, 0.874886, 0.869822", \
+            "1.20091, 1.19413, 1.18485, 1.17551, 1.16305, 1.15036, 1.14004" \
+          );
+        }
+        fall_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.873368, 0.870246, 0.86605, 0.862038, 0.857728, 0.854141, 0.850882", \
+            "0.875483, 0.872337, 0.8681, 0.864055, 0.859733, 0.856356, 0.852931", \
+            "0.882173, 0.878948, 0.874562, 0.87036, 0.865905, 0.862646, 0.859537", \
+            "0.905515, 0.901915, 0.896924, 0.892047, 0.886866, 0.883157, 0.880528", \
+            "0.972726, 0.968659, 0.962316, 0.956012, 0.949043, 0.943694, 0.940128", \
+            "1.1224, 1.1174, 1.10968, 1.10094, 1.09097, 1.08239, 1.07613", \
+            "1.43164, 1.42594, 1.41636, 1.40453, 1.38988, 1.37573, 1.36426" \
+          );
+        }
+      }
+    }
+    latch (IQ, IQN) {
+      enable : "WE";
+      data_in : "D";
+    }
+  }
 }

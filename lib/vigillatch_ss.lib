@@ -468,4 +468,280 @@ library (vigillatch_ss) {
       data_in : "BL";
     }
   }
+  cell (vl_welatch_1) {
+    area : 112.493;
+    cell_leakage_power : 654.543;
+    leakage_power () {
+      value : 527.865;
+      when : "!D&!Q&!WE";
+    }
+    leakage_power () {
+      value : 645.864;
+      when : "!D&Q&!WE";
+    }
+    leakage_power () {
+      value : 738.831;
+      when : "D&!Q&!WE";
+    }
+    leakage_power () {
+      value : 662.957;
+      when : "D&Q&!WE";
+    }
+    leakage_power () {
+      value : 608.324;
+      when : "!D&!Q&WE";
+    }
+    leakage_power () {
+      value : 743.416;
+      when : "D&Q&WE";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00634769;
+      rise_capacitance : 0.0063471;
+      fall_capacitance : 0.00634829;
+      max_transition : 1.6;
+      timing () {
+        related_pin : "WE";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "0.562366, 0.53751, 0.679509", \
+            "0.612734, 0.587188, 0.727444", \
+            "0.865037, 0.840675, 0.948267" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "0.636012, 0.580909, 0.435886", \
+            "0.693745, 0.637721, 0.488852", \
+            "1.05619, 1.00243, 0.824532" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "WE";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "-0.218478, -0.257037, -0.397577", \
+            "-0.26909, -0.307713, -0.441518", \
+            "-0.478401, -0.502958, -0.642531" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "-0.243856, -0.231514, -0.149594", \
+            "-0.301703, -0.288071, -0.201704", \
+            "-0.632702, -0.608, -0.488593" \
+          );
+        }
+      }
+    }
+    pin (WE) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0110851;
+      rise_capacitance : 0.0110765;
+      fall_capacitance : 0.0110937;
+      max_transition : 1.6;
+      timing () {
+        related_pin : "WE";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          index_1 ("0.02, 0.2, 1.6");
+          values ("0.607832, 0.604876, 0.776738");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.16;
+      timing () {
+        related_pin : "WE";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.254895, 0.284963, 0.336665, 0.411957, 0.549655, 0.816734, 1.33858", \
+            "0.262757, 0.292821, 0.344517, 0.419809, 0.557519, 0.824684, 1.34627", \
+            "0.276254, 0.306405, 0.358086, 0.433357, 0.571072, 0.83831, 1.35994", \
+            "0.303002, 0.333066, 0.384658, 0.459809, 0.597468, 0.864759, 1.38646", \
+            "0.353167, 0.383192, 0.434442, 0.509153, 0.646379, 0.913366, 1.43472", \
+            "0.416579, 0.448362, 0.501738, 0.57843, 0.717466, 0.984401, 1.50542", \
+            "0.479782, 0.514821, 0.572428, 0.653079, 0.795153, 1.06533, 1.58894" \
+          );
+        }
+        rise_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0836864, 0.112088, 0.164875, 0.250819, 0.428384, 0.794568, 1.52012", \
+            "0.0836979, 0.112098, 0.164889, 0.250827, 0.42839, 0.794562, 1.5201", \
+            "0.0838662, 0.112218, 0.164957, 0.250875, 0.428418, 0.794552, 1.52005", \
+            "0.0844466, 0.112692, 0.165241, 0.251097, 0.428559, 0.794526, 1.51991", \
+            "0.0878381, 0.115411, 0.167266, 0.252477, 0.4293, 0.794674, 1.51976", \
+            "0.0981019, 0.125768, 0.177644, 0.261999, 0.435815, 0.79735, 1.52019", \
+            "0.114663, 0.143573, 0.195873, 0.278811, 0.449827, 0.808368, 1.52665" \
+          );
+        }
+        cell_fall (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.292544, 0.323883, 0.375262, 0.445966, 0.565967, 0.780988, 1.18002", \
+            "0.301153, 0.332503, 0.383887, 0.454593, 0.574595, 0.789696, 1.18851", \
+            "0.316431, 0.34782, 0.399217, 0.469927, 0.589929, 0.805044, 1.20369", \
+            "0.344856, 0.376301, 0.427791, 0.498533, 0.618552, 0.833696, 1.2325", \
+            "0.396265, 0.427481, 0.47869, 0.549239, 0.669138, 0.884298, 1.28294", \
+            "0.462583, 0.492934, 0.542927, 0.61231, 0.73085, 0.945299, 1.34341", \
+            "0.510508, 0.541012, 0.591243, 0.660975, 0.780012, 0.994016, 1.39036" \
+          );
+        }
+        fall_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0922183, 0.11678, 0.158834, 0.222537, 0.346342, 0.597876, 1.07552", \
+            "0.0922169, 0.116762, 0.158824, 0.22253, 0.346339, 0.597871, 1.07551", \
+            "0.0922679, 0.11684, 0.158847, 0.222546, 0.346349, 0.597853, 1.07549", \
+            "0.0927339, 0.116992, 0.15905, 0.222665, 0.346405, 0.597832, 1.07541", \
+            "0.0910581, 0.115962, 0.158377, 0.222234, 0.346169, 0.597593, 1.07516", \
+            "0.092167, 0.115834, 0.157304, 0.220656, 0.344725, 0.596538, 1.0746", \
+            "0.0930854, 0.117145, 0.158917, 0.222491, 0.345834, 0.595488, 1.07222" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "WE";
+        rise_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.436592, 0.435655, 0.434838, 0.434526, 0.433999, 0.433704, 0.431757", \
+            "0.435451, 0.434486, 0.433643, 0.433318, 0.432791, 0.432562, 0.430613", \
+            "0.435184, 0.434536, 0.433648, 0.43329, 0.432752, 0.432553, 0.430745", \
+            "0.438266, 0.437181, 0.436171, 0.435697, 0.435082, 0.434933, 0.433488", \
+            "0.452351, 0.450864, 0.449295, 0.448255, 0.44711, 0.446686, 0.445387", \
+            "0.495807, 0.493575, 0.491009, 0.488924, 0.486696, 0.485438, 0.484056", \
+            "0.596322, 0.593171, 0.58928, 0.585762, 0.581791, 0.578846, 0.576843" \
+          );
+        }
+        fall_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.512451, 0.511213, 0.509337, 0.507273, 0.505192, 0.503818, 0.503174", \
+            "0.511313, 0.510069, 0.508184, 0.506114, 0.50403, 0.502684, 0.501951", \
+            "0.512422, 0.511305, 0.509409, 0.507327, 0.505238, 0.50384, 0.502946", \
+            "0.517874, 0.516625, 0.51473, 0.512648, 0.510565, 0.509206, 0.508591", \
+            "0.530684, 0.529384, 0.52742, 0.525294, 0.523198, 0.52188, 0.521369", \
+            "0.562466, 0.560858, 0.558499, 0.556015, 0.553595, 0.552062, 0.551459", \
+            "0.630364, 0.628657, 0.626134, 0.623472, 0.620843, 0.619129, 0.618421" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.276594, 0.306581, 0.358119, 0.433251, 0.570909, 0.838118, 1.35969", \
+            "0.284816, 0.314803, 0.366338, 0.441466, 0.579126, 0.846343, 1.36764", \
+            "0.299335, 0.329327, 0.380852, 0.455959, 0.593607, 0.860899, 1.38236", \
+            "0.328029, 0.358033, 0.409512, 0.484534, 0.622111, 0.889409, 1.41097", \
+            "0.379883, 0.409717, 0.460851, 0.535496, 0.672723, 0.939793, 1.46118", \
+            "0.453375, 0.484274, 0.536703, 0.61248, 0.750331, 1.01704, 1.53818", \
+            "0.544847, 0.57786, 0.633087, 0.711701, 0.851903, 1.11983, 1.64169" \
+          );
+        }
+        rise_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0837356, 0.112166, 0.164986, 0.250948, 0.428537, 0.794514, 1.51984", \
+            "0.0837348, 0.112166, 0.164987, 0.25095, 0.428538, 0.794511, 1.51984", \
+            "0.083843, 0.112232, 0.165055, 0.250991, 0.428566, 0.79451, 1.51982", \
+            "0.0844952, 0.112757, 0.165316, 0.251203, 0.428674, 0.794498, 1.51974", \
+            "0.0857488, 0.113865, 0.166192, 0.251817, 0.429067, 0.794568, 1.51965", \
+            "0.0922113, 0.120559, 0.172894, 0.257669, 0.432617, 0.795813, 1.51994", \
+            "0.10359, 0.132563, 0.185669, 0.269918, 0.442436, 0.802078, 1.52294" \
+          );
+        }
+        cell_fall (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.317796, 0.349214, 0.40071, 0.4715, 0.59154, 0.806494, 1.20544", \
+            "0.326727, 0.358146, 0.409639, 0.48043, 0.600473, 0.815463, 1.21404", \
+            "0.342755, 0.374167, 0.425649, 0.496436, 0.616483, 0.831559, 1.2303", \
+            "0.375299, 0.406697, 0.458127, 0.528892, 0.648932, 0.864049, 1.26289", \
+            "0.438271, 0.469389, 0.520511, 0.591043, 0.710953, 0.926026, 1.3247", \
+            "0.540755, 0.572938, 0.625385, 0.697118, 0.817892, 1.03313, 1.43189", \
+            "0.700283, 0.7345, 0.789615, 0.864074, 0.988206, 1.2066, 1.60808" \
+          );
+        }
+        fall_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0922766, 0.116818, 0.158822, 0.222503, 0.34631, 0.597967, 1.07572", \
+            "0.0922861, 0.116813, 0.158824, 0.222503, 0.346312, 0.597966, 1.07571", \
+            "0.0923983, 0.116898, 0.1589, 0.222566, 0.346352, 0.597952, 1.07568", \
+            "0.0928806, 0.117357, 0.159274, 0.222834, 0.346539, 0.597956, 1.07557", \
+            "0.0936704, 0.118348, 0.160303, 0.223707, 0.347149, 0.598198, 1.07552", \
+            "0.101176, 0.12589, 0.167761, 0.230442, 0.351792, 0.600533, 1.0765", \
+            "0.113989, 0.139726, 0.182111, 0.244557, 0.364747, 0.611309, 1.0828" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.439593, 0.43861, 0.437717, 0.437308, 0.436689, 0.436341, 0.434321", \
+            "0.439317, 0.438313, 0.437398, 0.436975, 0.436352, 0.436084, 0.434162", \
+            "0.439937, 0.4389, 0.437945, 0.437489, 0.436849, 0.43664, 0.434909", \
+            "0.441959, 0.440852, 0.439798, 0.439246, 0.438534, 0.438353, 0.436834", \
+            "0.450218, 0.448855, 0.447433, 0.446495, 0.445416, 0.445058, 0.443781", \
+            "0.477095, 0.475218, 0.473063, 0.471336, 0.469452, 0.468488, 0.467271", \
+            "0.539657, 0.537089, 0.533901, 0.531015, 0.527723, 0.525422, 0.523865" \
+          );
+        }
+        fall_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.570627, 0.569465, 0.567695, 0.565704, 0.56365, 0.562243, 0.561325", \
+            "0.570195, 0.56902, 0.567236, 0.565237, 0.563182, 0.561735, 0.560868", \
+            "0.570513, 0.569312, 0.567493, 0.565473, 0.563411, 0.561994, 0.561145", \
+            "0.572063, 0.570794, 0.568877, 0.566783, 0.564684, 0.563288, 0.562581", \
+            "0.579415, 0.577924, 0.575675, 0.573266, 0.570901, 0.569353, 0.568658", \
+            "0.60576, 0.603908, 0.601034, 0.597935, 0.594816, 0.592647, 0.591545", \
+            "0.668152, 0.665842, 0.662131, 0.6579, 0.653401, 0.649937, 0.647894" \
+          );
+        }
+      }
+    }
+    latch (IQ, IQN) {
+      enable : "WE";
+      data_in : "D";
+    }
+  }
 }

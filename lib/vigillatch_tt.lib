@@ -468,4 +468,280 @@ library (vigillatch_tt) {
       data_in : "BL";
     }
   }
+  cell (vl_welatch_1) {
+    area : 112.493;
+    cell_leakage_power : 4.31788;
+    leakage_power () {
+      value : 3.62024;
+      when : "!D&!Q&!WE";
+    }
+    leakage_power () {
+      value : 4.38753;
+      when : "!D&Q&!WE";
+    }
+    leakage_power () {
+      value : 5.03155;
+      when : "D&!Q&!WE";
+    }
+    leakage_power () {
+      value : 4.30253;
+      when : "D&Q&!WE";
+    }
+    leakage_power () {
+      value : 3.94141;
+      when : "!D&!Q&WE";
+    }
+    leakage_power () {
+      value : 4.62402;
+      when : "D&Q&WE";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00659384;
+      rise_capacitance : 0.00659166;
+      fall_capacitance : 0.00659603;
+      max_transition : 1.6;
+      timing () {
+        related_pin : "WE";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "0.367895, 0.348004, 0.430264", \
+            "0.410208, 0.390285, 0.470654", \
+            "0.578312, 0.555577, 0.618307" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "0.402416, 0.352344, 0.203507", \
+            "0.46084, 0.411195, 0.257336", \
+            "0.835053, 0.78406, 0.605616" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "WE";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "-0.150238, -0.186139, -0.2295", \
+            "-0.194646, -0.228291, -0.266117", \
+            "-0.308487, -0.328548, -0.413956" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "-0.152494, -0.142891, -0.0237651", \
+            "-0.212371, -0.201817, -0.0763468", \
+            "-0.537183, -0.516832, -0.370418" \
+          );
+        }
+      }
+    }
+    pin (WE) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0114369;
+      rise_capacitance : 0.0114299;
+      fall_capacitance : 0.0114439;
+      max_transition : 1.6;
+      timing () {
+        related_pin : "WE";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          index_1 ("0.02, 0.2, 1.6");
+          values ("0.386879, 0.378848, 0.411567");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.16;
+      timing () {
+        related_pin : "WE";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.172636, 0.191732, 0.224682, 0.272953, 0.361433, 0.533246, 0.868558", \
+            "0.179482, 0.198575, 0.231517, 0.279776, 0.368261, 0.540097, 0.875114", \
+            "0.19102, 0.210134, 0.243057, 0.291276, 0.379742, 0.551633, 0.886744", \
+            "0.213875, 0.232792, 0.265425, 0.313313, 0.401492, 0.573202, 0.908193", \
+            "0.245579, 0.265311, 0.298747, 0.347376, 0.435742, 0.606983, 0.941596", \
+            "0.275186, 0.296499, 0.331668, 0.381672, 0.471299, 0.643803, 0.978719", \
+            "0.279296, 0.303496, 0.342505, 0.396428, 0.490098, 0.666248, 1.00414" \
+          );
+        }
+        rise_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0543897, 0.0724186, 0.106095, 0.160908, 0.274089, 0.507212, 0.968701", \
+            "0.0544044, 0.0724133, 0.106097, 0.160915, 0.274095, 0.507205, 0.968674", \
+            "0.0546338, 0.0725785, 0.106193, 0.160976, 0.274139, 0.507181, 0.968608", \
+            "0.0556595, 0.0732672, 0.106763, 0.161454, 0.274377, 0.507216, 0.968488", \
+            "0.0613518, 0.0788861, 0.111906, 0.165758, 0.276891, 0.507926, 0.968633", \
+            "0.0700012, 0.0877292, 0.120646, 0.173672, 0.283772, 0.51296, 0.971014", \
+            "0.0841373, 0.103286, 0.137246, 0.190431, 0.299488, 0.525969, 0.980149" \
+          );
+        }
+        cell_fall (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.185811, 0.20633, 0.240479, 0.288036, 0.369545, 0.51668, 0.790992", \
+            "0.193394, 0.21392, 0.248085, 0.295644, 0.377154, 0.524337, 0.798314", \
+            "0.206246, 0.226813, 0.261012, 0.308586, 0.390106, 0.537236, 0.811237", \
+            "0.229051, 0.249609, 0.283835, 0.331421, 0.412938, 0.560087, 0.834154", \
+            "0.267909, 0.288172, 0.321626, 0.368301, 0.449201, 0.595994, 0.869719", \
+            "0.291864, 0.311995, 0.345342, 0.392071, 0.472679, 0.618679, 0.891564", \
+            "0.292845, 0.313091, 0.346585, 0.393561, 0.474544, 0.621142, 0.894247" \
+          );
+        }
+        fall_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0593283, 0.0759013, 0.104402, 0.147609, 0.231228, 0.401053, 0.728985", \
+            "0.0593324, 0.07588, 0.10439, 0.147594, 0.231216, 0.401044, 0.728966", \
+            "0.0594083, 0.0759075, 0.104414, 0.147589, 0.231213, 0.401004, 0.72893", \
+            "0.0590437, 0.0758982, 0.10434, 0.147504, 0.231146, 0.400918, 0.728812", \
+            "0.0612893, 0.0769154, 0.10438, 0.147113, 0.230972, 0.40085, 0.728693", \
+            "0.0615458, 0.0774532, 0.105237, 0.147965, 0.230821, 0.399606, 0.727587", \
+            "0.0629048, 0.078862, 0.10666, 0.149339, 0.232444, 0.401168, 0.727571" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "WE";
+        rise_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.538404, 0.53649, 0.534632, 0.533586, 0.532277, 0.531247, 0.531257", \
+            "0.538156, 0.536232, 0.53436, 0.533299, 0.531984, 0.531376, 0.5307", \
+            "0.540753, 0.538937, 0.537035, 0.535918, 0.53456, 0.534053, 0.533926", \
+            "0.553459, 0.55133, 0.549081, 0.54752, 0.5457, 0.544973, 0.544996", \
+            "0.596911, 0.594112, 0.590772, 0.588173, 0.585163, 0.583447, 0.583012", \
+            "0.700217, 0.69636, 0.691745, 0.687549, 0.682569, 0.678895, 0.677065", \
+            "0.913294, 0.90802, 0.901245, 0.89475, 0.886792, 0.879787, 0.875076" \
+          );
+        }
+        fall_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.637737, 0.635609, 0.632591, 0.629565, 0.626521, 0.624338, 0.622986", \
+            "0.637876, 0.635757, 0.632749, 0.629724, 0.626683, 0.624665, 0.622765", \
+            "0.642775, 0.640711, 0.637734, 0.634728, 0.631705, 0.629667, 0.628101", \
+            "0.655148, 0.653128, 0.650237, 0.647299, 0.644344, 0.642426, 0.641355", \
+            "0.690618, 0.687977, 0.684526, 0.681039, 0.677516, 0.675192, 0.674", \
+            "0.762777, 0.760113, 0.756374, 0.752604, 0.74877, 0.746187, 0.744852", \
+            "0.911542, 0.90876, 0.904803, 0.900778, 0.896636, 0.893729, 0.892164" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.189512, 0.208557, 0.241393, 0.289529, 0.377944, 0.549784, 0.884864", \
+            "0.196918, 0.215962, 0.248794, 0.296921, 0.385331, 0.557165, 0.891981", \
+            "0.209703, 0.228758, 0.261581, 0.309676, 0.398056, 0.569932, 0.904899", \
+            "0.233919, 0.252941, 0.285636, 0.333553, 0.421727, 0.593474, 0.928447", \
+            "0.270713, 0.290067, 0.323063, 0.371069, 0.459027, 0.630348, 0.965047", \
+            "0.314974, 0.335304, 0.369423, 0.418496, 0.507213, 0.678666, 1.01315", \
+            "0.356681, 0.379169, 0.415995, 0.467893, 0.559317, 0.732152, 1.0677" \
+          );
+        }
+        rise_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.054374, 0.0724386, 0.106126, 0.160979, 0.274179, 0.50717, 0.968531", \
+            "0.0543939, 0.0724323, 0.106132, 0.160979, 0.274182, 0.507168, 0.968517", \
+            "0.054565, 0.07257, 0.106235, 0.161053, 0.274224, 0.507161, 0.968483", \
+            "0.0554012, 0.0733636, 0.106837, 0.161412, 0.274428, 0.507176, 0.968424", \
+            "0.0586985, 0.076328, 0.109337, 0.163479, 0.275524, 0.507513, 0.968511", \
+            "0.0645271, 0.0824319, 0.115582, 0.169268, 0.280004, 0.510015, 0.969547", \
+            "0.0754157, 0.09392, 0.127971, 0.181732, 0.290802, 0.517733, 0.974129" \
+          );
+        }
+        cell_fall (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.199684, 0.220262, 0.25451, 0.302138, 0.38368, 0.530629, 0.804833", \
+            "0.209346, 0.229921, 0.264157, 0.311782, 0.393325, 0.540319, 0.814161", \
+            "0.226206, 0.246763, 0.280979, 0.328582, 0.410124, 0.557208, 0.831217", \
+            "0.260059, 0.280559, 0.314628, 0.362148, 0.44362, 0.59068, 0.864721", \
+            "0.321072, 0.341864, 0.376241, 0.423884, 0.505368, 0.652273, 0.926181", \
+            "0.418658, 0.440549, 0.476421, 0.525719, 0.609073, 0.757197, 1.03158", \
+            "0.576389, 0.600794, 0.639873, 0.692676, 0.77992, 0.93126, 1.2089" \
+          );
+        }
+        fall_transition (delay_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.0594011, 0.07593, 0.104396, 0.147582, 0.231206, 0.401135, 0.729134", \
+            "0.0593889, 0.0759309, 0.104393, 0.147585, 0.23121, 0.401123, 0.729118", \
+            "0.0595214, 0.0760688, 0.104535, 0.147684, 0.231272, 0.401107, 0.729072", \
+            "0.0602714, 0.076705, 0.105163, 0.148291, 0.231659, 0.401238, 0.729037", \
+            "0.0640565, 0.0808266, 0.108837, 0.151061, 0.23339, 0.402088, 0.729347", \
+            "0.0718607, 0.0887861, 0.117292, 0.159545, 0.240856, 0.407006, 0.731487", \
+            "0.0863223, 0.104683, 0.134216, 0.17648, 0.256148, 0.419544, 0.739726" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.543995, 0.542009, 0.540035, 0.538823, 0.537353, 0.536638, 0.536459", \
+            "0.544504, 0.542515, 0.540534, 0.53931, 0.53783, 0.537223, 0.536849", \
+            "0.546614, 0.544617, 0.542616, 0.541348, 0.539821, 0.539232, 0.538918", \
+            "0.55382, 0.551736, 0.549552, 0.54802, 0.546196, 0.545495, 0.545549", \
+            "0.579719, 0.577128, 0.574241, 0.571985, 0.569287, 0.567861, 0.567665", \
+            "0.644122, 0.640911, 0.637031, 0.633492, 0.629211, 0.626222, 0.624936", \
+            "0.783547, 0.779281, 0.773848, 0.768531, 0.761871, 0.756097, 0.752426" \
+          );
+        }
+        fall_power (energy_7x7_d1) {
+          index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
+          index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
+          values ( \
+            "0.710099, 0.708043, 0.705141, 0.702199, 0.699186, 0.696875, 0.695186", \
+            "0.710221, 0.708155, 0.70524, 0.70229, 0.699276, 0.697049, 0.695303", \
+            "0.711898, 0.7098, 0.706829, 0.703836, 0.700804, 0.698673, 0.696917", \
+            "0.718725, 0.716487, 0.713281, 0.71005, 0.706814, 0.704632, 0.703291", \
+            "0.744817, 0.74229, 0.738439, 0.734452, 0.730388, 0.727544, 0.725913", \
+            "0.812496, 0.809379, 0.804522, 0.79924, 0.793623, 0.789337, 0.786649", \
+            "0.957497, 0.953858, 0.947749, 0.94053, 0.932307, 0.925248, 0.920257" \
+          );
+        }
+      }
+    }
+    latch (IQ, IQN) {
+      enable : "WE";
+      data_in : "D";
+    }
+  }
 }

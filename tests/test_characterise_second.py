@@ -7,7 +7,6 @@ from dataclasses import dataclass
 import pytest
 from liberty.parser import parse_liberty
 
-from vigillatch import cells
 from vigillatch.characterise import corners, ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -136,10 +135,6 @@ class Bit:
 BITS = {"vl_stbit_1": Bit("vl_stbit_1", "WL", "BL", "BL_N", (1.6, 0.02)),
         "vl_welatch_1": Bit("vl_welatch_1", "WE", "D", "", (1.6, 0.02))}
 CUT = 0.04                      # share of a value's size by which the cell must fail
-UNBUILT = pytest.mark.xfail("vl_welatch_1" not in cells.CELLS, strict=True,
-                            reason="vl_welatch_1 is not a library cell until its layout lands, so "
-                                   "build/lib has no vl_welatch_1")
-CASES = [pytest.param("vl_stbit_1"), pytest.param("vl_welatch_1", marks=UNBUILT)]
 
 
 def bit_cell(bit, corner_name="tt"):
@@ -212,7 +207,7 @@ def works(kind, data_rises, levels):
     return True
 
 
-@pytest.mark.parametrize("name", CASES)
+@pytest.mark.parametrize("name", sorted(BITS))
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("data_rises", [True, False])
 def test_bit_works_at_its_constraint_and_not_just_short_of_it(tmp_path, name, kind, data_rises):
@@ -264,7 +259,7 @@ def write_with_pulse(folder, bit, data, width_ns, slew_ns):
     return ngspice.printed(log, ["q_end"], folder)["q_end"], vdd
 
 
-@pytest.mark.parametrize("name", CASES)
+@pytest.mark.parametrize("name", sorted(BITS))
 def test_bit_writes_at_its_pulse_width_and_not_just_short_of_it(tmp_path, name):
     bit = BITS[name]
     width, slew = pulse_entry(bit)

@@ -176,7 +176,8 @@ def test_kit_liberty_reads():
     assert cell.vdd == pytest.approx(1.2)
 
 
-def test_document_names_its_sources(tmp_path):
+def test_document_names_its_sources(tmp_path, monkeypatch):
+    monkeypatch.delitem(cells.CELLS, "vl_welatch_1", raising=False)
     ours = write_synthetic(tmp_path)
     kit = write_synthetic(tmp_path, "sg13g2_inv_1", rise_slow=False)
     output = tmp_path / "doc" / "kit_comparison.md"
@@ -382,6 +383,7 @@ def test_document_has_a_latch_section_once_the_latch_is_a_library_cell(tmp_path,
     kit = combined_liberty(tmp_path, [latch_liberty.cell("sg13g2_dlhq_1", "GATE", False)], "sg13g2_inv_1", "kit.lib")
 
     # Without the cell in the library the page compares the inverter only
+    monkeypatch.delitem(cells.CELLS, "vl_welatch_1", raising=False)
     output = tmp_path / "plain.md"
     assert compare.main(["--ours", str(ours), "--kit", str(kit), "--output", str(output)]) == 0
     assert "## vl_welatch_1" not in output.read_text()
@@ -412,9 +414,6 @@ def test_latch_missing_from_our_liberty_fails(tmp_path, monkeypatch):
 # vl_welatch_1 against its benches
 
 LATCH_NETLIST = ROOT / "build" / "extracted" / "vl_welatch_1.spice"
-UNBUILT = pytest.mark.xfail("vl_welatch_1" not in cells.CELLS, strict=True,
-                            reason="vl_welatch_1 is not a library cell until its layout lands, so "
-                                   "build/lib has no vl_welatch_1")
 
 
 def measured(log, name):
@@ -433,7 +432,6 @@ def run_bench(name, folder, netlist):
     return ngspice.run(deck, folder)
 
 
-@UNBUILT
 def test_latch_figures_match_the_benches(tmp_path):
     for path in (LATCH_NETLIST, LIBRARY):
         assert path.is_file(), f"{path} is missing: run make library first"

@@ -2,7 +2,7 @@
 
 vigillatch is a library of hardened storage cells for IHP SG13G2. Every cell is built from the thick-oxide devices `sg13_hv_nmos` and `sg13_hv_pmos` and runs from 3.3 V. The bits are meant to replace the 1.2 V `sg13g2_dlhq_1` latches that hold trim, threshold and mask settings in pixel read-out chips, and the library measures how far each bit can drift before it loses its state.
 
-Each cell is described in Python as a circuit and a placement. The circuit gives the CDL. The placement gives a Magic Tcl script, which Magic runs in batch to write the layout, GDS and LEF. Nothing is drawn by hand. The project's own ngspice runs on the extracted netlist give a Liberty model at tt, ss and ff, and the Verilog model is written from the typical Liberty. `doc/characterisation.md` explains the models, and `doc/kit_comparison.md` compares `vl_inv_1` with the kit's `sg13g2_inv_1`, and `vl_welatch_1` with `sg13g2_dlhq_1` once the latch is a library cell. The thick-oxide row that every cell sits in is stated once, in `vigillatch/row.py`, and `doc/row.md` explains its height.
+Each cell is described in Python as a circuit and a placement. The circuit gives the CDL. The placement gives a Magic Tcl script, which Magic runs in batch to write the layout, GDS and LEF. Nothing is drawn by hand. The project's own ngspice runs on the extracted netlist give a Liberty model at tt, ss and ff, and the Verilog model is written from the typical Liberty. `doc/characterisation.md` explains the models, and `doc/kit_comparison.md` compares `vl_inv_1` with the kit's `sg13g2_inv_1`, and `vl_welatch_1` with `sg13g2_dlhq_1`. The thick-oxide row that every cell sits in is stated once, in `vigillatch/row.py`, and `doc/row.md` explains its height.
 
 ## Cells
 

@@ -29,9 +29,9 @@ In the main configuration, spec took 375 s and faults 38 s of the 2-core run (12
 | Storage sample of `sg13g2_dlhq_1`, tt, 1.2 V | 2.2 s | 0.80 s alone | 5 runs of one sample (median) |
 | Cut-feedback fault | 200 broken samples, 36 CPU-min | 3 nominal runs, 32 CPU-s (tt 8.1, ss 1.4, ff 22.6) | each broken run alone, from the fault run's own header and netlist |
 | Both faults in `signoff run` | 548 s of wall time on 8 cores for the cut-feedback fault alone | 38 s of wall time on 2 cores, so at most 76 CPU-s | the runs above |
-| Characterisation of `vl_stbit_1`, one corner | 207 s | 54 to 69 s, 61 s on average | two runs of commit 26b2be3 on 2 workers, tt, ss and ff (`doc/characterisation.md`) |
-| Characterisation of `vl_welatch_1`, one corner | | 75 to 89 s, 82 s on average, from its schematic netlist | the same two runs |
-| Characterisation of `vl_inv_1`, one corner | 6.5 s | 2.3 to 2.8 s | the same two runs |
+| Characterisation of `vl_stbit_1`, one corner | 207 s | 55 to 59 s, 57 s on average | `make` and `make views` of commit a4cf372 on 2 workers, tt, ss and ff (`doc/characterisation.md`) |
+| Characterisation of `vl_welatch_1`, one corner | | 77 to 86 s, 81 s on average | the same two runs |
+| Characterisation of `vl_inv_1`, one corner | 6.5 s | 2.3 to 2.7 s | the same two runs |
 | Retention bisection of `vl_stbit_1` | 5 to 35 s | 6.8, 3.2 and 28.1 s (tt, ss, ff) | each run alone |
 | Retention bisection of `sg13g2_dlhq_1`, tt | | 3.5 s | one run alone |
 | Write sample of `vl_stbit_1` or `vl_welatch_1` | not built | 0.29 s in `signoff sim`, 0.27 to 0.34 s alone | the 400 samples of `signoff sim signoff/vigillatch.toml stbit_write` at commit 3690cd6 with two jobs, and 15 runs of one sample alone at ss, ff and sf (median), `doc/write.md` |
@@ -51,17 +51,17 @@ Estimates are marked. The other lines scale a measured unit by the plan's counts
 | Critical-charge search (estimate, not built) | 40 s | 18 | 12.0 | 12 |
 | Retention bisections | 13 s on average | 12, and 3 of the kit latch | 2.8 | 3 |
 | Faults (the cut-feedback fault measured, the other three estimated alike) | 0.4 to 0.6 CPU-min | 4 | 1.6 | 4 |
-| Characterisation, one latch bit at one corner (`vl_stbit_1` 61 s, `vl_welatch_1` 82 s, the TI-ST bit estimated as `vl_stbit_1`) | 68 s on average | 9 | 10.2 | 15 |
+| Characterisation, one latch bit at one corner (`vl_stbit_1` 57 s, `vl_welatch_1` 81 s, the TI-ST bit estimated as `vl_stbit_1`) | 65 s on average | 9 | 9.7 | 15 |
 | Characterisation, other cells (estimate) | 5 s | 27 | 2.3 | 5 |
 | signoff's drawn checks, logic and arcs, both configurations (estimate: 2.5 times today's) | | | 6.0 | 8 |
 | Build, extraction and unit tests | | | 1.0 | 2 |
-| Total parallel work | | | 97.3 | 106 |
+| Total parallel work | | | 96.8 | 106 |
 
 The serial work measured 78 s in the 2-core run (776 s of wall time against 1,396 CPU-s over two cores), most of it the unit tests. With the block flow (3 minutes, estimated) and more unit tests, it comes to about 5 minutes.
 
 | Machine | Parallel work | Serial work | Projected wall time |
 |---|---|---|---|
-| 2 cores | 48.7 min | 5 min | 53.7 min |
-| 8 cores | 12.2 min | 5 min | 17.2 min |
+| 2 cores | 48.4 min | 5 min | 53.4 min |
+| 8 cores | 12.1 min | 5 min | 17.1 min |
 
 The projection fits the plan's 106 CPU-minutes of parallel work and its 6 minutes of serial work, but on 2 cores it leaves only about 6 minutes under the limit. The storage samples hold it back. `vl_stbit_1` and `vl_welatch_1` are 3.7 CPU-minutes over their line at 0.80 s a sample, and the TI-ST sample is estimated 3.3 CPU-minutes over its line. The write line is measured at 0.29 s a sample, 3.3 CPU-minutes under its line. The strike line is a plan figure with no bench behind it yet, and it is measured when its bench lands.

@@ -23,4 +23,32 @@ The FO4 point loads a cell with 4 times the capacitance of its own input pin and
 | Internal energy per cycle at FO4 (fJ) | 45.61 | 3.347 | 13.6 |
 | Total energy per cycle at FO4 (fJ) | 307.8 | 19.86 | 15.5 |
 
+## vl_welatch_1 and sg13g2_dlhq_1
+
+vl_welatch_1 takes the place of sg13g2_dlhq_1, with WE in place of GATE. Both cells are read at one point: every input edge has a slew of 0.2 ns (20% to 80%), and Q drives 0.02 pF. The Verilog specify blocks take their delays at the same point. A delay is the mean of cell_rise and cell_fall, from 50% of the input to 50% of Q, and the WE delay is that of the rising enable that writes a new value. Setup and hold are the constraints of D against the falling enable, at 0.2 ns on both slews, and each is the larger of rise_constraint and fall_constraint. The least pulse is the enable's min_pulse_width at 0.2 ns. Leakage is cell_leakage_power, which both libraries give as the mean of the same six states.
+
+The internal energy per write is the mean of rise_power and fall_power of the enable arc, which is the energy that the supply delivers while the rising enable writes a new value, less what it puts into the load. The energy per write adds half of C V² of the load, because the supply charges the load on one write of every two. Neither figure counts the D change before the write or the falling enable after it. The kit lists those as internal power of its input pins, which vigillatch's Liberty does not characterise, so they are left out on both sides.
+
+| Figure | vl_welatch_1 (3.3 V tt, 25 C) | sg13g2_dlhq_1 (1.2 V typical, 25 C) | Ratio |
+|---|---|---|---|
+| Area (um2) | 112.493 | 30.8448 | 3.65 |
+| D capacitance (fF) | 6.594 | 2.283 | 2.89 |
+| WE (GATE) capacitance (fF) | 11.44 | 2.283 | 5.01 |
+| WE (GATE) to Q delay, output rising (ps) | 313.3 | 267.9 | 1.17 |
+| WE (GATE) to Q delay, output falling (ps) | 331.4 | 270.1 | 1.23 |
+| WE (GATE) to Q delay (ps) | 322.4 | 269.0 | 1.20 |
+| D to Q delay, output rising (ps) | 333.6 | 293.4 | 1.14 |
+| D to Q delay, output falling (ps) | 362.1 | 263.3 | 1.38 |
+| D to Q delay (ps) | 347.9 | 278.3 | 1.25 |
+| Setup, D rising (ps) | 390.3 | 136.8 | 2.85 |
+| Setup, D falling (ps) | 411.2 | 42.24 | 9.73 |
+| Setup (ps) | 411.2 | 136.8 | 3.01 |
+| Hold, D rising (ps) | -228.3 | -124.5 | 1.83 |
+| Hold, D falling (ps) | -201.8 | -33.81 | 5.97 |
+| Hold (ps) | -201.8 | -33.81 | 5.97 |
+| Least WE (GATE) pulse (ps) | 378.8 | 361.2 | 1.05 |
+| Leakage (pW) | 4.318 | 368.5 | 0.0117 |
+| Internal energy per write (fJ) | 597.4 | 13.23 | 45.2 |
+| Energy per write, load included (fJ) | 706.3 | 27.63 | 25.6 |
+
 Every figure was computed by `python -m vigillatch.compare` from build/lib/vigillatch_tt.lib, which `make library` writes, and from the kit's /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib.
