@@ -224,7 +224,7 @@ library (vigillatch_ff) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.126724, 0.235609, 0.518226");
+          values ("0.127233, 0.235609, 0.518226");
         }
       }
     }
@@ -241,9 +241,9 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.12682, 0.193939, 0.47524", \
-            "0.178027, 0.247398, 0.565687", \
-            "0.369358, 0.474698, 1.34485" \
+            "0.12682, 0.193939, 0.474303", \
+            "0.178027, 0.247398, 0.564676", \
+            "0.369358, 0.474698, 1.3393" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -251,8 +251,8 @@ library (vigillatch_ff) {
           index_2 ("0.02, 0.2, 1.6");
           values ( \
             "0.113011, 0.177303, 0.426516", \
-            "0.162114, 0.229973, 0.519181", \
-            "0.336562, 0.44639, 1.32582" \
+            "0.162114, 0.229973, 0.517665", \
+            "0.336562, 0.445379, 1.32185" \
           );
         }
       }
@@ -263,18 +263,18 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.111325, -0.174086, -0.439826", \
-            "-0.164869, -0.228291, -0.530705", \
-            "-0.357165, -0.459355, -1.30182" \
+            "-0.111325, -0.174086, -0.440745", \
+            "-0.164869, -0.228291, -0.531201", \
+            "-0.357165, -0.460346, -1.30649" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.106249, -0.169123, -0.412272", \
+            "-0.106249, -0.169123, -0.413191", \
             "-0.154234, -0.220605, -0.502958", \
-            "-0.325019, -0.431608, -1.28938" \
+            "-0.325019, -0.432104, -1.29094" \
           );
         }
       }
@@ -282,7 +282,7 @@ library (vigillatch_ff) {
     pin (BL_N) {
       direction : input;
       capacitance : 0.000747551;
-      rise_capacitance : 0.000747815;
+      rise_capacitance : 0.000747814;
       fall_capacitance : 0.000747287;
       max_transition : 1.6;
     }
@@ -298,7 +298,7 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.14129, 0.15322, 0.173104, 0.202576, 0.259324, 0.372003, 0.595877", \
+            "0.14129, 0.15322, 0.173104, 0.202576, 0.259324, 0.371993, 0.595877", \
             "0.148707, 0.160646, 0.180528, 0.209986, 0.266721, 0.379405, 0.603356", \
             "0.163314, 0.175293, 0.195208, 0.224635, 0.281277, 0.393955, 0.617949", \
             "0.196716, 0.208709, 0.228583, 0.257751, 0.313884, 0.42607, 0.649719", \
@@ -311,7 +311,7 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0364729, 0.0466597, 0.0666343, 0.102167, 0.178421, 0.33533, 0.650861", \
+            "0.0364729, 0.0466597, 0.0666343, 0.102167, 0.178421, 0.335331, 0.650861", \
             "0.0365036, 0.046702, 0.0666441, 0.102181, 0.178431, 0.335333, 0.65086", \
             "0.0367534, 0.0469819, 0.0669509, 0.102348, 0.178481, 0.335342, 0.650856", \
             "0.0379801, 0.048365, 0.0683345, 0.103293, 0.178867, 0.335444, 0.650913", \
@@ -324,7 +324,7 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.187092, 0.201228, 0.225071, 0.259224, 0.318572, 0.424827, 0.626719", \
+            "0.187092, 0.201228, 0.225071, 0.259224, 0.318572, 0.42482, 0.626719", \
             "0.194707, 0.208837, 0.23269, 0.266841, 0.32619, 0.43247, 0.634361", \
             "0.209951, 0.2241, 0.24798, 0.282135, 0.341483, 0.447803, 0.649819", \
             "0.245253, 0.259432, 0.283382, 0.317548, 0.376864, 0.483145, 0.685115", \
@@ -353,26 +353,26 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.373566, 0.370775, 0.367567, 0.365037, 0.363109, 0.361993, 0.361431", \
-            "0.37797, 0.375175, 0.371951, 0.369385, 0.367411, 0.366377, 0.366247", \
-            "0.392091, 0.389275, 0.38598, 0.383273, 0.381106, 0.37994, 0.379817", \
-            "0.441304, 0.438225, 0.434309, 0.430663, 0.427218, 0.424846, 0.423726", \
-            "0.579051, 0.575105, 0.569701, 0.563946, 0.557898, 0.55246, 0.548867", \
-            "0.824265, 0.8184, 0.81088, 0.803083, 0.793662, 0.783589, 0.775181", \
-            "1.19929, 1.19141, 1.18101, 1.17034, 1.15686, 1.14076, 1.12461" \
+            "0.373567, 0.370776, 0.367568, 0.365038, 0.363111, 0.361993, 0.361435", \
+            "0.377971, 0.375177, 0.371952, 0.369386, 0.367413, 0.36638, 0.366251", \
+            "0.392091, 0.389276, 0.385982, 0.383274, 0.381108, 0.379943, 0.379821", \
+            "0.441306, 0.438226, 0.434311, 0.430665, 0.42722, 0.424849, 0.42373", \
+            "0.579053, 0.575107, 0.569703, 0.563948, 0.5579, 0.552463, 0.548871", \
+            "0.824267, 0.818402, 0.810882, 0.803085, 0.793664, 0.783593, 0.775186", \
+            "1.1993, 1.19141, 1.18101, 1.17034, 1.15687, 1.14076, 1.12462" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.374941, 0.371463, 0.366516, 0.361737, 0.356965, 0.352971, 0.349979", \
-            "0.379583, 0.376107, 0.371167, 0.366395, 0.361626, 0.357732, 0.354878", \
-            "0.394263, 0.390792, 0.38587, 0.381114, 0.376353, 0.372481, 0.369823", \
-            "0.441162, 0.437724, 0.432858, 0.428128, 0.423345, 0.419423, 0.416752", \
-            "0.575439, 0.572041, 0.566749, 0.56129, 0.555459, 0.550444, 0.547001", \
-            "0.811113, 0.80624, 0.799537, 0.792611, 0.784906, 0.777814, 0.772586", \
-            "1.1433, 1.13806, 1.13078, 1.12311, 1.1144, 1.10617, 1.09991" \
+            "0.374942, 0.371463, 0.366516, 0.361738, 0.356966, 0.352977, 0.349996", \
+            "0.379584, 0.376108, 0.371168, 0.366396, 0.361627, 0.357736, 0.354895", \
+            "0.394263, 0.390793, 0.385871, 0.381115, 0.376354, 0.372485, 0.36984", \
+            "0.441163, 0.437725, 0.432859, 0.428129, 0.423346, 0.419427, 0.41677", \
+            "0.57544, 0.572042, 0.56675, 0.561291, 0.55546, 0.550449, 0.547019", \
+            "0.811114, 0.806241, 0.799538, 0.792612, 0.784907, 0.777819, 0.772606", \
+            "1.1433, 1.13806, 1.13078, 1.12311, 1.1144, 1.10617, 1.09994" \
           );
         }
       }
@@ -469,26 +469,26 @@ library (vigillatch_ff) {
     }
   }
   cell (vl_welatch_1) {
-    area : 112.493;
-    cell_leakage_power : 17.6734;
+    area : 108.864;
+    cell_leakage_power : 17.6736;
     leakage_power () {
       value : 12.4786;
       when : "!D&!Q&!WE";
     }
     leakage_power () {
-      value : 12.5451;
+      value : 12.5452;
       when : "!D&Q&!WE";
     }
     leakage_power () {
-      value : 20.2878;
+      value : 20.2883;
       when : "D&!Q&!WE";
     }
     leakage_power () {
-      value : 20.2546;
+      value : 20.2547;
       when : "D&Q&!WE";
     }
     leakage_power () {
-      value : 16.3491;
+      value : 16.3496;
       when : "!D&!Q&WE";
     }
     leakage_power () {
@@ -497,9 +497,9 @@ library (vigillatch_ff) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00688364;
-      rise_capacitance : 0.00688189;
-      fall_capacitance : 0.00688539;
+      capacitance : 0.00688314;
+      rise_capacitance : 0.00688137;
+      fall_capacitance : 0.00688491;
       max_transition : 1.6;
       timing () {
         related_pin : "WE";
@@ -508,9 +508,9 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.267783, 0.252527, 0.282216", \
-            "0.304605, 0.289219, 0.316984", \
-            "0.422768, 0.400896, 0.448568" \
+            "0.267207, 0.252527, 0.283153", \
+            "0.304605, 0.29009, 0.316984", \
+            "0.422768, 0.400896, 0.449361" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -518,8 +518,8 @@ library (vigillatch_ff) {
           index_2 ("0.02, 0.2, 1.6");
           values ( \
             "0.28044, 0.239508, 0.0845063", \
-            "0.342217, 0.299674, 0.138039", \
-            "0.716989, 0.674873, 0.496159" \
+            "0.341494, 0.300545, 0.138545", \
+            "0.716989, 0.673862, 0.496159" \
           );
         }
       }
@@ -530,18 +530,18 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.115272, -0.144309, -0.118366", \
-            "-0.152816, -0.177905, -0.152156", \
-            "-0.212049, -0.230442, -0.291894" \
+            "-0.115272, -0.145018, -0.119285", \
+            "-0.153525, -0.177905, -0.152651", \
+            "-0.212967, -0.231433, -0.292672" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.106813, -0.0911348, 0.0366201", \
-            "-0.167705, -0.149723, -0.0154023", \
-            "-0.482075, -0.463319, -0.312886" \
+            "-0.106813, -0.0918437, 0.0356831", \
+            "-0.167705, -0.149723, -0.0163933", \
+            "-0.482075, -0.46431, -0.313663" \
           );
         }
       }
@@ -549,16 +549,16 @@ library (vigillatch_ff) {
     pin (WE) {
       direction : input;
       clock : true;
-      capacitance : 0.011863;
-      rise_capacitance : 0.0118571;
-      fall_capacitance : 0.011869;
+      capacitance : 0.011852;
+      rise_capacitance : 0.011846;
+      fall_capacitance : 0.011858;
       max_transition : 1.6;
       timing () {
         related_pin : "WE";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.272838, 0.268462, 0.184691");
+          values ("0.272329, 0.268462, 0.184691");
         }
       }
     }
@@ -574,52 +574,52 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.129783, 0.142982, 0.165502, 0.198665, 0.259471, 0.377475, 0.607698", \
-            "0.135622, 0.148819, 0.171334, 0.204481, 0.265283, 0.383229, 0.6133", \
-            "0.145299, 0.158496, 0.180973, 0.214041, 0.274773, 0.392745, 0.622812", \
-            "0.162891, 0.176244, 0.198823, 0.231737, 0.292121, 0.409663, 0.639472", \
-            "0.180883, 0.195126, 0.218576, 0.252223, 0.313238, 0.430878, 0.660228", \
-            "0.187187, 0.203139, 0.228728, 0.264122, 0.326675, 0.445589, 0.676349", \
-            "0.149231, 0.16792, 0.197355, 0.236682, 0.303336, 0.426202, 0.658991" \
+            "0.130029, 0.143208, 0.165717, 0.198876, 0.259688, 0.377712, 0.607839", \
+            "0.135864, 0.149043, 0.171546, 0.20469, 0.265497, 0.383455, 0.613449", \
+            "0.145524, 0.158702, 0.181169, 0.214234, 0.274971, 0.392955, 0.622954", \
+            "0.163104, 0.176437, 0.199002, 0.231913, 0.292302, 0.409856, 0.63958", \
+            "0.181135, 0.195308, 0.218765, 0.252407, 0.313427, 0.431071, 0.66034", \
+            "0.187464, 0.203372, 0.228938, 0.264326, 0.326881, 0.445812, 0.676505", \
+            "0.149648, 0.168292, 0.197694, 0.237005, 0.30366, 0.426545, 0.659274" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0395646, 0.0514293, 0.0741386, 0.111438, 0.188384, 0.346996, 0.661337", \
-            "0.0395342, 0.0514237, 0.0741314, 0.111444, 0.188393, 0.34699, 0.661309", \
-            "0.0397573, 0.0516338, 0.0742413, 0.111526, 0.188455, 0.346974, 0.66126", \
-            "0.0426158, 0.0542035, 0.0761748, 0.112869, 0.189068, 0.347127, 0.661279", \
-            "0.0481473, 0.059575, 0.0815943, 0.11762, 0.192859, 0.349145, 0.661762", \
-            "0.0569449, 0.0690709, 0.0909038, 0.126441, 0.200696, 0.355744, 0.666201", \
-            "0.0698604, 0.0839065, 0.107482, 0.143351, 0.217071, 0.369868, 0.675052" \
+            "0.0397268, 0.0515898, 0.0742934, 0.111589, 0.188546, 0.347091, 0.661377", \
+            "0.0396731, 0.0515728, 0.0742765, 0.111598, 0.188553, 0.347083, 0.66135", \
+            "0.0398943, 0.0517846, 0.0744036, 0.111688, 0.188617, 0.34707, 0.661303", \
+            "0.0427799, 0.0543369, 0.0762957, 0.113018, 0.189237, 0.347219, 0.66133", \
+            "0.0485618, 0.0599776, 0.0815968, 0.117857, 0.193016, 0.349247, 0.661811", \
+            "0.0571008, 0.0692054, 0.0910679, 0.126585, 0.200858, 0.355857, 0.666266", \
+            "0.0699903, 0.0840672, 0.107636, 0.143527, 0.21724, 0.369995, 0.675131" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.132972, 0.147563, 0.172227, 0.207252, 0.268273, 0.379789, 0.589349", \
-            "0.139789, 0.154395, 0.179081, 0.214117, 0.275147, 0.386577, 0.595997", \
-            "0.150235, 0.164937, 0.18969, 0.224759, 0.285816, 0.397273, 0.606783", \
-            "0.170304, 0.184599, 0.209098, 0.243985, 0.30487, 0.416196, 0.625695", \
-            "0.192156, 0.206633, 0.23102, 0.265404, 0.325606, 0.436239, 0.645365", \
-            "0.197157, 0.211723, 0.2361, 0.270606, 0.331003, 0.441626, 0.6501", \
-            "0.174988, 0.189737, 0.214209, 0.248815, 0.309479, 0.420995, 0.63159" \
+            "0.133162, 0.147739, 0.172388, 0.20741, 0.268437, 0.37994, 0.589479", \
+            "0.139978, 0.154564, 0.179236, 0.214268, 0.275305, 0.386742, 0.596089", \
+            "0.150398, 0.165078, 0.189819, 0.224884, 0.285949, 0.397416, 0.606855", \
+            "0.170434, 0.184715, 0.209199, 0.244082, 0.304973, 0.416308, 0.625736", \
+            "0.192236, 0.206696, 0.23107, 0.265449, 0.325657, 0.436299, 0.645354", \
+            "0.197158, 0.211703, 0.236065, 0.270567, 0.330972, 0.441604, 0.650008", \
+            "0.174884, 0.189604, 0.214068, 0.248668, 0.30934, 0.420865, 0.631399" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0423967, 0.0546068, 0.0759671, 0.108658, 0.171986, 0.300666, 0.553105", \
-            "0.0423583, 0.0545792, 0.0759281, 0.108628, 0.171962, 0.300645, 0.553093", \
-            "0.04241, 0.0545552, 0.0758905, 0.108572, 0.17192, 0.300572, 0.553039", \
-            "0.0420952, 0.0543306, 0.0756689, 0.108517, 0.172025, 0.300552, 0.552986", \
-            "0.0456821, 0.0571454, 0.0777032, 0.10948, 0.171946, 0.300256, 0.552892", \
-            "0.0461551, 0.0577193, 0.0785652, 0.110465, 0.172912, 0.300451, 0.55216", \
-            "0.0475274, 0.0591455, 0.0795552, 0.111534, 0.174555, 0.303414, 0.554926" \
+            "0.042572, 0.0547597, 0.0761125, 0.108803, 0.172137, 0.30075, 0.553111", \
+            "0.0425398, 0.0547355, 0.0760754, 0.108775, 0.172114, 0.300735, 0.553122", \
+            "0.0425635, 0.0546995, 0.0760386, 0.108714, 0.172069, 0.300662, 0.553068", \
+            "0.0423, 0.0544807, 0.075807, 0.108656, 0.172176, 0.300643, 0.553014", \
+            "0.0458294, 0.0572834, 0.0778481, 0.109623, 0.172099, 0.300349, 0.552918", \
+            "0.0463044, 0.0578561, 0.0787098, 0.110608, 0.173061, 0.300548, 0.55219", \
+            "0.0476965, 0.0592931, 0.0797193, 0.11169, 0.17471, 0.30351, 0.554967" \
           );
         }
       }
@@ -629,26 +629,26 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.663806, 0.660608, 0.657279, 0.654831, 0.651875, 0.650061, 0.648444", \
-            "0.666713, 0.663505, 0.660159, 0.657678, 0.6547, 0.652671, 0.650714", \
-            "0.677654, 0.674434, 0.670995, 0.66834, 0.66517, 0.663358, 0.66201", \
-            "0.717359, 0.713692, 0.709521, 0.705877, 0.701509, 0.698785, 0.697397", \
-            "0.818492, 0.813697, 0.808046, 0.802683, 0.796094, 0.791193, 0.788491", \
-            "1.043, 1.03669, 1.02872, 1.0211, 1.01128, 1.00251, 0.996427", \
-            "1.45997, 1.45191, 1.44028, 1.42852, 1.41392, 1.39929, 1.38706" \
+            "0.664331, 0.661141, 0.657813, 0.655355, 0.652389, 0.650201, 0.648514", \
+            "0.667254, 0.664055, 0.660709, 0.658217, 0.65523, 0.653212, 0.650994", \
+            "0.678239, 0.675002, 0.671565, 0.6689, 0.665723, 0.663905, 0.662575", \
+            "0.717932, 0.714277, 0.71011, 0.70646, 0.702091, 0.699356, 0.69799", \
+            "0.819087, 0.814372, 0.808636, 0.803286, 0.796698, 0.791788, 0.789055", \
+            "1.04354, 1.03725, 1.02931, 1.02168, 1.01183, 1.00306, 0.996943", \
+            "1.46043, 1.45239, 1.44077, 1.429, 1.41442, 1.39978, 1.38753" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.78519, 0.78198, 0.777619, 0.773455, 0.769056, 0.765811, 0.762086", \
-            "0.788993, 0.785803, 0.781471, 0.77733, 0.772959, 0.769714, 0.766163", \
-            "0.801216, 0.798119, 0.793905, 0.789868, 0.785598, 0.782671, 0.780478", \
-            "0.83399, 0.830828, 0.826422, 0.822158, 0.817626, 0.814547, 0.812549", \
-            "0.914631, 0.910629, 0.905373, 0.90011, 0.894531, 0.890551, 0.888151", \
-            "1.06917, 1.06502, 1.0594, 1.0537, 1.04763, 1.04318, 1.04045", \
-            "1.37738, 1.37301, 1.36682, 1.36092, 1.35477, 1.34955, 1.34623" \
+            "0.785103, 0.781899, 0.77754, 0.773374, 0.768979, 0.765645, 0.762803", \
+            "0.788927, 0.785743, 0.781414, 0.777272, 0.772903, 0.769666, 0.766058", \
+            "0.801167, 0.798073, 0.793861, 0.789823, 0.785557, 0.782628, 0.780378", \
+            "0.83396, 0.830802, 0.826399, 0.822131, 0.8176, 0.814512, 0.812469", \
+            "0.914611, 0.910614, 0.905356, 0.900089, 0.894515, 0.890525, 0.888078", \
+            "1.06912, 1.06498, 1.05936, 1.05366, 1.04762, 1.04315, 1.04037", \
+            "1.37728, 1.3729, 1.36674, 1.36085, 1.3547, 1.34945, 1.34608" \
           );
         }
       }
@@ -660,52 +660,52 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.144369, 0.157523, 0.179958, 0.213003, 0.27372, 0.391652, 0.621767", \
-            "0.151018, 0.164175, 0.186605, 0.219638, 0.280345, 0.398267, 0.628217", \
-            "0.162393, 0.175561, 0.197981, 0.230965, 0.291615, 0.40953, 0.639548", \
-            "0.182695, 0.195976, 0.218343, 0.251147, 0.311468, 0.429031, 0.658878", \
-            "0.209321, 0.22312, 0.246001, 0.279133, 0.339536, 0.456698, 0.686137", \
-            "0.237282, 0.252211, 0.276479, 0.310765, 0.371967, 0.48907, 0.718468", \
-            "0.251317, 0.268475, 0.295725, 0.332829, 0.396979, 0.516477, 0.747867" \
+            "0.144789, 0.157927, 0.18035, 0.213393, 0.274114, 0.39206, 0.622093", \
+            "0.151433, 0.164572, 0.186991, 0.220021, 0.280735, 0.398669, 0.628533", \
+            "0.162805, 0.175955, 0.198365, 0.231345, 0.292001, 0.409927, 0.639865", \
+            "0.183119, 0.196384, 0.218738, 0.251538, 0.311863, 0.429441, 0.659208", \
+            "0.209791, 0.223552, 0.246422, 0.279551, 0.339962, 0.457137, 0.686499", \
+            "0.237825, 0.252696, 0.276954, 0.311231, 0.372438, 0.489557, 0.718878", \
+            "0.251948, 0.269067, 0.296282, 0.333378, 0.39753, 0.517038, 0.748345" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0395143, 0.0514164, 0.0741511, 0.111479, 0.188441, 0.34697, 0.661245", \
-            "0.0394813, 0.0514063, 0.0741388, 0.111485, 0.188448, 0.346973, 0.661236", \
-            "0.0397288, 0.0516417, 0.0742797, 0.111574, 0.188503, 0.346973, 0.661216", \
-            "0.0413301, 0.0527905, 0.0753862, 0.112303, 0.188876, 0.347075, 0.661225", \
-            "0.0450392, 0.0565704, 0.0789717, 0.115181, 0.190844, 0.34794, 0.661472", \
-            "0.0514157, 0.063245, 0.0854291, 0.121511, 0.195705, 0.351158, 0.66324", \
-            "0.0630775, 0.0758447, 0.0983113, 0.134446, 0.207891, 0.361725, 0.670492" \
+            "0.0396462, 0.0515593, 0.0742965, 0.111637, 0.188602, 0.347062, 0.66129", \
+            "0.0396464, 0.051556, 0.0742876, 0.111636, 0.188608, 0.347064, 0.661271", \
+            "0.0399263, 0.0517847, 0.0744502, 0.11174, 0.188666, 0.347068, 0.661265", \
+            "0.0413885, 0.0529867, 0.0755594, 0.112446, 0.189039, 0.347172, 0.661276", \
+            "0.0451488, 0.0567048, 0.0791229, 0.115334, 0.191009, 0.34804, 0.661517", \
+            "0.0516754, 0.0634639, 0.0855407, 0.121676, 0.195853, 0.351255, 0.663294", \
+            "0.0632056, 0.0760792, 0.0984514, 0.134601, 0.208053, 0.36183, 0.670537" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.140085, 0.154729, 0.179487, 0.214591, 0.275656, 0.386914, 0.596406", \
-            "0.150062, 0.164693, 0.189431, 0.224521, 0.285583, 0.396898, 0.606228", \
-            "0.167257, 0.181867, 0.206549, 0.241584, 0.302613, 0.41398, 0.623473", \
-            "0.201107, 0.215653, 0.240175, 0.275041, 0.3359, 0.44709, 0.656515", \
-            "0.258399, 0.273684, 0.298949, 0.334507, 0.395751, 0.506792, 0.716065", \
-            "0.352872, 0.36947, 0.396339, 0.433478, 0.496567, 0.608854, 0.818773", \
-            "0.505769, 0.524521, 0.554634, 0.595468, 0.663366, 0.780683, 0.994416" \
+            "0.140497, 0.155118, 0.17986, 0.214959, 0.27603, 0.387298, 0.59672", \
+            "0.150456, 0.165073, 0.189797, 0.224882, 0.285949, 0.397273, 0.606531", \
+            "0.167659, 0.18224, 0.206909, 0.241942, 0.302976, 0.414353, 0.623773", \
+            "0.201517, 0.216032, 0.240541, 0.275405, 0.33627, 0.44747, 0.656823", \
+            "0.258843, 0.274081, 0.299347, 0.334892, 0.396143, 0.507194, 0.716397", \
+            "0.353355, 0.369911, 0.396784, 0.433903, 0.496995, 0.609295, 0.819148", \
+            "0.506342, 0.525054, 0.555144, 0.595967, 0.663861, 0.781188, 0.994848" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0424201, 0.0546359, 0.0759387, 0.108619, 0.171956, 0.300719, 0.553207", \
-            "0.0424616, 0.0546429, 0.0759611, 0.108633, 0.171969, 0.300712, 0.553188", \
-            "0.0426088, 0.0547882, 0.0761709, 0.108792, 0.172086, 0.300726, 0.553166", \
-            "0.0442943, 0.0565413, 0.0775648, 0.109936, 0.172802, 0.30103, 0.553246", \
-            "0.0495966, 0.0617851, 0.0824957, 0.114378, 0.176085, 0.302698, 0.553886", \
-            "0.0581631, 0.0709749, 0.0926695, 0.124126, 0.184571, 0.308987, 0.556982", \
-            "0.0730422, 0.0874238, 0.110732, 0.143582, 0.204233, 0.326428, 0.567915" \
+            "0.0426214, 0.0547974, 0.0760921, 0.108767, 0.172111, 0.300807, 0.55324", \
+            "0.0426406, 0.0547912, 0.0761065, 0.108784, 0.17212, 0.300804, 0.553215", \
+            "0.0427856, 0.0549519, 0.0763217, 0.108936, 0.172235, 0.300815, 0.553192", \
+            "0.0444128, 0.0566918, 0.0777127, 0.110069, 0.172966, 0.301127, 0.553272", \
+            "0.0496806, 0.0618886, 0.0826491, 0.114516, 0.176241, 0.302791, 0.553913", \
+            "0.0582737, 0.0711551, 0.092791, 0.12428, 0.184722, 0.309082, 0.557015", \
+            "0.0732328, 0.0875804, 0.110844, 0.143735, 0.204387, 0.326536, 0.567945" \
           );
         }
       }
@@ -715,26 +715,26 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.673055, 0.669777, 0.666296, 0.663599, 0.660374, 0.658372, 0.657039", \
-            "0.675711, 0.672426, 0.668935, 0.666211, 0.662955, 0.660983, 0.659307", \
-            "0.682347, 0.679044, 0.675502, 0.672666, 0.66926, 0.667285, 0.66593", \
-            "0.705226, 0.701732, 0.697811, 0.694374, 0.690115, 0.687475, 0.686189", \
-            "0.767971, 0.763815, 0.75896, 0.754114, 0.748115, 0.743768, 0.741564", \
-            "0.909629, 0.904332, 0.897654, 0.891034, 0.882492, 0.874886, 0.869822", \
-            "1.20091, 1.19413, 1.18485, 1.17551, 1.16305, 1.15036, 1.14004" \
+            "0.67351, 0.670243, 0.666767, 0.664062, 0.660836, 0.658841, 0.657502", \
+            "0.676152, 0.672877, 0.66939, 0.66666, 0.663403, 0.661436, 0.659737", \
+            "0.682777, 0.679485, 0.675948, 0.673106, 0.6697, 0.667727, 0.666389", \
+            "0.705649, 0.702167, 0.698252, 0.694809, 0.69055, 0.687913, 0.686621", \
+            "0.76838, 0.764238, 0.759392, 0.754538, 0.748542, 0.744199, 0.741993", \
+            "0.910007, 0.904727, 0.898064, 0.891446, 0.882909, 0.875245, 0.870242", \
+            "1.20125, 1.19448, 1.18522, 1.17589, 1.16344, 1.15076, 1.14043" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.873368, 0.870246, 0.86605, 0.862038, 0.857728, 0.854141, 0.850882", \
-            "0.875483, 0.872337, 0.8681, 0.864055, 0.859733, 0.856356, 0.852931", \
-            "0.882173, 0.878948, 0.874562, 0.87036, 0.865905, 0.862646, 0.859537", \
-            "0.905515, 0.901915, 0.896924, 0.892047, 0.886866, 0.883157, 0.880528", \
-            "0.972726, 0.968659, 0.962316, 0.956012, 0.949043, 0.943694, 0.940128", \
-            "1.1224, 1.1174, 1.10968, 1.10094, 1.09097, 1.08239, 1.07613", \
-            "1.43164, 1.42594, 1.41636, 1.40453, 1.38988, 1.37573, 1.36426" \
+            "0.873672, 0.870554, 0.866358, 0.862341, 0.858033, 0.854449, 0.851226", \
+            "0.875765, 0.872622, 0.868386, 0.864336, 0.860017, 0.856646, 0.853207", \
+            "0.882434, 0.879214, 0.874829, 0.870623, 0.866172, 0.862915, 0.859798", \
+            "0.905749, 0.902156, 0.897167, 0.892288, 0.887111, 0.883406, 0.880776", \
+            "0.972951, 0.968889, 0.962555, 0.956249, 0.949284, 0.943939, 0.940371", \
+            "1.12258, 1.11759, 1.10987, 1.10114, 1.09117, 1.0826, 1.07635", \
+            "1.43177, 1.42607, 1.4165, 1.40468, 1.39003, 1.37589, 1.36442" \
           );
         }
       }

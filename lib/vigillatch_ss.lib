@@ -224,7 +224,7 @@ library (vigillatch_ss) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.211745, 0.348623, 0.957515");
+          values ("0.211745, 0.348623, 0.954804");
         }
       }
     }
@@ -241,18 +241,18 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.211973, 0.285076, 0.748848", \
+            "0.211973, 0.285076, 0.747911", \
             "0.275673, 0.348464, 0.832587", \
-            "0.703871, 0.804279, 1.5606" \
+            "0.703871, 0.803774, 1.5598" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.189534, 0.260484, 0.694501", \
-            "0.250357, 0.322326, 0.777994", \
-            "0.653272, 0.757774, 1.52887" \
+            "0.189534, 0.260484, 0.693564", \
+            "0.250357, 0.322326, 0.777488", \
+            "0.652335, 0.756257, 1.5257" \
           );
         }
       }
@@ -265,7 +265,7 @@ library (vigillatch_ss) {
           values ( \
             "-0.183512, -0.250656, -0.68781", \
             "-0.247111, -0.314545, -0.772501", \
-            "-0.680462, -0.776465, -1.50085" \
+            "-0.680462, -0.776465, -1.5063" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -273,8 +273,8 @@ library (vigillatch_ss) {
           index_2 ("0.02, 0.2, 1.6");
           values ( \
             "-0.180692, -0.250656, -0.674951", \
-            "-0.24073, -0.311129, -0.756646", \
-            "-0.634539, -0.736826, -1.48841" \
+            "-0.24073, -0.311129, -0.757636", \
+            "-0.634539, -0.736826, -1.49075" \
           );
         }
       }
@@ -298,12 +298,12 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.243885, 0.271254, 0.317766, 0.386317, 0.516918, 0.773974, 1.28334", \
-            "0.253281, 0.280647, 0.327154, 0.395698, 0.526296, 0.783473, 1.29261", \
-            "0.26986, 0.297226, 0.343721, 0.412242, 0.542814, 0.800078, 1.30948", \
-            "0.306111, 0.333506, 0.379955, 0.448381, 0.578823, 0.836086, 1.34566", \
-            "0.3839, 0.411065, 0.457059, 0.524989, 0.654764, 0.911604, 1.42101", \
-            "0.509679, 0.539173, 0.587575, 0.656985, 0.786191, 1.04197, 1.55063", \
+            "0.243899, 0.271268, 0.31778, 0.386331, 0.516932, 0.774006, 1.28335", \
+            "0.253293, 0.280659, 0.327166, 0.39571, 0.526309, 0.783486, 1.29263", \
+            "0.26986, 0.297235, 0.34373, 0.412251, 0.542823, 0.800088, 1.30949", \
+            "0.306117, 0.333512, 0.379961, 0.448387, 0.578828, 0.836092, 1.34567", \
+            "0.383902, 0.411068, 0.457062, 0.524991, 0.654767, 0.911607, 1.42102", \
+            "0.509679, 0.539174, 0.587576, 0.656985, 0.786191, 1.04197, 1.55064", \
             "0.688293, 0.72179, 0.775422, 0.848842, 0.979156, 1.23387, 1.74099" \
           );
         }
@@ -311,10 +311,10 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0758924, 0.101455, 0.149818, 0.233584, 0.410488, 0.772603, 1.49961", \
-            "0.0758987, 0.101471, 0.149843, 0.2336, 0.410495, 0.772601, 1.49962", \
-            "0.0760663, 0.10162, 0.149939, 0.233676, 0.410521, 0.772608, 1.49961", \
-            "0.0769404, 0.102348, 0.150526, 0.233993, 0.410629, 0.772646, 1.49962", \
+            "0.0758924, 0.101455, 0.149818, 0.233584, 0.410487, 0.772603, 1.49961", \
+            "0.0758988, 0.101471, 0.149843, 0.2336, 0.410495, 0.772601, 1.49962", \
+            "0.0760663, 0.10162, 0.149938, 0.233676, 0.410521, 0.772608, 1.49961", \
+            "0.0769401, 0.102347, 0.150526, 0.233993, 0.410629, 0.772646, 1.49962", \
             "0.0792615, 0.104207, 0.152054, 0.235029, 0.411039, 0.772777, 1.49968", \
             "0.0917477, 0.116653, 0.163344, 0.24294, 0.414634, 0.77369, 1.50012", \
             "0.110356, 0.136908, 0.183873, 0.259691, 0.424229, 0.777412, 1.50161" \
@@ -324,12 +324,12 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.38233, 0.413906, 0.465652, 0.536597, 0.655071, 0.859215, 1.23511", \
-            "0.391793, 0.423374, 0.475123, 0.546067, 0.664539, 0.868805, 1.24451", \
-            "0.408664, 0.440251, 0.492002, 0.562949, 0.681419, 0.885767, 1.26171", \
-            "0.446044, 0.477633, 0.52942, 0.600358, 0.718822, 0.923176, 1.29925", \
-            "0.528201, 0.559813, 0.611589, 0.682528, 0.800962, 1.00531, 1.38142", \
-            "0.696393, 0.727749, 0.779177, 0.849785, 0.967933, 1.1721, 1.54811", \
+            "0.382338, 0.413914, 0.46566, 0.536606, 0.655079, 0.859241, 1.23513", \
+            "0.391799, 0.423381, 0.475129, 0.546074, 0.664546, 0.868813, 1.24452", \
+            "0.408664, 0.440256, 0.492007, 0.562954, 0.681424, 0.885773, 1.26172", \
+            "0.446047, 0.477636, 0.529423, 0.600361, 0.718825, 0.92318, 1.29926", \
+            "0.528202, 0.559814, 0.61159, 0.682529, 0.800963, 1.00531, 1.38142", \
+            "0.696394, 0.727749, 0.779177, 0.849785, 0.967933, 1.1721, 1.54811", \
             "0.947116, 0.978711, 1.02997, 1.1002, 1.21783, 1.42137, 1.7969" \
           );
         }
@@ -337,11 +337,11 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0953368, 0.120212, 0.162477, 0.224697, 0.340449, 0.569143, 1.04238", \
-            "0.0953187, 0.120211, 0.162476, 0.224681, 0.340444, 0.569147, 1.0424", \
-            "0.0954441, 0.12025, 0.162524, 0.224712, 0.340459, 0.569144, 1.04238", \
-            "0.0958388, 0.120612, 0.162712, 0.224885, 0.340531, 0.569166, 1.04238", \
-            "0.0958536, 0.120609, 0.162655, 0.224757, 0.340473, 0.569141, 1.04235", \
+            "0.0953369, 0.120212, 0.162477, 0.224697, 0.340449, 0.569143, 1.04238", \
+            "0.0953185, 0.120212, 0.162476, 0.224681, 0.340444, 0.569146, 1.0424", \
+            "0.0954441, 0.12025, 0.162524, 0.224712, 0.340459, 0.569143, 1.04238", \
+            "0.0958387, 0.120612, 0.162712, 0.224885, 0.340531, 0.569166, 1.04238", \
+            "0.0958537, 0.120609, 0.162655, 0.224757, 0.340473, 0.569141, 1.04235", \
             "0.095813, 0.120475, 0.162949, 0.225277, 0.341033, 0.569486, 1.04249", \
             "0.101688, 0.125753, 0.166855, 0.228031, 0.34273, 0.570388, 1.04286" \
           );
@@ -353,26 +353,26 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.235568, 0.234573, 0.233753, 0.233511, 0.233671, 0.233894, 0.232514", \
-            "0.236102, 0.235101, 0.234272, 0.234021, 0.234176, 0.234462, 0.233097", \
-            "0.238146, 0.237056, 0.236204, 0.235924, 0.236061, 0.236368, 0.235082", \
-            "0.245486, 0.244436, 0.243493, 0.2431, 0.243151, 0.243456, 0.242294", \
-            "0.271327, 0.269947, 0.268467, 0.267481, 0.266956, 0.26691, 0.265741", \
-            "0.34549, 0.343486, 0.340963, 0.338756, 0.33685, 0.335626, 0.333995", \
-            "0.478082, 0.475001, 0.471098, 0.467423, 0.463605, 0.460281, 0.457424" \
+            "0.23565, 0.234658, 0.233845, 0.233615, 0.233799, 0.234074, 0.232783", \
+            "0.236183, 0.235186, 0.234364, 0.234125, 0.234304, 0.234635, 0.233367", \
+            "0.238146, 0.237141, 0.236296, 0.236027, 0.236188, 0.236541, 0.235352", \
+            "0.245569, 0.244522, 0.243586, 0.243205, 0.243279, 0.243631, 0.242565", \
+            "0.27142, 0.270044, 0.26857, 0.267597, 0.267095, 0.267096, 0.266022", \
+            "0.345608, 0.343608, 0.341091, 0.338896, 0.337014, 0.335837, 0.334299", \
+            "0.478252, 0.475174, 0.471278, 0.467615, 0.46382, 0.460543, 0.45778" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.239983, 0.238084, 0.235679, 0.233566, 0.231646, 0.230114, 0.229111", \
-            "0.240484, 0.238585, 0.236179, 0.234067, 0.232146, 0.230678, 0.229681", \
-            "0.242601, 0.240639, 0.238234, 0.236121, 0.234198, 0.232746, 0.231766", \
-            "0.250308, 0.24841, 0.246011, 0.243899, 0.241971, 0.24052, 0.239568", \
-            "0.275517, 0.27364, 0.271268, 0.269172, 0.267252, 0.265822, 0.264916", \
-            "0.349308, 0.347296, 0.344681, 0.342285, 0.340016, 0.338296, 0.337223", \
-            "0.4785, 0.475987, 0.472697, 0.469555, 0.466405, 0.463859, 0.462193" \
+            "0.240044, 0.238149, 0.235749, 0.233647, 0.231749, 0.230269, 0.229356", \
+            "0.240545, 0.238649, 0.236249, 0.234147, 0.232249, 0.230826, 0.229926", \
+            "0.242601, 0.240704, 0.238305, 0.236202, 0.234302, 0.232895, 0.232011", \
+            "0.250372, 0.248478, 0.246084, 0.243982, 0.242076, 0.240672, 0.239817", \
+            "0.27559, 0.273716, 0.271349, 0.269264, 0.267367, 0.265985, 0.265174", \
+            "0.3494, 0.347391, 0.344782, 0.342397, 0.340152, 0.338481, 0.337503", \
+            "0.478632, 0.476122, 0.472839, 0.469708, 0.466584, 0.46409, 0.46252" \
           );
         }
       }
@@ -469,7 +469,7 @@ library (vigillatch_ss) {
     }
   }
   cell (vl_welatch_1) {
-    area : 112.493;
+    area : 108.864;
     cell_leakage_power : 654.543;
     leakage_power () {
       value : 527.865;
@@ -488,7 +488,7 @@ library (vigillatch_ss) {
       when : "D&Q&!WE";
     }
     leakage_power () {
-      value : 608.324;
+      value : 608.323;
       when : "!D&!Q&WE";
     }
     leakage_power () {
@@ -497,9 +497,9 @@ library (vigillatch_ss) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00634769;
-      rise_capacitance : 0.0063471;
-      fall_capacitance : 0.00634829;
+      capacitance : 0.00634719;
+      rise_capacitance : 0.00634662;
+      fall_capacitance : 0.00634776;
       max_transition : 1.6;
       timing () {
         related_pin : "WE";
@@ -508,18 +508,18 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.562366, 0.53751, 0.679509", \
-            "0.612734, 0.587188, 0.727444", \
-            "0.865037, 0.840675, 0.948267" \
+            "0.561791, 0.53751, 0.680446", \
+            "0.610564, 0.587188, 0.726433", \
+            "0.8641, 0.839664, 0.94668" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.636012, 0.580909, 0.435886", \
-            "0.693745, 0.637721, 0.488852", \
-            "1.05619, 1.00243, 0.824532" \
+            "0.635436, 0.580909, 0.435886", \
+            "0.691575, 0.637721, 0.488852", \
+            "1.05431, 0.999905, 0.823739" \
           );
         }
       }
@@ -530,18 +530,18 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.218478, -0.257037, -0.397577", \
-            "-0.26909, -0.307713, -0.441518", \
-            "-0.478401, -0.502958, -0.642531" \
+            "-0.219042, -0.257746, -0.398496", \
+            "-0.269799, -0.307713, -0.443005", \
+            "-0.480238, -0.504444, -0.645641" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.243856, -0.231514, -0.149594", \
-            "-0.301703, -0.288071, -0.201704", \
-            "-0.632702, -0.608, -0.488593" \
+            "-0.244984, -0.232223, -0.151431", \
+            "-0.302412, -0.288925, -0.203191", \
+            "-0.634539, -0.610478, -0.490148" \
           );
         }
       }
@@ -549,16 +549,16 @@ library (vigillatch_ss) {
     pin (WE) {
       direction : input;
       clock : true;
-      capacitance : 0.0110851;
-      rise_capacitance : 0.0110765;
-      fall_capacitance : 0.0110937;
+      capacitance : 0.0110741;
+      rise_capacitance : 0.0110655;
+      fall_capacitance : 0.0110827;
       max_transition : 1.6;
       timing () {
         related_pin : "WE";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.607832, 0.604876, 0.776738");
+          values ("0.607323, 0.604876, 0.776738");
         }
       }
     }
@@ -574,52 +574,52 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.254895, 0.284963, 0.336665, 0.411957, 0.549655, 0.816734, 1.33858", \
-            "0.262757, 0.292821, 0.344517, 0.419809, 0.557519, 0.824684, 1.34627", \
-            "0.276254, 0.306405, 0.358086, 0.433357, 0.571072, 0.83831, 1.35994", \
-            "0.303002, 0.333066, 0.384658, 0.459809, 0.597468, 0.864759, 1.38646", \
-            "0.353167, 0.383192, 0.434442, 0.509153, 0.646379, 0.913366, 1.43472", \
-            "0.416579, 0.448362, 0.501738, 0.57843, 0.717466, 0.984401, 1.50542", \
-            "0.479782, 0.514821, 0.572428, 0.653079, 0.795153, 1.06533, 1.58894" \
+            "0.255328, 0.285361, 0.337038, 0.412324, 0.550035, 0.817118, 1.3388", \
+            "0.263202, 0.29323, 0.344901, 0.420188, 0.55791, 0.825098, 1.34651", \
+            "0.276788, 0.306822, 0.358479, 0.433745, 0.571473, 0.838734, 1.36018", \
+            "0.303452, 0.333474, 0.385042, 0.460188, 0.597862, 0.865176, 1.3867", \
+            "0.353603, 0.383588, 0.434812, 0.50952, 0.646757, 0.91377, 1.43495", \
+            "0.417056, 0.448782, 0.502129, 0.578814, 0.71786, 0.984819, 1.50566", \
+            "0.480346, 0.515315, 0.572881, 0.653519, 0.795603, 1.06581, 1.58926" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0836864, 0.112088, 0.164875, 0.250819, 0.428384, 0.794568, 1.52012", \
-            "0.0836979, 0.112098, 0.164889, 0.250827, 0.42839, 0.794562, 1.5201", \
-            "0.0838662, 0.112218, 0.164957, 0.250875, 0.428418, 0.794552, 1.52005", \
-            "0.0844466, 0.112692, 0.165241, 0.251097, 0.428559, 0.794526, 1.51991", \
-            "0.0878381, 0.115411, 0.167266, 0.252477, 0.4293, 0.794674, 1.51976", \
-            "0.0981019, 0.125768, 0.177644, 0.261999, 0.435815, 0.79735, 1.52019", \
-            "0.114663, 0.143573, 0.195873, 0.278811, 0.449827, 0.808368, 1.52665" \
+            "0.0840537, 0.112436, 0.165219, 0.251167, 0.428744, 0.794799, 1.52024", \
+            "0.0840674, 0.11245, 0.165227, 0.251176, 0.42875, 0.794791, 1.52023", \
+            "0.0842231, 0.112567, 0.165299, 0.25122, 0.428775, 0.794784, 1.52018", \
+            "0.0847713, 0.113054, 0.165569, 0.251435, 0.428912, 0.79476, 1.52004", \
+            "0.0881617, 0.115782, 0.167619, 0.252823, 0.429654, 0.794905, 1.51988", \
+            "0.0984748, 0.126159, 0.177999, 0.262349, 0.436173, 0.797586, 1.52032", \
+            "0.115009, 0.143902, 0.196209, 0.279171, 0.450187, 0.808615, 1.52679" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.292544, 0.323883, 0.375262, 0.445966, 0.565967, 0.780988, 1.18002", \
-            "0.301153, 0.332503, 0.383887, 0.454593, 0.574595, 0.789696, 1.18851", \
-            "0.316431, 0.34782, 0.399217, 0.469927, 0.589929, 0.805044, 1.20369", \
-            "0.344856, 0.376301, 0.427791, 0.498533, 0.618552, 0.833696, 1.2325", \
-            "0.396265, 0.427481, 0.47869, 0.549239, 0.669138, 0.884298, 1.28294", \
-            "0.462583, 0.492934, 0.542927, 0.61231, 0.73085, 0.945299, 1.34341", \
-            "0.510508, 0.541012, 0.591243, 0.660975, 0.780012, 0.994016, 1.39036" \
+            "0.29302, 0.324316, 0.375661, 0.446357, 0.566374, 0.781405, 1.18029", \
+            "0.301635, 0.332941, 0.384291, 0.454989, 0.575006, 0.790139, 1.18877", \
+            "0.316917, 0.348249, 0.399615, 0.470317, 0.590335, 0.805481, 1.20394", \
+            "0.345294, 0.376686, 0.428143, 0.498874, 0.61891, 0.834085, 1.23271", \
+            "0.396634, 0.427802, 0.478971, 0.549513, 0.66943, 0.884621, 1.28308", \
+            "0.46282, 0.493126, 0.54309, 0.612466, 0.731023, 0.945505, 1.34343", \
+            "0.510564, 0.541022, 0.591223, 0.660948, 0.780003, 0.99404, 1.3902" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0922183, 0.11678, 0.158834, 0.222537, 0.346342, 0.597876, 1.07552", \
-            "0.0922169, 0.116762, 0.158824, 0.22253, 0.346339, 0.597871, 1.07551", \
-            "0.0922679, 0.11684, 0.158847, 0.222546, 0.346349, 0.597853, 1.07549", \
-            "0.0927339, 0.116992, 0.15905, 0.222665, 0.346405, 0.597832, 1.07541", \
-            "0.0910581, 0.115962, 0.158377, 0.222234, 0.346169, 0.597593, 1.07516", \
-            "0.092167, 0.115834, 0.157304, 0.220656, 0.344725, 0.596538, 1.0746", \
-            "0.0930854, 0.117145, 0.158917, 0.222491, 0.345834, 0.595488, 1.07222" \
+            "0.0925794, 0.117096, 0.159138, 0.222844, 0.346666, 0.598059, 1.07549", \
+            "0.0925717, 0.117082, 0.159125, 0.222835, 0.346661, 0.598055, 1.07548", \
+            "0.0926371, 0.11716, 0.159149, 0.222858, 0.346677, 0.598034, 1.07546", \
+            "0.0930596, 0.117286, 0.159345, 0.222978, 0.346724, 0.598015, 1.07538", \
+            "0.091379, 0.1163, 0.15868, 0.222528, 0.34649, 0.597777, 1.07513", \
+            "0.0925113, 0.116141, 0.157596, 0.220954, 0.345046, 0.596713, 1.07457", \
+            "0.0934209, 0.117467, 0.159218, 0.222791, 0.346156, 0.595668, 1.07219" \
           );
         }
       }
@@ -629,26 +629,26 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.436592, 0.435655, 0.434838, 0.434526, 0.433999, 0.433704, 0.431757", \
-            "0.435451, 0.434486, 0.433643, 0.433318, 0.432791, 0.432562, 0.430613", \
-            "0.435184, 0.434536, 0.433648, 0.43329, 0.432752, 0.432553, 0.430745", \
-            "0.438266, 0.437181, 0.436171, 0.435697, 0.435082, 0.434933, 0.433488", \
-            "0.452351, 0.450864, 0.449295, 0.448255, 0.44711, 0.446686, 0.445387", \
-            "0.495807, 0.493575, 0.491009, 0.488924, 0.486696, 0.485438, 0.484056", \
-            "0.596322, 0.593171, 0.58928, 0.585762, 0.581791, 0.578846, 0.576843" \
+            "0.436735, 0.435782, 0.434933, 0.434566, 0.433937, 0.433267, 0.430865", \
+            "0.435597, 0.434618, 0.433742, 0.433362, 0.432734, 0.432332, 0.429906", \
+            "0.43569, 0.434676, 0.433756, 0.433343, 0.432705, 0.43232, 0.430133", \
+            "0.438428, 0.437329, 0.436288, 0.43576, 0.435046, 0.434703, 0.432874", \
+            "0.452507, 0.451008, 0.44941, 0.448318, 0.447076, 0.446461, 0.444771", \
+            "0.495891, 0.493651, 0.491059, 0.488925, 0.4866, 0.485151, 0.483379", \
+            "0.596193, 0.593036, 0.589121, 0.585556, 0.58149, 0.578356, 0.575965" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.512451, 0.511213, 0.509337, 0.507273, 0.505192, 0.503818, 0.503174", \
-            "0.511313, 0.510069, 0.508184, 0.506114, 0.50403, 0.502684, 0.501951", \
-            "0.512422, 0.511305, 0.509409, 0.507327, 0.505238, 0.50384, 0.502946", \
-            "0.517874, 0.516625, 0.51473, 0.512648, 0.510565, 0.509206, 0.508591", \
-            "0.530684, 0.529384, 0.52742, 0.525294, 0.523198, 0.52188, 0.521369", \
-            "0.562466, 0.560858, 0.558499, 0.556015, 0.553595, 0.552062, 0.551459", \
-            "0.630364, 0.628657, 0.626134, 0.623472, 0.620843, 0.619129, 0.618421" \
+            "0.512379, 0.511134, 0.509242, 0.507151, 0.505018, 0.503381, 0.502771", \
+            "0.511244, 0.509992, 0.508092, 0.505995, 0.503859, 0.502441, 0.501572", \
+            "0.512496, 0.511238, 0.509326, 0.507219, 0.505076, 0.503598, 0.502573", \
+            "0.51782, 0.516564, 0.514654, 0.512546, 0.51041, 0.508963, 0.508226", \
+            "0.530622, 0.529315, 0.527335, 0.525183, 0.523032, 0.521627, 0.520996", \
+            "0.562373, 0.560759, 0.558385, 0.555874, 0.553396, 0.551775, 0.551057", \
+            "0.630188, 0.628475, 0.625936, 0.623244, 0.620551, 0.618747, 0.617936" \
           );
         }
       }
@@ -660,52 +660,52 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.276594, 0.306581, 0.358119, 0.433251, 0.570909, 0.838118, 1.35969", \
-            "0.284816, 0.314803, 0.366338, 0.441466, 0.579126, 0.846343, 1.36764", \
-            "0.299335, 0.329327, 0.380852, 0.455959, 0.593607, 0.860899, 1.38236", \
-            "0.328029, 0.358033, 0.409512, 0.484534, 0.622111, 0.889409, 1.41097", \
-            "0.379883, 0.409717, 0.460851, 0.535496, 0.672723, 0.939793, 1.46118", \
-            "0.453375, 0.484274, 0.536703, 0.61248, 0.750331, 1.01704, 1.53818", \
-            "0.544847, 0.57786, 0.633087, 0.711701, 0.851903, 1.11983, 1.64169" \
+            "0.277461, 0.307412, 0.358926, 0.434053, 0.571726, 0.838962, 1.36037", \
+            "0.285674, 0.315625, 0.367135, 0.44226, 0.579933, 0.847177, 1.36831", \
+            "0.300185, 0.330142, 0.381643, 0.456747, 0.594409, 0.861728, 1.38302", \
+            "0.328889, 0.358849, 0.410305, 0.485322, 0.622917, 0.890241, 1.41163", \
+            "0.380766, 0.410565, 0.461677, 0.536316, 0.67356, 0.940658, 1.46187", \
+            "0.454346, 0.485205, 0.537606, 0.613378, 0.751241, 1.01798, 1.53895", \
+            "0.545949, 0.578921, 0.634107, 0.712715, 0.852931, 1.12088, 1.64259" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0837356, 0.112166, 0.164986, 0.250948, 0.428537, 0.794514, 1.51984", \
-            "0.0837348, 0.112166, 0.164987, 0.25095, 0.428538, 0.794511, 1.51984", \
-            "0.083843, 0.112232, 0.165055, 0.250991, 0.428566, 0.79451, 1.51982", \
-            "0.0844952, 0.112757, 0.165316, 0.251203, 0.428674, 0.794498, 1.51974", \
-            "0.0857488, 0.113865, 0.166192, 0.251817, 0.429067, 0.794568, 1.51965", \
-            "0.0922113, 0.120559, 0.172894, 0.257669, 0.432617, 0.795813, 1.51994", \
-            "0.10359, 0.132563, 0.185669, 0.269918, 0.442436, 0.802078, 1.52294" \
+            "0.0841096, 0.112524, 0.165324, 0.251301, 0.428898, 0.794745, 1.51997", \
+            "0.0841092, 0.112524, 0.165326, 0.251303, 0.4289, 0.794744, 1.51996", \
+            "0.0842528, 0.112619, 0.165393, 0.251349, 0.428926, 0.794738, 1.51994", \
+            "0.0847778, 0.113118, 0.165645, 0.25153, 0.429023, 0.794731, 1.51987", \
+            "0.0861332, 0.114159, 0.166508, 0.252191, 0.429431, 0.794793, 1.51978", \
+            "0.0924569, 0.120902, 0.173225, 0.258006, 0.432959, 0.796047, 1.52007", \
+            "0.104007, 0.132827, 0.186001, 0.270283, 0.442806, 0.802338, 1.52308" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.317796, 0.349214, 0.40071, 0.4715, 0.59154, 0.806494, 1.20544", \
-            "0.326727, 0.358146, 0.409639, 0.48043, 0.600473, 0.815463, 1.21404", \
-            "0.342755, 0.374167, 0.425649, 0.496436, 0.616483, 0.831559, 1.2303", \
-            "0.375299, 0.406697, 0.458127, 0.528892, 0.648932, 0.864049, 1.26289", \
-            "0.438271, 0.469389, 0.520511, 0.591043, 0.710953, 0.926026, 1.3247", \
-            "0.540755, 0.572938, 0.625385, 0.697118, 0.817892, 1.03313, 1.43189", \
-            "0.700283, 0.7345, 0.789615, 0.864074, 0.988206, 1.2066, 1.60808" \
+            "0.318766, 0.350136, 0.401597, 0.472379, 0.592436, 0.807425, 1.20619", \
+            "0.327686, 0.359052, 0.410512, 0.481294, 0.601354, 0.816379, 1.21478", \
+            "0.343708, 0.375063, 0.426514, 0.49729, 0.617354, 0.832465, 1.23103", \
+            "0.376243, 0.407586, 0.458987, 0.529742, 0.6498, 0.864952, 1.26362", \
+            "0.439216, 0.470296, 0.521392, 0.591918, 0.711847, 0.926953, 1.32545", \
+            "0.54178, 0.573925, 0.626344, 0.698062, 0.818849, 1.03412, 1.4327", \
+            "0.701456, 0.735574, 0.790662, 0.865092, 0.989241, 1.20768, 1.609" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0922766, 0.116818, 0.158822, 0.222503, 0.34631, 0.597967, 1.07572", \
-            "0.0922861, 0.116813, 0.158824, 0.222503, 0.346312, 0.597966, 1.07571", \
-            "0.0923983, 0.116898, 0.1589, 0.222566, 0.346352, 0.597952, 1.07568", \
-            "0.0928806, 0.117357, 0.159274, 0.222834, 0.346539, 0.597956, 1.07557", \
-            "0.0936704, 0.118348, 0.160303, 0.223707, 0.347149, 0.598198, 1.07552", \
-            "0.101176, 0.12589, 0.167761, 0.230442, 0.351792, 0.600533, 1.0765", \
-            "0.113989, 0.139726, 0.182111, 0.244557, 0.364747, 0.611309, 1.0828" \
+            "0.0926463, 0.117141, 0.159126, 0.222817, 0.346634, 0.598152, 1.07569", \
+            "0.0926358, 0.117145, 0.159131, 0.222818, 0.346636, 0.598148, 1.07568", \
+            "0.0927576, 0.117201, 0.159217, 0.222877, 0.346675, 0.598139, 1.07566", \
+            "0.0932532, 0.117655, 0.1596, 0.223131, 0.346858, 0.598141, 1.07554", \
+            "0.0940627, 0.118662, 0.160581, 0.224035, 0.347464, 0.598385, 1.07549", \
+            "0.101511, 0.126256, 0.168094, 0.230734, 0.352126, 0.600713, 1.07647", \
+            "0.114363, 0.140098, 0.182364, 0.244867, 0.365078, 0.611521, 1.08279" \
           );
         }
       }
@@ -715,26 +715,26 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.439593, 0.43861, 0.437717, 0.437308, 0.436689, 0.436341, 0.434321", \
-            "0.439317, 0.438313, 0.437398, 0.436975, 0.436352, 0.436084, 0.434162", \
-            "0.439937, 0.4389, 0.437945, 0.437489, 0.436849, 0.43664, 0.434909", \
-            "0.441959, 0.440852, 0.439798, 0.439246, 0.438534, 0.438353, 0.436834", \
-            "0.450218, 0.448855, 0.447433, 0.446495, 0.445416, 0.445058, 0.443781", \
-            "0.477095, 0.475218, 0.473063, 0.471336, 0.469452, 0.468488, 0.467271", \
-            "0.539657, 0.537089, 0.533901, 0.531015, 0.527723, 0.525422, 0.523865" \
+            "0.440034, 0.439052, 0.438158, 0.437744, 0.437126, 0.43678, 0.434755", \
+            "0.439748, 0.438746, 0.437829, 0.437401, 0.436778, 0.436513, 0.434585", \
+            "0.44036, 0.439324, 0.438367, 0.437907, 0.437267, 0.437061, 0.435326", \
+            "0.442374, 0.441269, 0.440215, 0.43966, 0.438948, 0.43877, 0.437245", \
+            "0.450622, 0.449264, 0.447843, 0.446903, 0.445825, 0.445469, 0.444187", \
+            "0.477493, 0.47562, 0.473468, 0.471741, 0.46986, 0.468899, 0.467679", \
+            "0.540038, 0.537479, 0.534296, 0.531412, 0.528124, 0.525827, 0.524267" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.570627, 0.569465, 0.567695, 0.565704, 0.56365, 0.562243, 0.561325", \
-            "0.570195, 0.56902, 0.567236, 0.565237, 0.563182, 0.561735, 0.560868", \
-            "0.570513, 0.569312, 0.567493, 0.565473, 0.563411, 0.561994, 0.561145", \
-            "0.572063, 0.570794, 0.568877, 0.566783, 0.564684, 0.563288, 0.562581", \
-            "0.579415, 0.577924, 0.575675, 0.573266, 0.570901, 0.569353, 0.568658", \
-            "0.60576, 0.603908, 0.601034, 0.597935, 0.594816, 0.592647, 0.591545", \
-            "0.668152, 0.665842, 0.662131, 0.6579, 0.653401, 0.649937, 0.647894" \
+            "0.57095, 0.569786, 0.568012, 0.566018, 0.563967, 0.562564, 0.561643", \
+            "0.570505, 0.569329, 0.567541, 0.565539, 0.563487, 0.562044, 0.561176", \
+            "0.570813, 0.56961, 0.567789, 0.565765, 0.563706, 0.562293, 0.561445", \
+            "0.572352, 0.571082, 0.569162, 0.567065, 0.564969, 0.563577, 0.56287", \
+            "0.579687, 0.578196, 0.575945, 0.573535, 0.571172, 0.569629, 0.568934", \
+            "0.606024, 0.604172, 0.601299, 0.598198, 0.595082, 0.592917, 0.591816", \
+            "0.668398, 0.666089, 0.662378, 0.658148, 0.653653, 0.650193, 0.64815" \
           );
         }
       }

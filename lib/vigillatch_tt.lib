@@ -224,7 +224,7 @@ library (vigillatch_tt) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.154725, 0.278975, 0.67731");
+          values ("0.154725, 0.278975, 0.676406");
         }
       }
     }
@@ -241,9 +241,9 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.155012, 0.224318, 0.576437", \
-            "0.211299, 0.282249, 0.664763", \
-            "0.503351, 0.608148, 1.42734" \
+            "0.155012, 0.224318, 0.5755", \
+            "0.211299, 0.282249, 0.663752", \
+            "0.502414, 0.607642, 1.42417" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -251,8 +251,8 @@ library (vigillatch_tt) {
           index_2 ("0.02, 0.2, 1.6");
           values ( \
             "0.138327, 0.205512, 0.523965", \
-            "0.193216, 0.26221, 0.614214", \
-            "0.462122, 0.571752, 1.40196" \
+            "0.193216, 0.26221, 0.612697", \
+            "0.462122, 0.570236, 1.40117" \
           );
         }
       }
@@ -265,16 +265,16 @@ library (vigillatch_tt) {
           values ( \
             "-0.135575, -0.200318, -0.531672", \
             "-0.193938, -0.258181, -0.619892", \
-            "-0.487586, -0.590163, -1.38268" \
+            "-0.487586, -0.590163, -1.38501" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.131063, -0.196773, -0.507792", \
+            "-0.131063, -0.196773, -0.50871", \
             "-0.184721, -0.252203, -0.596109", \
-            "-0.447174, -0.554488, -1.36402" \
+            "-0.448092, -0.554488, -1.36868" \
           );
         }
       }
@@ -298,9 +298,9 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.175568, 0.193095, 0.222561, 0.266066, 0.349515, 0.514312, 0.841066", \
-            "0.18388, 0.201405, 0.230867, 0.274361, 0.357798, 0.522665, 0.849335", \
-            "0.199273, 0.216807, 0.246279, 0.289735, 0.373122, 0.538043, 0.864928", \
+            "0.175569, 0.193096, 0.222562, 0.266066, 0.349516, 0.514326, 0.841067", \
+            "0.18388, 0.201406, 0.230868, 0.274361, 0.357798, 0.522665, 0.849336", \
+            "0.199273, 0.216807, 0.246279, 0.289735, 0.373123, 0.538044, 0.864929", \
             "0.234046, 0.251551, 0.280971, 0.324245, 0.407314, 0.572042, 0.898909", \
             "0.299454, 0.317524, 0.347435, 0.390707, 0.472916, 0.636798, 0.963117", \
             "0.388819, 0.40889, 0.441249, 0.486436, 0.56852, 0.731488, 1.05666", \
@@ -311,8 +311,8 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0500145, 0.0658572, 0.0960584, 0.148822, 0.261294, 0.49178, 0.954597", \
-            "0.050024, 0.0658726, 0.0960784, 0.148839, 0.261301, 0.49178, 0.954602", \
+            "0.0500145, 0.0658572, 0.0960584, 0.148822, 0.261294, 0.491779, 0.954597", \
+            "0.0500241, 0.0658726, 0.0960784, 0.148839, 0.261301, 0.49178, 0.954602", \
             "0.0502649, 0.0661259, 0.0962702, 0.148952, 0.261344, 0.491783, 0.954602", \
             "0.0514885, 0.0671002, 0.0971511, 0.149553, 0.261536, 0.491852, 0.954621", \
             "0.0568313, 0.0720483, 0.101416, 0.15235, 0.26261, 0.492139, 0.954755", \
@@ -324,11 +324,11 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.249565, 0.269773, 0.303482, 0.350634, 0.430636, 0.570647, 0.83211", \
-            "0.258007, 0.278218, 0.31193, 0.359082, 0.439083, 0.579168, 0.840564", \
-            "0.273869, 0.294102, 0.327821, 0.374973, 0.45497, 0.595114, 0.856701", \
-            "0.309986, 0.330348, 0.364097, 0.411246, 0.491236, 0.631376, 0.893015", \
-            "0.38821, 0.408338, 0.44185, 0.488845, 0.568651, 0.708676, 0.970285", \
+            "0.249565, 0.269774, 0.303483, 0.350634, 0.430637, 0.570661, 0.832112", \
+            "0.258008, 0.278218, 0.31193, 0.359082, 0.439083, 0.579169, 0.840566", \
+            "0.273869, 0.294102, 0.327821, 0.374973, 0.45497, 0.595114, 0.856702", \
+            "0.309986, 0.330348, 0.364097, 0.411246, 0.491236, 0.631376, 0.893016", \
+            "0.38821, 0.408338, 0.44185, 0.488845, 0.568651, 0.708677, 0.970285", \
             "0.520709, 0.541638, 0.575733, 0.622764, 0.702398, 0.842149, 1.10336", \
             "0.683207, 0.70394, 0.737713, 0.784455, 0.863784, 1.0031, 1.26375" \
           );
@@ -337,7 +337,7 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0607566, 0.0771687, 0.10561, 0.147948, 0.227042, 0.384269, 0.710892", \
+            "0.0607566, 0.0771687, 0.10561, 0.147948, 0.227042, 0.384259, 0.710892", \
             "0.0607498, 0.0771556, 0.105597, 0.147939, 0.227036, 0.384262, 0.710904", \
             "0.060926, 0.0772724, 0.105673, 0.147977, 0.227055, 0.384261, 0.710878", \
             "0.0615827, 0.0776639, 0.105898, 0.148133, 0.227163, 0.384259, 0.710885", \
@@ -353,26 +353,26 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.290434, 0.28878, 0.287122, 0.286171, 0.285785, 0.285812, 0.286095", \
-            "0.292185, 0.290525, 0.288853, 0.287879, 0.287472, 0.287583, 0.288023", \
-            "0.298058, 0.296371, 0.294657, 0.293614, 0.29314, 0.293237, 0.293729", \
-            "0.318945, 0.317142, 0.315142, 0.313711, 0.312818, 0.312641, 0.313059", \
-            "0.384917, 0.382291, 0.379267, 0.376528, 0.374049, 0.372473, 0.371928", \
-            "0.531413, 0.527911, 0.523367, 0.518924, 0.51414, 0.510006, 0.507373", \
-            "0.751657, 0.746564, 0.740036, 0.733519, 0.725883, 0.717913, 0.711303" \
+            "0.290447, 0.288794, 0.287137, 0.286188, 0.285806, 0.285911, 0.28614", \
+            "0.292199, 0.290539, 0.288868, 0.287896, 0.287494, 0.287611, 0.288067", \
+            "0.298058, 0.296385, 0.294673, 0.293631, 0.293161, 0.293266, 0.293774", \
+            "0.318959, 0.317157, 0.315158, 0.313729, 0.312839, 0.31267, 0.313104", \
+            "0.384933, 0.382308, 0.379285, 0.376547, 0.374073, 0.372504, 0.371976", \
+            "0.531434, 0.527932, 0.523389, 0.518948, 0.514168, 0.510042, 0.507425", \
+            "0.751686, 0.746593, 0.740066, 0.733552, 0.725919, 0.717957, 0.711363" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.293394, 0.290855, 0.287479, 0.284431, 0.281561, 0.279226, 0.277631", \
-            "0.295189, 0.292652, 0.289282, 0.286237, 0.283368, 0.281132, 0.279652", \
-            "0.301396, 0.298856, 0.295495, 0.292456, 0.289585, 0.287349, 0.285908", \
-            "0.322242, 0.319729, 0.316401, 0.313382, 0.310518, 0.308297, 0.306907", \
-            "0.38608, 0.383541, 0.380147, 0.377006, 0.37397, 0.371609, 0.370125", \
-            "0.533334, 0.530045, 0.525665, 0.521372, 0.516978, 0.513274, 0.510767", \
-            "0.735531, 0.73184, 0.726847, 0.721881, 0.716609, 0.712021, 0.708827" \
+            "0.293402, 0.290863, 0.287488, 0.284442, 0.281575, 0.279317, 0.277685", \
+            "0.295197, 0.29266, 0.289291, 0.286248, 0.283383, 0.281157, 0.279706", \
+            "0.301396, 0.298864, 0.295505, 0.292467, 0.289599, 0.287375, 0.285962", \
+            "0.322251, 0.319738, 0.316411, 0.313394, 0.310533, 0.308323, 0.306962", \
+            "0.38609, 0.383551, 0.380158, 0.377019, 0.373986, 0.371638, 0.370182", \
+            "0.533347, 0.530059, 0.525679, 0.521387, 0.516997, 0.513307, 0.510829", \
+            "0.735549, 0.731858, 0.726867, 0.721901, 0.716634, 0.712062, 0.708899" \
           );
         }
       }
@@ -469,18 +469,18 @@ library (vigillatch_tt) {
     }
   }
   cell (vl_welatch_1) {
-    area : 112.493;
-    cell_leakage_power : 4.31788;
+    area : 108.864;
+    cell_leakage_power : 4.31806;
     leakage_power () {
-      value : 3.62024;
+      value : 3.62036;
       when : "!D&!Q&!WE";
     }
     leakage_power () {
-      value : 4.38753;
+      value : 4.38756;
       when : "!D&Q&!WE";
     }
     leakage_power () {
-      value : 5.03155;
+      value : 5.03178;
       when : "D&!Q&!WE";
     }
     leakage_power () {
@@ -488,18 +488,18 @@ library (vigillatch_tt) {
       when : "D&Q&!WE";
     }
     leakage_power () {
-      value : 3.94141;
+      value : 3.94216;
       when : "!D&!Q&WE";
     }
     leakage_power () {
-      value : 4.62402;
+      value : 4.62396;
       when : "D&Q&WE";
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00659384;
-      rise_capacitance : 0.00659166;
-      fall_capacitance : 0.00659603;
+      capacitance : 0.00659335;
+      rise_capacitance : 0.00659115;
+      fall_capacitance : 0.00659554;
       max_transition : 1.6;
       timing () {
         related_pin : "WE";
@@ -508,9 +508,9 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.367895, 0.348004, 0.430264", \
-            "0.410208, 0.390285, 0.470654", \
-            "0.578312, 0.555577, 0.618307" \
+            "0.367319, 0.347281, 0.431201", \
+            "0.409485, 0.389413, 0.470148", \
+            "0.577375, 0.554566, 0.6191" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -518,8 +518,8 @@ library (vigillatch_tt) {
           index_2 ("0.02, 0.2, 1.6");
           values ( \
             "0.402416, 0.352344, 0.203507", \
-            "0.46084, 0.411195, 0.257336", \
-            "0.835053, 0.78406, 0.605616" \
+            "0.461563, 0.411195, 0.257336", \
+            "0.835053, 0.784565, 0.605616" \
           );
         }
       }
@@ -530,18 +530,18 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.150238, -0.186139, -0.2295", \
-            "-0.194646, -0.228291, -0.266117", \
-            "-0.308487, -0.328548, -0.413956" \
+            "-0.150802, -0.186848, -0.2295", \
+            "-0.194646, -0.228291, -0.267108", \
+            "-0.309405, -0.329539, -0.415511" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.152494, -0.142891, -0.0237651", \
-            "-0.212371, -0.201817, -0.0763468", \
-            "-0.537183, -0.516832, -0.370418" \
+            "-0.153058, -0.1436, -0.0246836", \
+            "-0.21308, -0.202671, -0.0773378", \
+            "-0.53902, -0.518813, -0.372751" \
           );
         }
       }
@@ -549,16 +549,16 @@ library (vigillatch_tt) {
     pin (WE) {
       direction : input;
       clock : true;
-      capacitance : 0.0114369;
-      rise_capacitance : 0.0114299;
-      fall_capacitance : 0.0114439;
+      capacitance : 0.0114259;
+      rise_capacitance : 0.011419;
+      fall_capacitance : 0.0114329;
       max_transition : 1.6;
       timing () {
         related_pin : "WE";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.386879, 0.378848, 0.411567");
+          values ("0.38637, 0.378191, 0.410663");
         }
       }
     }
@@ -574,52 +574,52 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.172636, 0.191732, 0.224682, 0.272953, 0.361433, 0.533246, 0.868558", \
-            "0.179482, 0.198575, 0.231517, 0.279776, 0.368261, 0.540097, 0.875114", \
-            "0.19102, 0.210134, 0.243057, 0.291276, 0.379742, 0.551633, 0.886744", \
-            "0.213875, 0.232792, 0.265425, 0.313313, 0.401492, 0.573202, 0.908193", \
-            "0.245579, 0.265311, 0.298747, 0.347376, 0.435742, 0.606983, 0.941596", \
-            "0.275186, 0.296499, 0.331668, 0.381672, 0.471299, 0.643803, 0.978719", \
-            "0.279296, 0.303496, 0.342505, 0.396428, 0.490098, 0.666248, 1.00414" \
+            "0.172974, 0.192045, 0.22498, 0.273246, 0.361735, 0.533556, 0.868754", \
+            "0.179822, 0.19889, 0.231816, 0.280071, 0.368564, 0.540417, 0.87528", \
+            "0.191354, 0.210439, 0.243345, 0.29156, 0.380034, 0.551943, 0.886944", \
+            "0.214174, 0.233069, 0.265688, 0.313575, 0.40176, 0.573489, 0.908361", \
+            "0.245928, 0.265607, 0.29901, 0.347628, 0.436, 0.607258, 0.941756", \
+            "0.275533, 0.296787, 0.331953, 0.381934, 0.471563, 0.644091, 0.978895", \
+            "0.279726, 0.303894, 0.342855, 0.396782, 0.490457, 0.666625, 1.00443" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0543897, 0.0724186, 0.106095, 0.160908, 0.274089, 0.507212, 0.968701", \
-            "0.0544044, 0.0724133, 0.106097, 0.160915, 0.274095, 0.507205, 0.968674", \
-            "0.0546338, 0.0725785, 0.106193, 0.160976, 0.274139, 0.507181, 0.968608", \
-            "0.0556595, 0.0732672, 0.106763, 0.161454, 0.274377, 0.507216, 0.968488", \
-            "0.0613518, 0.0788861, 0.111906, 0.165758, 0.276891, 0.507926, 0.968633", \
-            "0.0700012, 0.0877292, 0.120646, 0.173672, 0.283772, 0.51296, 0.971014", \
-            "0.0841373, 0.103286, 0.137246, 0.190431, 0.299488, 0.525969, 0.980149" \
+            "0.0546374, 0.0726367, 0.106315, 0.161136, 0.27432, 0.507351, 0.968773", \
+            "0.0546437, 0.0726263, 0.106314, 0.161141, 0.274329, 0.507344, 0.968746", \
+            "0.0548493, 0.0728011, 0.106409, 0.161207, 0.274375, 0.507322, 0.968681", \
+            "0.0558817, 0.0734768, 0.106966, 0.161682, 0.274603, 0.507354, 0.968563", \
+            "0.0613821, 0.0788915, 0.112121, 0.165979, 0.277143, 0.508067, 0.968707", \
+            "0.0705883, 0.0881539, 0.120811, 0.173893, 0.283975, 0.513105, 0.971092", \
+            "0.0844174, 0.10352, 0.137471, 0.190776, 0.299754, 0.526126, 0.980261" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.185811, 0.20633, 0.240479, 0.288036, 0.369545, 0.51668, 0.790992", \
-            "0.193394, 0.21392, 0.248085, 0.295644, 0.377154, 0.524337, 0.798314", \
-            "0.206246, 0.226813, 0.261012, 0.308586, 0.390106, 0.537236, 0.811237", \
-            "0.229051, 0.249609, 0.283835, 0.331421, 0.412938, 0.560087, 0.834154", \
-            "0.267909, 0.288172, 0.321626, 0.368301, 0.449201, 0.595994, 0.869719", \
-            "0.291864, 0.311995, 0.345342, 0.392071, 0.472679, 0.618679, 0.891564", \
-            "0.292845, 0.313091, 0.346585, 0.393561, 0.474544, 0.621142, 0.894247" \
+            "0.18611, 0.206597, 0.240727, 0.288278, 0.369797, 0.516942, 0.791194", \
+            "0.193688, 0.214187, 0.248331, 0.295885, 0.377405, 0.524605, 0.798473", \
+            "0.206513, 0.227059, 0.261233, 0.308803, 0.390333, 0.537483, 0.811378", \
+            "0.229284, 0.249812, 0.284017, 0.331597, 0.413124, 0.56029, 0.834245", \
+            "0.268088, 0.28832, 0.321721, 0.368424, 0.449335, 0.596144, 0.86976", \
+            "0.291978, 0.31208, 0.345363, 0.392101, 0.47271, 0.618728, 0.891502", \
+            "0.292798, 0.312999, 0.346491, 0.393447, 0.47444, 0.621057, 0.89405" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0593283, 0.0759013, 0.104402, 0.147609, 0.231228, 0.401053, 0.728985", \
-            "0.0593324, 0.07588, 0.10439, 0.147594, 0.231216, 0.401044, 0.728966", \
-            "0.0594083, 0.0759075, 0.104414, 0.147589, 0.231213, 0.401004, 0.72893", \
-            "0.0590437, 0.0758982, 0.10434, 0.147504, 0.231146, 0.400918, 0.728812", \
-            "0.0612893, 0.0769154, 0.10438, 0.147113, 0.230972, 0.40085, 0.728693", \
-            "0.0615458, 0.0774532, 0.105237, 0.147965, 0.230821, 0.399606, 0.727587", \
-            "0.0629048, 0.078862, 0.10666, 0.149339, 0.232444, 0.401168, 0.727571" \
+            "0.059577, 0.0761172, 0.1046, 0.147806, 0.231438, 0.401181, 0.728996", \
+            "0.0595617, 0.0760941, 0.104592, 0.147796, 0.231429, 0.401163, 0.728977", \
+            "0.0596474, 0.076129, 0.104611, 0.147791, 0.23142, 0.401123, 0.728937", \
+            "0.0593187, 0.0761042, 0.104539, 0.147699, 0.231349, 0.401036, 0.728816", \
+            "0.0612319, 0.0770804, 0.104498, 0.147402, 0.231177, 0.400969, 0.728704", \
+            "0.0620259, 0.0778901, 0.105548, 0.148104, 0.23111, 0.399735, 0.727599", \
+            "0.0631868, 0.0791213, 0.106768, 0.149371, 0.232689, 0.401296, 0.727567" \
           );
         }
       }
@@ -629,26 +629,26 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.538404, 0.53649, 0.534632, 0.533586, 0.532277, 0.531247, 0.531257", \
-            "0.538156, 0.536232, 0.53436, 0.533299, 0.531984, 0.531376, 0.5307", \
-            "0.540753, 0.538937, 0.537035, 0.535918, 0.53456, 0.534053, 0.533926", \
-            "0.553459, 0.55133, 0.549081, 0.54752, 0.5457, 0.544973, 0.544996", \
-            "0.596911, 0.594112, 0.590772, 0.588173, 0.585163, 0.583447, 0.583012", \
-            "0.700217, 0.69636, 0.691745, 0.687549, 0.682569, 0.678895, 0.677065", \
-            "0.913294, 0.90802, 0.901245, 0.89475, 0.886792, 0.879787, 0.875076" \
+            "0.538807, 0.536893, 0.535026, 0.533957, 0.532611, 0.531511, 0.531076", \
+            "0.538568, 0.536643, 0.534762, 0.533677, 0.532326, 0.531677, 0.530643", \
+            "0.5413, 0.539362, 0.537451, 0.536311, 0.534916, 0.534352, 0.533964", \
+            "0.553899, 0.55177, 0.549513, 0.547931, 0.546077, 0.545284, 0.545128", \
+            "0.597338, 0.59454, 0.591198, 0.588584, 0.58554, 0.583758, 0.583185", \
+            "0.700625, 0.696774, 0.692154, 0.687943, 0.682938, 0.679196, 0.677228", \
+            "0.913526, 0.908259, 0.901496, 0.894988, 0.886992, 0.879923, 0.875075" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.637737, 0.635609, 0.632591, 0.629565, 0.626521, 0.624338, 0.622986", \
-            "0.637876, 0.635757, 0.632749, 0.629724, 0.626683, 0.624665, 0.622765", \
-            "0.642775, 0.640711, 0.637734, 0.634728, 0.631705, 0.629667, 0.628101", \
-            "0.655148, 0.653128, 0.650237, 0.647299, 0.644344, 0.642426, 0.641355", \
-            "0.690618, 0.687977, 0.684526, 0.681039, 0.677516, 0.675192, 0.674", \
-            "0.762777, 0.760113, 0.756374, 0.752604, 0.74877, 0.746187, 0.744852", \
-            "0.911542, 0.90876, 0.904803, 0.900778, 0.896636, 0.893729, 0.892164" \
+            "0.637747, 0.635619, 0.632599, 0.629565, 0.626513, 0.624131, 0.622537", \
+            "0.637896, 0.635778, 0.632767, 0.629736, 0.626686, 0.624648, 0.622472", \
+            "0.642835, 0.640745, 0.637764, 0.634753, 0.63172, 0.629657, 0.628022", \
+            "0.655186, 0.653166, 0.650272, 0.647328, 0.644366, 0.642412, 0.641237", \
+            "0.690644, 0.688014, 0.68456, 0.681066, 0.677536, 0.675176, 0.673926", \
+            "0.762823, 0.760165, 0.756418, 0.752629, 0.748784, 0.746161, 0.744769", \
+            "0.91156, 0.908782, 0.904819, 0.900776, 0.89662, 0.893667, 0.892043" \
           );
         }
       }
@@ -660,52 +660,52 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.189512, 0.208557, 0.241393, 0.289529, 0.377944, 0.549784, 0.884864", \
-            "0.196918, 0.215962, 0.248794, 0.296921, 0.385331, 0.557165, 0.891981", \
-            "0.209703, 0.228758, 0.261581, 0.309676, 0.398056, 0.569932, 0.904899", \
-            "0.233919, 0.252941, 0.285636, 0.333553, 0.421727, 0.593474, 0.928447", \
-            "0.270713, 0.290067, 0.323063, 0.371069, 0.459027, 0.630348, 0.965047", \
-            "0.314974, 0.335304, 0.369423, 0.418496, 0.507213, 0.678666, 1.01315", \
-            "0.356681, 0.379169, 0.415995, 0.467893, 0.559317, 0.732152, 1.0677" \
+            "0.190089, 0.209109, 0.241931, 0.290064, 0.378487, 0.550345, 0.88531", \
+            "0.197488, 0.216507, 0.249324, 0.297448, 0.385868, 0.557717, 0.892419", \
+            "0.210272, 0.229299, 0.262108, 0.310198, 0.39859, 0.570481, 0.905331", \
+            "0.234488, 0.253492, 0.286168, 0.334084, 0.42227, 0.594032, 0.928889", \
+            "0.271343, 0.290658, 0.323634, 0.371638, 0.459606, 0.630943, 0.965525", \
+            "0.315658, 0.335955, 0.370049, 0.41912, 0.507842, 0.679321, 1.01369", \
+            "0.357474, 0.379931, 0.41672, 0.46861, 0.560037, 0.732894, 1.06833" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.054374, 0.0724386, 0.106126, 0.160979, 0.274179, 0.50717, 0.968531", \
-            "0.0543939, 0.0724323, 0.106132, 0.160979, 0.274182, 0.507168, 0.968517", \
-            "0.054565, 0.07257, 0.106235, 0.161053, 0.274224, 0.507161, 0.968483", \
-            "0.0554012, 0.0733636, 0.106837, 0.161412, 0.274428, 0.507176, 0.968424", \
-            "0.0586985, 0.076328, 0.109337, 0.163479, 0.275524, 0.507513, 0.968511", \
-            "0.0645271, 0.0824319, 0.115582, 0.169268, 0.280004, 0.510015, 0.969547", \
-            "0.0754157, 0.09392, 0.127971, 0.181732, 0.290802, 0.517733, 0.974129" \
+            "0.0546369, 0.0726463, 0.106351, 0.161203, 0.274409, 0.507308, 0.968602", \
+            "0.0546347, 0.0726378, 0.106349, 0.161207, 0.274414, 0.507304, 0.968587", \
+            "0.0548401, 0.0728107, 0.106446, 0.161273, 0.274453, 0.507297, 0.968558", \
+            "0.0556088, 0.0736183, 0.10706, 0.161616, 0.274663, 0.507308, 0.9685", \
+            "0.0588126, 0.0764989, 0.109584, 0.16368, 0.275761, 0.507647, 0.968588", \
+            "0.0647464, 0.0826315, 0.11577, 0.169449, 0.280254, 0.510171, 0.969626", \
+            "0.0755967, 0.09419, 0.128149, 0.181923, 0.291046, 0.517874, 0.974212" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.199684, 0.220262, 0.25451, 0.302138, 0.38368, 0.530629, 0.804833", \
-            "0.209346, 0.229921, 0.264157, 0.311782, 0.393325, 0.540319, 0.814161", \
-            "0.226206, 0.246763, 0.280979, 0.328582, 0.410124, 0.557208, 0.831217", \
-            "0.260059, 0.280559, 0.314628, 0.362148, 0.44362, 0.59068, 0.864721", \
-            "0.321072, 0.341864, 0.376241, 0.423884, 0.505368, 0.652273, 0.926181", \
-            "0.418658, 0.440549, 0.476421, 0.525719, 0.609073, 0.757197, 1.03158", \
-            "0.576389, 0.600794, 0.639873, 0.692676, 0.77992, 0.93126, 1.2089" \
+            "0.200285, 0.220835, 0.255059, 0.302681, 0.384232, 0.5312, 0.805296", \
+            "0.20994, 0.230479, 0.264697, 0.312314, 0.393866, 0.540879, 0.814613", \
+            "0.226798, 0.247321, 0.281512, 0.329108, 0.41066, 0.557761, 0.831661", \
+            "0.260656, 0.281108, 0.315161, 0.362679, 0.44416, 0.591237, 0.865169", \
+            "0.321721, 0.342444, 0.376815, 0.424442, 0.505934, 0.652857, 0.926657", \
+            "0.419304, 0.441173, 0.47704, 0.526323, 0.609682, 0.757828, 1.03211", \
+            "0.577162, 0.601547, 0.640577, 0.693347, 0.780598, 0.931956, 1.2095" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0594011, 0.07593, 0.104396, 0.147582, 0.231206, 0.401135, 0.729134", \
-            "0.0593889, 0.0759309, 0.104393, 0.147585, 0.23121, 0.401123, 0.729118", \
-            "0.0595214, 0.0760688, 0.104535, 0.147684, 0.231272, 0.401107, 0.729072", \
-            "0.0602714, 0.076705, 0.105163, 0.148291, 0.231659, 0.401238, 0.729037", \
-            "0.0640565, 0.0808266, 0.108837, 0.151061, 0.23339, 0.402088, 0.729347", \
-            "0.0718607, 0.0887861, 0.117292, 0.159545, 0.240856, 0.407006, 0.731487", \
-            "0.0863223, 0.104683, 0.134216, 0.17648, 0.256148, 0.419544, 0.739726" \
+            "0.0596216, 0.0761466, 0.104593, 0.147783, 0.231418, 0.401254, 0.729142", \
+            "0.0596434, 0.0761519, 0.104596, 0.147782, 0.231422, 0.401247, 0.729129", \
+            "0.0597666, 0.0762601, 0.104738, 0.147885, 0.231481, 0.401231, 0.72908", \
+            "0.0604433, 0.0769642, 0.105398, 0.148488, 0.231859, 0.401363, 0.729047", \
+            "0.0643688, 0.0809998, 0.109013, 0.151246, 0.233603, 0.40222, 0.72936", \
+            "0.0721351, 0.0890863, 0.117534, 0.159784, 0.241062, 0.407144, 0.731507", \
+            "0.0865527, 0.104911, 0.134435, 0.176694, 0.25638, 0.419693, 0.739755" \
           );
         }
       }
@@ -715,26 +715,26 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.543995, 0.542009, 0.540035, 0.538823, 0.537353, 0.536638, 0.536459", \
-            "0.544504, 0.542515, 0.540534, 0.53931, 0.53783, 0.537223, 0.536849", \
-            "0.546614, 0.544617, 0.542616, 0.541348, 0.539821, 0.539232, 0.538918", \
-            "0.55382, 0.551736, 0.549552, 0.54802, 0.546196, 0.545495, 0.545549", \
-            "0.579719, 0.577128, 0.574241, 0.571985, 0.569287, 0.567861, 0.567665", \
-            "0.644122, 0.640911, 0.637031, 0.633492, 0.629211, 0.626222, 0.624936", \
-            "0.783547, 0.779281, 0.773848, 0.768531, 0.761871, 0.756097, 0.752426" \
+            "0.544458, 0.542478, 0.540505, 0.539289, 0.537819, 0.5371, 0.536921", \
+            "0.544947, 0.542963, 0.540984, 0.539756, 0.538275, 0.53767, 0.537301", \
+            "0.547049, 0.545058, 0.543058, 0.541786, 0.540258, 0.539674, 0.539359", \
+            "0.554243, 0.552165, 0.549984, 0.548449, 0.546627, 0.54593, 0.545983", \
+            "0.580138, 0.577549, 0.574671, 0.572413, 0.569718, 0.568296, 0.568098", \
+            "0.644529, 0.641328, 0.637456, 0.633916, 0.629639, 0.626655, 0.625368", \
+            "0.783927, 0.779678, 0.774252, 0.768937, 0.762282, 0.756514, 0.752842" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.710099, 0.708043, 0.705141, 0.702199, 0.699186, 0.696875, 0.695186", \
-            "0.710221, 0.708155, 0.70524, 0.70229, 0.699276, 0.697049, 0.695303", \
-            "0.711898, 0.7098, 0.706829, 0.703836, 0.700804, 0.698673, 0.696917", \
-            "0.718725, 0.716487, 0.713281, 0.71005, 0.706814, 0.704632, 0.703291", \
-            "0.744817, 0.74229, 0.738439, 0.734452, 0.730388, 0.727544, 0.725913", \
-            "0.812496, 0.809379, 0.804522, 0.79924, 0.793623, 0.789337, 0.786649", \
-            "0.957497, 0.953858, 0.947749, 0.94053, 0.932307, 0.925248, 0.920257" \
+            "0.710454, 0.708398, 0.705494, 0.702549, 0.699538, 0.697227, 0.695531", \
+            "0.710558, 0.708493, 0.705576, 0.702622, 0.699611, 0.697388, 0.695642", \
+            "0.712222, 0.710123, 0.707151, 0.704154, 0.701125, 0.698999, 0.697243", \
+            "0.719026, 0.716789, 0.713583, 0.710349, 0.707118, 0.704939, 0.703597", \
+            "0.745107, 0.742575, 0.738724, 0.734737, 0.730677, 0.727837, 0.726206", \
+            "0.812772, 0.809656, 0.804801, 0.79952, 0.793909, 0.789627, 0.786938", \
+            "0.957731, 0.954093, 0.947985, 0.940769, 0.932553, 0.9255, 0.920509" \
           );
         }
       }
