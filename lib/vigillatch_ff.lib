@@ -224,7 +224,7 @@ library (vigillatch_ff) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.127233, 0.235609, 0.518226");
+          values ("0.126724, 0.235609, 0.518226");
         }
       }
     }
@@ -241,9 +241,9 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.12682, 0.193939, 0.474303", \
-            "0.178027, 0.247398, 0.564676", \
-            "0.369358, 0.474698, 1.3393" \
+            "0.12682, 0.193939, 0.47524", \
+            "0.178027, 0.247398, 0.565687", \
+            "0.369358, 0.474698, 1.34485" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -251,8 +251,8 @@ library (vigillatch_ff) {
           index_2 ("0.02, 0.2, 1.6");
           values ( \
             "0.113011, 0.177303, 0.426516", \
-            "0.162114, 0.229973, 0.517665", \
-            "0.336562, 0.445379, 1.32185" \
+            "0.162114, 0.229973, 0.519181", \
+            "0.336562, 0.44639, 1.32582" \
           );
         }
       }
@@ -263,18 +263,18 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.111325, -0.174086, -0.440745", \
-            "-0.164869, -0.228291, -0.531201", \
-            "-0.357165, -0.460346, -1.30649" \
+            "-0.111325, -0.174086, -0.439826", \
+            "-0.164869, -0.228291, -0.530705", \
+            "-0.357165, -0.459355, -1.30182" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.106249, -0.169123, -0.413191", \
+            "-0.106249, -0.169123, -0.412272", \
             "-0.154234, -0.220605, -0.502958", \
-            "-0.325019, -0.432104, -1.29094" \
+            "-0.325019, -0.431608, -1.28938" \
           );
         }
       }
@@ -282,7 +282,7 @@ library (vigillatch_ff) {
     pin (BL_N) {
       direction : input;
       capacitance : 0.000747551;
-      rise_capacitance : 0.000747814;
+      rise_capacitance : 0.000747815;
       fall_capacitance : 0.000747287;
       max_transition : 1.6;
     }
@@ -298,7 +298,7 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.14129, 0.15322, 0.173104, 0.202576, 0.259324, 0.371993, 0.595877", \
+            "0.14129, 0.15322, 0.173104, 0.202576, 0.259324, 0.372003, 0.595877", \
             "0.148707, 0.160646, 0.180528, 0.209986, 0.266721, 0.379405, 0.603356", \
             "0.163314, 0.175293, 0.195208, 0.224635, 0.281277, 0.393955, 0.617949", \
             "0.196716, 0.208709, 0.228583, 0.257751, 0.313884, 0.42607, 0.649719", \
@@ -311,7 +311,7 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0364729, 0.0466597, 0.0666343, 0.102167, 0.178421, 0.335331, 0.650861", \
+            "0.0364729, 0.0466597, 0.0666343, 0.102167, 0.178421, 0.33533, 0.650861", \
             "0.0365036, 0.046702, 0.0666441, 0.102181, 0.178431, 0.335333, 0.65086", \
             "0.0367534, 0.0469819, 0.0669509, 0.102348, 0.178481, 0.335342, 0.650856", \
             "0.0379801, 0.048365, 0.0683345, 0.103293, 0.178867, 0.335444, 0.650913", \
@@ -324,7 +324,7 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.187092, 0.201228, 0.225071, 0.259224, 0.318572, 0.42482, 0.626719", \
+            "0.187092, 0.201228, 0.225071, 0.259224, 0.318572, 0.424827, 0.626719", \
             "0.194707, 0.208837, 0.23269, 0.266841, 0.32619, 0.43247, 0.634361", \
             "0.209951, 0.2241, 0.24798, 0.282135, 0.341483, 0.447803, 0.649819", \
             "0.245253, 0.259432, 0.283382, 0.317548, 0.376864, 0.483145, 0.685115", \
@@ -353,26 +353,26 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.373567, 0.370776, 0.367568, 0.365038, 0.363111, 0.361993, 0.361435", \
-            "0.377971, 0.375177, 0.371952, 0.369386, 0.367413, 0.36638, 0.366251", \
-            "0.392091, 0.389276, 0.385982, 0.383274, 0.381108, 0.379943, 0.379821", \
-            "0.441306, 0.438226, 0.434311, 0.430665, 0.42722, 0.424849, 0.42373", \
-            "0.579053, 0.575107, 0.569703, 0.563948, 0.5579, 0.552463, 0.548871", \
-            "0.824267, 0.818402, 0.810882, 0.803085, 0.793664, 0.783593, 0.775186", \
-            "1.1993, 1.19141, 1.18101, 1.17034, 1.15687, 1.14076, 1.12462" \
+            "0.373566, 0.370775, 0.367567, 0.365037, 0.363109, 0.361993, 0.361431", \
+            "0.37797, 0.375175, 0.371951, 0.369385, 0.367411, 0.366377, 0.366247", \
+            "0.392091, 0.389275, 0.38598, 0.383273, 0.381106, 0.37994, 0.379817", \
+            "0.441304, 0.438225, 0.434309, 0.430663, 0.427218, 0.424846, 0.423726", \
+            "0.579051, 0.575105, 0.569701, 0.563946, 0.557898, 0.55246, 0.548867", \
+            "0.824265, 0.8184, 0.81088, 0.803083, 0.793662, 0.783589, 0.775181", \
+            "1.19929, 1.19141, 1.18101, 1.17034, 1.15686, 1.14076, 1.12461" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.374942, 0.371463, 0.366516, 0.361738, 0.356966, 0.352977, 0.349996", \
-            "0.379584, 0.376108, 0.371168, 0.366396, 0.361627, 0.357736, 0.354895", \
-            "0.394263, 0.390793, 0.385871, 0.381115, 0.376354, 0.372485, 0.36984", \
-            "0.441163, 0.437725, 0.432859, 0.428129, 0.423346, 0.419427, 0.41677", \
-            "0.57544, 0.572042, 0.56675, 0.561291, 0.55546, 0.550449, 0.547019", \
-            "0.811114, 0.806241, 0.799538, 0.792612, 0.784907, 0.777819, 0.772606", \
-            "1.1433, 1.13806, 1.13078, 1.12311, 1.1144, 1.10617, 1.09994" \
+            "0.374941, 0.371463, 0.366516, 0.361737, 0.356965, 0.352971, 0.349979", \
+            "0.379583, 0.376107, 0.371167, 0.366395, 0.361626, 0.357732, 0.354878", \
+            "0.394263, 0.390792, 0.38587, 0.381114, 0.376353, 0.372481, 0.369823", \
+            "0.441162, 0.437724, 0.432858, 0.428128, 0.423345, 0.419423, 0.416752", \
+            "0.575439, 0.572041, 0.566749, 0.56129, 0.555459, 0.550444, 0.547001", \
+            "0.811113, 0.80624, 0.799537, 0.792611, 0.784906, 0.777814, 0.772586", \
+            "1.1433, 1.13806, 1.13078, 1.12311, 1.1144, 1.10617, 1.09991" \
           );
         }
       }
@@ -470,7 +470,7 @@ library (vigillatch_ff) {
   }
   cell (vl_welatch_1) {
     area : 108.864;
-    cell_leakage_power : 17.6736;
+    cell_leakage_power : 17.6735;
     leakage_power () {
       value : 12.4786;
       when : "!D&!Q&!WE";
@@ -488,7 +488,7 @@ library (vigillatch_ff) {
       when : "D&Q&!WE";
     }
     leakage_power () {
-      value : 16.3496;
+      value : 16.3491;
       when : "!D&!Q&WE";
     }
     leakage_power () {
@@ -508,9 +508,9 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.267207, 0.252527, 0.283153", \
+            "0.267783, 0.252527, 0.283153", \
             "0.304605, 0.29009, 0.316984", \
-            "0.422768, 0.400896, 0.449361" \
+            "0.422768, 0.400896, 0.450155" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -518,8 +518,8 @@ library (vigillatch_ff) {
           index_2 ("0.02, 0.2, 1.6");
           values ( \
             "0.28044, 0.239508, 0.0845063", \
-            "0.341494, 0.300545, 0.138545", \
-            "0.716989, 0.673862, 0.496159" \
+            "0.342217, 0.300545, 0.138545", \
+            "0.716989, 0.674873, 0.496159" \
           );
         }
       }
@@ -541,7 +541,7 @@ library (vigillatch_ff) {
           values ( \
             "-0.106813, -0.0918437, 0.0356831", \
             "-0.167705, -0.149723, -0.0163933", \
-            "-0.482075, -0.46431, -0.313663" \
+            "-0.482075, -0.463319, -0.312886" \
           );
         }
       }
@@ -558,7 +558,7 @@ library (vigillatch_ff) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.272329, 0.268462, 0.184691");
+          values ("0.272838, 0.268462, 0.184691");
         }
       }
     }
@@ -574,11 +574,11 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.130029, 0.143208, 0.165717, 0.198876, 0.259688, 0.377712, 0.607839", \
-            "0.135864, 0.149043, 0.171546, 0.20469, 0.265497, 0.383455, 0.613449", \
-            "0.145524, 0.158702, 0.181169, 0.214234, 0.274971, 0.392955, 0.622954", \
-            "0.163104, 0.176437, 0.199002, 0.231913, 0.292302, 0.409856, 0.63958", \
-            "0.181135, 0.195308, 0.218765, 0.252407, 0.313427, 0.431071, 0.66034", \
+            "0.13003, 0.143209, 0.165717, 0.198877, 0.259688, 0.377705, 0.607846", \
+            "0.135864, 0.149043, 0.171546, 0.204691, 0.265497, 0.383455, 0.613443", \
+            "0.145524, 0.158703, 0.181169, 0.214234, 0.274972, 0.392956, 0.62294", \
+            "0.163104, 0.176437, 0.199003, 0.231914, 0.292302, 0.409856, 0.639585", \
+            "0.181117, 0.195321, 0.218757, 0.2524, 0.31342, 0.43107, 0.66034", \
             "0.187464, 0.203372, 0.228938, 0.264326, 0.326881, 0.445812, 0.676505", \
             "0.149648, 0.168292, 0.197694, 0.237005, 0.30366, 0.426545, 0.659274" \
           );
@@ -587,11 +587,11 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0397268, 0.0515898, 0.0742934, 0.111589, 0.188546, 0.347091, 0.661377", \
-            "0.0396731, 0.0515728, 0.0742765, 0.111598, 0.188553, 0.347083, 0.66135", \
-            "0.0398943, 0.0517846, 0.0744036, 0.111688, 0.188617, 0.34707, 0.661303", \
-            "0.0427799, 0.0543369, 0.0762957, 0.113018, 0.189237, 0.347219, 0.66133", \
-            "0.0485618, 0.0599776, 0.0815968, 0.117857, 0.193016, 0.349247, 0.661811", \
+            "0.0397268, 0.0515898, 0.0742934, 0.111589, 0.188546, 0.34709, 0.661377", \
+            "0.0396732, 0.0515728, 0.0742765, 0.111598, 0.188553, 0.347083, 0.661353", \
+            "0.0398943, 0.0517847, 0.0744036, 0.111688, 0.188617, 0.34707, 0.661308", \
+            "0.0427799, 0.0543369, 0.0762956, 0.113018, 0.189237, 0.347219, 0.661331", \
+            "0.0483534, 0.0597612, 0.081729, 0.117787, 0.19301, 0.349246, 0.661811", \
             "0.0571008, 0.0692054, 0.0910679, 0.126585, 0.200858, 0.355857, 0.666266", \
             "0.0699903, 0.0840672, 0.107636, 0.143527, 0.21724, 0.369995, 0.675131" \
           );
@@ -600,9 +600,9 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.133162, 0.147739, 0.172388, 0.20741, 0.268437, 0.37994, 0.589479", \
-            "0.139978, 0.154564, 0.179236, 0.214268, 0.275305, 0.386742, 0.596089", \
-            "0.150398, 0.165078, 0.189819, 0.224884, 0.285949, 0.397416, 0.606855", \
+            "0.133162, 0.147739, 0.172389, 0.20741, 0.268437, 0.379964, 0.589454", \
+            "0.139978, 0.154564, 0.179236, 0.214269, 0.275305, 0.386743, 0.59609", \
+            "0.150398, 0.165078, 0.189819, 0.224884, 0.285949, 0.397416, 0.606856", \
             "0.170434, 0.184715, 0.209199, 0.244082, 0.304973, 0.416308, 0.625736", \
             "0.192236, 0.206696, 0.23107, 0.265449, 0.325657, 0.436299, 0.645354", \
             "0.197158, 0.211703, 0.236065, 0.270567, 0.330972, 0.441604, 0.650008", \
@@ -613,8 +613,8 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.042572, 0.0547597, 0.0761125, 0.108803, 0.172137, 0.30075, 0.553111", \
-            "0.0425398, 0.0547355, 0.0760754, 0.108775, 0.172114, 0.300735, 0.553122", \
+            "0.042572, 0.0547597, 0.0761125, 0.108803, 0.172137, 0.300757, 0.553133", \
+            "0.0425398, 0.0547355, 0.0760754, 0.108775, 0.172114, 0.300734, 0.553122", \
             "0.0425635, 0.0546995, 0.0760386, 0.108714, 0.172069, 0.300662, 0.553068", \
             "0.0423, 0.0544807, 0.075807, 0.108656, 0.172176, 0.300643, 0.553014", \
             "0.0458294, 0.0572834, 0.0778481, 0.109623, 0.172099, 0.300349, 0.552918", \
@@ -629,26 +629,26 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.664331, 0.661141, 0.657813, 0.655355, 0.652389, 0.650201, 0.648514", \
-            "0.667254, 0.664055, 0.660709, 0.658217, 0.65523, 0.653212, 0.650994", \
-            "0.678239, 0.675002, 0.671565, 0.6689, 0.665723, 0.663905, 0.662575", \
-            "0.717932, 0.714277, 0.71011, 0.70646, 0.702091, 0.699356, 0.69799", \
-            "0.819087, 0.814372, 0.808636, 0.803286, 0.796698, 0.791788, 0.789055", \
-            "1.04354, 1.03725, 1.02931, 1.02168, 1.01183, 1.00306, 0.996943", \
-            "1.46043, 1.45239, 1.44077, 1.429, 1.41442, 1.39978, 1.38753" \
+            "0.664355, 0.661167, 0.657841, 0.655386, 0.652428, 0.650613, 0.648975", \
+            "0.667278, 0.66408, 0.660736, 0.658249, 0.655269, 0.65324, 0.651284", \
+            "0.678238, 0.675027, 0.671593, 0.668932, 0.665762, 0.663951, 0.662584", \
+            "0.717957, 0.714304, 0.710139, 0.706492, 0.702131, 0.69941, 0.698009", \
+            "0.819118, 0.814404, 0.808667, 0.803324, 0.796745, 0.791848, 0.789142", \
+            "1.04357, 1.03729, 1.02934, 1.02172, 1.01188, 1.00312, 0.997034", \
+            "1.46048, 1.45244, 1.44082, 1.42906, 1.41448, 1.39986, 1.38763" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.785103, 0.781899, 0.77754, 0.773374, 0.768979, 0.765645, 0.762803", \
-            "0.788927, 0.785743, 0.781414, 0.777272, 0.772903, 0.769666, 0.766058", \
-            "0.801167, 0.798073, 0.793861, 0.789823, 0.785557, 0.782628, 0.780378", \
-            "0.83396, 0.830802, 0.826399, 0.822131, 0.8176, 0.814512, 0.812469", \
-            "0.914611, 0.910614, 0.905356, 0.900089, 0.894515, 0.890525, 0.888078", \
-            "1.06912, 1.06498, 1.05936, 1.05366, 1.04762, 1.04315, 1.04037", \
-            "1.37728, 1.3729, 1.36674, 1.36085, 1.3547, 1.34945, 1.34608" \
+            "0.785106, 0.781902, 0.777544, 0.773379, 0.768986, 0.765747, 0.762013", \
+            "0.788931, 0.785747, 0.781418, 0.777276, 0.77291, 0.769665, 0.766121", \
+            "0.801167, 0.798077, 0.793865, 0.789828, 0.785563, 0.782642, 0.780441", \
+            "0.833964, 0.830805, 0.826403, 0.822135, 0.817606, 0.814531, 0.812533", \
+            "0.914615, 0.910619, 0.905361, 0.900095, 0.894523, 0.890545, 0.888144", \
+            "1.06912, 1.06499, 1.05937, 1.05367, 1.04763, 1.04318, 1.04044", \
+            "1.37729, 1.3729, 1.36675, 1.36086, 1.35471, 1.34948, 1.34616" \
           );
         }
       }
@@ -715,12 +715,12 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.67351, 0.670243, 0.666767, 0.664062, 0.660836, 0.658841, 0.657502", \
-            "0.676152, 0.672877, 0.66939, 0.66666, 0.663403, 0.661436, 0.659737", \
-            "0.682777, 0.679485, 0.675948, 0.673106, 0.6697, 0.667727, 0.666389", \
-            "0.705649, 0.702167, 0.698252, 0.694809, 0.69055, 0.687913, 0.686621", \
-            "0.76838, 0.764238, 0.759392, 0.754538, 0.748542, 0.744199, 0.741993", \
-            "0.910007, 0.904727, 0.898064, 0.891446, 0.882909, 0.875245, 0.870242", \
+            "0.67351, 0.670242, 0.666766, 0.664061, 0.660835, 0.65884, 0.657501", \
+            "0.676151, 0.672876, 0.669389, 0.66666, 0.663402, 0.661435, 0.659736", \
+            "0.682776, 0.679484, 0.675947, 0.673105, 0.669699, 0.667727, 0.666388", \
+            "0.705648, 0.702166, 0.698251, 0.694808, 0.69055, 0.687912, 0.68662", \
+            "0.768379, 0.764237, 0.759391, 0.754537, 0.748541, 0.744198, 0.741992", \
+            "0.910007, 0.904726, 0.898063, 0.891445, 0.882908, 0.875244, 0.870242", \
             "1.20125, 1.19448, 1.18522, 1.17589, 1.16344, 1.15076, 1.14043" \
           );
         }

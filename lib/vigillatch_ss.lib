@@ -224,7 +224,7 @@ library (vigillatch_ss) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.211745, 0.348623, 0.954804");
+          values ("0.211745, 0.348623, 0.957515");
         }
       }
     }
@@ -241,18 +241,18 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.211973, 0.285076, 0.747911", \
+            "0.211973, 0.285076, 0.748848", \
             "0.275673, 0.348464, 0.832587", \
-            "0.703871, 0.803774, 1.5598" \
+            "0.703871, 0.804279, 1.5606" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.189534, 0.260484, 0.693564", \
-            "0.250357, 0.322326, 0.777488", \
-            "0.652335, 0.756257, 1.5257" \
+            "0.189534, 0.260484, 0.694501", \
+            "0.250357, 0.322326, 0.777994", \
+            "0.653272, 0.757774, 1.52887" \
           );
         }
       }
@@ -265,7 +265,7 @@ library (vigillatch_ss) {
           values ( \
             "-0.183512, -0.250656, -0.68781", \
             "-0.247111, -0.314545, -0.772501", \
-            "-0.680462, -0.776465, -1.5063" \
+            "-0.680462, -0.776465, -1.50085" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -273,8 +273,8 @@ library (vigillatch_ss) {
           index_2 ("0.02, 0.2, 1.6");
           values ( \
             "-0.180692, -0.250656, -0.674951", \
-            "-0.24073, -0.311129, -0.757636", \
-            "-0.634539, -0.736826, -1.49075" \
+            "-0.24073, -0.311129, -0.756646", \
+            "-0.634539, -0.736826, -1.48841" \
           );
         }
       }
@@ -298,12 +298,12 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.243899, 0.271268, 0.31778, 0.386331, 0.516932, 0.774006, 1.28335", \
-            "0.253293, 0.280659, 0.327166, 0.39571, 0.526309, 0.783486, 1.29263", \
-            "0.26986, 0.297235, 0.34373, 0.412251, 0.542823, 0.800088, 1.30949", \
-            "0.306117, 0.333512, 0.379961, 0.448387, 0.578828, 0.836092, 1.34567", \
-            "0.383902, 0.411068, 0.457062, 0.524991, 0.654767, 0.911607, 1.42102", \
-            "0.509679, 0.539174, 0.587576, 0.656985, 0.786191, 1.04197, 1.55064", \
+            "0.243885, 0.271254, 0.317766, 0.386317, 0.516918, 0.773974, 1.28334", \
+            "0.253281, 0.280647, 0.327154, 0.395698, 0.526296, 0.783473, 1.29261", \
+            "0.26986, 0.297226, 0.343721, 0.412242, 0.542814, 0.800078, 1.30948", \
+            "0.306111, 0.333506, 0.379955, 0.448381, 0.578823, 0.836086, 1.34566", \
+            "0.3839, 0.411065, 0.457059, 0.524989, 0.654764, 0.911604, 1.42101", \
+            "0.509679, 0.539173, 0.587575, 0.656985, 0.786191, 1.04197, 1.55063", \
             "0.688293, 0.72179, 0.775422, 0.848842, 0.979156, 1.23387, 1.74099" \
           );
         }
@@ -311,10 +311,10 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0758924, 0.101455, 0.149818, 0.233584, 0.410487, 0.772603, 1.49961", \
-            "0.0758988, 0.101471, 0.149843, 0.2336, 0.410495, 0.772601, 1.49962", \
-            "0.0760663, 0.10162, 0.149938, 0.233676, 0.410521, 0.772608, 1.49961", \
-            "0.0769401, 0.102347, 0.150526, 0.233993, 0.410629, 0.772646, 1.49962", \
+            "0.0758924, 0.101455, 0.149818, 0.233584, 0.410488, 0.772603, 1.49961", \
+            "0.0758987, 0.101471, 0.149843, 0.2336, 0.410495, 0.772601, 1.49962", \
+            "0.0760663, 0.10162, 0.149939, 0.233676, 0.410521, 0.772608, 1.49961", \
+            "0.0769404, 0.102348, 0.150526, 0.233993, 0.410629, 0.772646, 1.49962", \
             "0.0792615, 0.104207, 0.152054, 0.235029, 0.411039, 0.772777, 1.49968", \
             "0.0917477, 0.116653, 0.163344, 0.24294, 0.414634, 0.77369, 1.50012", \
             "0.110356, 0.136908, 0.183873, 0.259691, 0.424229, 0.777412, 1.50161" \
@@ -324,12 +324,12 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.382338, 0.413914, 0.46566, 0.536606, 0.655079, 0.859241, 1.23513", \
-            "0.391799, 0.423381, 0.475129, 0.546074, 0.664546, 0.868813, 1.24452", \
-            "0.408664, 0.440256, 0.492007, 0.562954, 0.681424, 0.885773, 1.26172", \
-            "0.446047, 0.477636, 0.529423, 0.600361, 0.718825, 0.92318, 1.29926", \
-            "0.528202, 0.559814, 0.61159, 0.682529, 0.800963, 1.00531, 1.38142", \
-            "0.696394, 0.727749, 0.779177, 0.849785, 0.967933, 1.1721, 1.54811", \
+            "0.38233, 0.413906, 0.465652, 0.536597, 0.655071, 0.859215, 1.23511", \
+            "0.391793, 0.423374, 0.475123, 0.546067, 0.664539, 0.868805, 1.24451", \
+            "0.408664, 0.440251, 0.492002, 0.562949, 0.681419, 0.885767, 1.26171", \
+            "0.446044, 0.477633, 0.52942, 0.600358, 0.718822, 0.923176, 1.29925", \
+            "0.528201, 0.559813, 0.611589, 0.682528, 0.800962, 1.00531, 1.38142", \
+            "0.696393, 0.727749, 0.779177, 0.849785, 0.967933, 1.1721, 1.54811", \
             "0.947116, 0.978711, 1.02997, 1.1002, 1.21783, 1.42137, 1.7969" \
           );
         }
@@ -337,11 +337,11 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0953369, 0.120212, 0.162477, 0.224697, 0.340449, 0.569143, 1.04238", \
-            "0.0953185, 0.120212, 0.162476, 0.224681, 0.340444, 0.569146, 1.0424", \
-            "0.0954441, 0.12025, 0.162524, 0.224712, 0.340459, 0.569143, 1.04238", \
-            "0.0958387, 0.120612, 0.162712, 0.224885, 0.340531, 0.569166, 1.04238", \
-            "0.0958537, 0.120609, 0.162655, 0.224757, 0.340473, 0.569141, 1.04235", \
+            "0.0953368, 0.120212, 0.162477, 0.224697, 0.340449, 0.569143, 1.04238", \
+            "0.0953187, 0.120211, 0.162476, 0.224681, 0.340444, 0.569147, 1.0424", \
+            "0.0954441, 0.12025, 0.162524, 0.224712, 0.340459, 0.569144, 1.04238", \
+            "0.0958388, 0.120612, 0.162712, 0.224885, 0.340531, 0.569166, 1.04238", \
+            "0.0958536, 0.120609, 0.162655, 0.224757, 0.340473, 0.569141, 1.04235", \
             "0.095813, 0.120475, 0.162949, 0.225277, 0.341033, 0.569486, 1.04249", \
             "0.101688, 0.125753, 0.166855, 0.228031, 0.34273, 0.570388, 1.04286" \
           );
@@ -353,26 +353,26 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.23565, 0.234658, 0.233845, 0.233615, 0.233799, 0.234074, 0.232783", \
-            "0.236183, 0.235186, 0.234364, 0.234125, 0.234304, 0.234635, 0.233367", \
-            "0.238146, 0.237141, 0.236296, 0.236027, 0.236188, 0.236541, 0.235352", \
-            "0.245569, 0.244522, 0.243586, 0.243205, 0.243279, 0.243631, 0.242565", \
-            "0.27142, 0.270044, 0.26857, 0.267597, 0.267095, 0.267096, 0.266022", \
-            "0.345608, 0.343608, 0.341091, 0.338896, 0.337014, 0.335837, 0.334299", \
-            "0.478252, 0.475174, 0.471278, 0.467615, 0.46382, 0.460543, 0.45778" \
+            "0.235568, 0.234573, 0.233753, 0.233511, 0.233671, 0.233894, 0.232514", \
+            "0.236102, 0.235101, 0.234272, 0.234021, 0.234176, 0.234462, 0.233097", \
+            "0.238146, 0.237056, 0.236204, 0.235924, 0.236061, 0.236368, 0.235082", \
+            "0.245486, 0.244436, 0.243493, 0.2431, 0.243151, 0.243456, 0.242294", \
+            "0.271327, 0.269947, 0.268467, 0.267481, 0.266956, 0.26691, 0.265741", \
+            "0.34549, 0.343486, 0.340963, 0.338756, 0.33685, 0.335626, 0.333995", \
+            "0.478082, 0.475001, 0.471098, 0.467423, 0.463605, 0.460281, 0.457424" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.240044, 0.238149, 0.235749, 0.233647, 0.231749, 0.230269, 0.229356", \
-            "0.240545, 0.238649, 0.236249, 0.234147, 0.232249, 0.230826, 0.229926", \
-            "0.242601, 0.240704, 0.238305, 0.236202, 0.234302, 0.232895, 0.232011", \
-            "0.250372, 0.248478, 0.246084, 0.243982, 0.242076, 0.240672, 0.239817", \
-            "0.27559, 0.273716, 0.271349, 0.269264, 0.267367, 0.265985, 0.265174", \
-            "0.3494, 0.347391, 0.344782, 0.342397, 0.340152, 0.338481, 0.337503", \
-            "0.478632, 0.476122, 0.472839, 0.469708, 0.466584, 0.46409, 0.46252" \
+            "0.239983, 0.238084, 0.235679, 0.233566, 0.231646, 0.230114, 0.229111", \
+            "0.240484, 0.238585, 0.236179, 0.234067, 0.232146, 0.230678, 0.229681", \
+            "0.242601, 0.240639, 0.238234, 0.236121, 0.234198, 0.232746, 0.231766", \
+            "0.250308, 0.24841, 0.246011, 0.243899, 0.241971, 0.24052, 0.239568", \
+            "0.275517, 0.27364, 0.271268, 0.269172, 0.267252, 0.265822, 0.264916", \
+            "0.349308, 0.347296, 0.344681, 0.342285, 0.340016, 0.338296, 0.337223", \
+            "0.4785, 0.475987, 0.472697, 0.469555, 0.466405, 0.463859, 0.462193" \
           );
         }
       }
@@ -488,7 +488,7 @@ library (vigillatch_ss) {
       when : "D&Q&!WE";
     }
     leakage_power () {
-      value : 608.323;
+      value : 608.324;
       when : "!D&!Q&WE";
     }
     leakage_power () {
@@ -508,18 +508,18 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.561791, 0.53751, 0.680446", \
-            "0.610564, 0.587188, 0.726433", \
-            "0.8641, 0.839664, 0.94668" \
+            "0.562366, 0.53751, 0.681383", \
+            "0.612734, 0.587188, 0.727444", \
+            "0.865037, 0.840675, 0.948267" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.635436, 0.580909, 0.435886", \
-            "0.691575, 0.637721, 0.488852", \
-            "1.05431, 0.999905, 0.823739" \
+            "0.636012, 0.580909, 0.435886", \
+            "0.693745, 0.637721, 0.488852", \
+            "1.05619, 1.00243, 0.824532" \
           );
         }
       }
@@ -530,9 +530,9 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.219042, -0.257746, -0.398496", \
-            "-0.269799, -0.307713, -0.443005", \
-            "-0.480238, -0.504444, -0.645641" \
+            "-0.219042, -0.257746, -0.397577", \
+            "-0.269799, -0.307713, -0.441518", \
+            "-0.480238, -0.502958, -0.645641" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -540,8 +540,8 @@ library (vigillatch_ss) {
           index_2 ("0.02, 0.2, 1.6");
           values ( \
             "-0.244984, -0.232223, -0.151431", \
-            "-0.302412, -0.288925, -0.203191", \
-            "-0.634539, -0.610478, -0.490148" \
+            "-0.301703, -0.288925, -0.202695", \
+            "-0.634539, -0.609982, -0.490148" \
           );
         }
       }
@@ -558,7 +558,7 @@ library (vigillatch_ss) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.607323, 0.604876, 0.776738");
+          values ("0.607832, 0.604876, 0.776738");
         }
       }
     }
@@ -574,51 +574,51 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.255328, 0.285361, 0.337038, 0.412324, 0.550035, 0.817118, 1.3388", \
-            "0.263202, 0.29323, 0.344901, 0.420188, 0.55791, 0.825098, 1.34651", \
-            "0.276788, 0.306822, 0.358479, 0.433745, 0.571473, 0.838734, 1.36018", \
-            "0.303452, 0.333474, 0.385042, 0.460188, 0.597862, 0.865176, 1.3867", \
-            "0.353603, 0.383588, 0.434812, 0.50952, 0.646757, 0.91377, 1.43495", \
-            "0.417056, 0.448782, 0.502129, 0.578814, 0.71786, 0.984819, 1.50566", \
-            "0.480346, 0.515315, 0.572881, 0.653519, 0.795603, 1.06581, 1.58926" \
+            "0.255427, 0.28546, 0.337138, 0.412425, 0.550137, 0.817242, 1.33892", \
+            "0.263292, 0.29332, 0.344991, 0.420279, 0.558002, 0.825194, 1.34662", \
+            "0.276788, 0.3069, 0.358557, 0.433824, 0.571552, 0.838816, 1.36028", \
+            "0.30351, 0.333532, 0.3851, 0.460247, 0.597921, 0.865238, 1.38677", \
+            "0.35364, 0.383624, 0.434848, 0.509557, 0.646795, 0.913809, 1.43499", \
+            "0.417076, 0.448802, 0.502148, 0.578833, 0.717879, 0.984839, 1.50569", \
+            "0.480351, 0.51532, 0.572886, 0.653524, 0.795608, 1.06581, 1.58926" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0840537, 0.112436, 0.165219, 0.251167, 0.428744, 0.794799, 1.52024", \
-            "0.0840674, 0.11245, 0.165227, 0.251176, 0.42875, 0.794791, 1.52023", \
-            "0.0842231, 0.112567, 0.165299, 0.25122, 0.428775, 0.794784, 1.52018", \
-            "0.0847713, 0.113054, 0.165569, 0.251435, 0.428912, 0.79476, 1.52004", \
-            "0.0881617, 0.115782, 0.167619, 0.252823, 0.429654, 0.794905, 1.51988", \
-            "0.0984748, 0.126159, 0.177999, 0.262349, 0.436173, 0.797586, 1.52032", \
-            "0.115009, 0.143902, 0.196209, 0.279171, 0.450187, 0.808615, 1.52679" \
+            "0.0840549, 0.112434, 0.165221, 0.251168, 0.428743, 0.794798, 1.52025", \
+            "0.0840656, 0.112449, 0.165227, 0.251176, 0.428749, 0.794791, 1.52023", \
+            "0.0842231, 0.112566, 0.165301, 0.251218, 0.428775, 0.794785, 1.52018", \
+            "0.084766, 0.113054, 0.165569, 0.251433, 0.428911, 0.79476, 1.52004", \
+            "0.0881567, 0.115782, 0.167619, 0.252821, 0.429653, 0.794905, 1.51988", \
+            "0.0984732, 0.126159, 0.177998, 0.262348, 0.436172, 0.797586, 1.52032", \
+            "0.115008, 0.143901, 0.196208, 0.27917, 0.450187, 0.808615, 1.52679" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.29302, 0.324316, 0.375661, 0.446357, 0.566374, 0.781405, 1.18029", \
-            "0.301635, 0.332941, 0.384291, 0.454989, 0.575006, 0.790139, 1.18877", \
-            "0.316917, 0.348249, 0.399615, 0.470317, 0.590335, 0.805481, 1.20394", \
-            "0.345294, 0.376686, 0.428143, 0.498874, 0.61891, 0.834085, 1.23271", \
-            "0.396634, 0.427802, 0.478971, 0.549513, 0.66943, 0.884621, 1.28308", \
-            "0.46282, 0.493126, 0.54309, 0.612466, 0.731023, 0.945505, 1.34343", \
-            "0.510564, 0.541022, 0.591223, 0.660948, 0.780003, 0.99404, 1.3902" \
+            "0.293036, 0.324332, 0.375677, 0.446373, 0.566392, 0.781447, 1.1803", \
+            "0.301648, 0.332954, 0.384304, 0.455002, 0.575021, 0.790157, 1.18879", \
+            "0.316917, 0.348258, 0.399624, 0.470326, 0.590345, 0.805495, 1.20396", \
+            "0.345298, 0.37669, 0.428148, 0.498879, 0.618916, 0.834094, 1.23272", \
+            "0.396635, 0.427804, 0.478973, 0.549515, 0.669432, 0.884625, 1.28308", \
+            "0.46282, 0.493127, 0.54309, 0.612466, 0.731024, 0.945506, 1.34343", \
+            "0.510564, 0.541022, 0.591223, 0.660948, 0.780003, 0.994041, 1.39021" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0925794, 0.117096, 0.159138, 0.222844, 0.346666, 0.598059, 1.07549", \
-            "0.0925717, 0.117082, 0.159125, 0.222835, 0.346661, 0.598055, 1.07548", \
-            "0.0926371, 0.11716, 0.159149, 0.222858, 0.346677, 0.598034, 1.07546", \
+            "0.0925801, 0.117096, 0.159138, 0.222844, 0.346665, 0.598057, 1.07548", \
+            "0.0925721, 0.117082, 0.159125, 0.222835, 0.346661, 0.598054, 1.07548", \
+            "0.0926372, 0.11716, 0.15915, 0.222858, 0.346677, 0.598034, 1.07546", \
             "0.0930596, 0.117286, 0.159345, 0.222978, 0.346724, 0.598015, 1.07538", \
-            "0.091379, 0.1163, 0.15868, 0.222528, 0.34649, 0.597777, 1.07513", \
-            "0.0925113, 0.116141, 0.157596, 0.220954, 0.345046, 0.596713, 1.07457", \
+            "0.091379, 0.116301, 0.15868, 0.222528, 0.34649, 0.597776, 1.07513", \
+            "0.0925113, 0.116141, 0.157596, 0.220954, 0.345046, 0.596713, 1.07456", \
             "0.0934209, 0.117467, 0.159218, 0.222791, 0.346156, 0.595668, 1.07219" \
           );
         }
@@ -629,26 +629,26 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.436735, 0.435782, 0.434933, 0.434566, 0.433937, 0.433267, 0.430865", \
-            "0.435597, 0.434618, 0.433742, 0.433362, 0.432734, 0.432332, 0.429906", \
-            "0.43569, 0.434676, 0.433756, 0.433343, 0.432705, 0.43232, 0.430133", \
-            "0.438428, 0.437329, 0.436288, 0.43576, 0.435046, 0.434703, 0.432874", \
-            "0.452507, 0.451008, 0.44941, 0.448318, 0.447076, 0.446461, 0.444771", \
-            "0.495891, 0.493651, 0.491059, 0.488925, 0.4866, 0.485151, 0.483379", \
-            "0.596193, 0.593036, 0.589121, 0.585556, 0.58149, 0.578356, 0.575965" \
+            "0.437093, 0.436155, 0.435336, 0.435019, 0.434491, 0.434198, 0.432247", \
+            "0.435952, 0.434988, 0.434142, 0.433812, 0.433284, 0.433057, 0.431103", \
+            "0.43569, 0.435043, 0.434152, 0.43379, 0.433251, 0.433055, 0.431241", \
+            "0.438782, 0.437699, 0.436687, 0.436209, 0.435593, 0.435448, 0.433998", \
+            "0.45288, 0.451397, 0.449828, 0.448785, 0.447641, 0.44722, 0.445917", \
+            "0.496349, 0.494124, 0.491561, 0.489475, 0.487248, 0.485993, 0.484606", \
+            "0.596855, 0.593713, 0.589827, 0.58631, 0.582342, 0.579401, 0.577395" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.512379, 0.511134, 0.509242, 0.507151, 0.505018, 0.503381, 0.502771", \
-            "0.511244, 0.509992, 0.508092, 0.505995, 0.503859, 0.502441, 0.501572", \
-            "0.512496, 0.511238, 0.509326, 0.507219, 0.505076, 0.503598, 0.502573", \
-            "0.51782, 0.516564, 0.514654, 0.512546, 0.51041, 0.508963, 0.508226", \
-            "0.530622, 0.529315, 0.527335, 0.525183, 0.523032, 0.521627, 0.520996", \
-            "0.562373, 0.560759, 0.558385, 0.555874, 0.553396, 0.551775, 0.551057", \
-            "0.630188, 0.628475, 0.625936, 0.623244, 0.620551, 0.618747, 0.617936" \
+            "0.512515, 0.511276, 0.509397, 0.507331, 0.505254, 0.503883, 0.503242", \
+            "0.511379, 0.510134, 0.508246, 0.506174, 0.504094, 0.502752, 0.502019", \
+            "0.512496, 0.511377, 0.509479, 0.507396, 0.505309, 0.503916, 0.50302", \
+            "0.517954, 0.516705, 0.514808, 0.512725, 0.510645, 0.50929, 0.508676", \
+            "0.53077, 0.52947, 0.527503, 0.525376, 0.523283, 0.52197, 0.521459", \
+            "0.562557, 0.56095, 0.55859, 0.556105, 0.553689, 0.55216, 0.551557", \
+            "0.630453, 0.628746, 0.626223, 0.623561, 0.620936, 0.619227, 0.618519" \
           );
         }
       }
@@ -689,9 +689,9 @@ library (vigillatch_ss) {
             "0.318766, 0.350136, 0.401597, 0.472379, 0.592436, 0.807425, 1.20619", \
             "0.327686, 0.359052, 0.410512, 0.481294, 0.601354, 0.816379, 1.21478", \
             "0.343708, 0.375063, 0.426514, 0.49729, 0.617354, 0.832465, 1.23103", \
-            "0.376243, 0.407586, 0.458987, 0.529742, 0.6498, 0.864952, 1.26362", \
-            "0.439216, 0.470296, 0.521392, 0.591918, 0.711847, 0.926953, 1.32545", \
-            "0.54178, 0.573925, 0.626344, 0.698062, 0.818849, 1.03412, 1.4327", \
+            "0.376244, 0.407586, 0.458987, 0.529742, 0.6498, 0.864952, 1.26362", \
+            "0.439217, 0.470296, 0.521392, 0.591918, 0.711847, 0.926953, 1.32545", \
+            "0.54178, 0.573925, 0.626344, 0.698062, 0.818849, 1.03412, 1.43271", \
             "0.701456, 0.735574, 0.790662, 0.865092, 0.989241, 1.20768, 1.609" \
           );
         }
@@ -715,11 +715,11 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.440034, 0.439052, 0.438158, 0.437744, 0.437126, 0.43678, 0.434755", \
-            "0.439748, 0.438746, 0.437829, 0.437401, 0.436778, 0.436513, 0.434585", \
+            "0.440034, 0.439052, 0.438158, 0.437744, 0.437125, 0.43678, 0.434754", \
+            "0.439748, 0.438745, 0.437828, 0.437401, 0.436778, 0.436513, 0.434584", \
             "0.44036, 0.439324, 0.438367, 0.437907, 0.437267, 0.437061, 0.435326", \
-            "0.442374, 0.441269, 0.440215, 0.43966, 0.438948, 0.43877, 0.437245", \
-            "0.450622, 0.449264, 0.447843, 0.446903, 0.445825, 0.445469, 0.444187", \
+            "0.442374, 0.441269, 0.440214, 0.43966, 0.438948, 0.43877, 0.437245", \
+            "0.450621, 0.449264, 0.447843, 0.446902, 0.445825, 0.445469, 0.444187", \
             "0.477493, 0.47562, 0.473468, 0.471741, 0.46986, 0.468899, 0.467679", \
             "0.540038, 0.537479, 0.534296, 0.531412, 0.528124, 0.525827, 0.524267" \
           );
@@ -728,12 +728,12 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.57095, 0.569786, 0.568012, 0.566018, 0.563967, 0.562564, 0.561643", \
+            "0.570949, 0.569786, 0.568012, 0.566018, 0.563967, 0.562563, 0.561643", \
             "0.570505, 0.569329, 0.567541, 0.565539, 0.563487, 0.562044, 0.561176", \
-            "0.570813, 0.56961, 0.567789, 0.565765, 0.563706, 0.562293, 0.561445", \
-            "0.572352, 0.571082, 0.569162, 0.567065, 0.564969, 0.563577, 0.56287", \
-            "0.579687, 0.578196, 0.575945, 0.573535, 0.571172, 0.569629, 0.568934", \
-            "0.606024, 0.604172, 0.601299, 0.598198, 0.595082, 0.592917, 0.591816", \
+            "0.570813, 0.56961, 0.567788, 0.565765, 0.563706, 0.562293, 0.561444", \
+            "0.572352, 0.571081, 0.569162, 0.567065, 0.564969, 0.563577, 0.56287", \
+            "0.579687, 0.578196, 0.575945, 0.573535, 0.571172, 0.569628, 0.568934", \
+            "0.606024, 0.604172, 0.601298, 0.598198, 0.595082, 0.592917, 0.591816", \
             "0.668398, 0.666089, 0.662378, 0.658148, 0.653653, 0.650193, 0.64815" \
           );
         }

@@ -224,7 +224,7 @@ library (vigillatch_tt) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.154725, 0.278975, 0.676406");
+          values ("0.154725, 0.278975, 0.67731");
         }
       }
     }
@@ -241,9 +241,9 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.155012, 0.224318, 0.5755", \
-            "0.211299, 0.282249, 0.663752", \
-            "0.502414, 0.607642, 1.42417" \
+            "0.155012, 0.224318, 0.576437", \
+            "0.211299, 0.282249, 0.664763", \
+            "0.503351, 0.608148, 1.42734" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -251,8 +251,8 @@ library (vigillatch_tt) {
           index_2 ("0.02, 0.2, 1.6");
           values ( \
             "0.138327, 0.205512, 0.523965", \
-            "0.193216, 0.26221, 0.612697", \
-            "0.462122, 0.570236, 1.40117" \
+            "0.193216, 0.26221, 0.614214", \
+            "0.462122, 0.571752, 1.40196" \
           );
         }
       }
@@ -265,16 +265,16 @@ library (vigillatch_tt) {
           values ( \
             "-0.135575, -0.200318, -0.531672", \
             "-0.193938, -0.258181, -0.619892", \
-            "-0.487586, -0.590163, -1.38501" \
+            "-0.487586, -0.590163, -1.38268" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.131063, -0.196773, -0.50871", \
+            "-0.131063, -0.196773, -0.507792", \
             "-0.184721, -0.252203, -0.596109", \
-            "-0.448092, -0.554488, -1.36868" \
+            "-0.447174, -0.554488, -1.36402" \
           );
         }
       }
@@ -298,9 +298,9 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.175569, 0.193096, 0.222562, 0.266066, 0.349516, 0.514326, 0.841067", \
-            "0.18388, 0.201406, 0.230868, 0.274361, 0.357798, 0.522665, 0.849336", \
-            "0.199273, 0.216807, 0.246279, 0.289735, 0.373123, 0.538044, 0.864929", \
+            "0.175568, 0.193095, 0.222561, 0.266066, 0.349515, 0.514312, 0.841066", \
+            "0.18388, 0.201405, 0.230867, 0.274361, 0.357798, 0.522665, 0.849335", \
+            "0.199273, 0.216807, 0.246279, 0.289735, 0.373122, 0.538043, 0.864928", \
             "0.234046, 0.251551, 0.280971, 0.324245, 0.407314, 0.572042, 0.898909", \
             "0.299454, 0.317524, 0.347435, 0.390707, 0.472916, 0.636798, 0.963117", \
             "0.388819, 0.40889, 0.441249, 0.486436, 0.56852, 0.731488, 1.05666", \
@@ -311,8 +311,8 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0500145, 0.0658572, 0.0960584, 0.148822, 0.261294, 0.491779, 0.954597", \
-            "0.0500241, 0.0658726, 0.0960784, 0.148839, 0.261301, 0.49178, 0.954602", \
+            "0.0500145, 0.0658572, 0.0960584, 0.148822, 0.261294, 0.49178, 0.954597", \
+            "0.050024, 0.0658726, 0.0960784, 0.148839, 0.261301, 0.49178, 0.954602", \
             "0.0502649, 0.0661259, 0.0962702, 0.148952, 0.261344, 0.491783, 0.954602", \
             "0.0514885, 0.0671002, 0.0971511, 0.149553, 0.261536, 0.491852, 0.954621", \
             "0.0568313, 0.0720483, 0.101416, 0.15235, 0.26261, 0.492139, 0.954755", \
@@ -324,11 +324,11 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.249565, 0.269774, 0.303483, 0.350634, 0.430637, 0.570661, 0.832112", \
-            "0.258008, 0.278218, 0.31193, 0.359082, 0.439083, 0.579169, 0.840566", \
-            "0.273869, 0.294102, 0.327821, 0.374973, 0.45497, 0.595114, 0.856702", \
-            "0.309986, 0.330348, 0.364097, 0.411246, 0.491236, 0.631376, 0.893016", \
-            "0.38821, 0.408338, 0.44185, 0.488845, 0.568651, 0.708677, 0.970285", \
+            "0.249565, 0.269773, 0.303482, 0.350634, 0.430636, 0.570647, 0.83211", \
+            "0.258007, 0.278218, 0.31193, 0.359082, 0.439083, 0.579168, 0.840564", \
+            "0.273869, 0.294102, 0.327821, 0.374973, 0.45497, 0.595114, 0.856701", \
+            "0.309986, 0.330348, 0.364097, 0.411246, 0.491236, 0.631376, 0.893015", \
+            "0.38821, 0.408338, 0.44185, 0.488845, 0.568651, 0.708676, 0.970285", \
             "0.520709, 0.541638, 0.575733, 0.622764, 0.702398, 0.842149, 1.10336", \
             "0.683207, 0.70394, 0.737713, 0.784455, 0.863784, 1.0031, 1.26375" \
           );
@@ -337,7 +337,7 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0607566, 0.0771687, 0.10561, 0.147948, 0.227042, 0.384259, 0.710892", \
+            "0.0607566, 0.0771687, 0.10561, 0.147948, 0.227042, 0.384269, 0.710892", \
             "0.0607498, 0.0771556, 0.105597, 0.147939, 0.227036, 0.384262, 0.710904", \
             "0.060926, 0.0772724, 0.105673, 0.147977, 0.227055, 0.384261, 0.710878", \
             "0.0615827, 0.0776639, 0.105898, 0.148133, 0.227163, 0.384259, 0.710885", \
@@ -353,26 +353,26 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.290447, 0.288794, 0.287137, 0.286188, 0.285806, 0.285911, 0.28614", \
-            "0.292199, 0.290539, 0.288868, 0.287896, 0.287494, 0.287611, 0.288067", \
-            "0.298058, 0.296385, 0.294673, 0.293631, 0.293161, 0.293266, 0.293774", \
-            "0.318959, 0.317157, 0.315158, 0.313729, 0.312839, 0.31267, 0.313104", \
-            "0.384933, 0.382308, 0.379285, 0.376547, 0.374073, 0.372504, 0.371976", \
-            "0.531434, 0.527932, 0.523389, 0.518948, 0.514168, 0.510042, 0.507425", \
-            "0.751686, 0.746593, 0.740066, 0.733552, 0.725919, 0.717957, 0.711363" \
+            "0.290434, 0.28878, 0.287122, 0.286171, 0.285785, 0.285812, 0.286095", \
+            "0.292185, 0.290525, 0.288853, 0.287879, 0.287472, 0.287583, 0.288023", \
+            "0.298058, 0.296371, 0.294657, 0.293614, 0.29314, 0.293237, 0.293729", \
+            "0.318945, 0.317142, 0.315142, 0.313711, 0.312818, 0.312641, 0.313059", \
+            "0.384917, 0.382291, 0.379267, 0.376528, 0.374049, 0.372473, 0.371928", \
+            "0.531413, 0.527911, 0.523367, 0.518924, 0.51414, 0.510006, 0.507373", \
+            "0.751657, 0.746564, 0.740036, 0.733519, 0.725883, 0.717913, 0.711303" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.293402, 0.290863, 0.287488, 0.284442, 0.281575, 0.279317, 0.277685", \
-            "0.295197, 0.29266, 0.289291, 0.286248, 0.283383, 0.281157, 0.279706", \
-            "0.301396, 0.298864, 0.295505, 0.292467, 0.289599, 0.287375, 0.285962", \
-            "0.322251, 0.319738, 0.316411, 0.313394, 0.310533, 0.308323, 0.306962", \
-            "0.38609, 0.383551, 0.380158, 0.377019, 0.373986, 0.371638, 0.370182", \
-            "0.533347, 0.530059, 0.525679, 0.521387, 0.516997, 0.513307, 0.510829", \
-            "0.735549, 0.731858, 0.726867, 0.721901, 0.716634, 0.712062, 0.708899" \
+            "0.293394, 0.290855, 0.287479, 0.284431, 0.281561, 0.279226, 0.277631", \
+            "0.295189, 0.292652, 0.289282, 0.286237, 0.283368, 0.281132, 0.279652", \
+            "0.301396, 0.298856, 0.295495, 0.292456, 0.289585, 0.287349, 0.285908", \
+            "0.322242, 0.319729, 0.316401, 0.313382, 0.310518, 0.308297, 0.306907", \
+            "0.38608, 0.383541, 0.380147, 0.377006, 0.37397, 0.371609, 0.370125", \
+            "0.533334, 0.530045, 0.525665, 0.521372, 0.516978, 0.513274, 0.510767", \
+            "0.735531, 0.73184, 0.726847, 0.721881, 0.716609, 0.712021, 0.708827" \
           );
         }
       }
@@ -470,21 +470,21 @@ library (vigillatch_tt) {
   }
   cell (vl_welatch_1) {
     area : 108.864;
-    cell_leakage_power : 4.31806;
+    cell_leakage_power : 4.31804;
     leakage_power () {
-      value : 3.62036;
+      value : 3.62038;
       when : "!D&!Q&!WE";
     }
     leakage_power () {
-      value : 4.38756;
+      value : 4.38751;
       when : "!D&Q&!WE";
     }
     leakage_power () {
-      value : 5.03178;
+      value : 5.03172;
       when : "D&!Q&!WE";
     }
     leakage_power () {
-      value : 4.30253;
+      value : 4.30248;
       when : "D&Q&!WE";
     }
     leakage_power () {
@@ -492,7 +492,7 @@ library (vigillatch_tt) {
       when : "!D&!Q&WE";
     }
     leakage_power () {
-      value : 4.62396;
+      value : 4.62399;
       when : "D&Q&WE";
     }
     pin (D) {
@@ -508,9 +508,9 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.367319, 0.347281, 0.431201", \
-            "0.409485, 0.389413, 0.470148", \
-            "0.577375, 0.554566, 0.6191" \
+            "0.367895, 0.348004, 0.432138", \
+            "0.410208, 0.390285, 0.470654", \
+            "0.578312, 0.555577, 0.619893" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -518,8 +518,8 @@ library (vigillatch_tt) {
           index_2 ("0.02, 0.2, 1.6");
           values ( \
             "0.402416, 0.352344, 0.203507", \
-            "0.461563, 0.411195, 0.257336", \
-            "0.835053, 0.784565, 0.605616" \
+            "0.462286, 0.411195, 0.257336", \
+            "0.835053, 0.786082, 0.605616" \
           );
         }
       }
@@ -541,7 +541,7 @@ library (vigillatch_tt) {
           values ( \
             "-0.153058, -0.1436, -0.0246836", \
             "-0.21308, -0.202671, -0.0773378", \
-            "-0.53902, -0.518813, -0.372751" \
+            "-0.53902, -0.518813, -0.371973" \
           );
         }
       }
@@ -558,7 +558,7 @@ library (vigillatch_tt) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.38637, 0.378191, 0.410663");
+          values ("0.386879, 0.378848, 0.411567");
         }
       }
     }
@@ -574,52 +574,52 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.172974, 0.192045, 0.22498, 0.273246, 0.361735, 0.533556, 0.868754", \
-            "0.179822, 0.19889, 0.231816, 0.280071, 0.368564, 0.540417, 0.87528", \
-            "0.191354, 0.210439, 0.243345, 0.29156, 0.380034, 0.551943, 0.886944", \
-            "0.214174, 0.233069, 0.265688, 0.313575, 0.40176, 0.573489, 0.908361", \
-            "0.245928, 0.265607, 0.29901, 0.347628, 0.436, 0.607258, 0.941756", \
-            "0.275533, 0.296787, 0.331953, 0.381934, 0.471563, 0.644091, 0.978895", \
-            "0.279726, 0.303894, 0.342855, 0.396782, 0.490457, 0.666625, 1.00443" \
+            "0.172984, 0.192055, 0.22499, 0.273256, 0.361745, 0.533575, 0.86877", \
+            "0.179831, 0.198899, 0.231824, 0.28008, 0.368573, 0.540426, 0.875325", \
+            "0.191354, 0.210446, 0.243352, 0.291567, 0.380041, 0.55195, 0.886946", \
+            "0.214179, 0.233073, 0.265693, 0.31358, 0.401765, 0.573494, 0.908368", \
+            "0.245887, 0.265591, 0.299009, 0.347632, 0.436004, 0.607262, 0.94176", \
+            "0.275527, 0.296804, 0.331943, 0.38194, 0.471575, 0.644095, 0.978896", \
+            "0.279747, 0.303889, 0.342867, 0.396778, 0.490451, 0.666629, 1.00444" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0546374, 0.0726367, 0.106315, 0.161136, 0.27432, 0.507351, 0.968773", \
-            "0.0546437, 0.0726263, 0.106314, 0.161141, 0.274329, 0.507344, 0.968746", \
-            "0.0548493, 0.0728011, 0.106409, 0.161207, 0.274375, 0.507322, 0.968681", \
-            "0.0558817, 0.0734768, 0.106966, 0.161682, 0.274603, 0.507354, 0.968563", \
-            "0.0613821, 0.0788915, 0.112121, 0.165979, 0.277143, 0.508067, 0.968707", \
-            "0.0705883, 0.0881539, 0.120811, 0.173893, 0.283975, 0.513105, 0.971092", \
-            "0.0844174, 0.10352, 0.137471, 0.190776, 0.299754, 0.526126, 0.980261" \
+            "0.0546376, 0.0726364, 0.106315, 0.161136, 0.27432, 0.50735, 0.968772", \
+            "0.0546437, 0.072626, 0.106315, 0.161141, 0.274329, 0.507344, 0.968747", \
+            "0.0548493, 0.0728012, 0.106409, 0.161208, 0.274375, 0.507322, 0.968681", \
+            "0.0558813, 0.0734767, 0.106965, 0.161682, 0.274602, 0.507354, 0.968563", \
+            "0.0616179, 0.0791363, 0.112115, 0.165971, 0.277111, 0.508066, 0.968707", \
+            "0.0701745, 0.0879335, 0.120884, 0.173897, 0.284001, 0.513101, 0.971092", \
+            "0.08442, 0.103496, 0.137459, 0.190634, 0.29972, 0.52615, 0.98026" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.18611, 0.206597, 0.240727, 0.288278, 0.369797, 0.516942, 0.791194", \
-            "0.193688, 0.214187, 0.248331, 0.295885, 0.377405, 0.524605, 0.798473", \
-            "0.206513, 0.227059, 0.261233, 0.308803, 0.390333, 0.537483, 0.811378", \
-            "0.229284, 0.249812, 0.284017, 0.331597, 0.413124, 0.56029, 0.834245", \
-            "0.268088, 0.28832, 0.321721, 0.368424, 0.449335, 0.596144, 0.86976", \
-            "0.291978, 0.31208, 0.345363, 0.392101, 0.47271, 0.618728, 0.891502", \
-            "0.292798, 0.312999, 0.346491, 0.393447, 0.47444, 0.621057, 0.89405" \
+            "0.186111, 0.206598, 0.240728, 0.288279, 0.369798, 0.516951, 0.791154", \
+            "0.193688, 0.214188, 0.248332, 0.295885, 0.377406, 0.524607, 0.798472", \
+            "0.206513, 0.227059, 0.261234, 0.308803, 0.390333, 0.537482, 0.811376", \
+            "0.229284, 0.249812, 0.284018, 0.331597, 0.413125, 0.56029, 0.834249", \
+            "0.268091, 0.288322, 0.321754, 0.368423, 0.449334, 0.596144, 0.86976", \
+            "0.291937, 0.31204, 0.345367, 0.392091, 0.472709, 0.618726, 0.891503", \
+            "0.292786, 0.313001, 0.346474, 0.393445, 0.474438, 0.621054, 0.894052" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.059577, 0.0761172, 0.1046, 0.147806, 0.231438, 0.401181, 0.728996", \
-            "0.0595617, 0.0760941, 0.104592, 0.147796, 0.231429, 0.401163, 0.728977", \
-            "0.0596474, 0.076129, 0.104611, 0.147791, 0.23142, 0.401123, 0.728937", \
-            "0.0593187, 0.0761042, 0.104539, 0.147699, 0.231349, 0.401036, 0.728816", \
-            "0.0612319, 0.0770804, 0.104498, 0.147402, 0.231177, 0.400969, 0.728704", \
-            "0.0620259, 0.0778901, 0.105548, 0.148104, 0.23111, 0.399735, 0.727599", \
-            "0.0631868, 0.0791213, 0.106768, 0.149371, 0.232689, 0.401296, 0.727567" \
+            "0.0595771, 0.0761173, 0.104601, 0.147806, 0.231438, 0.401175, 0.728995", \
+            "0.0595617, 0.0760942, 0.104592, 0.147796, 0.231428, 0.401163, 0.728976", \
+            "0.0596474, 0.076129, 0.104611, 0.147791, 0.23142, 0.401123, 0.72894", \
+            "0.0593188, 0.0761042, 0.104539, 0.147699, 0.231349, 0.401036, 0.728823", \
+            "0.0615346, 0.0771474, 0.104591, 0.147321, 0.231178, 0.400969, 0.728704", \
+            "0.0617634, 0.0776474, 0.105439, 0.148165, 0.231026, 0.399726, 0.727598", \
+            "0.0631293, 0.0790783, 0.106863, 0.149535, 0.232654, 0.40129, 0.727583" \
           );
         }
       }
@@ -629,26 +629,26 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.538807, 0.536893, 0.535026, 0.533957, 0.532611, 0.531511, 0.531076", \
-            "0.538568, 0.536643, 0.534762, 0.533677, 0.532326, 0.531677, 0.530643", \
-            "0.5413, 0.539362, 0.537451, 0.536311, 0.534916, 0.534352, 0.533964", \
-            "0.553899, 0.55177, 0.549513, 0.547931, 0.546077, 0.545284, 0.545128", \
-            "0.597338, 0.59454, 0.591198, 0.588584, 0.58554, 0.583758, 0.583185", \
-            "0.700625, 0.696774, 0.692154, 0.687943, 0.682938, 0.679196, 0.677228", \
-            "0.913526, 0.908259, 0.901496, 0.894988, 0.886992, 0.879923, 0.875075" \
+            "0.53893, 0.537021, 0.535165, 0.534113, 0.532803, 0.531775, 0.531784", \
+            "0.538691, 0.536771, 0.534901, 0.533834, 0.532519, 0.531912, 0.531235", \
+            "0.5413, 0.53949, 0.537589, 0.536467, 0.535109, 0.534605, 0.53448", \
+            "0.554025, 0.551901, 0.549655, 0.54809, 0.546272, 0.545549, 0.545569", \
+            "0.597498, 0.594706, 0.591372, 0.588775, 0.585765, 0.584051, 0.583614", \
+            "0.700804, 0.696959, 0.692351, 0.688156, 0.683183, 0.67951, 0.677677", \
+            "0.913782, 0.908521, 0.901758, 0.895268, 0.887313, 0.880313, 0.8756" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.637747, 0.635619, 0.632599, 0.629565, 0.626513, 0.624131, 0.622537", \
-            "0.637896, 0.635778, 0.632767, 0.629736, 0.626686, 0.624648, 0.622472", \
-            "0.642835, 0.640745, 0.637764, 0.634753, 0.63172, 0.629657, 0.628022", \
-            "0.655186, 0.653166, 0.650272, 0.647328, 0.644366, 0.642412, 0.641237", \
-            "0.690644, 0.688014, 0.68456, 0.681066, 0.677536, 0.675176, 0.673926", \
-            "0.762823, 0.760165, 0.756418, 0.752629, 0.748784, 0.746161, 0.744769", \
-            "0.91156, 0.908782, 0.904819, 0.900776, 0.89662, 0.893667, 0.892043" \
+            "0.637773, 0.635647, 0.632629, 0.6296, 0.626561, 0.624382, 0.623029", \
+            "0.637923, 0.635806, 0.632797, 0.629771, 0.626734, 0.62472, 0.622816", \
+            "0.642835, 0.640772, 0.637795, 0.634788, 0.631768, 0.629735, 0.628177", \
+            "0.655213, 0.653194, 0.650303, 0.647364, 0.644415, 0.642502, 0.641427", \
+            "0.690694, 0.688055, 0.684605, 0.681116, 0.677599, 0.675279, 0.674087", \
+            "0.762855, 0.760196, 0.756458, 0.752685, 0.748854, 0.746275, 0.744939", \
+            "0.911609, 0.90883, 0.904876, 0.900848, 0.896709, 0.893806, 0.892241" \
           );
         }
       }

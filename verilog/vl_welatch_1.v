@@ -13,7 +13,7 @@ module vl_welatch_1 (D, WE, Q);
     if (WE) IQ = D;
   assign Q = IQ;
   specify
-    $width(posedge WE, 0.3782);
+    $width(posedge WE, 0.3788);
     (posedge WE => (Q +: D)) = (0.3136, 0.3316);
     (D => Q) = (0.3341, 0.3627);
     $setuphold(negedge WE, D, 0.4112, -0.2027);

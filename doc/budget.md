@@ -29,9 +29,9 @@ In the main configuration, spec took 375 s and faults 38 s of the 2-core run (12
 | Storage sample of `sg13g2_dlhq_1`, tt, 1.2 V | 2.2 s | 0.80 s alone | 5 runs of one sample (median) |
 | Cut-feedback fault | 200 broken samples, 36 CPU-min | 3 nominal runs, 32 CPU-s (tt 8.1, ss 1.4, ff 22.6) | each broken run alone, from the fault run's own header and netlist |
 | Both faults in `signoff run` | 548 s of wall time on 8 cores for the cut-feedback fault alone | 38 s of wall time on 2 cores, so at most 76 CPU-s | the runs above |
-| Characterisation of `vl_stbit_1`, one corner | 207 s | 55 to 59 s, 57 s on average | `make` and `make views` of commit a4cf372 on 2 workers, tt, ss and ff (`doc/characterisation.md`) |
-| Characterisation of `vl_welatch_1`, one corner | | 77 to 86 s, 81 s on average | the same two runs |
-| Characterisation of `vl_inv_1`, one corner | 6.5 s | 2.3 to 2.7 s | the same two runs |
+| Characterisation of `vl_stbit_1`, one corner | 207 s | 54 to 63 s, 57 s on average | `make views` of commit c8eae0a and `make` and `make views` of commit a4cf372 on 2 workers, tt, ss and ff (`doc/characterisation.md`) |
+| Characterisation of `vl_welatch_1`, one corner | | 73 to 88 s, 81 s on average | the same three runs |
+| Characterisation of `vl_inv_1`, one corner | 6.5 s | 2.3 to 2.7 s | the same three runs |
 | Retention bisection of `vl_stbit_1` | 5 to 35 s | 6.8, 3.2 and 28.1 s (tt, ss, ff) | each run alone |
 | Retention bisection of `sg13g2_dlhq_1`, tt | | 3.5 s | one run alone |
 | Write sample of `vl_stbit_1` or `vl_welatch_1` | not built | 0.29 s in `signoff sim`, 0.27 to 0.34 s alone | the 400 samples of `signoff sim signoff/vigillatch.toml stbit_write` at commit 3690cd6 with two jobs, and 15 runs of one sample alone at ss, ff and sf (median), `doc/write.md` |

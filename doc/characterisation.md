@@ -89,7 +89,7 @@ The cut of at least 10 ps is there for entries near zero. An entry of a few ps l
 
 Every hold of `vl_stbit_1` is negative, from -0.1 to -1.5 ns, and about as large as the setups (0.11 to 1.56 ns). The cell flips only after BL has been applied through the open access devices for that long, so BL may change that long before WL falls without upsetting the stored value. The values are kept negative, and are not clamped to zero, because a hold clamped to zero cannot be shown to disturb the cell 30% short of it.
 
-The setups of `vl_welatch_1` run from 85 ps to 1.06 ns and its holds from -643 ps to +37 ps over the three corners (`make` of commit a4cf372). The falling WE turns on the feedback gate from FB to B, so a write holds only once the new value has passed through both Schmitt-trigger gates to FB. The holds of a falling D with 1.6 ns WE slew come near zero: -23.8 ps at tt with 0.02 ns D slew, -15.4 ps at ff with 0.2 ns D slew and +36.6 ps at ff with 0.02 ns D slew. The first two are checked with the cut of 10 ps.
+The setups of `vl_welatch_1` run from 85 ps to 1.06 ns and its holds from -646 ps to +36 ps over the three corners (`make views` of commit c8eae0a). The falling WE turns on the feedback gate from FB to B, so a write holds only once the new value has passed through both Schmitt-trigger gates to FB. The holds of a falling D with 1.6 ns WE slew come near zero: -24.7 ps at tt with 0.02 ns D slew, -16.4 ps at ff with 0.2 ns D slew and +35.7 ps at ff with 0.02 ns D slew. The first two are checked with the cut of 10 ps. The schematic netlist gave +6.6 ps for the last, which no cut by 30% can check.
 
 ### Least WL pulse
 
@@ -121,13 +121,15 @@ Three runs of `make benchmark` in a row on the 8-core development machine at com
 
 The machine's speed drifted between runs, and the CPU time of the same table run doubled with it. One more run of the same code, just before that commit, gave a ratio of 1.1 in wall time, so read the ratio as 1.1 to 2.0. One process per table was the faster in every run. A process loads only the hv model corner, which costs about 50 to 75 ms a run here.
 
-A latch at one corner runs one process for each of its four delay tables, one for leakage, about 25 for the WL pulse search (two data values a round), and up to 15 processes for each of its four constraint tables (both bracket ends, the rounds and the last check, each with 18 short runs or fewer). The characteriser prints the ngspice CPU time of every job and of every cell at each corner. `make` and then `make views` of commit a4cf372, each on 2 workers (`taskset -c 2,3`) of the 8-core development machine while other work shared it, gave these times.
+A latch at one corner runs one process for each of its four delay tables, one for leakage, about 25 for the WL pulse search (two data values a round), and up to 15 processes for each of its four constraint tables (both bracket ends, the rounds and the last check, each with 18 short runs or fewer). The characteriser prints the ngspice CPU time of every job and of every cell at each corner. `make views` of commit c8eae0a, on 2 workers (`taskset -c 2,3`) of the 8-core development machine while other work shared it, gave these times.
 
 | Corner | `vl_welatch_1` | `vl_stbit_1` | `vl_inv_1` |
 |---|---|---|---|
-| tt | 83.2 s, 77.0 s | 59.1 s, 55.7 s | 2.7 s, 2.6 s |
-| ss | 78.3 s, 79.7 s | 58.0 s, 55.1 s | 2.6 s, 2.5 s |
-| ff | 85.9 s, 79.5 s | 56.1 s, 59.4 s | 2.3 s, 2.4 s |
+| tt | 88.4 s | 63.0 s | 2.7 s |
+| ss | 72.5 s | 54.3 s | 2.5 s |
+| ff | 79.9 s | 54.8 s | 2.4 s |
+
+`make` and `make views` of commit a4cf372, with an earlier layout of `vl_welatch_1` in 31 sites, took 77.0 to 85.9 s a corner of `vl_welatch_1` and 55.1 to 59.4 s a corner of `vl_stbit_1` in the same way.
 
 Before its layout was built, `vl_welatch_1` was characterised twice in the same way from a netlist written from its CDL (each M card made an X card, no wiring capacitance), with the code of commit 26b2be3. Those runs took 74.9 to 88.6 s a corner of `vl_welatch_1` and 54.3 to 69.1 s a corner of `vl_stbit_1`, and both wrote the same Liberty to the last digit. A corner of `vl_welatch_1` at tt in the first of them took 17.9 s for the WE tables, 16.7 s for the D tables, 34.5 s for the four constraint tables, 5.5 s for the pulse search and 0.3 s for leakage.
 
@@ -153,11 +155,11 @@ Signoff's `arcs` check simulates the delays, slews, pin capacitances, leakage st
 | FO4 delay, mean leakage and energy per cycle at tt | the bench `inv_kit` below, run with the tt models | `tests/test_compare.py` | 145.2 ps against 152.2 ps, 0.5535 pW against 0.5535 pW, 307.8 fJ against 310.3 fJ (commit 793f417) |
 | Setup and hold of `vl_stbit_1`, both BL edges, at 1.6 ns BL slew and 0.02 ns WL slew, tt | a deck written in the test, which first writes the old value with a WL pulse, and the same pass rules | `tests/test_characterise_second.py` | setups of 502.9 and 461.7 ps and holds of -488.6 and -448.3 ps (BL rise, BL fall) each work, and each fails 4% short (commit cc05e3b) |
 | Least WL pulse of `vl_stbit_1` at 0.02 ns WL slew, tt | a deck written in the test that stores the other value and writes each value with one trapezoid pulse | `tests/test_characterise_second.py` | a 154.9 ps pulse writes both values, and a 148.7 ps pulse (4% short) leaves the old value when writing 1 (commit cc05e3b) |
-| Setup and hold of `vl_welatch_1`, both D edges, at 1.6 ns D slew and 0.02 ns WE slew, tt | the same deck with D and WE | `tests/test_characterise_second.py` | setups of 578.3 and 835.1 ps and holds of -308.5 and -537.2 ps (D rise, D fall) each work, and each fails 4% short (commit a4cf372) |
-| Least WE pulse of `vl_welatch_1` at 0.02 ns WE slew, tt | the same deck with D and WE | `tests/test_characterise_second.py` | a 386.9 ps pulse writes both values, and a 371.4 ps pulse (4% short) leaves the old value when writing 0 (commit a4cf372) |
-| WE to Q and D to Q delays, each edge, energy per write and mean leakage of `vl_welatch_1` at 0.2 ns and 0.02 pF, tt | the benches `welatch_kit` and `welatch_leakage` below | `tests/test_compare.py` | 313.3, 331.4, 333.6 and 362.1 ps against 313.1, 330.8, 333.2 and 361.6 ps (WE rise, WE fall, D rise, D fall), 706.3 fJ against 708.6 fJ, 4.318 pW against 4.318 pW (commit a4cf372) |
+| Setup and hold of `vl_welatch_1`, both D edges, at 1.6 ns D slew and 0.02 ns WE slew, tt | the same deck with D and WE | `tests/test_characterise_second.py` | setups of 578.3 and 835.1 ps and holds of -309.4 and -539.0 ps (D rise, D fall) each work, and each fails 4% short (commit c8eae0a) |
+| Least WE pulse of `vl_welatch_1` at 0.02 ns WE slew, tt | the same deck with D and WE | `tests/test_characterise_second.py` | a 386.9 ps pulse writes both values, and a 371.4 ps pulse (4% short) leaves the old value when writing 0 (commit c8eae0a) |
+| WE to Q and D to Q delays, each edge, energy per write and mean leakage of `vl_welatch_1` at 0.2 ns and 0.02 pF, tt | the benches `welatch_kit` and `welatch_leakage` below | `tests/test_compare.py` | 313.6, 331.6, 334.1 and 362.7 ps against 313.4, 331.0, 333.7 and 362.1 ps (WE rise, WE fall, D rise, D fall), 706.6 fJ against 708.9 fJ, 4.318 pW against 4.318 pW (commit c8eae0a) |
 
-The leakage states differ by a factor of 1.8 and the two energies differ in sign, so a swapped state or edge fails these tests, and so does a factor of 2. The rise and fall constraints of `vl_stbit_1` differ by 8% at the tested point, and the test cuts each value by 4%. Given the other edge's value, or twice or half the value, the test failed in each of the 12 cases tried. The constraints of `vl_welatch_1` differ by 44% (setup) and 74% (hold) between the edges at its point, and the test failed in each of the 12 such cases and for twice and half the pulse width (schematic netlist, commit 26b2be3, and again at commit a4cf372). The latch bench test holds each edge's delay to 3%, because rise and fall differ by 6% to 9% in each arc, and energy and leakage to 5% and 2%. The FO4 test allows 10% on the delay and 5% on leakage and energy. The Liberty delay is 4.6% short, mostly on the rising edge, because the chain's input slews are 15% to 20% longer than the Liberty's fixed point predicts.
+The leakage states differ by a factor of 1.8 and the two energies differ in sign, so a swapped state or edge fails these tests, and so does a factor of 2. The rise and fall constraints of `vl_stbit_1` differ by 8% at the tested point, and the test cuts each value by 4%. Given the other edge's value, or twice or half the value, the test failed in each of the 12 cases tried. The constraints of `vl_welatch_1` differ by 44% (setup) and 74% (hold) between the edges at its point, and the test failed in each of the 12 such cases and for twice and half the pulse width (schematic netlist, commit 26b2be3, and again at commits a4cf372 and c8eae0a). The latch bench test holds each edge's delay to 3%, because rise and fall differ by 6% to 9% in each arc, and energy and leakage to 5% and 2%. The FO4 test allows 10% on the delay and 5% on leakage and energy. The Liberty delay is 4.6% short, mostly on the rising edge, because the chain's input slews are 15% to 20% longer than the Liberty's fixed point predicts.
 
 signoff also runs the bench `inv_kit` (`benches/inv_kit.sp`) at tt, which drives `vl_inv_1` at a fan-out of four in a chain and holds two unloaded copies in each input state. Its figures are stretch rows that gate nothing, and the goals `inv_fo4_vs_kit`, `inv_leakage_vs_kit` and `inv_energy_vs_kit` divide them by the kit figures of `doc/kit_comparison.md`.
 
@@ -167,4 +169,4 @@ signoff also runs the bench `inv_kit` (`benches/inv_kit.sp`) at tt, which drives
 | Leakage, mean of both states | 0.5535 pW | 0.5535 pW |
 | Energy per cycle at FO4, load included | 307.8 fJ | 310.3 fJ |
 
-The benches `welatch_kit` (`benches/welatch_kit.sp`) and `welatch_leakage` (`benches/welatch_leakage.sp`) do the same for `vl_welatch_1` at the point of the kit comparison. `welatch_kit` writes 1 and then 0 with WE pulses into 20 fF at 0.2 ns slew and then follows D with WE high. It prints the mean WE to Q delay, the mean D to Q delay and the supply energy per write, from 50 ps before WE rises to 50 ps before it falls, less leakage. `welatch_leakage` holds six unloaded copies in the six leakage states of the Liberty and prints their mean leakage, or nothing if a copy is not at its state. The goals `welatch_delay_vs_kit`, `welatch_d_delay_vs_kit`, `welatch_leakage_vs_kit` and `welatch_energy_vs_kit` divide these by the figures of `sg13g2_dlhq_1` from `python -m vigillatch.compare` (269.0 ps, 278.3 ps, 368.5 pW and 27.63 fJ), which `doc/kit_comparison.md` gives. `signoff sim signoff/vigillatch.toml welatch_kit` and `welatch_leakage` at commit a4cf372 printed 322.0 ps, 347.4 ps, 708.6 fJ and 4.318 pW, so the goals stand at 1.20, 1.25, 25.6 and 0.0117.
+The benches `welatch_kit` (`benches/welatch_kit.sp`) and `welatch_leakage` (`benches/welatch_leakage.sp`) do the same for `vl_welatch_1` at the point of the kit comparison. `welatch_kit` writes 1 and then 0 with WE pulses into 20 fF at 0.2 ns slew and then follows D with WE high. It prints the mean WE to Q delay, the mean D to Q delay and the supply energy per write, from 50 ps before WE rises to 50 ps before it falls, less leakage. `welatch_leakage` holds six unloaded copies in the six leakage states of the Liberty and prints their mean leakage, or nothing if a copy is not at its state. The goals `welatch_delay_vs_kit`, `welatch_d_delay_vs_kit`, `welatch_leakage_vs_kit` and `welatch_energy_vs_kit` divide these by the figures of `sg13g2_dlhq_1` from `python -m vigillatch.compare` (269.0 ps, 278.3 ps, 368.5 pW and 27.63 fJ), which `doc/kit_comparison.md` gives. `signoff sim signoff/vigillatch.toml welatch_kit` and `welatch_leakage` at commit c8eae0a printed 322.2 ps, 347.9 ps, 708.9 fJ and 4.318 pW, so the goals stand at 1.20, 1.25, 25.7 and 0.0117.

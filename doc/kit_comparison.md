@@ -31,24 +31,24 @@ The internal energy per write is the mean of rise_power and fall_power of the en
 
 | Figure | vl_welatch_1 (3.3 V tt, 25 C) | sg13g2_dlhq_1 (1.2 V typical, 25 C) | Ratio |
 |---|---|---|---|
-| Area (um2) | 112.493 | 30.8448 | 3.65 |
-| D capacitance (fF) | 6.594 | 2.283 | 2.89 |
-| WE (GATE) capacitance (fF) | 11.44 | 2.283 | 5.01 |
-| WE (GATE) to Q delay, output rising (ps) | 313.3 | 267.9 | 1.17 |
-| WE (GATE) to Q delay, output falling (ps) | 331.4 | 270.1 | 1.23 |
-| WE (GATE) to Q delay (ps) | 322.4 | 269.0 | 1.20 |
-| D to Q delay, output rising (ps) | 333.6 | 293.4 | 1.14 |
-| D to Q delay, output falling (ps) | 362.1 | 263.3 | 1.38 |
-| D to Q delay (ps) | 347.9 | 278.3 | 1.25 |
+| Area (um2) | 108.864 | 30.8448 | 3.53 |
+| D capacitance (fF) | 6.593 | 2.283 | 2.89 |
+| WE (GATE) capacitance (fF) | 11.43 | 2.283 | 5.00 |
+| WE (GATE) to Q delay, output rising (ps) | 313.6 | 267.9 | 1.17 |
+| WE (GATE) to Q delay, output falling (ps) | 331.6 | 270.1 | 1.23 |
+| WE (GATE) to Q delay (ps) | 322.6 | 269.0 | 1.20 |
+| D to Q delay, output rising (ps) | 334.1 | 293.4 | 1.14 |
+| D to Q delay, output falling (ps) | 362.7 | 263.3 | 1.38 |
+| D to Q delay (ps) | 348.4 | 278.3 | 1.25 |
 | Setup, D rising (ps) | 390.3 | 136.8 | 2.85 |
 | Setup, D falling (ps) | 411.2 | 42.24 | 9.73 |
 | Setup (ps) | 411.2 | 136.8 | 3.01 |
 | Hold, D rising (ps) | -228.3 | -124.5 | 1.83 |
-| Hold, D falling (ps) | -201.8 | -33.81 | 5.97 |
-| Hold (ps) | -201.8 | -33.81 | 5.97 |
+| Hold, D falling (ps) | -202.7 | -33.81 | 6.00 |
+| Hold (ps) | -202.7 | -33.81 | 6.00 |
 | Least WE (GATE) pulse (ps) | 378.8 | 361.2 | 1.05 |
 | Leakage (pW) | 4.318 | 368.5 | 0.0117 |
-| Internal energy per write (fJ) | 597.4 | 13.23 | 45.2 |
-| Energy per write, load included (fJ) | 706.3 | 27.63 | 25.6 |
+| Internal energy per write (fJ) | 597.7 | 13.23 | 45.2 |
+| Energy per write, load included (fJ) | 706.6 | 27.63 | 25.6 |
 
 Every figure was computed by `python -m vigillatch.compare` from build/lib/vigillatch_tt.lib, which `make library` writes, and from the kit's /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib.

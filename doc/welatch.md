@@ -78,4 +78,4 @@ The ring offset is chosen so that the D pin, the only pin whose span is bounded 
 
 ## Storage and timing
 
-The storage, retention, critical-charge and write rows have not been measured yet. The latch's timing is in the committed Liberty (`make views` of commit 623e52b, which signoff's `logic` and `arcs` pass), but it has not been reviewed or described here yet.
+The storage, retention, critical-charge and write rows have not been measured yet. The latch's timing is in the committed Liberty (`make views` of commit c8eae0a, which signoff's `logic`, `liberty` and `arcs` pass). `doc/characterisation.md` describes how it is measured, and `doc/kit_comparison.md` sets it beside `sg13g2_dlhq_1`.
