@@ -13,8 +13,9 @@ Each cell is described in Python as a circuit and a placement. The circuit gives
 | `vl_fill_1` | fill | 1 | 0.48 x 7.56 |
 | `vl_fill_2` | fill | 2 | 0.96 x 7.56 |
 | `vl_stbit_1` | latch bit, Q follows BL while WL is high | 26 | 12.48 x 7.56 |
+| `vl_welatch_1` | write-enabled latch bit, Q follows D while WE is high | 30 | 14.40 x 7.56 |
 
-`vl_stbit_1` is the array bit: two cross-coupled classical Schmitt triggers inside a p+ and an n+ guard ring, written from the complementary bit lines BL and BL_N, with an output inverter to Q. `doc/stbit.md` describes it. `vl_welatch_1` is the write-enabled bit: the same storage pair, written from D through a transmission gate while WE is high, with its own D and WE inverters. `doc/welatch.md` describes its layout, and its storage and timing are not measured yet. The TI-ST bit, the other drives, the tie cells and the read-port driver are not built yet. `signoff/pending` lists every part of the plan that is still missing.
+`vl_stbit_1` is the array bit: two cross-coupled classical Schmitt triggers inside a p+ and an n+ guard ring, written from the complementary bit lines BL and BL_N, with an output inverter to Q. `doc/stbit.md` describes it. `vl_welatch_1` is the write-enabled bit: the same storage pair, written from D through a transmission gate while WE is high, with its own D and WE inverters. It replaces `sg13g2_dlhq_1` in configuration registers, with WE in place of GATE, and `doc/welatch.md` describes it. The TI-ST bit, the other drives, the tie cells and the read-port driver are not built yet. `signoff/pending` lists every part of the plan that is still missing.
 
 ## Guard rules
 
@@ -32,7 +33,7 @@ Storage nodes are found by their Metal1 labels in the top cell. The checker prin
 
 `vigillatch/storage.py` measures each bit on its extracted netlist, one ngspice run for each Monte Carlo sample: the butterfly of its loop at VDD and at 0.20 V, a power-up ramp, and a release from both loop nets low and from both high. signoff calls it as the `stbit_storage` and `stbit_retention` benches and judges the hold SNM, power-up and retention rows with its figures. The same bench measures the kit's `sg13g2_dlhq_1` at 1.2 V as a reference that gates nothing. Each sampled run first shows that its model cards carry mismatch terms, and `vigillatch/mismatch.py` keeps that check under `build/storage/mismatch/`, keyed by the cards. `doc/storage.md` describes the method and the results, and `make test` prints every sample that misses a row, with its seed. `python -m vigillatch.samples BEFORE AFTER` compares the storage figures of two projects' signoff runs sample by sample.
 
-`vigillatch/write.py` times both writes of a bit in one transient for each sample, from the enable edge to the moment the bit holds the new value itself, and signoff judges the write-time rows with it as the `stbit_write` bench. `doc/write.md` gives the definition, the pulse-width search that confirms it and the results.
+`vigillatch/write.py` times both writes of a bit in one transient for each sample, from the enable edge to the moment the bit holds the new value itself, and signoff judges the write-time rows with it as the `stbit_write` and `welatch_write` benches. `doc/write.md` gives the definition, the pulse-width search that confirms it and the results.
 
 ## Tools
 
