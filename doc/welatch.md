@@ -78,4 +78,17 @@ The ring offset is chosen so that the D pin, the only pin whose span is bounded 
 
 ## Storage and timing
 
-The storage, retention, critical-charge and write rows have not been measured yet. The latch's timing is in the committed Liberty (`make views` of commit c8eae0a, which signoff's `logic`, `liberty` and `arcs` pass). `doc/characterisation.md` describes how it is measured, and `doc/kit_comparison.md` sets it beside `sg13g2_dlhq_1`.
+The storage bench holds the bit with WE low and D opposing A, so that D_N reaches B through the closed write gate from the wrong side. Its loop is A and B, and a release also forces XA, YA, XB, YB and FB (`doc/storage.md`). The write bench writes 1 and then 0 with a 5 ns WE pulse and times each write from the 50% point of WE until A has moved a quarter of VDD from its old rail (`doc/write.md`). The figures below come from the clean-clone `.ci/run` of commit d7851c0, with 200 mismatch samples at each corner where a row names samples.
+
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| Hold SNM, least lobe over the samples | at least 0.45 VDD | 0.604 | 0.610 | 0.592 | 0.603 | 0.599 |
+| Power-up and both releases | every sample | 200 of 200 | 200 of 200 | 200 of 200 | 200 of 200 | 200 of 200 |
+| Retention at 0.20 V, smaller lobe | every sample holds | 60.0 to 83.0 mV | | | | |
+| Retention supply, nominal devices | at most 0.20 V | 0.109 V | 0.181 V | 0.072 V | | |
+| Write time, worst sample | at most 1 ns | | 0.648 ns | 0.295 ns | 0.335 ns | |
+| Node spacing (G3) | at least 2.0 um | 2.20 um, A to XB | | | | |
+
+The write of 0 took longer than the write of 1 in every sample read by hand (six, at ss and ff). At nominal ss the extracted bit keeps its old value with a WE pulse of 0.9 times each write time and takes the new one at 1.1 times (tests/test_write_second.py). The critical charge waits for the strike bench, and `signoff/pending` lists its rows.
+
+The latch's timing is in the committed Liberty. `doc/characterisation.md` describes how it is measured, and `doc/kit_comparison.md` sets it beside `sg13g2_dlhq_1`.

@@ -60,17 +60,27 @@ The bench prints its reason on stderr and exits with 1, which fails the sample, 
 | `vl_welatch_1` | 0 to 1 | 0.985 to 0.987 | 0.986 to 0.990 | A at 0.260 to 0.266 VDD |
 | `vl_welatch_1` | 1 to 0 | 1.052 to 1.064 | 1.051 to 1.057 | A at 0.167 to 0.179 VDD |
 
+The same search on the extracted `vl_welatch_1` of commit c708f48 (30 sites) put the bench longer than the search, so `time_ns` errs on the safe side. The shortest pulse left A nearer its old rail than on the schematic, and the quarter of VDD was kept.
+
+| Cell | Write | Bench / search, five corners | Bench / search, five samples at ss | Node at the shortest pulse |
+|---|---|---|---|---|
+| `vl_welatch_1`, extracted | 0 to 1 | 1.055 to 1.065 | 1.062 to 1.069 | A at 0.191 to 0.198 VDD |
+| `vl_welatch_1`, extracted | 1 to 0 | 1.061 to 1.071 | 1.055 to 1.064 | A at 0.165 to 0.183 VDD |
+
 `tests/test_write_second.py` holds the bench to this at nominal ss. A pulse of 0.9 times each write time must leave the old value, and a pulse of 1.1 times must write the new one, for both writes of both bits. A figure off by a factor of 2, or the two writes swapped, fails it.
 
 ## Results
 
-The nominal figures come from `signoff sim` of commit 3690cd6 for `vl_stbit_1` and from the search run above for the schematic of `vl_welatch_1`. The sampled ranges of `vl_stbit_1` come from `signoff sim signoff/vigillatch.toml stbit_write` and `signoff sim signoff/vigillatch_skew.toml stbit_write` of the same commit (200 samples at each corner), and those of `vl_welatch_1` from 20 samples at each corner (seeds 1 to 20) run by hand.
+The nominal figures come from `signoff sim` of commit 3690cd6 for `vl_stbit_1` and from the search run above for the schematic of `vl_welatch_1`. The sampled ranges of `vl_stbit_1` come from `signoff sim signoff/vigillatch.toml stbit_write` and `signoff sim signoff/vigillatch_skew.toml stbit_write` of the same commit (200 samples at each corner), and those of the schematic of `vl_welatch_1` from 20 samples at each corner (seeds 1 to 20) run by hand. For the extracted `vl_welatch_1` the nominal figures come from the search run of commit c708f48 above, and the sampled ranges from the 200 samples at each corner of the clean-clone `.ci/run` of commit d7851c0.
 
 | Cell | Corner | Nominal write of 1 (ns) | Nominal write of 0 (ns) | `time_ns` over the samples (ns) |
 |---|---|---|---|---|
 | `vl_stbit_1` | ss | 0.192 | 0.176 | 0.185 to 0.197 |
 | `vl_stbit_1` | ff | 0.112 | 0.102 | 0.109 to 0.115 |
 | `vl_stbit_1` | sf | 0.136 | 0.125 | 0.133 to 0.140 |
+| `vl_welatch_1` (extracted) | ss | 0.572 | 0.635 | 0.620 to 0.648 |
+| `vl_welatch_1` (extracted) | ff | 0.265 | 0.289 | 0.284 to 0.295 |
+| `vl_welatch_1` (extracted) | sf | 0.293 | 0.329 | 0.323 to 0.335 |
 | `vl_welatch_1` (schematic) | ss | 0.526 | 0.636 | 0.627 to 0.643 |
 | `vl_welatch_1` (schematic) | ff | 0.253 | 0.293 | 0.289 to 0.296 |
 | `vl_welatch_1` (schematic) | sf | 0.277 | 0.331 | 0.327 to 0.333 |
