@@ -43,3 +43,17 @@ def cards(header, text, cell, folder):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(trimmed)
     return path, trimmed, models
+
+
+def sampled_cards(header, text, cell, folder, seed, cache=CACHE):
+    """The trimmed cards of a run, as cards() gives them. A sampled run first shows
+    that the loaded cards vary with the seed, from the cached mismatch check."""
+    path, trimmed, models = cards(header, text, cell, folder)
+    if seed:
+        found, cached = mismatch.checked(trimmed, models, folder, cache)
+        first, second = mismatch.VTH_SEEDS
+        for model in models:
+            shift = (found[second][model] - found[first][model]) * 1e3
+            print(f"{model}: threshold moves {shift:+.3f} mV from seed {first} to {second}"
+                  f"{' (cached check)' if cached else ''}", flush=True)
+    return path, trimmed, models

@@ -8,7 +8,7 @@ import sys
 import numpy
 
 from vigillatch import butterfly, mismatch
-from vigillatch.bench import CACHE, SUPPLIES, BenchError, cards, context, subcircuit
+from vigillatch.bench import CACHE, SUPPLIES, BenchError, cards, context, sampled_cards, subcircuit
 from vigillatch.characterise import ngspice
 
 STEPS = 250                 # DC points a unit of the path variable s
@@ -455,17 +455,7 @@ def storage_sample(cell, header, netlist, folder, vdd, seed, cache=CACHE):
     loop = LOOPS[cell]
     text = netlist.read_text()
     probe, ports = probe_netlist(text, cell, loop)
-    cards_path, cards_text, models = cards(header, text, cell, folder)
-
-    # show that the loaded model cards vary with the seed before judging a sample
-    if seed:
-        found, cached = mismatch.checked(cards_text, models, folder, cache)
-        first, second = mismatch.VTH_SEEDS
-        for model in models:
-            shift = (found[second][model] - found[first][model]) * 1e3
-            print(f"{model}: threshold moves {shift:+.3f} mV from seed {first} to {second}"
-                  f"{' (cached check)' if cached else ''}", flush=True)
-
+    cards_path, _, _ = sampled_cards(header, text, cell, folder, seed, cache)
     return simulate(lambda steps, method, windowed: sample_deck(cards_path.resolve(), probe, ports, loop, cell, vdd,
                                                                 steps, method, windowed),
                     lambda log, where, path, steps: sample_figures(log, where, path, vdd, steps), folder / "sample",

@@ -219,16 +219,7 @@ def prepare(cell, header, netlist, folder, seed, cache=bench.CACHE):
     """Ports and trimmed cards of a run, with the mismatch check of a sampled one."""
     text = netlist.read_text()
     ports, _ = bench.subcircuit(text, cell)
-    cards_path, cards_text, models = bench.cards(header, text, cell, folder)
-
-    # show that the loaded model cards vary with the seed before judging a sample
-    if seed:
-        found, cached = mismatch.checked(cards_text, models, folder, cache)
-        first, second = mismatch.VTH_SEEDS
-        for model in models:
-            shift = (found[second][model] - found[first][model]) * 1e3
-            print(f"{model}: threshold moves {shift:+.3f} mV from seed {first} to {second}"
-                  f"{' (cached check)' if cached else ''}", flush=True)
+    cards_path, _, _ = bench.sampled_cards(header, text, cell, folder, seed, cache)
     return ports, cards_path.resolve()
 
 
