@@ -30,7 +30,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - R4
      - Searches inside each Monte Carlo sample and 7x7 constraint grids need several times the CI budget.
      - high
-     - One simulation a sample, one shared storage bench, 3x3 constraint grids, kit reference sampled at tt only, and a budget counted in CPU-minutes. The storage sample, the fault and the latch characterisation were later made cheaper (0.8 CPU-s a sample in CI, three nominal runs for the cut-feedback fault, 85 CPU-s a latch corner), and the first release is projected at 57 minutes on 2 cores, with about 3 minutes to spare.
+     - One simulation a sample, one shared storage bench, 3x3 constraint grids, kit reference sampled at tt only, and a budget counted in CPU-minutes. The storage sample, the fault and the latch characterisation were later made cheaper (0.8 CPU-s a sample of ``vl_stbit_1`` in CI, three nominal runs for the cut-feedback fault, 57 to 81 CPU-s a latch corner). ``vl_welatch_1`` costs 1.1 CPU-s a storage sample, and the first release is projected at 55.9 minutes on 2 cores, with about 4 minutes to spare. The clean-clone ``.ci/run`` of commit c708f48, with two bits, took 30.2 minutes on 2 cores.
      - The wall and CPU time that each ``.ci/run`` step prints, and ``doc/budget.md`` with the clean-clone ``.ci/run`` of commit eedb424 pinned to two cores (12.9 minutes).
    * - R5
      - A one-site fill whose ThickGateOx and NWell stop at its outline fails TGO.f and NW.a.

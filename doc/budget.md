@@ -2,6 +2,25 @@
 
 CI must end within 60 minutes on a machine that may have only 2 cores, so every kind of run is counted in CPU time. Wall time is the CPU time of the parallel work over the cores, plus the steps that do not spread over cores (installs, unit tests, the block flow and signoff's own serial work). The plan allows 106 CPU-minutes of parallel work and 6 minutes of serial work for the whole first release.
 
+## Run of commit c708f48
+
+With `vl_welatch_1` in both configurations (its storage, retention and write benches, its Liberty and the D/WE fault), a clean clone of commit c708f48 pinned to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`, empty HOME, `shared/` beside it) ended green in 30.2 minutes, with `SIGNOFF OPEN` for both configurations. Nothing else ran on those two cores.
+
+| Step | Wall, 2 cores | CPU (user and system) |
+|---|---|---|
+| venv and pip | 15 s | 15 s |
+| cells and extract | 3 s | 5 s |
+| characterise | 236 s | 472 s |
+| verilog and compare | 3 s | 3 s |
+| unit tests (471) | 66 s | 66 s |
+| guard | 0.2 s | 0.2 s |
+| `signoff run`, main configuration (spec 893 s, faults 39 s) | 932 s | 1,744 s |
+| `signoff run`, skewed configuration | 556 s | 1,058 s |
+| failing-sample list | 0.8 s | 0.8 s |
+| whole test step | 1,814 s (30.2 min) | 3,363 s (56.1 min) |
+
+The serial work came to 131 s (1,814 s of wall time against 3,363 CPU-s over two cores). The clean-clone `.ci/run` of commit d7851c0 on all 8 cores took 560 s.
+
 ## Runs of commit eedb424
 
 Both runs were clean clones of commit eedb424 with an empty HOME and a copy of `shared/` beside them, started at the same time on the 8-core development machine. One was pinned to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`), the other to cores 2 to 7. Every step takes its workers from the cores that the process may use (`nproc` in the Makefile, `os.sched_getaffinity` in the characteriser). Both ended green, with `SIGNOFF OPEN` for both configurations.
@@ -26,6 +45,9 @@ In the main configuration, spec took 375 s and faults 38 s of the 2-core run (12
 | Unit | Before (1b6b61f) | Now | Measured by |
 |---|---|---|---|
 | Storage sample of `vl_stbit_1`, tt | 2.1 CPU-s in CI, 1.57 s alone | 0.74 s alone, 0.80 s in CI | 7 runs of one sample alone (median), and the skewed configuration's 400 samples in the runs above |
+| Storage sample of `vl_stbit_1`, each corner | | 0.71, 0.80 and 1.19 s alone (tt, ss, ff) | 5 samples alone at each corner, with one BLAS thread as signoff runs them, from the run folders of the `.ci/run` of commit d7851c0 (mean) |
+| Storage sample of `vl_welatch_1`, each corner | not built | 1.10, 1.12 and 1.03 s alone (tt, ss, ff) | the same |
+| Storage sample that stalls in its transient | | one or two more transients of about 0.3 s | 25 of the 1,000 samples of `vl_welatch_1` ran a second transient and 2 a third, in the spec runs of commit d7851c0 |
 | Storage sample of `sg13g2_dlhq_1`, tt, 1.2 V | 2.2 s | 0.80 s alone | 5 runs of one sample (median) |
 | Cut-feedback fault | 200 broken samples, 36 CPU-min | 3 nominal runs, 32 CPU-s (tt 8.1, ss 1.4, ff 22.6) | each broken run alone, from the fault run's own header and netlist |
 | Both faults in `signoff run` | 548 s of wall time on 8 cores for the cut-feedback fault alone | 38 s of wall time on 2 cores, so at most 76 CPU-s | the runs above |
@@ -34,7 +56,9 @@ In the main configuration, spec took 375 s and faults 38 s of the 2-core run (12
 | Characterisation of `vl_inv_1`, one corner | 6.5 s | 2.3 to 2.7 s | the same three runs |
 | Retention bisection of `vl_stbit_1` | 5 to 35 s | 6.8, 3.2 and 28.1 s (tt, ss, ff) | each run alone |
 | Retention bisection of `sg13g2_dlhq_1`, tt | | 3.5 s | one run alone |
-| Write sample of `vl_stbit_1` or `vl_welatch_1` | not built | 0.29 s in `signoff sim`, 0.27 to 0.34 s alone | the 400 samples of `signoff sim signoff/vigillatch.toml stbit_write` at commit 3690cd6 with two jobs, and 15 runs of one sample alone at ss, ff and sf (median), `doc/write.md` |
+| Write sample of `vl_stbit_1` or `vl_welatch_1` | not built | 0.29 s in `signoff sim`, 0.27 to 0.34 s alone; `vl_welatch_1` 0.21 to 0.32 s alone | the 400 samples of `signoff sim signoff/vigillatch.toml stbit_write` at commit 3690cd6 with two jobs, and 15 runs of one sample alone at ss, ff and sf (median), `doc/write.md`; 3 samples of `vl_welatch_1` at ss and ff from the run folders of commit d7851c0 |
+
+A storage sample of `vl_welatch_1` costs about 1.1 s, 0.4 s over the plan's line. Its ngspice run takes 0.74 s against 0.53 s for `vl_stbit_1` at tt, because the cell has 22 devices instead of 16, and Python takes the rest. The split of the DC path into one sweep for each supply did not change the cost of `vl_stbit_1` at tt (0.47 against 0.49 s of ngspice for one sample).
 
 A storage sample of `vl_stbit_1` spends its 0.74 s in three parts. ngspice takes 0.58 s: 0.07 s to load the trimmed hv cards, about 0.2 s for the power-up and release transient, and about 0.3 s for the DC path of 1,169 points. Python takes about 0.16 s, most of it importing numpy. The mismatch check now costs one cache read. The plan's line of 0.7 s is missed by about 0.1 s in CI, held back by the transient, whose 20 ns largest step keeps the IDD average in place, and by the Python start.
 
@@ -44,7 +68,7 @@ Estimates are marked. The other lines scale a measured unit by the plan's counts
 
 | Unit | Cost | Count | CPU-min | Plan |
 |---|---|---|---|---|
-| Storage sample of `vl_stbit_1` or `vl_welatch_1` | 0.80 s | 2,000 | 26.7 | 23 |
+| Storage sample of `vl_stbit_1` (0.80 s) and of `vl_welatch_1` (1.1 s) | 0.95 s on average | 2,000 | 31.7 | 23 |
 | Storage sample of the TI-ST bit (estimate: two more loops of DC path at 0.3 s each) | 1.4 s | 1,000 | 23.3 | 20 |
 | Storage sample of the kit latch | 0.80 s | 200 | 2.7 | 2 |
 | Write-time sample | 0.29 s | 1,800 | 8.7 | 12 |
@@ -55,13 +79,13 @@ Estimates are marked. The other lines scale a measured unit by the plan's counts
 | Characterisation, other cells (estimate) | 5 s | 27 | 2.3 | 5 |
 | signoff's drawn checks, logic and arcs, both configurations (estimate: 2.5 times today's) | | | 6.0 | 8 |
 | Build, extraction and unit tests | | | 1.0 | 2 |
-| Total parallel work | | | 96.8 | 106 |
+| Total parallel work | | | 101.8 | 106 |
 
-The serial work measured 78 s in the 2-core run (776 s of wall time against 1,396 CPU-s over two cores), most of it the unit tests. With the block flow (3 minutes, estimated) and more unit tests, it comes to about 5 minutes.
+The serial work measured 131 s in the 2-core run of commit c708f48, most of it the unit tests and signoff's single-job checks. With the block flow (3 minutes, estimated) and more unit tests, it comes to about 5 minutes.
 
 | Machine | Parallel work | Serial work | Projected wall time |
 |---|---|---|---|
-| 2 cores | 48.4 min | 5 min | 53.4 min |
-| 8 cores | 12.1 min | 5 min | 17.1 min |
+| 2 cores | 50.9 min | 5 min | 55.9 min |
+| 8 cores | 12.7 min | 5 min | 17.7 min |
 
-The projection fits the plan's 106 CPU-minutes of parallel work and its 6 minutes of serial work, but on 2 cores it leaves only about 6 minutes under the limit. The storage samples hold it back. `vl_stbit_1` and `vl_welatch_1` are 3.7 CPU-minutes over their line at 0.80 s a sample, and the TI-ST sample is estimated 3.3 CPU-minutes over its line. The write line is measured at 0.29 s a sample, 3.3 CPU-minutes under its line. The strike line is a plan figure with no bench behind it yet, and it is measured when its bench lands.
+The projection fits the plan's 106 CPU-minutes of parallel work and its 6 minutes of serial work, but on 2 cores it leaves only about 4 minutes under the limit. The storage samples hold it back. `vl_stbit_1` and `vl_welatch_1` together are 8.7 CPU-minutes over their line, 5 of them from the larger `vl_welatch_1`, and the TI-ST sample is estimated 3.3 CPU-minutes over its line. The write line is measured at 0.29 s a sample, 3.3 CPU-minutes under its line, and the latch characterisation runs 5.3 CPU-minutes under its line. The strike line is a plan figure with no bench behind it yet, and it is measured when its bench lands.
