@@ -426,3 +426,17 @@ def test_conditional_arcs_become_conditional_paths(tmp_path):
     assert "assign Y = ~(A&B);" in text
     assert "if (B) (A => Y) = (0.2100, 0.1400);" in text
     assert "if (A) (B => Y) = (0.2450, 0.1750);" in text
+
+
+def test_spec_corners_take_the_skewed_ones_from_the_second_file():
+    found = corners.spec_corners()
+    print(found)
+    assert [corner.name for corner in found] == ["tt", "ss", "ff", "sf", "fs"]
+    named = {corner.name: corner for corner in found}
+    assert (named["sf"].vdd, named["sf"].temp) == (named["ff"].vdd, named["ff"].temp)
+    assert (named["fs"].vdd, named["fs"].temp) == (named["ss"].vdd, named["ss"].temp)
+
+
+def test_spec_corners_fail_without_the_skewed_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        corners.spec_corners(skew_limits=tmp_path / "nokit.limits.toml")

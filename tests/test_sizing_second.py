@@ -5,13 +5,14 @@ import pytest
 
 from test_sizing import sizing
 from vigillatch import butterfly
+from vigillatch.characterise import corners
 
 SIZES = sizing.CANDIDATES[sizing.CHOSEN]
 
 
 @pytest.fixture(scope="module")
 def typical():
-    return sizing.spec_corners()[0]
+    return corners.spec_corners()[0]
 
 
 def largest_square(forced_x, read_y, read_x, forced_y):

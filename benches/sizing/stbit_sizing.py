@@ -50,15 +50,6 @@ CANDIDATES = {
 CHOSEN = "feedback_both"
 
 
-def spec_corners():
-    """The five corners, sf and fs taking the supply and temperature of ff and ss."""
-    liberty = {corner.name: corner for corner in corners.read()}
-    ff, ss = liberty["ff"], liberty["ss"]
-    return [liberty["tt"], ss, ff,
-            corners.Corner("sf", "sf", ff.vdd, ff.temp),
-            corners.Corner("fs", "fs", ss.vdd, ss.temp)]
-
-
 def row_limit(key):
     return row.STORE_WP_MAX if key in PMOS or key == "out_p" else row.STORE_WN_MAX
 
@@ -388,7 +379,7 @@ def main():
     started = time.time()
     stamp = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")
     print(f"stbit_sizing.py, run of {stamp}", flush=True)
-    corner_list = spec_corners()
+    corner_list = corners.spec_corners()
     names = [corner.name for corner in corner_list]
     candidates = {name: CANDIDATES[name] for name in dict.fromkeys(options.candidates + [CHOSEN])}
     for name, sizes in candidates.items():

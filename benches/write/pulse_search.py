@@ -18,15 +18,6 @@ RESOLUTION = 0.5e-12        # s, bracket left by the search
 BRACKET = (0.5, 2.0)        # times the bench's write time
 
 
-def spec_corners():
-    """The five corners, sf and fs taking the supply and temperature of ff and ss."""
-    liberty = {corner.name: corner for corner in corners.read()}
-    ff, ss = liberty["ff"], liberty["ss"]
-    return [liberty["tt"], ss, ff,
-            corners.Corner("sf", "sf", ff.vdd, ff.temp),
-            corners.Corner("fs", "fs", ss.vdd, ss.temp)]
-
-
 def netlist(cell, folder):
     """The extracted netlist, or the schematic of a bit whose layout is not drawn yet."""
     extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
@@ -106,7 +97,7 @@ def main():
     print(f"pulse_search.py, run of {datetime.datetime.now().strftime('%Y-%m-%d %H:%M')}", flush=True)
 
     # bench times at every corner
-    points = [(corner, None) for corner in spec_corners()]
+    points = [(corner, None) for corner in corners.spec_corners()]
     slow = next(corner for corner, _ in points if corner.name == "ss")
     points += [(slow, seed) for seed in range(1, options.samples + 1)]
     jobs = [(cell, corner, seed) for cell in options.cells for corner, seed in points]

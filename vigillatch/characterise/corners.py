@@ -6,6 +6,7 @@ import tomllib
 from dataclasses import dataclass
 
 LIMITS = pathlib.Path(__file__).resolve().parents[2] / "signoff" / "vigillatch.limits.toml"
+SKEW_LIMITS = LIMITS.with_name("vigillatch_skew.limits.toml")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
@@ -48,3 +49,11 @@ def read(limits=LIMITS):
     if not corners:
         raise ValueError(f"{limits}: no corner")
     return corners
+
+
+def spec_corners(limits=LIMITS, skew_limits=SKEW_LIMITS):
+    """The Liberty corners and then the skewed ones that only the second file states."""
+    found = {corner.name: corner for corner in read(limits)}
+    for corner in read(skew_limits):
+        found.setdefault(corner.name, corner)
+    return list(found.values())

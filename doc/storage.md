@@ -33,7 +33,7 @@ The curves are read on the actual voltages of A and B. The side of the largest s
 
 A curve is refused, and the sample is run again once with four times the points, when the forced node does not span the supply or the read node turns back against its branch by more than 10% of VDD. A lobe whose curves are still refused is left out only when the other lobe is 0, because the smaller lobe is then 0 whatever it holds. This happens when a node of a broken bit floats, as in the cut-feedback fault. A lone point that lies outside both of its neighbours is replaced by their median first. ngspice leaves such points where the device currents fall below about 1e-16 A.
 
-At 0.20 V and -40 C the devices carry about 1e-16 A. The DC path therefore runs with gmin and abstol at 1e-18 (S and A) below 1 V, because the default gmin of 1e-12 S pulls a high node to the ground at that current. The curves at VDD run as a sweep of their own with abstol at 1e-16 A. At 1e-18 A Newton failed at ordinary points of `vl_welatch_1` at tt and ss, fell back to the transient operating point and stalled there for minutes. Samples 1 to 4 of `vl_stbit_1` at each of the five corners were rerun by hand with this split, from the headers and netlists of an earlier `signoff run` of the same layout. Every VDD lobe and power-up figure was unchanged, and the 0.20 V lobe moved by at most 0.3 uV. A point at a jump of a Schmitt trigger can still need gmin or source stepping or ngspice's transient operating point. Such a point can switch a gate early, which only shrinks the lobe, or turn the curve back, which voids it. The bench prints a note with the number of such points.
+At 0.20 V and -40 C the devices carry about 1e-16 A. The DC path therefore runs with gmin and abstol at 1e-18 (S and A) below 1 V, because the default gmin of 1e-12 S pulls a high node to the ground at that current. The curves at VDD run as a sweep of their own with abstol at 1e-16 A. At 1e-18 A Newton failed at ordinary points of `vl_welatch_1` at tt and ss, fell back to the transient operating point and stalled there for minutes. Samples 1 to 4 of `vl_stbit_1` at each of the five corners were run again one at a time outside signoff with this split, from the headers and netlists of an earlier `signoff run` of the same layout. Every VDD lobe and power-up figure was unchanged, and the 0.20 V lobe moved by at most 0.3 uV. A point at a jump of a Schmitt trigger can still need gmin or source stepping or ngspice's transient operating point. Such a point can switch a gate early, which only shrinks the lobe, or turn the curve back, which voids it. The bench prints a note with the number of such points.
 
 ## Power-up and release
 

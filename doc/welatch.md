@@ -89,6 +89,6 @@ The storage bench holds the bit with WE low and D opposing A, so that D_N reache
 | Write time, worst sample | at most 1 ns | | 0.648 ns | 0.295 ns | 0.335 ns | |
 | Node spacing (G3) | at least 2.0 um | 2.20 um, A to XB | | | | |
 
-The write of 0 took longer than the write of 1 in every sample read by hand (six, at ss and ff). At nominal ss the extracted bit keeps its old value with a WE pulse of 0.9 times each write time and takes the new one at 1.1 times (tests/test_write_second.py). The critical charge waits for the strike bench, and `signoff/pending` lists its rows.
+The write of 0 took longer than the write of 1 in each of six samples run one at a time outside signoff (three at ss and three at ff). At nominal ss the extracted bit keeps its old value with a WE pulse of 0.9 times each write time and takes the new one at 1.1 times (tests/test_write_second.py). The critical charge waits for the strike bench, and `signoff/pending` lists its rows.
 
 The latch's timing is in the committed Liberty. `doc/characterisation.md` describes how it is measured, and `doc/kit_comparison.md` sets it beside `sg13g2_dlhq_1`.

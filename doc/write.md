@@ -71,7 +71,7 @@ The same search on the extracted `vl_welatch_1` of commit c708f48 (30 sites) put
 
 ## Results
 
-The nominal figures come from `signoff sim` of commit 3690cd6 for `vl_stbit_1` and from the search run above for the schematic of `vl_welatch_1`. The sampled ranges of `vl_stbit_1` come from `signoff sim signoff/vigillatch.toml stbit_write` and `signoff sim signoff/vigillatch_skew.toml stbit_write` of the same commit (200 samples at each corner), and those of the schematic of `vl_welatch_1` from 20 samples at each corner (seeds 1 to 20) run by hand. For the extracted `vl_welatch_1` the nominal figures come from the search run of commit c708f48 above, and the sampled ranges from the 200 samples at each corner of the clean-clone `.ci/run` of commit d7851c0.
+The nominal figures come from `signoff sim` of commit 3690cd6 for `vl_stbit_1` and from the search run above for the schematic of `vl_welatch_1`. The sampled ranges of `vl_stbit_1` come from `signoff sim signoff/vigillatch.toml stbit_write` and `signoff sim signoff/vigillatch_skew.toml stbit_write` of the same commit (200 samples at each corner), and those of the schematic of `vl_welatch_1` from 20 samples at each corner (seeds 1 to 20) run one at a time outside signoff. For the extracted `vl_welatch_1` the nominal figures come from the search run of commit c708f48 above, and the sampled ranges from the 200 samples at each corner of the clean-clone `.ci/run` of commit d7851c0.
 
 | Cell | Corner | Nominal write of 1 (ns) | Nominal write of 0 (ns) | `time_ns` over the samples (ns) |
 |---|---|---|---|---|
