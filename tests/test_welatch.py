@@ -3,8 +3,8 @@
 import pytest
 
 from vigillatch import build, cells, guard, row
-from vigillatch.cells import welatch
-from vigillatch.layout import strip
+from vigillatch.cells import stbit, welatch
+from vigillatch.layout import frame, strip
 from vigillatch.layout.placement import Placement, access_points
 
 LABELS = {"A", "B", "XA", "XB", "YA", "YB", "FB", "WE_N", "D_N"}
@@ -115,3 +115,31 @@ def test_rings_keep_the_side_inset_on_both_sides():
     print(f"ring Activ {left:.3f} um from the left side and {right:.3f} um from the right")
     assert min(left, right) >= row.RING_SIDE_INSET - 1e-9
     assert row.RING_SIDE_INSET == row.TIE_INSET
+
+
+@pytest.mark.parametrize("cell, draw, sizes", [
+    ("vl_stbit_1", stbit.stbit_1, stbit.SIZES),
+    ("vl_welatch_1", welatch.welatch_1, welatch.SIZES),
+])
+def test_a_width_just_past_the_frame_is_refused(cell, draw, sizes):
+    wide = dict(sizes, n2=round(row.STORE_WN_MAX + 0.005, 3))
+    with pytest.raises(ValueError, match=f"{cell}: n2 = .* does not fit the guarded frame"):
+        draw(wide)
+    wide = dict(sizes, p2=round(row.STORE_WP_MAX + 0.005, 3))
+    with pytest.raises(ValueError, match=f"{cell}: p2 = .* does not fit the guarded frame"):
+        draw(wide)
+
+
+@pytest.mark.parametrize("cell, draw, sizes, key", [
+    ("vl_stbit_1", stbit.stbit_1, stbit.SIZES, "out_n"),
+    ("vl_welatch_1", welatch.welatch_1, welatch.SIZES, "in_p"),
+])
+def test_unequal_widths_on_a_shared_strip_are_refused(cell, draw, sizes, key):
+    narrow = dict(sizes, **{key: round(sizes[key] - 0.1, 3)})
+    with pytest.raises(ValueError, match=f"{cell}: the .* strip needs .*{key}.* equal"):
+        draw(narrow)
+
+
+def test_widths_at_the_frame_limit_are_taken():
+    frame.check_sizes("vl_welatch_1", dict(welatch.SIZES, n2=row.STORE_WN_MAX, p2=row.STORE_WP_MAX),
+                      ("n2",), ("p2",), {})

@@ -118,15 +118,8 @@ def _place(cell, sizes, left):
 
 def stbit_1(sizes=SIZES):
     bit = circuit(sizes)
-    for group, limit in ((("n0", "n1", "access", "out_n", "n2"), row.STORE_WN_MAX),
-                         (("p0", "p1", "out_p", "p2"), row.STORE_WP_MAX)):
-        for key in group:
-            if sizes[key] > limit + 1e-9:
-                raise ValueError(f"vl_stbit_1: {key} = {sizes[key]} um does not fit the guarded frame ({limit})")
-    if len({sizes[key] for key in ("n0", "n1", "access", "out_n")}) != 1:
-        raise ValueError("vl_stbit_1: the main NMOS strip needs n0, n1, access and out_n equal")
-    if len({sizes[key] for key in ("p0", "p1", "out_p")}) != 1:
-        raise ValueError("vl_stbit_1: the main PMOS strip needs p0, p1 and out_p equal")
+    frame.check_sizes("vl_stbit_1", sizes, ("n0", "n1", "access", "out_n", "n2"), ("p0", "p1", "out_p", "p2"),
+                      {"main NMOS": ("n0", "n1", "access", "out_n"), "main PMOS": ("p0", "p1", "out_p")})
 
     left, sites = _frame(sizes)
     cell = Placement("vl_stbit_1", sites=sites)

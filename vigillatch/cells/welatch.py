@@ -85,16 +85,10 @@ PIN_CLEAR = round(row.M1_WIDTH / 2 + row.M1_SPACE, 3)     # pin edge to the cent
 
 def _checked(sizes):
     """Refuse sizes that the frame or the shared strips can't hold."""
-    for group, limit in ((("n0", "n1", "n2", "gate_n", "in_n", "out_n"), row.STORE_WN_MAX),
-                         (("p0", "p1", "p2", "gate_p", "in_p", "out_p"), row.STORE_WP_MAX)):
-        for key in group:
-            if sizes[key] > limit + 1e-9:
-                raise ValueError(f"vl_welatch_1: {key} = {sizes[key]} um does not fit the guarded frame ({limit})")
-    for keys, name in ((("n0", "n1", "out_n"), "gate A NMOS"), (("p0", "p1", "out_p"), "gate A PMOS"),
-                       (("n0", "n1", "gate_n", "in_n"), "gate B NMOS"),
-                       (("p0", "p1", "gate_p", "in_p"), "gate B PMOS")):
-        if len({sizes[key] for key in keys}) != 1:
-            raise ValueError(f"vl_welatch_1: the {name} strip needs {', '.join(keys)} equal")
+    frame.check_sizes("vl_welatch_1", sizes, ("n0", "n1", "n2", "gate_n", "in_n", "out_n"),
+                      ("p0", "p1", "p2", "gate_p", "in_p", "out_p"),
+                      {"gate A NMOS": ("n0", "n1", "out_n"), "gate A PMOS": ("p0", "p1", "out_p"),
+                       "gate B NMOS": ("n0", "n1", "gate_n", "in_n"), "gate B PMOS": ("p0", "p1", "gate_p", "in_p")})
 
 
 def _place(cell, sizes, left):

@@ -86,3 +86,15 @@ def free(x0, x1, busy):
     if start < x1:
         pieces.append((row.snap(start), row.snap(x1)))
     return [(a, b) for a, b in pieces if b > a]
+
+
+def check_sizes(name, sizes, nmos, pmos, strips):
+    """Refuse widths that the guarded frame can't hold, or that differ on one shared strip.
+    strips maps a strip's name to the size keys that share its Activ."""
+    for keys, limit in ((nmos, row.STORE_WN_MAX), (pmos, row.STORE_WP_MAX)):
+        for key in keys:
+            if sizes[key] > limit + 1e-9:
+                raise ValueError(f"{name}: {key} = {sizes[key]} um does not fit the guarded frame ({limit})")
+    for strip_name, keys in strips.items():
+        if len({sizes[key] for key in keys}) != 1:
+            raise ValueError(f"{name}: the {strip_name} strip needs {', '.join(keys)} equal")
