@@ -28,11 +28,12 @@ def spiceinit():
     return path
 
 
-def run(deck, folder, stepping=False, singular=False):
+def run(deck, folder, stepping=False, singular=False, stalls=False):
     """Run a deck single-threaded in its own folder; return its log text. With stepping,
     a failed gmin or source step is let through, and with singular a singular-matrix
     warning, because the operating point then falls back to the next method, and the
-    caller checks the data after."""
+    caller checks the data after. With stalls a transient that stopped on too small a
+    step is let through, for a deck that runs it again and prints how far each got."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = pathlib.Path(folder)
@@ -52,6 +53,7 @@ def run(deck, folder, stepping=False, singular=False):
     if result.returncode != 0:
         raise SpiceError(f"{folder}: ngspice exited with {result.returncode}")
     passed = ["stepping failed"] * stepping + ["warning: singular matrix"] * singular
+    passed += ["timestep too small", "simulation(s) aborted"] * stalls
     check_log("\n".join(line for line in log.splitlines() if not any(text in line.lower() for text in passed)), folder)
     return log
 
