@@ -91,7 +91,7 @@ A second reading of the plan and the specification found three more cases. Two w
      - Critical charge and G3 cover only the labelled storage nodes. A strike that pulls WE_N low in ``vl_welatch_1`` turns the write path on against the stored value, and an internal WL_N does the same in the array bits. The second Schmitt trigger's output ahead of the feedback transmission gate is not labelled, so its drains may sit beside B's. Not simulated, because neither cell is built.
      - high
      - Every internal net that touches a diffusion is struck, WE_N and WL_N included, with D or BL opposing the stored value. Each feedback output is labelled and counts in G3.
-     - ``node_spacing_welatch``, in which the guard checker counts FB of ``vl_welatch_1`` with B's half (2.20 um, A to XB). WE_N and D_N carry labels for the strike bench. ``critical_charge_*`` is not built yet (step 7).
+     - ``node_spacing_welatch``, in which the guard checker counts FB of ``vl_welatch_1`` with B's half (2.20 um, A to XB), and ``critical_charge_stbit`` and ``critical_charge_welatch``, whose bench strikes every labelled net, WE_N, D_N and FB included, and fails on an internal diffusion net without a label (``doc/strike.md``). No bit makes a WL_N yet.
    * - S3
      - The hold SNM row has no defined reading for a TI-ST keeper loop that holds no state. With the gate input held at the stored level the keeper loop crosses once at K = 0.5 and at K = 1, so one reading gives zero, another skips the loop, and a third fits a square. Two of these fail the bit.
      - medium

@@ -18,10 +18,12 @@ PULSE = 5 * FALL
 SETTLE = 10e-9
 CHECK = START + PULSE + SETTLE
 STEP = 1e-12                    # s
-# A strike near the top of the bracket into a net with one drain type can stall the
-# transient at the strike's edge, so a stalled round is run again with a shorter
-# largest step, and then with trap. Each attempt is (method, largest step in s).
-ATTEMPTS = (("gear", 50e-12), ("gear", 10e-12), ("trap", 10e-12))
+# At a largest step of 50 ps trap put the least charge of vl_welatch_1 at ss and of
+# sg13g2_dlhq_1 at tt within 1% of runs at 5 and 2 ps, where gear read 1.5% and 4.6%
+# high. A strike near the top of the bracket can stall the transient at the strike's
+# edge, so a stalled round is run again with a shorter largest step, and then with
+# gear. Each attempt is (method, largest step in s).
+ATTEMPTS = (("trap", 50e-12), ("trap", 10e-12), ("gear", 10e-12))
 TAIL = 0.1e-9                   # s, run past the check, where a measure at the last point can fail
 LEAST, MOST = 1.0, 2000.0       # fC, the bracket of every search
 RESOLUTION = 0.01               # of the charge
@@ -240,14 +242,15 @@ def guesses(nets, source):
 
 def round_lines(number, strike, nets, bit, vdd):
     """One strike at the charge already chosen, judged 10 ns after the pulse, with
-    each attempt of ATTEMPTS while the transient stalls. The current condition
+    each attempt of ATTEMPTS while the transient stalls. reset puts back the
+    netlist's options, so each attempt sets its method after it. The current condition
     takes the supply current of the operating point reached from every net's level
     at the check, because the transient's own current there still holds the
     displacement current of inner nodes that relax in subthreshold over
-    microseconds, and step noise of about 0.4 nA a femtocoulomb at a 50 ps step."""
+    microseconds."""
     lines = [f"let peak_value = charge * {peak(1):.12g}", f"alterparam {strike_param(strike)} = $&peak_value"]
     for attempt, (method, largest) in enumerate(ATTEMPTS):
-        run = [f"option method={method}", "reset", f"tran {STEP:g} {CHECK + TAIL:g} 0 {largest:g}",
+        run = ["reset", f"option method={method}", f"tran {STEP:g} {CHECK + TAIL:g} 0 {largest:g}",
                "let ended = time[length(time) - 1]"]
         lines += run if attempt == 0 else [f"if ended lt {CHECK:g}", *run, "end"]
     lines += [f"meas tran after_{net} find v(n_{net}) at={CHECK:g}" for net in nets]

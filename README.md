@@ -35,6 +35,8 @@ Storage nodes are found by their Metal1 labels in the top cell. The checker prin
 
 `vigillatch/write.py` times both writes of a bit in one transient for each sample, from the enable edge to the moment the bit holds the new value itself, and signoff judges the write-time rows with it as the `stbit_write` and `welatch_write` benches. `doc/write.md` gives the definition, the pulse-width search that confirms it and the results.
 
+`vigillatch/strike.py` finds the critical charge of each bit, the least charge that upsets it when injected into one of its labelled nets, over both stored states and each direction that the net's drains pull it. signoff judges the critical-charge rows with it as the `stbit_strike` and `welatch_strike` benches, and prints the kit latch's figure at 1.2 V beside them. `doc/strike.md` describes the method and the results.
+
 ## Tools
 
 You need these on the PATH: Magic, KLayout with its Python module, ngspice, OpenSTA (`sta`, for a unit test that reads the Liberty back), and `signoff`, the sign-off command installed on the machine (`signoff help` describes it). The kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). The Makefile sets `PDK=ihp-sg13g2` for every tool it calls. The Python packages (numpy, liberty-parser and pytest) come from PyPI into `.venv`.

@@ -53,4 +53,4 @@ Every signal pin is on Metal1 and holds Via1 pads on track crossings, and no two
 
 ## Storage
 
-The storage bench (`doc/storage.md`) measures the extracted bit with 200 mismatch samples at each of the five corners. The critical charge still needs the strike bench, which is not built yet. The schematic figures of `doc/stbit_sizing.md` put it at ss only 6% above its limit of 100 fC, so the extracted figure may fall short. `signoff/pending` lists that row.
+The storage bench (`doc/storage.md`) measures the extracted bit with 200 mismatch samples at each of the five corners. The strike bench (`doc/strike.md`) strikes every labelled net from both states. Its critical charge is 110.6 fC at ss and 115.6 fC at fs, the two hot corners with the low supply, and 144.5 to 187.4 fC at the others, so the extracted bit meets the limit of 100 fC everywhere. A struck down while it holds 1 sets the figure at every corner, as it did on the schematic (`doc/stbit_sizing.md`), which put it at 106 fC at ss.

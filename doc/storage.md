@@ -92,6 +92,7 @@ The kit's latch was measured by the same bench at 1.2 V and tt with 200 samples,
 | Power-up and releases | 200 of 200 | 200 of 200 |
 | Retains at 0.20 V | 200 of 200, smaller lobe at least 75.5 mV | 200 of 200, smaller lobe at least 32.3 mV |
 | Retention supply, nominal at tt, ss and ff (V) | 0.081, 0.122, 0.072 | 0.119, 0.147, 0.119 |
+| Critical charge, nominal at tt, ss and ff (fC), from `doc/strike.md` | 144.5, 110.6, 187.4 | 15.9, 13.9, 19.0 |
 
 At its own supply the kit's latch would fail the hold SNM limit of 0.45 VDD in every sample. Its loop is an inverter and a clocked inverter, which have no hysteresis, so its lobes stay below half the supply.
 

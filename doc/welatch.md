@@ -88,7 +88,8 @@ The storage bench holds the bit with WE low and D opposing A, so that D_N reache
 | Retention supply, nominal devices | at most 0.20 V | 0.109 V | 0.181 V | 0.072 V | | |
 | Write time, worst sample | at most 1 ns | | 0.648 ns | 0.295 ns | 0.335 ns | |
 | Node spacing (G3) | at least 2.0 um | 2.20 um, A to XB | | | | |
+| Critical charge, nominal devices (commit 92f8f8f) | at least 100 fC | 146.7 fC | 112.3 fC | 191.6 fC | 181.9 fC | 117.4 fC |
 
-The write of 0 took longer than the write of 1 in each of six samples run one at a time outside signoff (three at ss and three at ff). At nominal ss the extracted bit keeps its old value with a WE pulse of 0.9 times each write time and takes the new one at 1.1 times (tests/test_write_second.py). The critical charge waits for the strike bench, and `signoff/pending` lists its rows.
+The write of 0 took longer than the write of 1 in each of six samples run one at a time outside signoff (three at ss and three at ff). At nominal ss the extracted bit keeps its old value with a WE pulse of 0.9 times each write time and takes the new one at 1.1 times (tests/test_write_second.py). The strike bench puts the critical charge at 146.7 fC at tt, 112.3 fC at ss, 191.6 fC at ff, 181.9 fC at sf and 117.4 fC at fs, in the same `.ci/run` of commit 92f8f8f as `doc/strike.md`. A struck down while it holds 1 sets it at every corner. WE_N, D_N and the inner nodes upset the bit only with their net driven more than 0.8 V outside the rails.
 
 The latch's timing is in the committed Liberty. `doc/characterisation.md` describes how it is measured, and `doc/kit_comparison.md` sets it beside `sg13g2_dlhq_1`.
