@@ -129,8 +129,12 @@ def test_missing_and_extra_rounds_fail():
 
 
 def test_a_bit_that_does_not_start_in_its_state_fails():
-    with pytest.raises(strike.StrikeError, match="is held at"):
+    with pytest.raises(strike.StrikeError, match="a is held at"):
         strike.follow(cases.held(0), cases.search(150.0), HIGH_DOWN, BIT, VDD, WHERE)
+    held = cases.held(1)
+    held["b"] = VDD / 2
+    with pytest.raises(strike.StrikeError, match="b is held at"):
+        strike.follow(held, cases.search(150.0), HIGH_DOWN, BIT, VDD, WHERE)
 
 
 # least charge
@@ -216,7 +220,8 @@ def test_struck_nets_follow_the_labels():
     assert list(nets) == ["xa", "a"]
     assert nets["a"] == {"n", "p"} and nets["xa"] == {"n"}
     assert [item.name() for item in strike.strikes(nets)] == [
-        "xa high down", "xa low down", "a high down", "a high up", "a low down", "a low up"]
+        "xa down, stored 1", "xa down, stored 0", "a down, stored 1", "a up, stored 1", "a down, stored 0",
+        "a up, stored 0"]
 
 
 def test_an_unlabelled_net_with_a_diffusion_fails():

@@ -46,15 +46,16 @@ class StrikeError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Strike:
-    """One struck net from one stored state. state is the stored value of node a, and
-    direction is 'down' for a strike on an NMOS drain and 'up' for one on a PMOS drain."""
+    """One struck net from one stored state. state is the stored value, that of node a
+    and Q, and direction is 'down' for a strike on an NMOS drain and 'up' for one on a
+    PMOS drain."""
 
     net: str
     state: int
     direction: str
 
     def name(self):
-        return f"{self.net} {'high' if self.state else 'low'} {self.direction}"
+        return f"{self.net} {self.direction}, stored {self.state}"
 
 
 # struck nets
@@ -398,8 +399,9 @@ class Result:
 def follow(held, rounds_run, strike, bit, vdd, where):
     """The search of one strike, followed through its rounds and each round judged
     again, with the deck's verdict checked against the bench's."""
-    if abs(held[bit.nodes[0]] - strike.state * vdd) > LEVEL * vdd:
-        raise StrikeError(f"{where}: {strike.name()}: {bit.nodes[0]} is held at {held[bit.nodes[0]]:.4g} V")
+    for node, level in zip(bit.nodes, (strike.state, 1 - strike.state)):
+        if abs(held[node] - level * vdd) > LEVEL * vdd:
+            raise StrikeError(f"{where}: {strike.name()}: {node} is held at {held[node]:.4g} V")
     low, high = LEAST, MOST
     best = None
     for number, (charge, said, ended, after) in enumerate(rounds_run):

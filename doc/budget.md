@@ -2,6 +2,25 @@
 
 CI must end within 60 minutes on a machine that may have only 2 cores, so every kind of run is counted in CPU time. Wall time is the CPU time of the parallel work over the cores, plus the steps that do not spread over cores (installs, unit tests, the block flow and signoff's own serial work). The plan allows 106 CPU-minutes of parallel work and 6 minutes of serial work for the whole first release.
 
+## Run of commit 8ca211c
+
+With the strike benches of both bits and of the kit latch, a clean clone of commit 8ca211c pinned to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`, empty HOME, `shared/` beside it) ended green in 30.0 minutes, with `SIGNOFF OPEN` for both configurations. Nothing else ran on those two cores.
+
+| Step | Wall, 2 cores | CPU (user and system) |
+|---|---|---|
+| venv and pip | 9 s | 9 s |
+| cells and extract | 2 s | 4 s |
+| characterise | 201 s | 397 s |
+| verilog and compare | 3 s | 3 s |
+| unit tests (527) | 65 s | 65 s |
+| guard | 0.2 s | 0.2 s |
+| `signoff run`, main configuration (spec 936 s, faults 37 s) | 974 s | 1,809 s |
+| `signoff run`, skewed configuration | 547 s | 1,042 s |
+| failing-sample list | 0.9 s | 0.8 s |
+| whole test step | 1,802 s (30.0 min) | 3,329 s (55.5 min) |
+
+The strike runs add about 4.6 CPU-minutes (`doc/strike.md`), and the run still took less CPU time than that of commit c708f48 below, mostly because characterisation took 75 CPU-s less. The same run on all 8 cores took 9.2 minutes, and the one of commit 92f8f8f 13.0 minutes.
+
 ## Run of commit c708f48
 
 With `vl_welatch_1` in both configurations (its storage, retention and write benches, its Liberty and the D/WE fault), a clean clone of commit c708f48 pinned to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`, empty HOME, `shared/` beside it) ended green in 30.2 minutes, with `SIGNOFF OPEN` for both configurations. Nothing else ran on those two cores.
@@ -20,10 +39,6 @@ With `vl_welatch_1` in both configurations (its storage, retention and write ben
 | whole test step | 1,814 s (30.2 min) | 3,363 s (56.1 min) |
 
 The serial work came to 131 s (1,814 s of wall time against 3,363 CPU-s over two cores). The clean-clone `.ci/run` of commit d7851c0 on all 8 cores took 560 s.
-
-## Run of commit 92f8f8f
-
-With the strike benches, a clean clone of commit 92f8f8f (empty HOME, `shared/` beside it) on all 8 cores ended green in 13.0 minutes, with `SIGNOFF OPEN` for both configurations. Its test step took 781 s of wall time and 4,850 CPU-s: 84 s of unit tests (527 tests), 400 s for the main configuration and 196 s for the skewed one. It was not run on 2 cores.
 
 ## Runs of commit eedb424
 

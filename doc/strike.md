@@ -55,7 +55,7 @@ The hv junction model in the kit's cards stops clamping above its imax of 2 mA. 
 
 ## Results
 
-The figures come from the clean-clone `.ci/run` of commit 92f8f8f, in which `signoff run` ran the benches on the extracted netlists of both configurations. That commit set each attempt's method before `reset`, which puts back the netlist's options, so every round there ran with trap. The bench now sets it after `reset`, and all 13 runs made again from that run's headers and netlists printed the same lines.
+The figures come from the clean-clone `.ci/run` of commit 92f8f8f, in which `signoff run` ran the benches on the extracted netlists of both configurations. That commit set each attempt's method before `reset`, which puts back the netlist's options, so every round there ran with trap. The bench now sets it after `reset` and names each strike by its stored value, and all 13 runs made again from that run's headers and netlists gave the same figures for every strike.
 
 | Corner | VDD (V) | Temperature (C) | `vl_stbit_1` (fC) | `vl_welatch_1` (fC) | `sg13g2_dlhq_1` at 1.2 V (fC) | `vl_stbit_1` / kit | `vl_welatch_1` / kit |
 |---|---|---|---|---|---|---|---|
@@ -65,25 +65,25 @@ The figures come from the clean-clone `.ci/run` of commit 92f8f8f, in which `sig
 | sf | 3.6 | -40 | 179.2 | 181.9 | | | |
 | fs | 3.0 | 125 | 115.6 | 117.4 | | | |
 
-Both bits meet the limit of 100 fC at every corner, with the least margin at ss (10.6 fC for `vl_stbit_1` and 12.3 fC for `vl_welatch_1`). At every corner the least charge is set by A struck down while it holds 1, with D or the bit lines opposing it, and the bit flips. The kit latch's least charge is set by `net9` struck down with `qint` high, which flips it too. At each corner its figure is about a ninth of the bits'.
+Both bits meet the limit of 100 fC at every corner, with the least margin at ss (10.6 fC for `vl_stbit_1` and 12.3 fC for `vl_welatch_1`). At every corner the least charge is set by A struck down while the bit stores 1, with D or the bit lines opposing it, and the bit flips. The kit latch's least charge is set by `net9` struck down while it stores 1, which flips it too. At each corner its figure is about a ninth of the bits'.
 
-The strikes at ss, the worst corner, show where the margin lies:
+The strikes at ss, the worst corner, show where the margin lies. Each strike is named by its net, its direction and the stored value (that of A and Q), as the bench prints it.
 
 | Strike | `vl_stbit_1` (fC) | `vl_welatch_1` (fC) |
 |---|---|---|
-| A high, down | 110.6 | 112.3 |
-| A low, up | 137.2 | 138.2 |
-| B low, down | 123.6 | 134.2 |
-| B high, up | 153.3 | 146.7 |
-| FB low, down | | 139.2 |
-| FB high, up | | 167.6 |
-| XA high, down | 973.5, outside | 995.4, outside |
-| XB low, down | 1,010, outside | 1,096, outside |
-| D_N low, down | | 802.6, outside |
-| WE_N high, down | | 1,776, outside |
-| YA and YB, both states, up | none up to 2,000 | none up to 2,000 |
+| A down, stored 1 | 110.6 | 112.3 |
+| A up, stored 0 | 137.2 | 138.2 |
+| B down, stored 0 | 123.6 | 134.2 |
+| B up, stored 1 | 153.3 | 146.7 |
+| FB down, stored 0 | | 139.2 |
+| FB up, stored 1 | | 167.6 |
+| XA down, stored 1 | 973.5, outside | 995.4, outside |
+| XB down, stored 0 | 1,010, outside | 1,096, outside |
+| D_N down, stored 0 | | 802.6, outside |
+| WE_N down, stored 1 | | 1,776, outside |
+| YA and YB up, both states | none up to 2,000 | none up to 2,000 |
 
-"outside" marks a result reached with the struck net more than 0.8 V outside the rails. The inner nodes upset the bits only there, so their figures rest on the junction model beyond its clamp. A strike up on a node that already holds VDD, or down on one that holds VSS, upsets neither bit below about 700 fC, and then only outside the rails. The least of those results is printed as `qcrit_outside_fc` (at ss, 839.2 fC for `vl_stbit_1`, B struck down while high, and 718.1 fC for `vl_welatch_1`, A struck down while low).
+"outside" marks a result reached with the struck net more than 0.8 V outside the rails. The inner nodes upset the bits only there, so their figures rest on the junction model beyond its clamp. A strike up on a node that already holds VDD, or down on one that holds VSS, upsets neither bit below 700 fC, and then only outside the rails. The least of all results outside the rails is printed as `qcrit_outside_fc` (at ss, 839.2 fC for `vl_stbit_1`, with B struck down while it holds VSS, and 718.1 fC for `vl_welatch_1`, with A struck down while it holds VSS).
 
 ## Second methods
 
