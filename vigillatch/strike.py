@@ -269,22 +269,30 @@ def round_lines(number, strike, nets, bit, vdd):
     return lines
 
 
-def search_lines(number, strike, nets, bit, vdd):
-    """Control lines of the search of one strike. It stops after its first round when
-    the top of the bracket does not upset, and after its second when the bottom does."""
-    state = [f"alterparam level_{pin.lower()} = {level:g}" for pin, level in pin_levels(bit, strike.state, vdd).items()]
+def state_lines(state, nets, bit, vdd):
+    """Set the held pins of one stored value and find its held state: a and b forced to
+    their levels, then let go. Its levels and leakage go into vectors named heldSTATE_."""
+    lines = [f"alterparam level_{pin.lower()} = {level:g}" for pin, level in pin_levels(bit, state, vdd).items()]
 
-    # find the held state from a and b forced to their levels, then let go
+    # start from a and b at their levels and every other net at half the supply
     a, b = bit.nodes
     start = {net: vdd / 2 for net in nets}
-    start.update({a: strike.state * vdd, b: (1 - strike.state) * vdd})
-    state += [f"alterparam guess_{net} = {level:g}" for net, level in start.items()]
-    state += [f"alterparam force_r = {FORCED:g}", "reset", "op", *(f"let held_{net} = v(n_{net})" for net in nets),
-              *guesses(nets, "held"), "destroy all", f"alterparam force_r = {FREE:g}"]
-    held = [f"let held_{net} = v(n_{net})" for net in nets]
-    held += ["let held_q = v(out)", "let held_leakage = abs(i(vmeter))", *guesses(nets, "held")]
-    return [f"* strike {number}: {strike.name()}", *state, "reset", "op", *held,
-            f"echo held {number} " + " ".join(f"$&held_{key}" for key in held_keys(nets)), "destroy all",
+    start.update({a: state * vdd, b: (1 - state) * vdd})
+    lines += [f"alterparam guess_{net} = {level:g}" for net, level in start.items()]
+    lines += [f"alterparam force_r = {FORCED:g}", "reset", "op", *(f"let held_{net} = v(n_{net})" for net in nets),
+              *guesses(nets, "held"), "destroy all", f"alterparam force_r = {FREE:g}", "reset", "op"]
+    lines += [f"let held{state}_{net} = v(n_{net})" for net in nets]
+    return lines + [f"let held{state}_q = v(out)", f"let held{state}_leakage = abs(i(vmeter))", "destroy all"]
+
+
+def search_lines(number, strike, nets, bit, vdd):
+    """Control lines of the search of one strike, from the held state of its stored
+    value. It stops after its first round when the top of the bracket does not
+    upset, and after its second when the bottom does."""
+    state = [f"alterparam level_{pin.lower()} = {level:g}" for pin, level in pin_levels(bit, strike.state, vdd).items()]
+    held = [f"let held_{key} = held{strike.state}_{key}" for key in held_keys(nets)]
+    return [f"* strike {number}: {strike.name()}", *state, *held, *guesses(nets, "held"),
+            f"echo held {number} " + " ".join(f"$&held_{key}" for key in held_keys(nets)),
             f"let low = {LEAST:g}", f"let high = {MOST:g}", "let done = 0", "let round = 0",
             f"repeat {rounds()}", "if done eq 0",
             "let charge = sqrt(low * high)", "if round eq 0", "let charge = high", "end",
@@ -297,14 +305,19 @@ def search_lines(number, strike, nets, bit, vdd):
 
 
 def deck(cards_path, probe, ports, nets, bit, cell, vdd, chosen):
-    """The search of every strike, one after the other in one ngspice run."""
+    """The held state of each stored value, then the search of every strike, one
+    after the other in one ngspice run."""
     lines = [f"* {cell} strike bench", f".include {cards_path}", probe,
              *bit_lines(ports, nets, bit, cell, vdd), ".control"]
 
     # make every vector of the searches before the first analysis, so that each stays in the constant plot
+    states = sorted({strike.state for strike in chosen}, reverse=True)
     names = ["low", "high", "done", "round", "charge", "peak_value", "upset", "ended",
-             *(f"held_{key}" for key in held_keys(nets)), *(f"after_{key}" for key in round_keys(nets))]
+             *(f"held{prefix}_{key}" for prefix in ["", *map(str, states)] for key in held_keys(nets)),
+             *(f"after_{key}" for key in round_keys(nets))]
     lines += [f"let {name} = 0" for name in names]
+    for state in states:
+        lines += state_lines(state, nets, bit, vdd)
     for number, strike in enumerate(chosen):
         lines += search_lines(number, strike, nets, bit, vdd)
     lines += ["quit", ".endc", ".end", ""]

@@ -76,7 +76,7 @@ In the main configuration, spec took 375 s and faults 38 s of the 2-core run (12
 | Retention bisection of `vl_stbit_1` | 5 to 35 s | 6.8, 3.2 and 28.1 s (tt, ss, ff) | each run alone |
 | Retention bisection of `sg13g2_dlhq_1`, tt | | 3.5 s | one run alone |
 | Write sample of `vl_stbit_1` or `vl_welatch_1` | not built | 0.29 s in `signoff sim`, 0.27 to 0.34 s alone; `vl_welatch_1` 0.21 to 0.32 s alone | the 400 samples of `signoff sim signoff/vigillatch.toml stbit_write` at commit 3690cd6 with two jobs, and 15 runs of one sample alone at ss, ff and sf (median), `doc/write.md`; 3 samples of `vl_welatch_1` at ss and ff from the run folders of commit d7851c0 |
-| Critical-charge search, one bit or the kit latch at one corner | not built | `vl_stbit_1` 12.8 to 15.9 s, 14.2 s on average; `vl_welatch_1` 27.5 to 31.9 s, 29.7 s; `sg13g2_dlhq_1` 18.3 to 19.7 s, 18.9 s | each run of the `.ci/run` of commit 92f8f8f made again alone from its own header and netlist, four at a time, user and system time (`doc/strike.md`) |
+| Critical-charge search, one bit or the kit latch at one corner | not built | `vl_stbit_1` 9.9 to 13.2 s, 11.6 s on average; `vl_welatch_1` 23.1 to 25.4 s, 23.6 s; `sg13g2_dlhq_1` 15.5 to 16.5 s, 16.0 s | each run of the `.ci/run` of commit 92f8f8f made again alone from its own header and netlist, four at a time, user and system time (`doc/strike.md`) |
 
 A storage sample of `vl_welatch_1` costs about 1.1 s, 0.4 s over the plan's line. Its ngspice run takes 0.74 s against 0.53 s for `vl_stbit_1` at tt, because the cell has 22 devices instead of 16, and Python takes the rest. The split of the DC path into one sweep for each supply did not change the cost of `vl_stbit_1` at tt (0.47 against 0.49 s of ngspice for one sample).
 
@@ -92,20 +92,20 @@ Estimates are marked. The other lines scale a measured unit by the plan's counts
 | Storage sample of the TI-ST bit (estimate: two more loops of DC path at 0.3 s each) | 1.4 s | 1,000 | 23.3 | 20 |
 | Storage sample of the kit latch | 0.80 s | 200 | 2.7 | 2 |
 | Write-time sample | 0.29 s | 1,800 | 8.7 | 12 |
-| Critical-charge search (`vl_stbit_1`, `vl_welatch_1` and the kit latch measured, the TI-ST bit estimated as `vl_welatch_1`) | 23.6 s on average | 18 | 7.1 | 12 |
+| Critical-charge search (`vl_stbit_1`, `vl_welatch_1` and the kit latch measured, the TI-ST bit estimated as `vl_welatch_1`) | 19.0 s on average | 18 | 5.7 | 12 |
 | Retention bisections | 13 s on average | 12, and 3 of the kit latch | 2.8 | 3 |
 | Faults (the cut-feedback fault measured, the other three estimated alike) | 0.4 to 0.6 CPU-min | 4 | 1.6 | 4 |
 | Characterisation, one latch bit at one corner (`vl_stbit_1` 57 s, `vl_welatch_1` 81 s, the TI-ST bit estimated as `vl_stbit_1`) | 65 s on average | 9 | 9.7 | 15 |
 | Characterisation, other cells (estimate) | 5 s | 27 | 2.3 | 5 |
 | signoff's drawn checks, logic and arcs, both configurations (estimate: 2.5 times today's) | | | 6.0 | 8 |
 | Build, extraction and unit tests | | | 1.0 | 2 |
-| Total parallel work | | | 96.9 | 106 |
+| Total parallel work | | | 95.5 | 106 |
 
 The serial work measured 131 s in the 2-core run of commit c708f48, most of it the unit tests and signoff's single-job checks. With the block flow (3 minutes, estimated) and more unit tests, it comes to about 5 minutes.
 
 | Machine | Parallel work | Serial work | Projected wall time |
 |---|---|---|---|
-| 2 cores | 48.5 min | 5 min | 53.5 min |
-| 8 cores | 12.1 min | 5 min | 17.1 min |
+| 2 cores | 47.8 min | 5 min | 52.8 min |
+| 8 cores | 11.9 min | 5 min | 16.9 min |
 
-The projection fits the plan's 106 CPU-minutes of parallel work and its 6 minutes of serial work, and on 2 cores it leaves about 6.5 minutes under the limit. The storage samples hold it back. `vl_stbit_1` and `vl_welatch_1` together are 8.7 CPU-minutes over their line, 5 of them from the larger `vl_welatch_1`, and the TI-ST sample is estimated 3.3 CPU-minutes over its line. The write line is measured at 0.29 s a sample, 3.3 CPU-minutes under its line, and the latch characterisation runs 5.3 CPU-minutes under its line. The strike line is now measured at 4.6 CPU-minutes for its 13 runs of `vl_stbit_1`, `vl_welatch_1` and the kit latch, and with the TI-ST bit's five runs estimated it comes to 7.1 CPU-minutes, 4.9 under its line.
+The projection fits the plan's 106 CPU-minutes of parallel work and its 6 minutes of serial work, and on 2 cores it leaves about 7 minutes under the limit. The storage samples hold it back. `vl_stbit_1` and `vl_welatch_1` together are 8.7 CPU-minutes over their line, 5 of them from the larger `vl_welatch_1`, and the TI-ST sample is estimated 3.3 CPU-minutes over its line. The write line is measured at 0.29 s a sample, 3.3 CPU-minutes under its line, and the latch characterisation runs 5.3 CPU-minutes under its line. The strike line is now measured at 3.7 CPU-minutes for its 13 runs of `vl_stbit_1`, `vl_welatch_1` and the kit latch, and with the TI-ST bit's five runs estimated it comes to 5.7 CPU-minutes, 6.3 under its line.

@@ -43,7 +43,7 @@ The supply current is that of the operating point that ngspice finds from every 
 
 Each strike's charge is found by bisection of its logarithm between 1 and 2000 fC. The first round strikes with 2000 fC. A strike that does not upset the bit there ends with no upset up to 2000 fC. The second round strikes with 1 fC, and a strike that upsets there makes the bench fail. Ten more rounds halve the bracket down to 1%, and the figure is the least charge that upset. Every search of a bit runs in one ngspice process. Each round changes the strike's peak with `alterparam`, runs `reset` and the transient, and then finds the operating point of the state at the check.
 
-Before its first round each strike finds its held state. A and B are forced to their levels through 1 ohm, the operating point is found, and its levels become the starting guesses (`.nodeset`) of every net once the forcing is let go. The transient's own operating point starts from those guesses too. The same guesses taken at the check give the operating point of the state at the check.
+Before the first strike the bench finds the held state of each stored value. A and B are forced to their levels through 1 ohm, the operating point is found, and its levels become the starting guesses (`.nodeset`) of every net once the forcing is let go. Every strike from that stored value starts its transients from those guesses. Guesses taken from every net's level at the check give the operating point of the state at the check.
 
 The deck judges every round itself and prints every level that it judged. The bench reads the log, judges each round again with the same conditions, and fails when the two verdicts differ, when a round's charge is not the one that the search would take, when a search has rounds missing or left over, or when a line cannot be read. A transient near the top of the bracket can stall at the strike's edge (a 2000 fC strike up on YA of `vl_welatch_1` at tt did), so a stalled round is run again with a largest step of 10 ps, and then with gear at 10 ps. Each round line prints the time that its transient reached, and a round that stalled in all three attempts fails the bench.
 
@@ -93,7 +93,7 @@ The strikes at ss, the worst corner, show where the margin lies. Each strike is 
 
 ## Cost
 
-One run of the bench at one corner, with every strike of the bit, took 12.8 to 15.9 CPU-s for `vl_stbit_1`, 27.5 to 31.9 s for `vl_welatch_1` and 18.3 to 19.7 s for `sg13g2_dlhq_1`. These are the user and system times of each run of the `.ci/run` above made again outside signoff, four at a time, from its own header and netlist. A strike that does not upset the bit at 2000 fC costs one round, and one that does costs twelve, each of them a transient and an operating point. `doc/budget.md` counts them.
+One run of the bench at one corner, with every strike of the bit, took 9.9 to 13.2 CPU-s for `vl_stbit_1`, 23.1 to 25.4 s for `vl_welatch_1` and 15.5 to 16.5 s for `sg13g2_dlhq_1`. These are the user and system times of each run of the `.ci/run` above made again outside signoff, four at a time, from its own header and netlist. A strike that does not upset the bit at 2000 fC costs one round, and one that does costs twelve, each of them a transient and an operating point. `doc/budget.md` counts them.
 
 ## Limits
 
