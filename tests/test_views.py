@@ -55,3 +55,59 @@ def test_stamp_refuses_a_lef_without_its_macro(tmp_path):
     path.write_text("VERSION 5.7 ;\nMACRO other\nEND other\n")
     with pytest.raises(ValueError):
         lef.stamp(path, "probe")
+
+
+MAGIC_LEF = """VERSION 5.7 ;
+  NOWIREEXTENSIONATPIN ON ;
+  DIVIDERCHAR "/" ;
+MACRO probe
+  CLASS CORE ;
+  SIZE 1.440 BY 7.560 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER GatPoly ;
+        RECT 0.495 1.600 0.945 4.500 ;
+      LAYER Metal1 ;
+        RECT 0.100 2.310 0.820 2.730 ;
+    END
+  END A
+  OBS
+      LAYER GatPoly ;
+        RECT 0.495 0.420 0.945 0.600 ;
+  END
+  OBS
+      LAYER GatPoly ;
+        RECT 0.495 0.420 0.945 0.600 ;
+      LAYER Metal1 ;
+        RECT 1.000 1.000 1.200 1.200 ;
+  END
+END probe
+END LIBRARY
+"""
+
+
+def test_abstract_keeps_metal_only_and_drops_the_obsolete_statement():
+    text = lef.abstract(MAGIC_LEF, "probe")
+    print(text)
+    assert "NOWIREEXTENSIONATPIN" not in text
+    assert "GatPoly" not in text
+    assert text.count("LAYER Metal1 ;") == 2
+    assert "RECT 0.100 2.310 0.820 2.730 ;" in text
+    assert "RECT 1.000 1.000 1.200 1.200 ;" in text
+    assert text.count("OBS") == 1
+    assert text.rstrip().endswith("END LIBRARY")
+
+
+def test_abstract_refuses_a_port_with_no_metal():
+    text = MAGIC_LEF.replace("      LAYER Metal1 ;\n        RECT 0.100 2.310 0.820 2.730 ;\n", "")
+    with pytest.raises(ValueError, match="port has no shape"):
+        lef.abstract(text, "probe")
+
+
+def test_abstract_refuses_an_open_port_and_a_stray_line():
+    with pytest.raises(ValueError, match="not closed"):
+        lef.abstract(MAGIC_LEF.split("  END A")[0].rsplit("    END", 1)[0], "probe")
+    with pytest.raises(ValueError, match="unexpected line"):
+        lef.abstract(MAGIC_LEF.replace("        RECT 0.100 2.310", "        POLYGON 0.100 2.310"), "probe")

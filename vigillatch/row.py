@@ -37,6 +37,7 @@ M1_TRACK_OFFSET = 0.0            # horizontal Metal1 tracks at y = offset + k * 
 M2_TRACK_PITCH = SITE_WIDTH
 M2_TRACK_OFFSET = SITE_WIDTH / 2  # vertical Metal2 tracks at the site centres
 VIA1_PAD = (0.29, 0.21)          # Metal1 of the kit's Via1_XX, width by height
+PIN_TRACKS = 2                   # Metal2 tracks that each signal pin must take a Via1 on
 SIDE_KEEPOUT = 0.09              # half of M1.b: inner Metal1 stays this far from a side edge
 
 # wells and implants
@@ -59,7 +60,9 @@ TIE_END_SPACE = 0.62             # NW.e1: an n+ tie stays this far from a cell's
 # tap policy
 TAP_CELL = "vl_tap_1"
 TAP_REACH = 20.0                 # LU.a and LU.b: any Activ within this of a tie
-TAP_PITCH = 36.0                 # the block places a tap at least this often
+# The block places a tap at both ends of every row and at most this far apart along it,
+# leaving 5 um of LU.b's reach as margin against single-event latch-up
+TAP_DISTANCE = 15.0
 
 # kit rules that the generators draw to
 ACTIV_SPACE = 0.21               # Act.b

@@ -15,6 +15,7 @@ LENGTH = 0.45
 NMOS_Y = 0.60
 PMOS_Y = 4.50
 INPUT_TRACK = 6                  # Metal1 track of the input pin, between the devices
+OUTPUT_TRACK = 8                 # Metal1 track of the output's bar to the middle Metal2 track
 
 LOGIC = Logic({"Y": "!A"}, (Arc("A", "Y", "negative_unate"),), drive=1)
 
@@ -43,16 +44,22 @@ def inv_1():
     source = pmos["source"]
     cell.paint("metal1", rect(source.x0, source.y0 - row.M1_ENDCAP, source.x1, row.HEIGHT))
 
-    # input pin over the gate contact, from the side to the middle track
+    # input pin over the gate contact, from the side past the middle track
     track_y = row.M1_TRACK_OFFSET + INPUT_TRACK * row.TRACK_PITCH
     cut = devices.poly_contact(cell, gate_x, track_y)
     half = row.TRACK_PITCH / 2
-    cell.pin("A", rect(row.SIDE_KEEPOUT + 0.01, track_y - half, cut.x1 + 0.02, track_y + half), "input")
+    pad = row.VIA1_PAD[1] / 2
+    middle = row.m2_tracks(cut.x0, cut.x1)[0]
+    cell.pin("A", rect(row.SIDE_KEEPOUT + 0.01, track_y - half,
+                       max(cut.x1 + 0.02, middle + pad), track_y + half), "input")
 
-    # output strip over both drains, wide enough for a Via1 pad on the right track
+    # output strip over both drains, with a bar over the gate to the middle track
     drain = nmos["drain"]
     track_x = row.m2_tracks(drain.x0, drain.x1)[0]
-    pad = row.VIA1_PAD[1] / 2
-    cell.pin("Y", rect(min(drain.x0, track_x - pad), drain.y0 - row.M1_ENDCAP,
-                       max(drain.x1, track_x + pad), pmos["drain"].y1 + row.M1_ENDCAP), "output")
+    strip_box = rect(min(drain.x0, track_x - pad), drain.y0 - row.M1_ENDCAP,
+                     max(drain.x1, track_x + pad), pmos["drain"].y1 + row.M1_ENDCAP)
+    bar_y = row.M1_TRACK_OFFSET + OUTPUT_TRACK * row.TRACK_PITCH
+    reach = row.VIA1_PAD[0] / 2
+    bar = rect(middle - pad, bar_y - reach, strip_box.x1, bar_y + reach)
+    cell.pin("Y", strip_box, "output", extra=(bar,))
     return circuit, cell

@@ -100,7 +100,7 @@ def _place(cell, sizes, left):
     bl = mainn.columns["BL"]
     x_b = round(bl + strip.HALF + PIN_REACH + row.M1_SPACE + strip.HALF, 3)
     x_a = round(x_b + row.M1_WIDTH + row.M1_SPACE, 3)
-    bl_n = x_a + strip.HALF + row.M1_SPACE + PIN_REACH + strip.HALF
+    bl_n = _complement_column(x_a)
     x = round(bl_n - (row.CONTACT_IN_ACTIV + frame.CUT / 2), 3)
     rightn = strip.strip(cell, "nmos", x, y_n, wn,
                          [("BL_N", None), ("NB",), ("B", None), ("N1B",), ("XB", None), ("N0B",),
@@ -213,19 +213,32 @@ def _wire(cell, sizes, spot):
                      frame.TOP_BAND - band, frame.TOP_BAND + frame.CUT + band)
     strip.gate_contact(cell, gate_a, frame.TOP_BAND, frame.TOP_BAND - band, LENGTH)
     pitch = row.TRACK_PITCH
-    cell.pin("WL", rect(gate_a - PAD_LONG / 2, WL_TRACK - PAD_SHORT / 2,
-                        gate_a + PAD_LONG / 2, Q_TRACK + pitch + PAD_SHORT / 2), "input")
-    for name, nmos, toward in (("BL", mainn, -1), ("BL_N", rightn, 1)):
-        column = nmos.columns[name]
-        track = _nearest_track(column, toward)
-        x0 = min(column - strip.HALF, track - PAD_SHORT / 2)
-        x1 = max(column + strip.HALF, track + PAD_SHORT / 2)
-        cell.pin(name, rect(x0, BL_TRACK - PAD_LONG / 2, x1, BL_TRACK + pitch + PAD_LONG / 2), "input")
+    wire_box = rect(gate_a - PAD_LONG / 2, WL_TRACK - PAD_SHORT / 2,
+                    gate_a + PAD_LONG / 2, Q_TRACK + pitch + PAD_SHORT / 2)
+    cell.paint("metal1", wire_box)
+    cell.pin("WL", rect(wire_box.x0, Q_TRACK - PAD_LONG / 2, x_b - strip.HALF - row.M1_SPACE, wire_box.y1),
+             "input")
 
-    # output pin off the loop, two rows between the rings and left of the feedback drains
+    # bit-line pins over two tracks each, BL kept clear of the word-line wire above it
+    top = min(BL_TRACK + pitch + PAD_LONG / 2, wire_box.y0 - row.M1_SPACE)
+    bl = mainn.columns["BL"]
+    low, high = _pin_tracks(mainn.columns["A"] + strip.HALF + row.M1_SPACE, x_b - strip.HALF - row.M1_SPACE)
+    cell.pin("BL", rect(min(low - PAD_SHORT / 2, bl - strip.HALF), BL_TRACK - PAD_LONG / 2,
+                        max(high + PAD_SHORT / 2, bl + strip.HALF), top), "input")
+    bl_n = rightn.columns["BL_N"]
+    low, high = _pin_tracks(x_a + strip.HALF + row.M1_SPACE, rightn.columns["B"] - strip.HALF - row.M1_SPACE)
+    cell.pin("BL_N", rect(min(low - PAD_SHORT / 2, bl_n - strip.HALF), BL_TRACK - PAD_LONG / 2,
+                          max(high + PAD_SHORT / 2, bl_n + strip.HALF), BL_TRACK + pitch + PAD_LONG / 2),
+             "input")
+
+    # output pin off the loop, two rows between the rings and left of the feedback drains,
+    # with a second track on the drain column of the output NMOS
     track = frame.track_after(row.SIDE_KEEPOUT + PAD_SHORT / 2)
+    drain = row.m2_tracks(q_n, q_n + strip.HALF + PAD_SHORT / 2)[0]
     cell.pin("Q", rect(track - PAD_SHORT / 2, Q_TRACK - pitch - PAD_LONG / 2,
-                       x_q + strip.HALF, Q_TRACK + PAD_LONG / 2), "output")
+                       x_q + strip.HALF, Q_TRACK + PAD_LONG / 2), "output",
+             extra=(rect(q_n - strip.HALF, BL_TRACK - PAD_LONG / 2, drain + PAD_SHORT / 2,
+                         BL_TRACK + PAD_LONG / 2),))
 
 
 def _frame(sizes):
@@ -243,16 +256,21 @@ def positions(sizes=SIZES):
     return _place(Placement("probe", sites=sites), sizes, left)
 
 
-def _nearest_track(x, toward):
-    """Track whose Via1 pad fits a pin widened from the contact column at x, over its access gate
-    on the side away from the middle and at most PIN_REACH toward it."""
-    inward = PIN_REACH + strip.HALF - PAD_SHORT / 2
-    outward = strip.MIDDLE + LENGTH - strip.HALF - row.M1_SPACE - PAD_SHORT / 2
-    low, high = (x - outward, x + inward) if toward < 0 else (x - inward, x + outward)
-    tracks = row.m2_tracks(low, high)
-    if not tracks:
-        raise ValueError(f"vl_stbit_1: no Metal2 track near x = {x}")
-    return min(tracks, key=lambda track: abs(track - x))
+def _pin_tracks(low, high):
+    """The two neighbouring tracks whose Via1 pads fit between low and high."""
+    tracks = row.m2_tracks(low + PAD_SHORT / 2, high - PAD_SHORT / 2)
+    if len(tracks) < row.PIN_TRACKS:
+        raise ValueError(f"vl_stbit_1: {len(tracks)} Metal2 tracks between x = {low} and {high}")
+    return tracks[0], tracks[row.PIN_TRACKS - 1]
+
+
+def _complement_column(x_a):
+    """BL_N contact column, placed so that two Via1 pads fit between the feedthrough and B."""
+    nearest = round(x_a + strip.HALF + row.M1_SPACE + PIN_REACH + strip.HALF, 3)
+    first = row.m2_tracks(x_a + strip.HALF + row.M1_SPACE + PAD_SHORT / 2, x_a + 2 * row.SITE_WIDTH)[0]
+    last = first + (row.PIN_TRACKS - 1) * row.SITE_WIDTH
+    to_b = 2 * (strip.COLUMN + LENGTH / 2)
+    return max(nearest, round(last + PAD_SHORT / 2 + row.M1_SPACE + strip.HALF - to_b, 3))
 
 
 def _busy(spot, side):

@@ -39,6 +39,7 @@ class Pin:
     direction: str
     use: str = "signal"
     layer: str = row.PIN_LAYER
+    extra: tuple = ()           # more Metal1 of the pin's net that carries a track crossing
 
 
 @dataclass
@@ -64,9 +65,10 @@ class Placement:
         self.shapes.append((layer, box))
         return box
 
-    def pin(self, name, box, direction, use="signal"):
-        self.shapes.append((row.PIN_LAYER, box))
-        self.pins.append(Pin(name, box, direction, use))
+    def pin(self, name, box, direction, use="signal", extra=()):
+        for shape in (box, *extra):
+            self.shapes.append((row.PIN_LAYER, shape))
+        self.pins.append(Pin(name, box, direction, use, extra=tuple(extra)))
         return box
 
     def label(self, name, box):
@@ -118,6 +120,11 @@ def access_points(box):
     return points
 
 
+def pin_tracks(pin):
+    """Metal2 tracks that cross a pin where a Via1 pad fits."""
+    return sorted({x for box in (pin.box, *pin.extra) for x, _ in access_points(box)})
+
+
 def check(placement):
     """Problems of a placement against the row statement; an empty list is clean."""
     problems = []
@@ -140,8 +147,10 @@ def check(placement):
             continue
         if pin.layer != row.PIN_LAYER:
             problems.append(f"{name}: pin {pin.name} is not on {row.PIN_LAYER}")
-        if not access_points(pin.box):
-            problems.append(f"{name}: pin {pin.name} {pin.box} has no Via1 pad on a track crossing")
+        crossed = pin_tracks(pin)
+        if len(crossed) < row.PIN_TRACKS:
+            problems.append(f"{name}: pin {pin.name} {pin.box} holds a Via1 pad on {len(crossed)} "
+                            f"Metal2 tracks {crossed}, not {row.PIN_TRACKS}")
 
     # inner shapes clear of the sides
     for layer, box in placement.shapes:

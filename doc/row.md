@@ -7,7 +7,7 @@ Every vigillatch cell sits in one row, `HvCoreSite`, which `vigillatch/row.py` s
 | Site | `HvCoreSite`, 0.48 wide, CLASS CORE, SYMMETRY Y | Metal2 pitch of the kit's technology LEF |
 | Height | 7.56 (18 Metal1 tracks of 0.42) | the guarded storage pair below |
 | Rails | Metal1, 0.44 wide, centred on the bottom (VSS) and top (VDD) edges | as the kit's cells |
-| Pins | Metal1, each holding a Via1_XX pad on a track crossing | Metal1 tracks at 0.42 k, Metal2 tracks at 0.24 + 0.48 k |
+| Pins | Metal1, each crossed by two Metal2 tracks at the site centres | OpenROAD's pin access, below |
 | NWell band | 3.28 to 7.995 | NW.e1 above a top-edge tie |
 | pSD band | 3.28 to 7.38, across cells whose PMOS reaches their sides | pSD.b between facing rows |
 | ThickGateOx | the whole outline, 0.10 past the top and bottom edges | TGO.a over an edge tie |
@@ -48,4 +48,26 @@ The rings could instead straddle the rails, as the kit's tapped rails do, which 
 
 ## Taps
 
-The logic cells have no ties. `vl_tap_1` (four sites) holds a p+ tie to VSS and an n+ tie to VDD, both 0.62 from its sides, so that it can end a row and still meet NW.e1. Any Activ must lie within 20 of a tie (LU.a and LU.b), so a block places a tap at least every 36.
+The logic cells have no ties. `vl_tap_1` (four sites) holds a p+ tie to VSS and an n+ tie to VDD, both 0.62 from its sides, so that it can end a row and still meet NW.e1. Any Activ must lie within 20 of a tie (LU.a and LU.b). A block places `vl_tap_1` at both ends of every row, with at most 15 between neighbouring taps (`TAP_DISTANCE` in `row.py`). The 5 left of LU.b's reach is a margin against single-event latch-up. The block flow places the taps itself, because OpenROAD's `tapcell` cannot meet this rule. Its `-distance D` puts taps 2 D apart in a row, rounded down to whole taps (1.92 wide) and staggered between rows, starts about D into the row and places none at the row ends without an end-cap master (so `-distance 36` placed none at all in a narrow probe block). The only gaps near 15 that it gives are 13.44, too narrow for `vl_welatch_1` (14.40), and 15.36. A tap every 35 sites leaves a gap of 14.88.
+
+signoff's `routed` check does not judge the tap distance. A probe block whose rows had taps only at their ends passed it, because the bits' own guard rings meet LU.b and a tap holds no device for LVS to miss.
+
+## Pin access
+
+Metal2 runs vertically on tracks at the site centres (x = 0.24 + 0.48 k in the cell, which a flipped cell maps onto the same tracks), and a block sets them with `make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48`, because the kit's technology LEF puts them on the site edges. Every signal pin is crossed by at least two of these tracks, and a track counts only where a Via1 pad of the kit (Metal1 of 0.29 by 0.21, either way round) fits inside the pin's Metal1. The layout generators draw the pins so, and `tests/test_lef_tracks.py` checks every committed LEF.
+
+| Cell | Pin | Tracks (x in the cell) |
+|---|---|---|
+| `vl_inv_1` | A | 0.24, 0.72 |
+| | Y | 0.72, 1.20 |
+| `vl_stbit_1` | WL | 5.52, 6.00 |
+| | BL | 5.52, 6.00 |
+| | BL_N | 7.44, 7.92 |
+| | Q | 0.24, 2.64 |
+| `vl_welatch_1` | D | 11.76, 12.24 |
+| | WE | 13.20, 13.68 |
+| | Q | 0.24, 0.72 |
+
+Two pins of one cell may share a track at different heights (A and Y of `vl_inv_1`, which has three tracks in all, and WL and BL of `vl_stbit_1`), and the router then takes the other track of one of them.
+
+The LEF abstracts are Magic's `lef write` with two changes that `vigillatch/layout/lef.py` makes. The `NOWIREEXTENSIONATPIN` statement, which LEF 5.6 made obsolete and OpenROAD warns about, is dropped, and so are the GatPoly shapes that Magic puts in ports and obstructions, so that every pin is on Metal1 alone.
