@@ -1,7 +1,9 @@
 # Characteriser measurements, decks and Liberty
 
+import pathlib
 import shutil
 import subprocess
+import tomllib
 
 import numpy
 import pytest
@@ -229,6 +231,38 @@ def test_limits_without_corners_fail(tmp_path):
         corners.read(path)
 
 
+@pytest.mark.parametrize("corner, expected", [
+    (Corner("tt", "tt", 3.3, 25), "vigillatch_tt_3p30V_25C"),
+    (Corner("ss", "ss", 3.0, 125), "vigillatch_ss_3p00V_125C"),
+    (Corner("ff", "ff", 3.6, -40), "vigillatch_ff_3p60V_m40C"),
+    (Corner("cold", "tt", 1.08, 0), "vigillatch_tt_1p08V_0C"),
+    (Corner("odd", "sf", 3.3, -12.5), "vigillatch_sf_3p30V_m12p5C")])
+def test_liberty_name_gives_process_voltage_and_temperature(corner, expected):
+    assert corners.liberty_name(corner) == expected
+
+
+def test_signoff_reads_each_corner_from_its_derived_file():
+    root = pathlib.Path(__file__).resolve().parent.parent
+    with open(root / "signoff" / "vigillatch.toml", "rb") as handle:
+        stated = {entry["name"]: entry["lib"] for entry in tomllib.load(handle)["corner"]}
+    derived = {corner.name: [f"build/lib/{corners.liberty_name(corner)}.lib"] for corner in corners.read()}
+    print(stated)
+    assert stated == derived
+
+
+def test_liberty_of_an_earlier_name_is_removed(tmp_path):
+    for name in ("vigillatch_tt.lib", "vigillatch_tt_3p30V_25C.lib", "vigillatch_ss_3p00V_125C.lib"):
+        (tmp_path / name).write_text("library (x) {}\n")
+    (tmp_path / "notes.txt").write_text("kept\n")
+    run.remove_stale(tmp_path, [TT])
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["notes.txt", "vigillatch_tt_3p30V_25C.lib"]
+
+
+def test_liberty_path_of_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(ValueError, match="no corner nokit"):
+        corners.liberty_path(tmp_path, "nokit")
+
+
 # decks
 
 def test_arc_deck_sweeps_every_point_in_one_run():
@@ -373,11 +407,13 @@ def test_specify_delays_are_the_table_entries(tmp_path):
     text = "\n".join(lines)
     print(text)
     i, j = verilog.DELAY_POINT
-    rise = 30 * (1 + i + j) / 1000
-    fall = 20 * (1 + i + j) / 1000
-    assert f"(A => Y) = ({rise:.4f}, {fall:.4f});" in text
+    rise = 30 * (1 + i + j)
+    fall = 20 * (1 + i + j)
+    assert f"(A => Y) = ({rise}, {fall});" in text
     assert "assign Y = ~A;" in text
     assert "at 0.2 ns input slew and 0.02 pF load" in lines[0]
+    assert "`timescale 1ps/1ps" in lines
+    assert "notifier" not in text and "`ifndef YOSYS" not in text
 
 
 def test_verilog_pins_must_match_the_schematic(tmp_path):
@@ -424,8 +460,8 @@ def test_conditional_arcs_become_conditional_paths(tmp_path):
     text = "\n".join(verilog.module("probe_nand", verilog.read_library(path), ["A", "B", "Y"]))
     print(text)
     assert "assign Y = ~(A&B);" in text
-    assert "if (B) (A => Y) = (0.2100, 0.1400);" in text
-    assert "if (A) (B => Y) = (0.2450, 0.1750);" in text
+    assert "if (B) (A => Y) = (210, 140);" in text
+    assert "if (A) (B => Y) = (245, 175);" in text
 
 
 def test_spec_corners_take_the_skewed_ones_from_the_second_file():

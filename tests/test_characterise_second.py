@@ -20,7 +20,7 @@ def corner(name):
 
 
 def inverter(name):
-    path = ROOT / "build" / "lib" / f"vigillatch_{name}.lib"
+    path = corners.liberty_path(ROOT / "build" / "lib", name)
     assert path.is_file(), f"{path} is missing: run make library first"
     return parse_liberty(path.read_text()).get_group("cell", "vl_inv_1")
 
@@ -138,7 +138,7 @@ CUT = 0.04                      # share of a value's size by which the cell must
 
 
 def bit_cell(bit, corner_name="tt"):
-    path = ROOT / "build" / "lib" / f"vigillatch_{corner_name}.lib"
+    path = corners.liberty_path(ROOT / "build" / "lib", corner_name)
     assert path.is_file(), f"{path} is missing: run make library first"
     cell = parse_liberty(path.read_text()).get_group("cell", bit.name)
     assert cell is not None, f"{path} has no {bit.name}"

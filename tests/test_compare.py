@@ -11,7 +11,7 @@ from vigillatch.characterise import corners, ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "vl_inv_1.spice"
-LIBRARY = ROOT / "build" / "lib" / "vigillatch_tt.lib"
+LIBRARY = corners.liberty_path(ROOT / "build" / "lib", "tt")
 VDD = 3.3
 AGREEMENT = 0.10                # largest share by which Liberty and ngspice FO4 delays may differ
 

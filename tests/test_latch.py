@@ -677,6 +677,36 @@ def test_latch_liberty_reads_back(tmp_path):
     assert 'index_1 ("0.02, 0.2, 1.6");' in text
 
 
+def test_complement_takes_the_data_tables_of_the_other_edge(tmp_path):
+    cell = parse_liberty(latch_library(tmp_path).read_text()).get_group("cell", "vl_stbit_1")
+
+    def checks(pin):
+        return {str(timing["timing_type"]): timing for timing in cell.get_group("pin", pin).get_groups("timing")}
+
+    data, complement = checks("BL"), checks("BL_N")
+    assert sorted(complement) == ["hold_falling", "setup_falling"]
+    for kind, timing in complement.items():
+        assert str(timing["related_pin"]).strip('"') == "WL"
+        for edge, other in (("rise", "fall"), ("fall", "rise")):
+            mine = timing.get_group(f"{edge}_constraint").get_array("values")
+            theirs = data[kind].get_group(f"{other}_constraint").get_array("values")
+            print(kind, edge, mine[1][1], theirs[1][1])
+            assert numpy.array_equal(mine, theirs)
+            # rise and fall differ, so an edge left unswapped is seen
+            assert not numpy.array_equal(mine, data[kind].get_group(f"{edge}_constraint").get_array("values"))
+
+
+def test_latch_without_complement_constrains_only_its_data(tmp_path):
+    circuit, logic = plain_latch()
+    result = fake_latch_result()
+    result.capacitance = {"WE": (0.0034, 0.0033), "D": (0.0011, 0.0012)}
+    result.tables = {"WE": result.tables["WL"], "D": result.tables["BL"]}
+    result.leakage = {liberty.when_text(state): 1.0 for state in latch.leakage_states(logic.latch)}
+    text = "\n".join(liberty.latch_cell("probe_welatch", 40.0, logic, circuit, result))
+    assert text.count("timing_type : setup_falling;") == 1
+    assert text.count("timing_type : hold_falling;") == 1
+
+
 def test_library_without_latch_has_no_constraint_template(tmp_path):
     body = liberty.physical_cell("vl_fill_1", 3.6288, "fill")
     assert "constraint_3x3" not in liberty.library("fill_tt", TT, [("vl_fill_1", body, None)])
@@ -704,13 +734,16 @@ def test_latch_verilog(tmp_path):
     text = "\n".join(lines)
     print(text)
     i, j = verilog.DELAY_POINT
-    scale = (1 + i + j) / 1000
+    scale = 1 + i + j
     assert "  reg IQ;\n  always @*\n    if (WL) IQ = BL;\n  assign Q = IQ;" in text
     assert "  input BL_N;" in text
-    assert f"(posedge WL => (Q +: BL)) = ({150 * scale:.4f}, {220 * scale:.4f});" in text
-    assert f"(BL => Q) = ({160 * scale:.4f}, {230 * scale:.4f});" in text
-    # the larger of rise and fall at the middle point: setup from rise, hold from fall
-    assert "$setuphold(negedge WL, BL, 0.2000, -0.1300);" in text
+    assert f"(posedge WL => (Q +: BL)) = ({150 * scale}, {220 * scale});" in text
+    assert f"(BL => Q) = ({160 * scale}, {230 * scale});" in text
+    # each data edge takes its own table at the middle point, and BL_N those of the other BL edge
+    assert "    $setuphold(negedge WL, posedge BL, 200, -210, notifier);" in lines
+    assert "    $setuphold(negedge WL, negedge BL, 180, -130, notifier);" in lines
+    assert "    $setuphold(negedge WL, posedge BL_N, 180, -130, notifier);" in lines
+    assert "    $setuphold(negedge WL, negedge BL_N, 200, -210, notifier);" in lines
     assert "0.2 ns data slew and 0.2 ns WL slew" in lines[1]
 
 
@@ -779,8 +812,10 @@ def test_welatch_liberty_and_verilog_name_its_own_pins(tmp_path):
     print(text)
     assert "  reg IQ;\n  always @*\n    if (WE) IQ = D;\n  assign Q = IQ;" in text
     assert "(posedge WE => (Q +: D))" in text and "(D => Q)" in text
-    assert "$setuphold(negedge WE, D, 0.4300, -0.1700);" in text
-    assert "$width(posedge WE, 0.3800);" in text
+    assert "$setuphold(negedge WE, posedge D, 430, -170, notifier);" in text
+    assert "$setuphold(negedge WE, negedge D, 430, -170, notifier);" in text
+    assert "$width(posedge WE, 380, 0, notifier);" in text
+    assert "  always @(negedge WE)\n    if ($realtime - opened < 380 || $realtime < settled) IQ = 1'bx;" in text
 
 
 @pytest.mark.parametrize("order", [(3.2e-15, 3.4e-15), (3.4e-15, 3.2e-15)])
@@ -872,7 +907,7 @@ def test_latch_liberty_and_verilog_carry_the_pulse_width(tmp_path):
     library = verilog.read_library(path)
     lines = verilog.module("vl_stbit_1", library, ["WL", "BL", "BL_N", "Q"])
     print("\n".join(lines))
-    assert "    $width(posedge WL, 0.1200);" in lines
+    assert "    $width(posedge WL, 120, 0, notifier);" in lines
 
 
 def test_pulse_deck_runs_each_trial_and_loads_by_drive(tmp_path):

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 LIMITS = pathlib.Path(__file__).resolve().parents[2] / "signoff" / "vigillatch.limits.toml"
 SKEW_LIMITS = LIMITS.with_name("vigillatch_skew.limits.toml")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+LIBRARY = "vigillatch"
 
 
 @dataclass(frozen=True)
@@ -21,6 +22,23 @@ class Corner:
         """Model and temperature lines of a deck at this corner."""
         return [f".lib {models_folder() / 'cornerMOShv.lib'} mos_{self.process}",
                 f".temp {self.temp:g}"]
+
+
+def liberty_name(corner, library=LIBRARY):
+    """Library and file name of a corner's Liberty, by process, voltage and temperature as the kit
+    names its own (vigillatch_ff_3p60V_m40C)."""
+    volts = f"{corner.vdd:.2f}".replace(".", "p")
+    degrees = f"{abs(corner.temp):g}".replace(".", "p")
+    sign = "m" if corner.temp < 0 else ""
+    return f"{library}_{corner.process}_{volts}V_{sign}{degrees}C"
+
+
+def liberty_path(folder, name, limits=LIMITS):
+    """The Liberty file of the corner with this name under folder."""
+    found = [corner for corner in read(limits) if corner.name == name]
+    if not found:
+        raise ValueError(f"{limits}: no corner {name}")
+    return pathlib.Path(folder) / f"{liberty_name(found[0])}.lib"
 
 
 def models_folder():

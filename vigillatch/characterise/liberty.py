@@ -139,7 +139,8 @@ def logic_cell(name, area, logic, circuit, result):
 
 
 def latch_cell(name, area, logic, circuit, result):
-    """Liberty of one latch cell: enable and data arcs to the output, setup and hold of the data."""
+    """Liberty of one latch cell: enable and data arcs to the output, setup and hold of the data
+    and its complement."""
     storage = logic.latch
     loads = tables.loads(logic.drive)
     lines = cell_head(name, area, result)
@@ -158,6 +159,11 @@ def latch_cell(name, area, logic, circuit, result):
             if port.name == storage.data:
                 for kind in latch.KINDS:
                     lines += constraint_group(storage.enable, kind, result.constraints)
+            # Give the complement the data pin's setup and hold with the edges swapped, because every
+            # run moves both together. A late complement alone needs no more, since the early rail only helps.
+            if port.name == storage.complement:
+                for kind in latch.KINDS:
+                    lines += constraint_group(storage.enable, kind, result.constraints, swapped=True)
         elif port.name == storage.output:
             lines += [f'      function : "{STATE}";',
                       f"      max_capacitance : {number(loads[-1])};"]
@@ -187,13 +193,15 @@ def pulse_group(pin, widths):
             "        }", "      }"]
 
 
-def constraint_group(related, kind, constraints):
-    """Setup or hold of a data pin against the falling enable, rise and fall tables in ns."""
+def constraint_group(related, kind, constraints, swapped=False):
+    """Setup or hold of a data pin against the falling enable, rise and fall tables in ns; swapped
+    gives the complement pin the data pin's tables of the other edge."""
     slews = latch.constraint_slews()
     lines = ["      timing () {", f'        related_pin : "{related}";',
              f"        timing_type : {kind}_falling;"]
-    for edge in ("rise", "fall"):
-        grid = constraints[(kind, edge)]
+    pairs = (("rise", "fall"), ("fall", "rise")) if swapped else (("rise", "rise"), ("fall", "fall"))
+    for edge, measured in pairs:
+        grid = constraints[(kind, measured)]
         lines += table(f"{edge}_constraint", "constraint_3x3", slews, slews,
                        [[value * 1e9 for value in row] for row in grid], 8)
     lines.append("      }")

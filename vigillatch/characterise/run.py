@@ -13,7 +13,6 @@ from vigillatch import cells, row
 from vigillatch.characterise import corners, latch, liberty, ngspice, tables, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-LIBRARY = "vigillatch"
 
 
 @dataclass
@@ -269,6 +268,16 @@ def netlist_stamps(build, names):
     return stamps
 
 
+def remove_stale(folder, corner_list):
+    """Delete the Liberty files in folder that no corner names, such as those of an earlier naming,
+    so that make views copies only the current ones."""
+    current = {f"{corners.liberty_name(corner)}.lib" for corner in corner_list}
+    for path in sorted(pathlib.Path(folder).glob("*.lib")):
+        if path.name not in current:
+            path.unlink()
+            print(f"removed {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise vigillatch cells into build/lib")
     parser.add_argument("--build", default=str(ROOT / "build"))
@@ -290,8 +299,9 @@ def main(argv=None):
     if changed:
         raise RuntimeError(f"the netlists of {', '.join(changed)} changed while they were characterised")
     (build / "lib").mkdir(parents=True, exist_ok=True)
+    remove_stale(build / "lib", corner_list)
     for corner in corner_list:
-        library_name = f"{LIBRARY}_{corner.name}"
+        library_name = corners.liberty_name(corner)
         entries = []
         for name in names:
             body, drive = cell_lines(name, corner, results[(name, corner.name)])

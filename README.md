@@ -39,7 +39,7 @@ Storage nodes are found by their Metal1 labels in the top cell. The checker prin
 
 ## Tools
 
-You need these on the PATH: Magic, KLayout with its Python module, ngspice, OpenSTA (`sta`, for a unit test that reads the Liberty back), and `signoff`, the sign-off command installed on the machine (`signoff help` describes it). The kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). The Makefile sets `PDK=ihp-sg13g2` for every tool it calls. The Python packages (numpy, liberty-parser and pytest) come from PyPI into `.venv`.
+You need these on the PATH: Magic, KLayout with its Python module, ngspice, OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog` and `vvp`) and OpenROAD for the unit tests that read the views, and `signoff`, the sign-off command installed on the machine (`signoff help` describes it). The kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). The Makefile sets `PDK=ihp-sg13g2` for every tool it calls. The Python packages (numpy, liberty-parser and pytest) come from PyPI into `.venv`.
 
 ## Building and testing
 
@@ -61,7 +61,7 @@ Every generator writes only under `build/`. After you change a cell, run `make v
 | `vigillatch/` | row statement, cell descriptions, layout generator, characteriser, Verilog writer |
 | `cells/NAME/` | generated CDL and Magic Tcl of each cell |
 | `lef/` | generated LEF of each cell and of the site |
-| `lib/` | generated Liberty at tt, ss and ff |
+| `lib/` | generated Liberty at tt, ss and ff, named by process, voltage and temperature (`vigillatch_tt_3p30V_25C.lib`) |
 | `verilog/` | generated Verilog model of each cell |
 | `signoff/` | signoff configurations, the specification and the pending list |
 | `benches/` | signoff benches, the schematic sizing benches (`benches/sizing/`) and the review probes |

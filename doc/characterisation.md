@@ -4,11 +4,11 @@ Every logic cell has a Liberty model at each of the specification's Liberty corn
 
 | Corner | Models | VDD | Temperature | Liberty |
 |---|---|---|---|---|
-| tt | `cornerMOShv.lib mos_tt` | 3.3 V | 25 C | `lib/vigillatch_tt.lib` |
-| ss | `cornerMOShv.lib mos_ss` | 3.0 V | 125 C | `lib/vigillatch_ss.lib` |
-| ff | `cornerMOShv.lib mos_ff` | 3.6 V | -40 C | `lib/vigillatch_ff.lib` |
+| tt | `cornerMOShv.lib mos_tt` | 3.3 V | 25 C | `lib/vigillatch_tt_3p30V_25C.lib` |
+| ss | `cornerMOShv.lib mos_ss` | 3.0 V | 125 C | `lib/vigillatch_ss_3p00V_125C.lib` |
+| ff | `cornerMOShv.lib mos_ff` | 3.6 V | -40 C | `lib/vigillatch_ff_3p60V_m40C.lib` |
 
-The corners are read from `signoff/vigillatch.limits.toml`, so a corner is never stated twice. The skewed corners sf and fs serve only the storage rows and have no Liberty.
+The corners are read from `signoff/vigillatch.limits.toml`, so a corner is never stated twice. The skewed corners sf and fs serve only the storage rows and have no Liberty. A Liberty file and the library inside it are named by process, voltage and temperature, as the kit names its own (`sg13g2_stdcell_typ_1p20V_25C.lib`). `vigillatch.characterise.corners.liberty_name` derives the name, and the characteriser deletes any other Liberty file under `build/lib/`, so that `make views` copies no file of an earlier name. Only the `lib` entries of `signoff/vigillatch.toml` state the names again, and a unit test holds them to the derived ones.
 
 ## Conventions
 
@@ -57,10 +57,13 @@ The groups are the same for both cells. The table names the pins of `vl_stbit_1`
 | `cell_rise`, `cell_fall` and transitions of Q | WL | `rising_edge`, `non_unate` | WL slew by load, 7 by 7 |
 | `cell_rise`, `cell_fall` and transitions of Q | BL | `combinational`, `positive_unate` | BL slew by load, 7 by 7 |
 | `rise_constraint`, `fall_constraint` of BL | WL | `setup_falling` and `hold_falling` | BL slew by WL slew, 3 by 3 |
+| `rise_constraint`, `fall_constraint` of BL_N | WL | `setup_falling` and `hold_falling` | the tables of BL, edges swapped |
 | `rise_constraint` of WL | WL | `min_pulse_width` | WL slew, 3 |
 | `rise_power`, `fall_power` of Q | WL and BL | | as the delay tables |
 
 The constraint grids use 0.02, 0.2 and 1.6 ns on both axes. `rise_constraint` applies to a rising BL and `fall_constraint` to a falling one.
+
+BL_N carries setup and hold as well, so that OpenSTA checks a late BL_N against the falling WL. Without them, `report_checks` found no path to BL_N. Every run moves BL_N with BL, so a rising BL_N is a falling BL. The `rise_constraint` of BL_N is therefore the `fall_constraint` of BL and its `fall_constraint` the `rise_constraint` of BL, from the same runs. A late BL_N alone, with BL already moved, needs no more time than both moving together, because the early side only helps the write. This was reasoned and not simulated.
 
 A WL table run measures the rising WL that writes a new value. At the point where input charge is read (0.1 ns slew, 0.001 pF), the run first stores the old value: WL starts high with BL at the old value, falls, BL and BL_N change to the new value 1 ns later, and WL rises as the measured edge 1 ns after that. These preparing edges have 0.1 ns slews. Every other point starts with WL low, BL and BL_N already at the new value and the old value held, and WL rises 50 ps after the start. A `.nodeset` of the storage nets and their followers chooses the held value, and a run whose Q does not start at the old value stops characterisation. Delay, slew, WL charge and energy are measured from 50 ps before the measured edge, exactly as for a combinational cell. A BL table run holds WL high and ramps BL and BL_N in opposite directions from the same instant.
 
@@ -99,9 +102,29 @@ Each width is found by bisection from 1 ps to 1 ns past its rise time, for both 
 
 ## Verilog
 
-Each path delay of the specify block is the tt table entry at 0.2 ns input slew and 0.02 pF load (index position 3 on both axes), rising and falling output in that order. The first lines of each file name the Liberty and the point.
+Each model counts in ps (`` `timescale 1ps/1ps``) and gives whole numbers. Yosys turns every real number of a specify block into a string parameter and warns, the path delays as well as a negative hold. Each path delay is the tt table entry at 0.2 ns input slew and 0.02 pF load (index position 3 on both axes), rising and falling output in that order. The first lines of each file name the Liberty and the point. Every module, the tap and fill cells included, has VDD and VSS as `inout` ports when `USE_POWER_PINS` is defined, and no logic uses them.
 
-A latch is modelled by a `reg IQ` that an `always @*` block sets to BL while WL is high, and Q is assigned from it. Its specify block holds the WL path `(posedge WL => (Q +: BL))`, the BL path `(BL => Q)`, one `$setuphold(negedge WL, BL, setup, hold)` and one `$width(posedge WL, width)` with the width at 0.2 ns WL slew. The setup and the hold are each the larger of the rise and fall constraints at 0.2 ns BL slew and 0.2 ns WL slew (index position 1 on both axes), so the holds of both latches are negative. The module of `vl_welatch_1` is written the same way from its pins, `if (WE) IQ = D;` with `$setuphold(negedge WE, D, ...)` and `$width(posedge WE, ...)`.
+A latch is modelled by a `reg IQ` that an `always @*` block sets to BL while WL is high, and Q is assigned from it. Its specify block holds the WL path `(posedge WL => (Q +: BL))` and the BL path `(BL => Q)`. The timing checks take the form of the kit's `sg13g2_dlhq_1`:
+
+| Check | Limits from |
+|---|---|
+| `$setuphold(negedge WL, posedge BL, setup, hold, notifier)` | `rise_constraint` of BL |
+| `$setuphold(negedge WL, negedge BL, setup, hold, notifier)` | `fall_constraint` of BL |
+| `$setuphold(negedge WL, posedge BL_N, setup, hold, notifier)` | `rise_constraint` of BL_N |
+| `$setuphold(negedge WL, negedge BL_N, setup, hold, notifier)` | `fall_constraint` of BL_N |
+| `$width(posedge WL, width, 0, notifier)` | `min_pulse_width` of WL |
+
+The constraints are the entries at 0.2 ns BL slew and 0.2 ns WL slew (index position 1 on both axes), and the width is the entry at 0.2 ns WL slew. A change of `notifier` sets IQ to x. The module of `vl_welatch_1` is written the same way from its pins, with WE and D and no complement.
+
+Yosys 0.69 stops at `$width` ("Unsupported specify rule type") and at the notifier argument of `$setuphold` (a syntax error), so the checks stand under `` `ifndef YOSYS``. `read_verilog` always defines `YOSYS`, so Yosys reads the function and the path delays only. Icarus 13 reads the checks with `-gspecify`, prints `Timing checks are not supported.` and never changes the notifier. A model without the guard below stored 1 after a 0.1 ns WL pulse, with no message beyond that warning. The model therefore sets IQ to x in its body as well, also under `` `ifndef YOSYS``:
+
+- when WL falls less than the width after it rose,
+- when WL falls less than the setup after an edge of BL or BL_N, with the setup of that edge,
+- when BL or BL_N changes less than a positive hold after WL fell.
+
+Every hold at tt is negative, so the written models have no lines of the last kind. The bench of signoff's `logic` check moves WL alone or BL and BL_N together (WE alone or D alone for `vl_welatch_1`) and holds each vector for 10 ns, so its enable never falls within a setup of a data edge and the guard stays quiet there.
+
+`tests/test_tools.py` reads the committed `lib/`, `verilog/` and `lef/` with OpenSTA, Yosys, Icarus and OpenROAD, so it needs no build. It fails on a missing tool, a non-zero exit and every line with "error" or "warning" that it does not list with a reason. Its Icarus testbench writes 1 and 0 into each latch, reads Q after each write, and requires x after an enable pulse 1 ps shorter than the `$width`.
 
 ## Runs
 
