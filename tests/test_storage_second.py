@@ -13,15 +13,23 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "vl_stbit_1.spice"
 MODELS = pathlib.Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models")
 VDD = 3.3
-SEED = 10017
+# samples whose lobes differ, one in each order; seed 10017 was such a sample before the pin
+# changes moved the right half of the bit, and its lobes now lie 0.9 mV apart
+SEEDS = [pytest.param(10017, marks=pytest.mark.xfail(
+             strict=True, reason="listed miss: the lobes of this sample no longer differ by more than 12 mV")),
+         10019, 10025]
 STEP = 0.002
+
+
+def write_header(folder, seed):
+    path = folder / "header.spice"
+    path.write_text(f".lib {MODELS}/cornerMOShv.lib mos_tt_mismatch\n.option seed={seed}\n.temp 25\n.param vdd={VDD}\n")
+    return path
 
 
 @pytest.fixture(scope="module")
 def header(tmp_path_factory):
-    path = tmp_path_factory.mktemp("header") / "header.spice"
-    path.write_text(f".lib {MODELS}/cornerMOShv.lib mos_tt_mismatch\n.option seed={SEED}\n.temp 25\n.param vdd={VDD}\n")
-    return path
+    return write_header(tmp_path_factory.mktemp("header"), 10017)
 
 
 def noise_copy(text):
@@ -63,10 +71,12 @@ def flip_noise(folder, header, a_high):
     return noise[numpy.argmin(held)]
 
 
-def test_lobes_against_noise_flip(tmp_path, header):
+@pytest.mark.parametrize("seed", SEEDS)
+def test_lobes_against_noise_flip(tmp_path, seed):
     assert NETLIST.is_file(), f"{NETLIST} is missing: run make library first"
-    print(f"vl_stbit_1 extracted, tt, seed {SEED}")
-    figures = storage.storage_sample("vl_stbit_1", header, NETLIST, tmp_path / "bench", VDD, str(SEED),
+    print(f"vl_stbit_1 extracted, tt, seed {seed}")
+    header = write_header(tmp_path, seed)
+    figures = storage.storage_sample("vl_stbit_1", header, NETLIST, tmp_path / "bench", VDD, str(seed),
                                      cache=tmp_path / "cache")
     high, low = figures["snm_a_high_vdd"] * VDD, figures["snm_a_low_vdd"] * VDD
     flip_high = flip_noise(tmp_path / "flip_high", header, True)

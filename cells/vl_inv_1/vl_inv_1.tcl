@@ -37,13 +37,15 @@ box values 114 474 174 534
 paint poly
 box values 128 488 160 520
 paint pc
-box values 20 462 164 546
+box values 20 462 165 546
 paint metal1
 box values 211 124 261 1296
 paint metal1
+box values 123 643 261 701
+paint metal1
 
 # label ports
-box values 20 462 164 546
+box values 20 462 165 546
 label A c metal1
 port make 1
 port class input

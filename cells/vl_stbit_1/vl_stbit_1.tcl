@@ -83,71 +83,71 @@ box values 1005 932 1037 1322
 paint metal1
 box values 493 928 1051 1326
 paint hvpdiff
-box values 1411 199 1443 369
+box values 1475 199 1507 369
 paint hvndc
-box values 1411 189 1443 379
+box values 1475 189 1507 379
 paint metal1
-box values 1465 149 1555 419
+box values 1529 149 1619 419
 paint poly
-box values 1577 199 1609 369
+box values 1641 199 1673 369
 paint hvndc
-box values 1577 189 1609 379
+box values 1641 189 1673 379
 paint metal1
-box values 1631 149 1721 419
+box values 1695 149 1785 419
 paint poly
-box values 1743 199 1775 369
+box values 1807 199 1839 369
 paint hvndc
-box values 1743 189 1775 379
+box values 1807 189 1839 379
 paint metal1
-box values 1797 149 1887 419
+box values 1861 149 1951 419
 paint poly
-box values 1909 199 1941 369
+box values 1973 199 2005 369
 paint hvndc
-box values 1909 189 1941 379
+box values 1973 189 2005 379
 paint metal1
-box values 1397 185 1955 383
+box values 1461 185 2019 383
 paint hvndiff
-box values 1577 942 1609 1312
+box values 1641 942 1673 1312
 paint hvpdc
-box values 1577 932 1609 1322
+box values 1641 932 1673 1322
 paint metal1
-box values 1631 892 1721 1362
+box values 1695 892 1785 1362
 paint poly
-box values 1743 942 1775 1312
+box values 1807 942 1839 1312
 paint hvpdc
-box values 1743 932 1775 1322
+box values 1807 932 1839 1322
 paint metal1
-box values 1797 892 1887 1362
+box values 1861 892 1951 1362
 paint poly
-box values 1909 942 1941 1312
+box values 1973 942 2005 1312
 paint hvpdc
-box values 1909 932 1941 1322
+box values 1973 932 2005 1322
 paint metal1
-box values 1563 928 1955 1326
+box values 1627 928 2019 1326
 paint hvpdiff
-box values 2011 199 2043 369
+box values 2075 199 2107 369
 paint hvndc
-box values 2011 189 2043 379
+box values 2075 189 2107 379
 paint metal1
-box values 2065 149 2155 419
+box values 2129 149 2219 419
 paint poly
-box values 2245 199 2277 369
+box values 2309 199 2341 369
 paint hvndc
-box values 2245 189 2277 379
+box values 2309 189 2341 379
 paint metal1
-box values 1997 185 2291 383
+box values 2061 185 2355 383
 paint hvndiff
-box values 2011 942 2043 1312
+box values 2075 942 2107 1312
 paint hvpdc
-box values 2011 932 2043 1322
+box values 2075 932 2107 1322
 paint metal1
-box values 2065 892 2155 1362
+box values 2129 892 2219 1362
 paint poly
-box values 2177 942 2209 1312
+box values 2241 942 2273 1312
 paint hvpdc
-box values 2177 932 2209 1322
+box values 2241 932 2273 1322
 paint metal1
-box values 1997 928 2223 1326
+box values 2061 928 2287 1326
 paint hvpdiff
 box values 507 108 539 300
 paint metal1
@@ -165,11 +165,11 @@ box values 405 415 871 447
 paint metal1
 box values 839 268 871 447
 paint metal1
-box values 1743 268 1775 447
+box values 1807 268 1839 447
 paint metal1
-box values 1743 415 2043 447
+box values 1807 415 2107 447
 paint metal1
-box values 2011 268 2043 447
+box values 2075 268 2107 447
 paint metal1
 box values 405 860 437 1143
 paint metal1
@@ -177,11 +177,11 @@ box values 405 860 871 892
 paint metal1
 box values 839 860 871 1143
 paint metal1
-box values 1743 860 1775 1143
+box values 1807 860 1839 1143
 paint metal1
-box values 1743 860 2043 892
+box values 1807 860 2107 892
 paint metal1
-box values 2011 860 2043 1143
+box values 2075 860 2107 1143
 paint metal1
 box values 1005 268 1037 1143
 paint metal1
@@ -205,27 +205,27 @@ box values 322 868 354 900
 paint pc
 box values 322 858 354 910
 paint metal1
-box values 1577 268 1609 1143
+box values 1641 268 1673 1143
 paint metal1
-box values 1577 485 2126 517
+box values 1641 485 2190 517
 paint metal1
-box values 2094 415 2126 517
+box values 2158 415 2190 517
 paint metal1
-box values 2065 397 2155 457
+box values 2129 397 2219 457
 paint poly
-box values 2094 411 2126 443
+box values 2158 411 2190 443
 paint pc
-box values 2094 401 2126 453
+box values 2158 401 2190 453
 paint metal1
-box values 1577 790 2126 822
+box values 1641 790 2190 822
 paint metal1
-box values 2094 790 2126 892
+box values 2158 790 2190 892
 paint metal1
-box values 2065 854 2155 914
+box values 2129 854 2219 914
 paint poly
-box values 2094 868 2126 900
+box values 2158 868 2190 900
 paint pc
-box values 2094 858 2126 910
+box values 2158 858 2190 910
 paint metal1
 box values 171 268 203 826
 paint metal1
@@ -239,25 +239,25 @@ box values 239 485 271 517
 paint hvpsc
 box values 239 475 271 527
 paint metal1
-box values 2245 268 2277 826
+box values 2309 268 2341 826
 paint metal1
-box values 2245 794 2277 826
+box values 2309 794 2341 826
 paint hvnsc
-box values 2245 784 2277 836
+box values 2309 784 2341 836
 paint metal1
-box values 2177 485 2209 1143
+box values 2241 485 2273 1143
 paint metal1
-box values 2177 485 2209 517
+box values 2241 485 2273 517
 paint hvpsc
-box values 2177 475 2209 527
+box values 2241 475 2273 527
 paint metal1
 box values 673 -16 705 300
 paint metal1
 box values 673 1111 705 1528
 paint metal1
-box values 1909 -16 1941 300
+box values 1973 -16 2005 300
 paint metal1
-box values 1909 1111 1941 1528
+box values 1973 1111 2005 1528
 paint metal1
 box values 561 111 651 185
 paint poly
@@ -287,41 +287,41 @@ box values 922 1355 954 1387
 paint pc
 box values 922 1345 954 1397
 paint metal1
-box values 1631 111 1721 185
+box values 1695 111 1785 185
 paint poly
-box values 1797 111 1887 185
+box values 1861 111 1951 185
 paint poly
-box values 1631 111 1887 171
+box values 1695 111 1951 171
 paint poly
-box values 1631 111 1721 171
+box values 1695 111 1785 171
 paint poly
-box values 1660 125 1692 157
+box values 1724 125 1756 157
 paint pc
-box values 1660 115 1692 167
+box values 1724 115 1756 167
 paint metal1
-box values 1631 1326 1721 1401
+box values 1695 1326 1785 1401
 paint poly
-box values 1797 1326 1887 1401
+box values 1861 1326 1951 1401
 paint poly
-box values 1631 1341 1887 1401
+box values 1695 1341 1951 1401
 paint poly
-box values 1631 1341 1721 1401
+box values 1695 1341 1785 1401
 paint poly
-box values 1660 1355 1692 1387
+box values 1724 1355 1756 1387
 paint pc
-box values 1660 1345 1692 1397
+box values 1724 1345 1756 1397
 paint metal1
 box values 922 108 1289 140
 paint metal1
 box values 922 1359 1289 1391
 paint metal1
-box values 1325 108 1692 140
+box values 1325 108 1756 140
 paint metal1
-box values 1325 1359 1692 1391
+box values 1325 1359 1756 1391
 paint metal1
 box values 1005 964 1357 996
 paint metal1
-box values 1257 1216 1609 1248
+box values 1257 1216 1673 1248
 paint metal1
 box values 1243 872 1303 1088
 paint poly
@@ -353,9 +353,9 @@ box values 1325 1294 1357 1391
 paint metal1
 box values 1059 383 1149 457
 paint poly
-box values 1465 383 1555 457
+box values 1529 383 1619 457
 paint poly
-box values 1059 397 1555 457
+box values 1059 397 1619 457
 paint poly
 box values 1059 397 1149 457
 paint poly
@@ -365,43 +365,47 @@ box values 1088 401 1120 453
 paint metal1
 box values 1075 399 1133 777
 paint metal1
-box values 1171 223 1221 365
+box values 1075 643 1221 777
 paint metal1
-box values 1411 223 1509 365
+box values 1083 223 1221 363
+paint metal1
+box values 1467 223 1605 365
 paint metal1
 box values 27 559 130 701
 paint metal1
-box values 55 37 2393 97
+box values 507 223 549 281
+paint metal1
+box values 55 37 2457 97
 paint hvpsd
-box values 55 471 2393 531
+box values 55 471 2457 531
 paint hvpsd
 box values 55 37 115 531
 paint hvpsd
-box values 2333 37 2393 531
+box values 2397 37 2457 531
 paint hvpsd
 box values 595 51 866 83
 paint hvpsc
 box values 595 0 866 93
 paint metal1
-box values 1748 51 2379 83
+box values 1812 51 2443 83
 paint hvpsc
-box values 1748 0 2379 93
+box values 1812 0 2443 93
 paint metal1
-box values 55 780 2393 840
+box values 55 780 2457 840
 paint hvnsd
-box values 55 1415 2393 1475
+box values 55 1415 2457 1475
 paint hvnsd
 box values 55 780 115 1475
 paint hvnsd
-box values 2333 780 2393 1475
+box values 2397 780 2457 1475
 paint hvnsd
 box values 595 1429 866 1461
 paint hvnsc
 box values 595 1419 866 1512
 paint metal1
-box values 1748 1429 2379 1461
+box values 1812 1429 2443 1461
 paint hvnsc
-box values 1748 1419 2379 1512
+box values 1812 1419 2443 1512
 paint metal1
 box values 0 656 2496 1599
 paint nwell
@@ -411,17 +415,17 @@ box values 0 -44 2496 44
 paint metal1
 
 # label ports
-box values 1075 399 1133 777
+box values 1075 643 1221 777
 label WL c metal1
 port make 1
 port class input
 port use signal
-box values 1171 223 1221 365
+box values 1083 223 1221 363
 label BL c metal1
 port make 2
 port class input
 port use signal
-box values 1411 223 1509 365
+box values 1467 223 1605 365
 label BL_N c metal1
 port make 3
 port class input
@@ -447,15 +451,15 @@ port shape abutment
 # label inner nets
 box values 628 421 648 441
 label XA c metal1
-box values 1883 421 1903 441
+box values 1947 421 1967 441
 label XB c metal1
 box values 628 866 648 886
 label YA c metal1
-box values 1883 866 1903 886
+box values 1947 866 1967 886
 label YB c metal1
 box values 1011 662 1031 682
 label A c metal1
-box values 1583 662 1603 682
+box values 1647 662 1667 682
 label B c metal1
 
 # set abstract

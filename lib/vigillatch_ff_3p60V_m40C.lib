@@ -1,5 +1,5 @@
-/* vigillatch_ff: written by vigillatch.characterise from build/extracted */
-library (vigillatch_ff) {
+/* vigillatch_ff_3p60V_m40C: written by vigillatch.characterise from build/extracted */
+library (vigillatch_ff_3p60V_m40C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -24,12 +24,12 @@ library (vigillatch_ff) {
   nom_process : 1;
   nom_temperature : -40;
   nom_voltage : 3.6;
-  operating_conditions (vigillatch_ff) {
+  operating_conditions (vigillatch_ff_3p60V_m40C) {
     process : 1;
     temperature : -40;
     voltage : 3.6;
   }
-  default_operating_conditions : vigillatch_ff;
+  default_operating_conditions : vigillatch_ff_3p60V_m40C;
   lu_table_template (delay_7x7_d1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -65,9 +65,9 @@ library (vigillatch_ff) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00631038;
-      rise_capacitance : 0.00630851;
-      fall_capacitance : 0.00631224;
+      capacitance : 0.00639635;
+      rise_capacitance : 0.00639444;
+      fall_capacitance : 0.00639827;
       max_transition : 1.6;
     }
     pin (Y) {
@@ -82,52 +82,52 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0202245, 0.0292854, 0.046931, 0.0755601, 0.13188, 0.24359, 0.466619", \
-            "0.0289825, 0.0398967, 0.0567887, 0.0849006, 0.141049, 0.252772, 0.475662", \
-            "0.0399583, 0.0536318, 0.074611, 0.10264, 0.157853, 0.269038, 0.491596", \
-            "0.0579156, 0.0760909, 0.10281, 0.137761, 0.194282, 0.303687, 0.52498", \
-            "0.0883702, 0.113014, 0.148593, 0.193393, 0.264032, 0.377528, 0.595409", \
-            "0.141097, 0.174461, 0.222854, 0.283037, 0.374431, 0.516562, 0.743991", \
-            "0.235078, 0.28032, 0.34622, 0.428206, 0.551573, 0.736407, 1.02161" \
+            "0.020495, 0.0295917, 0.0472601, 0.0759075, 0.132247, 0.243968, 0.467005", \
+            "0.0293358, 0.0402143, 0.0570801, 0.0852171, 0.141389, 0.253134, 0.476036", \
+            "0.0403633, 0.0539706, 0.074919, 0.102933, 0.158167, 0.269377, 0.491956", \
+            "0.0584189, 0.0764939, 0.103148, 0.138067, 0.194571, 0.304, 0.52532", \
+            "0.089035, 0.113503, 0.148992, 0.193726, 0.264338, 0.377818, 0.595723", \
+            "0.141935, 0.175109, 0.223349, 0.28344, 0.374769, 0.516869, 0.744284", \
+            "0.236183, 0.281173, 0.346859, 0.428718, 0.55198, 0.736746, 1.02192" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0133932, 0.0246316, 0.0483109, 0.0876975, 0.166514, 0.32419, 0.639561", \
-            "0.020317, 0.0288898, 0.0493345, 0.0876845, 0.166513, 0.324196, 0.63954", \
-            "0.027867, 0.0391563, 0.057628, 0.0912854, 0.166531, 0.324199, 0.639556", \
-            "0.0415668, 0.0551053, 0.0773064, 0.108689, 0.175152, 0.324341, 0.639561", \
-            "0.0627018, 0.0813832, 0.108809, 0.145799, 0.209822, 0.342583, 0.640105", \
-            "0.0966739, 0.122998, 0.160828, 0.207717, 0.282795, 0.411966, 0.677329", \
-            "0.154486, 0.191316, 0.244768, 0.309722, 0.406124, 0.557402, 0.816531" \
+            "0.0134919, 0.0248836, 0.0485359, 0.0879164, 0.166743, 0.32442, 0.639786", \
+            "0.0205957, 0.0290354, 0.0495163, 0.0879183, 0.166742, 0.324418, 0.63977", \
+            "0.0281241, 0.0393852, 0.0578084, 0.0914898, 0.166762, 0.324424, 0.639779", \
+            "0.0417613, 0.0553444, 0.0775227, 0.108879, 0.175365, 0.324566, 0.639786", \
+            "0.0631521, 0.0816493, 0.109031, 0.145999, 0.210003, 0.342785, 0.64032", \
+            "0.0972212, 0.123371, 0.161156, 0.207949, 0.283015, 0.412162, 0.677534", \
+            "0.155409, 0.191846, 0.245195, 0.31003, 0.406362, 0.557611, 0.816725" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0183341, 0.0264494, 0.0421003, 0.0674684, 0.117523, 0.217073, 0.415874", \
-            "0.0210219, 0.0320105, 0.0483976, 0.0734237, 0.123319, 0.222764, 0.421424", \
-            "0.0216637, 0.0357614, 0.0571782, 0.0849697, 0.134123, 0.233083, 0.431363", \
-            "0.019266, 0.0377145, 0.0652082, 0.101022, 0.157727, 0.255477, 0.45257", \
-            "0.00962891, 0.0338406, 0.0699483, 0.116232, 0.188818, 0.303132, 0.498208", \
-            "-0.0168989, 0.0151174, 0.0628426, 0.123768, 0.218224, 0.364417, 0.593882", \
-            "-0.0796589, -0.0374784, 0.025744, 0.106504, 0.231116, 0.421974, 0.715589" \
+            "0.0186118, 0.0267487, 0.0424158, 0.0677981, 0.117864, 0.217421, 0.416227", \
+            "0.0213996, 0.032331, 0.0486898, 0.0737339, 0.123646, 0.223103, 0.421771", \
+            "0.0220996, 0.0361133, 0.0574956, 0.0852622, 0.134434, 0.23341, 0.431702", \
+            "0.0198163, 0.0381126, 0.0655571, 0.101345, 0.15803, 0.255788, 0.452898", \
+            "0.0103086, 0.0343336, 0.0703713, 0.116587, 0.189139, 0.303433, 0.498519", \
+            "-0.0160852, 0.015762, 0.0633449, 0.124189, 0.21858, 0.364736, 0.594184", \
+            "-0.0785886, -0.0366935, 0.0263719, 0.107019, 0.231544, 0.422331, 0.715908" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0104937, 0.0193662, 0.0387768, 0.0711588, 0.135955, 0.265605, 0.524913", \
-            "0.0174376, 0.0256861, 0.0411317, 0.0712477, 0.13596, 0.265612, 0.524908", \
-            "0.026103, 0.0367205, 0.053433, 0.0785768, 0.137164, 0.265601, 0.524917", \
-            "0.0410966, 0.0551368, 0.0757425, 0.10351, 0.153603, 0.269118, 0.524903", \
-            "0.0657305, 0.0850784, 0.112554, 0.146889, 0.202973, 0.303179, 0.532947", \
-            "0.106521, 0.134543, 0.173194, 0.219567, 0.289313, 0.401842, 0.602403", \
-            "0.177239, 0.217586, 0.273082, 0.338779, 0.433895, 0.574737, 0.800108" \
+            "0.0105616, 0.0195446, 0.0389768, 0.071351, 0.136141, 0.265787, 0.5251", \
+            "0.0176229, 0.0257913, 0.0412886, 0.0714119, 0.136142, 0.265796, 0.525096", \
+            "0.0263626, 0.0369488, 0.0535951, 0.078738, 0.137339, 0.265783, 0.525101", \
+            "0.0412813, 0.0553496, 0.075947, 0.10367, 0.153755, 0.269289, 0.525092", \
+            "0.0661896, 0.0853962, 0.112789, 0.14704, 0.203122, 0.303327, 0.533124", \
+            "0.107203, 0.134978, 0.173507, 0.219799, 0.28947, 0.402003, 0.602553", \
+            "0.178113, 0.218186, 0.273508, 0.339098, 0.434112, 0.574909, 0.800262" \
           );
         }
       }
@@ -137,26 +137,26 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0596104, 0.0611736, 0.0633566, 0.06521, 0.0667019, 0.0674746, 0.0680005", \
-            "0.0655855, 0.0647103, 0.0645062, 0.065094, 0.0661552, 0.067047, 0.0673955", \
-            "0.0782391, 0.0757119, 0.0728118, 0.0707325, 0.0693515, 0.0687617, 0.0682886", \
-            "0.105516, 0.101158, 0.0955565, 0.0894599, 0.0832411, 0.0778456, 0.0739346", \
-            "0.162006, 0.155747, 0.146615, 0.136317, 0.123018, 0.108438, 0.0949876", \
-            "0.276899, 0.268828, 0.256116, 0.240143, 0.218017, 0.190086, 0.158836", \
-            "0.508613, 0.498711, 0.482488, 0.460701, 0.427409, 0.381641, 0.324212" \
+            "0.0605368, 0.0621599, 0.0644027, 0.0663075, 0.0678419, 0.0686439, 0.069186", \
+            "0.0664389, 0.06561, 0.0654589, 0.066104, 0.0672277, 0.0681721, 0.068556", \
+            "0.0790596, 0.0765678, 0.0737126, 0.0716794, 0.0703589, 0.0698336, 0.0694136", \
+            "0.106296, 0.101979, 0.0964137, 0.0903554, 0.0841854, 0.0788521, 0.0750063", \
+            "0.16275, 0.156527, 0.147435, 0.137172, 0.123911, 0.109381, 0.0959936", \
+            "0.277607, 0.269572, 0.256896, 0.240958, 0.218871, 0.190979, 0.159778", \
+            "0.509285, 0.49942, 0.483232, 0.461477, 0.428221, 0.382493, 0.325104" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "-0.0223994, -0.0206921, -0.0188018, -0.0174318, -0.0164391, -0.0158201, -0.015401", \
-            "-0.0174415, -0.0178035, -0.0175972, -0.0170547, -0.0164211, -0.0158221, -0.0155019", \
-            "-0.00547394, -0.00780884, -0.0101734, -0.0118329, -0.0130792, -0.0139042, -0.01434", \
-            "0.0214023, 0.0170192, 0.0112644, 0.00565833, -6.69252e-05, -0.00507597, -0.00891143", \
-            "0.0776332, 0.0712957, 0.0618341, 0.0508992, 0.037468, 0.0234446, 0.0108336", \
-            "0.192402, 0.184174, 0.171057, 0.154269, 0.130486, 0.101282, 0.0705705", \
-            "0.424102, 0.414017, 0.397297, 0.374635, 0.339443, 0.28988, 0.229071" \
+            "-0.0224952, -0.0207387, -0.0187895, -0.0173834, -0.0163641, -0.0157291, -0.0153003", \
+            "-0.0175866, -0.0179058, -0.0176498, -0.0170621, -0.016386, -0.0157555, -0.0154153", \
+            "-0.00566702, -0.00796073, -0.0102783, -0.0118913, -0.0130878, -0.0138689, -0.0142729", \
+            "0.0211662, 0.0168193, 0.0111088, 0.00554568, -0.000128595, -0.00508522, -0.00887605", \
+            "0.077358, 0.0710557, 0.0616329, 0.0507364, 0.0373515, 0.0233813, 0.010824", \
+            "0.19209, 0.183897, 0.170816, 0.154062, 0.13032, 0.101163, 0.0705064", \
+            "0.423753, 0.413702, 0.397018, 0.374387, 0.339232, 0.289711, 0.228952" \
           );
         }
       }
@@ -187,9 +187,9 @@ library (vigillatch_ff) {
   }
   cell (vl_stbit_1) {
     area : 94.3488;
-    cell_leakage_power : 10.4972;
+    cell_leakage_power : 10.4974;
     leakage_power () {
-      value : 12.4103;
+      value : 12.4109;
       when : "!BL&BL_N&!Q&!WL";
     }
     leakage_power () {
@@ -197,42 +197,42 @@ library (vigillatch_ff) {
       when : "!BL&BL_N&Q&!WL";
     }
     leakage_power () {
-      value : 12.4767;
+      value : 12.4772;
       when : "BL&!BL_N&!Q&!WL";
     }
     leakage_power () {
-      value : 8.53959;
+      value : 8.53956;
       when : "BL&!BL_N&Q&!WL";
     }
     leakage_power () {
-      value : 12.4103;
+      value : 12.4109;
       when : "!BL&BL_N&!Q&WL";
     }
     leakage_power () {
-      value : 8.53959;
+      value : 8.53956;
       when : "BL&!BL_N&Q&WL";
     }
     pin (WL) {
       direction : input;
       clock : true;
-      capacitance : 0.00402305;
-      rise_capacitance : 0.0040174;
-      fall_capacitance : 0.00402871;
+      capacitance : 0.0042808;
+      rise_capacitance : 0.00427513;
+      fall_capacitance : 0.00428646;
       max_transition : 1.6;
       timing () {
         related_pin : "WL";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.126724, 0.235609, 0.518226");
+          values ("0.127742, 0.236923, 0.521841");
         }
       }
     }
     pin (BL) {
       direction : input;
-      capacitance : 0.000732271;
-      rise_capacitance : 0.000732534;
-      fall_capacitance : 0.000732007;
+      capacitance : 0.000927721;
+      rise_capacitance : 0.000927985;
+      fall_capacitance : 0.000927456;
       max_transition : 1.6;
       timing () {
         related_pin : "WL";
@@ -242,17 +242,17 @@ library (vigillatch_ff) {
           index_2 ("0.02, 0.2, 1.6");
           values ( \
             "0.12682, 0.193939, 0.47524", \
-            "0.178027, 0.247398, 0.565687", \
-            "0.369358, 0.474698, 1.34485" \
+            "0.178027, 0.247398, 0.567708", \
+            "0.370295, 0.47672, 1.34485" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.113011, 0.177303, 0.426516", \
-            "0.162114, 0.229973, 0.519181", \
-            "0.336562, 0.44639, 1.32582" \
+            "0.113587, 0.178027, 0.426516", \
+            "0.162837, 0.229973, 0.519181", \
+            "0.338437, 0.44639, 1.32582" \
           );
         }
       }
@@ -263,28 +263,72 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.111325, -0.174086, -0.439826", \
+            "-0.111325, -0.174086, -0.441663", \
             "-0.164869, -0.228291, -0.530705", \
-            "-0.357165, -0.459355, -1.30182" \
+            "-0.358083, -0.461337, -1.30182" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.106249, -0.169123, -0.412272", \
-            "-0.154234, -0.220605, -0.502958", \
-            "-0.325019, -0.431608, -1.28938" \
+            "-0.106813, -0.169832, -0.412272", \
+            "-0.154943, -0.220605, -0.502958", \
+            "-0.326856, -0.431608, -1.28938" \
           );
         }
       }
     }
     pin (BL_N) {
       direction : input;
-      capacitance : 0.000747551;
-      rise_capacitance : 0.000747815;
-      fall_capacitance : 0.000747287;
+      capacitance : 0.000799491;
+      rise_capacitance : 0.000799755;
+      fall_capacitance : 0.000799227;
       max_transition : 1.6;
+      timing () {
+        related_pin : "WL";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "0.113587, 0.178027, 0.426516", \
+            "0.162837, 0.229973, 0.519181", \
+            "0.338437, 0.44639, 1.32582" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "0.12682, 0.193939, 0.47524", \
+            "0.178027, 0.247398, 0.567708", \
+            "0.370295, 0.47672, 1.34485" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "WL";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "-0.106813, -0.169832, -0.412272", \
+            "-0.154943, -0.220605, -0.502958", \
+            "-0.326856, -0.431608, -1.28938" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "-0.111325, -0.174086, -0.441663", \
+            "-0.164869, -0.228291, -0.530705", \
+            "-0.358083, -0.461337, -1.30182" \
+          );
+        }
+      }
     }
     pin (Q) {
       direction : output;
@@ -298,52 +342,52 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.14129, 0.15322, 0.173104, 0.202576, 0.259324, 0.372003, 0.595877", \
-            "0.148707, 0.160646, 0.180528, 0.209986, 0.266721, 0.379405, 0.603356", \
-            "0.163314, 0.175293, 0.195208, 0.224635, 0.281277, 0.393955, 0.617949", \
-            "0.196716, 0.208709, 0.228583, 0.257751, 0.313884, 0.42607, 0.649719", \
-            "0.249378, 0.262607, 0.283787, 0.313642, 0.369217, 0.480388, 0.70316", \
-            "0.31837, 0.333337, 0.356865, 0.388395, 0.443923, 0.553849, 0.775097", \
-            "0.409801, 0.427324, 0.453957, 0.488178, 0.544675, 0.652714, 0.871179" \
+            "0.142555, 0.154506, 0.174412, 0.203897, 0.260642, 0.37331, 0.597172", \
+            "0.149951, 0.161899, 0.181806, 0.211283, 0.268008, 0.380683, 0.60457", \
+            "0.164522, 0.176503, 0.196439, 0.225883, 0.282526, 0.395189, 0.619181", \
+            "0.197888, 0.209904, 0.229797, 0.258986, 0.315122, 0.427298, 0.650958", \
+            "0.250812, 0.264013, 0.285222, 0.315099, 0.370693, 0.481845, 0.704609", \
+            "0.320034, 0.335077, 0.358617, 0.390198, 0.445737, 0.555661, 0.776921", \
+            "0.411996, 0.429499, 0.456124, 0.490436, 0.546971, 0.655007, 0.873471" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0364729, 0.0466597, 0.0666343, 0.102167, 0.178421, 0.33533, 0.650861", \
-            "0.0365036, 0.046702, 0.0666441, 0.102181, 0.178431, 0.335333, 0.65086", \
-            "0.0367534, 0.0469819, 0.0669509, 0.102348, 0.178481, 0.335342, 0.650856", \
-            "0.0379801, 0.048365, 0.0683345, 0.103293, 0.178867, 0.335444, 0.650913", \
-            "0.0448919, 0.0550867, 0.0744144, 0.107506, 0.180838, 0.336008, 0.651152", \
-            "0.0543119, 0.0650526, 0.0840998, 0.115322, 0.185236, 0.337711, 0.651997", \
-            "0.0678269, 0.0790975, 0.0986053, 0.127816, 0.19291, 0.340247, 0.652925" \
+            "0.0366062, 0.0467992, 0.0667389, 0.102252, 0.178468, 0.335344, 0.65089", \
+            "0.0366031, 0.0467993, 0.066775, 0.102271, 0.178473, 0.335358, 0.650891", \
+            "0.0369371, 0.0471147, 0.0670201, 0.10243, 0.178539, 0.335363, 0.650886", \
+            "0.0381339, 0.0483969, 0.0684467, 0.103376, 0.178909, 0.335455, 0.650941", \
+            "0.0449066, 0.0551658, 0.0745794, 0.107679, 0.180895, 0.336048, 0.651179", \
+            "0.0545643, 0.0650354, 0.0843782, 0.115588, 0.185312, 0.337775, 0.652038", \
+            "0.0678378, 0.0795118, 0.0986174, 0.127922, 0.193099, 0.340369, 0.65296" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.187092, 0.201228, 0.225071, 0.259224, 0.318572, 0.424827, 0.626719", \
-            "0.194707, 0.208837, 0.23269, 0.266841, 0.32619, 0.43247, 0.634361", \
-            "0.209951, 0.2241, 0.24798, 0.282135, 0.341483, 0.447803, 0.649819", \
-            "0.245253, 0.259432, 0.283382, 0.317548, 0.376864, 0.483145, 0.685115", \
-            "0.316521, 0.330944, 0.35468, 0.388762, 0.447863, 0.553881, 0.755639", \
-            "0.414573, 0.429696, 0.454376, 0.488641, 0.547638, 0.653188, 0.85434", \
-            "0.530407, 0.54532, 0.569786, 0.603806, 0.662526, 0.767799, 0.96857" \
+            "0.187803, 0.201976, 0.225872, 0.260094, 0.319558, 0.425938, 0.627903", \
+            "0.19542, 0.209586, 0.233486, 0.267712, 0.327174, 0.433578, 0.63554", \
+            "0.210652, 0.224823, 0.248754, 0.282985, 0.342449, 0.448893, 0.650975", \
+            "0.245935, 0.26014, 0.284133, 0.318374, 0.377805, 0.484211, 0.686264", \
+            "0.317352, 0.331684, 0.355477, 0.389609, 0.44883, 0.554972, 0.756798", \
+            "0.415718, 0.430875, 0.455631, 0.48997, 0.549077, 0.654729, 0.855924", \
+            "0.532096, 0.546973, 0.571575, 0.605619, 0.66446, 0.769852, 0.970656" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0436069, 0.0554301, 0.0763965, 0.108296, 0.168792, 0.290029, 0.542379", \
-            "0.0436044, 0.0554004, 0.0763834, 0.108284, 0.168789, 0.290026, 0.542378", \
-            "0.0438346, 0.0555595, 0.0764688, 0.108361, 0.168815, 0.290014, 0.542373", \
-            "0.0442989, 0.0560816, 0.0768978, 0.108573, 0.16894, 0.290052, 0.542342", \
-            "0.0451803, 0.0569485, 0.0780873, 0.109541, 0.169819, 0.29057, 0.542519", \
-            "0.0511519, 0.0629136, 0.0828369, 0.113198, 0.171932, 0.29154, 0.542763", \
-            "0.0518159, 0.0635404, 0.0834431, 0.113799, 0.1725, 0.291965, 0.542767" \
+            "0.0438126, 0.0556602, 0.0766555, 0.108608, 0.169145, 0.290335, 0.542548", \
+            "0.0438085, 0.0556389, 0.0766518, 0.108595, 0.169136, 0.290333, 0.542547", \
+            "0.0440155, 0.0557974, 0.0767472, 0.108666, 0.16916, 0.290317, 0.542542", \
+            "0.0444819, 0.0561888, 0.0771275, 0.10883, 0.169269, 0.290359, 0.542521", \
+            "0.0454875, 0.0571445, 0.0783647, 0.109847, 0.170157, 0.290863, 0.542687", \
+            "0.0513635, 0.063159, 0.0831416, 0.113536, 0.172272, 0.291813, 0.542911", \
+            "0.0520073, 0.0638497, 0.0839081, 0.114226, 0.172888, 0.292255, 0.542883" \
           );
         }
       }
@@ -353,26 +397,26 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.373566, 0.370775, 0.367567, 0.365037, 0.363109, 0.361993, 0.361431", \
-            "0.37797, 0.375175, 0.371951, 0.369385, 0.367411, 0.366377, 0.366247", \
-            "0.392091, 0.389275, 0.38598, 0.383273, 0.381106, 0.37994, 0.379817", \
-            "0.441304, 0.438225, 0.434309, 0.430663, 0.427218, 0.424846, 0.423726", \
-            "0.579051, 0.575105, 0.569701, 0.563946, 0.557898, 0.55246, 0.548867", \
-            "0.824265, 0.8184, 0.81088, 0.803083, 0.793662, 0.783589, 0.775181", \
-            "1.19929, 1.19141, 1.18101, 1.17034, 1.15686, 1.14076, 1.12461" \
+            "0.374105, 0.371297, 0.368062, 0.3655, 0.363537, 0.362399, 0.36181", \
+            "0.378424, 0.375613, 0.372362, 0.369765, 0.367755, 0.366681, 0.366328", \
+            "0.392373, 0.389543, 0.386226, 0.383492, 0.381295, 0.380102, 0.37994", \
+            "0.441243, 0.438149, 0.434217, 0.430557, 0.427096, 0.424717, 0.423609", \
+            "0.578646, 0.574706, 0.569258, 0.563507, 0.557427, 0.551969, 0.548358", \
+            "0.824577, 0.818724, 0.811211, 0.8034, 0.793953, 0.78385, 0.77541", \
+            "1.20046, 1.19259, 1.18219, 1.17151, 1.15801, 1.14187, 1.12568" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.374941, 0.371463, 0.366516, 0.361737, 0.356965, 0.352971, 0.349979", \
-            "0.379583, 0.376107, 0.371167, 0.366395, 0.361626, 0.357732, 0.354878", \
-            "0.394263, 0.390792, 0.38587, 0.381114, 0.376353, 0.372481, 0.369823", \
-            "0.441162, 0.437724, 0.432858, 0.428128, 0.423345, 0.419423, 0.416752", \
-            "0.575439, 0.572041, 0.566749, 0.56129, 0.555459, 0.550444, 0.547001", \
-            "0.811113, 0.80624, 0.799537, 0.792611, 0.784906, 0.777814, 0.772586", \
-            "1.1433, 1.13806, 1.13078, 1.12311, 1.1144, 1.10617, 1.09991" \
+            "0.377479, 0.373988, 0.369011, 0.364187, 0.35936, 0.355311, 0.352289", \
+            "0.38211, 0.378622, 0.373652, 0.368835, 0.364011, 0.360061, 0.357172", \
+            "0.396741, 0.393258, 0.388306, 0.383506, 0.37869, 0.374759, 0.372049", \
+            "0.443501, 0.440049, 0.435152, 0.430379, 0.425544, 0.421566, 0.41896", \
+            "0.577499, 0.574098, 0.568785, 0.563299, 0.557436, 0.55238, 0.548901", \
+            "0.81392, 0.809041, 0.802315, 0.795353, 0.787598, 0.780446, 0.775159", \
+            "1.14676, 1.14152, 1.13421, 1.12649, 1.11772, 1.10942, 1.10309" \
           );
         }
       }
@@ -384,52 +428,52 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.141239, 0.153165, 0.173039, 0.202518, 0.259287, 0.371988, 0.595875", \
-            "0.147966, 0.159861, 0.179709, 0.209191, 0.26599, 0.378731, 0.602708", \
-            "0.161942, 0.173834, 0.193653, 0.223095, 0.279875, 0.39265, 0.616701", \
-            "0.19604, 0.207614, 0.227111, 0.256202, 0.312509, 0.424943, 0.648824", \
-            "0.25489, 0.267728, 0.288876, 0.319717, 0.376302, 0.487739, 0.71083", \
-            "0.330112, 0.34565, 0.371352, 0.408798, 0.477817, 0.6037, 0.829293", \
-            "0.42392, 0.443444, 0.475481, 0.521382, 0.603627, 0.75333, 1.02518" \
+            "0.141817, 0.153758, 0.173658, 0.20315, 0.259913, 0.372604, 0.596496", \
+            "0.148546, 0.160462, 0.180332, 0.209827, 0.266621, 0.379349, 0.603323", \
+            "0.162546, 0.174451, 0.194296, 0.223754, 0.28052, 0.393283, 0.617338", \
+            "0.196635, 0.208227, 0.227753, 0.256864, 0.313174, 0.4256, 0.649484", \
+            "0.255651, 0.268519, 0.289661, 0.320481, 0.377024, 0.488455, 0.711546", \
+            "0.331187, 0.346757, 0.372422, 0.409842, 0.478793, 0.604577, 0.830105", \
+            "0.425357, 0.444876, 0.476911, 0.522782, 0.604965, 0.754579, 1.02629" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0364329, 0.0466102, 0.0665671, 0.102119, 0.178409, 0.335326, 0.650857", \
-            "0.0363205, 0.0464629, 0.0664263, 0.102022, 0.178369, 0.335311, 0.650852", \
-            "0.0365897, 0.0465935, 0.0664333, 0.102013, 0.178355, 0.335293, 0.65085", \
-            "0.0366482, 0.0469006, 0.0666707, 0.102243, 0.178455, 0.335311, 0.650844", \
-            "0.042969, 0.0534669, 0.0740113, 0.108445, 0.181778, 0.335704, 0.650836", \
-            "0.0533059, 0.0661344, 0.0911897, 0.132891, 0.214371, 0.363035, 0.66083", \
-            "0.0697493, 0.0863455, 0.116943, 0.165637, 0.258982, 0.435243, 0.74516" \
+            "0.0365597, 0.0467419, 0.0666795, 0.102217, 0.178451, 0.335349, 0.650886", \
+            "0.0364483, 0.046588, 0.0665398, 0.102112, 0.178414, 0.335336, 0.650879", \
+            "0.0366479, 0.0466749, 0.0665758, 0.102096, 0.178388, 0.335317, 0.650878", \
+            "0.036724, 0.04699, 0.066805, 0.102329, 0.178498, 0.335335, 0.650871", \
+            "0.0430994, 0.0534968, 0.0741171, 0.108352, 0.181745, 0.335705, 0.650866", \
+            "0.0533265, 0.0661278, 0.0910858, 0.132772, 0.214243, 0.362885, 0.660748", \
+            "0.0698077, 0.0864452, 0.116937, 0.165578, 0.258854, 0.435039, 0.744886" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.185076, 0.199198, 0.223022, 0.257133, 0.316445, 0.422709, 0.624571", \
-            "0.190258, 0.204348, 0.228085, 0.262061, 0.32121, 0.427365, 0.629279", \
-            "0.201902, 0.21597, 0.239594, 0.273324, 0.332122, 0.437927, 0.639497", \
-            "0.227899, 0.242154, 0.265619, 0.298977, 0.357113, 0.462059, 0.662726", \
-            "0.266965, 0.282531, 0.307667, 0.342679, 0.402164, 0.50682, 0.706001", \
-            "0.316303, 0.333122, 0.36008, 0.396669, 0.458132, 0.564963, 0.765125", \
-            "0.378335, 0.397339, 0.427275, 0.467039, 0.531874, 0.640421, 0.83781" \
+            "0.185368, 0.199519, 0.223395, 0.257583, 0.317012, 0.423403, 0.625333", \
+            "0.19051, 0.20464, 0.228428, 0.26248, 0.321744, 0.428026, 0.629998", \
+            "0.202119, 0.216225, 0.239901, 0.273705, 0.33262, 0.43855, 0.640183", \
+            "0.228093, 0.242381, 0.265922, 0.299353, 0.357607, 0.462682, 0.663422", \
+            "0.267341, 0.28291, 0.308113, 0.343175, 0.402752, 0.507533, 0.706789", \
+            "0.316951, 0.333761, 0.360754, 0.397437, 0.458996, 0.565965, 0.766184", \
+            "0.379246, 0.398257, 0.428236, 0.468063, 0.532996, 0.641715, 0.839217" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0436619, 0.055473, 0.0764652, 0.108371, 0.168862, 0.290063, 0.542392", \
-            "0.043756, 0.0555978, 0.0766413, 0.108597, 0.169085, 0.2902, 0.542448", \
-            "0.0441195, 0.0560136, 0.0770655, 0.109083, 0.169554, 0.290514, 0.542562", \
-            "0.0469886, 0.0585914, 0.0795766, 0.111114, 0.171179, 0.291548, 0.542916", \
-            "0.0567363, 0.0688123, 0.0899743, 0.121421, 0.179623, 0.296487, 0.544537", \
-            "0.070064, 0.0822664, 0.102769, 0.133902, 0.19229, 0.30896, 0.552524", \
-            "0.0887278, 0.101943, 0.123535, 0.154504, 0.211215, 0.32279, 0.560774" \
+            "0.0438678, 0.0556989, 0.0767188, 0.10868, 0.169206, 0.290376, 0.542563", \
+            "0.0439573, 0.0558291, 0.0769134, 0.108909, 0.169432, 0.290512, 0.54262", \
+            "0.0443241, 0.0562522, 0.0773332, 0.109399, 0.169911, 0.290832, 0.542737", \
+            "0.0471705, 0.0588311, 0.0798819, 0.111456, 0.171527, 0.291876, 0.543091", \
+            "0.0569118, 0.0689621, 0.090193, 0.121669, 0.179912, 0.296793, 0.544732", \
+            "0.0702762, 0.0824666, 0.103086, 0.134226, 0.19263, 0.309311, 0.552732", \
+            "0.0888067, 0.102273, 0.12377, 0.154819, 0.21166, 0.323256, 0.56106" \
           );
         }
       }
@@ -439,26 +483,26 @@ library (vigillatch_ff) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.370779, 0.367999, 0.364818, 0.362333, 0.36046, 0.359392, 0.359044", \
-            "0.365617, 0.362851, 0.359712, 0.357297, 0.355517, 0.354451, 0.354128", \
-            "0.366048, 0.363287, 0.360158, 0.357731, 0.355947, 0.355063, 0.354902", \
-            "0.391837, 0.388962, 0.385425, 0.382318, 0.379642, 0.378074, 0.377634", \
-            "0.4686, 0.464802, 0.459678, 0.454564, 0.449404, 0.445145, 0.442565", \
-            "0.609623, 0.604462, 0.597371, 0.589946, 0.58128, 0.572612, 0.565854", \
-            "0.875465, 0.869445, 0.860275, 0.849069, 0.834391, 0.818483, 0.803777" \
+            "0.371767, 0.36897, 0.365763, 0.363246, 0.361335, 0.360226, 0.359899", \
+            "0.366691, 0.363907, 0.360742, 0.358294, 0.356477, 0.355382, 0.355047", \
+            "0.367353, 0.364575, 0.361418, 0.358959, 0.357138, 0.356206, 0.356066", \
+            "0.393059, 0.390174, 0.386624, 0.383503, 0.380811, 0.379227, 0.378792", \
+            "0.469633, 0.465844, 0.460701, 0.455585, 0.450413, 0.446141, 0.443549", \
+            "0.610575, 0.605418, 0.598332, 0.59091, 0.58224, 0.573562, 0.566794", \
+            "0.876239, 0.870222, 0.861054, 0.849853, 0.835181, 0.819274, 0.804564" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.37196, 0.368465, 0.363463, 0.35859, 0.353698, 0.349628, 0.346573", \
-            "0.366829, 0.36327, 0.358083, 0.352871, 0.347488, 0.342864, 0.339624", \
-            "0.368115, 0.364458, 0.358973, 0.353161, 0.346776, 0.341167, 0.336975", \
-            "0.396496, 0.392386, 0.386014, 0.378796, 0.370095, 0.361667, 0.355128", \
-            "0.484795, 0.479973, 0.471953, 0.462468, 0.45001, 0.436286, 0.424322", \
-            "0.64474, 0.639016, 0.629607, 0.617624, 0.600964, 0.580388, 0.559678", \
-            "0.941277, 0.934559, 0.923368, 0.908535, 0.887108, 0.85845, 0.824886" \
+            "0.375207, 0.371701, 0.366675, 0.361765, 0.356828, 0.352709, 0.34962", \
+            "0.370064, 0.366493, 0.361279, 0.356028, 0.350596, 0.345917, 0.342625", \
+            "0.371323, 0.367653, 0.36214, 0.356288, 0.349852, 0.344176, 0.339943", \
+            "0.399649, 0.39553, 0.389136, 0.381885, 0.373149, 0.364668, 0.358079", \
+            "0.48788, 0.483042, 0.475016, 0.465507, 0.453013, 0.43924, 0.427224", \
+            "0.647903, 0.642175, 0.632758, 0.620753, 0.604057, 0.58343, 0.562657", \
+            "0.94453, 0.937805, 0.926606, 0.911757, 0.890296, 0.861586, 0.82795" \
           );
         }
       }

@@ -1,5 +1,5 @@
-/* vigillatch_tt: written by vigillatch.characterise from build/extracted */
-library (vigillatch_tt) {
+/* vigillatch_tt_3p30V_25C: written by vigillatch.characterise from build/extracted */
+library (vigillatch_tt_3p30V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -24,12 +24,12 @@ library (vigillatch_tt) {
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 3.3;
-  operating_conditions (vigillatch_tt) {
+  operating_conditions (vigillatch_tt_3p30V_25C) {
     process : 1;
     temperature : 25;
     voltage : 3.3;
   }
-  default_operating_conditions : vigillatch_tt;
+  default_operating_conditions : vigillatch_tt_3p30V_25C;
   lu_table_template (delay_7x7_d1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -65,9 +65,9 @@ library (vigillatch_tt) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0060183;
-      rise_capacitance : 0.00601621;
-      fall_capacitance : 0.00602038;
+      capacitance : 0.00610425;
+      rise_capacitance : 0.00610217;
+      fall_capacitance : 0.00610634;
       max_transition : 1.6;
     }
     pin (Y) {
@@ -82,52 +82,52 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0264057, 0.0400177, 0.0657891, 0.107338, 0.18918, 0.351796, 0.676707", \
-            "0.0361152, 0.0496939, 0.0747983, 0.116269, 0.198304, 0.361169, 0.685937", \
-            "0.0472346, 0.0652073, 0.0923207, 0.132957, 0.214491, 0.37729, 0.702118", \
-            "0.0655999, 0.0884918, 0.123372, 0.169149, 0.249248, 0.410896, 0.735224", \
-            "0.0961382, 0.126326, 0.17107, 0.229287, 0.322332, 0.481838, 0.803763", \
-            "0.147612, 0.188198, 0.247648, 0.322913, 0.441057, 0.628472, 0.946989", \
-            "0.236673, 0.291507, 0.37179, 0.472484, 0.626369, 0.86455, 1.24075" \
+            "0.026864, 0.0404886, 0.0662893, 0.107866, 0.189726, 0.352353, 0.67727", \
+            "0.0366267, 0.0501129, 0.0752533, 0.116756, 0.198822, 0.361709, 0.686491", \
+            "0.0477975, 0.0656978, 0.0927415, 0.133409, 0.214979, 0.377809, 0.702659", \
+            "0.0662484, 0.089027, 0.12385, 0.169575, 0.249699, 0.41138, 0.735742", \
+            "0.0969524, 0.126968, 0.17161, 0.229767, 0.322772, 0.48229, 0.804249", \
+            "0.148676, 0.188994, 0.248295, 0.323451, 0.441535, 0.628912, 0.94744", \
+            "0.23804, 0.292535, 0.372583, 0.473133, 0.626911, 0.865029, 1.24119" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0190548, 0.0363391, 0.0709874, 0.128775, 0.244375, 0.475601, 0.938059", \
-            "0.0245378, 0.0383408, 0.0709716, 0.128771, 0.244373, 0.475602, 0.938048", \
-            "0.0338659, 0.0487895, 0.0764761, 0.129373, 0.244395, 0.475605, 0.938057", \
-            "0.0475155, 0.0660962, 0.0968102, 0.142695, 0.246987, 0.475639, 0.938064", \
-            "0.0701839, 0.0933836, 0.129945, 0.182058, 0.274505, 0.48196, 0.938058", \
-            "0.106209, 0.137955, 0.184854, 0.246574, 0.351734, 0.537999, 0.951911", \
-            "0.166472, 0.211085, 0.275218, 0.35487, 0.48024, 0.691711, 1.06517" \
+            "0.0193728, 0.0366804, 0.0713278, 0.129105, 0.244705, 0.475927, 0.938392", \
+            "0.0247246, 0.0385962, 0.0713078, 0.129108, 0.244707, 0.475929, 0.93838", \
+            "0.034212, 0.0490668, 0.0767478, 0.129686, 0.244726, 0.475935, 0.938383", \
+            "0.0480755, 0.0663438, 0.0970669, 0.142958, 0.247298, 0.475972, 0.938393", \
+            "0.0706487, 0.093768, 0.130226, 0.182371, 0.274787, 0.48226, 0.938384", \
+            "0.106864, 0.138451, 0.185215, 0.246901, 0.352027, 0.538277, 0.952209", \
+            "0.16742, 0.211762, 0.275717, 0.355278, 0.480569, 0.692015, 1.06545" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0228678, 0.0335034, 0.0535901, 0.0860605, 0.150195, 0.277803, 0.532833", \
-            "0.0281676, 0.0408377, 0.0606186, 0.0930528, 0.157268, 0.284971, 0.539803", \
-            "0.0311034, 0.0479703, 0.0730331, 0.105866, 0.169735, 0.297321, 0.552158", \
-            "0.0321442, 0.0543434, 0.0874253, 0.129826, 0.19635, 0.323049, 0.577388", \
-            "0.0280747, 0.0573917, 0.10103, 0.15665, 0.243212, 0.37735, 0.62972", \
-            "0.0107976, 0.0498767, 0.107874, 0.181505, 0.295093, 0.46986, 0.739326", \
-            "-0.0365171, 0.0155202, 0.0930367, 0.191345, 0.342171, 0.571854, 0.923064" \
+            "0.0232603, 0.0338991, 0.0540067, 0.086492, 0.150638, 0.278251, 0.533284", \
+            "0.0286232, 0.0412509, 0.0610087, 0.0934636, 0.157696, 0.285411, 0.540251", \
+            "0.0316332, 0.0484191, 0.0734375, 0.106254, 0.170147, 0.29775, 0.552598", \
+            "0.0327738, 0.0548501, 0.0878691, 0.130232, 0.196742, 0.32346, 0.577816", \
+            "0.0288887, 0.0580285, 0.101561, 0.157103, 0.24362, 0.377739, 0.630132", \
+            "0.0117875, 0.0506487, 0.108507, 0.18203, 0.295549, 0.47027, 0.739716", \
+            "-0.035245, 0.0165185, 0.0938128, 0.191988, 0.3427, 0.572308, 0.923475" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0129208, 0.0255852, 0.0508613, 0.0930667, 0.17754, 0.346535, 0.684517", \
-            "0.0196581, 0.0290452, 0.0514284, 0.093074, 0.177543, 0.346529, 0.684528", \
-            "0.0286853, 0.0412633, 0.0607099, 0.096417, 0.177567, 0.346532, 0.684531", \
-            "0.0442977, 0.0602495, 0.0849446, 0.117748, 0.187056, 0.346659, 0.68453", \
-            "0.0690924, 0.0911532, 0.122864, 0.164042, 0.231105, 0.36821, 0.685093", \
-            "0.109759, 0.141523, 0.185425, 0.238972, 0.322383, 0.457953, 0.730562", \
-            "0.17872, 0.224445, 0.287309, 0.361874, 0.471511, 0.639465, 0.911805" \
+            "0.0131922, 0.0258333, 0.0510899, 0.0933107, 0.177781, 0.346779, 0.684754", \
+            "0.0198844, 0.0292356, 0.051628, 0.0933106, 0.177782, 0.346767, 0.684768", \
+            "0.0290486, 0.0414487, 0.0608647, 0.0966394, 0.177811, 0.34677, 0.684772", \
+            "0.0446195, 0.0605138, 0.0851471, 0.117909, 0.187257, 0.346887, 0.68477", \
+            "0.0695818, 0.0915394, 0.123125, 0.164245, 0.231294, 0.368406, 0.685331", \
+            "0.110495, 0.141992, 0.185753, 0.239241, 0.322589, 0.458132, 0.730761", \
+            "0.179714, 0.22515, 0.287817, 0.362232, 0.471774, 0.639672, 0.911984" \
           );
         }
       }
@@ -137,26 +137,26 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0484491, 0.0502934, 0.0522243, 0.0535444, 0.0544674, 0.0548848, 0.0551852", \
-            "0.0498779, 0.0501765, 0.0511582, 0.0523701, 0.0535754, 0.0543811, 0.0546275", \
-            "0.055219, 0.0540913, 0.0533407, 0.0532731, 0.0537261, 0.0543506, 0.0546459", \
-            "0.0676328, 0.0651633, 0.0621489, 0.0596384, 0.0576421, 0.0564667, 0.0558863", \
-            "0.0942764, 0.0901389, 0.0846711, 0.0789531, 0.0724648, 0.0665301, 0.0620639", \
-            "0.149374, 0.143592, 0.135057, 0.125217, 0.112594, 0.0981746, 0.0843373", \
-            "0.261355, 0.253917, 0.242213, 0.227386, 0.206505, 0.179972, 0.149609" \
+            "0.0492828, 0.0511649, 0.0531416, 0.0544959, 0.0554448, 0.0558782, 0.0561873", \
+            "0.0506328, 0.0509707, 0.052002, 0.0532614, 0.0545112, 0.0553495, 0.0556155", \
+            "0.0559393, 0.0548431, 0.0541338, 0.0541101, 0.0546146, 0.0552855, 0.0556141", \
+            "0.0683186, 0.0658834, 0.0628994, 0.0604261, 0.0584763, 0.0573542, 0.056821", \
+            "0.0949275, 0.0908237, 0.0853904, 0.0797007, 0.0732497, 0.0673629, 0.0629509", \
+            "0.149992, 0.144243, 0.135741, 0.125931, 0.113341, 0.0989582, 0.0851694", \
+            "0.26194, 0.254534, 0.242864, 0.228066, 0.207218, 0.180717, 0.150392" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "-0.01716, -0.0154881, -0.0138858, -0.0128797, -0.0122006, -0.0117593, -0.0116515", \
-            "-0.0161845, -0.0155677, -0.014526, -0.0135512, -0.0127177, -0.012076, -0.0117188", \
-            "-0.0113722, -0.0121077, -0.0124646, -0.012388, -0.0121189, -0.0118351, -0.011581", \
-            "0.000804675, -0.0015125, -0.00411016, -0.00619623, -0.00793112, -0.0092212, -0.0101024", \
-            "0.0273707, 0.0234648, 0.018079, 0.0125201, 0.00651411, 0.000993556, -0.0034747", \
-            "0.0825184, 0.0770778, 0.0687794, 0.0588551, 0.0460869, 0.0321001, 0.0189208", \
-            "0.194655, 0.187715, 0.176524, 0.161949, 0.140684, 0.113416, 0.0833961" \
+            "-0.0171951, -0.015494, -0.0138556, -0.0128243, -0.0121287, -0.0116776, -0.0115643", \
+            "-0.01628, -0.0156263, -0.0145443, -0.0135346, -0.0126711, -0.0120088, -0.0116396", \
+            "-0.0115072, -0.0122091, -0.0125259, -0.0124108, -0.0121031, -0.0117885, -0.0115138", \
+            "0.000632378, -0.0016539, -0.00421493, -0.00626401, -0.00795624, -0.0092058, -0.0100557", \
+            "0.0271654, 0.0232881, 0.0179348, 0.0124086, 0.00644289, 0.000967274, -0.00345947", \
+            "0.0822822, 0.0768692, 0.0686004, 0.058705, 0.0459719, 0.0320271, 0.0188939", \
+            "0.194389, 0.187477, 0.176314, 0.161765, 0.140531, 0.113299, 0.0833221" \
           );
         }
       }
@@ -187,9 +187,9 @@ library (vigillatch_tt) {
   }
   cell (vl_stbit_1) {
     area : 94.3488;
-    cell_leakage_power : 2.93961;
+    cell_leakage_power : 2.93948;
     leakage_power () {
-      value : 2.84837;
+      value : 2.84802;
       when : "!BL&BL_N&!Q&!WL";
     }
     leakage_power () {
@@ -197,42 +197,42 @@ library (vigillatch_tt) {
       when : "!BL&BL_N&Q&!WL";
     }
     leakage_power () {
-      value : 3.60428;
+      value : 3.60419;
       when : "BL&!BL_N&!Q&!WL";
     }
     leakage_power () {
-      value : 2.52688;
+      value : 2.52689;
       when : "BL&!BL_N&Q&!WL";
     }
     leakage_power () {
-      value : 2.84837;
+      value : 2.84802;
       when : "!BL&BL_N&!Q&WL";
     }
     leakage_power () {
-      value : 2.52688;
+      value : 2.52689;
       when : "BL&!BL_N&Q&WL";
     }
     pin (WL) {
       direction : input;
       clock : true;
-      capacitance : 0.00390073;
-      rise_capacitance : 0.00389455;
-      fall_capacitance : 0.0039069;
+      capacitance : 0.00415846;
+      rise_capacitance : 0.00415227;
+      fall_capacitance : 0.00416465;
       max_transition : 1.6;
       timing () {
         related_pin : "WL";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.154725, 0.278975, 0.67731");
+          values ("0.155743, 0.280289, 0.679118");
         }
       }
     }
     pin (BL) {
       direction : input;
-      capacitance : 0.000757714;
-      rise_capacitance : 0.000758042;
-      fall_capacitance : 0.000757387;
+      capacitance : 0.000953165;
+      rise_capacitance : 0.000953492;
+      fall_capacitance : 0.000952837;
       max_transition : 1.6;
       timing () {
         related_pin : "WL";
@@ -241,18 +241,18 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.155012, 0.224318, 0.576437", \
-            "0.211299, 0.282249, 0.664763", \
-            "0.503351, 0.608148, 1.42734" \
+            "0.155012, 0.225042, 0.576437", \
+            "0.212022, 0.282249, 0.666785", \
+            "0.503351, 0.61017, 1.42734" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.138327, 0.205512, 0.523965", \
+            "0.138327, 0.206236, 0.523965", \
             "0.193216, 0.26221, 0.614214", \
-            "0.462122, 0.571752, 1.40196" \
+            "0.463996, 0.571752, 1.40196" \
           );
         }
       }
@@ -272,19 +272,63 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.131063, -0.196773, -0.507792", \
+            "-0.131063, -0.197482, -0.507792", \
             "-0.184721, -0.252203, -0.596109", \
-            "-0.447174, -0.554488, -1.36402" \
+            "-0.449011, -0.554488, -1.36402" \
           );
         }
       }
     }
     pin (BL_N) {
       direction : input;
-      capacitance : 0.000772995;
-      rise_capacitance : 0.000773323;
-      fall_capacitance : 0.000772667;
+      capacitance : 0.000824936;
+      rise_capacitance : 0.000825264;
+      fall_capacitance : 0.000824608;
       max_transition : 1.6;
+      timing () {
+        related_pin : "WL";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "0.138327, 0.206236, 0.523965", \
+            "0.193216, 0.26221, 0.614214", \
+            "0.463996, 0.571752, 1.40196" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "0.155012, 0.225042, 0.576437", \
+            "0.212022, 0.282249, 0.666785", \
+            "0.503351, 0.61017, 1.42734" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "WL";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "-0.131063, -0.197482, -0.507792", \
+            "-0.184721, -0.252203, -0.596109", \
+            "-0.449011, -0.554488, -1.36402" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "-0.135575, -0.200318, -0.531672", \
+            "-0.193938, -0.258181, -0.619892", \
+            "-0.487586, -0.590163, -1.38268" \
+          );
+        }
+      }
     }
     pin (Q) {
       direction : output;
@@ -298,52 +342,52 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.175568, 0.193095, 0.222561, 0.266066, 0.349515, 0.514312, 0.841066", \
-            "0.18388, 0.201405, 0.230867, 0.274361, 0.357798, 0.522665, 0.849335", \
-            "0.199273, 0.216807, 0.246279, 0.289735, 0.373122, 0.538043, 0.864928", \
-            "0.234046, 0.251551, 0.280971, 0.324245, 0.407314, 0.572042, 0.898909", \
-            "0.299454, 0.317524, 0.347435, 0.390707, 0.472916, 0.636798, 0.963117", \
-            "0.388819, 0.40889, 0.441249, 0.486436, 0.56852, 0.731488, 1.05666", \
-            "0.510141, 0.533363, 0.56971, 0.61826, 0.701407, 0.862621, 1.18581" \
+            "0.17721, 0.194768, 0.224271, 0.267801, 0.351244, 0.516031, 0.842791", \
+            "0.185491, 0.203047, 0.232546, 0.276065, 0.359497, 0.524356, 0.85102", \
+            "0.200828, 0.218398, 0.247906, 0.291395, 0.374776, 0.539684, 0.866567", \
+            "0.235555, 0.253089, 0.282539, 0.32584, 0.408911, 0.57364, 0.900507", \
+            "0.301198, 0.319244, 0.34919, 0.39248, 0.474682, 0.638563, 0.964876", \
+            "0.390849, 0.410961, 0.443385, 0.488625, 0.570747, 0.733702, 1.05886", \
+            "0.512733, 0.535929, 0.572379, 0.620989, 0.704195, 0.865394, 1.18859" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0500145, 0.0658572, 0.0960584, 0.148822, 0.261294, 0.49178, 0.954597", \
-            "0.050024, 0.0658726, 0.0960784, 0.148839, 0.261301, 0.49178, 0.954602", \
-            "0.0502649, 0.0661259, 0.0962702, 0.148952, 0.261344, 0.491783, 0.954602", \
-            "0.0514885, 0.0671002, 0.0971511, 0.149553, 0.261536, 0.491852, 0.954621", \
-            "0.0568313, 0.0720483, 0.101416, 0.15235, 0.26261, 0.492139, 0.954755", \
-            "0.0665724, 0.082796, 0.112163, 0.160662, 0.267291, 0.493822, 0.955466", \
-            "0.0824115, 0.0994769, 0.128833, 0.175058, 0.275695, 0.49681, 0.956921" \
+            "0.0501868, 0.0660348, 0.0962276, 0.14894, 0.261353, 0.491813, 0.954638", \
+            "0.0502057, 0.0660518, 0.0962487, 0.148955, 0.26136, 0.491811, 0.95464", \
+            "0.05051, 0.0662583, 0.0963971, 0.149061, 0.261394, 0.491823, 0.95463", \
+            "0.0514477, 0.0670695, 0.0972292, 0.149666, 0.261606, 0.491864, 0.954656", \
+            "0.0566756, 0.0720253, 0.10156, 0.15239, 0.262681, 0.492148, 0.954783", \
+            "0.066957, 0.0828272, 0.112193, 0.160947, 0.267409, 0.493855, 0.955495", \
+            "0.0826746, 0.0994972, 0.128919, 0.175252, 0.275875, 0.496923, 0.957002" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.249565, 0.269773, 0.303482, 0.350634, 0.430636, 0.570647, 0.83211", \
-            "0.258007, 0.278218, 0.31193, 0.359082, 0.439083, 0.579168, 0.840564", \
-            "0.273869, 0.294102, 0.327821, 0.374973, 0.45497, 0.595114, 0.856701", \
-            "0.309986, 0.330348, 0.364097, 0.411246, 0.491236, 0.631376, 0.893015", \
-            "0.38821, 0.408338, 0.44185, 0.488845, 0.568651, 0.708676, 0.970285", \
-            "0.520709, 0.541638, 0.575733, 0.622764, 0.702398, 0.842149, 1.10336", \
-            "0.683207, 0.70394, 0.737713, 0.784455, 0.863784, 1.0031, 1.26375" \
+            "0.250574, 0.270838, 0.304638, 0.351912, 0.432102, 0.572326, 0.83393", \
+            "0.259019, 0.279285, 0.313087, 0.360362, 0.440551, 0.58085, 0.842384", \
+            "0.274868, 0.295151, 0.328963, 0.376242, 0.456428, 0.596785, 0.858509", \
+            "0.310967, 0.331349, 0.365197, 0.412488, 0.492661, 0.633015, 0.894789", \
+            "0.389114, 0.409299, 0.442925, 0.490046, 0.57005, 0.710294, 0.97204", \
+            "0.522029, 0.543029, 0.577249, 0.624374, 0.704169, 0.844121, 1.10547", \
+            "0.685194, 0.706022, 0.739948, 0.78679, 0.8663, 1.0058, 1.26653" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0607566, 0.0771687, 0.10561, 0.147948, 0.227042, 0.384269, 0.710892", \
-            "0.0607498, 0.0771556, 0.105597, 0.147939, 0.227036, 0.384262, 0.710904", \
-            "0.060926, 0.0772724, 0.105673, 0.147977, 0.227055, 0.384261, 0.710878", \
-            "0.0615827, 0.0776639, 0.105898, 0.148133, 0.227163, 0.384259, 0.710885", \
-            "0.0610677, 0.0773941, 0.105762, 0.148003, 0.227174, 0.384296, 0.710866", \
-            "0.0670941, 0.0833014, 0.110711, 0.151513, 0.229487, 0.385602, 0.71137", \
-            "0.0685512, 0.0847358, 0.111947, 0.152688, 0.230362, 0.385937, 0.711179" \
+            "0.0610578, 0.0774894, 0.106003, 0.148417, 0.227576, 0.384754, 0.711178", \
+            "0.0610471, 0.0774801, 0.105989, 0.148406, 0.227568, 0.384765, 0.711199", \
+            "0.0611628, 0.0775969, 0.106049, 0.148444, 0.227589, 0.384742, 0.711189", \
+            "0.0618331, 0.0780073, 0.106275, 0.148652, 0.227669, 0.384762, 0.711181", \
+            "0.0612917, 0.0776798, 0.106176, 0.14854, 0.22772, 0.384782, 0.711173", \
+            "0.0675764, 0.0835317, 0.111011, 0.152006, 0.229961, 0.386065, 0.711675", \
+            "0.069218, 0.0850576, 0.112356, 0.153249, 0.230869, 0.38641, 0.711369" \
           );
         }
       }
@@ -353,26 +397,26 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.290434, 0.28878, 0.287122, 0.286171, 0.285785, 0.285812, 0.286095", \
-            "0.292185, 0.290525, 0.288853, 0.287879, 0.287472, 0.287583, 0.288023", \
-            "0.298058, 0.296371, 0.294657, 0.293614, 0.29314, 0.293237, 0.293729", \
-            "0.318945, 0.317142, 0.315142, 0.313711, 0.312818, 0.312641, 0.313059", \
-            "0.384917, 0.382291, 0.379267, 0.376528, 0.374049, 0.372473, 0.371928", \
-            "0.531413, 0.527911, 0.523367, 0.518924, 0.51414, 0.510006, 0.507373", \
-            "0.751657, 0.746564, 0.740036, 0.733519, 0.725883, 0.717913, 0.711303" \
+            "0.290813, 0.289145, 0.287466, 0.286493, 0.286086, 0.2861, 0.286377", \
+            "0.292508, 0.290835, 0.289142, 0.288146, 0.287719, 0.287815, 0.288229", \
+            "0.298278, 0.296584, 0.294852, 0.293788, 0.293295, 0.293377, 0.293871", \
+            "0.31896, 0.317151, 0.315144, 0.313709, 0.312801, 0.312613, 0.313009", \
+            "0.384585, 0.381972, 0.378952, 0.3762, 0.37371, 0.372123, 0.371573", \
+            "0.531327, 0.527826, 0.52328, 0.518828, 0.514028, 0.509876, 0.50723", \
+            "0.75218, 0.747095, 0.740564, 0.734037, 0.726383, 0.718388, 0.711753" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.293394, 0.290855, 0.287479, 0.284431, 0.281561, 0.279226, 0.277631", \
-            "0.295189, 0.292652, 0.289282, 0.286237, 0.283368, 0.281132, 0.279652", \
-            "0.301396, 0.298856, 0.295495, 0.292456, 0.289585, 0.287349, 0.285908", \
-            "0.322242, 0.319729, 0.316401, 0.313382, 0.310518, 0.308297, 0.306907", \
-            "0.38608, 0.383541, 0.380147, 0.377006, 0.37397, 0.371609, 0.370125", \
-            "0.533334, 0.530045, 0.525665, 0.521372, 0.516978, 0.513274, 0.510767", \
-            "0.735531, 0.73184, 0.726847, 0.721881, 0.716609, 0.712021, 0.708827" \
+            "0.29548, 0.292929, 0.289528, 0.286447, 0.283538, 0.281165, 0.279552", \
+            "0.297272, 0.294724, 0.291329, 0.288251, 0.285344, 0.28307, 0.281567", \
+            "0.303452, 0.300908, 0.297523, 0.294451, 0.291541, 0.289268, 0.287789", \
+            "0.324242, 0.321717, 0.318364, 0.315314, 0.312411, 0.310151, 0.308725", \
+            "0.387885, 0.385339, 0.381926, 0.378761, 0.375694, 0.3733, 0.371787", \
+            "0.535376, 0.532083, 0.527686, 0.52337, 0.518945, 0.515206, 0.512664", \
+            "0.738142, 0.734442, 0.729427, 0.724429, 0.719114, 0.714477, 0.711237" \
           );
         }
       }
@@ -384,52 +428,52 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.175597, 0.193126, 0.222589, 0.266103, 0.349566, 0.514415, 0.841182", \
-            "0.183694, 0.201228, 0.230675, 0.274203, 0.357704, 0.522592, 0.849284", \
-            "0.199164, 0.216702, 0.246115, 0.289615, 0.37313, 0.538097, 0.864934", \
-            "0.234701, 0.252103, 0.281285, 0.324552, 0.407874, 0.572784, 0.89968", \
-            "0.308764, 0.326411, 0.355268, 0.397823, 0.480154, 0.644244, 0.970705", \
-            "0.417189, 0.437629, 0.471805, 0.522105, 0.613964, 0.780299, 1.10592", \
-            "0.563625, 0.588113, 0.628918, 0.688655, 0.798324, 0.998827, 1.35227" \
+            "0.17635, 0.193911, 0.223413, 0.26695, 0.350404, 0.515245, 0.842017", \
+            "0.184465, 0.202029, 0.231512, 0.27506, 0.358555, 0.523434, 0.850126", \
+            "0.199945, 0.217509, 0.246954, 0.29048, 0.373985, 0.538941, 0.865776", \
+            "0.235463, 0.252895, 0.282111, 0.325404, 0.408719, 0.573621, 0.900522", \
+            "0.309707, 0.327346, 0.356207, 0.398784, 0.481116, 0.645195, 0.97166", \
+            "0.418557, 0.438964, 0.473116, 0.523377, 0.615136, 0.781387, 1.10701", \
+            "0.565437, 0.589959, 0.630737, 0.690424, 0.800005, 1.00037, 1.3536" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0499752, 0.065809, 0.0960158, 0.148786, 0.261286, 0.491776, 0.9546", \
-            "0.0498765, 0.0657071, 0.0958839, 0.148687, 0.261247, 0.491763, 0.954594", \
-            "0.0500001, 0.0657768, 0.0958346, 0.148616, 0.261222, 0.49174, 0.95458", \
-            "0.0503792, 0.0659841, 0.0958913, 0.14865, 0.261234, 0.491726, 0.954563", \
-            "0.0548164, 0.0692924, 0.09833, 0.149679, 0.261449, 0.491737, 0.954547", \
-            "0.066346, 0.0838619, 0.117825, 0.174114, 0.282245, 0.500649, 0.954771", \
-            "0.0824405, 0.103489, 0.14359, 0.209554, 0.33807, 0.57257, 1.00188" \
+            "0.0501573, 0.066004, 0.0961924, 0.148911, 0.261339, 0.491811, 0.954639", \
+            "0.0500899, 0.0658907, 0.0960529, 0.148802, 0.261303, 0.491795, 0.954633", \
+            "0.0502323, 0.0659485, 0.0959773, 0.148723, 0.261273, 0.491777, 0.95461", \
+            "0.050563, 0.0662491, 0.0960242, 0.148705, 0.261282, 0.491768, 0.954602", \
+            "0.0547967, 0.0694313, 0.0983499, 0.149762, 0.261469, 0.491769, 0.954585", \
+            "0.0663418, 0.0837849, 0.117872, 0.174075, 0.282113, 0.500553, 0.954796", \
+            "0.0823116, 0.103637, 0.143562, 0.209503, 0.337913, 0.572276, 1.00164" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.247346, 0.267548, 0.301236, 0.348367, 0.428357, 0.568446, 0.829933", \
-            "0.253842, 0.274009, 0.307627, 0.354668, 0.434592, 0.574689, 0.836203", \
-            "0.26734, 0.287459, 0.320949, 0.367819, 0.447563, 0.587569, 0.849111", \
-            "0.298193, 0.318238, 0.3515, 0.398015, 0.477285, 0.616866, 0.878046", \
-            "0.354539, 0.375627, 0.409655, 0.456351, 0.535338, 0.674186, 0.934457", \
-            "0.431226, 0.45428, 0.491482, 0.541948, 0.625525, 0.768334, 1.02869", \
-            "0.540398, 0.565799, 0.606025, 0.659484, 0.745962, 0.89059, 1.15301" \
+            "0.247791, 0.268043, 0.301821, 0.349078, 0.429259, 0.569562, 0.831189", \
+            "0.254257, 0.274478, 0.308184, 0.355352, 0.435464, 0.575775, 0.837426", \
+            "0.26773, 0.287898, 0.321477, 0.368472, 0.448403, 0.588621, 0.850297", \
+            "0.298537, 0.318654, 0.352003, 0.398629, 0.4781, 0.617892, 0.879207", \
+            "0.354969, 0.376101, 0.410191, 0.457016, 0.536184, 0.675247, 0.93566", \
+            "0.431954, 0.455072, 0.492336, 0.542909, 0.626652, 0.769633, 1.03012", \
+            "0.541552, 0.566942, 0.607253, 0.66085, 0.747513, 0.892397, 1.15498" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0608076, 0.0772295, 0.105676, 0.148005, 0.227088, 0.384295, 0.710913", \
-            "0.0609483, 0.0773628, 0.105869, 0.148231, 0.227284, 0.384403, 0.710934", \
-            "0.0611876, 0.0776631, 0.106216, 0.14861, 0.227631, 0.384613, 0.711036", \
-            "0.0622173, 0.0788122, 0.107382, 0.149721, 0.228567, 0.38522, 0.711243", \
-            "0.070723, 0.0868255, 0.114106, 0.15507, 0.232459, 0.387596, 0.712162", \
-            "0.0837903, 0.101381, 0.13048, 0.172852, 0.250499, 0.401163, 0.718012", \
-            "0.102257, 0.120051, 0.14982, 0.191415, 0.267103, 0.415969, 0.731375" \
+            "0.0610906, 0.0775501, 0.10606, 0.148474, 0.227626, 0.384792, 0.711211", \
+            "0.0612289, 0.0777062, 0.106265, 0.148696, 0.227816, 0.384907, 0.711242", \
+            "0.0614694, 0.0779913, 0.106629, 0.149078, 0.228169, 0.385122, 0.711339", \
+            "0.062493, 0.0791308, 0.107777, 0.150157, 0.229135, 0.38575, 0.711559", \
+            "0.0709513, 0.0871023, 0.11449, 0.155505, 0.23302, 0.388104, 0.712474", \
+            "0.0840547, 0.101634, 0.130774, 0.173308, 0.251013, 0.401636, 0.718315", \
+            "0.102485, 0.120527, 0.150217, 0.191936, 0.267725, 0.416592, 0.731739" \
           );
         }
       }
@@ -439,26 +483,26 @@ library (vigillatch_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.289437, 0.287793, 0.286156, 0.285231, 0.284868, 0.284852, 0.285145", \
-            "0.285489, 0.283869, 0.282283, 0.281426, 0.281134, 0.281155, 0.281312", \
-            "0.282431, 0.280839, 0.279294, 0.278474, 0.278235, 0.278415, 0.278644", \
-            "0.283882, 0.282286, 0.280658, 0.279672, 0.279269, 0.279444, 0.279882", \
-            "0.311652, 0.30926, 0.306634, 0.304395, 0.302558, 0.301615, 0.301448", \
-            "0.380347, 0.376981, 0.372881, 0.368909, 0.364708, 0.36136, 0.359389", \
-            "0.50123, 0.496896, 0.490993, 0.48477, 0.477585, 0.47056, 0.465088" \
+            "0.290172, 0.288514, 0.286856, 0.285909, 0.285524, 0.285495, 0.285782", \
+            "0.28624, 0.284607, 0.283, 0.282121, 0.281806, 0.281815, 0.281965", \
+            "0.28319, 0.281585, 0.280019, 0.279178, 0.278916, 0.279082, 0.279307", \
+            "0.28464, 0.283033, 0.281388, 0.280382, 0.279959, 0.28012, 0.28055", \
+            "0.312472, 0.31009, 0.307459, 0.305213, 0.303366, 0.302414, 0.302243", \
+            "0.381109, 0.377747, 0.373647, 0.369669, 0.365459, 0.362102, 0.360124", \
+            "0.501985, 0.497653, 0.491753, 0.485531, 0.47834, 0.471306, 0.465825" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.292263, 0.289715, 0.286313, 0.283226, 0.280318, 0.277928, 0.276288", \
-            "0.28774, 0.285141, 0.281624, 0.278374, 0.275289, 0.272801, 0.271039", \
-            "0.285035, 0.282369, 0.278681, 0.275144, 0.271679, 0.268958, 0.267045", \
-            "0.289184, 0.286355, 0.282289, 0.278112, 0.273682, 0.27, 0.267548", \
-            "0.316261, 0.312962, 0.307971, 0.302443, 0.2959, 0.289673, 0.285034", \
-            "0.390945, 0.387061, 0.380849, 0.373524, 0.364157, 0.353948, 0.345107", \
-            "0.524587, 0.52, 0.512493, 0.503211, 0.490621, 0.475281, 0.459684" \
+            "0.2949, 0.292343, 0.28892, 0.285806, 0.282865, 0.280444, 0.278772", \
+            "0.290385, 0.287776, 0.284237, 0.280957, 0.277837, 0.275313, 0.273521", \
+            "0.287695, 0.285018, 0.281306, 0.277738, 0.274234, 0.271472, 0.269523", \
+            "0.291849, 0.28901, 0.284921, 0.280717, 0.276247, 0.272522, 0.270027", \
+            "0.318883, 0.315579, 0.310573, 0.305021, 0.298448, 0.292183, 0.287508", \
+            "0.393575, 0.389687, 0.383464, 0.37612, 0.366723, 0.356474, 0.347588", \
+            "0.527315, 0.522726, 0.515213, 0.505912, 0.493292, 0.477908, 0.462258" \
           );
         }
       }

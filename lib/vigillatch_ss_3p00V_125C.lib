@@ -1,5 +1,5 @@
-/* vigillatch_ss: written by vigillatch.characterise from build/extracted */
-library (vigillatch_ss) {
+/* vigillatch_ss_3p00V_125C: written by vigillatch.characterise from build/extracted */
+library (vigillatch_ss_3p00V_125C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -24,12 +24,12 @@ library (vigillatch_ss) {
   nom_process : 1;
   nom_temperature : 125;
   nom_voltage : 3;
-  operating_conditions (vigillatch_ss) {
+  operating_conditions (vigillatch_ss_3p00V_125C) {
     process : 1;
     temperature : 125;
     voltage : 3;
   }
-  default_operating_conditions : vigillatch_ss;
+  default_operating_conditions : vigillatch_ss_3p00V_125C;
   lu_table_template (delay_7x7_d1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -65,9 +65,9 @@ library (vigillatch_ss) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00577011;
-      rise_capacitance : 0.00576946;
-      fall_capacitance : 0.00577075;
+      capacitance : 0.00585606;
+      rise_capacitance : 0.00585545;
+      fall_capacitance : 0.00585667;
       max_transition : 1.6;
     }
     pin (Y) {
@@ -82,52 +82,52 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0382477, 0.0595477, 0.0993249, 0.163595, 0.2907, 0.543814, 1.04979", \
-            "0.0474147, 0.0677478, 0.107455, 0.172097, 0.299641, 0.553116, 1.05891", \
-            "0.0601273, 0.0846113, 0.123248, 0.187511, 0.315069, 0.568817, 1.07492", \
-            "0.0781604, 0.109326, 0.157141, 0.220968, 0.347622, 0.600956, 1.10712", \
-            "0.106907, 0.146928, 0.207783, 0.28778, 0.41645, 0.667891, 1.1728", \
-            "0.152685, 0.205573, 0.284422, 0.386545, 0.549014, 0.807341, 1.30841", \
-            "0.226889, 0.297726, 0.402585, 0.535886, 0.743875, 1.07143, 1.58908" \
+            "0.0389987, 0.0603293, 0.100147, 0.16444, 0.291565, 0.54469, 1.05067", \
+            "0.0480803, 0.0684608, 0.108216, 0.172899, 0.300479, 0.553978, 1.05979", \
+            "0.0609763, 0.0852708, 0.123961, 0.188264, 0.315872, 0.569654, 1.07578", \
+            "0.0791224, 0.110141, 0.157875, 0.22168, 0.348377, 0.601757, 1.10796", \
+            "0.108032, 0.147848, 0.208583, 0.288514, 0.417151, 0.668644, 1.1736", \
+            "0.154087, 0.206692, 0.285333, 0.387351, 0.549746, 0.808045, 1.30916", \
+            "0.228695, 0.299126, 0.403679, 0.53681, 0.744678, 1.07216, 1.58978" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0304112, 0.0575252, 0.111933, 0.202703, 0.38426, 0.747399, 1.47368", \
-            "0.0326191, 0.0574616, 0.111937, 0.202704, 0.384258, 0.747399, 1.47368", \
-            "0.0453537, 0.0650181, 0.113121, 0.202727, 0.384265, 0.747394, 1.47367", \
-            "0.0602275, 0.087069, 0.1293, 0.20813, 0.384324, 0.747413, 1.47368", \
-            "0.0846671, 0.116783, 0.169707, 0.242146, 0.398186, 0.747438, 1.47368", \
-            "0.125535, 0.167006, 0.230786, 0.319345, 0.467601, 0.778177, 1.47368", \
-            "0.192971, 0.249665, 0.332821, 0.440328, 0.619222, 0.918333, 1.53826" \
+            "0.0309167, 0.0580288, 0.112461, 0.20322, 0.384777, 0.747919, 1.4742", \
+            "0.032974, 0.0579725, 0.112459, 0.20322, 0.384778, 0.747918, 1.4742", \
+            "0.0455897, 0.0654208, 0.113548, 0.203243, 0.384788, 0.747917, 1.4742", \
+            "0.0608771, 0.0875381, 0.129718, 0.208616, 0.384836, 0.747926, 1.4742", \
+            "0.0853134, 0.117326, 0.17017, 0.242591, 0.398621, 0.747953, 1.4742", \
+            "0.126371, 0.167724, 0.231323, 0.319828, 0.468031, 0.778633, 1.47419", \
+            "0.194236, 0.250631, 0.333506, 0.440879, 0.619716, 0.918779, 1.53872" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0315629, 0.0466358, 0.075036, 0.121082, 0.212257, 0.39381, 0.756981", \
-            "0.039707, 0.0545923, 0.0830369, 0.12932, 0.220747, 0.402569, 0.765407", \
-            "0.0473551, 0.0677779, 0.0977875, 0.143858, 0.235262, 0.417224, 0.780314", \
-            "0.0550797, 0.0827398, 0.123622, 0.174742, 0.265514, 0.447089, 0.810132", \
-            "0.0619074, 0.0988767, 0.153753, 0.223139, 0.328581, 0.508871, 0.870816", \
-            "0.063018, 0.112881, 0.186568, 0.279571, 0.421693, 0.635774, 0.995578", \
-            "0.0482013, 0.115414, 0.214796, 0.34003, 0.530774, 0.818579, 1.25001" \
+            "0.0321194, 0.0472167, 0.0756445, 0.121703, 0.21289, 0.394449, 0.757622", \
+            "0.0403196, 0.0551326, 0.0836126, 0.129918, 0.221365, 0.403199, 0.766045", \
+            "0.0480736, 0.0683879, 0.0983337, 0.144432, 0.235861, 0.417843, 0.780945", \
+            "0.0559057, 0.0834419, 0.124226, 0.175284, 0.266087, 0.447689, 0.81075", \
+            "0.062918, 0.0997296, 0.154446, 0.223751, 0.329137, 0.509444, 0.871416", \
+            "0.0643474, 0.113922, 0.187414, 0.280277, 0.422314, 0.636332, 0.99615", \
+            "0.0499319, 0.116735, 0.215832, 0.340893, 0.531495, 0.819204, 1.25057" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0194814, 0.0378077, 0.0746631, 0.136183, 0.259272, 0.505499, 0.99797", \
-            "0.0226281, 0.0384113, 0.0746631, 0.136183, 0.259273, 0.505504, 0.997972", \
-            "0.0340267, 0.048743, 0.0785221, 0.13621, 0.259291, 0.505499, 0.997962", \
-            "0.0509667, 0.07112, 0.101262, 0.148952, 0.26086, 0.505545, 0.99797", \
-            "0.0779183, 0.104917, 0.144625, 0.196376, 0.290028, 0.510353, 0.997962", \
-            "0.121483, 0.159526, 0.213259, 0.280217, 0.385943, 0.572672, 1.00964", \
-            "0.193755, 0.248657, 0.32435, 0.415106, 0.551815, 0.765454, 1.13819" \
+            "0.0198576, 0.0381674, 0.0750026, 0.136529, 0.259626, 0.505849, 0.998319", \
+            "0.0228771, 0.0387143, 0.0750107, 0.136534, 0.259623, 0.505855, 0.998325", \
+            "0.0342827, 0.048947, 0.0787996, 0.136544, 0.259646, 0.505849, 0.998318", \
+            "0.0512542, 0.071426, 0.101445, 0.149205, 0.261183, 0.505897, 0.99832", \
+            "0.0785403, 0.105344, 0.144942, 0.196654, 0.290295, 0.510661, 0.998318", \
+            "0.122403, 0.160125, 0.213651, 0.280551, 0.386198, 0.572932, 1.00996", \
+            "0.195068, 0.249569, 0.324919, 0.415532, 0.552135, 0.765718, 1.13845" \
           );
         }
       }
@@ -137,26 +137,26 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0398104, 0.041458, 0.042771, 0.0435147, 0.0439817, 0.0441546, 0.0429771", \
-            "0.0392972, 0.0402478, 0.0415341, 0.0425789, 0.0433901, 0.0438223, 0.04276", \
-            "0.040979, 0.0409437, 0.0414065, 0.0421412, 0.0429576, 0.0435512, 0.0426956", \
-            "0.0460453, 0.0449326, 0.0439118, 0.0434766, 0.0434789, 0.0437016, 0.0428662", \
-            "0.057688, 0.0553449, 0.0525744, 0.0500402, 0.0477979, 0.0462232, 0.0443699", \
-            "0.0826114, 0.0788966, 0.0738609, 0.0685601, 0.0624264, 0.056499, 0.0510317", \
-            "0.134066, 0.128928, 0.121285, 0.112317, 0.100693, 0.0872573, 0.0734761" \
+            "0.0405303, 0.0422127, 0.0435574, 0.0443211, 0.0448012, 0.0449815, 0.0438029", \
+            "0.0399597, 0.0409456, 0.0422728, 0.0433506, 0.0441882, 0.0446371, 0.0435798", \
+            "0.0416055, 0.0416012, 0.0421018, 0.0428741, 0.0437273, 0.0443483, 0.0435056", \
+            "0.0466449, 0.0455563, 0.0445682, 0.0441667, 0.0442096, 0.0444702, 0.0436586", \
+            "0.0582573, 0.0559421, 0.0531988, 0.0506919, 0.0484854, 0.0469526, 0.0451342", \
+            "0.0831513, 0.0794644, 0.0744571, 0.0691809, 0.0630758, 0.057185, 0.0517574", \
+            "0.134576, 0.129466, 0.121852, 0.112909, 0.101312, 0.0879054, 0.0741594" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "-0.0123514, -0.0109622, -0.00981642, -0.00916342, -0.0087566, -0.00851367, -0.0083324", \
-            "-0.0130148, -0.0119848, -0.0107841, -0.00989258, -0.00922949, -0.00876313, -0.0085439", \
-            "-0.0116771, -0.0114435, -0.0108068, -0.0101026, -0.00944044, -0.00895355, -0.00861312", \
-            "-0.00684228, -0.00770055, -0.00835325, -0.00858271, -0.00857769, -0.00848949, -0.00840841", \
-            "0.00481562, 0.00273134, 0.000203013, -0.00199554, -0.00396818, -0.00550272, -0.00660896", \
-            "0.0298895, 0.0266007, 0.0219012, 0.0167995, 0.0109881, 0.00539696, 0.000702636", \
-            "0.0815978, 0.0771366, 0.0702069, 0.0616821, 0.050252, 0.0371235, 0.0242177" \
+            "-0.0123537, -0.010946, -0.00977722, -0.00910878, -0.00869179, -0.00844314, -0.00825883", \
+            "-0.0130682, -0.0120108, -0.0107784, -0.00986184, -0.00917933, -0.00870074, -0.00847469", \
+            "-0.0117673, -0.0115062, -0.0108358, -0.0101008, -0.0094107, -0.00890362, -0.00855076", \
+            "-0.00696554, -0.00779797, -0.00841945, -0.00861674, -0.00857742, -0.00845998, -0.00835847", \
+            "0.00466427, 0.00260292, 0.000102055, -0.00206766, -0.0040049, -0.00550317, -0.00657952", \
+            "0.0297128, 0.0264455, 0.0217702, 0.016693, 0.0109127, 0.00535882, 0.000701822", \
+            "0.0813973, 0.076957, 0.0700496, 0.0615464, 0.0501426, 0.0370464, 0.0241789" \
           );
         }
       }
@@ -197,7 +197,7 @@ library (vigillatch_ss) {
       when : "!BL&BL_N&Q&!WL";
     }
     leakage_power () {
-      value : 527.422;
+      value : 527.421;
       when : "BL&!BL_N&!Q&!WL";
     }
     leakage_power () {
@@ -215,24 +215,24 @@ library (vigillatch_ss) {
     pin (WL) {
       direction : input;
       clock : true;
-      capacitance : 0.00379972;
-      rise_capacitance : 0.00379238;
-      fall_capacitance : 0.00380707;
+      capacitance : 0.00405744;
+      rise_capacitance : 0.00405008;
+      fall_capacitance : 0.00406481;
       max_transition : 1.6;
       timing () {
         related_pin : "WL";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.02, 0.2, 1.6");
-          values ("0.211745, 0.348623, 0.957515");
+          values ("0.213781, 0.349937, 0.961131");
         }
       }
     }
     pin (BL) {
       direction : input;
-      capacitance : 0.000787864;
-      rise_capacitance : 0.00078829;
-      fall_capacitance : 0.000787438;
+      capacitance : 0.000983317;
+      rise_capacitance : 0.000983737;
+      fall_capacitance : 0.000982896;
       max_transition : 1.6;
       timing () {
         related_pin : "WL";
@@ -241,18 +241,18 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.211973, 0.285076, 0.748848", \
-            "0.275673, 0.348464, 0.832587", \
-            "0.703871, 0.804279, 1.5606" \
+            "0.211973, 0.285076, 0.752596", \
+            "0.275673, 0.348464, 0.836631", \
+            "0.705745, 0.806301, 1.5606" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "0.189534, 0.260484, 0.694501", \
-            "0.250357, 0.322326, 0.777994", \
-            "0.653272, 0.757774, 1.52887" \
+            "0.190109, 0.261207, 0.694501", \
+            "0.251081, 0.322326, 0.777994", \
+            "0.655146, 0.757774, 1.52887" \
           );
         }
       }
@@ -272,19 +272,63 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.2, 1.6");
           index_2 ("0.02, 0.2, 1.6");
           values ( \
-            "-0.180692, -0.250656, -0.674951", \
+            "-0.181256, -0.251365, -0.674951", \
             "-0.24073, -0.311129, -0.756646", \
-            "-0.634539, -0.736826, -1.48841" \
+            "-0.636376, -0.736826, -1.48841" \
           );
         }
       }
     }
     pin (BL_N) {
       direction : input;
-      capacitance : 0.000803152;
-      rise_capacitance : 0.000803574;
-      fall_capacitance : 0.000802729;
+      capacitance : 0.000855106;
+      rise_capacitance : 0.00085553;
+      fall_capacitance : 0.000854682;
       max_transition : 1.6;
+      timing () {
+        related_pin : "WL";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "0.190109, 0.261207, 0.694501", \
+            "0.251081, 0.322326, 0.777994", \
+            "0.655146, 0.757774, 1.52887" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "0.211973, 0.285076, 0.752596", \
+            "0.275673, 0.348464, 0.836631", \
+            "0.705745, 0.806301, 1.5606" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "WL";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "-0.181256, -0.251365, -0.674951", \
+            "-0.24073, -0.311129, -0.756646", \
+            "-0.636376, -0.736826, -1.48841" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.2, 1.6");
+          index_2 ("0.02, 0.2, 1.6");
+          values ( \
+            "-0.183512, -0.250656, -0.68781", \
+            "-0.247111, -0.314545, -0.772501", \
+            "-0.680462, -0.776465, -1.50085" \
+          );
+        }
+      }
     }
     pin (Q) {
       direction : output;
@@ -298,52 +342,52 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.243885, 0.271254, 0.317766, 0.386317, 0.516918, 0.773974, 1.28334", \
-            "0.253281, 0.280647, 0.327154, 0.395698, 0.526296, 0.783473, 1.29261", \
-            "0.26986, 0.297226, 0.343721, 0.412242, 0.542814, 0.800078, 1.30948", \
-            "0.306111, 0.333506, 0.379955, 0.448381, 0.578823, 0.836086, 1.34566", \
-            "0.3839, 0.411065, 0.457059, 0.524989, 0.654764, 0.911604, 1.42101", \
-            "0.509679, 0.539173, 0.587575, 0.656985, 0.786191, 1.04197, 1.55063", \
-            "0.688293, 0.72179, 0.775422, 0.848842, 0.979156, 1.23387, 1.74099" \
+            "0.246216, 0.273639, 0.320226, 0.388823, 0.519423, 0.776472, 1.28584", \
+            "0.25558, 0.283, 0.329582, 0.398173, 0.52877, 0.785941, 1.29509", \
+            "0.2721, 0.299526, 0.346097, 0.414661, 0.545237, 0.802495, 1.3119", \
+            "0.308252, 0.335711, 0.382246, 0.450719, 0.581167, 0.838418, 1.348", \
+            "0.386067, 0.413267, 0.45934, 0.527308, 0.657095, 0.913939, 1.42336", \
+            "0.51229, 0.541832, 0.590319, 0.659789, 0.789003, 1.04477, 1.55344", \
+            "0.691624, 0.725075, 0.778813, 0.852333, 0.9827, 1.23742, 1.74455" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0758924, 0.101455, 0.149818, 0.233584, 0.410488, 0.772603, 1.49961", \
-            "0.0758987, 0.101471, 0.149843, 0.2336, 0.410495, 0.772601, 1.49962", \
-            "0.0760663, 0.10162, 0.149939, 0.233676, 0.410521, 0.772608, 1.49961", \
-            "0.0769404, 0.102348, 0.150526, 0.233993, 0.410629, 0.772646, 1.49962", \
-            "0.0792615, 0.104207, 0.152054, 0.235029, 0.411039, 0.772777, 1.49968", \
-            "0.0917477, 0.116653, 0.163344, 0.24294, 0.414634, 0.77369, 1.50012", \
-            "0.110356, 0.136908, 0.183873, 0.259691, 0.424229, 0.777412, 1.50161" \
+            "0.0761678, 0.101752, 0.1501, 0.233779, 0.410577, 0.772651, 1.49968", \
+            "0.076178, 0.101769, 0.150122, 0.233793, 0.410584, 0.772657, 1.49968", \
+            "0.0763757, 0.101927, 0.15025, 0.233858, 0.410609, 0.77266, 1.49968", \
+            "0.0770552, 0.102518, 0.15073, 0.234134, 0.410715, 0.77269, 1.49969", \
+            "0.0794218, 0.104477, 0.152199, 0.23521, 0.41112, 0.77283, 1.49974", \
+            "0.0920059, 0.116869, 0.163562, 0.243082, 0.414687, 0.773748, 1.50018", \
+            "0.110392, 0.137135, 0.184208, 0.260128, 0.424433, 0.777489, 1.50169" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.38233, 0.413906, 0.465652, 0.536597, 0.655071, 0.859215, 1.23511", \
-            "0.391793, 0.423374, 0.475123, 0.546067, 0.664539, 0.868805, 1.24451", \
-            "0.408664, 0.440251, 0.492002, 0.562949, 0.681419, 0.885767, 1.26171", \
-            "0.446044, 0.477633, 0.52942, 0.600358, 0.718822, 0.923176, 1.29925", \
-            "0.528201, 0.559813, 0.611589, 0.682528, 0.800962, 1.00531, 1.38142", \
-            "0.696393, 0.727749, 0.779177, 0.849785, 0.967933, 1.1721, 1.54811", \
-            "0.947116, 0.978711, 1.02997, 1.1002, 1.21783, 1.42137, 1.7969" \
+            "0.384007, 0.41568, 0.467589, 0.53875, 0.657541, 0.862052, 1.23822", \
+            "0.393479, 0.425155, 0.477064, 0.548226, 0.667016, 0.871647, 1.24762", \
+            "0.410355, 0.442025, 0.493947, 0.565108, 0.683893, 0.888608, 1.26481", \
+            "0.447674, 0.479406, 0.531325, 0.602495, 0.721275, 0.925993, 1.30234", \
+            "0.529774, 0.561493, 0.613447, 0.684609, 0.803361, 1.00807, 1.38445", \
+            "0.698028, 0.729484, 0.781075, 0.85189, 0.970347, 1.17488, 1.55115", \
+            "0.949787, 0.9815, 1.03288, 1.1033, 1.22121, 1.42503, 1.80079" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0953368, 0.120212, 0.162477, 0.224697, 0.340449, 0.569143, 1.04238", \
-            "0.0953187, 0.120211, 0.162476, 0.224681, 0.340444, 0.569147, 1.0424", \
-            "0.0954441, 0.12025, 0.162524, 0.224712, 0.340459, 0.569144, 1.04238", \
-            "0.0958388, 0.120612, 0.162712, 0.224885, 0.340531, 0.569166, 1.04238", \
-            "0.0958536, 0.120609, 0.162655, 0.224757, 0.340473, 0.569141, 1.04235", \
-            "0.095813, 0.120475, 0.162949, 0.225277, 0.341033, 0.569486, 1.04249", \
-            "0.101688, 0.125753, 0.166855, 0.228031, 0.34273, 0.570388, 1.04286" \
+            "0.0958013, 0.120777, 0.163151, 0.225489, 0.341339, 0.569993, 1.04294", \
+            "0.0958024, 0.120759, 0.163145, 0.225477, 0.341335, 0.569986, 1.04294", \
+            "0.0958826, 0.120843, 0.163177, 0.225507, 0.341353, 0.569973, 1.04294", \
+            "0.0963735, 0.121143, 0.163423, 0.225677, 0.341457, 0.57001, 1.04293", \
+            "0.0963975, 0.121144, 0.163251, 0.225578, 0.341399, 0.569976, 1.04288", \
+            "0.0961472, 0.12102, 0.163584, 0.226029, 0.341866, 0.570277, 1.04304", \
+            "0.102036, 0.126341, 0.167438, 0.228679, 0.343543, 0.571123, 1.04333" \
           );
         }
       }
@@ -353,26 +397,26 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.235568, 0.234573, 0.233753, 0.233511, 0.233671, 0.233894, 0.232514", \
-            "0.236102, 0.235101, 0.234272, 0.234021, 0.234176, 0.234462, 0.233097", \
-            "0.238146, 0.237056, 0.236204, 0.235924, 0.236061, 0.236368, 0.235082", \
-            "0.245486, 0.244436, 0.243493, 0.2431, 0.243151, 0.243456, 0.242294", \
-            "0.271327, 0.269947, 0.268467, 0.267481, 0.266956, 0.26691, 0.265741", \
-            "0.34549, 0.343486, 0.340963, 0.338756, 0.33685, 0.335626, 0.333995", \
-            "0.478082, 0.475001, 0.471098, 0.467423, 0.463605, 0.460281, 0.457424" \
+            "0.235894, 0.234888, 0.234054, 0.233798, 0.233947, 0.234162, 0.232778", \
+            "0.236394, 0.235383, 0.23454, 0.234275, 0.234419, 0.234696, 0.233326", \
+            "0.238339, 0.237282, 0.236416, 0.236123, 0.236249, 0.236548, 0.235252", \
+            "0.245606, 0.244548, 0.243593, 0.24319, 0.243231, 0.243528, 0.242356", \
+            "0.271231, 0.26985, 0.268364, 0.267373, 0.266842, 0.266793, 0.265619", \
+            "0.345179, 0.343174, 0.340643, 0.338431, 0.336517, 0.335285, 0.333644", \
+            "0.47818, 0.475101, 0.471196, 0.467514, 0.463683, 0.460346, 0.457474" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.239983, 0.238084, 0.235679, 0.233566, 0.231646, 0.230114, 0.229111", \
-            "0.240484, 0.238585, 0.236179, 0.234067, 0.232146, 0.230678, 0.229681", \
-            "0.242601, 0.240639, 0.238234, 0.236121, 0.234198, 0.232746, 0.231766", \
-            "0.250308, 0.24841, 0.246011, 0.243899, 0.241971, 0.24052, 0.239568", \
-            "0.275517, 0.27364, 0.271268, 0.269172, 0.267252, 0.265822, 0.264916", \
-            "0.349308, 0.347296, 0.344681, 0.342285, 0.340016, 0.338296, 0.337223", \
-            "0.4785, 0.475987, 0.472697, 0.469555, 0.466405, 0.463859, 0.462193" \
+            "0.241744, 0.239839, 0.237416, 0.23528, 0.233331, 0.231772, 0.230751", \
+            "0.242247, 0.240341, 0.237918, 0.235782, 0.233833, 0.232337, 0.23132", \
+            "0.244308, 0.242391, 0.239968, 0.237832, 0.235881, 0.234401, 0.233398", \
+            "0.252042, 0.250138, 0.24772, 0.245585, 0.243628, 0.24215, 0.241175", \
+            "0.277177, 0.275292, 0.272901, 0.270782, 0.268833, 0.267375, 0.266445", \
+            "0.350812, 0.348796, 0.34617, 0.343758, 0.341469, 0.339727, 0.338634", \
+            "0.480422, 0.477902, 0.474596, 0.471433, 0.468254, 0.465676, 0.463982" \
           );
         }
       }
@@ -384,52 +428,52 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.243903, 0.271272, 0.317787, 0.38634, 0.516943, 0.774046, 1.28348", \
-            "0.2534, 0.280775, 0.327306, 0.395881, 0.526519, 0.783689, 1.29278", \
-            "0.270562, 0.297959, 0.344497, 0.413077, 0.543746, 0.801004, 1.31032", \
-            "0.308543, 0.336003, 0.382494, 0.450974, 0.581622, 0.838931, 1.34841", \
-            "0.392671, 0.419644, 0.465206, 0.532916, 0.66304, 0.920136, 1.42961", \
-            "0.544832, 0.574535, 0.623456, 0.69322, 0.822568, 1.07842, 1.58718", \
-            "0.769932, 0.804379, 0.861726, 0.945107, 1.09658, 1.36846, 1.8771" \
+            "0.244962, 0.272384, 0.318972, 0.38757, 0.518172, 0.775268, 1.28471", \
+            "0.254483, 0.281912, 0.328516, 0.397135, 0.52777, 0.784934, 1.29403", \
+            "0.271671, 0.299123, 0.345731, 0.414351, 0.54502, 0.802271, 1.31159", \
+            "0.309664, 0.337185, 0.383742, 0.452261, 0.58291, 0.840211, 1.34969", \
+            "0.393809, 0.420834, 0.466461, 0.534222, 0.664347, 0.921443, 1.43092", \
+            "0.546451, 0.57614, 0.625044, 0.694767, 0.824093, 1.07992, 1.58868", \
+            "0.772265, 0.806676, 0.864016, 0.947347, 1.09868, 1.37035, 1.87895" \
           );
         }
         rise_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0758779, 0.10144, 0.149806, 0.233573, 0.410484, 0.772599, 1.49962", \
-            "0.0757187, 0.101293, 0.149668, 0.233464, 0.410441, 0.772583, 1.49961", \
-            "0.0757427, 0.101245, 0.149582, 0.233382, 0.4104, 0.772565, 1.4996", \
-            "0.076, 0.101446, 0.149669, 0.23332, 0.410365, 0.772547, 1.49958", \
-            "0.0766296, 0.101603, 0.149558, 0.233116, 0.410264, 0.772502, 1.49955", \
-            "0.0912735, 0.116283, 0.162789, 0.241927, 0.413321, 0.772669, 1.49954", \
-            "0.111414, 0.140368, 0.195559, 0.287038, 0.464025, 0.803543, 1.50473" \
+            "0.0761467, 0.101732, 0.150088, 0.233767, 0.410574, 0.77265, 1.49968", \
+            "0.0760066, 0.101586, 0.149939, 0.233653, 0.410526, 0.772639, 1.49966", \
+            "0.0760253, 0.101559, 0.149876, 0.233558, 0.410484, 0.772619, 1.49966", \
+            "0.076354, 0.10176, 0.149894, 0.233541, 0.41046, 0.772598, 1.49965", \
+            "0.076839, 0.101928, 0.149713, 0.233309, 0.410312, 0.772559, 1.49961", \
+            "0.091166, 0.116394, 0.162823, 0.241985, 0.413332, 0.772708, 1.4996", \
+            "0.111276, 0.140265, 0.195626, 0.286982, 0.463762, 0.803334, 1.50468" \
           );
         }
         cell_fall (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.379637, 0.411207, 0.462947, 0.533884, 0.652355, 0.856591, 1.23256", \
-            "0.387341, 0.41888, 0.470554, 0.541426, 0.659865, 0.864174, 1.23999", \
-            "0.40243, 0.433913, 0.48549, 0.556246, 0.674602, 0.878955, 1.25498", \
-            "0.437278, 0.468647, 0.520035, 0.590527, 0.708629, 0.912839, 1.28889", \
-            "0.51139, 0.542563, 0.593548, 0.663539, 0.781007, 0.984662, 1.3603", \
-            "0.638417, 0.672087, 0.726179, 0.798287, 0.916739, 1.12019, 1.49484", \
-            "0.820978, 0.857607, 0.915891, 0.993135, 1.11821, 1.32876, 1.7073" \
+            "0.38048, 0.412153, 0.464055, 0.535214, 0.654004, 0.858605, 1.23484", \
+            "0.388164, 0.419798, 0.471635, 0.542729, 0.661486, 0.86616, 1.24223", \
+            "0.403221, 0.434811, 0.486544, 0.55752, 0.676197, 0.880911, 1.2572", \
+            "0.438045, 0.469524, 0.521071, 0.591773, 0.710193, 0.914767, 1.29108", \
+            "0.512128, 0.543406, 0.59456, 0.664767, 0.78255, 0.986569, 1.36247", \
+            "0.63934, 0.67311, 0.727318, 0.799606, 0.918344, 1.12215, 1.49707", \
+            "0.822466, 0.859191, 0.917607, 0.995046, 1.12043, 1.3313, 1.71005" \
           );
         }
         fall_transition (delay_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.0953496, 0.12024, 0.162505, 0.224716, 0.34047, 0.569153, 1.04239", \
-            "0.0954469, 0.120384, 0.16269, 0.224913, 0.340632, 0.569254, 1.04242", \
-            "0.0956335, 0.120633, 0.162972, 0.225235, 0.340892, 0.569395, 1.04249", \
-            "0.096209, 0.121214, 0.163588, 0.225879, 0.341481, 0.569785, 1.04262", \
-            "0.0973837, 0.122522, 0.165024, 0.227464, 0.342911, 0.570785, 1.04306", \
-            "0.111985, 0.13807, 0.180185, 0.240294, 0.351985, 0.575959, 1.04516", \
-            "0.131467, 0.158894, 0.20271, 0.264682, 0.377589, 0.599102, 1.0586" \
+            "0.0958172, 0.120779, 0.163166, 0.2255, 0.34135, 0.569994, 1.04294", \
+            "0.0959297, 0.120928, 0.163352, 0.225705, 0.341518, 0.570086, 1.04298", \
+            "0.0961215, 0.121189, 0.163638, 0.226013, 0.341795, 0.570248, 1.04304", \
+            "0.096681, 0.121801, 0.164244, 0.22671, 0.342368, 0.570622, 1.04318", \
+            "0.0978386, 0.123045, 0.165759, 0.228287, 0.343833, 0.571652, 1.04361", \
+            "0.112405, 0.138483, 0.180734, 0.240964, 0.352813, 0.576808, 1.04572", \
+            "0.132033, 0.159505, 0.203375, 0.265494, 0.378435, 0.59992, 1.05913" \
           );
         }
       }
@@ -439,26 +483,26 @@ library (vigillatch_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.235708, 0.234716, 0.233901, 0.233665, 0.233829, 0.234015, 0.232582", \
-            "0.233203, 0.232231, 0.231458, 0.23127, 0.23147, 0.231677, 0.230034", \
-            "0.23057, 0.22962, 0.22888, 0.228733, 0.228976, 0.229286, 0.227813", \
-            "0.228869, 0.227938, 0.227205, 0.227051, 0.227323, 0.227717, 0.22648", \
-            "0.233459, 0.232331, 0.231259, 0.230722, 0.23067, 0.230966, 0.229895", \
-            "0.258798, 0.256901, 0.254726, 0.253011, 0.251646, 0.250924, 0.249527", \
-            "0.317438, 0.314624, 0.311238, 0.308019, 0.304692, 0.301995, 0.299525" \
+            "0.236318, 0.235316, 0.234486, 0.234235, 0.234386, 0.234558, 0.233119", \
+            "0.233821, 0.23284, 0.232051, 0.231848, 0.232036, 0.232236, 0.230593", \
+            "0.231208, 0.230247, 0.229493, 0.22933, 0.229561, 0.229863, 0.228386", \
+            "0.229517, 0.228575, 0.227828, 0.22766, 0.22792, 0.228305, 0.227063", \
+            "0.23406, 0.232927, 0.231848, 0.231304, 0.231244, 0.231534, 0.230457", \
+            "0.259411, 0.257513, 0.255334, 0.253612, 0.252238, 0.251509, 0.250105", \
+            "0.318058, 0.315246, 0.311859, 0.308635, 0.305301, 0.302595, 0.300116" \
           );
         }
         fall_power (energy_7x7_d1) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-            "0.24013, 0.238231, 0.23582, 0.2337, 0.231773, 0.230211, 0.229153", \
-            "0.237064, 0.235136, 0.232665, 0.230469, 0.228471, 0.226895, 0.225673", \
-            "0.233957, 0.231994, 0.229442, 0.227126, 0.225001, 0.223425, 0.222295", \
-            "0.232484, 0.23046, 0.22776, 0.225202, 0.222754, 0.220938, 0.219801", \
-            "0.238435, 0.236234, 0.233175, 0.230067, 0.226799, 0.224139, 0.222442", \
-            "0.264566, 0.26195, 0.258088, 0.253873, 0.248914, 0.244152, 0.240562", \
-            "0.325983, 0.322844, 0.318013, 0.312457, 0.305435, 0.29775, 0.290972" \
+            "0.242316, 0.240411, 0.237986, 0.235847, 0.233895, 0.232308, 0.231228", \
+            "0.239257, 0.237324, 0.234838, 0.232621, 0.230597, 0.228995, 0.227749", \
+            "0.23617, 0.234201, 0.231632, 0.229295, 0.227141, 0.225535, 0.224379", \
+            "0.234733, 0.232701, 0.229983, 0.227401, 0.224923, 0.223075, 0.221909", \
+            "0.240693, 0.238486, 0.235411, 0.232281, 0.228982, 0.22629, 0.224562", \
+            "0.266775, 0.264155, 0.260283, 0.256052, 0.251069, 0.246277, 0.242658", \
+            "0.328258, 0.325117, 0.320278, 0.314706, 0.307659, 0.299941, 0.293126" \
           );
         }
       }

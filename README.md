@@ -54,6 +54,19 @@ make test
 
 Every generator writes only under `build/`. After you change a cell, run `make views` to copy its CDL, Tcl, LEF, Liberty and Verilog into `cells/`, `lef/`, `lib/` and `verilog/`, and commit them. CI never runs `make views`, so a view that was not regenerated fails signoff's `rebuilt` check.
 
+## Using the views
+
+| Tool | What to read |
+|---|---|
+| OpenROAD | the kit's `sg13g2_tech.lef`, then `lef/vl_site.lef` and the cell LEFs |
+| OpenSTA | `lib/vigillatch_tt_3p30V_25C.lib`, `lib/vigillatch_ss_3p00V_125C.lib` or `lib/vigillatch_ff_3p60V_m40C.lib` |
+| Yosys | the Liberty files with `read_liberty -lib`, and the models with `read_verilog -specify` |
+| Icarus Verilog | the models with `iverilog -gspecify`, and `-DUSE_POWER_PINS` for a netlist that connects VDD and VSS |
+
+In a block, set the Metal2 tracks on the site centres with `make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48`, because every signal pin is crossed by two of them, and place `vl_tap_1` at both ends of every row with at most 15 um between taps (`doc/row.md`).
+
+The Verilog models hold their timing checks in the kit's form, `$setuphold` and `$width` with a notifier that makes Q unknown. Yosys does not read these checks, and Icarus 13 ignores them, so each latch model also makes Q unknown by itself after an enable pulse shorter than its least width, or after data that changes within the setup time. Delays are in ps. `tests/test_tools.py` reads every committed view with these four tools and fails on any error or warning that it does not list with a reason.
+
 ## Layout
 
 | Folder | Contents |

@@ -1,4 +1,4 @@
-<!-- kit_comparison: written by vigillatch.compare from build/lib/vigillatch_tt.lib and /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib -->
+<!-- kit_comparison: written by vigillatch.compare from build/lib/vigillatch_tt_3p30V_25C.lib and /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib -->
 # vigillatch beside the kit's standard cells
 
 You can use this page to weigh each thick-oxide vigillatch cell against the kit's thin-oxide cell that it replaces, each at its own supply. Every figure is read from the two Liberty files. Delay, slew, constraints and internal energy are interpolated bilinearly in the tables (linearly in a pulse-width table), and no table is extrapolated. The ratio is the vigillatch figure divided by the kit's.
@@ -10,18 +10,18 @@ The FO4 point loads a cell with 4 times the capacitance of its own input pin and
 | Figure | vl_inv_1 (3.3 V tt, 25 C) | sg13g2_inv_1 (1.2 V typical, 25 C) | Ratio |
 |---|---|---|---|
 | Area (um2) | 10.8864 | 5.4432 | 2.00 |
-| Input capacitance (fF) | 6.018 | 2.867 | 2.10 |
-| FO4 load (fF) | 24.07 | 11.47 | 2.10 |
-| FO4 output slew, rising (ps) | 155.4 | 58.88 | 2.64 |
-| FO4 output slew, falling (ps) | 123.4 | 48.01 | 2.57 |
-| FO4 delay, output rising (ps) | 158.0 | 61.99 | 2.55 |
-| FO4 delay, output falling (ps) | 132.4 | 60.79 | 2.18 |
-| FO4 delay (ps) | 145.2 | 61.39 | 2.37 |
+| Input capacitance (fF) | 6.104 | 2.867 | 2.13 |
+| FO4 load (fF) | 24.42 | 11.47 | 2.13 |
+| FO4 output slew, rising (ps) | 157.9 | 58.88 | 2.68 |
+| FO4 output slew, falling (ps) | 125.4 | 48.01 | 2.61 |
+| FO4 delay, output rising (ps) | 160.5 | 61.99 | 2.59 |
+| FO4 delay, output falling (ps) | 134.6 | 60.79 | 2.21 |
+| FO4 delay (ps) | 147.5 | 61.39 | 2.40 |
 | Leakage (pW) | 0.5535 | 63.00 | 0.00878 |
 | Leakage, input low (pW) | 0.3931 | 43.54 | 0.00903 |
 | Leakage, input high (pW) | 0.7138 | 82.47 | 0.00865 |
-| Internal energy per cycle at FO4 (fJ) | 45.61 | 3.347 | 13.6 |
-| Total energy per cycle at FO4 (fJ) | 307.8 | 19.86 | 15.5 |
+| Internal energy per cycle at FO4 (fJ) | 46.64 | 3.347 | 13.9 |
+| Total energy per cycle at FO4 (fJ) | 312.5 | 19.86 | 15.7 |
 
 ## vl_welatch_1 and sg13g2_dlhq_1
 
@@ -51,4 +51,4 @@ The internal energy per write is the mean of rise_power and fall_power of the en
 | Internal energy per write (fJ) | 597.7 | 13.23 | 45.2 |
 | Energy per write, load included (fJ) | 706.6 | 27.63 | 25.6 |
 
-Every figure was computed by `python -m vigillatch.compare` from build/lib/vigillatch_tt.lib, which `make library` writes, and from the kit's /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib.
+Every figure was computed by `python -m vigillatch.compare` from build/lib/vigillatch_tt_3p30V_25C.lib, which `make library` writes, and from the kit's /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib.

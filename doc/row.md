@@ -71,3 +71,7 @@ Metal2 runs vertically on tracks at the site centres (x = 0.24 + 0.48 k in the c
 Two pins of one cell may share a track at different heights (A and Y of `vl_inv_1`, which has three tracks in all, and WL and BL of `vl_stbit_1`), and the router then takes the other track of one of them.
 
 The LEF abstracts are Magic's `lef write` with two changes that `vigillatch/layout/lef.py` makes. The `NOWIREEXTENSIONATPIN` statement, which LEF 5.6 made obsolete and OpenROAD warns about, is dropped, and so are the GatPoly shapes that Magic puts in ports and obstructions, so that every pin is on Metal1 alone.
+
+## In a routed block
+
+A probe block of 8 `vl_welatch_1`, 8 `vl_stbit_1` and 8 `vl_inv_1`, placed and routed in OpenROAD with the cells drawn before the pin changes above, passed signoff's `routed` check (DRC clean in the kit's deck, 320 devices matched in LVS). Two problems that an earlier probe met in its own LVS did not arise there. signoff flattens the block's GDS, drops every label and labels only the block's pins, so the Metal1 labels of a bit's inner nodes (A, B, XA, XB, YA, YB) never become ports, and the guard checker and the benches keep reading them. It also extracts the block flat, so the two body pins that a tapless `vl_inv_1` shows in a hierarchical extraction never appear. No cell needed a change for the check.

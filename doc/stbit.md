@@ -27,7 +27,7 @@ The write is ratioed: the access device that pulls its node low must overcome th
 
 The cell is 26 sites (12.48 by 7.56 um). Every NMOS sits inside one contacted p+ ring on VSS and every PMOS inside one contacted n+ ring on VDD, so the bit ties its own wells and needs no tap of its own. Poly never crosses a ring. Gates are contacted inside the rings, above or below their Activ, and gates of one net are joined on poly bars in those bands.
 
-The two halves of the bit stand side by side. Gate A, its feedback devices and the output inverter are on the left, gate B on the right, and the two access devices meet in the middle with BL and BL_N between them. A and B therefore lie 2.48 um apart, which is the bit's node spacing. Every wire inside the cell is Metal1 or poly, and Metal2 is left to the router. A and B cross each other twice in the empty PMOS area above the access devices, each crossing through a poly jumper, and they reach the far half's input gates through two feedthroughs between the bit lines. The feedback drains of N2 and P2 are tied to the n+ and p+ rings, which carry little current.
+The two halves of the bit stand side by side. Gate A, its feedback devices and the output inverter are on the left, gate B on the right, and the two access devices meet in the middle with BL and BL_N between them. A and B therefore lie 2.80 um apart, which is the bit's node spacing. The right half stands 0.32 um further from the middle than the rules alone need, so that BL_N holds Via1 pads on two Metal2 tracks. Every wire inside the cell is Metal1 or poly, and Metal2 is left to the router. A and B cross each other twice in the empty PMOS area above the access devices, each crossing through a poly jumper, and they reach the far half's input gates through two feedthroughs between the bit lines. The feedback drains of N2 and P2 are tied to the n+ and p+ rings, which carry little current.
 
 Metal1 text labels name the storage nodes A, B, XA, XB, YA and YB in the top cell, so that the guard checker and the benches can find them.
 
@@ -42,14 +42,16 @@ The figures below come from the `.ci/run` of commit cc05e3b on a clean clone.
 
 ## Pins and routing
 
-Every signal pin is on Metal1 and holds Via1 pads on track crossings, and no two pins share a Metal2 track.
+Every signal pin is on Metal1 and is crossed by two Metal2 tracks at the site centres, on each of which a Via1 pad fits inside the pin (`doc/row.md`, Pin access).
 
-| Pin | Place | Via1 pads |
+| Pin | Place | Tracks |
 |---|---|---|
-| WL | over the left access gate, up into the space between the rings | 5, on one track |
-| BL, BL_N | on their contact columns | 2 each, on one track each |
-| Q | on the loop that joins the output inverter's drains round the left feedback devices, between the rings | 2, on one track |
- As for `vl_inv_1`, the LEF that Magic writes gives each pin its whole net on GatPoly and Metal1, and every other shape as an obstruction.
+| WL | a bar between the rings at the top of the word-line wire, which runs down to the left access gate | 5.52 and 6.00 |
+| BL | over its contact column and the left access gate | 5.52 and 6.00, below WL |
+| BL_N | over its contact column and the right access gate | 7.44 and 7.92 |
+| Q | between the rings at the left side, and on the drain column of the output NMOS | 0.24 and 2.64 |
+
+The LEF gives each pin its whole net on Metal1 and every other Metal1 shape as an obstruction.
 
 ## Storage
 
