@@ -2,6 +2,10 @@
 
 CI must end within 60 minutes on a machine that may have only 2 cores, so every kind of run is counted in CPU time. Wall time is the CPU time of the parallel work over the cores, plus the steps that do not spread over cores (installs, unit tests, the block flow and signoff's own serial work). The plan allows 106 CPU-minutes of parallel work and 6 minutes of serial work for the whole first release.
 
+## Run of commit f4f3fb0
+
+The views repair (two-track pins, the view test, the new Liberty names) was run as a clean clone of commit f4f3fb0 on all 8 cores (empty HOME, `shared/` beside it). It ended green in 8.6 minutes of test step, with 2,913 CPU-s of user time against 3,329 s for commit 8ca211c below. Its unit tests (627, with the tool-read test) took 68 s against 65 s, so the repair adds no unit of the budget. No 2-core run was made of it.
+
 ## Run of commit 8ca211c
 
 With the strike benches of both bits and of the kit latch, a clean clone of commit 8ca211c pinned to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`, empty HOME, `shared/` beside it) ended green in 30.0 minutes, with `SIGNOFF OPEN` for both configurations. Nothing else ran on those two cores.

@@ -31,12 +31,12 @@ The two halves of the bit stand side by side. Gate A, its feedback devices and t
 
 Metal1 text labels name the storage nodes A, B, XA, XB, YA and YB in the top cell, so that the guard checker and the benches can find them.
 
-The figures below come from the `.ci/run` of commit cc05e3b on a clean clone.
+The figures below come from the `.ci/run` of commit f4f3fb0 on a clean clone, except the least WL pulse, which comes from that of commit cc05e3b.
 
 | Figure | Value | Source |
 |---|---|---|
 | Area | 94.35 um2 | signoff's `lvs` figure `vl_stbit_1.area_um2` |
-| Node spacing (G3) | 2.48 um, A to B | guard checker, `node_spacing_stbit` |
+| Node spacing (G3) | 2.80 um, A to B | guard checker, `node_spacing_stbit` |
 | Guard rings (G1, G2) | pass | guard checker |
 | Least WL pulse at tt | 0.155 ns at 0.02 ns WL slew | Liberty, against 0.161 ns from the schematic sizing bench with 0.05 ns edges |
 
@@ -55,4 +55,4 @@ The LEF gives each pin its whole net on Metal1 and every other Metal1 shape as a
 
 ## Storage
 
-The storage bench (`doc/storage.md`) measures the extracted bit with 200 mismatch samples at each of the five corners. The strike bench (`doc/strike.md`) strikes every labelled net from both states. Its critical charge is 110.6 fC at ss and 115.6 fC at fs, the two hot corners with the low supply, and 144.5 to 187.4 fC at the others, so the extracted bit meets the limit of 100 fC everywhere. A struck down while it holds 1 sets the figure at every corner, as it did on the schematic (`doc/stbit_sizing.md`), which put it at 106 fC at ss.
+The storage bench (`doc/storage.md`) measures the extracted bit with 200 mismatch samples at each of the five corners. The strike bench (`doc/strike.md`) strikes every labelled net from both states. Its critical charge is 111.4 fC at ss and 116.5 fC at fs, the two hot corners with the low supply, and 145.6 to 187.4 fC at the others, so the extracted bit meets the limit of 100 fC everywhere. A struck down while it holds 1 sets the figure at every corner, as it did on the schematic (`doc/stbit_sizing.md`), which put it at 106 fC at ss.

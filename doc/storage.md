@@ -66,17 +66,17 @@ The thresholds depend only on the cards, so `vigillatch/mismatch.py` keeps them 
 
 ## Results
 
-All figures in this section come from the `.ci/run` of commit 3f11f47 on a clean clone, with 200 samples at each corner and the seeds that signoff gives (1 to 200).
+The figures of `vl_stbit_1` in this section come from the clean-clone `.ci/run` of commit f4f3fb0, after its pins were redrawn, and those of `sg13g2_dlhq_1` from that of commit 3f11f47, each with 200 samples at each corner and the seeds that signoff gives (1 to 200).
 
 | Corner | Hold SNM / VDD, worst | Mean | Sigma | Power-up and releases | Retains at 0.20 V | Smaller lobe at 0.20 V (mV) | Largest settled IDD (nA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.602 | 0.609 | 0.002 | 200 of 200 | 200 of 200 | 75.5 to 87.5 | 0.071 |
-| ss | 0.609 | 0.615 | 0.002 | 200 of 200 | 200 of 200 | 43.0 to 57.2 | 0.262 |
-| ff | 0.591 | 0.597 | 0.002 | 200 of 200 | 200 of 200 | 88.0 to 99.5 | 0.100 |
-| sf | 0.601 | 0.607 | 0.002 | 200 of 200 | 200 of 200 | 47.3 to 65.7 | 0.053 |
-| fs | 0.598 | 0.605 | 0.002 | 200 of 200 | 200 of 200 | 50.9 to 65.4 | 0.625 |
+| tt | 0.604 | 0.609 | 0.002 | 200 of 200 | 200 of 200 | 74.0 to 86.9 | 0.071 |
+| ss | 0.610 | 0.615 | 0.002 | 200 of 200 | 200 of 200 | 42.4 to 57.7 | 0.266 |
+| ff | 0.592 | 0.597 | 0.002 | 200 of 200 | 200 of 200 | 86.5 to 99.0 | 0.102 |
+| sf | 0.602 | 0.607 | 0.002 | 200 of 200 | 200 of 200 | 45.7 to 68.4 | 0.107 |
+| fs | 0.600 | 0.605 | 0.002 | 200 of 200 | 200 of 200 | 52.2 to 66.0 | 0.588 |
 
-Every sample meets the hold SNM limit of 0.45 VDD, with the worst (0.591 VDD at ff) 0.14 VDD above it. The rows at tt come from the specification, and those at ss and ff from the project's own rows `hold_snm_stbit_ss_ff` and `power_up_stbit_ss_ff`, because signoff samples a row that names no corner at the typical corner only. The retention lobe is printed at every corner, but the specification judges retention at the limit at tt only.
+Every sample meets the hold SNM limit of 0.45 VDD, with the worst (0.592 VDD at ff) 0.14 VDD above it. The rows at tt come from the specification, and those at ss and ff from the project's own rows `hold_snm_stbit_ss_ff` and `power_up_stbit_ss_ff`, because signoff samples a row that names no corner at the typical corner only. The retention lobe is printed at every corner, but the specification judges retention at the limit at tt only.
 
 The retention supply of `vl_stbit_1`, with nominal devices, is 0.081 V at tt, 0.122 V at ss and 0.072 V at ff, against a limit of 0.20 V.
 
@@ -86,13 +86,13 @@ The kit's latch was measured by the same bench at 1.2 V and tt with 200 samples,
 
 | Figure | `vl_stbit_1` at 3.3 V, tt | `sg13g2_dlhq_1` at 1.2 V, tt |
 |---|---|---|
-| Hold SNM / VDD, worst of 200 | 0.602 | 0.374 (mean 0.395) |
+| Hold SNM / VDD, worst of 200 | 0.604 | 0.374 (mean 0.395) |
 | Hold SNM / VDD, nominal at ss and ff | see above | 0.389 and 0.389 |
 | Hold SNM in volts, worst of 200 | 1.99 | 0.45 |
 | Power-up and releases | 200 of 200 | 200 of 200 |
-| Retains at 0.20 V | 200 of 200, smaller lobe at least 75.5 mV | 200 of 200, smaller lobe at least 32.3 mV |
+| Retains at 0.20 V | 200 of 200, smaller lobe at least 74.0 mV | 200 of 200, smaller lobe at least 32.3 mV |
 | Retention supply, nominal at tt, ss and ff (V) | 0.081, 0.122, 0.072 | 0.119, 0.147, 0.119 |
-| Critical charge, nominal at tt, ss and ff (fC), from `doc/strike.md` | 144.5, 110.6, 187.4 | 15.9, 13.9, 19.0 |
+| Critical charge, nominal at tt, ss and ff (fC), from `doc/strike.md` | 145.6, 111.4, 187.4 | 15.9, 13.9, 19.0 |
 
 At its own supply the kit's latch would fail the hold SNM limit of 0.45 VDD in every sample. Its loop is an inverter and a clocked inverter, which have no hysteresis, so its lobes stay below half the supply.
 

@@ -55,35 +55,35 @@ The hv junction model in the kit's cards stops clamping above its imax of 2 mA. 
 
 ## Results
 
-The figures come from the clean-clone `.ci/run` of commit 92f8f8f, in which `signoff run` ran the benches on the extracted netlists of both configurations. That commit set each attempt's method before `reset`, which puts back the netlist's options, so every round there ran with trap. The bench now sets it after `reset` and names each strike by its stored value, and all 13 runs made again from that run's headers and netlists gave the same figures for every strike.
+The figures of `vl_stbit_1` come from the clean-clone `.ci/run` of commit f4f3fb0, after its pins were redrawn, and the others from that of commit 92f8f8f. In both runs `signoff run` ran the benches on the extracted netlists of both configurations. Commit 92f8f8f set each attempt's method before `reset`, which puts back the netlist's options, so every round there ran with trap. The bench now sets it after `reset` and names each strike by its stored value, and all 13 runs made again from that run's headers and netlists gave the same figures for every strike.
 
 | Corner | VDD (V) | Temperature (C) | `vl_stbit_1` (fC) | `vl_welatch_1` (fC) | `sg13g2_dlhq_1` at 1.2 V (fC) | `vl_stbit_1` / kit | `vl_welatch_1` / kit |
 |---|---|---|---|---|---|---|---|
-| tt | 3.3 | 25 | 144.5 | 146.7 | 15.9 | 9.1 | 9.2 |
-| ss | 3.0 | 125 | 110.6 | 112.3 | 13.9 | 7.9 | 8.1 |
+| tt | 3.3 | 25 | 145.6 | 146.7 | 15.9 | 9.2 | 9.2 |
+| ss | 3.0 | 125 | 111.4 | 112.3 | 13.9 | 8.0 | 8.1 |
 | ff | 3.6 | -40 | 187.4 | 191.6 | 19.0 | 9.8 | 10.1 |
 | sf | 3.6 | -40 | 179.2 | 181.9 | | | |
-| fs | 3.0 | 125 | 115.6 | 117.4 | | | |
+| fs | 3.0 | 125 | 116.5 | 117.4 | | | |
 
-Both bits meet the limit of 100 fC at every corner, with the least margin at ss (10.6 fC for `vl_stbit_1` and 12.3 fC for `vl_welatch_1`). At every corner the least charge is set by A struck down while the bit stores 1, with D or the bit lines opposing it, and the bit flips. The kit latch's least charge is set by `net9` struck down while it stores 1, which flips it too. At each corner its figure is about a ninth of the bits'.
+Both bits meet the limit of 100 fC at every corner, with the least margin at ss (11.4 fC for `vl_stbit_1` and 12.3 fC for `vl_welatch_1`). At every corner the least charge is set by A struck down while the bit stores 1, with D or the bit lines opposing it, and the bit flips. The kit latch's least charge is set by `net9` struck down while it stores 1, which flips it too. At each corner its figure is about a ninth of the bits'.
 
 The strikes at ss, the worst corner, show where the margin lies. Each strike is named by its net, its direction and the stored value (that of A and Q), as the bench prints it.
 
 | Strike | `vl_stbit_1` (fC) | `vl_welatch_1` (fC) |
 |---|---|---|
-| A down, stored 1 | 110.6 | 112.3 |
+| A down, stored 1 | 111.4 | 112.3 |
 | A up, stored 0 | 137.2 | 138.2 |
-| B down, stored 0 | 123.6 | 134.2 |
+| B down, stored 0 | 124.6 | 134.2 |
 | B up, stored 1 | 153.3 | 146.7 |
 | FB down, stored 0 | | 139.2 |
 | FB up, stored 1 | | 167.6 |
 | XA down, stored 1 | 973.5, outside | 995.4, outside |
-| XB down, stored 0 | 1,010, outside | 1,096, outside |
+| XB down, stored 0 | 1,018, outside | 1,096, outside |
 | D_N down, stored 0 | | 802.6, outside |
 | WE_N down, stored 1 | | 1,776, outside |
 | YA and YB up, both states | none up to 2,000 | none up to 2,000 |
 
-"outside" marks a result reached with the struck net more than 0.8 V outside the rails. The inner nodes upset the bits only there, so their figures rest on the junction model beyond its clamp. A strike up on a node that already holds VDD, or down on one that holds VSS, upsets neither bit below 700 fC, and then only outside the rails. The least of all results outside the rails is printed as `qcrit_outside_fc` (at ss, 839.2 fC for `vl_stbit_1`, with B struck down while it holds VSS, and 718.1 fC for `vl_welatch_1`, with A struck down while it holds VSS).
+"outside" marks a result reached with the struck net more than 0.8 V outside the rails. The inner nodes upset the bits only there, so their figures rest on the junction model beyond its clamp. A strike up on a node that already holds VDD, or down on one that holds VSS, upsets neither bit below 700 fC, and then only outside the rails. The least of all results outside the rails is printed as `qcrit_outside_fc` (at ss, 845.4 fC for `vl_stbit_1`, with B struck down while it holds VSS, and 718.1 fC for `vl_welatch_1`, with A struck down while it holds VSS).
 
 ## Second methods
 

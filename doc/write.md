@@ -71,13 +71,13 @@ The same search on the extracted `vl_welatch_1` of commit c708f48 (30 sites) put
 
 ## Results
 
-The nominal figures come from `signoff sim` of commit 3690cd6 for `vl_stbit_1` and from the search run above for the schematic of `vl_welatch_1`. The sampled ranges of `vl_stbit_1` come from `signoff sim signoff/vigillatch.toml stbit_write` and `signoff sim signoff/vigillatch_skew.toml stbit_write` of the same commit (200 samples at each corner), and those of the schematic of `vl_welatch_1` from 20 samples at each corner (seeds 1 to 20) run one at a time outside signoff. For the extracted `vl_welatch_1` the nominal figures come from the search run of commit c708f48 above, and the sampled ranges from the 200 samples at each corner of the clean-clone `.ci/run` of commit d7851c0.
+The nominal figures of `vl_stbit_1` come from `signoff sim signoff/vigillatch.toml stbit_write --samples 0` and the same run of `signoff/vigillatch_skew.toml` at commit f4f3fb0, after its pins were redrawn, and its sampled ranges from the clean-clone `.ci/run` of that commit (200 samples at each corner). The nominal figures of the schematic of `vl_welatch_1` come from the search run above, and those of the schematic of `vl_welatch_1` from 20 samples at each corner (seeds 1 to 20) run one at a time outside signoff. For the extracted `vl_welatch_1` the nominal figures come from the search run of commit c708f48 above, and the sampled ranges from the 200 samples at each corner of the clean-clone `.ci/run` of commit d7851c0.
 
 | Cell | Corner | Nominal write of 1 (ns) | Nominal write of 0 (ns) | `time_ns` over the samples (ns) |
 |---|---|---|---|---|
-| `vl_stbit_1` | ss | 0.192 | 0.176 | 0.185 to 0.197 |
-| `vl_stbit_1` | ff | 0.112 | 0.102 | 0.109 to 0.115 |
-| `vl_stbit_1` | sf | 0.136 | 0.125 | 0.133 to 0.140 |
+| `vl_stbit_1` | ss | 0.194 | 0.176 | 0.189 to 0.202 |
+| `vl_stbit_1` | ff | 0.113 | 0.103 | 0.111 to 0.117 |
+| `vl_stbit_1` | sf | 0.138 | 0.126 | 0.135 to 0.143 |
 | `vl_welatch_1` (extracted) | ss | 0.572 | 0.635 | 0.620 to 0.648 |
 | `vl_welatch_1` (extracted) | ff | 0.265 | 0.289 | 0.284 to 0.295 |
 | `vl_welatch_1` (extracted) | sf | 0.293 | 0.329 | 0.323 to 0.335 |
