@@ -4,7 +4,7 @@ CI must end within 60 minutes on a machine that may have only 2 cores, so every 
 
 ## Run of commit f4f3fb0
 
-The views repair (two-track pins, the view test, the new Liberty names) was run as a clean clone of commit f4f3fb0 on all 8 cores (empty HOME, `shared/` beside it). It ended green in 8.6 minutes of test step, with 2,913 CPU-s of user time against 3,329 s for commit 8ca211c below. Its unit tests (627, with the tool-read test) took 68 s against 65 s, so the repair adds no unit of the budget. No 2-core run was made of it.
+The views repair (two-track pins, the view test, the new Liberty names) was run as a clean clone of commit f4f3fb0 on all 8 cores (empty HOME, `shared/` beside it). It ended green in 8.6 minutes of test step, with 3,091 CPU-s (user and system) against 3,329 s for commit 8ca211c below. Its unit tests (627, with the tool-read test) took 68 s against 65 s, so the repair adds no unit of the budget. No 2-core run was made of it.
 
 ## Run of commit 8ca211c
 
