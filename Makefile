@@ -14,7 +14,7 @@ TIMED = bash -c 'TIMEFORMAT="=== $$0: %R s wall, %U s user, %S s system"; time "
 CORES := $(shell nproc)
 SIGNOFF = signoff run -j $(CORES)
 
-.PHONY: all setup cells library guard views test unit signoff benchmark clean
+.PHONY: all setup cells library guard views block test unit signoff benchmark clean
 
 all: library
 
@@ -57,15 +57,21 @@ views: library
 guard: cells
 	$(TIMED) guard $(PYTHON) -m vigillatch.guard
 
+# place, route and stream the register-file block
+block: library
+	$(TIMED) block-flow openroad -no_init -exit blocks/rf4x4/flow.tcl
+	$(TIMED) taps $(PYTHON) -m vigillatch.taps build/rf4x4/rf4x4.def
+	$(TIMED) stream $(PYTHON) blocks/rf4x4/stream.py
+
 unit: setup
 	$(TIMED) unit-tests $(PYTHON) -m pytest tests
 
-signoff: library
+signoff: library block
 	$(TIMED) signoff $(SIGNOFF) signoff/vigillatch.toml
 	$(TIMED) signoff-skew $(SIGNOFF) signoff/vigillatch_skew.toml
 	$(TIMED) failures $(PYTHON) -m vigillatch.failures --output build/storage/failures.md
 
-test: library unit guard signoff
+test: library unit guard block signoff
 
 # time one table as one ngspice run and as one run a point
 benchmark: library
