@@ -129,3 +129,14 @@ if {$violations != 0} {
   error "detailed routing left $violations violations"
 }
 say "wrote $output/rf4x4.odb and rf4x4.def"
+
+# Report the size and the cells by type
+report_design_area
+set counts [dict create]
+foreach inst [$block getInsts] {
+  dict incr counts [[$inst getMaster] getName]
+}
+foreach master [lsort [dict keys $counts]] {
+  say "[dict get $counts $master] $master"
+}
+say "die [microns [[$block getDieArea] dx]] by [microns [[$block getDieArea] dy]] um, core $core_width by $core_height um"
