@@ -14,7 +14,7 @@ TIMED = bash -c 'TIMEFORMAT="=== $$0: %R s wall, %U s user, %S s system"; time "
 CORES := $(shell nproc)
 SIGNOFF = signoff run -j $(CORES)
 
-.PHONY: all setup cells library guard views block test unit signoff benchmark clean
+.PHONY: all setup cells library guard views block blocksim test unit signoff benchmark clean
 
 all: library
 
@@ -62,6 +62,13 @@ block: library
 	$(TIMED) block-flow openroad -no_init -exit blocks/rf4x4/flow.tcl
 	$(TIMED) taps $(PYTHON) -m vigillatch.taps build/rf4x4/rf4x4.def
 	$(TIMED) stream $(PYTHON) blocks/rf4x4/stream.py
+
+# write and read back every word of the register-file block on the committed models
+blocksim:
+	mkdir -p build/rf4x4
+	$(TIMED) blocksim-compile iverilog -gspecify -o build/rf4x4/tb_rf4x4.vvp \
+		blocks/rf4x4/tb_rf4x4.v blocks/rf4x4/rf4x4.v verilog/*.v
+	$(TIMED) blocksim vvp -n build/rf4x4/tb_rf4x4.vvp
 
 unit: setup
 	$(TIMED) unit-tests $(PYTHON) -m pytest tests
