@@ -5,6 +5,7 @@ BASE_PYTHON ?= $(firstword $(wildcard $(PYTHON_EXE) /opt/eda/bin/python3) python
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 export PDK := ihp-sg13g2
 
 # Print a step's wall and CPU time (children included) after it
@@ -41,7 +42,7 @@ library: cells
 	$(TIMED) compare $(PYTHON) -m vigillatch.compare
 
 # copy the built views into the committed folders (never run in CI)
-views: library
+views: library block
 	rm -rf cells lef lib verilog
 	mkdir -p cells lef lib verilog
 	for folder in build/cells/*; do \
@@ -52,16 +53,18 @@ views: library
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/doc/kit_comparison.md doc/
+	cp build/rf4x4/timing.md doc/rf4x4_timing.md
 
 # guard rings and node spacing of every bit
 guard: cells
 	$(TIMED) guard $(PYTHON) -m vigillatch.guard
 
-# place, route and stream the register-file block
+# place, route, stream and time the register-file block
 block: library
 	$(TIMED) block-flow openroad -no_init -exit blocks/rf4x4/flow.tcl
 	$(TIMED) taps $(PYTHON) -m vigillatch.taps build/rf4x4/rf4x4.def
 	$(TIMED) stream $(PYTHON) blocks/rf4x4/stream.py
+	$(TIMED) block-timing $(PYTHON) -m vigillatch.blocktiming
 
 # write and read back every word of the register-file block on the committed models
 blocksim:

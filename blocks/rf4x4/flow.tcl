@@ -125,6 +125,21 @@ say "detailed routing left $violations violations"
 write_db $output/rf4x4.odb
 write_def $output/rf4x4.def
 write_verilog $output/rf4x4_final.v
+
+# Extract the routed parasitics with the kit platform's OpenRCX rules. The rules hold one
+# process corner, so the one SPEF serves the tt, ss and ff timing runs
+if {![info exists ::env(FLOW_HOME)]} {
+  error "set FLOW_HOME to the ORFS flow folder"
+}
+set rcx_rules $::env(FLOW_HOME)/platforms/ihp-sg13g2/IHP_rcx_patterns.rules
+if {![file exists $rcx_rules]} {
+  error "no OpenRCX rules at $rcx_rules"
+}
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $rcx_rules
+write_spef $output/rf4x4.spef
+say "wrote $output/rf4x4.spef"
+
 if {$violations != 0} {
   error "detailed routing left $violations violations"
 }

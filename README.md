@@ -79,4 +79,4 @@ The Verilog models hold their timing checks in the kit's form, `$setuphold` and 
 | `signoff/` | signoff configurations, the specification and the pending list |
 | `benches/` | signoff benches, the schematic sizing benches (`benches/sizing/`) and the review probes |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | row study, design review, timing models, the kit comparison and the bits' descriptions and sizing |
+| `doc/` | row study, design review, timing models, the kit comparison, the bits' descriptions and sizing, and the rf4x4 timing |
