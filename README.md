@@ -48,7 +48,7 @@ make
 make test
 ```
 
-`make` creates a Python environment in `.venv` (with the packages of `pyproject.toml`), builds every cell under `build/`, extracts it with `signoff extract`, characterises it and writes its Liberty and Verilog. `make test` runs the unit tests, the guard checker and then `signoff run` on `signoff/vigillatch.toml` and `signoff/vigillatch_skew.toml`, and lists the failing samples of the storage rows. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+`make` creates a Python environment in `.venv` (with the packages of `pyproject.toml`), builds every cell under `build/`, extracts it with `signoff extract`, characterises it and writes its Liberty and Verilog. `make test` runs the unit tests, the guard checker, `make block` (the register block through OpenROAD, `doc/rf4x4.md`) and then `signoff run` on `signoff/vigillatch.toml` and `signoff/vigillatch_skew.toml`, and lists the failing samples of the storage rows. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 `make benchmark` times one characterisation table run as one ngspice process and as one process a point, and `doc/characterisation.md` records its result. `doc/budget.md` gives the CPU time of each kind of run and the projection of CI for the whole first release on 2 and on 8 cores. Every step takes its workers from the cores that the process may use, so `taskset -c 0,1 make test` runs as a 2-core machine would.
 
@@ -76,6 +76,7 @@ The Verilog models hold their timing checks in the kit's form, `$setuphold` and 
 | `lef/` | generated LEF of each cell and of the site |
 | `lib/` | generated Liberty at tt, ss and ff, named by process, voltage and temperature (`vigillatch_tt_3p30V_25C.lib`) |
 | `verilog/` | generated Verilog model of each cell |
+| `blocks/rf4x4/` | the 4 by 4 register block: structural Verilog, OpenROAD flow, stream, SDC, STA script and testbench (`doc/rf4x4.md`) |
 | `signoff/` | signoff configurations, the specification and the pending list |
 | `benches/` | signoff benches, the schematic sizing benches (`benches/sizing/`) and the review probes |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
