@@ -81,7 +81,7 @@ In the main configuration, spec took 375 s and faults 38 s of the 2-core run (12
 | Retention bisection of `sg13g2_dlhq_1`, tt | | 3.5 s | one run alone |
 | Write sample of `vl_stbit_1` or `vl_welatch_1` | not built | 0.29 s in `signoff sim`, 0.27 to 0.34 s alone; `vl_welatch_1` 0.21 to 0.32 s alone | the 400 samples of `signoff sim signoff/vigillatch.toml stbit_write` at commit 3690cd6 with two jobs, and 15 runs of one sample alone at ss, ff and sf (median), `doc/write.md`; 3 samples of `vl_welatch_1` at ss and ff from the run folders of commit d7851c0 |
 | Critical-charge search, one bit or the kit latch at one corner | not built | `vl_stbit_1` 9.9 to 13.2 s, 11.6 s on average; `vl_welatch_1` 23.1 to 25.4 s, 23.6 s; `sg13g2_dlhq_1` 15.5 to 16.5 s, 16.0 s | each run of the `.ci/run` of commit 92f8f8f made again alone from its own header and netlist, four at a time, user and system time (`doc/strike.md`) |
-| Register block (`make block`: flow, tap check, stream and timing at three corners) | not built | 4.3 CPU-s, 3.4 s of wall time; the `routed` check about 13 CPU-s and 8 s of wall time | `make block` at commit RUNCOMMIT on 8 cores (each step's `===` line), and `signoff run --only routed` in the probe of the views issue |
+| Register block (`make block`: flow, tap check, stream and timing at three corners) | not built | 4.3 CPU-s, 3.4 s of wall time; the `routed` check about 13 CPU-s and 8 s of wall time | `make block` at commit 72e44d1 on 8 cores (each step's `===` line), and `signoff run --only routed` in the probe of the views issue |
 
 A storage sample of `vl_welatch_1` costs about 1.1 s, 0.4 s over the plan's line. Its ngspice run takes 0.74 s against 0.53 s for `vl_stbit_1` at tt, because the cell has 22 devices instead of 16, and Python takes the rest. The split of the DC path into one sweep for each supply did not change the cost of `vl_stbit_1` at tt (0.47 against 0.49 s of ngspice for one sample).
 

@@ -31,7 +31,7 @@ The `rf4x4_columns_swapped` fault swaps data columns 1 and 2 in a copy of `rf4x4
 
 ## Results
 
-The figures come from `make block` at commit RUNCOMMIT, and the DRC and LVS results from signoff's `routed` check in the clean-clone `.ci/run` of that commit.
+The figures come from `make block` at commit 72e44d1, and the DRC and LVS results from signoff's `routed` check in the clean-clone `.ci/run` of that commit.
 
 | Figure | Value |
 |---|---|
@@ -43,7 +43,7 @@ The figures come from `make block` at commit RUNCOMMIT, and the DRC and LVS resu
 | Detailed routing | 0 violations |
 | Largest tap gap | 14.88 um in every row |
 | `routed`, DRC | no violation in the kit's KLayout deck |
-| `routed`, LVS | 320 devices match, every port on its net |
+| `routed`, LVS | 320 devices match |
 
 Utilisation counts the cells' areas from their LEF sizes (`vl_stbit_1` 94.35, `vl_welatch_1` 108.86, `vl_inv_1` 10.89 and `vl_tap_1` 14.52 um2).
 
