@@ -141,6 +141,6 @@ The CI budget, the tap policy, the view conventions and the order of work were r
      - The order of work put new cells ahead of the routed block, while the requirements put the central cells and the routed block first.
      - medium
      - The block is built with the cells that exist once the four central cells pass every row, and every later cell joins it in its own step.
-     - signoff's ``routed`` check from the block step on. Until then the pending row ``vigillatch:routed`` stands.
+     - signoff's ``routed`` check on ``blocks/rf4x4`` (``doc/rf4x4.md``), which passed in the clean-clone ``.ci/run`` of commit 72e44d1 with the block built from ``vl_welatch_1``, ``vl_stbit_1`` and ``vl_inv_1``.
 
-The routed DRC checks only the kit's 20 um latch-up distance, so it cannot confirm the 15 um tap policy. The block flow will place taps by the row's rule and report the largest tap distance itself.
+The routed DRC checks only the kit's 20 um latch-up distance, so it cannot confirm the 15 um tap policy. The block flow places taps by the row's rule, and ``python -m vigillatch.taps`` fails ``make block`` when a row lacks a tap at an end or two taps stand more than 15 um apart (14.88 um in every row of rf4x4).
