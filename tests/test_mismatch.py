@@ -1,15 +1,13 @@
 # Model cards and the cached mismatch check
 
-import os
-import pathlib
 import shutil
 
 import pytest
 
-from vigillatch import mismatch
+from vigillatch import kit, mismatch
 from vigillatch.characterise import ngspice
 
-MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+MODELS = kit.path("libs.tech", "ngspice", "models")
 HV = ["sg13_hv_nmos", "sg13_hv_pmos"]
 LV = ["sg13_lv_nmos", "sg13_lv_pmos"]
 

@@ -1,15 +1,14 @@
 # Row statement and placement check
 
-import pathlib
 import re
 
 import pytest
 
-from vigillatch import cells, row
+from vigillatch import cells, kit, row
 from vigillatch.layout import placement as placement_module
 from vigillatch.layout.placement import Placement, Rect, access_points, check, rect
 
-TECH_LEF = pathlib.Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+TECH_LEF = kit.path("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
 
 
 def kit_pitch(layer):

@@ -6,12 +6,12 @@ import re
 import numpy
 import pytest
 
-from vigillatch import storage
+from vigillatch import kit, storage
 from vigillatch.characterise import ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "vl_stbit_1.spice"
-MODELS = pathlib.Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models")
+MODELS = kit.path("libs.tech", "ngspice", "models")
 VDD = 3.3
 # samples whose lobes differ, one in each order; seed 10017 was such a sample before the pin
 # changes moved the right half of the bit, and its lobes now lie 0.9 mV apart

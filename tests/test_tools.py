@@ -1,6 +1,5 @@
 # Committed views read by OpenSTA, Yosys, Icarus and OpenROAD
 
-import os
 import pathlib
 import re
 import shutil
@@ -9,7 +8,7 @@ import sys
 
 import pytest
 
-from vigillatch import cells
+from vigillatch import cells, kit
 from vigillatch.characterise import corners
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -17,8 +16,7 @@ LIBERTY = [ROOT / "lib" / f"{corners.liberty_name(corner)}.lib" for corner in co
 MODELS = [ROOT / "verilog" / f"{name}.v" for name in cells.CELLS]
 CELL_LEFS = [ROOT / "lef" / f"{name}.lef" for name in cells.CELLS]
 SITE_LEF = ROOT / "lef" / "vl_site.lef"
-TECH_LEF = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" /
-            "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef")
+TECH_LEF = kit.path("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
 LATCHES = [name for name in cells.CELLS if cells.logic(name).latch]
 TIMEOUT = 120                   # s, each tool run
 PROBLEM = re.compile("error|warning", re.IGNORECASE)

@@ -1,22 +1,20 @@
 # Kit cell comparison
 
 import argparse
-import os
 import pathlib
 import sys
 from dataclasses import dataclass
 
 import numpy
 
-from vigillatch import cells
+from vigillatch import cells, kit
 from vigillatch.characterise import corners
 from vigillatch.reader import LibertyError, read_library, unquote
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUR_CORNER = "tt"
 OURS = corners.liberty_path(ROOT / "build" / "lib", OUR_CORNER)
-KIT = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" /
-       "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
+KIT = kit.path("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
 OUTPUT = ROOT / "build" / "doc" / "kit_comparison.md"
 OUR_CELL = ("vl_inv_1", OUR_CORNER)
 KIT_CELL = ("sg13g2_inv_1", "typical")

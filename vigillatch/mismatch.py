@@ -8,6 +8,7 @@ import pathlib
 import re
 import tempfile
 
+from vigillatch import kit
 from vigillatch.characterise import ngspice
 
 DEVICE = re.compile(r"sg13_(hv|lv)_(nmos|pmos)", re.I)
@@ -36,9 +37,8 @@ def reference(line):
 
 
 def sourcepath():
-    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    return [root / "libs.tech" / "ngspice" / "models", root / "libs.ref" / "sg13g2_stdcell" / "spice",
-            root / "libs.ref" / "sg13g2_io" / "spice"]
+    return [kit.path("libs.tech", "ngspice", "models"), kit.path("libs.ref", "sg13g2_stdcell", "spice"),
+            kit.path("libs.ref", "sg13g2_io", "spice")]
 
 
 def locate(name, folder):

@@ -1,12 +1,13 @@
 # rf4x4 GDS from DEF
 
 import argparse
-import os
 import pathlib
 import sys
 import time
 
 import klayout.db as db
+
+from vigillatch import kit
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 TOP = "rf4x4"
@@ -17,7 +18,7 @@ def say(text):
 
 
 def kit_file(*parts):
-    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", *parts)
+    return kit.path(*parts)
 
 
 def reader_options(lefs):

@@ -1,9 +1,10 @@
 # Characterisation corners
 
-import os
 import pathlib
 import tomllib
 from dataclasses import dataclass
+
+from vigillatch import kit
 
 LIMITS = pathlib.Path(__file__).resolve().parents[2] / "signoff" / "vigillatch.limits.toml"
 SKEW_LIMITS = LIMITS.with_name("vigillatch_skew.limits.toml")
@@ -42,8 +43,7 @@ def liberty_path(folder, name, limits=LIMITS):
 
 
 def models_folder():
-    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    folder = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    folder = kit.path("libs.tech", "ngspice", "models")
     if not (folder / "cornerMOShv.lib").is_file():
         raise FileNotFoundError(f"the kit's hv model corners are not in {folder}")
     return folder

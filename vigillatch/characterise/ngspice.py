@@ -7,6 +7,8 @@ import shutil
 import subprocess
 import warnings
 
+from vigillatch import kit
+
 # Lines of an ngspice log that void a run
 FAULTS = re.compile(r"(?i)(^\s*error|\berror:|timestep too small|singular matrix|"
                      r"no such vector|is not available|measure .*failed|failed!|could not find|"
@@ -21,8 +23,7 @@ class SpiceError(RuntimeError):
 
 
 def spiceinit():
-    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    path = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    path = kit.path("libs.tech", "ngspice", ".spiceinit")
     if not path.is_file():
         raise FileNotFoundError(f"the kit's .spiceinit is not at {path}")
     return path
@@ -44,8 +45,7 @@ def run(deck, folder, stepping=False, singular=False, stalls=False):
     (folder / ".spiceinit").write_text(spiceinit().read_text() + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
 
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    environment = dict(os.environ, PDK=kit.NAME, PDK_ROOT=str(kit.root()), OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = result.stdout + result.stderr

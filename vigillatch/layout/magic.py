@@ -1,16 +1,16 @@
 # Magic batch runner
 
-import os
 import pathlib
 import shutil
 import subprocess
 
+from vigillatch import kit
+
 
 def rcfile():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    path = pathlib.Path(root) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    path = kit.path("libs.tech", "magic", f"{kit.NAME}.magicrc")
     if not path.is_file():
-        raise FileNotFoundError(f"Magic start-up file of ihp-sg13g2 not found: {path}")
+        raise FileNotFoundError(f"Magic start-up file of {kit.NAME} not found: {path}")
     return path
 
 
