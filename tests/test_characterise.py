@@ -9,10 +9,10 @@ import numpy
 import pytest
 from liberty.parser import parse_liberty
 
-from vigillatch import cells, verilog
+from vigillatch import cells, ngspice, verilog
 from vigillatch.circuit import Circuit, Port
 from vigillatch.logic import Arc, Logic
-from vigillatch.characterise import corners, liberty, ngspice, run, tables, waveform
+from vigillatch.characterise import corners, liberty, run, tables, waveform
 from vigillatch.characterise.corners import Corner
 from vigillatch.characterise.waveform import Edge, EdgeError
 

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 import pytest
 from liberty.parser import parse_liberty
 
-from vigillatch.characterise import corners, ngspice
+from vigillatch import ngspice
+from vigillatch.characterise import corners
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "vl_inv_1.spice"

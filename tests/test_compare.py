@@ -6,8 +6,8 @@ import re
 import pytest
 
 from cases import latch_liberty
-from vigillatch import cells, compare
-from vigillatch.characterise import corners, ngspice
+from vigillatch import cells, compare, ngspice
+from vigillatch.characterise import corners
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "vl_inv_1.spice"

@@ -8,10 +8,10 @@ import numpy
 import pytest
 from liberty.parser import parse_liberty
 
-from vigillatch import cells, verilog
+from vigillatch import cells, ngspice, verilog
 from vigillatch.circuit import Circuit, Port
 from vigillatch.logic import Arc, Latch, Logic
-from vigillatch.characterise import latch, liberty, ngspice, run, tables
+from vigillatch.characterise import latch, liberty, run, tables
 from vigillatch.characterise.corners import Corner
 from vigillatch.characterise.waveform import Edge, EdgeError
 

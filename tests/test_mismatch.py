@@ -4,8 +4,7 @@ import shutil
 
 import pytest
 
-from vigillatch import kit, mismatch
-from vigillatch.characterise import ngspice
+from vigillatch import kit, mismatch, ngspice
 
 MODELS = kit.path("libs.tech", "ngspice", "models")
 HV = ["sg13_hv_nmos", "sg13_hv_pmos"]

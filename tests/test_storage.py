@@ -5,8 +5,7 @@ import pathlib
 import numpy
 import pytest
 
-from vigillatch import butterfly, mismatch, storage
-from vigillatch.characterise import ngspice
+from vigillatch import butterfly, mismatch, ngspice, storage
 
 LOOP = storage.LOOPS["vl_stbit_1"]
 NETLIST = """* extracted

@@ -6,8 +6,7 @@ import re
 import numpy
 import pytest
 
-from vigillatch import kit, storage
-from vigillatch.characterise import ngspice
+from vigillatch import kit, ngspice, storage
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "vl_stbit_1.spice"

@@ -5,8 +5,7 @@ import math
 import pytest
 
 from cases import strike_cases as cases
-from vigillatch import strike
-from vigillatch.characterise import ngspice
+from vigillatch import ngspice, strike
 
 VDD = cases.VDD
 BIT = cases.BIT

@@ -4,8 +4,8 @@ import pathlib
 
 import pytest
 
-from vigillatch import bench, strike
-from vigillatch.characterise import corners, ngspice
+from vigillatch import bench, ngspice, strike
+from vigillatch.characterise import corners
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELL = "vl_welatch_1"

@@ -5,9 +5,9 @@ import pathlib
 import pytest
 
 from cases import write_cases as cases
-from vigillatch import bench, write
+from vigillatch import bench, ngspice, write
 from vigillatch.cells import welatch
-from vigillatch.characterise import corners, ngspice
+from vigillatch.characterise import corners
 
 STBIT = write.BITS["vl_stbit_1"]
 WELATCH = write.BITS["vl_welatch_1"]

@@ -8,8 +8,7 @@ import pathlib
 import re
 import tempfile
 
-from vigillatch import kit
-from vigillatch.characterise import ngspice
+from vigillatch import kit, ngspice
 
 DEVICE = re.compile(r"sg13_(hv|lv)_(nmos|pmos)", re.I)
 REFERENCE_LENGTH = {"hv": 0.45, "lv": 0.13}     # um, least length of each kind

@@ -7,9 +7,8 @@ import sys
 
 import numpy
 
-from vigillatch import butterfly, mismatch
+from vigillatch import butterfly, mismatch, ngspice
 from vigillatch.bench import CACHE, SUPPLIES, BenchError, cards, context, sampled_cards, subcircuit
-from vigillatch.characterise import ngspice
 
 STEPS = 250                 # DC points a unit of the path variable s
 FINE = 4                    # times the points of a run made again

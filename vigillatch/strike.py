@@ -7,8 +7,7 @@ import pathlib
 import re
 import sys
 
-from vigillatch import bench, mismatch, storage
-from vigillatch.characterise import ngspice
+from vigillatch import bench, mismatch, ngspice, storage
 
 RISE, FALL = 10e-12, 200e-12    # s, time constants of the injected current
 START = 0.1e-9                  # s, from the start of the transient to the strike

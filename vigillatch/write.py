@@ -6,8 +6,7 @@ import math
 import pathlib
 import sys
 
-from vigillatch import bench, mismatch
-from vigillatch.characterise import ngspice
+from vigillatch import bench, mismatch, ngspice
 
 EDGE = 10e-12           # s, 0 to 100% of every enable and data edge
 START = 0.1e-9          # s, from the start of each write to its enable edge

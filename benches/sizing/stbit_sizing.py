@@ -10,9 +10,9 @@ import time
 
 import numpy
 
-from vigillatch import butterfly, row
+from vigillatch import butterfly, ngspice, row
 from vigillatch.cells import stbit
-from vigillatch.characterise import corners, ngspice
+from vigillatch.characterise import corners
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "sizing"

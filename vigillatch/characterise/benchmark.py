@@ -5,8 +5,8 @@ import pathlib
 import sys
 import time
 
-from vigillatch import cells
-from vigillatch.characterise import corners, ngspice, run, tables
+from vigillatch import cells, ngspice
+from vigillatch.characterise import corners, run, tables
 
 CELL = "vl_inv_1"
 

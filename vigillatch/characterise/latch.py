@@ -5,7 +5,8 @@ import pathlib
 
 import numpy
 
-from vigillatch.characterise import ngspice, tables, waveform
+from vigillatch import ngspice
+from vigillatch.characterise import tables, waveform
 
 CONSTRAINT_POSITIONS = (0, 3, 6)    # slew positions of the constraint grids
 SETUP_SLEW = tables.SLEWS[tables.CAPACITANCE_POINT[0]]    # ns, edges that prepare a run

@@ -9,8 +9,8 @@ import sys
 import time
 from dataclasses import dataclass, field
 
-from vigillatch import cells, row
-from vigillatch.characterise import corners, latch, liberty, ngspice, tables, waveform
+from vigillatch import cells, ngspice, row
+from vigillatch.characterise import corners, latch, liberty, tables, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 

@@ -89,7 +89,7 @@ Every sample meets the 1 ns limit with a wide margin. The write of `vl_stbit_1` 
 
 ## Cost
 
-A sample took 0.29 CPU-s in the `signoff sim` runs above (117 CPU-s for the 400 samples of the main configuration and 57 CPU-s for the 200 of the skewed one, signoff's own work included, with two jobs on a machine that other work loaded to about 4.5). Timed alone with `farm-bench` on 2026-12-23 (15 runs, seed 7, cached mismatch check), the median was 0.27 to 0.34 CPU-s at ss, ff and sf for either bit. About 0.12 s of it is ngspice loading the trimmed hv cards and setting up the cell, 0.10 to 0.17 s is the transient of 160 to 270 points, and 0.09 s is Python. The bench does not import numpy, which `vigillatch.characterise.ngspice` now loads only for its `waveform` reader. The first sample of a corner also runs the two threshold decks of the mismatch check, which are then cached.
+A sample took 0.29 CPU-s in the `signoff sim` runs above (117 CPU-s for the 400 samples of the main configuration and 57 CPU-s for the 200 of the skewed one, signoff's own work included, with two jobs on a machine that other work loaded to about 4.5). Timed alone with `farm-bench` on 2026-12-23 (15 runs, seed 7, cached mismatch check), the median was 0.27 to 0.34 CPU-s at ss, ff and sf for either bit. About 0.12 s of it is ngspice loading the trimmed hv cards and setting up the cell, 0.10 to 0.17 s is the transient of 160 to 270 points, and 0.09 s is Python. The bench does not import numpy, which `vigillatch.ngspice` now loads only for its `waveform` reader. The first sample of a corner also runs the two threshold decks of the mismatch check, which are then cached.
 
 ## Running the bench
 
