@@ -79,7 +79,7 @@ unit: setup
 signoff: library block
 	$(TIMED) signoff $(SIGNOFF) signoff/vigillatch.toml
 	$(TIMED) signoff-skew $(SIGNOFF) signoff/vigillatch_skew.toml
-	$(TIMED) failures $(PYTHON) -m vigillatch.failures --output build/storage/failures.md
+	$(TIMED) failures $(PYTHON) -m vigillatch.benches.failures --output build/storage/failures.md
 
 test: library unit guard block signoff
 

@@ -7,7 +7,7 @@ import numpy
 import pytest
 
 from test_sizing_second import largest_square
-from vigillatch import butterfly
+from vigillatch.benches import butterfly
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 VDD = 1.0

@@ -5,7 +5,7 @@ import pathlib
 
 import pytest
 
-from vigillatch import failures
+from vigillatch.benches import failures
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 

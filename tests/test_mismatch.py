@@ -4,7 +4,8 @@ import shutil
 
 import pytest
 
-from vigillatch import kit, mismatch, ngspice
+from vigillatch import kit, ngspice
+from vigillatch.benches import mismatch
 
 MODELS = kit.path("libs.tech", "ngspice", "models")
 HV = ["sg13_hv_nmos", "sg13_hv_pmos"]

@@ -2,7 +2,7 @@
 
 import pytest
 
-from vigillatch import failures, samples
+from vigillatch.benches import failures, samples
 
 
 def tree(root, values, corner="tt"):

@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from test_sizing import sizing
-from vigillatch import butterfly
+from vigillatch.benches import butterfly
 from vigillatch.characterise import corners
 
 SIZES = sizing.CANDIDATES[sizing.CHOSEN]

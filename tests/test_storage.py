@@ -5,7 +5,8 @@ import pathlib
 import numpy
 import pytest
 
-from vigillatch import butterfly, mismatch, ngspice, storage
+from vigillatch import ngspice
+from vigillatch.benches import butterfly, mismatch, storage
 
 LOOP = storage.LOOPS["vl_stbit_1"]
 NETLIST = """* extracted

@@ -6,7 +6,8 @@ import re
 import numpy
 import pytest
 
-from vigillatch import kit, ngspice, storage
+from vigillatch import kit, ngspice
+from vigillatch.benches import storage
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "vl_stbit_1.spice"

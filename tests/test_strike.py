@@ -5,7 +5,8 @@ import math
 import pytest
 
 from cases import strike_cases as cases
-from vigillatch import ngspice, strike
+from vigillatch import ngspice
+from vigillatch.benches import strike
 
 VDD = cases.VDD
 BIT = cases.BIT

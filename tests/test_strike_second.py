@@ -4,7 +4,8 @@ import pathlib
 
 import pytest
 
-from vigillatch import bench, ngspice, strike
+from vigillatch import ngspice
+from vigillatch.benches import bench, strike
 from vigillatch.characterise import corners
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]

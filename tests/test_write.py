@@ -5,7 +5,8 @@ import pathlib
 import pytest
 
 from cases import write_cases as cases
-from vigillatch import bench, ngspice, write
+from vigillatch import ngspice
+from vigillatch.benches import bench, write
 from vigillatch.cells import welatch
 from vigillatch.characterise import corners
 

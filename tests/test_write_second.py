@@ -4,7 +4,7 @@ import pathlib
 
 import pytest
 
-from vigillatch import write
+from vigillatch.benches import write
 from vigillatch.cells import welatch
 from vigillatch.characterise import corners
 

@@ -10,7 +10,8 @@ import time
 
 import numpy
 
-from vigillatch import butterfly, ngspice, row
+from vigillatch import ngspice, row
+from vigillatch.benches import butterfly
 from vigillatch.cells import stbit
 from vigillatch.characterise import corners
 

@@ -7,7 +7,7 @@ import pathlib
 import sys
 import time
 
-from vigillatch import write
+from vigillatch.benches import write
 from vigillatch.cells import welatch
 from vigillatch.characterise import corners
 

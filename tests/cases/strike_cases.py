@@ -2,7 +2,7 @@
 
 import math
 
-from vigillatch import strike
+from vigillatch.benches import strike
 
 VDD = 3.3
 BIT = strike.Target(nodes=("a", "b"), storage=("a", "b", "xa"), hold={"WL": "0", "BL": "b"}, output="Q")

@@ -1,6 +1,6 @@
 # Write bench waveforms
 
-from vigillatch import write
+from vigillatch.benches import write
 
 VDD = 3.3
 GRID = 2e-12            # s, row spacing

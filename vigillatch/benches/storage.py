@@ -7,8 +7,9 @@ import sys
 
 import numpy
 
-from vigillatch import butterfly, mismatch, ngspice
-from vigillatch.bench import CACHE, SUPPLIES, BenchError, cards, context, sampled_cards, subcircuit
+from vigillatch import ngspice
+from vigillatch.benches import butterfly, mismatch
+from vigillatch.benches.bench import CACHE, SUPPLIES, BenchError, cards, context, sampled_cards, subcircuit
 
 STEPS = 250                 # DC points a unit of the path variable s
 FINE = 4                    # times the points of a run made again

@@ -5,7 +5,7 @@ import math
 import pathlib
 import sys
 
-from vigillatch import failures
+from vigillatch.benches import failures
 
 BENCHES = {"vigillatch": ("stbit_storage", "dlhq_storage"), "vigillatch_skew": ("stbit_storage",)}
 
@@ -55,7 +55,7 @@ def compare(before, after):
 
 
 def table(rows, before="before", after="after"):
-    lines = [f"Written by `python -m vigillatch.samples`: the storage figures of {before} (before) against {after} (after).",
+    lines = [f"Written by `python -m vigillatch.benches.samples`: the storage figures of {before} (before) against {after} (after).",
              "",
              "| Bench | Corner | Figure | Samples | Before: least, mean, sigma, largest | "
              "After: least, mean, sigma, largest | Largest change of a sample |",

@@ -6,7 +6,8 @@ import math
 import pathlib
 import sys
 
-from vigillatch import bench, mismatch, ngspice
+from vigillatch import ngspice
+from vigillatch.benches import bench, mismatch
 
 EDGE = 10e-12           # s, 0 to 100% of every enable and data edge
 START = 0.1e-9          # s, from the start of each write to its enable edge

@@ -7,7 +7,8 @@ import pathlib
 import re
 import sys
 
-from vigillatch import bench, mismatch, ngspice, storage
+from vigillatch import ngspice
+from vigillatch.benches import bench, mismatch, storage
 
 RISE, FALL = 10e-12, 200e-12    # s, time constants of the injected current
 START = 0.1e-9                  # s, from the start of the transient to the strike

@@ -4,7 +4,7 @@ import os
 import pathlib
 import re
 
-from vigillatch import mismatch
+from vigillatch.benches import mismatch
 
 SUPPLIES = ("VDD", "VSS")
 CACHE = pathlib.Path("build") / "storage" / "mismatch"      # under the project root, where signoff starts a bench

@@ -1,0 +1,1 @@
+# Storage, write and strike benches

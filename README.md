@@ -31,11 +31,11 @@ Storage nodes are found by their Metal1 labels in the top cell. The checker prin
 
 ## Storage bench
 
-`vigillatch/storage.py` measures each bit on its extracted netlist, one ngspice run for each Monte Carlo sample: the butterfly of its loop at VDD and at 0.20 V, a power-up ramp, and a release from both loop nets low and from both high. signoff calls it as the `stbit_storage` and `stbit_retention` benches and judges the hold SNM, power-up and retention rows with its figures. The same bench measures the kit's `sg13g2_dlhq_1` at 1.2 V as a reference that gates nothing. Each sampled run first shows that its model cards carry mismatch terms, and `vigillatch/mismatch.py` keeps that check under `build/storage/mismatch/`, keyed by the cards. `doc/storage.md` describes the method and the results, and `make test` prints every sample that misses a row, with its seed. `python -m vigillatch.samples BEFORE AFTER` compares the storage figures of two projects' signoff runs sample by sample.
+`vigillatch/benches/storage.py` measures each bit on its extracted netlist, one ngspice run for each Monte Carlo sample: the butterfly of its loop at VDD and at 0.20 V, a power-up ramp, and a release from both loop nets low and from both high. signoff calls it as the `stbit_storage` and `stbit_retention` benches and judges the hold SNM, power-up and retention rows with its figures. The same bench measures the kit's `sg13g2_dlhq_1` at 1.2 V as a reference that gates nothing. Each sampled run first shows that its model cards carry mismatch terms, and `vigillatch/benches/mismatch.py` keeps that check under `build/storage/mismatch/`, keyed by the cards. `doc/storage.md` describes the method and the results, and `make test` prints every sample that misses a row, with its seed. `python -m vigillatch.benches.samples BEFORE AFTER` compares the storage figures of two projects' signoff runs sample by sample.
 
-`vigillatch/write.py` times both writes of a bit in one transient for each sample, from the enable edge to the moment the bit holds the new value itself, and signoff judges the write-time rows with it as the `stbit_write` and `welatch_write` benches. `doc/write.md` gives the definition, the pulse-width search that confirms it and the results.
+`vigillatch/benches/write.py` times both writes of a bit in one transient for each sample, from the enable edge to the moment the bit holds the new value itself, and signoff judges the write-time rows with it as the `stbit_write` and `welatch_write` benches. `doc/write.md` gives the definition, the pulse-width search that confirms it and the results.
 
-`vigillatch/strike.py` finds the critical charge of each bit, the least charge that upsets it when injected into one of its labelled nets, over both stored states and each direction that the net's drains pull it. signoff judges the critical-charge rows with it as the `stbit_strike` and `welatch_strike` benches, and prints the kit latch's figure at 1.2 V beside them. `doc/strike.md` describes the method and the results.
+`vigillatch/benches/strike.py` finds the critical charge of each bit, the least charge that upsets it when injected into one of its labelled nets, over both stored states and each direction that the net's drains pull it. signoff judges the critical-charge rows with it as the `stbit_strike` and `welatch_strike` benches, and prints the kit latch's figure at 1.2 V beside them. `doc/strike.md` describes the method and the results.
 
 ## Tools
 
@@ -71,7 +71,9 @@ The Verilog models hold their timing checks in the kit's form, `$setuphold` and 
 
 | Folder | Contents |
 |---|---|
-| `vigillatch/` | row statement, cell descriptions, layout generator, characteriser, Verilog writer |
+| `vigillatch/` | row statement (`row.py`), the kit's paths (`kit.py`), the ngspice runner (`ngspice.py`), layout generator, guard checker, characteriser, Verilog writer |
+| `vigillatch/cells/` | one module for each cell, and the registry that lists them |
+| `vigillatch/benches/` | storage, write and strike benches, with the butterfly, mismatch and report code that they share |
 | `cells/NAME/` | generated CDL and Magic Tcl of each cell |
 | `lef/` | generated LEF of each cell and of the site |
 | `lib/` | generated Liberty at tt, ss and ff, named by process, voltage and temperature (`vigillatch_tt_3p30V_25C.lib`) |

@@ -1,11 +1,11 @@
 # Storage bench
 
-The storage bench tells you how far a bit can be disturbed before it loses its state. It runs on the netlist that `signoff extract` writes, one ngspice process for each Monte Carlo sample, and prints the figures of the hold SNM, power-up and retention rows. `vigillatch/storage.py` holds the bench and `vigillatch/butterfly.py` the lobe analysis. signoff calls the bench as a command, once for each corner and sample:
+The storage bench tells you how far a bit can be disturbed before it loses its state. It runs on the netlist that `signoff extract` writes, one ngspice process for each Monte Carlo sample, and prints the figures of the hold SNM, power-up and retention rows. `vigillatch/benches/storage.py` holds the bench and `vigillatch/benches/butterfly.py` the lobe analysis. signoff calls the bench as a command, once for each corner and sample:
 
 | Bench | Command | Figures |
 |---|---|---|
-| `stbit_storage` | `python -m vigillatch.storage vl_stbit_1` | `snm_min_vdd`, `snm_a_high_vdd`, `snm_a_low_vdd`, `power_up_ok`, `power_up_ramp_ok`, `release_low_ok`, `release_high_ok`, `idd_settled_na`, `retains_0v20`, `snm_0v20_mv` |
-| `stbit_retention` | `python -m vigillatch.storage --retention vl_stbit_1` | `vdd_min` |
+| `stbit_storage` | `python -m vigillatch.benches.storage vl_stbit_1` | `snm_min_vdd`, `snm_a_high_vdd`, `snm_a_low_vdd`, `power_up_ok`, `power_up_ramp_ok`, `release_low_ok`, `release_high_ok`, `idd_settled_na`, `retains_0v20`, `snm_0v20_mv` |
+| `stbit_retention` | `python -m vigillatch.benches.storage --retention vl_stbit_1` | `vdd_min` |
 | `welatch_storage`, `welatch_retention` | the same for `vl_welatch_1` | the same |
 | `dlhq_storage`, `dlhq_retention` | the same for `sg13g2_dlhq_1` | the same |
 
@@ -53,7 +53,7 @@ The transient uses Gear integration and ngspice's default tolerances. A transien
 
 Each sample loads the kit's `mos_<corner>_mismatch` sections with its own seed. The bench first trims signoff's header to the lines whose cards define the cell's devices (`cornerMOShv.lib` for `vl_stbit_1`, `cornerMOSlv.lib` for `sg13g2_dlhq_1`), which leaves every figure unchanged and saves about 0.14 s of card loading in each run. Before a sample is judged, a reference device of each model in the cell (W = 1 um, L = 0.45 um for hv and 0.13 um for lv) is run at the fixed seeds 1 and 2 and its threshold is found at 100 nA per square. The bench fails when any model's threshold does not move between the seeds, because the loaded cards then carry no mismatch terms.
 
-The thresholds depend only on the cards, so `vigillatch/mismatch.py` keeps them in `build/storage/mismatch/`, one file for each key. The key hashes the trimmed header without its seed line and comments, the bytes of every file that the header reaches, and the cell's device models. Included files are looked up as ngspice does, on the kit's sourcepath first and then beside the including file. The stored thresholds are judged again on every read, a garbled entry is checked afresh, and an entry is written under a temporary name and renamed, so samples can run in parallel. A nominal run (no seed) never reads or writes the cache. `tests/test_mismatch.py` shows that a nominal header, cards that lost their mismatch terms under the same header, and an lv cell against an hv entry are each checked afresh.
+The thresholds depend only on the cards, so `vigillatch/benches/mismatch.py` keeps them in `build/storage/mismatch/`, one file for each key. The key hashes the trimmed header without its seed line and comments, the bytes of every file that the header reaches, and the cell's device models. Included files are looked up as ngspice does, on the kit's sourcepath first and then beside the including file. The stored thresholds are judged again on every read, a garbled entry is checked afresh, and an entry is written under a temporary name and renamed, so samples can run in parallel. A nominal run (no seed) never reads or writes the cache. `tests/test_mismatch.py` shows that a nominal header, cards that lost their mismatch terms under the same header, and an lv cell against an hv entry are each checked afresh.
 
 ## Second methods
 
@@ -104,7 +104,7 @@ At its own supply the kit's latch would fail the hold SNM limit of 0.45 VDD in e
 
 A storage sample of `vl_stbit_1` at tt costs 0.74 CPU-s (median of 7 runs, against 1.57 s for the bench of commit 1b6b61f on the same sample), and one of `sg13g2_dlhq_1` 0.80 CPU-s. `doc/budget.md` gives the split and the whole CI budget.
 
-The change left every VDD lobe of the 1,200 samples of the main and skewed configurations unchanged to the printed digit, and moved the 0.20 V lobe by at most 0.54 mV. The table compares `signoff run --only spec` of commit 1b6b61f (before) and of commit 38f51bb (after), both with signoff's seeds 1 to 200, as `python -m vigillatch.samples` printed them (`doc/storage_samples.md` holds every figure). Every 0/1 figure and `idd_settled_na` is unchanged in every sample.
+The change left every VDD lobe of the 1,200 samples of the main and skewed configurations unchanged to the printed digit, and moved the 0.20 V lobe by at most 0.54 mV. The table compares `signoff run --only spec` of commit 1b6b61f (before) and of commit 38f51bb (after), both with signoff's seeds 1 to 200, as `python -m vigillatch.benches.samples` printed them (`doc/storage_samples.md` holds every figure). Every 0/1 figure and `idd_settled_na` is unchanged in every sample.
 
 | Bench | Corner | Figure | Before: least, mean, sigma | After: least, mean, sigma | Largest change of a sample |
 |---|---|---|---|---|---|

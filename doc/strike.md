@@ -1,12 +1,12 @@
 # Strike bench
 
-The strike bench gives the critical charge of a bit: the least charge that, injected into one of its nets as a particle strike would, upsets the bit. It runs on the netlist that `signoff extract` writes, with nominal devices, and finds the charge of every strike of the bit in one ngspice process. `vigillatch/strike.py` holds it. signoff calls it once for each corner:
+The strike bench gives the critical charge of a bit: the least charge that, injected into one of its nets as a particle strike would, upsets the bit. It runs on the netlist that `signoff extract` writes, with nominal devices, and finds the charge of every strike of the bit in one ngspice process. `vigillatch/benches/strike.py` holds it. signoff calls it once for each corner:
 
 | Bench | Command | Configurations | Figures |
 |---|---|---|---|
-| `stbit_strike` | `python -m vigillatch.strike vl_stbit_1` | main (tt, ss, ff) and skewed (sf, fs) | `qcrit_fc`, `qcrit_outside_fc` |
-| `welatch_strike` | `python -m vigillatch.strike vl_welatch_1` | main and skewed | the same |
-| `dlhq_strike` | `python -m vigillatch.strike sg13g2_dlhq_1` | main, at 1.2 V | the same |
+| `stbit_strike` | `python -m vigillatch.benches.strike vl_stbit_1` | main (tt, ss, ff) and skewed (sf, fs) | `qcrit_fc`, `qcrit_outside_fc` |
+| `welatch_strike` | `python -m vigillatch.benches.strike vl_welatch_1` | main and skewed | the same |
+| `dlhq_strike` | `python -m vigillatch.benches.strike sg13g2_dlhq_1` | main, at 1.2 V | the same |
 
 The rows `critical_charge_stbit` and `critical_charge_welatch` hold `qcrit_fc` to at least 100 fC at every corner. `dlhq_critical_charge` prints the kit latch's figure beside them and gates nothing.
 

@@ -1,11 +1,11 @@
 # Write bench
 
-The write bench tells you how long the enable of a bit (WL of `vl_stbit_1`, WE of `vl_welatch_1`) must stay high before the bit holds the new value by itself. It runs one ngspice process with one transient for each corner and Monte Carlo sample, on the netlist that `signoff extract` writes, and prints the figure of the write-time rows. `vigillatch/write.py` holds the bench, and signoff calls it as a command:
+The write bench tells you how long the enable of a bit (WL of `vl_stbit_1`, WE of `vl_welatch_1`) must stay high before the bit holds the new value by itself. It runs one ngspice process with one transient for each corner and Monte Carlo sample, on the netlist that `signoff extract` writes, and prints the figure of the write-time rows. `vigillatch/benches/write.py` holds the bench, and signoff calls it as a command:
 
 | Bench | Command | Figures |
 |---|---|---|
-| `stbit_write` | `python -m vigillatch.write vl_stbit_1` | `time_ns`, `write1_ns`, `write0_ns` |
-| `welatch_write` | `python -m vigillatch.write vl_welatch_1` | the same |
+| `stbit_write` | `python -m vigillatch.benches.write vl_stbit_1` | `time_ns`, `write1_ns`, `write0_ns` |
+| `welatch_write` | `python -m vigillatch.benches.write vl_welatch_1` | the same |
 
 `time_ns` is the larger of the two writes, and the rows `write_time_stbit` and `write_time_welatch` hold it to at most 1 ns at ss, ff and sf. `write1_ns` is the write of a 1 over a stored 0, and `write0_ns` the write of a 0 over a stored 1.
 
@@ -36,7 +36,7 @@ A write time runs from the 50% point of the enable edge to the moment at which t
 
 In `vl_stbit_1` both nodes are driven, and its two halves are alike, so the bit decides close to the line on which A equals B. At the shortest pulse that writes, A and B had passed each other by 0.015 to 0.041 VDD, so the bench reads the write 1.7 to 4.3% short.
 
-In `vl_welatch_1` the write gate moves B past the middle of the supply well before A follows, so B tells you nothing about the moment. When WE falls the feedback gate joins B to FB, which still carries the old value, and the bit keeps the new value only if gate A has already moved A far enough. At the shortest pulse that writes, A had travelled 0.260 to 0.266 VDD in a write of 1 and 0.167 to 0.179 VDD in a write of 0, at every corner and in every sample that the search ran. A quarter of VDD reads the write of 1 1.0 to 1.5% short and the write of 0 5.1 to 6.4% long. The write of 0 is the slower one, so `time_ns` of this bit errs on the long side. The share is kept in `BITS` in `vigillatch/write.py`, and it must be checked again with the search when the extracted layout replaces the schematic.
+In `vl_welatch_1` the write gate moves B past the middle of the supply well before A follows, so B tells you nothing about the moment. When WE falls the feedback gate joins B to FB, which still carries the old value, and the bit keeps the new value only if gate A has already moved A far enough. At the shortest pulse that writes, A had travelled 0.260 to 0.266 VDD in a write of 1 and 0.167 to 0.179 VDD in a write of 0, at every corner and in every sample that the search ran. A quarter of VDD reads the write of 1 1.0 to 1.5% short and the write of 0 5.1 to 6.4% long. The write of 0 is the slower one, so `time_ns` of this bit errs on the long side. The share is kept in `BITS` in `vigillatch/benches/write.py`, and it must be checked again with the search when the extracted layout replaces the schematic.
 
 ## Failures
 
@@ -46,7 +46,7 @@ The bench prints its reason on stderr and exits with 1, which fails the sample, 
 - the moment is not reached before the enable falls,
 - the bit does not hold the new value at the check,
 - ngspice reports an error or writes no data, or the data are garbled, cut short or out of order,
-- a sampled run's model cards carry no mismatch terms (the check of `vigillatch/mismatch.py`, shared with the storage bench and cached under `build/storage/mismatch/`),
+- a sampled run's model cards carry no mismatch terms (the check of `vigillatch/benches/mismatch.py`, shared with the storage bench and cached under `build/storage/mismatch/`),
 - a signoff variable (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, `SIGNOFF_VDD`) is unset.
 
 ## Second method
@@ -104,7 +104,7 @@ To run one sample by hand, give the bench the variables that signoff would give 
 ```
 SIGNOFF_HEADER=header.spice SIGNOFF_NETLIST=build/extracted/vl_stbit_1.spice \
 SIGNOFF_DIR=build/write_run SIGNOFF_VDD=3.0 SIGNOFF_SEED=7 \
-.venv/bin/python -m vigillatch.write vl_stbit_1
+.venv/bin/python -m vigillatch.benches.write vl_stbit_1
 ```
 
 The search writes the schematic of `vl_welatch_1` for itself while `build/extracted/vl_welatch_1.spice` does not exist, and says which netlist it used in its table.
