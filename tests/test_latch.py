@@ -789,13 +789,13 @@ def welatch_result():
 
 
 def test_welatch_liberty_and_verilog_name_its_own_pins(tmp_path):
-    from vigillatch.cells import welatch
+    from vigillatch.cells import welatch_1
     result = welatch_result()
     print(result.capacitance)
     assert sorted(result.capacitance) == ["D", "WE"]
     assert result.capacitance["D"] == (pytest.approx(0.007), pytest.approx(0.007))
 
-    body = liberty.latch_cell("vl_welatch_1", 100.0, cells.logic("vl_welatch_1"), welatch.circuit(), result)
+    body = liberty.latch_cell("vl_welatch_1", 100.0, cells.logic("vl_welatch_1"), welatch_1.circuit(), result)
     path = tmp_path / "welatch_tt.lib"
     path.write_text(liberty.library("welatch_tt", TT, [("vl_welatch_1", body, 1)], constraints=True))
     cell = parse_liberty(path.read_text()).get_group("cell", "vl_welatch_1")

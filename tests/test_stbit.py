@@ -3,7 +3,7 @@
 import pytest
 
 from vigillatch import build, cells, guard, row
-from vigillatch.cells import stbit
+from vigillatch.cells import stbit_1
 from vigillatch.layout.placement import access_points
 
 
@@ -20,14 +20,14 @@ def test_ports_and_devices():
 def test_every_storage_node_is_labelled():
     _, placement = cells.describe("vl_stbit_1")
     labelled = {name for name, _ in placement.labels}
-    for half in stbit.HALVES:
+    for half in stbit_1.HALVES:
         assert set(half) <= labelled
 
 
 def test_wider_device_than_the_frame_is_refused():
-    sizes = dict(stbit.SIZES, n0=row.STORE_WN_MAX + 0.01)
+    sizes = dict(stbit_1.SIZES, n0=row.STORE_WN_MAX + 0.01)
     with pytest.raises(ValueError):
-        stbit.stbit_1(sizes)
+        stbit_1.describe(sizes)
 
 
 def test_spacing_matches_the_placed_gates(tmp_path):
@@ -39,17 +39,17 @@ def test_spacing_matches_the_placed_gates(tmp_path):
     print(result["messages"])
 
     # A ends at the access gate NA and B starts after NB, with the bit lines between
-    spot = stbit.positions()
-    placed = spot["rightn"].gates["NB"] - spot["mainn"].gates["NA"] + stbit.LENGTH
+    spot = stbit_1.positions()
+    placed = spot["rightn"].gates["NB"] - spot["mainn"].gates["NA"] + stbit_1.LENGTH
     print(f"checker {result['spacing']['um']} um, placed {placed:.3f} um")
     assert result["spacing"]["um"] == pytest.approx(placed, abs=0.001)
     assert sorted(result["spacing"]["labels"]) == ["A", "B"]
 
 
 def test_unequal_widths_in_one_strip_are_refused():
-    sizes = dict(stbit.SIZES, n1=stbit.SIZES["n0"] - 0.1)
+    sizes = dict(stbit_1.SIZES, n1=stbit_1.SIZES["n0"] - 0.1)
     with pytest.raises(ValueError, match="main NMOS strip"):
-        stbit.stbit_1(sizes)
+        stbit_1.describe(sizes)
 
 
 def test_pins_hold_a_via_pad_on_a_track():

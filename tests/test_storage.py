@@ -5,10 +5,11 @@ import pathlib
 import numpy
 import pytest
 
-from vigillatch import ngspice
+from vigillatch import cells, ngspice
 from vigillatch.benches import butterfly, mismatch, storage
+from vigillatch.bit import Loop
 
-LOOP = storage.LOOPS["vl_stbit_1"]
+LOOP = cells.LOOPS["vl_stbit_1"]
 NETLIST = """* extracted
 .subckt vl_stbit_1 WL BL BL_N Q VDD VSS
 X0 VSS b Q VSS sg13_hv_nmos w=0.99u l=0.45u
@@ -41,14 +42,14 @@ def test_probe_copy_refuses_a_missing_net_or_cell(text, words):
 
 @pytest.mark.parametrize("net", ["level", "fa_level", "hold_wl"])
 def test_probe_copy_refuses_a_storage_net_named_as_a_bench_net(net):
-    loop = storage.Loop(("a", "b"), ("xa", net), {"WL": "0", "BL": "b", "BL_N": "a"}, "Q")
+    loop = Loop(("a", "b"), ("xa", net), {"WL": "0", "BL": "b", "BL_N": "a"}, "Q")
     text = NETLIST.replace(" ya ", f" {net} ")
     with pytest.raises(storage.BenchError, match=f"{net} share a name"):
         storage.probe_netlist(text, "vl_stbit_1", loop)
 
 
 def test_welatch_feedback_output_is_not_a_bench_net():
-    loop = storage.LOOPS["vl_welatch_1"]
+    loop = cells.LOOPS["vl_welatch_1"]
     assert "fb" in loop.inner
     assert not {*loop.nodes, *loop.inner} & storage.BENCH_NETS
 

@@ -6,7 +6,7 @@ import re
 import numpy
 import pytest
 
-from vigillatch import kit, ngspice
+from vigillatch import cells, kit, ngspice
 from vigillatch.benches import storage
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -91,7 +91,7 @@ def test_lobes_against_noise_flip(tmp_path, seed):
 
 def hold_deck(header, text, vdd, a_high, stop):
     """The bit left alone from one state at a low supply."""
-    probe, _ = storage.probe_netlist(text, "vl_stbit_1", storage.LOOPS["vl_stbit_1"])
+    probe, _ = storage.probe_netlist(text, "vl_stbit_1", cells.LOOPS["vl_stbit_1"])
     high, low = (vdd, 0.0) if a_high else (0.0, vdd)
     return "\n".join([
         "* transient hold", f".include {header}", probe,

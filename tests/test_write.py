@@ -5,13 +5,13 @@ import pathlib
 import pytest
 
 from cases import write_cases as cases
-from vigillatch import ngspice
+from vigillatch import cells, ngspice
 from vigillatch.benches import bench, write
-from vigillatch.cells import welatch
+from vigillatch.cells import welatch_1
 from vigillatch.characterise import corners
 
-STBIT = write.BITS["vl_stbit_1"]
-WELATCH = write.BITS["vl_welatch_1"]
+STBIT = cells.WRITE_PORTS["vl_stbit_1"]
+WELATCH = cells.WRITE_PORTS["vl_welatch_1"]
 VDD = cases.VDD
 PORTS = ["WL", "BL", "BL_N", "Q", "VDD", "VSS"]
 
@@ -226,7 +226,7 @@ def test_pulses_and_data_of_the_deck():
 
 
 def test_welatch_schematic_calls_the_kit_subcircuits():
-    text = welatch.circuit().netlist()
+    text = welatch_1.circuit().netlist()
     print(text.splitlines()[:4])
     ports, body = bench.subcircuit(text, "vl_welatch_1")
     assert ports == ["D", "WE", "Q", "VDD", "VSS"]

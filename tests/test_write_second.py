@@ -4,8 +4,9 @@ import pathlib
 
 import pytest
 
+from vigillatch import cells
 from vigillatch.benches import write
-from vigillatch.cells import welatch
+from vigillatch.cells import welatch_1
 from vigillatch.characterise import corners
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -24,11 +25,11 @@ def netlist(cell, folder):
     if cell != "vl_welatch_1":
         pytest.fail(f"{extracted} is missing; run make first")
     path = folder / f"{cell}.spice"
-    path.write_text(welatch.circuit().netlist())
+    path.write_text(welatch_1.circuit().netlist())
     return path, "schematic"
 
 
-@pytest.mark.parametrize("cell", sorted(write.BITS))
+@pytest.mark.parametrize("cell", sorted(cells.WRITE_PORTS))
 def test_write_time_against_fixed_pulses(tmp_path, slow, cell):
     path, kind = netlist(cell, tmp_path)
     header = tmp_path / "header.spice"

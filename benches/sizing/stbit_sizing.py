@@ -12,7 +12,7 @@ import numpy
 
 from vigillatch import ngspice, row
 from vigillatch.benches import butterfly
-from vigillatch.cells import stbit
+from vigillatch.cells import stbit_1
 from vigillatch.characterise import corners
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -71,7 +71,7 @@ def fingers(sizes):
 def sites(sizes):
     """Width in sites of the drawn bit, or None when the layout cannot take the sizes."""
     try:
-        return stbit.stbit_1({**stbit.SIZES, **sizes})[1].sites
+        return stbit_1.describe({**stbit_1.SIZES, **sizes})[1].sites
     except ValueError:
         return None
 
@@ -84,7 +84,7 @@ def summed_width(sizes):
 def subcircuit(name, sizes):
     """The bit with A and B brought out as pins and the devices called as kit subcircuits.
     A storage device wider than its row limit is drawn in as many fingers as the limit needs."""
-    text = stbit.circuit({**stbit.SIZES, **sizes}).cdl()
+    text = stbit_1.circuit({**stbit_1.SIZES, **sizes}).cdl()
 
     # rename the cell, add the pins, call the kit subcircuits
     lines = []

@@ -7,8 +7,9 @@ import pathlib
 import sys
 import time
 
+from vigillatch import cells
 from vigillatch.benches import write
-from vigillatch.cells import welatch
+from vigillatch.cells import welatch_1
 from vigillatch.characterise import corners
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -28,7 +29,7 @@ def netlist(cell, folder):
         raise FileNotFoundError(f"{extracted} is missing; run make first")
     path = folder / f"{cell}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(welatch.circuit().netlist())
+    path.write_text(welatch_1.circuit().netlist())
     return path, "schematic"
 
 
@@ -90,7 +91,7 @@ def progress(rows, bit, value, vdd, when):
 
 def main():
     parser = argparse.ArgumentParser(description="Compare the write bench with a pulse-width search.")
-    parser.add_argument("--cells", nargs="*", default=sorted(write.BITS))
+    parser.add_argument("--cells", nargs="*", default=sorted(cells.WRITE_PORTS))
     parser.add_argument("--samples", type=int, default=0, help="mismatch samples at ss, seeds from 1")
     options = parser.parse_args()
     started = time.time()
@@ -112,7 +113,7 @@ def main():
     print("|---|---|---|---|---|---|---|---|---|")
     for cell, corner, seed, value in searches:
         times, rows, kind = benches[cell, corner, seed]
-        bit = write.BITS[cell]
+        bit = cells.WRITE_PORTS[cell]
         shortest_pulse = found[cell, corner, seed, value]
         edge = write.schedule()[write.WRITES.index((value, 1 - value))]["edge"] + write.EDGE / 2
         stand = progress(rows, bit, value, corner.vdd, edge + shortest_pulse)

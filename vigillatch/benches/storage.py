@@ -1,13 +1,12 @@
 # Storage bench of the bits
 
 import argparse
-import dataclasses
 import pathlib
 import sys
 
 import numpy
 
-from vigillatch import ngspice
+from vigillatch import cells, ngspice
 from vigillatch.benches import butterfly, mismatch
 from vigillatch.benches.bench import CACHE, SUPPLIES, BenchError, cards, context, sampled_cards, subcircuit
 
@@ -35,29 +34,6 @@ HIGH, LOW = 0.9, 0.1        # of VDD, settled levels
 RETENTION_RANGE = (0.0, 0.4)
 RETENTION_STEP = 0.005      # V
 
-
-@dataclasses.dataclass(frozen=True)
-class Loop:
-    """Nets of a bit's storage loop in its extracted netlist, and how it is held.
-    Each held pin is at 0, vdd, or the held level of node a or b."""
-
-    nodes: tuple            # the two cross-coupled nets, a and b
-    inner: tuple            # forced with a and b for a release
-    hold: dict
-    output: str             # pin that follows node a
-
-
-LOOPS = {
-    # WL low, and each bit line opposing the node that it writes
-    "vl_stbit_1": Loop(("a", "b"), ("xa", "ya", "xb", "yb"),
-                       {"WL": "0", "BL": "b", "BL_N": "a"}, "Q"),
-    # WE low closes the feedback gate from FB to B and opens the write gate, and D opposes A
-    "vl_welatch_1": Loop(("a", "b"), ("xa", "ya", "xb", "yb", "fb"),
-                         {"WE": "0", "D": "b"}, "Q"),
-    # GATE low closes the clocked feedback inverter, and D opposes qint
-    "sg13g2_dlhq_1": Loop(("qint", "qint_b"), ("net8", "net9"),
-                          {"GATE": "0", "D": "b"}, "Q"),
-}
 
 # nets that the decks draw beside the bit's own, which no storage net may be named
 BENCH_NETS = {"s", "ramp", "supply", "vdd", "vss", "out", "fa_level", "fb_level", "level", "release", "releasing"}
@@ -452,7 +428,7 @@ def retention_supply(run_at, low=RETENTION_RANGE[0], high=RETENTION_RANGE[1], to
 # command bench
 
 def storage_sample(cell, header, netlist, folder, vdd, seed, cache=CACHE):
-    loop = LOOPS[cell]
+    loop = cells.LOOPS[cell]
     text = netlist.read_text()
     probe, ports = probe_netlist(text, cell, loop)
     cards_path, _, _ = sampled_cards(header, text, cell, folder, seed, cache)
@@ -463,7 +439,7 @@ def storage_sample(cell, header, netlist, folder, vdd, seed, cache=CACHE):
 
 
 def retention_run(cell, header, netlist, folder, vdd):
-    loop = LOOPS[cell]
+    loop = cells.LOOPS[cell]
     text = netlist.read_text()
     probe, ports = probe_netlist(text, cell, loop)
     cards_path, _, _ = cards(header, text, cell, folder)
@@ -487,7 +463,7 @@ def retention_run(cell, header, netlist, folder, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Storage bench of one bit, run by signoff as a command bench.")
-    parser.add_argument("cell", choices=sorted(LOOPS))
+    parser.add_argument("cell", choices=sorted(cells.LOOPS))
     parser.add_argument("--retention", action="store_true", help="lowest VDD at which both states hold")
     options = parser.parse_args(argv)
     try:

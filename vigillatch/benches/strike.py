@@ -7,8 +7,8 @@ import pathlib
 import re
 import sys
 
-from vigillatch import ngspice
-from vigillatch.benches import bench, mismatch, storage
+from vigillatch import cells, ngspice
+from vigillatch.benches import bench, mismatch
 
 RISE, FALL = 10e-12, 200e-12    # s, time constants of the injected current
 START = 0.1e-9                  # s, from the start of the transient to the strike
@@ -115,7 +115,7 @@ def strikes(nets, states=(1, 0)):
 def layout_labels(cell, gds):
     """Metal1 labels of the top cell of one of the library's bits, or None for a cell
     that is not ours, whose struck nets come from its netlist alone."""
-    from vigillatch import cells, guard
+    from vigillatch import guard
 
     if cell not in cells.BITS:
         return None
@@ -142,7 +142,7 @@ def peak(charge):
 @dataclasses.dataclass(frozen=True)
 class Target:
     """Nets and pins of the struck cell. nodes are a and b, storage every net whose
-    level the upset test holds, and hold the level of each pin as storage.Loop states it."""
+    level the upset test holds, and hold the level of each pin as the cell's Loop states it."""
 
     nodes: tuple
     storage: tuple
@@ -153,9 +153,7 @@ class Target:
 def target(cell):
     """The storage nodes of one of the library's bits are its guard labels, and those
     of any other cell are its two loop nets."""
-    from vigillatch import cells
-
-    loop = storage.LOOPS.get(cell)
+    loop = cells.LOOPS.get(cell)
     if loop is None:
         raise StrikeError(f"{cell}: no storage loop is known")
     if cell in cells.BITS:
@@ -507,7 +505,7 @@ def report(results, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Strike bench of one bit, run by signoff as a command bench.")
-    parser.add_argument("cell", choices=sorted(storage.LOOPS))
+    parser.add_argument("cell", choices=sorted(cells.LOOPS))
     options = parser.parse_args(argv)
     try:
         header, netlist, folder, vdd, _ = bench.context()

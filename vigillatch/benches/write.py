@@ -1,12 +1,11 @@
 # Write bench of the bits
 
 import argparse
-import dataclasses
 import math
 import pathlib
 import sys
 
-from vigillatch import ngspice
+from vigillatch import cells, ngspice
 from vigillatch.benches import bench, mismatch
 
 EDGE = 10e-12           # s, 0 to 100% of every enable and data edge
@@ -23,28 +22,6 @@ TRUNCATION = 1
 
 # writes in the order run: the value written and the value held before it
 WRITES = ((1, 0), (0, 1))
-
-
-@dataclasses.dataclass(frozen=True)
-class Bit:
-    """Pins and storage nets of a bit in its extracted netlist. Node a follows the
-    data. With share unset the bit holds the new value itself from the moment a and
-    b cross, for a bit whose write drives both nodes. A bit whose write drives b
-    alone holds it once a has travelled share of the supply toward its new level."""
-
-    enable: str
-    data: dict              # pin: level in VDD while a 1 is written
-    nodes: tuple = ("a", "b")
-    output: str = "Q"
-    share: float = None
-
-
-BITS = {
-    "vl_stbit_1": Bit("WL", {"BL": 1, "BL_N": 0}),
-    # A pulse-width search put a at 0.17 to 0.27 of the supply at the shortest
-    # pulse that writes, at all five corners (doc/write.md)
-    "vl_welatch_1": Bit("WE", {"D": 1}, share=0.25),
-}
 
 
 class WriteError(RuntimeError):
@@ -225,7 +202,7 @@ def prepare(cell, header, netlist, folder, seed, cache=bench.CACHE):
 
 def write_sample(cell, header, netlist, folder, vdd, seed, cache=bench.CACHE):
     """Both writes of one sample in one transient: {value written: time in s}."""
-    bit = BITS[cell]
+    bit = cells.WRITE_PORTS[cell]
     ports, cards_path = prepare(cell, header, netlist, folder, seed, cache)
     where = pathlib.Path(folder) / "write"
     ngspice.run(deck(cards_path, netlist.resolve(), ports, cell, bit, vdd), where)
@@ -235,7 +212,7 @@ def write_sample(cell, header, netlist, folder, vdd, seed, cache=bench.CACHE):
 def pulse_writes(cell, cards_path, netlist, ports, folder, vdd, value, width):
     """Whether one enable pulse of width in s writes value over its opposite. A bit
     that holds neither value at the check fails."""
-    bit = BITS[cell]
+    bit = cells.WRITE_PORTS[cell]
     writes = ((value, 1 - value),)
     ngspice.run(deck(cards_path, pathlib.Path(netlist).resolve(), ports, cell, bit, vdd, writes, width), folder)
     rows = read_table(pathlib.Path(folder) / "write.txt")
@@ -248,7 +225,7 @@ def pulse_writes(cell, cards_path, netlist, ports, folder, vdd, value, width):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write bench of one bit, run by signoff as a command bench.")
-    parser.add_argument("cell", choices=sorted(BITS))
+    parser.add_argument("cell", choices=sorted(cells.WRITE_PORTS))
     options = parser.parse_args(argv)
     try:
         header, netlist, folder, vdd, seed = bench.context()

@@ -3,13 +3,16 @@
 from vigillatch import row
 from vigillatch.circuit import Circuit, Port
 from vigillatch.layout.placement import Placement
+from vigillatch.logic import Logic
 
+NAME = "vl_tap_1"
 SITES = 4
+LOGIC = Logic(physical="tap")
 
 
-def tap_1():
-    circuit = Circuit("vl_tap_1", [Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")])
-    cell = Placement("vl_tap_1", sites=SITES)
+def describe():
+    circuit = Circuit(NAME, [Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")])
+    cell = Placement(NAME, sites=SITES)
     cell.draw_nwell()
     cell.draw_rails()
 

@@ -3,10 +3,15 @@
 import math
 
 from vigillatch import row
-from vigillatch.cells.stbit import LENGTH, schmitt
+from vigillatch.bit import Loop, WritePort
+from vigillatch.cells.stbit_1 import LENGTH, schmitt
 from vigillatch.circuit import Circuit, Mos, Port
 from vigillatch.layout import frame, strip
 from vigillatch.layout.placement import Placement, rect
+from vigillatch.logic import Logic
+
+NAME = "vl_welatch_1"
+LOGIC = Logic.for_latch("WE", "D", "Q", nodes=("A", "B"), followers=("FB",))
 
 # device widths in um
 SIZES = {
@@ -20,13 +25,21 @@ SIZES = {
     "out_p": 1.99,
 }
 
-# Storage nets of each half. FB is gate B's output ahead of the feedback
-# transmission gate, at B's level while the bit holds.
+# The bit's name in the specification, and the storage nets of each half. FB is
+# gate B's output ahead of the feedback transmission gate, at B's level while the bit holds.
+SPEC = "welatch"
 HALVES = (("A", "XA", "YA"), ("B", "XB", "YB", "FB"))
+
+# WE low closes the feedback gate from FB to B and opens the write gate, and D opposes A
+LOOP = Loop(("a", "b"), ("xa", "ya", "xb", "yb", "fb"), {"WE": "0", "D": "b"}, "Q")
+
+# A pulse-width search put a at 0.17 to 0.27 of the supply at the shortest
+# pulse that writes, at all five corners (doc/write.md)
+WRITE_PORT = WritePort("WE", {"D": 1}, share=0.25)
 
 
 def circuit(sizes=SIZES):
-    bit = Circuit("vl_welatch_1", [Port("D", "input"), Port("WE", "input"), Port("Q", "output"),
+    bit = Circuit(NAME, [Port("D", "input"), Port("WE", "input"), Port("Q", "output"),
                                    Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")])
 
     # storage pair: gate B reaches B through the feedback gate, which WE opens
@@ -85,7 +98,7 @@ PIN_CLEAR = round(row.M1_WIDTH / 2 + row.M1_SPACE, 3)     # pin edge to the cent
 
 def _checked(sizes):
     """Refuse sizes that the frame or the shared strips can't hold."""
-    frame.check_sizes("vl_welatch_1", sizes, ("n0", "n1", "n2", "gate_n", "in_n", "out_n"),
+    frame.check_sizes(NAME, sizes, ("n0", "n1", "n2", "gate_n", "in_n", "out_n"),
                       ("p0", "p1", "p2", "gate_p", "in_p", "out_p"),
                       {"gate A NMOS": ("n0", "n1", "out_n"), "gate A PMOS": ("p0", "p1", "out_p"),
                        "gate B NMOS": ("n0", "n1", "gate_n", "in_n"), "gate B PMOS": ("p0", "p1", "gate_p", "in_p")})
@@ -168,7 +181,7 @@ def _frame(sizes):
         left = round(row.RING_SIDE_INSET + step * row.GRID, 3)
         if _two_tracks(low + left, high + left) is not None:
             return left, math.ceil(round((width + left) / row.SITE_WIDTH, 6))
-    raise ValueError("vl_welatch_1: no offset gives the D pin two Metal2 tracks")
+    raise ValueError(f"{NAME}: no offset gives the D pin two Metal2 tracks")
 
 
 def positions(sizes=SIZES):
@@ -177,11 +190,11 @@ def positions(sizes=SIZES):
     return _place(Placement("probe", sites=sites), sizes, left)
 
 
-def welatch_1(sizes=SIZES):
+def describe(sizes=SIZES):
     bit = circuit(sizes)
     _checked(sizes)
     left, sites = _frame(sizes)
-    cell = Placement("vl_welatch_1", sites=sites)
+    cell = Placement(NAME, sites=sites)
     spot = _place(cell, sizes, left)
     _wire(cell, sizes, spot)
     frame.rings(cell, left, spot["right_ring"], *_busy(spot))

@@ -6,6 +6,8 @@ from vigillatch.logic import Arc, Logic
 from vigillatch.layout import devices
 from vigillatch.layout.placement import Placement, rect
 
+NAME = "vl_inv_1"
+
 # sizes from the switching-point sweep (1.54 V at tt with Wp = 2 Wn)
 WN = 1.0
 WP = 2.0
@@ -20,15 +22,15 @@ OUTPUT_TRACK = 8                 # Metal1 track of the output's bar to the middl
 LOGIC = Logic({"Y": "!A"}, (Arc("A", "Y", "negative_unate"),), drive=1)
 
 
-def inv_1():
-    circuit = Circuit("vl_inv_1", [Port("A", "input"), Port("Y", "output"),
+def describe():
+    circuit = Circuit(NAME, [Port("A", "input"), Port("Y", "output"),
                                    Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")])
     circuit.devices = [
         Mos("MN0", "Y", "A", "VSS", "VSS", "sg13_hv_nmos", WN, LENGTH),
         Mos("MP0", "Y", "A", "VDD", "VDD", "sg13_hv_pmos", WP, LENGTH),
     ]
 
-    cell = Placement("vl_inv_1", sites=3, psd_band=True)
+    cell = Placement(NAME, sites=3, psd_band=True)
     gate_x = cell.width / 2
 
     # place devices on one gate stripe

@@ -3,10 +3,14 @@
 import math
 
 from vigillatch import row
+from vigillatch.bit import Loop, WritePort
 from vigillatch.circuit import Circuit, Mos, Port
 from vigillatch.layout import frame, strip
 from vigillatch.layout.placement import Placement, rect
+from vigillatch.logic import Logic
 
+NAME = "vl_stbit_1"
+LOGIC = Logic.for_latch("WL", "BL", "Q", nodes=("A", "B"), complement="BL_N")
 LENGTH = 0.45
 
 # device widths in um
@@ -22,8 +26,13 @@ SIZES = {
     "out_p": 1.99,
 }
 
-# storage nets of each half; the two halves hold opposite levels
+# the bit's name in the specification, and the storage nets of each half, which hold opposite levels
+SPEC = "stbit"
 HALVES = (("A", "XA", "YA"), ("B", "XB", "YB"))
+
+# held with WL low, and each bit line opposing the node that it writes
+LOOP = Loop(("a", "b"), ("xa", "ya", "xb", "yb"), {"WL": "0", "BL": "b", "BL_N": "a"}, "Q")
+WRITE_PORT = WritePort("WL", {"BL": 1, "BL_N": 0})
 
 
 def schmitt(side, node_in, node_out, sizes):
@@ -41,7 +50,7 @@ def schmitt(side, node_in, node_out, sizes):
 
 
 def circuit(sizes=SIZES):
-    bit = Circuit("vl_stbit_1", [Port("WL", "input"), Port("BL", "input"), Port("BL_N", "input"),
+    bit = Circuit(NAME, [Port("WL", "input"), Port("BL", "input"), Port("BL_N", "input"),
                                  Port("Q", "output"),
                                  Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")])
 
@@ -116,13 +125,13 @@ def _place(cell, sizes, left):
             "rightn": rightn, "rightp": rightp, "f2n": f2n, "f2p": f2p}
 
 
-def stbit_1(sizes=SIZES):
+def describe(sizes=SIZES):
     bit = circuit(sizes)
-    frame.check_sizes("vl_stbit_1", sizes, ("n0", "n1", "access", "out_n", "n2"), ("p0", "p1", "out_p", "p2"),
+    frame.check_sizes(NAME, sizes, ("n0", "n1", "access", "out_n", "n2"), ("p0", "p1", "out_p", "p2"),
                       {"main NMOS": ("n0", "n1", "access", "out_n"), "main PMOS": ("p0", "p1", "out_p")})
 
     left, sites = _frame(sizes)
-    cell = Placement("vl_stbit_1", sites=sites)
+    cell = Placement(NAME, sites=sites)
     spot = _place(cell, sizes, left)
     _wire(cell, sizes, spot)
     frame.rings(cell, left, spot["right_ring"], _busy(spot, "low"), _busy(spot, "high"))
@@ -260,7 +269,7 @@ def _pin_tracks(low, high):
     """The two neighbouring tracks whose Via1 pads fit between low and high."""
     tracks = row.m2_tracks(low + PAD_SHORT / 2, high - PAD_SHORT / 2)
     if len(tracks) < row.PIN_TRACKS:
-        raise ValueError(f"vl_stbit_1: {len(tracks)} Metal2 tracks between x = {low} and {high}")
+        raise ValueError(f"{NAME}: {len(tracks)} Metal2 tracks between x = {low} and {high}")
     return tracks[0], tracks[row.PIN_TRACKS - 1]
 
 

@@ -15,7 +15,7 @@ Every vigillatch cell sits in one row, `HvCoreSite`, which `vigillatch/row.py` s
 
 ## Height
 
-The tallest cell of the first release is the classical Schmitt-trigger bit `vl_stbit_1`, whose NMOS sit inside a contacted p+ ring and whose PMOS sit inside a contacted n+ ring. Its vertical stack sets the height. Gates are contacted on both sides of their Activ inside each ring, because the bit joins gates of one net on poly bars above or below the devices (`vigillatch/cells/stbit.py`). `row.py` states the frame that every bit shares.
+The tallest cell of the first release is the classical Schmitt-trigger bit `vl_stbit_1`, whose NMOS sit inside a contacted p+ ring and whose PMOS sit inside a contacted n+ ring. Its vertical stack sets the height. Gates are contacted on both sides of their Activ inside each ring, because the bit joins gates of one net on poly bars above or below the devices (`vigillatch/cells/stbit_1.py`). `row.py` states the frame that every bit shares.
 
 | From | To | Distance | Rules |
 |---|---|---|---|

@@ -17,7 +17,7 @@ Within the row limits (NMOS up to 0.99 um, PMOS up to 1.995 um) the bit that `st
 | `access` | 0.99 | NMOS from BL or BL_N to the storage node |
 | `out_n`, `out_p` | 0.99, 1.99 | output inverter, unchanged |
 
-Against the first widths, only `n2` (0.5 to 0.99) and `p2` (1.0 to 1.99) changed, and `SIZES` in `vigillatch/cells/stbit.py` now holds the recommended widths. The wider feedback devices widen the hysteresis of each gate. That raises the hold SNM by 0.07 to 0.09 VDD and the critical charge by 3 to 6 fC, and it slows the write by at most 7 ps. The series, access and output widths stay at the limit of their strips, as `stbit_1` requires them equal.
+Against the first widths, only `n2` (0.5 to 0.99) and `p2` (1.0 to 1.99) changed, and `SIZES` in `vigillatch/cells/stbit_1.py` now holds the recommended widths. The wider feedback devices widen the hysteresis of each gate. That raises the hold SNM by 0.07 to 0.09 VDD and the critical charge by 3 to 6 fC, and it slows the write by at most 7 ps. The series, access and output widths stay at the limit of their strips, as `stbit_1.describe` requires them equal.
 
 ## Results at the five corners
 
@@ -104,7 +104,7 @@ The hold SNM depends mainly on the ratios of the feedback devices to the series 
 
 ## How the figures are measured
 
-Every deck calls the kit's model sections (`.lib cornerMOShv.lib mos_tt` and so on) and builds the bit from `stbit.circuit()`, with A and B brought out as pins so that a bench can force or strike them. The supply and temperature of sf and fs are those of ff and ss in `signoff/vigillatch.limits.toml`.
+Every deck calls the kit's model sections (`.lib cornerMOShv.lib mos_tt` and so on) and builds the bit from `stbit_1.circuit()`, with A and B brought out as pins so that a bench can force or strike them. The supply and temperature of sf and fs are those of ff and ss in `signoff/vigillatch.limits.toml`.
 
 Hold SNM. WL is low and BL opposes the held value. One copy of the bit has A forced by an ideal source while B is read, and a second copy has B forced while A is read. Each forced node is swept in 2 mV steps from the level it holds toward the other rail. The sweep direction matters, because each gate has hysteresis and so two branches. Both curves are rotated by 45 degrees, and the largest gap between them along a line parallel to A = B, within the lobe that touches the held state, is the diagonal of the largest square. The square's side is the lobe's SNM, and the hold SNM is the smaller of the lobes for A high and A low. A deck holds only one bit under each sweep. With several bits on one sweep, the operating-point restart at one bit's jump moved the other bits onto their other branch.
 

@@ -13,7 +13,7 @@
 
 Gate A drives storage node A from input B, and gate B drives its output FB from input A. Each gate is the classical Schmitt trigger of `vl_stbit_1`, with the inner nodes XA and XB between N1 and N0 and YA and YB between P0 and P1. A feedback transmission gate (MNFB with gate WE_N, MPFB with gate WE) closes the loop from FB to B while WE is low. A write transmission gate (MNWR with gate WE, MPWR with gate WE_N) drives D_N onto B while WE is high, and the feedback gate is open then, so the write is ratioless and does not depend on the strength of the Schmitt triggers. An inverter makes D_N from D, another makes WE_N from WE, and the output inverter drives Q from B, so Q equals A and follows D.
 
-FB holds B's level while the bit holds, so the guard checker counts it with B's half (`HALVES` in `vigillatch/cells/welatch.py`).
+FB holds B's level while the bit holds, so the guard checker counts it with B's half (`HALVES` in `vigillatch/cells/welatch_1.py`).
 
 | Device | W (um) | L (um) |
 |---|---|---|

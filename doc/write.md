@@ -36,7 +36,7 @@ A write time runs from the 50% point of the enable edge to the moment at which t
 
 In `vl_stbit_1` both nodes are driven, and its two halves are alike, so the bit decides close to the line on which A equals B. At the shortest pulse that writes, A and B had passed each other by 0.015 to 0.041 VDD, so the bench reads the write 1.7 to 4.3% short.
 
-In `vl_welatch_1` the write gate moves B past the middle of the supply well before A follows, so B tells you nothing about the moment. When WE falls the feedback gate joins B to FB, which still carries the old value, and the bit keeps the new value only if gate A has already moved A far enough. At the shortest pulse that writes, A had travelled 0.260 to 0.266 VDD in a write of 1 and 0.167 to 0.179 VDD in a write of 0, at every corner and in every sample that the search ran. A quarter of VDD reads the write of 1 1.0 to 1.5% short and the write of 0 5.1 to 6.4% long. The write of 0 is the slower one, so `time_ns` of this bit errs on the long side. The share is kept in `BITS` in `vigillatch/benches/write.py`, and it must be checked again with the search when the extracted layout replaces the schematic.
+In `vl_welatch_1` the write gate moves B past the middle of the supply well before A follows, so B tells you nothing about the moment. When WE falls the feedback gate joins B to FB, which still carries the old value, and the bit keeps the new value only if gate A has already moved A far enough. At the shortest pulse that writes, A had travelled 0.260 to 0.266 VDD in a write of 1 and 0.167 to 0.179 VDD in a write of 0, at every corner and in every sample that the search ran. A quarter of VDD reads the write of 1 1.0 to 1.5% short and the write of 0 5.1 to 6.4% long. The write of 0 is the slower one, so `time_ns` of this bit errs on the long side. The share is kept in `WRITE_PORT` in `vigillatch/cells/welatch_1.py`, and it must be checked again with the search when the extracted layout replaces the schematic.
 
 ## Failures
 
