@@ -34,6 +34,14 @@ def test_project_lists_match_registry():
     assert listing.check() == []
 
 
+def test_every_cell_module_is_registered(tmp_path):
+    assert listing.unregistered() == []
+    for path in listing.MODULES.glob("*.py"):
+        (tmp_path / path.name).write_text(path.read_text())
+    (tmp_path / "inv_4.py").write_text("NAME = \"vl_inv_4\"\n")
+    assert listing.unregistered(tmp_path) == ["inv_4"]
+
+
 def test_every_bit_is_in_the_skewed_list_and_only_bits():
     assert set(listing.library_cells(SKEW, "skew")) == set(cells.BITS)
 
@@ -81,7 +89,8 @@ def test_garbled_or_listless_configuration_fails(text):
         differences(main=text)
 
 
-@pytest.mark.parametrize("row", ["plan:cell:    not built yet", "plan:cell:vl_inv_4", "plan:cell:vl_inv_4,vl_buf_2    two cells on one row"])
+@pytest.mark.parametrize("row", ["plan:cell:    not built yet", "plan:cell:vl_inv_4",
+                                 "plan:cell:vl_inv_4,vl_buf_2    two cells on one row"])
 def test_garbled_plan_row_fails(row):
     with pytest.raises(listing.ListError, match="plan:cell: row"):
         differences(pending=PENDING + row + "\n")

@@ -10,6 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 MAIN = ROOT / "signoff" / "vigillatch.toml"
 SKEW = ROOT / "signoff" / "vigillatch_skew.toml"
 PENDING = ROOT / "signoff" / "pending"
+MODULES = pathlib.Path(cells.__file__).parent
 PLANNED = "plan:cell:"
 
 
@@ -59,6 +60,13 @@ def differences(main, skew, pending, library, bits):
     found += [f"pending: {name} is in the registry but still has a plan:cell: row"
               for name in planned_cells(pending, "pending") if name in library]
     return found
+
+
+def unregistered(folder=MODULES):
+    """Modules under the cells folder that the registry does not list."""
+    listed = {module.__name__.rsplit(".", 1)[-1] for module in (*cells.MODULES, *cells.REFERENCES)}
+    found = (path.stem for path in pathlib.Path(folder).glob("*.py") if path.stem != "__init__")
+    return sorted(name for name in found if name not in listed)
 
 
 def check(main=MAIN, skew=SKEW, pending=PENDING):

@@ -17,6 +17,8 @@ Each cell is described in Python as a circuit and a placement. The circuit gives
 
 `vl_stbit_1` is the array bit: two cross-coupled classical Schmitt triggers inside a p+ and an n+ guard ring, written from the complementary bit lines BL and BL_N, with an output inverter to Q. `doc/stbit.md` describes it. `vl_welatch_1` is the write-enabled bit: the same storage pair, written from D through a transmission gate while WE is high, with its own D and WE inverters. It replaces `sg13g2_dlhq_1` in configuration registers, with WE in place of GATE, and `doc/welatch.md` describes it. The TI-ST bit, the other drives, the tie cells and the read-port driver are not built yet. `signoff/pending` lists every part of the plan that is still missing.
 
+Each cell has its own module under `vigillatch/cells/`, named after the cell without its `vl_` prefix. The module states the cell's name, circuit, placement and logic, and a bit's module also states its name in the specification, the storage nets of its two halves, its storage loop and its write port. The registry in `vigillatch/cells/__init__.py` lists the modules, and the builder, the characteriser, the guard checker and the benches read every cell's facts from it. The kit latch that the benches measure beside the bits has its loop in `vigillatch/cells/reference.py`. To add a cell, you write its module, add it to the registry's list, add the cell to `[library] cells` in `signoff/vigillatch.toml` (and in `signoff/vigillatch_skew.toml` for a bit), and remove its `plan:cell:` row from `signoff/pending`. `tests/test_listing.py` fails when one of these is missed.
+
 ## Guard rules
 
 The project's own guard rules are checked on every bit's GDS by `vigillatch/guard.py` (`make guard`), before signoff runs:

@@ -41,7 +41,7 @@ The tap and fill cells are physical only. As in the kit's Liberty, they carry th
 
 `vl_stbit_1` and `vl_welatch_1` are latches. Q of `vl_stbit_1` follows BL while WL is high, and Q of `vl_welatch_1` follows D while WE is high. Each holds its value while its enable is low. BL_N always carries the inverse of BL, so every run switches BL and BL_N together, and signoff is told the same (`legal = "BL ^ BL_N"`). `vl_welatch_1` has no complement pin, because it makes D_N and WE_N inside the cell. The Liberty describes the storage with `latch (IQ, IQN) { enable : "WL"; data_in : "BL"; }` (`"WE"` and `"D"` for `vl_welatch_1`) and gives Q the function `IQ`.
 
-A latch is stated in `vigillatch/cells/__init__.py` by its enable, data and output pins, its complement pin if it has one, its two storage nets and the nets that follow the inverse storage net:
+A latch is stated in its own module under `vigillatch/cells/` (`LOGIC` in `stbit_1.py` and `welatch_1.py`) by its enable, data and output pins, its complement pin if it has one, its two storage nets and the nets that follow the inverse storage net:
 
 | Cell | Enable | Data | Complement | Storage nets | Followers |
 |---|---|---|---|---|---|
