@@ -2,6 +2,10 @@
 
 CI must end within 60 minutes on a machine that may have only 2 cores, so every kind of run is counted in CPU time. Wall time is the CPU time of the parallel work over the cores, plus the steps that do not spread over cores (installs, unit tests, the block flow and signoff's own serial work). The plan allows 106 CPU-minutes of parallel work and 6 minutes of serial work for the whole first release.
 
+## Run of commit 98cb88f
+
+The move to one module for each cell and to `vigillatch/benches/` was run as a clean clone of commit 98cb88f pinned to six cores (`taskset -c 0-5`, empty HOME, `shared/` beside it). It ended green with a test step of 12.0 minutes and 3,420 CPU-s (user and system), with the block. The registry now imports every cell module, which adds about 20 to 25 ms of CPU to each storage and write run (40 runs of each bench's start, timed alone). Over the samples of the first release that is about 1.5 CPU-minutes, and no step was cut to pay for it. The strike bench starts about 70 ms faster, because it no longer imports numpy. No 2-core run was made of it.
+
 ## Run of commit f4f3fb0
 
 The views repair (two-track pins, the view test, the new Liberty names) was run as a clean clone of commit f4f3fb0 on all 8 cores (empty HOME, `shared/` beside it). It ended green in 8.6 minutes of test step, with 3,091 CPU-s (user and system) against 3,329 s for commit 8ca211c below. Its unit tests (627, with the tool-read test) took 68 s against 65 s, so the repair adds no unit of the budget. No 2-core run was made of it.
