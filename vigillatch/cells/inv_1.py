@@ -24,7 +24,7 @@ LOGIC = Logic({"Y": "!A"}, (Arc("A", "Y", "negative_unate"),), drive=1)
 
 def describe():
     circuit = Circuit(NAME, [Port("A", "input"), Port("Y", "output"),
-                                   Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")])
+                             Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")])
     circuit.devices = [
         Mos("MN0", "Y", "A", "VSS", "VSS", "sg13_hv_nmos", WN, LENGTH),
         Mos("MP0", "Y", "A", "VDD", "VDD", "sg13_hv_pmos", WP, LENGTH),

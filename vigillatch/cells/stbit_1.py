@@ -51,8 +51,8 @@ def schmitt(side, node_in, node_out, sizes):
 
 def circuit(sizes=SIZES):
     bit = Circuit(NAME, [Port("WL", "input"), Port("BL", "input"), Port("BL_N", "input"),
-                                 Port("Q", "output"),
-                                 Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")])
+                         Port("Q", "output"),
+                         Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")])
 
     # storage pair, A written from BL
     bit.devices += schmitt("A", "B", "A", sizes)

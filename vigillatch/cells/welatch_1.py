@@ -40,7 +40,7 @@ WRITE_PORT = WritePort("WE", {"D": 1}, share=0.25)
 
 def circuit(sizes=SIZES):
     bit = Circuit(NAME, [Port("D", "input"), Port("WE", "input"), Port("Q", "output"),
-                                   Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")])
+                         Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")])
 
     # storage pair: gate B reaches B through the feedback gate, which WE opens
     bit.devices += schmitt("A", "B", "A", sizes)
