@@ -65,7 +65,7 @@ Every generator writes only under `build/`. After you change a cell, run `make v
 | Yosys | the Liberty files with `read_liberty -lib`, and the models with `read_verilog -specify` |
 | Icarus Verilog | the models with `iverilog -gspecify`, and `-DUSE_POWER_PINS` for a netlist that connects VDD and VSS |
 
-In a block, set the Metal2 tracks on the site centres with `make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48`, because every signal pin is crossed by two of them, and place `vl_tap_1` at both ends of every row with at most 15 um between taps (`doc/row.md`).
+In a block, set the Metal2 tracks on the site centres with `make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48`, because every signal pin is crossed by two of them, and place `vl_tap_1` at both ends of every row with at most 15 um between taps (`doc/row.md`). The bit-line constraints of `vl_stbit_1` assume ideally driven bit lines (`doc/stbit.md`).
 
 The Verilog models hold their timing checks in the kit's form, `$setuphold` and `$width` with a notifier that makes Q unknown. Yosys does not read these checks, and Icarus 13 ignores them, so each latch model also makes Q unknown by itself after an enable pulse shorter than its least width, or after data that changes within the setup time. Delays are in ps. `tests/test_tools.py` reads every committed view with these four tools and fails on any error or warning that it does not list with a reason.
 

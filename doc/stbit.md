@@ -16,6 +16,8 @@ Each Schmitt trigger has P0 and P1 in series from VDD to its output, N1 and N0 i
 
 The write is ratioed: the access device that pulls its node low must overcome the series PMOS of that gate. NMOS-only access writes at every corner of the specification, because the node that falls is always pulled by an NMOS, and the schematic benches found the slowest write at ss (0.219 ns, run of 2026-12-22 16:16). `doc/stbit_sizing.md` gives the sizing runs.
 
+The setup, hold and least WL pulse in the Liberty hold for bit lines driven by ideal sources. A column driver's pull-down sits in series with the access device during a write, so behind a driver as weak as `vl_inv_1` a falling BL needs more setup, and a rising BL a later hold, than the Liberty gives. Leave margin on such paths, or time them by simulation with their driver.
+
 | Device | W (um) | L (um) |
 |---|---|---|
 | N0, N1, access, output NMOS | 0.99 | 0.45 |
